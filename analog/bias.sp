@@ -1,0 +1,59 @@
+* bias: current reference and vref
+.subckt bias en vsel0 vsel1 iref_cp iref_comp iref_dcc vref vdd vss
+
+* beta-multiplier core
+Nb1 vbn vbn vss vss nmos_lvt l=40n nfin=4 $ 2.5 uA per fin, moderate inversion
+Nb2 vbp vbn rsn vss nmos_lvt l=40n nfin=16 $ four times Nb1, sets the PTAT step
+Rs rsn vss {6.2k*rscale}
+Nb3 vbp vbp vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA diode, long for matching
+Nb4 vbn vbp vdd vdd pmos_lvt l=40n nfin=4 $ same as Nb3
+
+* current outputs
+No1 iref_cp vbn vss vss nmos_lvt l=40n nfin=4 $ copy of Nb1, 10 uA
+No2 iref_comp vbn vss vss nmos_lvt l=40n nfin=4 $ copy of Nb1, 10 uA
+No3 iref_dcc vbn vss vss nmos_lvt l=40n nfin=4 $ copy of Nb1, 10 uA
+
+* start-up and power-down
+* Ns2 follows vbp from the en pin, so the kick is gone once vbp falls to its running level.
+Ns2 en vbp kick vss nmos_rvt l=20n nfin=1 $ high Vt keeps kick near ground in operation
+Rkick kick vss {500k*rscale}
+Ns1 vbp kick vss vss nmos_rvt l=20n nfin=1 $ a few uA is enough to leave the zero state
+Npd vbp en vdd vdd pmos_lvt l=20n nfin=1 $ holds the core off while en is low
+
+* vref ladder
+Rl45 vdd t45 {25k*rscale}
+Rl325 t45 t325 {12.5k*rscale}
+Rl20 t325 t20 {12.5k*rscale}
+Rlbot t20 lbot {19.35k*rscale}
+Nlen lbot en vss vss nmos_lvt l=20n nfin=8 $ about 0.65 kohm on, taken out of Rlbot
+
+* vref select
+Nis0p vsel0b vsel0 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
+Nis0n vsel0b vsel0 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
+Nis1p vsel1b vsel1 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
+Nis1n vsel1b vsel1 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
+Nx20 t20 vsel0b low vss nmos_lvt l=20n nfin=2 $ 0.5 V overdrive, small next to the tap resistance
+Nx325 t325 vsel0 low vss nmos_lvt l=20n nfin=2 $ 0.375 V overdrive
+Nxlow low vsel1b vref vss nmos_lvt l=20n nfin=4 $ passes up to 0.325 V
+Nx45 t45 vsel1b vref vdd pmos_slvt l=20n nfin=4 $ passes 0.45 V with 0.45 V overdrive
+
+* wire load
+Cw_en en vss {0.15f*wscale}
+Cw_vsel0 vsel0 vss {0.15f*wscale}
+Cw_vsel1 vsel1 vss {0.15f*wscale}
+Cw_iref_cp iref_cp vss {0.15f*wscale}
+Cw_iref_comp iref_comp vss {0.15f*wscale}
+Cw_iref_dcc iref_dcc vss {0.15f*wscale}
+Cw_vref vref vss {0.15f*wscale}
+Cw_vbn vbn vss {0.15f*wscale}
+Cw_vbp vbp vss {0.15f*wscale}
+Cw_rsn rsn vss {0.15f*wscale}
+Cw_kick kick vss {0.15f*wscale}
+Cw_t45 t45 vss {0.15f*wscale}
+Cw_t325 t325 vss {0.15f*wscale}
+Cw_t20 t20 vss {0.15f*wscale}
+Cw_lbot lbot vss {0.15f*wscale}
+Cw_vsel0b vsel0b vss {0.15f*wscale}
+Cw_vsel1b vsel1b vss {0.15f*wscale}
+Cw_low low vss {0.15f*wscale}
+.ends bias

@@ -1,0 +1,187 @@
+* comp: strike charge compensator
+.subckt comp vctrl vc1 up dn arm inwin iref tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
++ trip_p trip_n fire_p fire_n vdd vss
+
+* bias
+Nbias iref iref vdd vdd pmos_slvt l=40n nfin=40 $ 0.25 uA/fin, long and weakly inverted for headroom
+Nnb nbias iref vdd vdd pmos_slvt l=40n nfin=4 $ 1 uA into the nmos bias
+Nnd nbias nbias vss vss nmos_slvt l=40n nfin=4 $ nmos bias diode, 0.25 uA/fin
+Ntail src iref vdd vdd pmos_slvt l=40n nfin=96 $ 24 uA, long so it holds at 0.1 V drop (vctrl 0.45 V)
+
+* input stage, one pair with split drains
+Nin_ap a_p vctrl src vdd pmos_slvt l=20n nfin=24 $ amplifier p, 24 fins for offset inside the trim range
+Nin_bp b_p vc1 src vdd pmos_slvt l=20n nfin=24 $ matches Nin_ap
+Nin_an a_n vctrl src vdd pmos_slvt l=20n nfin=24 $ amplifier n, as amplifier p
+Nin_bn b_n vc1 src vdd pmos_slvt l=20n nfin=24 $ matches Nin_an
+
+* loads of amplifier p
+Rload_ap a_p vss {23k*rscale}
+Rload_bp b_p vss {23k*rscale}
+
+* offset trim p, binary weighted from the code lines
+* The code lines drive these resistors directly and source or sink up to 5 uA each. Rhys lowers
+* the threshold by 3 codes while the pull acts, and fire is low during the trim search.
+Rtp0 tp0 a_p {3.55meg*rscale}
+Rtp1 tp1 a_p {1.775meg*rscale}
+Rtp2 tp2 a_p {887.5k*rscale}
+Rtp3 tp3 a_p {443.75k*rscale}
+Rtp4 tp4 a_p {221.88k*rscale}
+Rtp5 tp5 a_p {110.94k*rscale}
+Rbal_up_p vdd b_p {110.94k*rscale}
+Rbal_dn_p b_p vss {126.79k*rscale}
+Rhys_p fire_p b_p {1.1833meg*rscale}
+
+* loads of amplifier n
+Rload_an a_n vss {23k*rscale}
+Rload_bn b_n vss {23k*rscale}
+
+* offset trim n
+Rtn0 tn0 b_n {3.55meg*rscale}
+Rtn1 tn1 b_n {1.775meg*rscale}
+Rtn2 tn2 b_n {887.5k*rscale}
+Rtn3 tn3 b_n {443.75k*rscale}
+Rtn4 tn4 b_n {221.88k*rscale}
+Rtn5 tn5 b_n {110.94k*rscale}
+Rbal_up_n vdd a_n {110.94k*rscale}
+Rbal_dn_n a_n vss {126.79k*rscale}
+Rhys_n fire_n a_n {1.1833meg*rscale}
+
+* second stage p
+Ns2t_p s2p iref vdd vdd pmos_slvt l=40n nfin=64 $ 16 uA for a 0.1 ns release
+Ns2a_p o2p a_p s2p vdd pmos_slvt l=20n nfin=12 $ 12 fins, its offset is divided only by a first stage gain of 3
+Ns2b_p k_p b_p s2p vdd pmos_slvt l=20n nfin=12 $ matches Ns2a_p
+Nk_p k_p k_p vss vss nmos_slvt l=20n nfin=12 $ mirror load, sized with the pair for matching
+No_p o2p k_p vss vss nmos_slvt l=20n nfin=12 $ matches Nk_p
+
+* second stage n
+Ns2t_n s2n iref vdd vdd pmos_slvt l=40n nfin=64 $ 16 uA for a 0.1 ns release
+Ns2a_n o2n b_n s2n vdd pmos_slvt l=20n nfin=12 $ as amplifier p
+Ns2b_n k_n a_n s2n vdd pmos_slvt l=20n nfin=12 $ matches Ns2a_n
+Nk_n k_n k_n vss vss nmos_slvt l=20n nfin=12 $ mirror load
+No_n o2n k_n vss vss nmos_slvt l=20n nfin=12 $ matches Nk_n
+
+* decision buffers
+Ni1p_n trip_pb o2p vss vss nmos_slvt l=20n nfin=2 $ switching point near 0.3 V, o2p swings 0.1 to 0.43 V
+Ni1p_p trip_pb o2p vdd vdd pmos_lvt l=20n nfin=2 $ lvt against slvt for that switching point
+Ni2p_n trip_p trip_pb vss vss nmos_lvt l=20n nfin=2 $ drives the port
+Ni2p_p trip_p trip_pb vdd vdd pmos_lvt l=20n nfin=2 $ drives the port
+Ni1n_n trip_nb o2n vss vss nmos_slvt l=20n nfin=2 $ as amplifier p
+Ni1n_p trip_nb o2n vdd vdd pmos_lvt l=20n nfin=2 $ as amplifier p
+Ni2n_n trip_n trip_nb vss vss nmos_lvt l=20n nfin=2 $ drives the port
+Ni2n_p trip_n trip_nb vdd vdd pmos_lvt l=20n nfin=2 $ drives the port
+
+* blanking with a slow release
+* The pull-up of this NOR runs through Rtail into Ctail, so quiet rises about 0.1 ns after the
+* last of up and dn falls, while the fall at the next pump pulse stays fast.
+Nbl_pu bl1 up vdd vdd pmos_lvt l=20n nfin=2 $ series pull-up, speed set by Rtail
+Nbl_pd bl2 dn bl1 vdd pmos_lvt l=20n nfin=2 $ series pull-up
+Rtail bl2 quiet {40k*rscale}
+Ctail quiet vss {2f*cscale}
+Nbl_nu quiet up vss vss nmos_lvt l=20n nfin=2 $ fast blanking start
+Nbl_nd quiet dn vss vss nmos_lvt l=20n nfin=2 $ fast blanking start
+
+* enable, low while armed, in window and quiet
+Nen_p1 en_b arm vdd vdd pmos_lvt l=20n nfin=1 $ NAND3 pull-up
+Nen_p2 en_b inwin vdd vdd pmos_lvt l=20n nfin=1 $ NAND3 pull-up
+Nen_p3 en_b quiet vdd vdd pmos_lvt l=20n nfin=1 $ NAND3 pull-up
+Nen_n1 en_b arm en1 vss nmos_lvt l=20n nfin=3 $ 3-high stack
+Nen_n2 en1 inwin en2 vss nmos_lvt l=20n nfin=3 $ 3-high stack
+Nen_n3 en2 quiet vss vss nmos_lvt l=20n nfin=3 $ 3-high stack
+
+* fire p
+Nfp_p1 fp1 trip_pb vdd vdd pmos_lvt l=20n nfin=4 $ NOR2 series pull-up into the switch gate
+Nfp_p2 fire_p en_b fp1 vdd pmos_lvt l=20n nfin=4 $ NOR2 series pull-up
+Nfp_n1 fire_p trip_pb vss vss nmos_lvt l=20n nfin=2 $ NOR2 pull-down
+Nfp_n2 fire_p en_b vss vss nmos_lvt l=20n nfin=2 $ NOR2 pull-down
+
+* fire n
+Nfn_p1 fn1 trip_nb vdd vdd pmos_lvt l=20n nfin=4 $ NOR2 series pull-up
+Nfn_p2 fire_n en_b fn1 vdd pmos_lvt l=20n nfin=4 $ NOR2 series pull-up
+Nfn_n1 fire_n trip_nb vss vss nmos_lvt l=20n nfin=2 $ NOR2 pull-down
+Nfn_n2 fire_n en_b vss vss nmos_lvt l=20n nfin=2 $ NOR2 pull-down
+Nfnb_n fire_nb fire_n vss vss nmos_lvt l=20n nfin=4 $ drives the n pull switch
+Nfnb_p fire_nb fire_n vdd vdd pmos_lvt l=20n nfin=4 $ drives the n pull switch
+
+* pull p, driven from the trimmed first stage
+* Taking the drive from a_p and b_p ties the pull's zero to the trimmed threshold. Ndz_p sets it
+* just under the release point so the pull fades out instead of running through it.
+Npt_p gt_p iref vdd vdd pmos_slvt l=40n nfin=16 $ 4 uA sets the full pull
+Npa_p gp a_p gt_p vdd pmos_slvt l=20n nfin=4 $ output side, a_p falls as vctrl rises
+Npb_p c1 b_p gt_p vdd pmos_slvt l=20n nfin=4 $ matches Npa_p
+Nmc_d c1 c1 vss vss nmos_slvt l=40n nfin=4 $ mirror, long against DIBL
+Nmc_o gp c1 vss vss nmos_slvt l=40n nfin=4 $ gp takes the difference
+Ndz_p gp nbias vss vss nmos_slvt l=40n nfin=3 $ 0.75 uA sink sets the pull's zero
+Ngp gp gp vss vss nmos_slvt l=20n nfin=1 $ diode into the pull
+Npull_p vctrl gp sp vss nmos_slvt l=20n nfin=22 $ about 50 uA at 50 mV error
+Nsw_p sp fire_p vss vss nmos_slvt l=20n nfin=10 $ source switch, under 40 mV drop at 60 uA
+
+* pull n
+Npt_n gt_n iref vdd vdd pmos_slvt l=40n nfin=16 $ 4 uA sets the full pull
+Npa_n dn1 b_n gt_n vdd pmos_slvt l=20n nfin=4 $ output side, b_n falls as vctrl falls
+Npb_n d2 a_n gt_n vdd pmos_slvt l=20n nfin=4 $ matches Npa_n
+Nmd_d d2 d2 vss vss nmos_slvt l=40n nfin=4 $ mirror, long against DIBL
+Nmd_o dn1 d2 vss vss nmos_slvt l=40n nfin=4 $ dn1 takes the difference
+Ndz_n dn1 nbias vss vss nmos_slvt l=40n nfin=3 $ 0.75 uA sink sets the pull's zero
+Ndn1 dn1 dn1 vss vss nmos_slvt l=20n nfin=1 $ diode
+Ndn2 gn dn1 vss vss nmos_slvt l=20n nfin=3 $ 1:3 into the pmos diode
+Ngn gn gn vdd vdd pmos_slvt l=20n nfin=1 $ diode into the pull
+Npull_n vctrl gn sn vdd pmos_slvt l=20n nfin=7 $ about 50 uA at 50 mV error
+Nsw_n sn fire_nb vdd vdd pmos_slvt l=20n nfin=10 $ source switch
+
+* wire load
+Cw_vctrl vctrl vss {0.15f*wscale}
+Cw_vc1 vc1 vss {0.15f*wscale}
+Cw_up up vss {0.15f*wscale}
+Cw_dn dn vss {0.15f*wscale}
+Cw_arm arm vss {0.15f*wscale}
+Cw_inwin inwin vss {0.15f*wscale}
+Cw_iref iref vss {0.15f*wscale}
+Cw_tp0 tp0 vss {0.15f*wscale}
+Cw_tp1 tp1 vss {0.15f*wscale}
+Cw_tp2 tp2 vss {0.15f*wscale}
+Cw_tp3 tp3 vss {0.15f*wscale}
+Cw_tp4 tp4 vss {0.15f*wscale}
+Cw_tp5 tp5 vss {0.15f*wscale}
+Cw_tn0 tn0 vss {0.15f*wscale}
+Cw_tn1 tn1 vss {0.15f*wscale}
+Cw_tn2 tn2 vss {0.15f*wscale}
+Cw_tn3 tn3 vss {0.15f*wscale}
+Cw_tn4 tn4 vss {0.15f*wscale}
+Cw_tn5 tn5 vss {0.15f*wscale}
+Cw_trip_p trip_p vss {0.15f*wscale}
+Cw_trip_n trip_n vss {0.15f*wscale}
+Cw_fire_p fire_p vss {0.15f*wscale}
+Cw_fire_n fire_n vss {0.15f*wscale}
+Cw_nbias nbias vss {0.15f*wscale}
+Cw_src src vss {0.15f*wscale}
+Cw_a_p a_p vss {0.15f*wscale}
+Cw_b_p b_p vss {0.15f*wscale}
+Cw_a_n a_n vss {0.15f*wscale}
+Cw_b_n b_n vss {0.15f*wscale}
+Cw_c1 c1 vss {0.15f*wscale}
+Cw_d2 d2 vss {0.15f*wscale}
+Cw_s2p s2p vss {0.15f*wscale}
+Cw_k_p k_p vss {0.15f*wscale}
+Cw_o2p o2p vss {0.15f*wscale}
+Cw_s2n s2n vss {0.15f*wscale}
+Cw_k_n k_n vss {0.15f*wscale}
+Cw_o2n o2n vss {0.15f*wscale}
+Cw_trip_pb trip_pb vss {0.15f*wscale}
+Cw_trip_nb trip_nb vss {0.15f*wscale}
+Cw_bl1 bl1 vss {0.15f*wscale}
+Cw_bl2 bl2 vss {0.15f*wscale}
+Cw_quiet quiet vss {0.15f*wscale}
+Cw_en_b en_b vss {0.15f*wscale}
+Cw_en1 en1 vss {0.15f*wscale}
+Cw_en2 en2 vss {0.15f*wscale}
+Cw_fp1 fp1 vss {0.15f*wscale}
+Cw_fn1 fn1 vss {0.15f*wscale}
+Cw_fire_nb fire_nb vss {0.15f*wscale}
+Cw_gt_p gt_p vss {0.15f*wscale}
+Cw_gt_n gt_n vss {0.15f*wscale}
+Cw_gp gp vss {0.15f*wscale}
+Cw_sp sp vss {0.15f*wscale}
+Cw_dn1 dn1 vss {0.15f*wscale}
+Cw_gn gn vss {0.15f*wscale}
+Cw_sn sn vss {0.15f*wscale}
+.ends comp

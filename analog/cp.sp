@@ -1,0 +1,57 @@
+* cp: current-steering charge pump
+.subckt cp up upb dn dnb iref vctrl vdd vss
+
+* current references
+Npref iref iref vdd vdd pmos_lvt l=40n nfin=8 $ 10 uA diode, low density for headroom
+Nupsrc usrc iref vdd vdd pmos_lvt l=40n nfin=30 $ 3.75 times Npref, 37.5 uA for 8 MHz at 3.2 GHz/V
+Ndnsrc dsrc vbn vss vss nmos_lvt l=40n nfin=30 $ 3.75 times Nrepn, 37.5 uA
+
+* steering switches
+Nupon vctrl upb usrc vdd pmos_slvt l=20n nfin=5 $ 20 mV drop at 50 uA and 0.2 V, less at 37.5 uA
+Nupoff dump up usrc vdd pmos_slvt l=20n nfin=5 $ same as Nupon
+Ndnon vctrl dn dsrc vss nmos_slvt l=20n nfin=5 $ weakest at 0.45 V, where headroom is large
+Ndnoff dump dnb dsrc vss nmos_slvt l=20n nfin=5 $ same as Ndnon
+
+* replica branch
+* The replica carries 10 uA through always-on switch copies, so Nrepn
+* sees the same drain voltage as Ndnsrc and the amplifier sets vbn for equal up and dn.
+Nreps rps iref vdd vdd pmos_lvt l=40n nfin=8 $ copy of Npref
+Nrepswp rep vss rps vdd pmos_slvt l=20n nfin=1 $ one fifth of Nupon, near the 10 to 37.5 uA ratio
+Nrepswn rep vdd rns vss nmos_slvt l=20n nfin=1 $ one fifth of Ndnon, near the current ratio
+Nrepn rns vbn vss vss nmos_lvt l=40n nfin=8 $ 10 uA, 8 of the 30 fins of Ndnsrc
+
+* replica amplifier, rep to vctrl
+Nrtail rtail iref vdd vdd pmos_lvt l=40n nfin=4 $ 5 uA tail
+Nrin1 rmir rep rtail vdd pmos_slvt l=20n nfin=8 $ weak inversion for headroom at 0.45 V
+Nrin2 vbn vctrl rtail vdd pmos_slvt l=20n nfin=8 $ matches Nrin1
+Nrld1 rmir rmir vss vss nmos_lvt l=40n nfin=2 $ mirror load
+Nrld2 vbn rmir vss vss nmos_lvt l=40n nfin=2 $ mirror load
+Cvbn vbn vss {0.5p*cscale}
+
+* dump buffer, dump follows vctrl
+Nbtail btail iref vdd vdd pmos_lvt l=40n nfin=8 $ 10 uA tail
+Nbin1 bmir vctrl btail vdd pmos_slvt l=20n nfin=16 $ weak inversion for headroom at 0.45 V
+Nbin2 dump dump btail vdd pmos_slvt l=20n nfin=16 $ matches Nbin1
+Nbld1 bmir bmir vss vss nmos_lvt l=40n nfin=4 $ mirror load
+Nbld2 dump bmir vss vss nmos_lvt l=40n nfin=4 $ mirror load
+Cdump dump vss {0.2p*cscale}
+
+* wire load
+Cw_up up vss {0.15f*wscale}
+Cw_upb upb vss {0.15f*wscale}
+Cw_dn dn vss {0.15f*wscale}
+Cw_dnb dnb vss {0.15f*wscale}
+Cw_iref iref vss {0.15f*wscale}
+Cw_vctrl vctrl vss {0.15f*wscale}
+Cw_usrc usrc vss {0.15f*wscale}
+Cw_dsrc dsrc vss {0.15f*wscale}
+Cw_vbn vbn vss {0.15f*wscale}
+Cw_dump dump vss {0.15f*wscale}
+Cw_rps rps vss {0.15f*wscale}
+Cw_rep rep vss {0.15f*wscale}
+Cw_rns rns vss {0.15f*wscale}
+Cw_rtail rtail vss {0.15f*wscale}
+Cw_rmir rmir vss {0.15f*wscale}
+Cw_btail btail vss {0.15f*wscale}
+Cw_bmir bmir vss {0.15f*wscale}
+.ends cp

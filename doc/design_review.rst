@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was broken on paper before any circuit was drawn, and the faults found are kept here with
+the test or run that covers each one and where it stands now. R1 to R10 come from the first review
+of the plan. C1 to C3 come from a second reading of the plan and the specification, which simulated
+nothing; we ran the shortest simulation that shows each of them.
+
+Status words: *covered* means the named run exists and passes, *open* means the run exists and the
+case is not met yet, *not built* means the part or bench is not written yet and the case is on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and status
+   * - R1
+     - A strike leaves 50 mV on C2. A 0.35 ns blanking tail and a 0.25 ns amplifier delay cost
+       8 to 10 ps before any pull conducts, and a strong pull overshoots past the opposite threshold.
+       The ratio lands near 0.3 against 0.25.
+     - high
+     - Blanking tail of about 0.1 ns, amplifiers that decide within 0.1 ns, a pull driven in
+       proportion to the error, and hysteresis that is present only while a pull acts.
+     - Loop bench strike runs at tt (loop.strike_ratio). STATUS_R1
+   * - R2
+     - With the zero at w_c/4.5 the 100 ps step is still outside 5 ps at cycle 43.
+     - high
+     - Zero near w_c/3 with C1 = 20 C2, and a 64-cycle lock run.
+     - loop.lock_cycles in the lock run. STATUS_R2
+   * - R3
+     - A loop deck preset from two ring points starts a few mV off lock, and the strike figures
+       would measure the preset transient.
+     - high
+     - Lock point found on the ring and divider at the loop's time step, and every strike figure
+       taken as the difference of a strike run and a strike-free twin from the same start.
+     - Loop bench twin and strike runs. A zero-charge strike reads zero in the measurement tests
+       (meas/test_measure.cpp). STATUS_R3
+   * - R4
+     - The band search decides at mid-window, flags reachable ratios as unreachable at the range
+       ends, and can end a band off.
+     - high
+     - vref at 0.20, 0.325 or 0.45 V for the end-band checks, 64-cycle windows and a final
+       comparison of the two neighbouring bands.
+     - Logic bench and model cold start. Not built (bias gives the three vref levels).
+   * - R5
+     - Amplifier offset of about 10 mV swamps the 5 mV threshold.
+     - high
+     - A 6-bit offset trim per amplifier, set with vctrl = vc1 by successive approximation, then
+       5 codes added.
+     - The loop bench runs the trim before every loop run. Mismatch bench not built.
+   * - R6
+     - Loop decks of 500 devices at 1 ps steps push CI past an hour.
+     - high
+     - Deck under 400 devices, time step chosen once from a recorded 1 ps and 2.5 ps comparison,
+       faults aimed at block benches.
+     - Device count and step comparison in doc/runs.md. STATUS_R6
+   * - R7
+     - arm never returns after a short burst of missed cycles, and a mode change while armed fires
+       a pull against the cal switch.
+     - medium
+     - arm follows a hold-off count that any miss restarts, and falls before any mode change.
+     - Logic bench. Not built.
+   * - R8
+     - Fire pulses shorter than a reference cycle are lost by the synchroniser.
+     - medium
+     - Each fire sets a flag asynchronously, which is then synchronised and counted.
+     - Logic bench. Not built.
+   * - R9
+     - Steps and acquisition drive vctrl outside the characterised window.
+     - medium
+     - Pump and ring tables from 0 V to vdd, and a model that stops outside its tables.
+     - Model bench and the half-period transistor step. Not built.
+   * - R10
+     - The start point's C1/C2 is 19.25.
+     - low
+     - C1 = 4.5 pF and C2 = 0.22 pF (ratio 20.5).
+     - analog/lpf.sp; the model bench will print the ratio read from the netlist. Covered by the
+       netlist values.
+   * - C1
+     - An armed loop takes a 19 ps phase step that stays inside a 20 ps window. The pump puts
+       0.95 fC on C2, about 5 mV with C2 20 % low, and the compensator fires.
+     - high
+     - STATUS_C1_FIX
+     - STATUS_C1
+   * - C2
+     - Hysteresis that is present during the offset trim lets the search end about 4 mV high.
+     - high
+     - Hysteresis only while a pull acts, so the amplifiers have none during the trim.
+     - STATUS_C2
+   * - C3
+     - Strike rows pass at mid-window while the compensator is too slow at 0.20 V or 0.45 V.
+     - medium
+     - STATUS_C3_FIX
+     - STATUS_C3

@@ -1,0 +1,111 @@
+// Loop bench measurements on ngspice waveforms
+#pragma once
+
+#include <cstddef>
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "waveform.h"
+
+namespace meas {
+
+// Largest difference allowed between a strike run and its twin before the strike
+constexpr double twin_match = 1e-12;
+
+// How far a power window may reach past the ends of the run
+constexpr double window_slack = 1e-12;
+
+enum class Slope { rising, falling };
+
+// Crossings of level, interpolated between samples. After an edge the signal must go back
+// past level by more than band (below level - band for rising edges) before the next one counts.
+std::vector<double> edges(const std::vector<double>& time, const std::vector<double>& value,
+                          double level, double band, Slope slope);
+std::vector<double> edges(const Waveform& wave, const std::string& name, double level, double band,
+                          Slope slope);
+
+struct Cycle {
+    double ref = 0.0;
+    double error = 0.0;
+    bool missing = false;
+};
+
+// One cycle for every reference edge at or after start, with error = t(fb) - t(ref) of the
+// nearest feedback edge. A cycle with no feedback edge within half a period is missing, and
+// a cycle that the data end before it can be judged is left out.
+std::vector<Cycle> phase_errors(const std::vector<double>& ref, const std::vector<double>& fb,
+                                double period, double start, double end);
+
+bool inside(const Cycle& cycle, double tol);
+
+// Cycles before the error stays inside tol to the end of the run
+std::size_t settling_cycles(const std::vector<Cycle>& cycles, double tol);
+
+struct EdgeShift {
+    std::vector<double> time;
+    std::vector<double> shift;
+    double peak = 0.0;
+};
+
+// Strike run minus twin, edges matched by index. The peak is taken over twin edges at or
+// after strike_time, and the runs must agree within twin_match before it.
+EdgeShift edge_shift(const std::vector<double>& twin, const std::vector<double>& strike,
+                     double strike_time);
+
+// Strike run minus twin, cycle by cycle, with the same check before strike_time
+std::vector<Cycle> phase_error_shift(const std::vector<Cycle>& twin, const std::vector<Cycle>& strike,
+                                     double strike_time);
+
+// Cycles after the strike's reference cycle before the shift stays inside tol
+std::size_t return_cycles(const std::vector<Cycle>& shift, double strike_time, double period,
+                          double tol);
+
+// Time average of -vdd * i over [from, to], in mW
+double average_power_mw(const std::vector<double>& time, const std::vector<double>& current,
+                        double vdd, double from, double to);
+
+struct LoopProbe {
+    std::string ref;
+    std::string fb;
+    std::string clk;
+    std::string fire_p;
+    std::string fire_n;
+    double level = 0.35;
+    double band = 0.05;
+    double period = 4e-9;
+    double start = 0.0;
+};
+
+struct StrikeRuns {
+    const Waveform& twin;
+    const Waveform& armed_pos;
+    const Waveform& held_pos;
+    const Waveform& armed_neg;
+    const Waveform& held_neg;
+};
+
+struct StrikeFigures {
+    double peak_armed_pos = 0.0;
+    double peak_held_pos = 0.0;
+    double peak_armed_neg = 0.0;
+    double peak_held_neg = 0.0;
+    double ratio_pos = 0.0;
+    double ratio_neg = 0.0;
+    double ratio = 0.0;
+    std::size_t return_pos = 0;
+    std::size_t return_neg = 0;
+    std::size_t return_held_pos = 0;
+    std::size_t return_held_neg = 0;
+    std::size_t return_worst = 0;
+    std::size_t quiet_fires = 0;
+};
+
+StrikeFigures strike_figures(const StrikeRuns& runs, const LoopProbe& probe, double strike_time,
+                             double tol);
+
+// The loopmeas command line. Prints name = value lines on out only when the whole command
+// succeeds, and returns non-zero after writing the reason to err.
+int run_loopmeas(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
+
+}  // namespace meas

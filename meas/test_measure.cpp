@@ -1,0 +1,923 @@
+// Known-answer tests for waveform reading, loop measurements and the loopmeas command line
+#include <dirent.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "measure.h"
+
+using namespace meas;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+constexpr double vdd = 0.7;
+constexpr double level = 0.35;
+constexpr double band = 0.05;
+constexpr double ramp = 20 * ps;
+constexpr double step = 5 * ps;
+
+// Scratch folder
+
+std::string folder;
+
+std::string path_of(const std::string& name)
+{
+    return folder + "/" + name;
+}
+
+std::string write_text(const std::string& name, const std::string& text)
+{
+    const std::string path = path_of(name);
+    std::ofstream file(path);
+    file << text;
+    return path;
+}
+
+void remove_folder()
+{
+    if (folder.empty())
+        return;
+    if (DIR* dir = opendir(folder.c_str())) {
+        while (dirent* entry = readdir(dir)) {
+            const std::string name = entry->d_name;
+            if (name != "." && name != "..")
+                std::remove(path_of(name).c_str());
+        }
+        closedir(dir);
+    }
+    rmdir(folder.c_str());
+}
+
+// Piecewise-linear signals
+
+struct Pwl {
+    std::vector<double> t;
+    std::vector<double> v;
+
+    void add(double time, double value)
+    {
+        t.push_back(time);
+        v.push_back(value);
+    }
+
+    double at(double x) const
+    {
+        if (x <= t.front())
+            return v.front();
+        if (x >= t.back())
+            return v.back();
+        const std::size_t i = std::upper_bound(t.begin(), t.end(), x) - t.begin();
+        const double fraction = (x - t[i - 1]) / (t[i] - t[i - 1]);
+        return v[i - 1] + fraction * (v[i] - v[i - 1]);
+    }
+};
+
+// Pulses from 0 to vdd whose rising edges cross mid-supply at the given times
+Pwl pulses(const std::vector<double>& rises, double width)
+{
+    Pwl wave;
+    wave.add(-1.0, 0.0);
+    for (double rise : rises) {
+        wave.add(rise - 0.5 * ramp, 0.0);
+        wave.add(rise + 0.5 * ramp, vdd);
+        wave.add(rise + width - 0.5 * ramp, vdd);
+        wave.add(rise + width + 0.5 * ramp, 0.0);
+    }
+    return wave;
+}
+
+std::vector<double> grid(double end)
+{
+    std::vector<double> time;
+    const long count = std::lround(end / step);
+    for (long k = 0; k <= count; ++k)
+        time.push_back(k * step);
+    return time;
+}
+
+// Written the way ngspice writes wrdata with wr_singlescale and wr_vecnames
+std::string write_wave(const std::string& name, const std::vector<std::string>& names,
+                       const std::vector<double>& time, const std::vector<std::vector<double>>& columns)
+{
+    std::ostringstream text;
+    text << " " << std::string("time") + std::string(12, ' ');
+    for (const std::string& column : names)
+        text << "    " << column << std::string(column.size() < 12 ? 12 - column.size() : 1, ' ');
+    text << "\n";
+    char field[32];
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        std::snprintf(field, sizeof field, "% .8e ", time[i]);
+        text << field;
+        for (const std::vector<double>& column : columns) {
+            std::snprintf(field, sizeof field, " % .8e ", column[i]);
+            text << field;
+        }
+        text << "\n";
+    }
+    return write_text(name, text.str());
+}
+
+std::string write_signals(const std::string& name, const std::vector<std::string>& names,
+                          const std::vector<Pwl>& signals, double end)
+{
+    const std::vector<double> time = grid(end);
+    std::vector<std::vector<double>> columns;
+    for (const Pwl& signal : signals) {
+        columns.emplace_back();
+        for (double t : time)
+            columns.back().push_back(signal.at(t));
+    }
+    return write_wave(name, names, time, columns);
+}
+
+std::vector<double> every(double first, double period, int count)
+{
+    std::vector<double> times;
+    for (int k = 0; k < count; ++k)
+        times.push_back(first + k * period);
+    return times;
+}
+
+// Case runner
+
+int passed = 0;
+int failed = 0;
+
+void run_case(const std::string& name, const std::function<std::string()>& body)
+{
+    std::string detail;
+    try {
+        detail = body();
+    } catch (const std::exception& error) {
+        detail = std::string("unexpected error: ") + error.what();
+    }
+    if (detail.empty()) {
+        ++passed;
+        std::cout << "ok " << name << "\n";
+    } else {
+        ++failed;
+        std::cout << "FAIL " << name << ": " << detail << "\n";
+    }
+}
+
+std::string expect_error(const std::function<void()>& body, const std::string& fragment)
+{
+    try {
+        body();
+    } catch (const MeasureError& error) {
+        const std::string message = error.what();
+        if (message.find(fragment) == std::string::npos)
+            return "error '" + message + "' does not mention '" + fragment + "'";
+        return "";
+    }
+    return "no error, expected one about '" + fragment + "'";
+}
+
+std::string expect_near(const std::string& what, double value, double expected, double tol)
+{
+    if (std::fabs(value - expected) <= tol)
+        return "";
+    std::ostringstream text;
+    text.precision(12);
+    text << what << " = " << value << ", expected " << expected << " within " << tol;
+    return text.str();
+}
+
+std::string expect_count(const std::string& what, std::size_t value, std::size_t expected)
+{
+    if (value == expected)
+        return "";
+    return what + " = " + std::to_string(value) + ", expected " + std::to_string(expected);
+}
+
+// First failure of a list of checks
+std::string first(const std::vector<std::string>& checks)
+{
+    for (const std::string& check : checks)
+        if (!check.empty())
+            return check;
+    return "";
+}
+
+std::string load_error(const std::string& name, const std::string& text, const std::string& fragment)
+{
+    const std::string path = write_text(name, text);
+    return expect_error([&] { Waveform::load(path); }, fragment);
+}
+
+// Loop runs
+
+constexpr double ref_period = 4 * ns;
+
+// Reference at 4 ns and feedback with a given error in every cycle
+std::string write_loop(const std::string& name, const std::vector<double>& errors, double first_edge,
+                       double end)
+{
+    const std::vector<double> ref = every(first_edge, ref_period, static_cast<int>(errors.size()));
+    std::vector<double> fb;
+    for (std::size_t k = 0; k < ref.size(); ++k)
+        fb.push_back(ref[k] + errors[k]);
+    return write_signals(name, {"v(ref)", "v(fb)"}, {pulses(ref, 2 * ns), pulses(fb, 2 * ns)}, end);
+}
+
+struct Command {
+    int status;
+    std::string out;
+    std::string err;
+};
+
+Command loopmeas(const std::vector<std::string>& args)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    const int status = run_loopmeas(args, out, err);
+    return {status, out.str(), err.str()};
+}
+
+std::string expect_fails(const std::vector<std::string>& args, const std::string& fragment)
+{
+    const Command result = loopmeas(args);
+    if (result.status == 0)
+        return "exit status 0 for a bad command";
+    if (!result.out.empty())
+        return "figures printed by a failing command: " + result.out;
+    if (result.err.find(fragment) == std::string::npos)
+        return "stderr '" + result.err + "' does not mention '" + fragment + "'";
+    return "";
+}
+
+// Value of a name = value line
+bool figure(const std::string& out, const std::string& name, double& value)
+{
+    std::istringstream lines(out);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.compare(0, name.size() + 3, name + " = ") == 0) {
+            value = std::stod(line.substr(name.size() + 3));
+            return true;
+        }
+    return false;
+}
+
+std::string expect_figure(const std::string& out, const std::string& name, double expected, double tol)
+{
+    double value = 0.0;
+    if (!figure(out, name, value))
+        return "no line for " + name + " in: " + out;
+    return expect_near(name, value, expected, tol);
+}
+
+// Strike runs
+//
+// The reference period is shortened to 1 ns with clk_out at 250 ps to keep the files small.
+// The twin carries its own preset transient on fb and clk_out, so any figure that is not
+// taken against the twin comes out wrong.
+
+constexpr double strike_period = 1 * ns;
+constexpr double clk_period = 250 * ps;
+constexpr int strike_cycles = 24;
+constexpr int strike_cycle = 8;
+constexpr double strike_first = 0.25 * ns;
+constexpr double strike_time = strike_first + strike_cycle * strike_period;
+constexpr double strike_end = strike_cycles * strike_period;
+
+struct StrikeRun {
+    double peak = 0.0;
+    double decay_first = 0.0;
+    double decay_ratio = 0.0;
+    double clk_before = 0.0;
+    double error_before = 0.0;
+    std::vector<double> fire_p;
+    std::vector<double> fire_n;
+};
+
+std::string write_strike(const std::string& name, const StrikeRun& run)
+{
+    std::vector<double> ref = every(strike_first, strike_period, strike_cycles);
+    std::vector<double> fb;
+    for (int k = 0; k < strike_cycles; ++k) {
+        double error = 3 * ps * std::pow(0.9, k);
+        const int after = k - strike_cycle;
+        if (after >= 1)
+            error += run.decay_first * std::pow(run.decay_ratio, after - 1);
+        if (k == 3)
+            error += run.error_before;
+        fb.push_back(ref[k] + error);
+    }
+
+    std::vector<double> clk;
+    int first_after = -1;
+    const int clk_count = static_cast<int>(strike_end / clk_period) - 1;
+    for (int m = 0; m < clk_count; ++m) {
+        const double twin_edge = 0.1 * ns + m * clk_period + 2 * ps * std::sin(0.3 * m);
+        double edge = twin_edge;
+        if (twin_edge >= strike_time && first_after < 0)
+            first_after = m;
+        if (first_after >= 0) {
+            const int j = m - first_after;
+            const double shape = j < 4 ? (j + 1) / 4.0 : std::pow(0.9, j - 3);
+            edge += run.peak * shape;
+        }
+        if (m == 5)
+            edge += run.clk_before;
+        clk.push_back(edge);
+    }
+
+    return write_signals(name, {"v(ref)", "v(fb)", "v(clk_out)", "v(fire_p)", "v(fire_n)"},
+                         {pulses(ref, 0.5 * ns), pulses(fb, 0.5 * ns), pulses(clk, 0.5 * clk_period),
+                          pulses(run.fire_p, 100 * ps), pulses(run.fire_n, 100 * ps)},
+                         strike_end);
+}
+
+LoopProbe strike_probe()
+{
+    LoopProbe probe;
+    probe.ref = "v(ref)";
+    probe.fb = "v(fb)";
+    probe.clk = "v(clk_out)";
+    probe.fire_p = "v(fire_p)";
+    probe.fire_n = "v(fire_n)";
+    probe.level = level;
+    probe.band = band;
+    probe.period = strike_period;
+    probe.start = 0.0;
+    return probe;
+}
+
+struct StrikeSet {
+    std::string twin;
+    std::string armed_pos;
+    std::string held_pos;
+    std::string armed_neg;
+    std::string held_neg;
+};
+
+// Twin with one fire, armed runs with one fire before and one after the strike each
+StrikeSet write_strike_set(const std::string& prefix, double armed_pos_peak, double armed_pos_decay,
+                           double armed_neg_peak, double armed_neg_decay)
+{
+    StrikeRun twin;
+    twin.fire_p = {15 * ns};
+
+    StrikeRun armed_pos;
+    armed_pos.peak = armed_pos_peak;
+    armed_pos.decay_first = 10 * ps;
+    armed_pos.decay_ratio = armed_pos_decay;
+    armed_pos.fire_n = {4 * ns};
+    armed_pos.fire_p = {9 * ns};
+
+    StrikeRun held_pos;
+    held_pos.peak = 32 * ps;
+    held_pos.decay_first = 30 * ps;
+    held_pos.decay_ratio = 0.8;
+    held_pos.fire_p = {3 * ns};
+
+    StrikeRun armed_neg;
+    armed_neg.peak = armed_neg_peak;
+    armed_neg.decay_first = -12 * ps;
+    armed_neg.decay_ratio = armed_neg_decay;
+    armed_neg.fire_p = {12 * ns};
+    armed_neg.fire_n = {2 * ns};
+
+    StrikeRun held_neg;
+    held_neg.peak = -30 * ps;
+    held_neg.decay_first = -30 * ps;
+    held_neg.decay_ratio = 0.7;
+
+    return {write_strike(prefix + "_twin.txt", twin), write_strike(prefix + "_armed_pos.txt", armed_pos),
+            write_strike(prefix + "_held_pos.txt", held_pos),
+            write_strike(prefix + "_armed_neg.txt", armed_neg),
+            write_strike(prefix + "_held_neg.txt", held_neg)};
+}
+
+StrikeFigures figures_of(const StrikeSet& set)
+{
+    const Waveform twin = Waveform::load(set.twin);
+    const Waveform armed_pos = Waveform::load(set.armed_pos);
+    const Waveform held_pos = Waveform::load(set.held_pos);
+    const Waveform armed_neg = Waveform::load(set.armed_neg);
+    const Waveform held_neg = Waveform::load(set.held_neg);
+    return strike_figures({twin, armed_pos, held_pos, armed_neg, held_neg}, strike_probe(), strike_time,
+                          2 * ps);
+}
+
+std::vector<std::string> strike_args(const StrikeSet& set)
+{
+    return {"strike",        "--twin",      set.twin,      "--armed-pos", set.armed_pos,
+            "--held-pos",    set.held_pos,  "--armed-neg", set.armed_neg, "--held-neg",
+            set.held_neg,    "--ref",       "v(ref)",      "--fb",        "v(fb)",
+            "--clk",         "v(clk_out)",  "--fire-p",    "v(fire_p)",   "--fire-n",
+            "v(fire_n)",     "--level",     "0.35",        "--period",    "1e-9",
+            "--start",       "0",           "--strike-time", "8.25e-9"};
+}
+
+}  // namespace
+
+int main()
+{
+    char pattern[] = "/tmp/test_measure.XXXXXX";
+    if (!mkdtemp(pattern)) {
+        std::cout << "FAIL setup: cannot make a temporary folder\n0 passed, 1 failed\n";
+        return 1;
+    }
+    folder = pattern;
+
+    // Waveform files
+
+    run_case("read_ngspice_format", [] {
+        const std::string path = write_text(
+            "ngspice.txt",
+            " time            v(a)            v(b)            i(v1)          \n"
+            " 0.00000000e+00  0.00000000e+00  0.00000000e+00  0.00000000e+00 \n"
+            " 1.00000000e-13  0.00000000e+00  0.00000000e+00  0.00000000e+00 \n"
+            " 1.01000000e-10  3.50000000e-02  3.46534653e-04 -3.46534653e-05 \n");
+        const Waveform wave = Waveform::load(path);
+        if (wave.names() != std::vector<std::string>{"time", "v(a)", "v(b)", "i(v1)"})
+            return std::string("wrong vector names");
+        return first({expect_count("rows", wave.rows(), 3),
+                      expect_near("time[2]", wave.time()[2], 1.01e-10, 1e-22),
+                      expect_near("v(a)[2]", wave.column("v(a)")[2], 0.035, 1e-12),
+                      expect_near("i(v1)[2]", wave.column("i(v1)")[2], -3.46534653e-05, 1e-15)});
+    });
+
+    run_case("read_missing_file", [] {
+        return expect_error([] { Waveform::load(path_of("absent.txt")); }, "cannot open");
+    });
+
+    run_case("read_empty_file", [] {
+        return first({load_error("empty.txt", "", "empty"), load_error("blank.txt", " \n\n  \n", "empty")});
+    });
+
+    run_case("read_header_only", [] { return load_error("header.txt", " time v(a)\n", "no data rows"); });
+
+    run_case("read_missing_column", [] {
+        const std::string path = write_text("column.txt", " time v(a)\n 0 0\n 1e-12 0.1\n");
+        const Waveform wave = Waveform::load(path);
+        return expect_error([&] { wave.column("v(b)"); }, "no vector 'v(b)'");
+    });
+
+    run_case("read_short_row", [] {
+        return load_error("short.txt", " time v(a) v(b)\n 0 0 0\n 1e-12 0.1\n 2e-12 0.2 0.3\n",
+                          ":3: expected 3 fields, found 2");
+    });
+
+    run_case("read_long_row", [] {
+        return load_error("long.txt", " time v(a)\n 0 0\n 1e-12 0.1 0.2\n", ":3: expected 2 fields, found 3");
+    });
+
+    run_case("read_not_a_number", [] {
+        return first({load_error("garbled.txt", " time v(a)\n 0 0\n 1e-12 0.1x\n", "'0.1x'"),
+                      load_error("nan.txt", " time v(a)\n 0 0\n 1e-12 nan\n", "not a finite number")});
+    });
+
+    run_case("read_decreasing_time", [] {
+        return first({load_error("backward.txt", " time v(a)\n 0 0\n 2e-12 0.1\n 1e-12 0.2\n",
+                                 ":4: time 1e-12 does not increase"),
+                      load_error("repeat.txt", " time v(a)\n 0 0\n 1e-12 0.1\n 1e-12 0.2\n",
+                                 "does not increase on the previous row's 1e-12 (set numdgt=15")});
+    });
+
+    run_case("read_without_wr_options", [] {
+        return first({load_error("novecnames.txt", " 0 0\n 1e-12 0.1\n", "wr_vecnames"),
+                      load_error("nosinglescale.txt", " time v(a) time v(b)\n 0 0 0 0\n", "wr_singlescale")});
+    });
+
+    // Edges
+
+    run_case("edges_square_wave", [] {
+        const std::vector<double> rises = every(1 * ns, ref_period, 5);
+        const std::string path = write_signals("square.txt", {"v(ref)"}, {pulses(rises, 1.5 * ns)}, 21 * ns);
+        const Waveform wave = Waveform::load(path);
+        const std::vector<double> up = edges(wave, "v(ref)", level, band, Slope::rising);
+        const std::vector<double> down = edges(wave, "v(ref)", level, band, Slope::falling);
+        if (up.size() != 5 || down.size() != 5)
+            return "found " + std::to_string(up.size()) + " rising and " + std::to_string(down.size()) +
+                   " falling edges, expected 5 of each";
+        for (std::size_t k = 0; k < 5; ++k) {
+            const std::string check =
+                first({expect_near("rising edge " + std::to_string(k), up[k], rises[k], 0.05 * ps),
+                       expect_near("falling edge " + std::to_string(k), down[k], rises[k] + 1.5 * ns, 0.05 * ps)});
+            if (!check.empty())
+                return check;
+        }
+        return std::string();
+    });
+
+    run_case("edges_hysteresis", [] {
+        // A dip to 0.32 V stays inside the band, a drop to 0.2 V does not
+        Pwl wave;
+        wave.add(0.0, 0.7);
+        wave.add(1 * ns, 0.7);
+        wave.add(1.1 * ns, 0.0);
+        wave.add(2 * ns, 0.0);
+        wave.add(2.1 * ns, 0.7);
+        wave.add(3 * ns, 0.7);
+        wave.add(3.1 * ns, 0.32);
+        wave.add(3.2 * ns, 0.7);
+        wave.add(4 * ns, 0.7);
+        wave.add(4.1 * ns, 0.2);
+        wave.add(4.2 * ns, 0.7);
+        wave.add(5 * ns, 0.7);
+        const std::vector<double> with_band = edges(wave.t, wave.v, level, band, Slope::rising);
+        const std::vector<double> without = edges(wave.t, wave.v, level, 0.0, Slope::rising);
+        return first({expect_count("edges with band", with_band.size(), 2),
+                      expect_count("edges without band", without.size(), 3),
+                      with_band.size() == 2 ? expect_near("second edge", with_band[1], 4.13 * ns, 1e-18)
+                                            : std::string()});
+    });
+
+    // Phase error
+
+    run_case("phase_fb_late", [] {
+        const Waveform wave = Waveform::load(write_loop("late.txt", std::vector<double>(10, 37.5 * ps), 1 * ns, 41 * ns));
+        const std::vector<Cycle> cycles =
+            phase_errors(edges(wave, "v(ref)", level, band, Slope::rising),
+                         edges(wave, "v(fb)", level, band, Slope::rising), ref_period, 0.0, wave.end_time());
+        if (cycles.size() != 10)
+            return "judged " + std::to_string(cycles.size()) + " cycles, expected 10";
+        for (const Cycle& cycle : cycles)
+            if (cycle.missing || std::fabs(cycle.error - 37.5 * ps) > 0.05 * ps)
+                return expect_near("error", cycle.error, 37.5 * ps, 0.05 * ps) + (cycle.missing ? " (missing)" : "");
+        return std::string();
+    });
+
+    run_case("phase_fb_early", [] {
+        const Waveform wave = Waveform::load(write_loop("early.txt", std::vector<double>(10, -22.25 * ps), 1 * ns, 41 * ns));
+        const std::vector<Cycle> cycles =
+            phase_errors(edges(wave, "v(ref)", level, band, Slope::rising),
+                         edges(wave, "v(fb)", level, band, Slope::rising), ref_period, 0.0, wave.end_time());
+        for (const Cycle& cycle : cycles)
+            if (cycle.missing || std::fabs(cycle.error + 22.25 * ps) > 0.05 * ps)
+                return expect_near("error", cycle.error, -22.25 * ps, 0.05 * ps);
+        return expect_count("cycles", cycles.size(), 10);
+    });
+
+    run_case("phase_ignores_falling_fb", [] {
+        // fb falls 10 ps after ref rises, and rises 1.19 ns before it
+        const std::vector<double> ref = every(1.5 * ns, ref_period, 8);
+        std::vector<double> fb;
+        for (double edge : ref)
+            fb.push_back(edge + 10 * ps - 1.2 * ns);
+        const std::string path = write_signals("inverted.txt", {"v(ref)", "v(fb)"},
+                                               {pulses(ref, 2 * ns), pulses(fb, 1.2 * ns)}, 34 * ns);
+        const Waveform wave = Waveform::load(path);
+        const std::vector<Cycle> cycles =
+            phase_errors(edges(wave, "v(ref)", level, band, Slope::rising),
+                         edges(wave, "v(fb)", level, band, Slope::rising), ref_period, 0.0, wave.end_time());
+        for (const Cycle& cycle : cycles)
+            if (cycle.missing || std::fabs(cycle.error + 1190 * ps) > 0.05 * ps)
+                return expect_near("error", cycle.error, -1190 * ps, 0.05 * ps);
+        return expect_count("cycles", cycles.size(), 8);
+    });
+
+    run_case("phase_missing_edge", [] {
+        std::vector<double> ref = every(1 * ns, ref_period, 10);
+        std::vector<double> fb = ref;
+        fb.erase(fb.begin() + 6);
+        std::vector<Cycle> cycles = phase_errors(ref, fb, ref_period, 0.0, 50 * ns);
+        if (cycles.size() != 10 || !cycles[6].missing)
+            return std::string("cycle 6 was not read as missing");
+        const std::string middle = expect_count("settling with a missing cycle", settling_cycles(cycles, 1 * ps), 7);
+
+        fb.pop_back();
+        cycles = phase_errors(ref, fb, ref_period, 0.0, 50 * ns);
+        return first({middle, expect_count("settling with the last cycle missing", settling_cycles(cycles, 1 * ps), 10)});
+    });
+
+    run_case("phase_end_of_run", [] {
+        // The run ends 1 ns after the last reference edge, short of half a period
+        const std::vector<double> ref = every(1 * ns, ref_period, 10);
+        const double end = ref.back() + 1 * ns;
+        const std::vector<double> fb_lost(ref.begin(), ref.end() - 1);
+        std::vector<double> fb_late = ref;
+        fb_late.back() += 0.5 * ns;
+        std::vector<double> fb_past = ref;
+        fb_past.back() += 1.5 * ns;
+        std::vector<double> fb_early = ref;
+        fb_early.back() -= 1.5 * ns;
+
+        const std::vector<Cycle> lost = phase_errors(ref, fb_lost, ref_period, 0.0, end);
+        const std::vector<Cycle> late = phase_errors(ref, fb_late, ref_period, 0.0, end);
+        const std::vector<Cycle> past = phase_errors(ref, fb_past, ref_period, 0.0, end);
+        const std::vector<Cycle> early = phase_errors(ref, fb_early, ref_period, 0.0, end);
+        for (const std::vector<Cycle>* cycles : {&lost, &late, &past, &early})
+            for (const Cycle& cycle : *cycles)
+                if (cycle.missing)
+                    return std::string("a cycle was read as missing");
+        return first({expect_count("cycles with the last fb lost", lost.size(), 9),
+                      expect_count("cycles with the last fb 0.5 ns late", late.size(), 10),
+                      late.size() == 10 ? expect_near("last error", late.back().error, 0.5 * ns, 1e-18) : "",
+                      expect_count("cycles with the last fb past the end", past.size(), 9),
+                      expect_count("cycles with the last fb 1.5 ns early", early.size(), 9)});
+    });
+
+    run_case("phase_start_time", [] {
+        const std::vector<double> ref = every(1 * ns, ref_period, 10);
+        const std::vector<Cycle> cycles = phase_errors(ref, ref, ref_period, 9 * ns, 50 * ns);
+        return first({expect_count("cycles", cycles.size(), 8),
+                      cycles.empty() ? "no cycles" : expect_near("first cycle", cycles[0].ref, 9 * ns, 1e-18)});
+    });
+
+    // Settling
+
+    run_case("settling_decay", [] {
+        // 100 ps * 0.8^k drops to 2 ps or less at k = 18, once with alternating sign
+        std::vector<double> decay;
+        std::vector<double> ringing;
+        for (int k = 0; k < 40; ++k) {
+            decay.push_back(100 * ps * std::pow(0.8, k));
+            ringing.push_back(100 * ps * std::pow(-0.8, k));
+        }
+        std::string checks;
+        for (const auto& [name, errors] : {std::make_pair("decay.txt", decay), std::make_pair("ringing.txt", ringing)}) {
+            const Waveform wave = Waveform::load(write_loop(name, errors, 1 * ns, 162 * ns));
+            const std::vector<Cycle> cycles =
+                phase_errors(edges(wave, "v(ref)", level, band, Slope::rising),
+                             edges(wave, "v(fb)", level, band, Slope::rising), ref_period, 0.0, wave.end_time());
+            const std::string check = expect_count(std::string(name) + " settling", settling_cycles(cycles, 2 * ps), 18);
+            if (!check.empty())
+                return check;
+        }
+        return std::string();
+    });
+
+    run_case("settling_bounds", [] {
+        std::vector<Cycle> cycles(12);
+        for (Cycle& cycle : cycles)
+            cycle.error = 0.5 * ps;
+        const std::string all_inside = expect_count("all inside", settling_cycles(cycles, 2 * ps), 0);
+        cycles.back().error = -3 * ps;
+        return first({all_inside, expect_count("last outside", settling_cycles(cycles, 2 * ps), 12),
+                      expect_error([] { settling_cycles({}, 2 * ps); }, "no reference cycles")});
+    });
+
+    // Strike against twin
+
+    run_case("shift_peak", [] {
+        const std::vector<double> twin = every(0.1 * ns, clk_period, 40);
+        std::vector<double> strike = twin;
+        strike[20] -= 7 * ps;
+        strike[21] += 4 * ps;
+        strike[5] += 0.6 * ps;
+        const EdgeShift shift = edge_shift(twin, strike, 4 * ns);
+        return first({expect_near("peak", shift.peak, 7 * ps, 1e-18),
+                      expect_near("shift 20", shift.shift[20], -7 * ps, 1e-18),
+                      expect_near("shift 21", shift.shift[21], 4 * ps, 1e-18)});
+    });
+
+    run_case("shift_disagrees_before_strike", [] {
+        const std::vector<double> twin = every(0.1 * ns, clk_period, 40);
+        std::vector<double> strike = twin;
+        strike[5] += 1.5 * ps;
+        std::vector<double> short_run(twin.begin(), twin.end() - 2);
+        return first({expect_error([&] { edge_shift(twin, strike, 4 * ns); }, "did not start from the same point"),
+                      expect_error([&] { edge_shift(twin, short_run, 4 * ns); }, "edge counts")});
+    });
+
+    run_case("strike_positive_worse", [] {
+        const StrikeSet set = write_strike_set("a", 8 * ps, 0.8, -3 * ps, 0.6);
+        const StrikeFigures figures = figures_of(set);
+        return first({expect_near("peak armed pos", figures.peak_armed_pos, 8 * ps, 0.05 * ps),
+                      expect_near("peak held pos", figures.peak_held_pos, 32 * ps, 0.05 * ps),
+                      expect_near("peak armed neg", figures.peak_armed_neg, 3 * ps, 0.05 * ps),
+                      expect_near("peak held neg", figures.peak_held_neg, 30 * ps, 0.05 * ps),
+                      expect_near("ratio pos", figures.ratio_pos, 0.25, 0.002),
+                      expect_near("ratio neg", figures.ratio_neg, 0.1, 0.002),
+                      expect_near("ratio", figures.ratio, figures.ratio_pos, 0.0),
+                      expect_count("return pos", figures.return_pos, 8),
+                      expect_count("return neg", figures.return_neg, 4),
+                      expect_count("return held pos", figures.return_held_pos, 13),
+                      expect_count("return held neg", figures.return_held_neg, 8),
+                      expect_count("return", figures.return_worst, 8),
+                      expect_count("quiet fires", figures.quiet_fires, 3)});
+    });
+
+    run_case("strike_negative_worse", [] {
+        const StrikeSet set = write_strike_set("b", 4 * ps, 0.5, -9 * ps, 0.6);
+        const StrikeFigures figures = figures_of(set);
+        return first({expect_near("ratio pos", figures.ratio_pos, 0.125, 0.002),
+                      expect_near("ratio neg", figures.ratio_neg, 0.3, 0.002),
+                      expect_near("ratio", figures.ratio, figures.ratio_neg, 0.0),
+                      expect_count("return pos", figures.return_pos, 3),
+                      expect_count("return neg", figures.return_neg, 4),
+                      expect_count("return", figures.return_worst, 4)});
+    });
+
+    run_case("strike_zero_charge", [] {
+        const StrikeSet base = write_strike_set("z", 8 * ps, 0.8, -3 * ps, 0.6);
+        StrikeSet set = base;
+        std::ifstream original(base.twin);
+        std::ostringstream copy;
+        copy << original.rdbuf();
+        set.armed_pos = write_text("z_copy.txt", copy.str());
+        const StrikeFigures figures = figures_of(set);
+
+        const Waveform twin = Waveform::load(base.twin);
+        const std::vector<double> clk = edges(twin, "v(clk_out)", level, band, Slope::rising);
+        const std::vector<Cycle> cycles = phase_errors(edges(twin, "v(ref)", level, band, Slope::rising),
+                                                       edges(twin, "v(fb)", level, band, Slope::rising),
+                                                       strike_period, 0.0, twin.end_time());
+        const std::vector<Cycle> shift = phase_error_shift(cycles, cycles, strike_time);
+        return first({expect_near("armed pos peak", figures.peak_armed_pos, 0.0, 0.2 * ps),
+                      expect_count("armed pos return", figures.return_pos, 0),
+                      expect_near("ratio pos", figures.ratio_pos, 0.0, 0.01),
+                      expect_near("twin against itself", edge_shift(clk, clk, strike_time).peak, 0.0, 0.2 * ps),
+                      expect_count("twin return", return_cycles(shift, strike_time, strike_period, 2 * ps), 0)});
+    });
+
+    run_case("strike_twin_disagrees", [] {
+        StrikeSet clk_off = write_strike_set("d", 8 * ps, 0.8, -3 * ps, 0.6);
+        StrikeRun run;
+        run.peak = 8 * ps;
+        run.decay_first = 10 * ps;
+        run.decay_ratio = 0.8;
+        run.clk_before = 1.5 * ps;
+        clk_off.armed_pos = write_strike("d_clk_before.txt", run);
+
+        StrikeSet fb_off = clk_off;
+        run.clk_before = 0.0;
+        run.error_before = -1.5 * ps;
+        fb_off.armed_neg = write_strike("d_fb_before.txt", run);
+        fb_off.armed_pos = clk_off.twin;
+        return first({expect_error([&] { figures_of(clk_off); }, "did not start from the same point"),
+                      expect_error([&] { figures_of(fb_off); }, "did not start from the same point")});
+    });
+
+    run_case("strike_held_off_zero", [] {
+        StrikeSet set = write_strike_set("h", 8 * ps, 0.8, -3 * ps, 0.6);
+        set.held_neg = set.twin;
+        return expect_error([&] { figures_of(set); }, "no clk excursion");
+    });
+
+    run_case("strike_return_needs_strike_cycle", [] {
+        std::vector<Cycle> shift(10);
+        for (int k = 0; k < 10; ++k)
+            shift[k].ref = k * strike_period;
+        return first({expect_error([&] { return_cycles(shift, 30 * strike_period, strike_period, 2 * ps); },
+                                   "no reference edge within half a period"),
+                      expect_error([&] { return_cycles(shift, 9 * strike_period, strike_period, 2 * ps); },
+                                   "no reference cycles after"),
+                      expect_count("return", return_cycles(shift, 3.2 * strike_period, strike_period, 2 * ps), 0)});
+    });
+
+    // Power
+
+    run_case("power_constant", [] {
+        const std::vector<double> time = {0.0, 0.1 * ns, 0.15 * ns, 0.9 * ns, 1.0 * ns, 2.5 * ns};
+        const std::vector<double> current(time.size(), -1e-3);
+        return first({expect_near("power", average_power_mw(time, current, 0.7, 0.12 * ns, 2.2 * ns), 0.7, 1e-9),
+                      expect_near("absorbed", average_power_mw(time, std::vector<double>(time.size(), 2e-3), 0.7, 0.0, 1 * ns),
+                                  -1.4, 1e-9)});
+    });
+
+    run_case("power_square", [] {
+        // -2 mA for 0.4 ns plus two 50 ps ramps in every 1 ns, so 0.9 mA on average
+        std::vector<double> time;
+        std::vector<double> current;
+        for (int k = 0; k < 8; ++k) {
+            const double base = k * ns;
+            for (auto [t, i] : {std::make_pair(0.0, 0.0), std::make_pair(0.1, 0.0), std::make_pair(0.15, -2e-3),
+                                std::make_pair(0.55, -2e-3), std::make_pair(0.6, 0.0)}) {
+                time.push_back(base + t * ns);
+                current.push_back(i);
+            }
+        }
+        return first({expect_near("aligned", average_power_mw(time, current, 0.7, 0.0, 5 * ns), 0.63, 1e-9),
+                      expect_near("inside ramps", average_power_mw(time, current, 0.7, 0.12 * ns, 6.12 * ns), 0.63, 1e-9),
+                      expect_near("plateau", average_power_mw(time, current, 0.7, 2.2 * ns, 2.5 * ns), 1.4, 1e-9)});
+    });
+
+    run_case("power_window_outside", [] {
+        const std::vector<double> time = {0.0, 1 * ns};
+        const std::vector<double> current = {-1e-3, -1e-3};
+        return first({expect_error([&] { average_power_mw(time, current, 0.7, 0.5 * ns, 2 * ns); }, "outside the run"),
+                      expect_error([&] { average_power_mw(time, current, 0.7, 0.5 * ns, 1 * ns + 2 * ps); }, "outside the run"),
+                      expect_near("slack", average_power_mw(time, current, 0.7, -0.5 * ps, 1 * ns + 0.5 * ps), 0.7, 1e-9),
+                      expect_error([&] { average_power_mw(time, current, 0.7, 0.5 * ns, 0.5 * ns); }, "window")});
+    });
+
+    // Command line
+
+    run_case("cli_lock", [] {
+        std::vector<double> errors;
+        for (int k = 0; k < 40; ++k)
+            errors.push_back(100 * ps * std::pow(0.8, k));
+        const std::string wave = write_loop("cli_lock.txt", errors, 1 * ns, 162 * ns);
+        const std::string table = path_of("cli_lock_table.txt");
+        const Command result = loopmeas({"lock", "--wave", wave, "--ref", "v(ref)", "--fb", "v(fb)", "--level",
+                                         "0.35", "--period", "4e-9", "--start", "0", "--tol", "2e-12",
+                                         "--table", table});
+        if (result.status != 0)
+            return "exit status " + std::to_string(result.status) + ": " + result.err;
+
+        std::ifstream file(table);
+        std::string line;
+        std::size_t lines = 0;
+        std::string row18;
+        while (std::getline(file, line))
+            if (lines++ == 19)
+                row18 = line;
+        const std::string expected_row = "18 7.3e-08 " + std::to_string(100 * std::pow(0.8, 18)).substr(0, 6);
+        return first({expect_figure(result.out, "lock_cycles", 18, 0),
+                      expect_figure(result.out, "lock_final_error_ps", 100 * std::pow(0.8, 39), 0.05),
+                      expect_count("table lines", lines, 41),
+                      row18.compare(0, expected_row.size(), expected_row) == 0
+                          ? std::string()
+                          : "table row '" + row18 + "', expected it to begin '" + expected_row + "'"});
+    });
+
+    run_case("cli_lock_missing_final_edge", [] {
+        const std::vector<double> ref = every(1 * ns, ref_period, 10);
+        const std::vector<double> fb(ref.begin(), ref.end() - 1);
+        const std::string wave = write_signals("cli_missing.txt", {"v(ref)", "v(fb)"},
+                                               {pulses(ref, 2 * ns), pulses(fb, 2 * ns)}, 40 * ns);
+        return expect_fails({"lock", "--wave", wave, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.35",
+                             "--period", "4e-9", "--start", "0", "--tol", "2e-12"},
+                            "no feedback edge");
+    });
+
+    run_case("cli_power", [] {
+        const std::string wave = write_wave("cli_power.txt", {"i(vdd)"}, {0.0, 1 * ns, 3 * ns}, {{-2e-3, -2e-3, -2e-3}});
+        const Command result = loopmeas({"power", "--wave", wave, "--current", "i(vdd)", "--vdd", "0.7", "--from",
+                                         "0.5e-9", "--to", "2.5e-9"});
+        if (result.status != 0)
+            return "exit status " + std::to_string(result.status) + ": " + result.err;
+        return result.out == "power_mw = 1.4000\n" ? std::string() : "output '" + result.out + "'";
+    });
+
+    run_case("cli_strike", [] {
+        const StrikeSet set = write_strike_set("c", 8 * ps, 0.8, -3 * ps, 0.6);
+        const Command result = loopmeas(strike_args(set));
+        if (result.status != 0)
+            return "exit status " + std::to_string(result.status) + ": " + result.err;
+        const std::vector<std::string> names = {
+            "strike_ratio", "strike_ratio_pos", "strike_ratio_neg", "strike_peak_armed_pos_ps",
+            "strike_peak_held_pos_ps", "strike_peak_armed_neg_ps", "strike_peak_held_neg_ps",
+            "strike_return_cycles", "strike_return_pos_cycles", "strike_return_neg_cycles",
+            "strike_return_held_pos_cycles", "strike_return_held_neg_cycles", "quiet_fires"};
+        std::istringstream lines(result.out);
+        std::string line;
+        std::size_t count = 0;
+        while (std::getline(lines, line)) {
+            if (count >= names.size() || line.compare(0, names[count].size() + 3, names[count] + " = ") != 0)
+                return "unexpected line '" + line + "'";
+            ++count;
+        }
+        return first({expect_count("lines", count, names.size()),
+                      expect_figure(result.out, "strike_ratio", 0.25, 0.002),
+                      expect_figure(result.out, "strike_peak_held_pos_ps", 32, 0.05),
+                      expect_figure(result.out, "strike_return_cycles", 8, 0),
+                      expect_figure(result.out, "quiet_fires", 3, 0)});
+    });
+
+    run_case("cli_errors", [] {
+        const std::string wave = write_loop("cli_errors.txt", std::vector<double>(4, 0.0), 1 * ns, 17 * ns);
+        const std::vector<std::string> lock = {"lock", "--wave", wave, "--ref", "v(ref)", "--fb", "v(fb)",
+                                               "--level", "0.35", "--period", "4e-9", "--start", "0", "--tol", "2e-12"};
+        auto with = [&](std::size_t index, const std::string& value) {
+            std::vector<std::string> args = lock;
+            args[index] = value;
+            return args;
+        };
+        std::vector<std::string> missing_option(lock.begin(), lock.end() - 2);
+        std::vector<std::string> unknown = lock;
+        unknown.insert(unknown.end(), {"--speed", "1"});
+        std::vector<std::string> twice = lock;
+        twice.insert(twice.end(), {"--tol", "1e-12"});
+        std::vector<std::string> no_value = lock;
+        no_value.push_back("--table");
+
+        const StrikeSet set = write_strike_set("e", 8 * ps, 0.8, -3 * ps, 0.6);
+        std::vector<std::string> strike = strike_args(set);
+        strike[6] = path_of("absent_held.txt");
+
+        return first({expect_fails({}, "usage"),
+                      expect_fails({"jitter"}, "unknown subcommand"),
+                      expect_fails(missing_option, "needs --tol"),
+                      expect_fails(unknown, "unknown option --speed"),
+                      expect_fails(twice, "given twice"),
+                      expect_fails(no_value, "needs a value"),
+                      expect_fails(with(8, "0.35V"), "takes a number"),
+                      expect_fails(with(10, "-4e-9"), "must be positive"),
+                      expect_fails(with(2, path_of("absent.txt")), "cannot open"),
+                      expect_fails(with(2, write_text("cli_empty.txt", "")), "empty"),
+                      expect_fails(with(6, "v(fbk)"), "no vector 'v(fbk)'"),
+                      expect_fails(with(12, "20e-9"), "no complete reference cycles"),
+                      expect_fails(strike, "cannot open")});
+    });
+
+    remove_folder();
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

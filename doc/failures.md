@@ -1,0 +1,58 @@
+# Design failures
+
+Each failure met while building BORET, with its symptom, cause and fix. Block figures come from the
+block's own schematic test decks at tt (2.5 ps maximum step), which are not part of the project.
+Loop failures come from the loop bench and name the run.
+
+## Blocks
+
+### Ring
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Code 63 ran 5 times faster than code 0 | the bank alone set the tuning ratio, because the inverters' own load was small | a fixed 82 fF per stage, with the bank's unit capacitor sized for 3.3 to 9.5 GHz |
+| Each band spanned only 4 to 5.5 % across the window | the always-on footer was too strong next to the vctrl footer | more vctrl share, then the change of topology below |
+| Gain varied from 0.34 to 4.2 GHz/V across the window with a series vctrl footer | the series footer compresses at the top, and an lvt device turns on near 0.2 V | tuning current moved into a parallel pull-down with an slvt control device, giving 1.8 to 3.2 GHz/V |
+| After en fell, a stage node stayed at 0.49 V for over 2 ns | with the footer off, nothing pulled a low node up | three 8-fin PMOS pull-ups on en |
+| The ring's gain at 8 GHz came out at 3.2 GHz/V, not the planned 2.4 GHz/V | a band span of at least 7.5 % needs this gain with the curve of this ring | the pump current was scaled from 50 uA to 37.5 uA, so Icp R1 Kvco / N and the zero at w_c/3 stay as planned with the same filter |
+
+### Phase detector, pump and bias
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The operating point failed, so the transient ignored .ic and vctrl started at 0.226 V | the PFD flop's output node floats between edges and has no DC path | a weak l = 40n PMOS keeper on each of those nodes |
+| Reset pulse of 31 ps | the NOR, flop and driver loop was too fast | 1 fF on the reset node gives 40.6 ps |
+| 0.3 fC net charge per cycle at zero phase error (about 6 ps of static offset) | the up switch is driven two stages after the flop and the dn switch one stage after, so up ran about 7 ps longer | a strong upb pull-up and a weaker dn pull-down, leaving -0.011 fC |
+| Up and dn currents 8 % apart at 0.20 V and 0.45 V | PMOS and NMOS mirrors lose current in opposite directions with vctrl | a replica branch whose amplifier sets the dn mirror's gate for equal currents |
+| Icp 9.6 % low at 0.45 V | headroom of the up source at 2.5 uA per fin | 1.25 uA per fin |
+| vref 5 mV high on every tap | on-resistance of the ladder's enable switch | a wider switch, and the bottom resistor reduced by its on-resistance |
+
+### Compensator
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Threshold of 6.2 mV at vctrl = 0.45 V | the 20 nm tail lost current through DIBL at a 0.1 V drop, which raised the trim step | l = 40n mirrors, a lower-density tail and a resized trim resistor |
+| A pull of 3 to 5 uA at zero error, which overshot the release | the untrimmed pull amplifier had a DIBL offset | the pull amplifier now takes the trimmed first-stage outputs, and a constant sink sets its zero |
+| The pull ran 2 mV past zero | the comparator's release lagged by 170 to 200 ps at small overdrive while the pull still conducted | 3 codes of hysteresis in place of 4, with the pull's zero just under the release |
+| Trip release took 138 ps | the second stage swung to 0.43 V and the next inverter switched near 0.2 V | a 16 uA second-stage tail and an inverter that switches near 0.3 V, giving 101 to 108 ps |
+
+### Dividers
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| No DC operating point for divm with its clock low (M = 8 and 11) | a TSPC toggle whose clock sits at a rail or mid-rail leaves a node with no DC solution | the loop decks start with uic from zero, with the ring kicked by an initial condition, and the bench ignores fb edges in the first 6 ns |
+| fb rose in about 30 ps with its two loads | the output inverter and the flop's pull-down stack were small | a 6/4-fin output inverter and a 4-fin pull-down stack give 19 ps |
+
+### Lock window and output path
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The lock window never reported in-window | one minimum inverter gave 3 ps, less than the flop's setup | an RC ahead of the delay inverter |
+| The window's flop sampled on a slow edge | a capacitor on the inverter's output made a 25 ps clock edge | the delay moved into an RC before the inverter, which stays sharp |
+| inwin fell 50 to 70 ps after the later edge | the keeper was as strong as the pull-up, and a 1-fin NOR drove 2 fF | keeper with l = 200n and a 2-fin NOR |
+| Dynamic outputs of the window would decay at 125 C | lvt leakage of 0.2 to 1 nA on sub-fF nodes | keepers on the flop outputs, and rvt devices where a leak would corrupt a state |
+| The corrector's duty moved unevenly with its code (3 % and 8 % end steps) | trim by switched current makes the delay go as 1/I | trim by switched capacitance on a current-limited edge |
+| The corrector's operating point was singular | trim capacitor plates floated when switched off | a PMOS parks each unused plate at vdd |
+| The corrector's low bits were too heavy | 0.12 fF of fixed switch and wire capacitance per plate | each capacitor set 0.12 fF under its binary value |
+
+## The loop
