@@ -1,12 +1,13 @@
 # BORET: `make` runs the lock run at tt and plots it, `make test` runs what CI runs
 
+SHELL := /bin/bash
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp
-SIM := build/signoff/boret.sim.loop/spec/loop/tt
+SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
-.PHONY: all tools test meas-test loop plot step-compare behav-loop clean
+.PHONY: all tools test meas-test loop plot step-compare behav-loop cases clean
 
 all: loop plot
 
@@ -25,7 +26,7 @@ meas-test: $(BIN)/test_measure
 
 # lock run (and strike runs) at the typical corner
 loop: $(BIN)/loopmeas
-	signoff sim signoff/boret.toml loop --corner tt
+	signoff sim signoff/boret.toml loop --corner tt --at wscale=1
 
 plot:
 	gnuplot -e "wave='$(SIM)/lock/wave.txt'; table='$(SIM)/lock/phase_error.txt'; out='doc/plots/lock_tt.png'" plots/lock.gp
@@ -45,6 +46,18 @@ behav-loop: $(BIN)/loopmeas
 	cd build/behav && SPICE_USERINIT_DIR=$(CURDIR)/build/behav ngspice -b ../../behav/loop_behav.sp > loop_behav.log
 	$(BIN)/loopmeas lock --wave build/behav/loop_behav.dat --ref 'v(ref)' --fb 'v(fb)' --level 0.35 \
 		--period 4e-9 --start 3.5e-9 --tol 5e-12 --table build/behav/phase_error.txt
+
+# the second review's cases (window, trim replay, strike at the window's ends) at CORNER (outside CI)
+CORNER ?= tt
+cases:
+	@mkdir -p build/cases/common
+	for corner in tt:TT:25:0.7:1.0 ss:SS:125:0.665:1.2 ff:FF:-40:0.735:0.8; do \
+		IFS=: read name model temp vdd scale <<< "$$corner"; \
+		printf '.include %s\n.temp %s\n.param vdd=%s\n.param rscale=%s\n.param cscale=%s\n.param wscale=1.0\n' \
+			"$(PDK_ROOT)/asap7/models/ngspice/7nm_$$model.pm" $$temp $$vdd $$scale $$scale > build/cases/common/header_$$name.spice; \
+	done
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" > build/cases/common/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/cases/common benches/cases/run.sh $(CORNER)
 
 test: tools meas-test
 	signoff run signoff/boret.toml

@@ -15,8 +15,10 @@ Nin_an a_n vctrl src vdd pmos_slvt l=20n nfin=24 $ amplifier n, as amplifier p
 Nin_bn b_n vc1 src vdd pmos_slvt l=20n nfin=24 $ matches Nin_an
 
 * loads of amplifier p
-Rload_ap a_p vss {23k*rscale}
-Rload_bp b_p vss {23k*rscale}
+* The loads are kept low so the input pair stays out of triode at vctrl = 0.15 V and ss, where
+* 23 kohm cost half the first-stage gain, a weak pull and a threshold nearly 4 mV above the trimmed one.
+Rload_ap a_p vss {19.5k*rscale}
+Rload_bp b_p vss {19.5k*rscale}
 
 * offset trim p, binary weighted from the code lines
 * The code lines drive these resistors directly and source or sink up to 5 uA each. Rhys lowers
@@ -27,13 +29,13 @@ Rtp2 tp2 a_p {887.5k*rscale}
 Rtp3 tp3 a_p {443.75k*rscale}
 Rtp4 tp4 a_p {221.88k*rscale}
 Rtp5 tp5 a_p {110.94k*rscale}
-Rbal_up_p vdd b_p {110.94k*rscale}
+Rbal_up_p vdd b_p {102k*rscale}
 Rbal_dn_p b_p vss {126.79k*rscale}
 Rhys_p fire_p b_p {1.1833meg*rscale}
 
 * loads of amplifier n
-Rload_an a_n vss {23k*rscale}
-Rload_bn b_n vss {23k*rscale}
+Rload_an a_n vss {19.5k*rscale}
+Rload_bn b_n vss {19.5k*rscale}
 
 * offset trim n
 Rtn0 tn0 b_n {3.55meg*rscale}
@@ -42,7 +44,7 @@ Rtn2 tn2 b_n {887.5k*rscale}
 Rtn3 tn3 b_n {443.75k*rscale}
 Rtn4 tn4 b_n {221.88k*rscale}
 Rtn5 tn5 b_n {110.94k*rscale}
-Rbal_up_n vdd a_n {110.94k*rscale}
+Rbal_up_n vdd a_n {102k*rscale}
 Rbal_dn_n a_n vss {126.79k*rscale}
 Rhys_n fire_n a_n {1.1833meg*rscale}
 
@@ -110,10 +112,10 @@ Npa_p gp a_p gt_p vdd pmos_slvt l=20n nfin=4 $ output side, a_p falls as vctrl r
 Npb_p c1 b_p gt_p vdd pmos_slvt l=20n nfin=4 $ matches Npa_p
 Nmc_d c1 c1 vss vss nmos_slvt l=40n nfin=4 $ mirror, long against DIBL
 Nmc_o gp c1 vss vss nmos_slvt l=40n nfin=4 $ gp takes the difference
-Ndz_p gp nbias vss vss nmos_slvt l=40n nfin=3 $ 0.75 uA sink sets the pull's zero
+Ndz_p gp nbias vss vss nmos_slvt l=40n nfin=5 $ 1.25 uA sets the pull's zero, 0.75 uA ran 3 mV past zero at ss
 Ngp gp gp vss vss nmos_slvt l=20n nfin=1 $ diode into the pull
-Npull_p vctrl gp sp vss nmos_slvt l=20n nfin=22 $ about 50 uA at 50 mV error
-Nsw_p sp fire_p vss vss nmos_slvt l=20n nfin=10 $ source switch, under 40 mV drop at 60 uA
+Npull_p vctrl gp sp vss nmos_slvt l=20n nfin=32 $ about 50 uA at 50 mV error at ss and vctrl 0.20 V
+Nsw_p sp fire_p vss vss nmos_rvt l=20n nfin=22 $ source switch, rvt against the off leak into vctrl at 125 C
 
 * pull n
 Npt_n gt_n iref vdd vdd pmos_slvt l=40n nfin=16 $ 4 uA sets the full pull
@@ -121,12 +123,12 @@ Npa_n dn1 b_n gt_n vdd pmos_slvt l=20n nfin=4 $ output side, b_n falls as vctrl 
 Npb_n d2 a_n gt_n vdd pmos_slvt l=20n nfin=4 $ matches Npa_n
 Nmd_d d2 d2 vss vss nmos_slvt l=40n nfin=4 $ mirror, long against DIBL
 Nmd_o dn1 d2 vss vss nmos_slvt l=40n nfin=4 $ dn1 takes the difference
-Ndz_n dn1 nbias vss vss nmos_slvt l=40n nfin=3 $ 0.75 uA sink sets the pull's zero
+Ndz_n dn1 nbias vss vss nmos_slvt l=40n nfin=5 $ as Ndz_p
 Ndn1 dn1 dn1 vss vss nmos_slvt l=20n nfin=1 $ diode
 Ndn2 gn dn1 vss vss nmos_slvt l=20n nfin=3 $ 1:3 into the pmos diode
 Ngn gn gn vdd vdd pmos_slvt l=20n nfin=1 $ diode into the pull
-Npull_n vctrl gn sn vdd pmos_slvt l=20n nfin=7 $ about 50 uA at 50 mV error
-Nsw_n sn fire_nb vdd vdd pmos_slvt l=20n nfin=10 $ source switch
+Npull_n vctrl gn sn vdd pmos_slvt l=20n nfin=10 $ 10 fins at most, the ff overshoot past zero limits it
+Nsw_n sn fire_nb vdd vdd pmos_rvt l=20n nfin=20 $ source switch, rvt as Nsw_p
 
 * wire load
 Cw_vctrl vctrl vss {0.15f*wscale}

@@ -26,6 +26,7 @@ STRIKE_RISE, STRIKE_FALL = 10e-12, 100e-12
 DCC_CODE = 8
 TRIM_THRESHOLD_CODES = 5     # about 1 mV a code
 FB_SETTLED = 6e-9            # start-up edges of the divider come before this
+LOOP_SETTLED = 42e-9         # the pump's mirror and dump nodes settle from zero before this
 RING_KICK = "xring.s1"       # ring node held low at the start so every run starts the same way
 
 
@@ -199,17 +200,29 @@ def loop_cards(vctrl, t_ref_src, t_enable, arm, peak, t_strike):
             ".save v(ref) v(fb) v(clk_out) v(vctrl) v(vc1) v(inwin) v(fire_p) v(fire_n) v(trip_p) v(trip_n) i(vdd)"]
 
 
-def preset(codes, vctrl):
-    """The whole loop with the PFD held idle, for the fb edge that the loop runs are timed from."""
-    folder = WORK / "preset"
-    tstop = FB_SETTLED + 2 * PERIOD + 1e-9
-    cards = loop_cards(vctrl, 1.0, 1.0, 0, 0.0, 1.0)
-    cards += [f".meas tran fb_{k} when v(fb)={HALF} rise={k} td={FB_SETTLED:.3e}" for k in (1, 2)]
-    setup(folder, cards, codes, "xdut.", tstop)
-    found = values(simulate(folder, "lock.sp", tstop))
-    if "fb_1" not in found or "fb_2" not in found:
-        raise BenchError(f"no fb edges after {FB_SETTLED:.3g} s in {folder}")
-    return found["fb_1"], (PERIOD / (found["fb_2"] - found["fb_1"]) - 1) * 1e6
+def preset(pool, codes, vctrl):
+    """The whole loop with the PFD held idle at two vctrl values 1 mV apart, interpolated to the
+    vctrl that gives exactly the target frequency, and the fb edge that the loop runs are timed from."""
+    tstop = LOOP_SETTLED + 2 * PERIOD + 1e-9
+
+    def run(index_and_value):
+        index, value = index_and_value
+        folder = WORK / "preset" / str(index)
+        cards = loop_cards(value, 1.0, 1.0, 0, 0.0, 1.0)
+        cards += [f".meas tran fb_{k} when v(fb)={HALF} rise={k} td={LOOP_SETTLED:.3e}" for k in (1, 2)]
+        setup(folder, cards, codes, "xdut.", tstop)
+        found = values(simulate(folder, "lock.sp", tstop))
+        if "fb_1" not in found or "fb_2" not in found:
+            raise BenchError(f"no fb edges after {LOOP_SETTLED:.3g} s in {folder}")
+        return value, found["fb_1"], found["fb_2"] - found["fb_1"]
+
+    low, high = pool.map(run, enumerate((vctrl - 0.5e-3, vctrl + 0.5e-3)))
+    share = (PERIOD - low[2]) / (high[2] - low[2])
+    if not -1 <= share <= 2:
+        raise BenchError(f"the whole loop's fb period does not cross {PERIOD:.3g} s near vctrl = {vctrl:.4f} V")
+    value = low[0] + share * (high[0] - low[0])
+    edge = low[1] + share * (high[1] - low[1])
+    return value, edge, (value - vctrl) * 1e3
 
 
 def loop_run(name, codes, vctrl, t_fb, driver_delay, late, cycles, arm, strike):
@@ -249,7 +262,8 @@ def main():
         code_p, code_n = find_trims(vctrl, band)
         figures["trim_p_code"], figures["trim_n_code"] = code_p, code_n
         codes = {"band": band, "tp": code_p, "tn": code_n}
-        t_fb, figures["preset_error_ppm"] = preset(codes, vctrl)
+        vctrl, t_fb, figures["preset_shift_mv"] = preset(pool, codes, vctrl)
+        figures["vctrl_preset_v"] = vctrl
 
         runs = {"lock": (LATE, LOCK_CYCLES, 0, 0)}
         if CORNER == "tt":

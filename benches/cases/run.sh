@@ -8,7 +8,7 @@ CASES="$ROOT/benches/cases"
 CORNER=${1:-tt}
 shift || true
 PARTS=${*:-window trim strike}
-COMMON=${BORET_COMMON:-/tmp/boret_common}
+COMMON=${BORET_COMMON:-$ROOT/build/cases/common}
 HEADER=${BORET_CASES_HEADER:-$COMMON/header_$CORNER.spice}
 RUNS=${BORET_CASES_DIR:-$ROOT/build/cases}/$CORNER
 export SPICE_USERINIT_DIR=$COMMON
@@ -137,21 +137,9 @@ window_case() {
     done
 }
 
-strike_run() {
-    local vcm=$1 vsel1=$2 vsel0=$3 folder="$RUNS/strike/v$1"
-    prepare "$folder" strike_cm.sp "$(sed -n 's/^\.param cscale=//p' "$HEADER")" \
-        ".param vcm=$vcm vsel0=$vsel0 vsel1=$vsel1"
-    simulate "$folder" strike_cm.sp 11e-9
-}
-
+# trims found at the corner itself, then the strike at each common mode
 strike_case() {
-    pair strike_run 0.20 0 0 -- strike_run 0.325 0 1
-    strike_run 0.45 1 0
-    local vcm
-    for vcm in 0.20 0.325 0.45; do
-        sed -nE 's/^(a[01][pnq] )?([a-z_0-9]+) = ([-+0-9.eE]+)$/\1\2 = \3/p' "$RUNS/strike/v$vcm/run.log" \
-            | grep -v '^tend ' | sed -E "s/^(a[01][pn]) /\1_/; s/^/strike_v${vcm}_/"
-    done
+    BORET_CASES_DIR=$(dirname "$RUNS") "$CASES/strike_cm.sh" "$CORNER"
 }
 
 trim_case() {

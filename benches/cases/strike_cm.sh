@@ -10,7 +10,7 @@ if [ -n "${SIGNOFF_HEADER:-}" ]; then
     HEADER=$SIGNOFF_HEADER
     RUNS=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}/strike_cm
 else
-    COMMON=${BORET_COMMON:-/tmp/boret_common}
+    COMMON=${BORET_COMMON:-$ROOT/build/cases/common}
     CORNER=${1:-tt}
     HEADER=$COMMON/header_$CORNER.spice
     RUNS=${BORET_CASES_DIR:-$ROOT/build/cases}/$CORNER/strike_cm
@@ -46,7 +46,9 @@ prepare() {
 simulate() {
     local folder=$1 deck=$2 tstop=$3 tend
     (cd "$folder" && ngspice -b "$deck" > run.log 2>&1) || { echo "ngspice failed in $folder" >&2; return 1; }
-    if grep -qiE "simulation\(s\) aborted|timestep too small|^error|no such vector|undefined" "$folder/run.log"; then
+    # a failed measure is not an ngspice failure here, the figures are checked where they are read
+    if grep -viE "^error: measure" "$folder/run.log" \
+        | grep -qiE "simulation\(s\) aborted|timestep too small|^error|no such vector|undefined"; then
         echo "ngspice error in $folder/run.log" >&2
         return 1
     fi
@@ -66,6 +68,13 @@ value() {
     awk -v v="$text" 'BEGIN { exit !(v ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) }' \
         || { echo "no figure $2 in $1/run.log" >&2; return 1; }
     echo "$text"
+}
+
+# print one figure under a new name, failing like value
+report() {
+    local text
+    text=$(value "$2" "$3")
+    echo "$1 = $text"
 }
 
 bits() {
@@ -88,7 +97,7 @@ if [ "$TP" -gt 63 ] || [ "$TN" -gt 63 ]; then
 fi
 for name in trim_p_trip_code trim_n_trip_code trim_p_code trim_n_code threshold_p_mv threshold_n_mv \
     pull_p_ua_0.20 pull_n_ua_0.20 pull_p_ua_0.325 pull_n_ua_0.325 pull_p_ua_0.45 pull_n_ua_0.45; do
-    echo "strike_cm_${name//./} = $(value "$trim" "$name")"
+    report "strike_cm_${name//./}" "$trim" "$name"
 done
 
 # strike at the two ends and the middle of the window, three runs side by side
@@ -119,13 +128,14 @@ for vcm in 0.20 0.325 0.45; do
     done
     for run in a1p a1n; do
         for name in peak_mv back_ns residue_mv; do
-            echo "${tag}_${run}_$name = $(value "$folder" "$run $name")"
+            report "${tag}_${run}_$name" "$folder" "$run $name"
         done
         for name in release_mv overshoot_mv trip_delay_ps; do
-            echo "${tag}_${run}_$name = $(value "$folder" "${run}_$name")"
+            report "${tag}_${run}_$name" "$folder" "${run}_$name"
         done
         recover+=("$(value "$folder" "$run back_ns")")
-        release+=("$(value "$folder" "${run}_release_mv")")
+        text=$(value "$folder" "${run}_release_mv")
+        release+=("$(awk -v v="$text" 'BEGIN { print (v < 0) ? -v : v }')")
         overshoot+=("$(value "$folder" "${run}_overshoot_mv")")
     done
     # a failed meas leaves the -1 placeholder, which reads as a negative time
@@ -133,9 +143,10 @@ for vcm in 0.20 0.325 0.45; do
         echo "no recovery time in $folder/run.log" >&2
         exit 1
     fi
-    opposite=$(awk -v o="$opposite" -v a="$(value "$folder" "a1p fires_n")" -v b="$(value "$folder" "a1n fires_p")" \
-        'BEGIN { printf "%d", o + a + b }')
-    echo "${tag}_quiet_drift_mv = $(value "$folder" quiet_a0_mv)"
+    fires_up=$(value "$folder" "a1p fires_n")
+    fires_down=$(value "$folder" "a1n fires_p")
+    opposite=$(awk -v o="$opposite" -v a="$fires_up" -v b="$fires_down" 'BEGIN { printf "%d", o + a + b }')
+    report "${tag}_quiet_drift_mv" "$folder" quiet_a0_mv
 done
 
 largest() {
@@ -144,5 +155,5 @@ largest() {
 echo "strike_cm_ratio_max = $(largest "${ratios[@]}")"
 echo "strike_cm_opposite_fires = $opposite"
 echo "strike_cm_recover_ns_max = $(largest "${recover[@]}")"
-echo "strike_cm_release_mv_max = $(largest "${release[@]}")"
+echo "strike_cm_release_abs_mv_max = $(largest "${release[@]}")"
 echo "strike_cm_overshoot_mv_max = $(largest "${overshoot[@]}")"

@@ -4,6 +4,9 @@
 
 .param i0={11f/90p} tstrike=1.02n tstop=11.02n
 
+* The operating point of the six copies failed at ff with the default solver and converges with KLU.
+.options klu
+
 * one filter and compensator with its own bias, up/dn drivers and strike source
 .subckt strike_bench vdd pulse vctrl vc1 up dn trip_p trip_n fire_p fire_n
 + tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 armed=0 charge=0
@@ -15,7 +18,9 @@ Nload_dcc iref_dcc iref_dcc vdd vdd pmos_lvt l=40n nfin=8
 xlpf vctrl vc1 vref 0 vdd 0 lpf
 xcomp vctrl vc1 up dn arm vdd iref_comp tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + trip_p trip_n fire_p fire_n vdd 0 comp
-Varm arm 0 {vdd*armed}
+* arm rises after the operating point, because an armed op can fail to converge through the
+* fire-to-threshold feedback
+Varm arm 0 PWL(0 0 0.2n 0 0.25n {vdd*armed})
 
 * up and dn drivers
 Nup_p1 up_mid pulse vdd vdd pmos_lvt l=20n nfin=4

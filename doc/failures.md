@@ -56,3 +56,15 @@ Loop failures come from the loop bench and name the run.
 | The corrector's low bits were too heavy | 0.12 fF of fixed switch and wire capacitance per plate | each capacitor set 0.12 fF under its binary value |
 
 ## The loop
+
+Runs of the loop bench at tt while it was brought up (benches/loop.py, in folders outside the
+project).
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The ring-and-divider deck stopped with "timestep too small" at a ring node for bands 48 and 57 | the bench's load inverters on fb and the reference driver's middle node had no capacitance at their outputs | a capacitor on every bench node, and a charge tolerance of 0.1 fC for the femtofarad nodes |
+| The lock point search read 8.97 GHz for a band that the ring alone put at 8.0 GHz, and found no lock point | with uic the divider gives two short start-up pulses on fb, which were counted as periods | fb edges are taken only after 6 ns in the chain runs |
+| The trim deck had no operating point with the behavioural bias | the bench wired vsel1 to a node named after the supply parameter | vsel pins tied to vdd and ground |
+| The strike-free twin started 513 ps away from lock | the divider comes up in another count in the whole loop than in the ring-and-divider deck, so fb edge times from that deck do not carry over | a preset run of the whole loop with the PFD held idle gives the fb edge that the loop runs are timed from |
+| The whole loop at the chain's lock point ran 245 ppm fast | the loop's own loads and the ring's injection on vctrl move the lock point by about 0.5 mV | the preset runs at two vctrl values 1 mV apart and interpolates to a 4.000 ns fb period |
+| The first pump pulses of every loop run raised vctrl by 10 mV although fb led the reference, and the twin stayed out of the lock window until cycle 16, so the compensator never saw the strike | the runs start from zero (uic), and the pump's dn mirror gate (0.5 pF, fed by a 5 uA tail) takes about 30 ns to reach its level, so at first only up pulses carried current | the PFD is enabled only after 42 ns, once the pump's bias nodes have settled, and the preset measures fb there |
