@@ -25,7 +25,6 @@ STRIKE_VOLTS = 0.05
 STRIKE_RISE, STRIKE_FALL = 10e-12, 100e-12
 DCC_CODE = 8
 TRIM_THRESHOLD_CODES = 5     # about 1 mV a code
-FB_SETTLED = 6e-9            # start-up edges of the divider come before this
 LOOP_SETTLED = 42e-9         # the pump's mirror and dump nodes settle from zero before this
 RING_KICK = "xring.s1"       # ring node held low at the start so every run starts the same way
 
@@ -104,58 +103,47 @@ def values(text):
     return found
 
 
-def chain(folder, band, vctrl, tstop, fb_edges=()):
-    """Ring, its loads and the divider at a fixed vctrl; returns the measured edge times."""
+def chain(folder, band, vctrl, tstop, cycles=8):
+    """Ring, its loads and the divider at a fixed vctrl; returns the ring's frequency over a number of
+    cycles after 1 ns, and the reference driver's edges."""
     cards = [f".param vctrl={vctrl:.6f} tref_src=1n",
              ".save v(ring_out) v(fb) v(ref) v(ref_src)",
-             f".meas tran ring_a when v(ring_out)={HALF} rise=4",
-             f".meas tran ring_b when v(ring_out)={HALF} rise=12",
+             f".meas tran ring_a when v(ring_out)={HALF} rise=1 td=1n",
+             f".meas tran ring_b when v(ring_out)={HALF} rise={cycles + 1} td=1n",
              f".meas tran ref_src_edge when v(ref_src)={HALF} rise=1",
              f".meas tran ref_edge when v(ref)={HALF} rise=1"]
-    cards += [f".meas tran fb_{k} when v(fb)={HALF} rise={k} td={FB_SETTLED:.3e}" for k in fb_edges]
     setup(folder, cards, {"band": band}, "", tstop)
     found = values(simulate(folder, "chain.sp", tstop))
-    wanted = ["ring_a", "ring_b", "ref_src_edge", "ref_edge"] + [f"fb_{k}" for k in fb_edges]
-    missing = [name for name in wanted if name not in found]
+    missing = [name for name in ("ring_a", "ring_b", "ref_src_edge", "ref_edge") if name not in found]
     if missing:
         raise BenchError(f"measures {missing} failed in {folder}")
+    found["frequency"] = cycles / (found["ring_b"] - found["ring_a"])
     return found
-
-
-def ring_frequency(found):
-    return 8 / (found["ring_b"] - found["ring_a"])
-
-
-def fb_frequency(found):
-    """Ring frequency from four fb periods."""
-    return 2 * M_RATIO * 4 / (found["fb_5"] - found["fb_1"])
 
 
 def find_band(pool):
     band = 0
     for bit in range(5, -1, -1):
         trial = band | (1 << bit)
-        found = chain(WORK / "band" / str(trial), trial, 0.325, 4e-9)
-        if ring_frequency(found) <= F_TARGET:
+        if chain(WORK / "band" / str(trial), trial, 0.325, 4e-9)["frequency"] <= F_TARGET:
             band = trial
     candidates = [band] + ([band + 1] if band < 63 else [])
-    runs = list(pool.map(lambda code: ring_frequency(chain(WORK / "band" / f"{code}_near", code, 0.325, 4e-9)),
+    runs = list(pool.map(lambda code: chain(WORK / "band" / f"{code}_near", code, 0.325, 4e-9)["frequency"],
                          candidates))
     return min(zip(candidates, runs), key=lambda pair: abs(pair[1] - F_TARGET))
 
 
 def find_vctrl(pool, band):
-    """Bracket the lock point, narrow it by quadrisection, then take a secant step inside the bracket."""
-    tstop = 34e-9
-    edges = (1, 5)
+    """Bracket the lock point, narrow it by quadrisection, then take a secant step inside the bracket.
+    The ring is timed over 64 cycles, which is 2 fb periods at N = 32."""
+    tstop = 14e-9
 
     def measure(points, tag):
         folders = [WORK / "vctrl" / f"{tag}_{i}" for i in range(len(points))]
-        found = list(pool.map(lambda args: chain(args[0], band, args[1], tstop, edges), zip(folders, points)))
-        return [(v, fb_frequency(f), f) for v, f in zip(points, found)]
+        found = list(pool.map(lambda args: chain(args[0], band, args[1], tstop, 64), zip(folders, points)))
+        return [(v, f["frequency"], f) for v, f in zip(points, found)]
 
-    points = [0.15 + 0.0875 * i for i in range(5)]
-    table = measure(points, "r0")
+    table = measure([0.15, 0.325, 0.50], "r0")
     for low, high in zip(table, table[1:]):
         if low[1] <= F_TARGET <= high[1]:
             break

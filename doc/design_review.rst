@@ -85,15 +85,27 @@ signoff/pending.
      - An armed loop takes a 19 ps phase step that stays inside a 20 ps window. The pump puts
        0.95 fC on C2, about 5 mV with C2 20 % low, and the compensator fires.
      - high
-     - STATUS_C1_FIX
-     - STATUS_C1
+     - The lock window was built narrower than planned, about 10 ps at tt, so an in-window error
+       puts at most about 2.4 mV on vctrl - vc1 against a lowest trimmed threshold near 4.5 mV.
+       The window's R and C scale with the corner, so it narrows to about 9 ps with C2 20 % low.
+     - benches/cases/window.sp (``make cases``), run at tt before the compensator's last change:
+       20 armed cycles at the window's edge (+-10 ps) gave no fire at cscale 1 and 0.8, peak
+       vctrl - vc1 within 3.2 mV. At +-19 ps inwin is low, so the pulls are disabled. Fixed. The
+       model's no-fire row with armed steps of 5 to 50 ps waits for the model (signoff/pending).
    * - C2
      - Hysteresis that is present during the offset trim lets the search end about 4 mV high.
      - high
      - Hysteresis only while a pull acts, so the amplifiers have none during the trim.
-     - STATUS_C2
+     - benches/cases/trim_replay.py replays the successive approximation in transient with the
+       state carried from trial to trial, at tt, and lands on the same trip code as the search by
+       operating points (28 before the compensator's last change). Hysteresis was measured only
+       while a pull acts (3 codes). Already handled by the design.
    * - C3
      - Strike rows pass at mid-window while the compensator is too slow at 0.20 V or 0.45 V.
      - medium
-     - STATUS_C3_FIX
-     - STATUS_C3
+     - Pull devices and first-stage loads resized for 0.20 V at ss, and rvt pull switches to stop
+       a 115 nA leak into vctrl at 125 C.
+     - The cm bench (benches/cases/strike_cm.sh) strikes compensator and filter at vctrl = 0.20,
+       0.325 and 0.45 V at every corner, with the trims found at the corner. It read a proxy ratio
+       of 0.28 at ss and 0.20 V before the fix and 0.125 after. Rows strike_cm_ratio (0.25) and
+       strike_cm_opposite (0) of signoff/boret.toml keep it. STATUS_C3

@@ -17,17 +17,11 @@ export SPICE_USERINIT_DIR=$COMMON
 mkdir -p "$RUNS"
 HALF=$(awk '/^\.param vdd=/ { split($2, a, "="); print a[2] / 2 }' "$HEADER")
 
-# trim codes found at tt and 0.325 V, kept at every corner
-TP=33
-TN=33
+# trim codes that the cm bench finds at tt and 0.325 V, kept at every corner
+TP=35
+TN=35
 
-bits() {
-    local name=$1 code=$2 i text=""
-    for i in 0 1 2 3 4 5; do
-        text+="$name$i=$(( (code >> i) & 1 )) "
-    done
-    echo "$text"
-}
+source "$CASES/lib.sh"
 
 # one folder a run: header copy (cscale edited if asked), block includes and the run's parameters
 prepare() {

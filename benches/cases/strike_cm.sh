@@ -77,13 +77,7 @@ report() {
     echo "$1 = $text"
 }
 
-bits() {
-    local name=$1 code=$2 i text=""
-    for i in 0 1 2 3 4 5; do
-        text+="$name$i=$(( (code >> i) & 1 )) "
-    done
-    echo "$text"
-}
+source "$CASES/lib.sh"
 
 # trims at 0.325 V with bias, as the start-up logic finds them
 trim="$RUNS/trim"

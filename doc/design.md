@@ -33,13 +33,29 @@ cycles at a 2.5 ps step, as the plan predicts.
 ## Compensator
 
 Two amplifiers compare vctrl with vc1. Each has a 6-bit offset trim of about 1 mV a step, set at
-start-up with vctrl = vc1 by a successive approximation that finds the code where the amplifier's
-decision changes at zero input and then adds 5 codes. The amplifiers have no hysteresis while no
-pull acts, so the search reads a clean trip point. When vctrl - vc1 passes +5 mV, an NMOS pull
-discharges vctrl, and below -5 mV a PMOS pull charges it. The pull current follows the error (about
-50 uA at 50 mV, a few uA at 5 mV), and 3 codes of hysteresis let it run on to about 1.5 mV. The
-pulls are blanked while up or dn is high and for about 0.1 ns after, and act only while arm and
-inwin are both high.
+start-up with vctrl = vc1 by an MSB-first successive approximation. The search keeps the largest
+code that still trips at zero input, and the code in use is the next one up (the first that does not
+trip) plus 5. The amplifiers have no hysteresis while no pull acts, so the search reads a clean trip
+point, and a replay of the search in transient lands on the same code as the search by operating
+points (benches/cases/trim_replay.py at tt). When vctrl - vc1 passes the positive threshold, an
+NMOS pull discharges vctrl, and past the negative one a PMOS pull charges it. The pull current
+follows the error, and about 3 codes of hysteresis, present only while a pull acts, let it run on
+to about 1.5 mV. The pulls are blanked while up or dn is high and for about 0.1 ns after, and act
+only while arm and inwin are both high.
+
+The compensator's own strike bench (benches/cases/strike_cm.sh, the cm bench) trims the amplifiers
+at the corner and strikes the filter at vctrl = 0.20, 0.325 and 0.45 V. Its figures at the three
+corners, from that bench run outside CI while the block was finished, were:
+
+| corner | final code | threshold at 0.325 V | pull at 50 mV, 0.20 V (p / n) | worst proxy ratio | opposite fires |
+|---|---|---|---|---|---|
+| tt | 35 | +5.28 / -5.26 mV | 61 / 69 uA | 0.094 | 0 |
+| ss | 30 | +4.46 / -4.45 mV | 48 / 37 uA | 0.125 | 0 |
+| ff | 36 | +5.22 / -5.18 mV | 67 / 81 uA | 0.082 | 0 |
+
+The proxy ratio is the integral of |vctrl - vctrl_quiet| over 10 ns, armed over held off. The
+loop's own strike ratio is measured on the whole loop by the loop bench. The cm rows in signoff
+hold the proxy to 0.25 at every corner.
 
 The lock window (lockwin) raises inwin when the last ref and fb edges were within W of each other.
 We made W about 10 ps, narrower than the 15 to 20 ps first planned, so that a phase error just
@@ -63,7 +79,7 @@ nominal C2 and 2.1 mV with C2 20 % low, against a 4 mV lowest threshold.
 | dcdet | in hi vdd vss | 10 | RC average of clk_out against vdd/2 |
 | obuf | in out vdd vss | 4 | two inverters into the 20 fF serializer load |
 
-The whole loop is 321 transistors. dcc has one port more than the plan (iref, second), because the
+The whole loop is 323 transistors. dcc has one port more than the plan (iref, second), because the
 bias block sinks a 10 uA current meant for it and the corrector biases its current-limited edge
 from that current. dcdet senses clk_out, after the output buffer, since the duty cycle that counts
 is the one at the serializer.

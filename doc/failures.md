@@ -35,6 +35,10 @@ Loop failures come from the loop bench and name the run.
 | A pull of 3 to 5 uA at zero error, which overshot the release | the untrimmed pull amplifier had a DIBL offset | the pull amplifier now takes the trimmed first-stage outputs, and a constant sink sets its zero |
 | The pull ran 2 mV past zero | the comparator's release lagged by 170 to 200 ps at small overdrive while the pull still conducted | 3 codes of hysteresis in place of 4, with the pull's zero just under the release |
 | Trip release took 138 ps | the second stage swung to 0.43 V and the next inverter switched near 0.2 V | a 16 uA second-stage tail and an inverter that switches near 0.3 V, giving 101 to 108 ps |
+| At ss and vctrl = 0.20 V one pull gave only 21.8 uA at 50 mV, released at 5.4 to 5.8 mV and left a strike ratio of 0.28 (strike bench at the window's ends, C3 of the review) | the input pair ran into triode at 0.15 V, which halved the first stage's swing and left the pull amplifier half steered | first-stage loads from 23 to 19.5 kohm with the trim recentred, pulls of 32 and 10 fins, a larger zero sink, giving a worst ratio of 0.125 |
+| The quiet filter drifted 1.5 mV in 10 ns at ss | the off slvt switch of the PMOS pull sourced 205 nA into vctrl and the NMOS side sank 90 nA | rvt pull switches, leaving 9.3 nA |
+| A 12-fin PMOS-side pull overshot 4.8 mV past zero at ff | the stronger pull outran the release | 10 fins, the most that keeps the overshoot 2.8 mV from the opposite threshold |
+| The armed strike deck had no operating point at ss | the fire feedback through the hysteresis resistor has no unique DC solution while armed | the strike bench raises arm at 0.2 ns, after the operating point |
 
 ### Dividers
 

@@ -41,7 +41,20 @@ analysis on one thread). This run is behavioural and feeds no row.
 
 ## Swaps
 
-SWAP_RESULTS
+The loop was closed on the behavioural blocks first and then moved to transistors in three steps,
+not one block at a time: the swap order planned was lpf, bias, obuf, dcdet, dcc, pfd, cp, lockwin,
+comp, div2, divm and ring, and runs of each single step were started but stopped for lack of cores
+once the bench's start-up faults (doc/failures.md, the loop) were found. Each step below is the loop
+bench at tt with the lock run only, on a netlist with the named blocks behavioural.
+
+| step | behavioural blocks | lock_cycles | note |
+|---|---|---|---|
+| all behavioural | all twelve | 37 | `make behav-loop`, its own preset |
+| nine swapped | ring, div2, divm | 48 | the transistor pump's 37.5 uA with the behavioural ring's 2.41 GHz/V gives a quarter less loop gain than designed; this run still had the 6 ns start, so its first pump pulses carried only up current |
+| all swapped | none | 44 | same 6 ns start; the twin of this run stayed out of the lock window until cycle 16, so the compensator never saw the strike |
+
+The last two runs led to the 42 ns start in the bench. The figures of the bench as it stands are in
+the sections above and below.
 
 ## CI
 
