@@ -29,7 +29,7 @@ loop: $(BIN)/loopmeas
 	signoff sim signoff/boret.toml loop --corner tt --at wscale=1
 
 plot:
-	gnuplot -e "wave='$(SIM)/lock/wave.txt'; table='$(SIM)/lock/phase_error.txt'; out='doc/plots/lock_tt.png'" plots/lock.gp
+	gnuplot -e "wave='$(SIM)/lock/wave.txt'; table='$(SIM)/lock/phase_error.txt'; out='doc/plots/lock_tt.png'; label='lock run at tt, schematic (make loop)'" plots/lock.gp
 
 # the time-step comparison behind the loop's 2.5 ps step (outside CI)
 step-compare: $(BIN)/loopmeas

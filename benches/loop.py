@@ -105,16 +105,14 @@ def values(text):
 
 def chain(folder, band, vctrl, tstop, cycles=8):
     """Ring, its loads and the divider at a fixed vctrl; returns the ring's frequency over a number of
-    cycles after 1 ns, and the reference driver's edges."""
+    cycles after 1 ns."""
     cards = [f".param vctrl={vctrl:.6f} tref_src=1n",
              ".save v(ring_out) v(fb) v(ref) v(ref_src)",
              f".meas tran ring_a when v(ring_out)={HALF} rise=1 td=1n",
-             f".meas tran ring_b when v(ring_out)={HALF} rise={cycles + 1} td=1n",
-             f".meas tran ref_src_edge when v(ref_src)={HALF} rise=1",
-             f".meas tran ref_edge when v(ref)={HALF} rise=1"]
+             f".meas tran ring_b when v(ring_out)={HALF} rise={cycles + 1} td=1n"]
     setup(folder, cards, {"band": band}, "", tstop)
     found = values(simulate(folder, "chain.sp", tstop))
-    missing = [name for name in ("ring_a", "ring_b", "ref_src_edge", "ref_edge") if name not in found]
+    missing = [name for name in ("ring_a", "ring_b") if name not in found]
     if missing:
         raise BenchError(f"measures {missing} failed in {folder}")
     found["frequency"] = cycles / (found["ring_b"] - found["ring_a"])
@@ -190,19 +188,25 @@ def loop_cards(vctrl, t_ref_src, t_enable, arm, peak, t_strike):
 
 def preset(pool, codes, vctrl):
     """The whole loop with the PFD held idle at two vctrl values 1 mV apart, interpolated to the
-    vctrl that gives exactly the target frequency, and the fb edge that the loop runs are timed from."""
-    tstop = LOOP_SETTLED + 2 * PERIOD + 1e-9
+    vctrl that gives exactly the target frequency and to the fb edge that the loop runs are timed
+    from. One reference edge after the fb edges times the reference source and driver (from the
+    source's start to the crossing at the ref pin) in the loop's own load."""
+    t_ref_src = LOOP_SETTLED + 2 * PERIOD + 0.3e-9
+    tstop = t_ref_src + 0.5e-9
 
     def run(index_and_value):
         index, value = index_and_value
         folder = WORK / "preset" / str(index)
-        cards = loop_cards(value, 1.0, 1.0, 0, 0.0, 1.0)
+        cards = loop_cards(value, t_ref_src, 1.0, 0, 0.0, 1.0)
         cards += [f".meas tran fb_{k} when v(fb)={HALF} rise={k} td={LOOP_SETTLED:.3e}" for k in (1, 2)]
+        # the driver's output glitches high while it powers up from zero, hence the delay
+        cards.append(f".meas tran ref_edge when v(ref)={HALF} rise=1 td={t_ref_src - 0.1e-9:.6e}")
         setup(folder, cards, codes, "xdut.", tstop)
         found = values(simulate(folder, "lock.sp", tstop))
-        if "fb_1" not in found or "fb_2" not in found:
-            raise BenchError(f"no fb edges after {LOOP_SETTLED:.3g} s in {folder}")
-        return value, found["fb_1"], found["fb_2"] - found["fb_1"]
+        missing = [name for name in ("fb_1", "fb_2", "ref_edge") if name not in found]
+        if missing:
+            raise BenchError(f"measures {missing} failed in {folder}")
+        return value, found["fb_1"], found["fb_2"] - found["fb_1"], found["ref_edge"] - t_ref_src
 
     low, high = pool.map(run, enumerate((vctrl - 0.5e-3, vctrl + 0.5e-3)))
     share = (PERIOD - low[2]) / (high[2] - low[2])
@@ -210,7 +214,7 @@ def preset(pool, codes, vctrl):
         raise BenchError(f"the whole loop's fb period does not cross {PERIOD:.3g} s near vctrl = {vctrl:.4f} V")
     value = low[0] + share * (high[0] - low[0])
     edge = low[1] + share * (high[1] - low[1])
-    return value, edge, (value - vctrl) * 1e3
+    return value, edge, (low[3] + high[3]) / 2, (value - vctrl) * 1e3
 
 
 def loop_run(name, codes, vctrl, t_fb, driver_delay, late, cycles, arm, strike):
@@ -235,6 +239,8 @@ def loopmeas(*args):
 def main():
     if not MEASURE.exists():
         raise BenchError(f"{MEASURE} is missing; build it with make")
+    if CORNER != "tt" and float(os.environ.get("SIGNOFF_WSCALE", "1")) != 1:
+        raise BenchError("the strike runs with doubled wire loads are not built yet, and no other row is judged here")
     figures = {}
     with ThreadPoolExecutor(JOBS) as pool:
         band, f_mid = find_band(pool)
@@ -242,15 +248,14 @@ def main():
         figures["band_f_mid_ghz"] = f_mid / 1e9
 
         vctrl, final = find_vctrl(pool, band)
-        _, f_final, edges = final
+        _, f_final, _ = final
         figures["vctrl_lock_v"] = vctrl
         figures["lock_point_error_ppm"] = (f_final / F_TARGET - 1) * 1e6
-        driver_delay = edges["ref_edge"] - edges["ref_src_edge"]
 
         code_p, code_n = find_trims(vctrl, band)
         figures["trim_p_code"], figures["trim_n_code"] = code_p, code_n
         codes = {"band": band, "tp": code_p, "tn": code_n}
-        vctrl, t_fb, figures["preset_shift_mv"] = preset(pool, codes, vctrl)
+        vctrl, t_fb, driver_delay, figures["preset_shift_mv"] = preset(pool, codes, vctrl)
         figures["vctrl_preset_v"] = vctrl
 
         runs = {"lock": (LATE, LOCK_CYCLES, 0, 0)}

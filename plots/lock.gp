@@ -1,8 +1,9 @@
 # lock transient at tt: vctrl and the per-cycle phase error of the lock run
-# call with -e "wave='...'; table='...'; out='...'"
+# call with -e "wave='...'; table='...'; out='...'; label='...'"
+if (!exists("label")) label = "lock run, tt"
 set terminal pngcairo size 900,600 font ",10"
 set output out
-set multiplot layout 2,1
+set multiplot layout 2,1 title label
 set grid
 set xlabel "time (ns)"
 set ylabel "vctrl, vc1 (V)"

@@ -23,7 +23,56 @@ met on the way in doc/failures.md and the runs behind the figures in doc/runs.md
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (transistor blocks with the specification's ideal R and C and the
+estimated wire loads), taken from the CI run of `signoff run signoff/boret.toml` recorded in
+doc/runs.md. No figure comes from a model yet, because the model is not written. A row marked
+pending is listed in signoff/pending with its reason.
+
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+| lock_typical | <= 40 cycles | F_LOCK_TT cycles | loop bench, lock run at tt | F_LOCK_TT_STATUS |
+| lock | <= 40 cycles, every corner | F_LOCK_ALL | loop bench, lock run at each corner | pending |
+| quiet_in_lock | 0 fires | F_QUIET at tt | loop bench, strike-free twin and armed strike runs at tt | pending (tt only) |
+| strike_ratio | <= 0.25 | F_RATIO at tt (F_RATIO_DETAIL) | loop bench, strike runs against the twin at tt | pending (tt only) |
+| strike_return | <= 20 cycles | F_RETURN at tt | loop bench, strike runs against the twin at tt | pending (tt only) |
+| strike_return_fast (stretch) | <= 10 cycles | F_RETURN at tt | as above | stretch, printed |
+| strike_ratio_wires2 (stretch) | <= 0.25 at ff, wscale 2 | not measured | the loop bench runs strikes at tt only | stretch, printed |
+| strike_return_wires2 (stretch) | <= 20 cycles at ff, wscale 2 | not measured | as above | stretch, printed |
+| range_low | <= 4.0 GHz | no bench | ring bench not written | pending |
+| range_high | >= 8.0 GHz | no bench | ring bench not written | pending |
+| band_overlap | >= 3 % | no bench | ring bench not written | pending |
+| pump_window | <= 10 % | no bench | cp bench not written | pending |
+| div_follow | 0 points | no bench | div bench not written | pending |
+| step_quiet | 0 fires | no bench | model not written | pending |
+| step_relock | <= 3.0 us | no bench | model not written | pending |
+| cold_start | <= 5.0 us | no bench | model not written | pending |
+| phase_margin | >= 45 deg | no bench | model not written | pending |
+| model_strike_ratio | <= 0.25 | no bench | model not written | pending |
+| unreachable_flag | 0 cases | no bench | logic not written | pending |
+| logic_reset | 0 outputs | no bench | logic not written | pending |
+| logic_bench | 0 checks | no bench | logic not written | pending |
+| model_step | <= 20 % | not measured | model not written | pending |
+| model_strike | <= 20 % | not measured | model not written | pending |
+| comp_threshold_low | >= 4.0 mV | no bench | comp bench not written | pending |
+| comp_threshold_high | <= 6.0 mV | no bench | comp bench not written | pending |
+| comp_threshold_mismatch_low | >= 2.0 mV | no bench | comp mismatch bench not written | pending |
+| comp_threshold_mismatch_high | <= 10.0 mV | no bench | comp mismatch bench not written | pending |
+| duty | <= 2.0 % | no bench | duty mismatch bench not written | pending |
+| jitter | <= 4.0 ps | no bench | model not written | pending |
+| ref_spur | <= -35 dBc | no bench | spur bench not written | pending |
+| power | <= 20 mW at tt | F_POWER mW | loop bench, last 16 cycles of the lock run at tt | F_POWER_STATUS |
+| flow_setup | >= 0 ns | no bench | logic flow not written | pending |
+| flow_hold | >= 0 ns | no bench | logic flow not written | pending |
+| flow_route | 0 violations | no bench | logic flow not written | pending |
+| flow_electrical | 0 violations | no bench | logic flow not written | pending |
+
+The project adds two rows of its own, for the compensator with the filter struck at both ends and
+the middle of the control window (case C3 of doc/design_review.rst):
+
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+| strike_cm_ratio | <= 0.25 | F_CM_RATIO | cm bench at tt, ss, ff | F_CM_STATUS |
+| strike_cm_opposite | 0 fires | F_CM_OPP | cm bench at tt, ss, ff | F_CM_STATUS |
 
 ## Commands
 
