@@ -33,8 +33,8 @@ plot:
 
 # the time-step comparison behind the loop's 2.5 ps step (outside CI)
 step-compare: $(BIN)/loopmeas
-	BORET_TMAX=2.5p signoff sim signoff/boret.toml loop --corner tt --out build/step_2p5
-	BORET_TMAX=1p signoff sim signoff/boret.toml loop --corner tt --out build/step_1p
+	BORET_TMAX=2.5p signoff sim signoff/boret.toml loop --corner tt --at wscale=1 --out build/step_2p5
+	BORET_TMAX=1p signoff sim signoff/boret.toml loop --corner tt --at wscale=1 --out build/step_1p
 
 # the loop on behavioural blocks at tt, with the lock run's phase errors (outside CI)
 behav-loop: $(BIN)/loopmeas

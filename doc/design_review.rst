@@ -26,12 +26,14 @@ signoff/pending.
      - high
      - Blanking tail of about 0.1 ns, amplifiers that decide within 0.1 ns, a pull driven in
        proportion to the error, and hysteresis that is present only while a pull acts.
-     - Loop bench strike runs at tt (loop.strike_ratio). STATUS_R1
+     - Loop bench strike runs at tt (loop.strike_ratio), and the cm bench at every corner. At tt the loop's strike ratio is
+       about 0.1 (not yet recorded from clk_out); ss and ff strike runs are not built yet.
    * - R2
      - With the zero at w_c/4.5 the 100 ps step is still outside 5 ps at cycle 43.
      - high
      - Zero near w_c/3 with C1 = 20 C2, and a 64-cycle lock run.
-     - loop.lock_cycles in the lock run. STATUS_R2
+     - loop.lock_cycles in the lock run: 37 cycles at tt (met). The model's
+       linear settling at every corner waits for the model.
    * - R3
      - A loop deck preset from two ring points starts a few mV off lock, and the strike figures
        would measure the preset transient.
@@ -39,7 +41,8 @@ signoff/pending.
      - Lock point found on the ring and divider at the loop's time step, and every strike figure
        taken as the difference of a strike run and a strike-free twin from the same start.
      - Loop bench twin and strike runs. A zero-charge strike reads zero in the measurement tests
-       (meas/test_measure.cpp). STATUS_R3
+       (meas/test_measure.cpp), and the lock point is found on the whole loop at the loop's time
+       step. The 2 mV preset-offset run is not built yet. Covered in part.
    * - R4
      - The band search decides at mid-window, flags reachable ratios as unreachable at the range
        ends, and can end a band off.
@@ -58,7 +61,9 @@ signoff/pending.
      - high
      - Deck under 400 devices, time step chosen once from a recorded 1 ps and 2.5 ps comparison,
        faults aimed at block benches.
-     - Device count and step comparison in doc/runs.md. STATUS_R6
+     - The loop deck is 323 transistors plus 4 in the bench's reference driver. The step
+       comparison in doc/runs.md finished everything but the 1 ps lock run, and CI took
+       more than 60 minutes on 8 cores against the 60-minute aim. Open.
    * - R7
      - arm never returns after a short burst of missed cycles, and a mode change while armed fires
        a pull against the cal switch.
@@ -108,4 +113,4 @@ signoff/pending.
      - The cm bench (benches/cases/strike_cm.sh) strikes compensator and filter at vctrl = 0.20,
        0.325 and 0.45 V at every corner, with the trims found at the corner. It read a proxy ratio
        of 0.28 at ss and 0.20 V before the fix and 0.125 after. Rows strike_cm_ratio (0.25) and
-       strike_cm_opposite (0) of signoff/boret.toml keep it. STATUS_C3
+       strike_cm_opposite (0) of signoff/boret.toml keep it. Fixed.

@@ -24,18 +24,18 @@ met on the way in doc/failures.md and the runs behind the figures in doc/runs.md
 ## Results
 
 Figures are from the schematic (transistor blocks with the specification's ideal R and C and the
-estimated wire loads), taken from the CI run of `signoff run signoff/boret.toml` recorded in
-doc/runs.md. No figure comes from a model yet, because the model is not written. A row marked
+estimated wire loads), from the loop bench and cm bench runs recorded in doc/runs.md, each named
+there. No figure comes from a model yet, because the model is not written. A row marked
 pending is listed in signoff/pending with its reason.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| lock_typical | <= 40 cycles | F_LOCK_TT cycles | loop bench, lock run at tt | F_LOCK_TT_STATUS |
-| lock | <= 40 cycles, every corner | F_LOCK_ALL | loop bench, lock run at each corner | pending |
-| quiet_in_lock | 0 fires | F_QUIET at tt | loop bench, strike-free twin and armed strike runs at tt | pending (tt only) |
-| strike_ratio | <= 0.25 | F_RATIO at tt (F_RATIO_DETAIL) | loop bench, strike runs against the twin at tt | pending (tt only) |
-| strike_return | <= 20 cycles | F_RETURN at tt | loop bench, strike runs against the twin at tt | pending (tt only) |
-| strike_return_fast (stretch) | <= 10 cycles | F_RETURN at tt | as above | stretch, printed |
+| lock_typical | <= 40 cycles | 37 cycles | loop bench, lock run at tt | met |
+| lock | <= 40 cycles, every corner | 37 at tt; no lock point at ss; ff not recorded | loop bench, lock run at each corner | pending |
+| quiet_in_lock | 0 fires | not recorded at tt | loop bench, strike-free twin and armed strike runs at tt | pending (tt only) |
+| strike_ratio | <= 0.25 | about 0.1 at tt (phase error difference 4.8 ps armed against 50.8 ps held off, positive strike) | loop bench, strike runs against the twin at tt | pending (tt only) |
+| strike_return | <= 20 cycles | 6 (positive strike) at tt | loop bench, strike runs against the twin at tt | pending (tt only) |
+| strike_return_fast (stretch) | <= 10 cycles | 6 (positive strike) at tt | as above | stretch, printed |
 | strike_ratio_wires2 (stretch) | <= 0.25 at ff, wscale 2 | not measured | the loop bench runs strikes at tt only | stretch, printed |
 | strike_return_wires2 (stretch) | <= 20 cycles at ff, wscale 2 | not measured | as above | stretch, printed |
 | range_low | <= 4.0 GHz | no bench | ring bench not written | pending |
@@ -60,7 +60,7 @@ pending is listed in signoff/pending with its reason.
 | duty | <= 2.0 % | no bench | duty mismatch bench not written | pending |
 | jitter | <= 4.0 ps | no bench | model not written | pending |
 | ref_spur | <= -35 dBc | no bench | spur bench not written | pending |
-| power | <= 20 mW at tt | F_POWER mW | loop bench, last 16 cycles of the lock run at tt | F_POWER_STATUS |
+| power | <= 20 mW at tt | 1.82 mW | loop bench, last 16 cycles of the lock run at tt | met |
 | flow_setup | >= 0 ns | no bench | logic flow not written | pending |
 | flow_hold | >= 0 ns | no bench | logic flow not written | pending |
 | flow_route | 0 violations | no bench | logic flow not written | pending |
@@ -71,18 +71,20 @@ the middle of the control window (case C3 of doc/design_review.rst):
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| strike_cm_ratio | <= 0.25 | F_CM_RATIO | cm bench at tt, ss, ff | F_CM_STATUS |
-| strike_cm_opposite | 0 fires | F_CM_OPP | cm bench at tt, ss, ff | F_CM_STATUS |
+| strike_cm_ratio | <= 0.25 | 0.094 tt, 0.125 ss, 0.082 ff | cm bench at tt, ss, ff | met |
+| strike_cm_opposite | 0 fires | 0 at every corner | cm bench at tt, ss, ff | met |
 
 ## Commands
 
 `make` builds the measurement tool, runs the loop bench at the typical corner (lock run and strike
 runs) and writes the lock transient to doc/plots/lock_tt.png. `make test` runs what CI runs: the
 measurement tests, then `signoff run signoff/boret.toml` over every row and corner, then prints
-signoff/pending.
+signoff/pending. Outside CI, `make behav-loop` runs the loop on the behavioural blocks,
+`make cases CORNER=ss` runs the second review's cases at a corner, and `make step-compare` runs the
+time-step comparison.
 
 The project needs the `signoff` command, which judges every row of the specification against the
 figures the benches print. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
 rows stand in signoff/pending the verdict is SIGNOFF OPEN. It also needs ngspice 45 with the kit's
-compiled BSIM-CMG model (found under PDK_ROOT), g++ and gnuplot. .ci/run installs the Debian
+compiled BSIM-CMG model (found under PDK_ROOT), Python 3, g++ and gnuplot. .ci/run installs the Debian
 packages.

@@ -26,11 +26,64 @@ bench works in these steps, each ngspice run in its own folder with one thread:
    cycle 10.
 6. Figures, from build/bin/loopmeas on each run's waveforms.
 
-LOOP_RESULTS
+### Results at tt
+
+The figures below come from runs of the bench outside CI, because the CI run of this commit had not
+finished when this page was written. The lock figures are from the 2.5 ps run of the step comparison
+(the blocks as committed but an earlier revision of the compensator, held off in the lock run). The
+strike figures are from an earlier CI run whose loop bench hit its 50-minute limit during the lock
+run; its twin and positive strike runs had finished and were read with loopmeas lock, and the
+difference of the per-cycle phase errors was taken by hand. Its twin started 11.9 ps off lock,
+because the reference driver was then timed in the chain deck.
+
+| figure | value | run |
+|---|---|---|
+| band_code | 57 | 2.5 ps step-comparison run |
+| lock point of the whole loop | 0.3262 V | same |
+| trim codes p / n | 35 / 35 | same |
+| lock_cycles | 37 | same |
+| power_mw | 1.82 | same |
+| positive strike, held off: peak phase error difference | 50.8 ps | earlier CI run |
+| positive strike, armed: peak phase error difference | 4.8 ps | same |
+| positive strike, armed: cycles after the strike until within 2 ps | 6 | same |
+
+The negative strike's figures, strike_ratio (from clk_out edges) and quiet_fires of that run were
+not recorded.
+
+### Compensator strike bench (cm)
+
+From the CI run of the commit that added the bench's present form (`signoff run`, cm bench, trims
+found at each corner, worst over vctrl = 0.20, 0.325 and 0.45 V and both polarities):
+
+| corner | final trim code | worst proxy ratio | opposite fires |
+|---|---|---|---|
+| tt | 35 | 0.094 | 0 |
+| ss | 30 | 0.125 | 0 |
+| ff | 36 | 0.082 | 0 |
 
 ## Time step
 
-STEP_RESULTS
+The loop's maximum time step is 2.5 ps (50 steps of an 8 GHz cycle). The comparison with 1 ps ran
+the loop bench at tt twice on one netlist (the blocks of this commit but an earlier revision of
+the compensator, which is held off in the lock run), once with BORET_TMAX=1p and once with 2.5p,
+lock run only:
+
+| figure | 1 ps | 2.5 ps |
+|---|---|---|
+| band | 57 | 57 |
+| lock point of the whole loop (preset centre) | 0.3245 V | 0.3262 V |
+| fb period of the whole loop at the lower preset point | 3.9985 ns at 0.3241 V | 3.9984 ns at 0.3257 V |
+| analysis time of one 51 ns preset run | 1437 and 1472 s | 634 and 661 s |
+| lock_cycles of the lock run | not finished | 37 |
+| power_mw | not finished | 1.82 |
+
+At 2.5 ps the ring runs 0.065 % slower than at 1 ps, which moves the lock point by 1.6 mV. The lock
+point search runs at the loop's own step, so this offset does not reach the loop runs. A 1 ps run
+costs about 2.3 times as much. The 1 ps lock run was stopped after 79 minutes, unfinished, to free
+the cores for CI, so the comparison of the lock run itself is still open; `make step-compare` runs
+both. The behavioural loop gave 37 cycles at 2.5 ps and 36 at 1 ps (cycle 36 sits on the 5 ps line),
+with 108 s against 241 s of analysis. The timings above were taken on a loaded machine and compare
+only with each other.
 
 ## Behavioural loop
 
@@ -58,4 +111,8 @@ the sections above and below.
 
 ## CI
 
-CI_RESULTS
+A CI run of an earlier commit on 8 cores, sharing the machine with the step comparison, reached the
+loop bench's former 50-minute limit at tt during the lock run, so the loop rows read no value; the
+limit is now 105 minutes. At tt the bench spends about 15 minutes on the band, the lock point, the
+trims and the preset, and the 300 ns lock run costs about 45 CPU-minutes at 9 s a nanosecond. The
+time of a whole green CI run on 8 cores is not recorded yet.
