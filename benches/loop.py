@@ -107,7 +107,7 @@ def chain(folder, band, vctrl, tstop, cycles=8):
     """Ring, its loads and the divider at a fixed vctrl; returns the ring's frequency over a number of
     cycles after 1 ns."""
     cards = [f".param vctrl={vctrl:.6f} tref_src=1n",
-             ".save v(ring_out) v(fb) v(ref) v(ref_src)",
+             ".save v(ring_out)",
              f".meas tran ring_a when v(ring_out)={HALF} rise=1 td=1n",
              f".meas tran ring_b when v(ring_out)={HALF} rise={cycles + 1} td=1n"]
     setup(folder, cards, {"band": band}, "", tstop)

@@ -22,7 +22,7 @@ Nfb_n2 fb_load2 fb 0 0 nmos_lvt l=20n nfin=2
 Cfb_load1 fb_load1 0 1f
 Cfb_load2 fb_load2 0 1f
 
-* reference driver, timed here for the loop decks
+* reference driver as in the loop decks, idle here
 Vref_src ref_src 0 PULSE(0 {vdd} {tref_src} 20p 20p 1.98n 4n)
 Nrd_p1 ref_mid ref_src vdd_bench vdd_bench pmos_lvt l=20n nfin=4
 Nrd_n1 ref_mid ref_src 0 0 nmos_lvt l=20n nfin=4
@@ -38,9 +38,5 @@ Vctrl vctrl 0 {vctrl}
 run
 let tend = time[length(time)-1]
 echo "tend = $&tend"
-set numdgt=15
-set wr_singlescale
-set wr_vecnames
-wrdata chain.txt v(ring_out) v(fb) v(ref) v(ref_src)
 .endc
 .end
