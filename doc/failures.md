@@ -72,3 +72,5 @@ project).
 | The strike-free twin started 513 ps away from lock | the divider comes up in another count in the whole loop than in the ring-and-divider deck, so fb edge times from that deck do not carry over | a preset run of the whole loop with the PFD held idle gives the fb edge that the loop runs are timed from |
 | The whole loop at the chain's lock point ran 245 ppm fast | the loop's own loads and the ring's injection on vctrl move the lock point by about 0.5 mV | the preset runs at two vctrl values 1 mV apart and interpolates to a 4.000 ns fb period |
 | The first pump pulses of every loop run raised vctrl by 10 mV although fb led the reference, and the twin stayed out of the lock window until cycle 16, so the compensator never saw the strike | the runs start from zero (uic), and the pump's dn mirror gate (0.5 pF, fed by a 5 uA tail) takes about 30 ns to reach its level, so at first only up pulses carried current | the PFD is enabled only after 42 ns, once the pump's bias nodes have settled, and the preset measures fb there |
+| The twin started 11.9 ps off lock and the lock run 110.8 ps, not 100 ps | the reference driver was timed in the chain deck from the source's own crossing, which leaves out the 10 ps from the source's start to that crossing | the preset runs time the reference from the source's start to the crossing at the ref pin, in the whole loop |
+| At tt the loop bench reached its 50-minute limit in CI during the lock run | the bench's steps before the loop runs took about 20 minutes on a shared machine, and the 300 ns lock run about 45 CPU-minutes | the lock point search times the ring over 64 cycles in 14 ns runs instead of fb over 34 ns, the wire-load corner skips the loop runs that no row judges, and the limit is 105 minutes |
