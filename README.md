@@ -32,10 +32,10 @@ pending is listed in signoff/pending with its reason.
 |---|---|---|---|---|
 | lock_typical | <= 40 cycles | 37 cycles | loop bench, lock run at tt | met |
 | lock | <= 40 cycles, every corner | 37 at tt; no lock point at ss; ff not recorded | loop bench, lock run at each corner | pending |
-| quiet_in_lock | 0 fires | not recorded at tt | loop bench, strike-free twin and armed strike runs at tt | pending (tt only) |
-| strike_ratio | <= 0.25 | about 0.1 at tt (phase error difference 4.8 ps armed against 50.8 ps held off, positive strike) | loop bench, strike runs against the twin at tt | pending (tt only) |
-| strike_return | <= 20 cycles | 6 (positive strike) at tt | loop bench, strike runs against the twin at tt | pending (tt only) |
-| strike_return_fast (stretch) | <= 10 cycles | 6 (positive strike) at tt | as above | stretch, printed |
+| quiet_in_lock | 0 fires | 0 at tt | loop bench, strike-free twin and armed strike runs at tt | pending (tt only) |
+| strike_ratio | <= 0.25 | 0.096 at tt (clk_out excursion 4.9 ps armed against 50.9 ps held off, positive strike) | loop bench, strike runs against the twin at tt | pending (tt only) |
+| strike_return | <= 20 cycles | 6 at tt | loop bench, strike runs against the twin at tt | pending (tt only) |
+| strike_return_fast (stretch) | <= 10 cycles | 6 at tt | as above | stretch, printed |
 | strike_ratio_wires2 (stretch) | <= 0.25 at ff, wscale 2 | not measured | the loop bench runs strikes at tt only | stretch, printed |
 | strike_return_wires2 (stretch) | <= 20 cycles at ff, wscale 2 | not measured | as above | stretch, printed |
 | range_low | <= 4.0 GHz | no bench | ring bench not written | pending |
