@@ -32,7 +32,7 @@ signoff/pending.
      - With the zero at w_c/4.5 the 100 ps step is still outside 5 ps at cycle 43.
      - high
      - Zero near w_c/3 with C1 = 20 C2, and a 64-cycle lock run.
-     - loop.lock_cycles in the lock run: 37 cycles at tt (met). The model's
+     - loop.lock_cycles in the lock run: 36 cycles at tt (met). The model's
        linear settling at every corner waits for the model.
    * - R3
      - A loop deck preset from two ring points starts a few mV off lock, and the strike figures

@@ -24,14 +24,14 @@ met on the way in doc/failures.md and the runs behind the figures in doc/runs.md
 ## Results
 
 Figures are from the schematic (transistor blocks with the specification's ideal R and C and the
-estimated wire loads), from the loop bench and cm bench runs recorded in doc/runs.md, each named
-there. No figure comes from a model yet, because the model is not written. A row marked
+estimated wire loads), from the CI run of `signoff run signoff/boret.toml` on commit d727b12,
+recorded in doc/runs.md. No figure comes from a model yet, because the model is not written. A row marked
 pending is listed in signoff/pending with its reason.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| lock_typical | <= 40 cycles | 37 cycles | loop bench, lock run at tt | met |
-| lock | <= 40 cycles, every corner | 37 at tt; no lock point at ss; ff not recorded | loop bench, lock run at each corner | pending |
+| lock_typical | <= 40 cycles | 36 cycles | loop bench, lock run at tt | met |
+| lock | <= 40 cycles, every corner | 36 at tt; no lock point at ss; ff see doc/runs.md | loop bench, lock run at each corner | pending |
 | quiet_in_lock | 0 fires | 0 at tt | loop bench, strike-free twin and armed strike runs at tt | pending (tt only) |
 | strike_ratio | <= 0.25 | 0.096 at tt (clk_out excursion 4.9 ps armed against 50.9 ps held off, positive strike) | loop bench, strike runs against the twin at tt | pending (tt only) |
 | strike_return | <= 20 cycles | 6 at tt | loop bench, strike runs against the twin at tt | pending (tt only) |
