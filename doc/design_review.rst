@@ -63,7 +63,7 @@ signoff/pending.
        faults aimed at block benches.
      - The loop deck is 323 transistors plus 4 in the bench's reference driver. The step
        comparison in doc/runs.md finished everything but the 1 ps lock run, and CI took
-       more than 60 minutes on 8 cores against the 60-minute aim. Open.
+       50 minutes on 8 cores, under the 60-minute cap and over the 30-minute aim. Open.
    * - R7
      - arm never returns after a short burst of missed cycles, and a mode change while armed fires
        a pull against the cal switch.

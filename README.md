@@ -31,7 +31,7 @@ pending is listed in signoff/pending with its reason.
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 | lock_typical | <= 40 cycles | 36 cycles | loop bench, lock run at tt | met |
-| lock | <= 40 cycles, every corner | 36 at tt; no lock point at ss; ff see doc/runs.md | loop bench, lock run at each corner | pending |
+| lock | <= 40 cycles, every corner | 36 at tt, 30 at ff; no lock point at ss | loop bench, lock run at each corner | pending |
 | quiet_in_lock | 0 fires | 0 at tt | loop bench, strike-free twin and armed strike runs at tt | pending (tt only) |
 | strike_ratio | <= 0.25 | 0.096 at tt (clk_out excursion 4.9 ps armed against 50.9 ps held off, positive strike) | loop bench, strike runs against the twin at tt | pending (tt only) |
 | strike_return | <= 20 cycles | 6 at tt | loop bench, strike runs against the twin at tt | pending (tt only) |

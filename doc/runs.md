@@ -112,8 +112,11 @@ the sections above and below.
 
 ## CI
 
-A CI run of an earlier commit on 8 cores, sharing the machine with the step comparison, reached the
-loop bench's former 50-minute limit at tt during the lock run, so the loop rows read no value; the
-limit is now 105 minutes. At tt the bench spends about 15 minutes on the band, the lock point, the
-trims and the preset, and the 300 ns lock run costs about 45 CPU-minutes at 9 s a nanosecond. The
-time of a whole green CI run on 8 cores is not recorded yet.
+The clean-clone CI run of commit d727b12 (`bash .ci/run` with CI=true and an empty HOME, on 8
+cores, with nothing else running for most of it) ended SIGNOFF OPEN with exit 0: `make test` took
+2984 s (50 minutes), under the 60-minute cap and over the 30-minute aim. The loop bench at tt was
+the longest part (about 47 minutes: 15 for the band, lock point, trims and preset, and 32 for the
+lock run beside the strike runs). At ff the loop bench locked in 30 cycles (band 24, lock point
+0.3271 V, 2.90 mW), and at ss it found no lock point because the ring's fastest band reaches only
+6.0 GHz there. An earlier CI run, which shared the machine with the step comparison, reached the
+loop bench's former 50-minute limit at tt; the limit is now 105 minutes.
