@@ -7,7 +7,7 @@ BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
-.PHONY: all tools test meas-test loop plot step-compare behav-loop cases clean
+.PHONY: all tools test meas-test loop plot step-compare behav-loop swap cases clean
 
 all: loop plot
 
@@ -31,10 +31,11 @@ loop: $(BIN)/loopmeas
 plot:
 	gnuplot -e "wave='$(SIM)/lock/wave.txt'; table='$(SIM)/lock/phase_error.txt'; out='doc/plots/lock_tt.png'; label='lock run at tt, schematic (make loop)'" plots/lock.gp
 
-# the time-step comparison behind the loop's 2.5 ps step (outside CI)
+# the time-step comparison behind the loop's 2.5 ps step, lock run only, side by side (outside CI)
 step-compare: $(BIN)/loopmeas
-	BORET_TMAX=2.5p signoff sim signoff/boret.toml loop --corner tt --at wscale=1 --out build/step_2p5
-	BORET_TMAX=1p signoff sim signoff/boret.toml loop --corner tt --at wscale=1 --out build/step_1p
+	BORET_LOCK_ONLY=1 BORET_JOBS=3 BORET_TMAX=2.5p signoff sim signoff/boret.toml loop --corner tt --at wscale=1 --out build/step_2p5 & fast=$$!; \
+	BORET_LOCK_ONLY=1 BORET_JOBS=3 BORET_TMAX=1p signoff sim signoff/boret.toml loop --corner tt --at wscale=1 --out build/step_1p & fine=$$!; \
+	wait $$fast; status=$$?; wait $$fine; exit $$((status | $$?))
 
 # the loop on behavioural blocks at tt, with the lock run's phase errors (outside CI)
 behav-loop: $(BIN)/loopmeas
@@ -46,6 +47,10 @@ behav-loop: $(BIN)/loopmeas
 	cd build/behav && SPICE_USERINIT_DIR=$(CURDIR)/build/behav ngspice -b ../../behav/loop_behav.sp > loop_behav.log
 	$(BIN)/loopmeas lock --wave build/behav/loop_behav.dat --ref 'v(ref)' --fb 'v(fb)' --level 0.35 \
 		--period 4e-9 --start 3.5e-9 --tol 5e-12 --table build/behav/phase_error.txt
+
+# the swap record: lock runs at tt with the transistor blocks brought in one at a time (outside CI)
+swap: $(BIN)/loopmeas
+	bash behav/swap.sh
 
 # the second review's cases (window, trim replay, strike at the window's ends) at CORNER (outside CI)
 CORNER ?= tt

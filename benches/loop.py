@@ -50,6 +50,27 @@ TMAX = os.environ.get("BORET_TMAX", "2.5p")
 JOBS = int(os.environ.get("BORET_JOBS", "6"))
 HALF = VDD / 2
 
+# outside CI only: the lock run alone, and blocks taken from behav/ for the swap record
+LOCK_ONLY = os.environ.get("BORET_LOCK_ONLY", "0") == "1"
+BEHAVIOURAL = os.environ.get("BORET_BEHAV", "").split()
+DUT_NETLIST = NETLIST
+
+
+def swapped_netlist():
+    """The corner's netlist with the named blocks' subcircuits replaced by their behavioural views."""
+    text = Path(NETLIST).read_text()
+    includes = []
+    for cell in BEHAVIOURAL:
+        view = ROOT / "behav" / f"{cell}.sp"
+        pattern = re.compile(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*\n", re.I | re.M | re.S)
+        text, count = pattern.subn("", text)
+        if count != 1 or not view.exists():
+            raise BenchError(f"cannot swap {cell}: {count} subcircuits in the netlist, view {view}")
+        includes.append(f".include {view}")
+    path = WORK / "netlist_swapped.spice"
+    path.write_text(text + "\n".join(includes) + "\n")
+    return str(path)
+
 
 def bus(name, width, value):
     return [f"V{name}{i} {name}{i} 0 {'{vdd}' if (value >> i) & 1 else 0}" for i in range(width)]
@@ -58,13 +79,13 @@ def bus(name, width, value):
 def setup(folder, lines, codes, prefix, tstop):
     folder.mkdir(parents=True, exist_ok=True)
     text = ["* run setup, written by the loop bench",
-            f".include {HEADER}", f".include {NETLIST}", f".include {ROOT / 'analog' / 'pll_top.sp'}"]
+            f".include {HEADER}", f".include {DUT_NETLIST}", f".include {ROOT / 'analog' / 'pll_top.sp'}"]
     # femtofarad nodes need a charge tolerance well under the default 10 fC
     text.append(".option chgtol=1e-16 klu")
     text += lines
     text += bus("b", 6, codes["band"]) + bus("m", 5, M_RATIO) + bus("t", 4, DCC_CODE)
     text += bus("tp", 6, codes.get("tp", 32)) + bus("tn", 6, codes.get("tn", 32))
-    if prefix is not None:
+    if prefix is not None and "ring" not in BEHAVIOURAL:
         text.append(f".ic v({prefix}{RING_KICK})=0")
     if tstop:
         text.append(f".tran 1p {tstop:.6e} 0 {TMAX} uic")
@@ -79,8 +100,11 @@ def simulate(folder, deck, tstop):
     """Run one deck in its own folder and return its log; fail on any error or a short analysis."""
     (folder / deck).write_text((DECKS / deck).read_text())
     with open(folder / "run.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL).returncode
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     text = (folder / "run.log").read_text(errors="replace")
     if code != 0:
         raise BenchError(f"ngspice exited with {code} in {folder}")
@@ -139,14 +163,14 @@ def find_vctrl(pool, band):
     def measure(points, tag):
         folders = [WORK / "vctrl" / f"{tag}_{i}" for i in range(len(points))]
         found = list(pool.map(lambda args: chain(args[0], band, args[1], tstop, 64), zip(folders, points)))
-        return [(v, f["frequency"], f) for v, f in zip(points, found)]
+        return [(v, f["frequency"]) for v, f in zip(points, found)]
 
     table = measure([0.15, 0.325, 0.50], "r0")
     for low, high in zip(table, table[1:]):
         if low[1] <= F_TARGET <= high[1]:
             break
     else:
-        spread = ", ".join(f"{v:.3f} V: {f / 1e9:.4f} GHz" for v, f, _ in table)
+        spread = ", ".join(f"{v:.3f} V: {f / 1e9:.4f} GHz" for v, f in table)
         raise BenchError(f"band {band} does not reach {F_TARGET / 1e9} GHz between 0.15 and 0.50 V ({spread})")
     for round_index in range(1, 3):
         step = (high[0] - low[0]) / 4
@@ -239,6 +263,9 @@ def loopmeas(*args):
 def main():
     if not MEASURE.exists():
         raise BenchError(f"{MEASURE} is missing; build it with make")
+    global DUT_NETLIST
+    if BEHAVIOURAL:
+        DUT_NETLIST = swapped_netlist()
     if CORNER != "tt" and float(os.environ.get("SIGNOFF_WSCALE", "1")) != 1:
         raise BenchError("the strike runs with doubled wire loads are not built yet, and no other row is judged here")
     figures = {}
@@ -247,8 +274,7 @@ def main():
         figures["band_code"] = band
         figures["band_f_mid_ghz"] = f_mid / 1e9
 
-        vctrl, final = find_vctrl(pool, band)
-        _, f_final, _ = final
+        vctrl, (_, f_final) = find_vctrl(pool, band)
         figures["vctrl_lock_v"] = vctrl
         figures["lock_point_error_ppm"] = (f_final / F_TARGET - 1) * 1e6
 
@@ -259,7 +285,7 @@ def main():
         figures["vctrl_preset_v"] = vctrl
 
         runs = {"lock": (LATE, LOCK_CYCLES, 0, 0)}
-        if CORNER == "tt":
+        if CORNER == "tt" and not LOCK_ONLY:
             runs |= {"twin": (0, STRIKE_CYCLES, 1, 0),
                      "armed_pos": (0, STRIKE_CYCLES, 1, 1), "held_pos": (0, STRIKE_CYCLES, 0, 1),
                      "armed_neg": (0, STRIKE_CYCLES, 1, -1), "held_neg": (0, STRIKE_CYCLES, 0, -1)}
@@ -277,8 +303,9 @@ def main():
     found, _ = loopmeas("power", "--wave", wave, "--current", "i(vdd)", "--vdd", VDD,
                         "--from", lock["tstop"] - 16 * PERIOD, "--to", lock["tstop"])
     figures.update(found)
+    figures["lock_cpu_s"] = float((lock["folder"] / "cpu_seconds").read_text())
 
-    if CORNER == "tt":
+    if "twin" in done:
         twin = done["twin"]
         found, _ = loopmeas("strike", "--twin", twin["folder"] / "wave.txt",
                             *[arg for name in ("armed-pos", "held-pos", "armed-neg", "held-neg")

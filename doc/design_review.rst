@@ -3,7 +3,7 @@ Design review
 
 The plan was broken on paper before any circuit was drawn, and the faults found are kept here with
 the test or run that covers each one and where it stands now. R1 to R10 come from the first review
-of the plan. C1 to C3 come from a second reading of the plan and the specification, which simulated
+of the plan, and R11 to R20 from the review of the first transistor loop and of the plan it changed. C1 to C3 come from a second reading of the plan and the specification, which simulated
 nothing; we ran the shortest simulation that shows each of them.
 
 Status words: *covered* means the named run exists and passes, *open* means the run exists and the
@@ -114,3 +114,73 @@ signoff/pending.
        0.325 and 0.45 V at every corner, with the trims found at the corner. It read a proxy ratio
        of 0.28 at ss and 0.20 V before the fix and 0.125 after. Rows strike_cm_ratio (0.25) and
        strike_cm_opposite (0) of signoff/boret.toml keep it. Fixed.
+   * - R11
+     - The 6-bit ring with a fixed 82 fF a stage reaches only 5.95 GHz at ss and 125 C, and its
+       slowest band runs at 5.95 GHz at ff and -40 C, so the loop bench finds no lock point at ss.
+     - high
+     - A 7-bit bank (b[6:0]) with no fixed capacitor, covering about 2.1 to 13.5 GHz at tt, with
+       steps of at most 3.75 % and spans of at least 8 %.
+     - Ring bench (range_low, range_high, band_overlap) at every corner and both temperature ends,
+       and a sweep of all 128 bands outside CI. Not built; the ring is still 6 bits.
+   * - R12
+     - The loop bench costs about 270 CPU minutes a corner, so three corners and the stretch
+       condition take over two hours of CI on 8 cores.
+     - high
+     - Strike runs restarted from the twin a cycle before the strike, no run settling the pump's
+       bias for 42 ns, and the step and tolerances chosen by a recorded comparison.
+     - A strike-free restart within 0.05 ps of the twin, and CI's time with a budget table in
+       doc/runs.md. Not built; the strike runs still start at the preset.
+   * - R13
+     - At ss the up source and its switch have 0.215 V at vctrl = 0.45 V, and the pump is about
+       16 % low there.
+     - high
+     - Up source in weak inversion with its switch's drop under 30 mV, and the replica holding dn
+       equal to up.
+     - cp bench (pump_window) at every corner. Not built.
+   * - R14
+     - Tables of f(vctrl) for every band that a cold start visits need several hundred ring runs a
+       corner.
+     - medium
+     - The model describes the ring by a fit at the corner, held against the bands that the ring
+       bench measures.
+     - Model bench, the fit's worst error within 1 %. Not built.
+   * - R15
+     - With a window near 10 ps and 4 ps rms of jitter, an error leaves the window about one
+       cycle in 80, and the compensator is seldom armed.
+     - medium
+     - W at least 5 times the rms phase error in lock and under 4 mV x C2 / Icp.
+     - Model run of 100 000 cycles in lock with its noise estimate, counting window misses and
+       arm drops. Not built.
+   * - R16
+     - Icp was scaled for the ring's gain at vmid, and a lock point half a band step away sees
+       about a fifth less gain, which takes the linear settling to 42 cycles at tt.
+     - high
+     - Icp R1 sized for the lowest gain over the lock points of every corner with Icp at its low
+       bound.
+     - Model's linear settling over gain and Icp at every corner, and the lock rows. Not built.
+   * - R17
+     - The bank's capacitors scale with cscale and the devices' own capacitance does not, so the
+       band steps grow at ss and the overlap falls under 3 %.
+     - medium
+     - Steps of at most 3.75 % at tt and spans of at least 8 %.
+     - band_overlap at ss at both temperature ends. Not built.
+   * - R18
+     - vref charges the filter through about 17 kohm, and a trim that ends 72 ns after cal reads
+       about 20 mV as zero.
+     - medium
+     - vref settles the filter within about 100 ns, and the trims start only after it has.
+     - Logic bench case, the model's cold start at ss, and the comp thresholds from the trim as
+       sequenced. Not built; the loop bench trims from operating points.
+   * - R19
+     - The window's floor leaves out the static phase offset from pump mismatch over the reset
+       pulse and leakage into vctrl.
+     - medium
+     - W less the static offset at least 5 times the rms phase error.
+     - The model's 100 000-cycle check with the offset included. Not built.
+   * - R20
+     - The CI budget of the first plan misadds, and restarts and a larger step alone cannot bring
+       the transistor strike runs at three corners and the stretch condition under 60 minutes.
+     - high
+     - Lock rows at ss and ff in the two-run form (lock_count, lock_sign), every run budgeted
+       from the cycles its rows need, and a CI ceiling of 90 minutes on 8 cores.
+     - The budget table with every CI run. Not built; the two-run form is on signoff/pending.

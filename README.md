@@ -32,6 +32,8 @@ pending is listed in signoff/pending with its reason.
 |---|---|---|---|---|
 | lock_typical | <= 40 cycles | 36 cycles | loop bench, lock run at tt | met |
 | lock | <= 40 cycles, every corner | 36 at tt, 30 at ff; no lock point at ss | loop bench, lock run at each corner | pending |
+| lock_count | 0 cycles, every corner | not measured | the two-run form's ten transistor cycles are not built | pending |
+| lock_sign | 0 cycles, every corner | not measured | the two-run form's ten transistor cycles are not built | pending |
 | quiet_in_lock | 0 fires | 0 at tt | loop bench, strike-free twin and armed strike runs at tt | pending (tt only) |
 | strike_ratio | <= 0.25 | 0.096 at tt (clk_out excursion 4.9 ps armed against 50.9 ps held off, positive strike) | loop bench, strike runs against the twin at tt | pending (tt only) |
 | strike_return | <= 20 cycles | 6 at tt | loop bench, strike runs against the twin at tt | pending (tt only) |
@@ -80,8 +82,9 @@ the middle of the control window (case C3 of doc/design_review.rst):
 runs) and writes the lock transient to doc/plots/lock_tt.png. `make test` runs what CI runs: the
 measurement tests, then `signoff run signoff/boret.toml` over every row and corner, then prints
 signoff/pending. Outside CI, `make behav-loop` runs the loop on the behavioural blocks,
-`make cases CORNER=ss` runs the second review's cases at a corner, and `make step-compare` runs the
-time-step comparison.
+`make cases CORNER=ss` runs the second review's cases at a corner, `make step-compare` runs the
+time-step comparison, and `make swap` runs the lock run at tt with the transistor blocks brought into
+the behavioural loop one at a time.
 
 The project needs the `signoff` command, which judges every row of the specification against the
 figures the benches print. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
