@@ -7,7 +7,7 @@ BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
-.PHONY: all tools test meas-test loop plot step-compare behav-loop swap cases clean
+.PHONY: all tools test meas-test loop plot step-compare step-compare-finish behav-loop swap cases clean
 
 all: loop plot
 
@@ -36,6 +36,22 @@ step-compare: $(BIN)/loopmeas
 	BORET_LOCK_ONLY=1 BORET_JOBS=3 BORET_TMAX=2.5p signoff sim signoff/boret.toml loop --corner tt --at wscale=1 --out build/step_2p5 & fast=$$!; \
 	BORET_LOCK_ONLY=1 BORET_JOBS=3 BORET_TMAX=1p signoff sim signoff/boret.toml loop --corner tt --at wscale=1 --out build/step_1p & fine=$$!; \
 	wait $$fast; status=$$?; wait $$fine; exit $$((status | $$?))
+
+# The 1 ps side passes the bench's 105-minute limit in its lock run. This runs the lock deck that the
+# bench wrote, in its own folder, and measures it as the bench does.
+STEP_1P := build/step_1p/spec/loop/tt_wscale_1.0
+step-compare-finish: $(BIN)/loopmeas
+	cd $(STEP_1P)/lock && SPICE_USERINIT_DIR=$(CURDIR)/build/step_1p/spice ngspice -b lock.sp > run.log 2>&1
+	stop=$$(sed -n 's/^\.tran [^ ]* \([^ ]*\) .*/\1/p' $(STEP_1P)/lock/setup.spice); \
+	end=$$(sed -n 's/^tend = //p' $(STEP_1P)/lock/run.log); \
+	awk -v end="$$end" -v stop="$$stop" 'BEGIN { exit !(end != "" && end >= 0.999 * stop) }' || { echo "lock run ended at '$$end' before $$stop" >&2; exit 1; }
+	enable=$$(grep -o 'tpfd_en=[-+0-9.e]*' $(STEP_1P)/lock/setup.spice | cut -d= -f2); \
+	$(BIN)/loopmeas lock --wave $(STEP_1P)/lock/wave.txt --ref 'v(ref)' --fb 'v(fb)' --level 0.35 --period 4e-9 \
+		--start $$(awk -v t="$$enable" 'BEGIN { printf "%.6e", t + 1e-9 + 100e-12 - 2e-9 }') --tol 5e-12 \
+		--table $(STEP_1P)/lock/phase_error.txt
+	stop=$$(sed -n 's/^\.tran [^ ]* \([^ ]*\) .*/\1/p' $(STEP_1P)/lock/setup.spice); \
+	$(BIN)/loopmeas power --wave $(STEP_1P)/lock/wave.txt --current 'i(vdd)' --vdd 0.7 \
+		--from $$(awk -v t="$$stop" 'BEGIN { printf "%.6e", t - 16 * 4e-9 }') --to $$stop
 
 # the loop on behavioural blocks at tt, with the lock run's phase errors (outside CI)
 behav-loop: $(BIN)/loopmeas

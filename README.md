@@ -24,9 +24,10 @@ met on the way in doc/failures.md and the runs behind the figures in doc/runs.md
 ## Results
 
 Figures are from the schematic (transistor blocks with the specification's ideal R and C and the
-estimated wire loads), from the CI run of `signoff run signoff/boret.toml` on commit d727b12,
-recorded in doc/runs.md. No figure comes from a model yet, because the model is not written. A row marked
-pending is listed in signoff/pending with its reason.
+estimated wire loads), from the CI run of `signoff run signoff/boret.toml` on commit d727b12, which
+the CI run of f59c480 reproduced figure for figure, both recorded in doc/runs.md. No figure comes
+from a model yet, because the model is not written. A row marked pending is listed in
+signoff/pending with its reason.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -83,7 +84,8 @@ runs) and writes the lock transient to doc/plots/lock_tt.png. `make test` runs w
 measurement tests, then `signoff run signoff/boret.toml` over every row and corner, then prints
 signoff/pending. Outside CI, `make behav-loop` runs the loop on the behavioural blocks,
 `make cases CORNER=ss` runs the second review's cases at a corner, `make step-compare` runs the
-time-step comparison, and `make swap` runs the lock run at tt with the transistor blocks brought into
+time-step comparison (with `make step-compare-finish` for its 1 ps lock run, which outlasts the
+bench's time limit), and `make swap` runs the lock run at tt with the transistor blocks brought into
 the behavioural loop one at a time.
 
 The project needs the `signoff` command, which judges every row of the specification against the

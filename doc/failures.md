@@ -74,3 +74,14 @@ project).
 | The first pump pulses of every loop run raised vctrl by 10 mV although fb led the reference, and the twin stayed out of the lock window until cycle 16, so the compensator never saw the strike | the runs start from zero (uic), and the pump's dn mirror gate (0.5 pF, fed by a 5 uA tail) takes about 30 ns to reach its level, so at first only up pulses carried current | the PFD is enabled only after 42 ns, once the pump's bias nodes have settled, and the preset measures fb there |
 | The twin started 11.9 ps off lock and the lock run 110.8 ps, not 100 ps | the reference driver was timed in the chain deck from the source's own crossing, which leaves out the 10 ps from the source's start to that crossing | the preset runs time the reference from the source's start to the crossing at the ref pin, in the whole loop |
 | At tt the loop bench reached its 50-minute limit in CI during the lock run | the bench's steps before the loop runs took about 20 minutes on a shared machine, and the 300 ns lock run about 45 CPU-minutes | the lock point search times the ring over 64 cycles in 14 ns runs instead of fb over 34 ns, the wire-load corner skips the loop runs that no row judges, and the limit is 105 minutes |
+
+## The swap record
+
+Runs of `make swap` (behav/swap.sh), the loop bench's lock run at tt with the transistor blocks
+brought into the behavioural loop one at a time. The table of every step is in doc/runs.md.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| With the transistor PFD on the behavioural pump (step 6) the loop settled at +4.4 ps instead of -0.9 ps, so it stayed within 5 ps only from cycle 54 | the PFD's drivers are skewed for the transistor pump's switches (a strong upb pull-up and a slow dn fall, see the phase detector above), while the behavioural pump steers on the mean of each true and complement input at vdd/2, so the pulses it sees at zero phase error differ by about 5 ps | none in the PFD, which is tuned for the pump that follows it; with the transistor pump in (steps 9 and 10) the loop settles at -2.7 and -2.4 ps |
+| Steps 7 and 8 (transistor PFD and pump, behavioural compensator) stopped with "timestep too small" at the dn node 0.15 ns (step 7) and 1.1 ns (step 8) after the PFD was enabled | not found. The behavioural compensator is all that differs from step 9, which runs through. In step 7 ref, fb, up and dn stayed quiet from the PFD's enable to the stop, so no PFD edge was being resolved. The gear method stopped at the same point, a blanking source without its dn term stopped 5 ps earlier at another node (a vsel source's branch), and a 2 fF load on the behavioural dn pin in place of 0.5 fF passed the point but had not reached 60 ns after 9 CPU minutes, where the stop at 43 ns came after 2 | none; steps 7 and 8 were not run again, and the compensator's swap at step 9 runs |
+| Step 11 stopped in the offset trim, before any loop run: the operating point of the trim deck (bias, pump and compensator with vctrl = vc1 = 0.313273 V, code 32) did not converge | the trim deck's operating point has no converging path at a few scattered vctrl values: at code 32, 2 of 120 values from 0.300 to 0.330 V failed, a nodeset on the bias core left 1 failing, and itl1 = 500 left 2 of 240 (15 with itl6 = 200 as well). The same deck converges at 0.313270 V | not made yet. It is listed in signoff/pending (trim_op), because a new lock point in CI can land on such a value |

@@ -29,7 +29,7 @@ bench works in these steps, each ngspice run in its own folder with one thread:
 ### Results at tt
 
 From the CI run of commit d727b12 (`signoff run signoff/boret.toml`, loop bench at tt, 2.5 ps step,
-schematic):
+schematic). The CI run of f59c480 gave the same figures.
 
 | figure | value |
 |---|---|
@@ -64,27 +64,39 @@ found at each corner, worst over vctrl = 0.20, 0.325 and 0.45 V and both polarit
 
 ## Time step
 
-The loop's maximum time step is 2.5 ps (50 steps of an 8 GHz cycle). The comparison with 1 ps ran
-the loop bench at tt twice on one netlist (the blocks of this commit but an earlier revision of
-the compensator, which is held off in the lock run), once with BORET_TMAX=1p and once with 2.5p,
-lock run only:
+The loop's maximum time step is 2.5 ps (50 steps of an 8 GHz cycle). `make step-compare` runs the
+loop bench at tt twice side by side on one netlist, lock run only (BORET_LOCK_ONLY=1), once with
+BORET_TMAX=2.5p and once with 1p, so that every step of the bench (band, lock point, trims, preset
+and lock run) runs at the step under test. Under `signoff sim` the 1 ps side reaches the bench's
+105-minute limit in its lock run and is stopped, so `make step-compare-finish` then runs the lock
+deck that the bench wrote, in the bench's own folder, and measures it as the bench does (the 1 ps
+lock run below was run with that target's commands). The figures are from commit f59c480
+(schematic). CPU is each ngspice process's own user and system time;
+the runs shared the machine with the swap record and with a CI run, so the times compare only with
+each other.
 
 | figure | 1 ps | 2.5 ps |
 |---|---|---|
 | band | 57 | 57 |
-| lock point of the whole loop (preset centre) | 0.3245 V | 0.3262 V |
-| fb period of the whole loop at the lower preset point | 3.9985 ns at 0.3241 V | 3.9984 ns at 0.3257 V |
-| analysis time of one 51 ns preset run | 1437 and 1472 s | 634 and 661 s |
-| lock_cycles of the lock run | not finished | 37 |
-| power_mw | not finished | 1.82 |
+| lock point of the ring and dividers | 0.32473 V | 0.32635 V |
+| lock point of the whole loop (preset) | 0.32411 V | 0.32562 V |
+| trim codes p / n | 35 / 35 | 35 / 35 |
+| lock_cycles (reference 100 ps late) | 37 | 36 |
+| phase error at the last cycle | +0.62 ps | +0.45 ps |
+| power_mw (last 16 cycles) | 1.82 | 1.82 |
+| CPU of the eight 4 ns band runs | 376 s | 206 s |
+| CPU of the ten 14 ns lock point runs | 1659 s | 931 s |
+| CPU of each 51 ns preset run | 1314 and 1326 s | 661 and 680 s |
+| CPU of the 300 ns lock run | 3962 s | 2078 s |
 
-At 2.5 ps the ring runs 0.065 % slower than at 1 ps, which moves the lock point by 1.6 mV. The lock
-point search runs at the loop's own step, so this offset does not reach the loop runs. A 1 ps run
-costs about 2.3 times as much. The 1 ps lock run was stopped after 79 minutes, unfinished, to free
-the cores for CI, so the comparison of the lock run itself is still open; `make step-compare` runs
-both. The behavioural loop gave 37 cycles at 2.5 ps and 36 at 1 ps (cycle 36 sits on the 5 ps line),
-with 108 s against 241 s of analysis. The timings above were taken on a loaded machine and compare
-only with each other.
+At 2.5 ps the ring runs 0.065 % slower than at 1 ps (64 ring cycles at vctrl = 0.15 and 0.325 V),
+which moves the lock point by 1.5 to 1.6 mV. Every step of the bench runs at the loop's own step,
+so this offset does not reach the loop runs. The 1 ps lock run follows the 2.5 ps one within 1.1 ps
+at every cycle (0.7 ps after cycle 8), and its tail sits 0.3 to 0.6 ps higher. That puts cycle 36 at
+5.12 ps, just outside the 5 ps line, where the 2.5 ps run has 4.55 ps, so it counts 37 cycles
+against 36. Each run costs 1.8 to 2.0 times as much CPU at 1 ps, and the bench at tt reached its
+105-minute limit at 1 ps with the lock run alone. We keep 2.5 ps. The lock row keeps at least 3 cycles
+of margin at either step.
 
 ## Behavioural loop
 
@@ -95,28 +107,68 @@ analysis on one thread). This run is behavioural and feeds no row.
 
 ## Swaps
 
-The loop was closed on the behavioural blocks first and then moved to transistors in three steps,
-not one block at a time: the swap order planned was lpf, bias, obuf, dcdet, dcc, pfd, cp, lockwin,
-comp, div2, divm and ring, and runs of each single step were started but stopped for lack of cores
-once the bench's start-up faults (doc/failures.md, the loop) were found. Each step below is the loop
-bench at tt with the lock run only, on a netlist with the named blocks behavioural.
+The loop was closed on the behavioural blocks first and then moved to transistors. `make swap`
+(behav/swap.sh) records that move one block at a time: each step is the loop bench at tt with the
+lock run only (BORET_LOCK_ONLY=1), on the corner's netlist with the blocks not yet swapped taken from
+behav/ (BORET_BEHAV), so every step finds its own band, lock point, trims and preset as the bench
+does. The steps ran side by side, one thread each, on commit f59c480 (2.5 ps step, schematic for the
+swapped blocks).
 
-| step | behavioural blocks | lock_cycles | note |
-|---|---|---|---|
-| all behavioural | all twelve | 37 | `make behav-loop`, its own preset |
-| nine swapped | ring, div2, divm | 48 | the transistor pump's 37.5 uA with the behavioural ring's 2.41 GHz/V gives a quarter less loop gain than designed; this run still had the 6 ns start, so its first pump pulses carried only up current |
-| all swapped | none | 44 | same 6 ns start; the twin of this run stayed out of the lock window until cycle 16, so the compensator never saw the strike |
+| step | block swapped in | band | lock point of the whole loop (V) | lock_cycles | final error (ps) | lock run CPU (s) |
+|---|---|---|---|---|---|---|
+| 0 | none (all behavioural) | 62 | 0.31344 | 34 | -0.94 | 209 |
+| 1 | lpf | 62 | 0.31323 | 34 | -0.93 | 241 |
+| 2 | bias | 62 | 0.31322 | 35 | -0.92 | 336 |
+| 3 | obuf | 62 | 0.31324 | 34 | -1.04 | 394 |
+| 4 | dcdet | 62 | 0.31331 | 34 | -1.03 | 437 |
+| 5 | dcc | 62 | 0.31323 | 34 | -0.91 | 452 |
+| 6 | pfd | 62 | 0.31328 | 54 | +4.37 | 576 |
+| 7 | cp | stopped 0.15 ns after the PFD's enable with "timestep too small" at dn | | | | |
+| 8 | lockwin | stopped 1.1 ns after the PFD's enable with "timestep too small" at dn | | | | |
+| 9 | comp | 62 | 0.31311 | 39 | -2.68 | 1089 |
+| 10 | div2 | 62 | 0.31308 | 39 | -2.43 | 1174 |
+| 11 | divm | stopped in the offset trim's operating point at 0.313273 V | | | | |
+| 12 | ring (all transistor) | 57 | 0.32562 | 36 | +0.45 | 2091 |
 
-The last two runs led to the 42 ns start in the bench. The figures of the bench as it stands are in
-the sections above and below.
+The loop stayed locked at every step that ran. The failures at steps 6, 7, 8 and 11 are in
+doc/failures.md under the swap record. Step 6 settles at +4.4 ps, because the transistor PFD's
+edges are skewed for the transistor pump and not for the behavioural one, and so it stays within
+5 ps only from cycle 54. Steps 7 and 8 stopped in a deck that mixes the transistor pump with the
+behavioural compensator, whose cause was not found, and they were not run again. Step 11 stopped in
+the trim deck, which holds only the bias, the pump and the compensator, so it says nothing of divm;
+step 12 runs divm in the loop. In steps 9 and 10 the transistor pump's 37.5 uA drives the behavioural
+ring's 2.41 GHz/V, a quarter less loop gain than designed, and the loop settles at -2.4 to -2.7 ps,
+inside 5 ps from cycle 39.
+
+Before this record the move was made in three larger steps, which led to the bench's 42 ns start
+(doc/failures.md, the loop): nine blocks swapped gave 48 cycles and all twelve 44, both with a 6 ns
+start whose first pump pulses carried only up current.
 
 ## CI
 
-The clean-clone CI run of commit d727b12 (`bash .ci/run` with CI=true and an empty HOME, on 8
-cores, with nothing else running for most of it) ended SIGNOFF OPEN with exit 0: `make test` took
-2984 s (50 minutes), under the 60-minute cap and over the 30-minute aim. The loop bench at tt was
-the longest part (about 47 minutes: 15 for the band, lock point, trims and preset, and 32 for the
-lock run beside the strike runs). At ff the loop bench locked in 30 cycles (band 24, lock point
-0.3271 V, 2.90 mW), and at ss it found no lock point because the ring's fastest band reaches only
-6.0 GHz there. An earlier CI run, which shared the machine with the step comparison, reached the
-loop bench's former 50-minute limit at tt; the limit is now 105 minutes.
+The clean-clone CI run of commit f59c480 (`bash .ci/run` with CI=true and an empty HOME, on 8
+cores) ended SIGNOFF OPEN with exit 0, and `make test` took 4472 s (75 minutes). That run shared
+the machine with the 1 ps lock run of the time-step comparison for all of its time, and with the
+last steps of the swap record for its first half, so it ran slower than CI on an idle machine. It
+gave the same figures at tt, ss and ff as the CI run of commit d727b12, which had the machine
+almost to itself and took 2984 s (50 minutes). Both are under the 90-minute ceiling and over the
+30-minute aim (signoff/pending, ci_time).
+
+Budget by bench and corner in the run of f59c480. Wall time runs from the bench's start to its
+last output. CPU is the sum over the bench's ngspice runs, recorded by the loop bench for each
+run; the cm bench does not record it.
+
+| bench | corner | wall (min) | CPU (min) | what ran |
+|---|---|---|---|---|
+| cm | tt | 2.5 | not recorded | the trim deck, then one strike deck at each of 0.20, 0.325 and 0.45 V |
+| cm | ss | 2.5 | not recorded | as at tt |
+| cm | ff | 2.7 | not recorded | as at tt |
+| loop | tt | 62.2 | 201.4 | band, lock point, trims, preset, then the lock run, the twin and four strike runs side by side (lock run 36.2 CPU minutes) |
+| loop | ss | 5.0 | 6.2 | band and the first lock point runs, which find no lock point |
+| loop | ff | 74.0 | 93.3 | band, lock point, trims, preset and the lock run (44.4 CPU minutes) |
+| loop | ff, wscale 2 | 0 | 0 | stops at once, because the strike runs with doubled wire loads are not built |
+
+At ff the loop bench locked in 30 cycles (band 24, lock point 0.3271 V, 2.90 mW), and at ss it
+found no lock point because the ring's fastest band reaches only 6.0 GHz there. At tt every
+figure matched the tables above. Benches and corners run side by side, so the longest, the loop
+bench at ff, set the run's length.
