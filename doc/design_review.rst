@@ -63,8 +63,8 @@ signoff/pending.
        faults aimed at block benches.
      - The loop deck is 323 transistors plus 4 in the bench's reference driver. The step
        comparison in doc/runs.md (``make step-compare``) gave 37 cycles at 1 ps and 36 at
-       2.5 ps, at 1.8 to 2.0 times the CPU, so the step stays 2.5 ps. CI took 50 minutes on
-       8 cores with the machine to itself, over the 30-minute aim; R20 moved the ceiling to
+       2.5 ps, at 1.8 to 2.0 times the CPU, so the step stays 2.5 ps. CI took 72 minutes on
+       8 cores in its last clean-clone run, over the 30-minute aim; R20 moved the ceiling to
        90 minutes. Open.
    * - R7
      - arm never returns after a short burst of missed cycles, and a mode change while armed fires

@@ -146,26 +146,25 @@ start whose first pump pulses carried only up current.
 
 ## CI
 
-The clean-clone CI run of commit f59c480 (`bash .ci/run` with CI=true and an empty HOME, on 8
-cores) ended SIGNOFF OPEN with exit 0, and `make test` took 4472 s (75 minutes). That run shared
-the machine with the 1 ps lock run of the time-step comparison for all of its time, and with the
-last steps of the swap record for its first half, so it ran slower than CI on an idle machine. It
-gave the same figures at tt, ss and ff as the CI run of commit d727b12, which had the machine
-almost to itself and took 2984 s (50 minutes). Both are under the 90-minute ceiling and over the
+The clean-clone CI run of commit 79fa05e (`bash .ci/run` with CI=true and an empty HOME, on 8
+cores, with nothing else running) ended SIGNOFF OPEN with exit 0, and `make test` took 4295 s
+(72 minutes). The run of f59c480, which shared the machine with the 1 ps lock run of the time-step
+comparison, took 4472 s (75 minutes), and the run of d727b12 took 2984 s (50 minutes). All three
+gave the same figures at tt, ss and ff. They are under the 90-minute ceiling and over the
 30-minute aim (signoff/pending, ci_time).
 
-Budget by bench and corner in the run of f59c480. Wall time runs from the bench's start to its
+Budget by bench and corner in the run of 79fa05e. Wall time runs from the bench's start to its
 last output. CPU is the sum over the bench's ngspice runs, recorded by the loop bench for each
 run; the cm bench does not record it.
 
 | bench | corner | wall (min) | CPU (min) | what ran |
 |---|---|---|---|---|
-| cm | tt | 2.5 | not recorded | the trim deck, then one strike deck at each of 0.20, 0.325 and 0.45 V |
-| cm | ss | 2.5 | not recorded | as at tt |
-| cm | ff | 2.7 | not recorded | as at tt |
-| loop | tt | 62.2 | 201.4 | band, lock point, trims, preset, then the lock run, the twin and four strike runs side by side (lock run 36.2 CPU minutes) |
-| loop | ss | 5.0 | 6.2 | band and the first lock point runs, which find no lock point |
-| loop | ff | 74.0 | 93.3 | band, lock point, trims, preset and the lock run (44.4 CPU minutes) |
+| cm | tt | 2.3 | not recorded | the trim deck, then one strike deck at each of 0.20, 0.325 and 0.45 V |
+| cm | ss | 2.2 | not recorded | as at tt |
+| cm | ff | 2.5 | not recorded | as at tt |
+| loop | tt | 61.8 | 202.0 | band, lock point, trims, preset, then the lock run, the twin and four strike runs side by side (lock run 36.0 CPU minutes) |
+| loop | ss | 4.8 | 6.2 | band and the first lock point runs, which find no lock point |
+| loop | ff | 71.1 | 92.9 | band, lock point, trims, preset and the lock run (41.3 CPU minutes) |
 | loop | ff, wscale 2 | 0 | 0 | stops at once, because the strike runs with doubled wire loads are not built |
 
 At ff the loop bench locked in 30 cycles (band 24, lock point 0.3271 V, 2.90 mW), and at ss it
