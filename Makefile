@@ -44,12 +44,11 @@ step-compare-finish: $(BIN)/loopmeas
 	cd $(STEP_1P)/lock && SPICE_USERINIT_DIR=$(CURDIR)/build/step_1p/spice ngspice -b lock.sp > run.log 2>&1
 	stop=$$(sed -n 's/^\.tran [^ ]* \([^ ]*\) .*/\1/p' $(STEP_1P)/lock/setup.spice); \
 	end=$$(sed -n 's/^tend = //p' $(STEP_1P)/lock/run.log); \
-	awk -v end="$$end" -v stop="$$stop" 'BEGIN { exit !(end != "" && end >= 0.999 * stop) }' || { echo "lock run ended at '$$end' before $$stop" >&2; exit 1; }
 	enable=$$(grep -o 'tpfd_en=[-+0-9.e]*' $(STEP_1P)/lock/setup.spice | cut -d= -f2); \
+	awk -v end="$$end" -v stop="$$stop" 'BEGIN { exit !(end != "" && end >= 0.999 * stop) }' || { echo "lock run ended at '$$end' before $$stop" >&2; exit 1; }; \
 	$(BIN)/loopmeas lock --wave $(STEP_1P)/lock/wave.txt --ref 'v(ref)' --fb 'v(fb)' --level 0.35 --period 4e-9 \
 		--start $$(awk -v t="$$enable" 'BEGIN { printf "%.6e", t + 1e-9 + 100e-12 - 2e-9 }') --tol 5e-12 \
-		--table $(STEP_1P)/lock/phase_error.txt
-	stop=$$(sed -n 's/^\.tran [^ ]* \([^ ]*\) .*/\1/p' $(STEP_1P)/lock/setup.spice); \
+		--table $(STEP_1P)/lock/phase_error.txt && \
 	$(BIN)/loopmeas power --wave $(STEP_1P)/lock/wave.txt --current 'i(vdd)' --vdd 0.7 \
 		--from $$(awk -v t="$$stop" 'BEGIN { printf "%.6e", t - 16 * 4e-9 }') --to $$stop
 

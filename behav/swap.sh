@@ -26,19 +26,19 @@ wait || true
 # table of the steps
 printf '| step | block swapped in | band | lock point (V) | lock_cycles | final error (ps) | lock run CPU (s) |\n'
 printf '|---|---|---|---|---|---|---|\n'
+figure() { sed -n "s/^$1 = //p" "$2" 2>/dev/null | head -n 1; }
 status=0
 for step in $(seq 0 ${#order[@]}); do
     name=$(printf '%02d' "$step")
     block=$([ "$step" -eq 0 ] && echo "none (all behavioural)" || echo "${order[step - 1]}")
     log="$out/$name/spec/loop/tt_wscale_1.0/command.log"
-    figure() { sed -n "s/^$1 = //p" "$log" 2>/dev/null | head -n 1; }
-    cycles=$(figure lock_cycles)
+    cycles=$(figure lock_cycles "$log")
     if [ -z "$cycles" ]; then
         printf '| %s | %s | failed, see %s |  |  |  |  |\n' "$step" "$block" "$out/$name.log"
         status=1
         continue
     fi
-    printf '| %s | %s | %s | %s | %s | %s | %s |\n' "$step" "$block" "$(figure band_code)" \
-        "$(figure vctrl_preset_v)" "$cycles" "$(figure lock_final_error_ps)" "$(figure lock_cpu_s)"
+    printf '| %s | %s | %s | %s | %s | %s | %s |\n' "$step" "$block" "$(figure band_code "$log")" \
+        "$(figure vctrl_preset_v "$log")" "$cycles" "$(figure lock_final_error_ps "$log")" "$(figure lock_cpu_s "$log")"
 done
 exit "$status"
