@@ -7,11 +7,13 @@ BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
-.PHONY: all tools test meas-test loop plot step-compare step-compare-finish behav-loop swap cases clean
+.PHONY: all tools test meas-test bench-test loop plot step-compare ring-sweep behav-loop swap cases clean
 
 all: loop plot
 
-tools: $(BIN)/loopmeas $(BIN)/test_measure
+include model/model.mk
+
+tools: $(BIN)/loopmeas $(BIN)/test_measure $(BIN)/boret_model $(BIN)/test_model
 
 $(BIN)/loopmeas: meas/loopmeas.cpp $(MEAS_SOURCES) meas/measure.h meas/waveform.h
 	@mkdir -p $(BIN)
@@ -24,12 +26,20 @@ $(BIN)/test_measure: meas/test_measure.cpp $(MEAS_SOURCES) meas/measure.h meas/w
 meas-test: $(BIN)/test_measure
 	$(BIN)/test_measure
 
-# lock run (and strike runs) at the typical corner
+# known-answer tests of the block benches' own measurement code
+bench-test:
+	python3 benches/ring/test_ring.py
+	python3 benches/cp/test_cp.py
+	python3 benches/comp/test_comp.py
+	python3 benches/div/test_div.py
+
+# the loop bench at the typical corner; M sets the ratio (N = 2M)
+M ?= 16
 loop: $(BIN)/loopmeas
-	signoff sim signoff/boret.toml loop --corner tt --at wscale=1
+	BORET_M=$(M) signoff sim signoff/boret.toml loop --corner tt --at wscale=1
 
 plot:
-	gnuplot -e "wave='$(SIM)/lock/wave.txt'; table='$(SIM)/lock/phase_error.txt'; out='doc/plots/lock_tt.png'; label='lock run at tt, schematic (make loop)'" plots/lock.gp
+	gnuplot -e "wave='$(SIM)/loop/lock/wave.txt'; table='$(SIM)/loop/lock/phase_error.txt'; out='doc/plots/lock_tt.png'; label='lock run at tt, schematic (make loop)'" plots/lock.gp
 
 # the time-step comparison behind the loop's 2.5 ps step, lock run only, side by side (outside CI)
 step-compare: $(BIN)/loopmeas
@@ -37,20 +47,17 @@ step-compare: $(BIN)/loopmeas
 	BORET_LOCK_ONLY=1 BORET_JOBS=3 BORET_TMAX=1p signoff sim signoff/boret.toml loop --corner tt --at wscale=1 --out build/step_1p & fine=$$!; \
 	wait $$fast; status=$$?; wait $$fine; exit $$((status | $$?))
 
-# The 1 ps side passes the bench's 105-minute limit in its lock run. This runs the lock deck that the
-# bench wrote, in its own folder, and measures it as the bench does.
-STEP_1P := build/step_1p/spec/loop/tt_wscale_1.0
-step-compare-finish: $(BIN)/loopmeas
-	cd $(STEP_1P)/lock && SPICE_USERINIT_DIR=$(CURDIR)/build/step_1p/spice ngspice -b lock.sp > run.log 2>&1
-	stop=$$(sed -n 's/^\.tran [^ ]* \([^ ]*\) .*/\1/p' $(STEP_1P)/lock/setup.spice); \
-	end=$$(sed -n 's/^tend = //p' $(STEP_1P)/lock/run.log); \
-	enable=$$(grep -o 'tpfd_en=[-+0-9.e]*' $(STEP_1P)/lock/setup.spice | cut -d= -f2); \
-	awk -v end="$$end" -v stop="$$stop" 'BEGIN { exit !(end != "" && end >= 0.999 * stop) }' || { echo "lock run ended at '$$end' before $$stop" >&2; exit 1; }; \
-	$(BIN)/loopmeas lock --wave $(STEP_1P)/lock/wave.txt --ref 'v(ref)' --fb 'v(fb)' --level 0.35 --period 4e-9 \
-		--start $$(awk -v t="$$enable" 'BEGIN { printf "%.6e", t + 1e-9 + 100e-12 - 2e-9 }') --tol 5e-12 \
-		--table $(STEP_1P)/lock/phase_error.txt && \
-	$(BIN)/loopmeas power --wave $(STEP_1P)/lock/wave.txt --current 'i(vdd)' --vdd 0.7 \
-		--from $$(awk -v t="$$stop" 'BEGIN { printf "%.6e", t - 16 * 4e-9 }') --to $$stop
+# all 128 ring bands at tt and 25 C, against the ring bench's overlap pairs (outside CI)
+ring-sweep:
+	@mkdir -p build/ring_sweep
+	printf '.include %s\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param wscale=1.0\n' \
+		"$(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm" > build/ring_sweep/header.spice
+	cat analog/ring.sp analog/div2.sp analog/divm.sp analog/dcc.sp analog/obuf.sp > build/ring_sweep/cells.spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" > build/ring_sweep/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/ring_sweep SIGNOFF_DIR=$(CURDIR)/build/ring_sweep \
+		SIGNOFF_HEADER=$(CURDIR)/build/ring_sweep/header.spice SIGNOFF_NETLIST=$(CURDIR)/build/ring_sweep/cells.spice \
+		SIGNOFF_VDD=0.7 BORET_JOBS=$(or $(JOBS),2) python3 benches/ring/sweep.py > build/ring_sweep/sweep.log; \
+		status=$$?; cat build/ring_sweep/sweep.log; exit $$status
 
 # the loop on behavioural blocks at tt, with the lock run's phase errors (outside CI)
 behav-loop: $(BIN)/loopmeas
@@ -77,9 +84,9 @@ cases:
 			"$(PDK_ROOT)/asap7/models/ngspice/7nm_$$model.pm" $$temp $$vdd $$scale $$scale > build/cases/common/header_$$name.spice; \
 	done
 	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" > build/cases/common/.spiceinit
-	SPICE_USERINIT_DIR=$(CURDIR)/build/cases/common benches/cases/run.sh $(CORNER)
+	SPICE_USERINIT_DIR=$(CURDIR)/build/cases/common tests/cases/review/run.sh $(CORNER)
 
-test: tools meas-test
+test: tools meas-test model-test bench-test
 	signoff run signoff/boret.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

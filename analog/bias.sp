@@ -34,8 +34,24 @@ Nis1p vsel1b vsel1 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum size
 Nis1n vsel1b vsel1 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum size
 Nx20 t20 vsel0b low vss nmos_lvt l=20n nfin=2 $ 0.5 V overdrive, small next to the tap resistance
 Nx325 t325 vsel0 low vss nmos_lvt l=20n nfin=2 $ 0.375 V overdrive
-Nxlow low vsel1b vref vss nmos_lvt l=20n nfin=4 $ passes up to 0.325 V
-Nx45 t45 vsel1b vref vdd pmos_slvt l=20n nfin=4 $ passes 0.45 V with 0.45 V overdrive
+Nxlow low vsel1b tap vss nmos_lvt l=20n nfin=4 $ passes up to 0.325 V
+Nx45 t45 vsel1b tap vdd pmos_slvt l=20n nfin=4 $ passes 0.45 V with 0.45 V overdrive
+
+* vref buffer
+* The filter is charged through the pass device, which mirrors Nvd. Nvd matches the amplifier's
+* load in type and density, so the amplifier's output rests at the load's own gate voltage
+* and the systematic offset stays near 1 mV.
+Nvt vtail vbp vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA tail, copy of Nb3
+Nvi1 vmir tap vtail vdd pmos_slvt l=40n nfin=8 $ low Vt leaves the tail some headroom at 0.45 V
+Nvi2 vamp vref vtail vdd pmos_slvt l=40n nfin=8 $ matches Nvi1
+Nvl1 vmir vmir vss vss nmos_slvt l=40n nfin=4 $ load, 1.25 uA a fin
+Nvl2 vamp vmir vss vss nmos_slvt l=40n nfin=4 $ matches Nvl1
+Nvd pg vamp vss vss nmos_slvt l=40n nfin=2 $ 2.5 uA at the load's density
+Npl pg pg vdd vdd pmos_lvt l=20n nfin=2 $ mirror input
+Npass vref pg vdd vdd pmos_lvt l=20n nfin=8 $ four times Npl, sources tens of uA while C1 charges
+Nsink vref vbn vss vss nmos_lvt l=40n nfin=4 $ 10 uA standing load, copy of Nb1
+Noff pg en vdd vdd pmos_lvt l=20n nfin=1 $ holds the pass device off while en is low
+Cc vamp vss {0.1p*cscale}
 
 * wire load
 Cw_en en vss {0.15f*wscale}
@@ -56,4 +72,9 @@ Cw_lbot lbot vss {0.15f*wscale}
 Cw_vsel0b vsel0b vss {0.15f*wscale}
 Cw_vsel1b vsel1b vss {0.15f*wscale}
 Cw_low low vss {0.15f*wscale}
+Cw_tap tap vss {0.15f*wscale}
+Cw_vtail vtail vss {0.15f*wscale}
+Cw_vmir vmir vss {0.15f*wscale}
+Cw_vamp vamp vss {0.15f*wscale}
+Cw_pg pg vss {0.15f*wscale}
 .ends bias

@@ -2,26 +2,28 @@
 .subckt cp up upb dn dnb iref vctrl vdd vss
 
 * current references
-Npref iref iref vdd vdd pmos_lvt l=40n nfin=8 $ 10 uA diode, low density for headroom
-Nupsrc usrc iref vdd vdd pmos_lvt l=40n nfin=30 $ 3.75 times Npref, 37.5 uA for 8 MHz at 3.2 GHz/V
-Ndnsrc dsrc vbn vss vss nmos_lvt l=40n nfin=30 $ 3.75 times Nrepn, 37.5 uA
+* Icp is set by the fin ratio of Nupsrc and Ndnsrc to Npref and Nrepn (75/20 = 3.75, 37.5 uA).
+* Change both source counts together; 120 fins each gives 60 uA with the same headroom.
+Npref iref iref vdd vdd pmos_lvt l=60n nfin=20 $ 0.5 uA a fin, weak inversion at every corner
+Nupsrc usrc iref vdd vdd pmos_lvt l=60n nfin=75 $ 3.75 times Npref, in saturation down to about 0.15 V
+Ndnsrc dsrc vbn vss vss nmos_lvt l=60n nfin=75 $ 3.75 times Nrepn
 
 * steering switches
-Nupon vctrl upb usrc vdd pmos_slvt l=20n nfin=5 $ 20 mV drop at 50 uA and 0.2 V, less at 37.5 uA
-Nupoff dump up usrc vdd pmos_slvt l=20n nfin=5 $ same as Nupon
-Ndnon vctrl dn dsrc vss nmos_slvt l=20n nfin=5 $ weakest at 0.45 V, where headroom is large
-Ndnoff dump dnb dsrc vss nmos_slvt l=20n nfin=5 $ same as Ndnon
+Nupon vctrl upb usrc vdd pmos_slvt l=20n nfin=32 $ 28 mV drop at 60 uA and vctrl 0.45 V at ss, 18 mV at 37.5 uA
+Nupoff dump up usrc vdd pmos_slvt l=20n nfin=32 $ same as Nupon
+Ndnon vctrl dn dsrc vss nmos_slvt l=20n nfin=16 $ weakest at 0.45 V, where headroom is large
+Ndnoff dump dnb dsrc vss nmos_slvt l=20n nfin=16 $ same as Ndnon
 
 * replica branch
 * The replica carries 10 uA through always-on switch copies, so Nrepn
 * sees the same drain voltage as Ndnsrc and the amplifier sets vbn for equal up and dn.
-Nreps rps iref vdd vdd pmos_lvt l=40n nfin=8 $ copy of Npref
-Nrepswp rep vss rps vdd pmos_slvt l=20n nfin=1 $ one fifth of Nupon, near the 10 to 37.5 uA ratio
-Nrepswn rep vdd rns vss nmos_slvt l=20n nfin=1 $ one fifth of Ndnon, near the current ratio
-Nrepn rns vbn vss vss nmos_lvt l=40n nfin=8 $ 10 uA, 8 of the 30 fins of Ndnsrc
+Nreps rps iref vdd vdd pmos_lvt l=60n nfin=20 $ copy of Npref
+Nrepswp rep vss rps vdd pmos_slvt l=20n nfin=8 $ a quarter of Nupon, near the 10 to 37.5 uA ratio
+Nrepswn rep vdd rns vss nmos_slvt l=20n nfin=4 $ a quarter of Ndnon
+Nrepn rns vbn vss vss nmos_lvt l=60n nfin=20 $ 10 uA, same density as Ndnsrc
 
 * replica amplifier, rep to vctrl
-Nrtail rtail iref vdd vdd pmos_lvt l=40n nfin=4 $ 5 uA tail
+Nrtail rtail iref vdd vdd pmos_lvt l=60n nfin=10 $ 5 uA tail
 Nrin1 rmir rep rtail vdd pmos_slvt l=20n nfin=8 $ weak inversion for headroom at 0.45 V
 Nrin2 vbn vctrl rtail vdd pmos_slvt l=20n nfin=8 $ matches Nrin1
 Nrld1 rmir rmir vss vss nmos_lvt l=40n nfin=2 $ mirror load
@@ -29,7 +31,7 @@ Nrld2 vbn rmir vss vss nmos_lvt l=40n nfin=2 $ mirror load
 Cvbn vbn vss {0.5p*cscale}
 
 * dump buffer, dump follows vctrl
-Nbtail btail iref vdd vdd pmos_lvt l=40n nfin=8 $ 10 uA tail
+Nbtail btail iref vdd vdd pmos_lvt l=60n nfin=20 $ 10 uA tail
 Nbin1 bmir vctrl btail vdd pmos_slvt l=20n nfin=16 $ weak inversion for headroom at 0.45 V
 Nbin2 dump dump btail vdd pmos_slvt l=20n nfin=16 $ matches Nbin1
 Nbld1 bmir bmir vss vss nmos_lvt l=40n nfin=4 $ mirror load

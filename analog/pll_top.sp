@@ -1,5 +1,5 @@
 * pll_top: BORET loop, blocks joined
-.subckt pll_top ref en cal vsel0 vsel1 pfd_en arm b0 b1 b2 b3 b4 b5 m0 m1 m2 m3 m4
+.subckt pll_top ref en cal vsel0 vsel1 pfd_en arm b0 b1 b2 b3 b4 b5 b6 m0 m1 m2 m3 m4
 + t0 t1 t2 t3 tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + clk_out fb inwin dc_hi trip_p trip_n fire_p fire_n vctrl vc1 vdd vss
 
@@ -16,7 +16,7 @@ xcomp vctrl vc1 up dn arm inwin iref_comp tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn
 + trip_p trip_n fire_p fire_n vdd vss comp
 
 * oscillator and feedback divider
-xring vctrl b0 b1 b2 b3 b4 b5 en ring_out vdd vss ring
+xring vctrl b0 b1 b2 b3 b4 b5 b6 en ring_out vdd vss ring
 xdiv2 ring_out div2_out vdd vss div2
 xdivm div2_out m0 m1 m2 m3 m4 fb vdd vss divm
 xlockwin ref fb inwin vdd vss lockwin

@@ -1,98 +1,104 @@
 * ring: banded three-stage ring oscillator
-.subckt ring vctrl b0 b1 b2 b3 b4 b5 en out vdd vss
+.subckt ring vctrl b0 b1 b2 b3 b4 b5 b6 en out vdd vss
 
 * inverter stages
-Nn1 s1 s3 tail vss nmos_lvt l=40n nfin=136 $ sets the top band with the fixed load, 2x l for flicker
-Np1 s1 s3 vdd vdd pmos_lvt l=40n nfin=136 $ same drive as the NMOS, 2x l for flicker
-Nn2 s2 s1 tail vss nmos_lvt l=40n nfin=136 $ sets the top band with the fixed load, 2x l for flicker
-Np2 s2 s1 vdd vdd pmos_lvt l=40n nfin=136 $ same drive as the NMOS, 2x l for flicker
-Nn3 s3 s2 tail vss nmos_lvt l=40n nfin=136 $ sets the top band with the fixed load, 2x l for flicker
-Np3 s3 s2 vdd vdd pmos_lvt l=40n nfin=136 $ same drive as the NMOS, 2x l for flicker
+Nn1 s1 s3 tail vss nmos_lvt l=70n nfin=330 $ sets the top band near 11.7 GHz at 3 mW, long for flicker
+Np1 s1 s3 vdd vdd pmos_lvt l=70n nfin=330 $ same drive as the NMOS, long for flicker
+Nn2 s2 s1 tail vss nmos_lvt l=70n nfin=330 $ sets the top band near 11.7 GHz at 3 mW, long for flicker
+Np2 s2 s1 vdd vdd pmos_lvt l=70n nfin=330 $ same drive as the NMOS, long for flicker
+Nn3 s3 s2 tail vss nmos_lvt l=70n nfin=330 $ sets the top band near 11.7 GHz at 3 mW, long for flicker
+Np3 s3 s2 vdd vdd pmos_lvt l=70n nfin=330 $ same drive as the NMOS, long for flicker
 
 * hold every node high while en is low
-Nhold1 s1 en vdd vdd pmos_lvt l=20n nfin=8 $ pulls a stopped node up within a few ns
-Nhold2 s2 en vdd vdd pmos_lvt l=20n nfin=8 $ pulls a stopped node up within a few ns
-Nhold3 s3 en vdd vdd pmos_lvt l=20n nfin=8 $ pulls a stopped node up within a few ns
+Nhold1 s1 en vdd vdd pmos_lvt l=20n nfin=16 $ pulls a stopped node up within a few ns
+Nhold2 s2 en vdd vdd pmos_lvt l=20n nfin=16 $ pulls a stopped node up within a few ns
+Nhold3 s3 en vdd vdd pmos_lvt l=20n nfin=16 $ pulls a stopped node up within a few ns
 
 * main pull-down
-Nbase tail en vss vss nmos_lvt l=20n nfin=272 $ 2x the NMOS fins, so the main pull-down is barely starved
+Nbase tail en vss vss nmos_lvt l=20n nfin=660 $ 2x the NMOS fins, so the main pull-down is barely starved
 
 * tuning pull-down
 * A small vctrl-set current is added in parallel with each pull-down rather than starving it in
 * series. This keeps the gain within a factor of two over the window.
-Naux1 s1 s3 aux vss nmos_lvt l=40n nfin=200 $ wide, so Nctrl alone sets the tuning current
-Naux2 s2 s1 aux vss nmos_lvt l=40n nfin=200 $ wide, so Nctrl alone sets the tuning current
-Naux3 s3 s2 aux vss nmos_lvt l=40n nfin=200 $ wide, so Nctrl alone sets the tuning current
-Nctrl aux vctrl ctrl_en vss nmos_slvt l=40n nfin=50 $ slvt conducts from 0.2 V, about 9 % span per band
-Nen ctrl_en en vss vss nmos_lvt l=20n nfin=204 $ wide, so it drops only a few mV
+Naux1 s1 s3 aux vss nmos_lvt l=70n nfin=1056 $ wide, so Nctrl alone sets the tuning current
+Naux2 s2 s1 aux vss nmos_lvt l=70n nfin=1056 $ wide, so Nctrl alone sets the tuning current
+Naux3 s3 s2 aux vss nmos_lvt l=70n nfin=1056 $ wide, so Nctrl alone sets the tuning current
+Nctrl aux vctrl ctrl_en vss nmos_slvt l=40n nfin=198 $ slvt conducts from 0.2 V, about 12 % span a band
+Nen ctrl_en en vss vss nmos_lvt l=20n nfin=528 $ wide, so it drops only a few mV
 
-* fixed load
-Cfix1 s1 vss {82f*cscale} $ puts code 63 near 9.5 GHz
-Cfix2 s2 vss {82f*cscale} $ puts code 63 near 9.5 GHz
-Cfix3 s3 vss {82f*cscale} $ puts code 63 near 9.5 GHz
-
-* The resistor on each plate (R C about 4 ns) holds an off plate near vss, so its swing
-* stays inside the rails and never turns the off switch on from the drain side.
+* Bit i switches 2^i x 7.9 fF onto each stage, and code 127 (every capacitor off) is the
+* fastest. There is no fixed load, so the device capacitance alone sets the top band. The
+* resistor on each plate (R C about 4 ns) holds an off plate near vss, so its swing stays inside
+* the rails and never turns the off switch on from the drain side.
 
 * band bank, stage 1
-Nsw1_0 plate1_0 b0 vdd vdd pmos_lvt l=20n nfin=9 $ Ron C about 3 ps
-Cb1_0 s1 plate1_0 {3.6f*cscale}
-Rb1_0 plate1_0 vss {1100k*rscale}
-Nsw1_1 plate1_1 b1 vdd vdd pmos_lvt l=20n nfin=18 $ 2x the LSB switch, same Ron C
-Cb1_1 s1 plate1_1 {7.2f*cscale}
-Rb1_1 plate1_1 vss {550k*rscale}
-Nsw1_2 plate1_2 b2 vdd vdd pmos_lvt l=20n nfin=36 $ 4x the LSB switch, same Ron C
-Cb1_2 s1 plate1_2 {14.4f*cscale}
-Rb1_2 plate1_2 vss {275k*rscale}
-Nsw1_3 plate1_3 b3 vdd vdd pmos_lvt l=20n nfin=72 $ 8x the LSB switch, same Ron C
-Cb1_3 s1 plate1_3 {28.8f*cscale}
-Rb1_3 plate1_3 vss {137.5k*rscale}
-Nsw1_4 plate1_4 b4 vdd vdd pmos_lvt l=20n nfin=144 $ 16x the LSB switch, same Ron C
-Cb1_4 s1 plate1_4 {57.6f*cscale}
-Rb1_4 plate1_4 vss {68.75k*rscale}
-Nsw1_5 plate1_5 b5 vdd vdd pmos_lvt l=20n nfin=288 $ 32x the LSB switch, same Ron C
-Cb1_5 s1 plate1_5 {115.2f*cscale}
-Rb1_5 plate1_5 vss {34.375k*rscale}
+Nsw1_0 plate1_0 b0 vdd vdd pmos_lvt l=20n nfin=20 $ Ron C about 3 ps
+Cb1_0 s1 plate1_0 {7.9f*cscale}
+Rb1_0 plate1_0 vss {500k*rscale}
+Nsw1_1 plate1_1 b1 vdd vdd pmos_lvt l=20n nfin=40 $ 2x the LSB switch, same Ron C
+Cb1_1 s1 plate1_1 {15.8f*cscale}
+Rb1_1 plate1_1 vss {250k*rscale}
+Nsw1_2 plate1_2 b2 vdd vdd pmos_lvt l=20n nfin=80 $ 4x the LSB switch, same Ron C
+Cb1_2 s1 plate1_2 {31.6f*cscale}
+Rb1_2 plate1_2 vss {125k*rscale}
+Nsw1_3 plate1_3 b3 vdd vdd pmos_lvt l=20n nfin=160 $ 8x the LSB switch, same Ron C
+Cb1_3 s1 plate1_3 {63.2f*cscale}
+Rb1_3 plate1_3 vss {62.5k*rscale}
+Nsw1_4 plate1_4 b4 vdd vdd pmos_lvt l=20n nfin=320 $ 16x the LSB switch, same Ron C
+Cb1_4 s1 plate1_4 {126.4f*cscale}
+Rb1_4 plate1_4 vss {31.25k*rscale}
+Nsw1_5 plate1_5 b5 vdd vdd pmos_lvt l=20n nfin=640 $ 32x the LSB switch, same Ron C
+Cb1_5 s1 plate1_5 {252.8f*cscale}
+Rb1_5 plate1_5 vss {15.625k*rscale}
+Nsw1_6 plate1_6 b6 vdd vdd pmos_lvt l=20n nfin=1280 $ 64x the LSB switch, same Ron C
+Cb1_6 s1 plate1_6 {505.6f*cscale}
+Rb1_6 plate1_6 vss {7.8125k*rscale}
 
 * band bank, stage 2
-Nsw2_0 plate2_0 b0 vdd vdd pmos_lvt l=20n nfin=9 $ Ron C about 3 ps
-Cb2_0 s2 plate2_0 {3.6f*cscale}
-Rb2_0 plate2_0 vss {1100k*rscale}
-Nsw2_1 plate2_1 b1 vdd vdd pmos_lvt l=20n nfin=18 $ 2x the LSB switch, same Ron C
-Cb2_1 s2 plate2_1 {7.2f*cscale}
-Rb2_1 plate2_1 vss {550k*rscale}
-Nsw2_2 plate2_2 b2 vdd vdd pmos_lvt l=20n nfin=36 $ 4x the LSB switch, same Ron C
-Cb2_2 s2 plate2_2 {14.4f*cscale}
-Rb2_2 plate2_2 vss {275k*rscale}
-Nsw2_3 plate2_3 b3 vdd vdd pmos_lvt l=20n nfin=72 $ 8x the LSB switch, same Ron C
-Cb2_3 s2 plate2_3 {28.8f*cscale}
-Rb2_3 plate2_3 vss {137.5k*rscale}
-Nsw2_4 plate2_4 b4 vdd vdd pmos_lvt l=20n nfin=144 $ 16x the LSB switch, same Ron C
-Cb2_4 s2 plate2_4 {57.6f*cscale}
-Rb2_4 plate2_4 vss {68.75k*rscale}
-Nsw2_5 plate2_5 b5 vdd vdd pmos_lvt l=20n nfin=288 $ 32x the LSB switch, same Ron C
-Cb2_5 s2 plate2_5 {115.2f*cscale}
-Rb2_5 plate2_5 vss {34.375k*rscale}
+Nsw2_0 plate2_0 b0 vdd vdd pmos_lvt l=20n nfin=20 $ Ron C about 3 ps
+Cb2_0 s2 plate2_0 {7.9f*cscale}
+Rb2_0 plate2_0 vss {500k*rscale}
+Nsw2_1 plate2_1 b1 vdd vdd pmos_lvt l=20n nfin=40 $ 2x the LSB switch, same Ron C
+Cb2_1 s2 plate2_1 {15.8f*cscale}
+Rb2_1 plate2_1 vss {250k*rscale}
+Nsw2_2 plate2_2 b2 vdd vdd pmos_lvt l=20n nfin=80 $ 4x the LSB switch, same Ron C
+Cb2_2 s2 plate2_2 {31.6f*cscale}
+Rb2_2 plate2_2 vss {125k*rscale}
+Nsw2_3 plate2_3 b3 vdd vdd pmos_lvt l=20n nfin=160 $ 8x the LSB switch, same Ron C
+Cb2_3 s2 plate2_3 {63.2f*cscale}
+Rb2_3 plate2_3 vss {62.5k*rscale}
+Nsw2_4 plate2_4 b4 vdd vdd pmos_lvt l=20n nfin=320 $ 16x the LSB switch, same Ron C
+Cb2_4 s2 plate2_4 {126.4f*cscale}
+Rb2_4 plate2_4 vss {31.25k*rscale}
+Nsw2_5 plate2_5 b5 vdd vdd pmos_lvt l=20n nfin=640 $ 32x the LSB switch, same Ron C
+Cb2_5 s2 plate2_5 {252.8f*cscale}
+Rb2_5 plate2_5 vss {15.625k*rscale}
+Nsw2_6 plate2_6 b6 vdd vdd pmos_lvt l=20n nfin=1280 $ 64x the LSB switch, same Ron C
+Cb2_6 s2 plate2_6 {505.6f*cscale}
+Rb2_6 plate2_6 vss {7.8125k*rscale}
 
 * band bank, stage 3
-Nsw3_0 plate3_0 b0 vdd vdd pmos_lvt l=20n nfin=9 $ Ron C about 3 ps
-Cb3_0 s3 plate3_0 {3.6f*cscale}
-Rb3_0 plate3_0 vss {1100k*rscale}
-Nsw3_1 plate3_1 b1 vdd vdd pmos_lvt l=20n nfin=18 $ 2x the LSB switch, same Ron C
-Cb3_1 s3 plate3_1 {7.2f*cscale}
-Rb3_1 plate3_1 vss {550k*rscale}
-Nsw3_2 plate3_2 b2 vdd vdd pmos_lvt l=20n nfin=36 $ 4x the LSB switch, same Ron C
-Cb3_2 s3 plate3_2 {14.4f*cscale}
-Rb3_2 plate3_2 vss {275k*rscale}
-Nsw3_3 plate3_3 b3 vdd vdd pmos_lvt l=20n nfin=72 $ 8x the LSB switch, same Ron C
-Cb3_3 s3 plate3_3 {28.8f*cscale}
-Rb3_3 plate3_3 vss {137.5k*rscale}
-Nsw3_4 plate3_4 b4 vdd vdd pmos_lvt l=20n nfin=144 $ 16x the LSB switch, same Ron C
-Cb3_4 s3 plate3_4 {57.6f*cscale}
-Rb3_4 plate3_4 vss {68.75k*rscale}
-Nsw3_5 plate3_5 b5 vdd vdd pmos_lvt l=20n nfin=288 $ 32x the LSB switch, same Ron C
-Cb3_5 s3 plate3_5 {115.2f*cscale}
-Rb3_5 plate3_5 vss {34.375k*rscale}
+Nsw3_0 plate3_0 b0 vdd vdd pmos_lvt l=20n nfin=20 $ Ron C about 3 ps
+Cb3_0 s3 plate3_0 {7.9f*cscale}
+Rb3_0 plate3_0 vss {500k*rscale}
+Nsw3_1 plate3_1 b1 vdd vdd pmos_lvt l=20n nfin=40 $ 2x the LSB switch, same Ron C
+Cb3_1 s3 plate3_1 {15.8f*cscale}
+Rb3_1 plate3_1 vss {250k*rscale}
+Nsw3_2 plate3_2 b2 vdd vdd pmos_lvt l=20n nfin=80 $ 4x the LSB switch, same Ron C
+Cb3_2 s3 plate3_2 {31.6f*cscale}
+Rb3_2 plate3_2 vss {125k*rscale}
+Nsw3_3 plate3_3 b3 vdd vdd pmos_lvt l=20n nfin=160 $ 8x the LSB switch, same Ron C
+Cb3_3 s3 plate3_3 {63.2f*cscale}
+Rb3_3 plate3_3 vss {62.5k*rscale}
+Nsw3_4 plate3_4 b4 vdd vdd pmos_lvt l=20n nfin=320 $ 16x the LSB switch, same Ron C
+Cb3_4 s3 plate3_4 {126.4f*cscale}
+Rb3_4 plate3_4 vss {31.25k*rscale}
+Nsw3_5 plate3_5 b5 vdd vdd pmos_lvt l=20n nfin=640 $ 32x the LSB switch, same Ron C
+Cb3_5 s3 plate3_5 {252.8f*cscale}
+Rb3_5 plate3_5 vss {15.625k*rscale}
+Nsw3_6 plate3_6 b6 vdd vdd pmos_lvt l=20n nfin=1280 $ 64x the LSB switch, same Ron C
+Cb3_6 s3 plate3_6 {505.6f*cscale}
+Rb3_6 plate3_6 vss {7.8125k*rscale}
 
 * output buffer
 Nb1n buf_mid s3 vss vss nmos_lvt l=20n nfin=2 $ small next to the ring load on s3
@@ -108,6 +114,7 @@ Cw_b2 b2 vss {0.15f*wscale}
 Cw_b3 b3 vss {0.15f*wscale}
 Cw_b4 b4 vss {0.15f*wscale}
 Cw_b5 b5 vss {0.15f*wscale}
+Cw_b6 b6 vss {0.15f*wscale}
 Cw_en en vss {0.15f*wscale}
 Cw_out out vss {0.15f*wscale}
 Cw_s1 s1 vss {0.15f*wscale}
@@ -122,17 +129,20 @@ Cw_plate1_2 plate1_2 vss {0.15f*wscale}
 Cw_plate1_3 plate1_3 vss {0.15f*wscale}
 Cw_plate1_4 plate1_4 vss {0.15f*wscale}
 Cw_plate1_5 plate1_5 vss {0.15f*wscale}
+Cw_plate1_6 plate1_6 vss {0.15f*wscale}
 Cw_plate2_0 plate2_0 vss {0.15f*wscale}
 Cw_plate2_1 plate2_1 vss {0.15f*wscale}
 Cw_plate2_2 plate2_2 vss {0.15f*wscale}
 Cw_plate2_3 plate2_3 vss {0.15f*wscale}
 Cw_plate2_4 plate2_4 vss {0.15f*wscale}
 Cw_plate2_5 plate2_5 vss {0.15f*wscale}
+Cw_plate2_6 plate2_6 vss {0.15f*wscale}
 Cw_plate3_0 plate3_0 vss {0.15f*wscale}
 Cw_plate3_1 plate3_1 vss {0.15f*wscale}
 Cw_plate3_2 plate3_2 vss {0.15f*wscale}
 Cw_plate3_3 plate3_3 vss {0.15f*wscale}
 Cw_plate3_4 plate3_4 vss {0.15f*wscale}
 Cw_plate3_5 plate3_5 vss {0.15f*wscale}
+Cw_plate3_6 plate3_6 vss {0.15f*wscale}
 Cw_buf_mid buf_mid vss {0.15f*wscale}
 .ends ring

@@ -24,13 +24,14 @@ Varm arm 0 {vdd}
 Vvsel0 vsel0 0 {vdd}
 Vvsel1 vsel1 0 0
 
-* band 62
-Vb0 b0 0 0
-Vb1 b1 0 {vdd}
+* band 117
+Vb0 b0 0 {vdd}
+Vb1 b1 0 0
 Vb2 b2 0 {vdd}
-Vb3 b3 0 {vdd}
+Vb3 b3 0 0
 Vb4 b4 0 {vdd}
 Vb5 b5 0 {vdd}
+Vb6 b6 0 {vdd}
 
 * M = 16
 Vm0 m0 0 0
@@ -68,14 +69,14 @@ Rref ref_source ref 50
 * 3 ns keeps that edge from opening a 3.8 ns dn pulse before the first compared edge.
 Vpfd_en pfd_en 0 PWL(0 0 3n 0 3.02n {vdd})
 
-xtop ref en cal vsel0 vsel1 pfd_en arm b0 b1 b2 b3 b4 b5 m0 m1 m2 m3 m4
+xtop ref en cal vsel0 vsel1 pfd_en arm b0 b1 b2 b3 b4 b5 b6 m0 m1 m2 m3 m4
 + t0 t1 t2 t3 tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + clk_out fb inwin dc_hi trip_p trip_n fire_p fire_n vctrl vc1 vdd 0 pll_top
 Cload clk_out 0 20f
 
-* lock voltage of band 62 at 8.0 GHz
+* lock voltage of band 117 at 8.0 GHz
 * The filter has no DC path while cal is low, so the run starts from these values with uic.
-.ic v(vctrl)=0.313274 v(vc1)=0.313274
+.ic v(vctrl)=0.332448 v(vc1)=0.332448
 .tran 2.5p 258n 0 2.5p uic
 
 .control

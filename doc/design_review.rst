@@ -95,7 +95,7 @@ signoff/pending.
      - The lock window was built narrower than planned, about 10 ps at tt, so an in-window error
        puts at most about 2.4 mV on vctrl - vc1 against a lowest trimmed threshold near 4.5 mV.
        The window's R and C scale with the corner, so it narrows to about 9 ps with C2 20 % low.
-     - benches/cases/window.sp (``make cases``), run at tt before the compensator's last change:
+     - tests/cases/review/window.sp (``make cases``), run at tt before the compensator's last change:
        20 armed cycles at the window's edge (+-10 ps) gave no fire at cscale 1 and 0.8, peak
        vctrl - vc1 within 3.2 mV. At +-19 ps inwin is low, so the pulls are disabled. Fixed. The
        model's no-fire row with armed steps of 5 to 50 ps waits for the model (signoff/pending).
@@ -103,7 +103,7 @@ signoff/pending.
      - Hysteresis that is present during the offset trim lets the search end about 4 mV high.
      - high
      - Hysteresis only while a pull acts, so the amplifiers have none during the trim.
-     - benches/cases/trim_replay.py replays the successive approximation in transient with the
+     - tests/cases/review/trim_replay.py replays the successive approximation in transient with the
        state carried from trial to trial, at tt, and lands on the same trip code as the search by
        operating points (28 before the compensator's last change). Hysteresis was measured only
        while a pull acts (3 codes). Already handled by the design.
@@ -112,7 +112,7 @@ signoff/pending.
      - medium
      - Pull devices and first-stage loads resized for 0.20 V at ss, and rvt pull switches to stop
        a 115 nA leak into vctrl at 125 C.
-     - The cm bench (benches/cases/strike_cm.sh) strikes compensator and filter at vctrl = 0.20,
+     - The cm bench (benches/cm/strike_cm.sh) strikes compensator and filter at vctrl = 0.20,
        0.325 and 0.45 V at every corner, with the trims found at the corner. It read a proxy ratio
        of 0.28 at ss and 0.20 V before the fix and 0.125 after. Rows strike_cm_ratio (0.25) and
        strike_cm_opposite (0) of signoff/boret.toml keep it. Fixed.
@@ -123,66 +123,87 @@ signoff/pending.
      - A 7-bit bank (b[6:0]) with no fixed capacitor, covering about 2.1 to 13.5 GHz at tt, with
        steps of at most 3.75 % and spans of at least 8 %.
      - Ring bench (range_low, range_high, band_overlap) at every corner and both temperature ends,
-       and a sweep of all 128 bands outside CI. Not built; the ring is still 6 bits.
+       and a sweep of all 128 bands outside CI (``make ring-sweep``). The 7-bit ring covers 1.05 to
+       8.9 GHz at ss and 125 C and 3.3 to 15.3 GHz at ff and -40 C, with at least 7.3 % overlap;
+       the sweep at tt found its least overlap (9.05 %, bands 126 and 127) among the bench's pairs.
+       Covered (figures at every corner in the README).
    * - R12
      - The loop bench costs about 270 CPU minutes a corner, so three corners and the stretch
        condition take over two hours of CI on 8 cores.
      - high
      - Strike runs restarted from the twin a cycle before the strike, no run settling the pump's
        bias for 42 ns, and the step and tolerances chosen by a recorded comparison.
-     - A strike-free restart within 0.05 ps of the twin, and CI's time with a budget table in
-       doc/runs.md. Not built; the strike runs still start at the preset.
+     - A strike-free restart within 0.05 ps of the twin (row restart_match), and CI's time with a
+       budget table in doc/runs.md. The strike runs restart from a head run's node voltages 1 ns
+       before the reference edge of cycle 9, and every run starts from a 3 ns whole-loop start run
+       on a bias settled in its own 200 ns deck. Open: the restart matches the twin within 0.16 to
+       0.41 ps, not 0.05 ps (signoff/pending).
    * - R13
      - At ss the up source and its switch have 0.215 V at vctrl = 0.45 V, and the pump is about
        16 % low there.
      - high
      - Up source in weak inversion with its switch's drop under 30 mV, and the replica holding dn
        equal to up.
-     - cp bench (pump_window) at every corner. Not built.
+     - cp bench (pump_window) at every corner: 2.8, 5.0 and 2.4 % at tt, ss and ff, up and dn
+       within 1.3 % of each other (row pump_mismatch). Covered.
    * - R14
      - Tables of f(vctrl) for every band that a cold start visits need several hundred ring runs a
        corner.
      - medium
      - The model describes the ring by a fit at the corner, held against the bands that the ring
        bench measures.
-     - Model bench, the fit's worst error within 1 %. Not built.
+     - Model bench, the fit's worst error on its chain of measured bands within 1 % (0.04 to
+       0.84 %). Off the chain, bands in the lock range are off by up to 3.3 % (doc/design.md,
+       Model). Covered for the chain, open for the other bands.
    * - R15
      - With a window near 10 ps and 4 ps rms of jitter, an error leaves the window about one
        cycle in 80, and the compensator is seldom armed.
      - medium
      - W at least 5 times the rms phase error in lock and under 4 mV x C2 / Icp.
      - Model run of 100 000 cycles in lock with its noise estimate, counting window misses and
-       arm drops. Not built.
+       arm drops. The model runs 100 000 cycles in 4 CPU s, but the noise estimate is not built
+       (next step).
    * - R16
      - Icp was scaled for the ring's gain at vmid, and a lock point half a band step away sees
        about a fifth less gain, which takes the linear settling to 42 cycles at tt.
      - high
      - Icp R1 sized for the lowest gain over the lock points of every corner with Icp at its low
        bound.
-     - Model's linear settling over gain and Icp at every corner, and the lock rows. Not built.
+     - Model's linear settling over gain and Icp at every corner (model bench, settle_cycles and
+       pm_min_deg), and the lock rows. The lowest Kvco / N is at ss and 8 GHz (3.26 GHz/V over 32),
+       where the first loop's Icp R1 already gives an 8.5 MHz crossover, so Icp and R1 were kept
+       (doc/design.md, Ring). Covered.
    * - R17
      - The bank's capacitors scale with cscale and the devices' own capacitance does not, so the
        band steps grow at ss and the overlap falls under 3 %.
      - medium
      - Steps of at most 3.75 % at tt and spans of at least 8 %.
-     - band_overlap at ss at both temperature ends. Not built.
+     - band_overlap at ss at both temperature ends: steps of at most 3.32 % at tt and 4.36 % at ss,
+       overlap at least 7.3 %. Covered.
    * - R18
      - vref charges the filter through about 17 kohm, and a trim that ends 72 ns after cal reads
        about 20 mV as zero.
      - medium
      - vref settles the filter within about 100 ns, and the trims start only after it has.
-     - Logic bench case, the model's cold start at ss, and the comp thresholds from the trim as
-       sequenced. Not built; the loop bench trims from operating points.
+     - Logic bench case (the trims start 50 cycles after cal), the model's cold start at every
+       corner, the comp bench's transient trim from a discharged filter, and the cp bench's
+       vref_settle row (66 ns at ss and 0.45 V with a buffered vref and wider cal switches). The
+       logic and comp benches check that vctrl has settled, not vctrl - vc1, because the model
+       charges both with one time constant. The loop bench still trims from operating points
+       (trim_op on signoff/pending). Covered.
    * - R19
      - The window's floor leaves out the static phase offset from pump mismatch over the reset
        pulse and leakage into vctrl.
      - medium
      - W less the static offset at least 5 times the rms phase error.
-     - The model's 100 000-cycle check with the offset included. Not built.
+     - The model's 100 000-cycle check with the offset included. Not built (next step).
    * - R20
      - The CI budget of the first plan misadds, and restarts and a larger step alone cannot bring
        the transistor strike runs at three corners and the stretch condition under 60 minutes.
      - high
      - Lock rows at ss and ff in the two-run form (lock_count, lock_sign), every run budgeted
        from the cycles its rows need, and a CI ceiling of 90 minutes on 8 cores.
-     - The budget table with every CI run. Not built; the two-run form is on signoff/pending.
+     - The budget table with every CI run (doc/runs.md). The two-run form runs at ss and ff:
+       a 64-cycle settling run with the ring, dividers and output path behavioural and the ring
+       fitted at the corner, and ten transistor cycles started 20 ps off lock for the count and
+       sign rows.

@@ -139,6 +139,163 @@ std::size_t settling_cycles(const std::vector<Cycle>& cycles, double tol)
     return found ? last + 1 : 0;
 }
 
+// Edge count and charge sign
+
+std::size_t count_errors(const std::vector<double>& ref, const std::vector<double>& fb, double period,
+                         double start, std::size_t count, double end)
+{
+    if (!(period > 0.0))
+        throw MeasureError("count: period must be positive");
+    const double half = 0.5 * period;
+    std::size_t judged = 0;
+    std::size_t wrong = 0;
+    for (double edge : ref) {
+        if (edge < start)
+            continue;
+        if (judged == count)
+            break;
+        if (edge + half > end)
+            throw MeasureError("count: the run ends " + format_time(end) + " before reference cycle " +
+                               std::to_string(judged) + " is complete");
+        const auto first = std::lower_bound(fb.begin(), fb.end(), edge - half);
+        const auto last = std::lower_bound(fb.begin(), fb.end(), edge + half);
+        if (last - first != 1)
+            ++wrong;
+        ++judged;
+    }
+    if (judged < count)
+        throw MeasureError("count: " + std::to_string(judged) + " reference cycles after the start, " +
+                           std::to_string(count) + " needed");
+    return wrong;
+}
+
+namespace {
+
+double sample(const std::vector<double>& time, const std::vector<double>& value, double at)
+{
+    if (time.empty() || at < time.front() || at > time.back())
+        throw MeasureError("sign: " + format_time(at) + " lies outside the run");
+    const std::size_t i = std::lower_bound(time.begin(), time.end(), at) - time.begin();
+    if (i == 0)
+        return value.front();
+    const double fraction = (at - time[i - 1]) / (time[i] - time[i - 1]);
+    return value[i - 1] + fraction * (value[i] - value[i - 1]);
+}
+
+}  // namespace
+
+SignCheck sign_errors(const std::vector<Cycle>& cycles, const std::vector<double>& time,
+                      const std::vector<double>& vctrl, const std::vector<double>& vc1, double c1,
+                      double c2, double period, std::size_t count, double floor)
+{
+    if (time.size() != vctrl.size() || time.size() != vc1.size())
+        throw MeasureError("sign: time, vctrl and vc1 differ in length");
+    if (!(c1 > 0.0) || !(c2 > 0.0) || !(period > 0.0))
+        throw MeasureError("sign: capacitances and period must be positive");
+    if (cycles.size() < count)
+        throw MeasureError("sign: " + std::to_string(cycles.size()) + " reference cycles, " +
+                           std::to_string(count) + " needed");
+
+    auto charge = [&](double at) { return c1 * sample(time, vc1, at) + c2 * sample(time, vctrl, at); };
+    SignCheck check;
+    for (std::size_t k = 0; k < count; ++k) {
+        const Cycle& cycle = cycles[k];
+        const double delta = charge(cycle.ref + 0.5 * period) -
+                             charge(std::max(cycle.ref - 0.5 * period, time.front()));
+        if (cycle.missing)
+            ++check.wrong;
+        else if (std::fabs(cycle.error) < floor)
+            ++check.unjudged;
+        else if ((cycle.error > 0.0) != (delta > 0.0))
+            ++check.wrong;
+    }
+    return check;
+}
+
+double edge_match(const std::vector<double>& a, const std::vector<double>& b, double offset, double from,
+                  double to)
+{
+    if (b.empty())
+        throw MeasureError("match: the second run has no edges");
+    double worst = 0.0;
+    std::size_t compared = 0;
+    for (double edge : a) {
+        if (edge < from || edge > to)
+            continue;
+        const auto next = std::lower_bound(b.begin(), b.end(), edge - offset);
+        double nearest = std::numeric_limits<double>::infinity();
+        if (next != b.end())
+            nearest = std::fabs(*next + offset - edge);
+        if (next != b.begin())
+            nearest = std::min(nearest, std::fabs(*(next - 1) + offset - edge));
+        worst = std::max(worst, nearest);
+        ++compared;
+    }
+    if (compared == 0)
+        throw MeasureError("match: no edges of the first run between " + format_time(from) + " and " +
+                           format_time(to));
+    return worst;
+}
+
+// Model against schematic
+
+double agreement_pct(const std::vector<double>& schematic, const std::vector<double>& model)
+{
+    if (schematic.empty() || schematic.size() != model.size())
+        throw MeasureError("agreement: " + std::to_string(schematic.size()) + " schematic cycles against " +
+                           std::to_string(model.size()) + " model cycles");
+    double square = 0.0;
+    double difference = 0.0;
+    double peak = 0.0;
+    double peak_difference = 0.0;
+    for (std::size_t k = 0; k < schematic.size(); ++k) {
+        const double delta = model[k] - schematic[k];
+        square += schematic[k] * schematic[k];
+        difference += delta * delta;
+        peak = std::max(peak, std::fabs(schematic[k]));
+        peak_difference = std::max(peak_difference, std::fabs(delta));
+    }
+    if (!(peak > 0.0))
+        throw MeasureError("agreement: the schematic run has no phase error to compare against");
+    return 100.0 * std::max(std::sqrt(difference / square), peak_difference / peak);
+}
+
+std::vector<double> table_errors(const std::string& path, std::size_t first, std::size_t count)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open");
+    std::vector<double> errors;
+    std::string line;
+    std::size_t row = 0;
+    std::size_t number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        double cycle = 0.0;
+        double time = 0.0;
+        std::string error;
+        std::string rest;
+        if (!(fields >> cycle >> time >> error) || (fields >> rest))
+            throw MeasureError(path + ":" + std::to_string(number) + ": expected cycle, time and error");
+        if (row++ < first)
+            continue;
+        if (errors.size() == count)
+            break;
+        char* end = nullptr;
+        const double value = std::strtod(error.c_str(), &end);
+        if (*end != '\0' || !std::isfinite(value))
+            throw MeasureError(path + ":" + std::to_string(number) + ": no phase error ('" + error + "')");
+        errors.push_back(value * 1e-12);
+    }
+    if (errors.size() < count)
+        throw MeasureError(path + ": " + std::to_string(errors.size()) + " cycles from row " +
+                           std::to_string(first) + ", " + std::to_string(count) + " needed");
+    return errors;
+}
+
 // Strike against twin
 
 EdgeShift edge_shift(const std::vector<double>& twin, const std::vector<double>& strike,
@@ -274,7 +431,7 @@ double average_power_mw(const std::vector<double>& time, const std::vector<doubl
 // Strike figures
 
 StrikeFigures strike_figures(const StrikeRuns& runs, const LoopProbe& probe, double strike_time,
-                             double tol)
+                             double tol, const std::vector<const Waveform*>& quiet)
 {
     if (!(strike_time > probe.start))
         throw MeasureError("strike time must come after the start time");
@@ -352,6 +509,8 @@ StrikeFigures strike_figures(const StrikeRuns& runs, const LoopProbe& probe, dou
     };
     figures.quiet_fires = fires(twin, std::numeric_limits<double>::infinity()) + fires(runs.armed_pos, strike_time) +
                           fires(runs.armed_neg, strike_time);
+    for (const Waveform* wave : quiet)
+        figures.quiet_fires += fires(*wave, std::numeric_limits<double>::infinity());
     return figures;
 }
 
@@ -366,7 +525,13 @@ const char* const usage =
     "  loopmeas power --wave F --current NAME --vdd V --from S --to S\n"
     "  loopmeas strike --twin F --armed-pos F --held-pos F --armed-neg F --held-neg F\n"
     "                  --ref NAME --fb NAME --clk NAME --fire-p NAME --fire-n NAME\n"
-    "                  --level V --period S --start S --strike-time S [--tol S] [--band V]\n";
+    "                  --level V --period S --start S --strike-time S [--tol S] [--band V]\n"
+    "                  [--quiet F]\n"
+    "  loopmeas count --wave F --ref NAME --fb NAME --level V --period S --start S --cycles N [--band V]\n"
+    "  loopmeas sign --wave F --ref NAME --fb NAME --vctrl NAME --vc1 NAME --c1 F --c2 F\n"
+    "                --level V --period S --start S --cycles N [--floor S] [--band V]\n"
+    "  loopmeas compare --a F --b F --offset S --signals NAME,NAME --level V --from S --to S [--band V]\n"
+    "  loopmeas agree --schematic F --model F --cycles N [--first N]\n";
 
 class UsageError : public MeasureError {
 public:
@@ -503,7 +668,7 @@ void strike_command(const std::vector<std::string>& args, std::ostream& out)
     const Options options(args,
                           {"twin", "armed-pos", "held-pos", "armed-neg", "held-neg", "ref", "fb",
                            "clk", "fire-p", "fire-n", "level", "period", "start", "strike-time"},
-                          {"tol", "band"});
+                          {"tol", "band", "quiet", "tables"});
     LoopProbe probe;
     probe.ref = options.text("ref");
     probe.fb = options.text("fb");
@@ -525,8 +690,45 @@ void strike_command(const std::vector<std::string>& args, std::ostream& out)
     const Waveform armed_neg = Waveform::load(options.text("armed-neg"));
     const Waveform held_neg = Waveform::load(options.text("held-neg"));
 
+    std::vector<Waveform> extra;
+    if (options.has("quiet"))
+        extra.push_back(Waveform::load(options.text("quiet")));
+    std::vector<const Waveform*> quiet;
+    for (const Waveform& wave : extra)
+        quiet.push_back(&wave);
+
     const StrikeFigures figures =
-        strike_figures({twin, armed_pos, held_pos, armed_neg, held_neg}, probe, strike_time, tol);
+        strike_figures({twin, armed_pos, held_pos, armed_neg, held_neg}, probe, strike_time, tol, quiet);
+
+    // Each struck run's shift against the twin from the strike's cycle on, for the model comparison
+    if (options.has("tables")) {
+        auto cycles_of = [&](const Waveform& wave) {
+            return phase_errors(edges(wave, probe.ref, probe.level, probe.band, Slope::rising),
+                                edges(wave, probe.fb, probe.level, probe.band, Slope::rising), probe.period,
+                                probe.start, wave.end_time());
+        };
+        const std::vector<Cycle> twin_cycles = cycles_of(twin);
+        const std::vector<std::pair<std::string, const Waveform*>> runs = {
+            {"armed_pos", &armed_pos}, {"held_pos", &held_pos}, {"armed_neg", &armed_neg}, {"held_neg", &held_neg}};
+        for (const auto& [name, wave] : runs) {
+            const std::vector<Cycle> shift = phase_error_shift(twin_cycles, cycles_of(*wave), strike_time);
+            const std::string path = options.text("tables") + "_" + name + ".txt";
+            std::ofstream table(path);
+            table << "# cycle time_s shift_ps, from the strike's reference cycle\n";
+            std::size_t row = 0;
+            for (const Cycle& cycle : shift) {
+                if (cycle.ref < strike_time - 0.5 * probe.period)
+                    continue;
+                table << row++ << ' ' << std::setprecision(10) << cycle.ref << ' ';
+                if (cycle.missing)
+                    table << "missing\n";
+                else
+                    table << ps(cycle.error) << '\n';
+            }
+            if (!table)
+                throw MeasureError(path + ": write failed");
+        }
+    }
 
     auto ratio = [](double value) {
         std::ostringstream text;
@@ -548,6 +750,85 @@ void strike_command(const std::vector<std::string>& args, std::ostream& out)
     out << "quiet_fires = " << figures.quiet_fires << '\n';
 }
 
+std::size_t cycles_option(const Options& options)
+{
+    const double cycles = options.positive("cycles");
+    if (cycles != std::floor(cycles))
+        throw UsageError("--cycles must be a whole number");
+    return static_cast<std::size_t>(cycles);
+}
+
+void count_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const Options options(args, {"wave", "ref", "fb", "level", "period", "start", "cycles"}, {"band"});
+    const double level = options.number("level");
+    const double band = band_option(options);
+    const Waveform wave = Waveform::load(options.text("wave"));
+    const std::size_t wrong =
+        count_errors(edges(wave, options.text("ref"), level, band, Slope::rising),
+                     edges(wave, options.text("fb"), level, band, Slope::rising), options.positive("period"),
+                     options.number("start"), cycles_option(options), wave.end_time());
+    out << "count_errors = " << wrong << '\n';
+}
+
+void sign_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const Options options(args, {"wave", "ref", "fb", "vctrl", "vc1", "c1", "c2", "level", "period", "start",
+                                 "cycles"},
+                          {"floor", "band"});
+    const double level = options.number("level");
+    const double band = band_option(options);
+    const double period = options.positive("period");
+    const double floor = options.number("floor", 0.5e-12);
+    if (floor < 0.0)
+        throw UsageError("--floor must not be negative");
+    const Waveform wave = Waveform::load(options.text("wave"));
+    const std::vector<Cycle> cycles =
+        phase_errors(edges(wave, options.text("ref"), level, band, Slope::rising),
+                     edges(wave, options.text("fb"), level, band, Slope::rising), period,
+                     options.number("start"), wave.end_time());
+    const SignCheck check =
+        sign_errors(cycles, wave.time(), wave.column(options.text("vctrl")), wave.column(options.text("vc1")),
+                    options.positive("c1"), options.positive("c2"), period, cycles_option(options), floor);
+    out << "sign_errors = " << check.wrong << '\n';
+    out << "sign_unjudged = " << check.unjudged << '\n';
+}
+
+void compare_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const Options options(args, {"a", "b", "offset", "signals", "level", "from", "to"}, {"band"});
+    const double level = options.number("level");
+    const double band = band_option(options);
+    const Waveform a = Waveform::load(options.text("a"));
+    const Waveform b = Waveform::load(options.text("b"));
+    std::vector<std::string> names;
+    std::istringstream list(options.text("signals"));
+    for (std::string name; std::getline(list, name, ',');)
+        if (!name.empty())
+            names.push_back(name);
+    if (names.empty())
+        throw UsageError("--signals names no signal");
+    double worst = 0.0;
+    for (const std::string& name : names)
+        worst = std::max(worst, edge_match(edges(a, name, level, band, Slope::rising),
+                                           edges(b, name, level, band, Slope::rising), options.number("offset"),
+                                           options.number("from"), options.number("to")));
+    out << "restart_match_ps = " << ps(worst) << '\n';
+}
+
+void agree_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const Options options(args, {"schematic", "model", "cycles"}, {"first"});
+    const std::size_t count = cycles_option(options);
+    const double first = options.number("first", 0.0);
+    if (first < 0.0 || first != std::floor(first))
+        throw UsageError("--first must be a whole number");
+    const std::size_t skip = static_cast<std::size_t>(first);
+    const double error = agreement_pct(table_errors(options.text("schematic"), skip, count),
+                                       table_errors(options.text("model"), skip, count));
+    out << "model_err_pct = " << std::fixed << std::setprecision(3) << error << '\n';
+}
+
 }  // namespace
 
 int run_loopmeas(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -567,6 +848,14 @@ int run_loopmeas(const std::vector<std::string>& args, std::ostream& out, std::o
             power_command(args, figures);
         else if (command == "strike")
             strike_command(args, figures);
+        else if (command == "count")
+            count_command(args, figures);
+        else if (command == "sign")
+            sign_command(args, figures);
+        else if (command == "compare")
+            compare_command(args, figures);
+        else if (command == "agree")
+            agree_command(args, figures);
         else
             throw UsageError("unknown subcommand '" + command + "'");
     } catch (const UsageError& error) {

@@ -61,6 +61,38 @@ std::vector<Cycle> phase_error_shift(const std::vector<Cycle>& twin, const std::
 std::size_t return_cycles(const std::vector<Cycle>& shift, double strike_time, double period,
                           double tol);
 
+// Reference cycles, of the first count at or after start, whose window of half a period each way
+// holds other than exactly one feedback edge
+std::size_t count_errors(const std::vector<double>& ref, const std::vector<double>& fb, double period,
+                         double start, std::size_t count, double end);
+
+struct SignCheck {
+    std::size_t wrong = 0;
+    std::size_t unjudged = 0;
+};
+
+// Net charge on the filter (c1 vc1 + c2 vctrl) from half a period before each reference edge to
+// half a period after, against the sign of that cycle's phase error. A feedback edge late on the
+// reference needs charge in (up). Cycles with |error| under floor are counted as unjudged, and a
+// missing feedback edge counts as wrong. A window that begins before the run begins with the run,
+// since the PFD is idle before the first reference edge.
+SignCheck sign_errors(const std::vector<Cycle>& cycles, const std::vector<double>& time,
+                      const std::vector<double>& vctrl, const std::vector<double>& vc1, double c1,
+                      double c2, double period, std::size_t count, double floor);
+
+// Largest difference between edges of a and the nearest edges of b shifted by offset, over a's
+// edges in [from, to]
+double edge_match(const std::vector<double>& a, const std::vector<double>& b, double offset, double from,
+                  double to);
+
+// Model against schematic on one run's per-cycle phase errors, in %: the worse of the rms of the
+// difference over the schematic's rms and the peak difference over the schematic's peak
+double agreement_pct(const std::vector<double>& schematic, const std::vector<double>& model);
+
+// Per-cycle errors of a table written by loopmeas (cycle, time in s, error in ps; '#' comments),
+// rows first to first + count - 1, in s
+std::vector<double> table_errors(const std::string& path, std::size_t first, std::size_t count);
+
 // Time average of -vdd * i over [from, to], in mW
 double average_power_mw(const std::vector<double>& time, const std::vector<double>& current,
                         double vdd, double from, double to);
@@ -101,8 +133,9 @@ struct StrikeFigures {
     std::size_t quiet_fires = 0;
 };
 
+// quiet: further strike-free runs whose fires all count as quiet fires
 StrikeFigures strike_figures(const StrikeRuns& runs, const LoopProbe& probe, double strike_time,
-                             double tol);
+                             double tol, const std::vector<const Waveform*>& quiet = {});
 
 // The loopmeas command line. Prints name = value lines on out only when the whole command
 // succeeds, and returns non-zero after writing the reason to err.

@@ -917,6 +917,194 @@ int main()
                       expect_fails(strike, "cannot open")});
     });
 
+    // Edge count, charge sign and restart match
+
+    run_case("count_extra_and_missing_edges", [] {
+        const std::vector<double> ref = every(1 * ns, ref_period, 10);
+        std::vector<double> fb;
+        for (std::size_t k = 0; k < ref.size(); ++k) {
+            if (k == 6)
+                continue;
+            fb.push_back(ref[k] + 10 * ps);
+            if (k == 3)
+                fb.push_back(ref[k] + 1.5 * ns);
+        }
+        return first({expect_count("errors", count_errors(ref, fb, ref_period, 0.0, 10, 40 * ns), 2),
+                      expect_count("first five", count_errors(ref, fb, ref_period, 0.0, 5, 40 * ns), 1),
+                      expect_count("from cycle 4", count_errors(ref, fb, ref_period, 15 * ns, 5, 40 * ns), 1),
+                      expect_error([&] { count_errors(ref, fb, ref_period, 0.0, 11, 40 * ns); }, "needed"),
+                      expect_error([&] { count_errors(ref, fb, ref_period, 0.0, 10, 38 * ns); }, "before")});
+    });
+
+    run_case("sign_of_charge", [] {
+        // Five cycles: charge in, out, in, out, out; errors late, early, early, early, 0.2 ps
+        const std::vector<double> errors = {10 * ps, -10 * ps, -10 * ps, -5 * ps, 0.2 * ps};
+        const std::vector<double> steps = {1e-3, -1e-3, 1e-3, -1e-3, -1e-3};
+        std::vector<Cycle> cycles;
+        std::vector<double> time = {0.0};
+        std::vector<double> vctrl = {0.3};
+        for (std::size_t k = 0; k < errors.size(); ++k) {
+            Cycle cycle;
+            cycle.ref = 2 * ns + k * ref_period;
+            cycle.error = errors[k];
+            cycles.push_back(cycle);
+            time.push_back(cycle.ref - 0.1 * ns);
+            vctrl.push_back(vctrl.back());
+            time.push_back(cycle.ref + 0.1 * ns);
+            vctrl.push_back(vctrl.back() + steps[k]);
+        }
+        time.push_back(30 * ns);
+        vctrl.push_back(vctrl.back());
+        const std::vector<double> vc1(time.size(), 0.3);
+        const SignCheck check = sign_errors(cycles, time, vctrl, vc1, 4.5e-12, 0.22e-12, ref_period, 5, 0.5 * ps);
+
+        // the same charge against errors of the other sign is wrong in every judged cycle
+        std::vector<Cycle> flipped = cycles;
+        for (Cycle& cycle : flipped)
+            cycle.error = -cycle.error;
+        const SignCheck inverse = sign_errors(flipped, time, vctrl, vc1, 4.5e-12, 0.22e-12, ref_period, 5, 0.5 * ps);
+
+        std::vector<Cycle> missing = cycles;
+        missing[1].missing = true;
+        const SignCheck lost = sign_errors(missing, time, vctrl, vc1, 4.5e-12, 0.22e-12, ref_period, 2, 0.5 * ps);
+        return first({expect_count("wrong", check.wrong, 1), expect_count("unjudged", check.unjudged, 1),
+                      expect_count("wrong, errors flipped", inverse.wrong, 3),
+                      expect_count("missing edge", lost.wrong, 1),
+                      expect_error([&] { sign_errors(cycles, time, vctrl, vc1, 4.5e-12, 0.22e-12, ref_period, 6, 0.5 * ps); },
+                                   "needed"),
+                      expect_error([&] { sign_errors(cycles, {0.0, 1 * ns}, {0.3, 0.3}, {0.3, 0.3}, 4.5e-12, 0.22e-12,
+                                                     ref_period, 1, 0.5 * ps); },
+                                   "outside the run")});
+    });
+
+    run_case("sign_uses_vc1_charge", [] {
+        // vctrl falls while the larger C1 gains more: the net charge is in
+        Cycle cycle;
+        cycle.ref = 2 * ns;
+        cycle.error = 5 * ps;
+        const std::vector<double> time = {0.0, 1.9 * ns, 2.1 * ns, 10 * ns};
+        const std::vector<double> vctrl = {0.3, 0.3, 0.299, 0.299};
+        const std::vector<double> vc1 = {0.3, 0.3, 0.3001, 0.3001};
+        const SignCheck check = sign_errors({cycle}, time, vctrl, vc1, 4.5e-12, 0.22e-12, ref_period, 1, 0.5 * ps);
+        return expect_count("wrong", check.wrong, 0);
+    });
+
+    run_case("edge_match", [] {
+        const std::vector<double> a = {1 * ns, 2 * ns, 3 * ns, 4 * ns};
+        const std::vector<double> b = {0.5 * ns + 0.03 * ps, 1.5 * ns - 0.07 * ps, 2.5 * ns, 3.5 * ns + 0.01 * ps};
+        const std::vector<double> b_swapped = {0.5 * ns - 0.07 * ps, 1.5 * ns + 0.03 * ps, 2.5 * ns, 3.5 * ns};
+        return first({expect_near("match", edge_match(a, b, 0.5 * ns, 0.0, 5 * ns), 0.07 * ps, 1e-17),
+                      expect_near("match, other order", edge_match(a, b_swapped, 0.5 * ns, 0.0, 5 * ns), 0.07 * ps, 1e-17),
+                      expect_near("window", edge_match(a, b, 0.5 * ns, 2.5 * ns, 5 * ns), 0.01 * ps, 1e-17),
+                      expect_near("wrong offset", edge_match(a, b, 0.4 * ns, 0.0, 5 * ns), 100 * ps, 0.1 * ps),
+                      expect_error([&] { edge_match(a, b, 0.5 * ns, 5 * ns, 6 * ns); }, "no edges"),
+                      expect_error([&] { edge_match(a, {}, 0.5 * ns, 0.0, 5 * ns); }, "no edges")});
+    });
+
+    run_case("cli_count_sign_compare", [] {
+        std::vector<double> errors;
+        for (int k = 0; k < 12; ++k)
+            errors.push_back(20 * ps * std::pow(0.8, k));
+        const std::vector<double> ref = every(1 * ns, ref_period, 12);
+        std::vector<double> fb;
+        for (std::size_t k = 0; k < ref.size(); ++k)
+            fb.push_back(ref[k] + errors[k]);
+        // vctrl rises by a step at each reference edge, as a late fb asks
+        Pwl vctrl;
+        vctrl.add(0.0, 0.3);
+        double level_now = 0.3;
+        for (double edge : ref) {
+            vctrl.add(edge, level_now);
+            level_now += 0.5e-3;
+            vctrl.add(edge + 50 * ps, level_now);
+        }
+        Pwl vc1;
+        vc1.add(0.0, 0.3);
+        const std::string wave = write_signals("cli_sign.txt", {"v(ref)", "v(fb)", "v(vctrl)", "v(vc1)"},
+                                               {pulses(ref, 2 * ns), pulses(fb, 2 * ns), vctrl, vc1}, 50 * ns);
+        const std::vector<std::string> probe = {"--wave", wave, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.35",
+                                                "--period", "4e-9", "--start", "0", "--cycles", "10"};
+        std::vector<std::string> count = {"count"};
+        count.insert(count.end(), probe.begin(), probe.end());
+        std::vector<std::string> sign = {"sign"};
+        sign.insert(sign.end(), probe.begin(), probe.end());
+        sign.insert(sign.end(), {"--vctrl", "v(vctrl)", "--vc1", "v(vc1)", "--c1", "4.5e-12", "--c2", "0.22e-12"});
+        std::vector<std::string> sign_garbled = sign;
+        sign_garbled[16] = "v(vcx)";
+        std::vector<std::string> fractional = count;
+        fractional[14] = "2.5";
+        const Command counted = loopmeas(count);
+        const Command signed_ = loopmeas(sign);
+        const Command compared = loopmeas({"compare", "--a", wave, "--b", wave, "--offset", "0", "--signals",
+                                           "v(ref),v(fb)", "--level", "0.35", "--from", "0", "--to", "50e-9"});
+        if (counted.status != 0 || signed_.status != 0 || compared.status != 0)
+            return "exit status: " + counted.err + signed_.err + compared.err;
+        return first({expect_figure(counted.out, "count_errors", 0, 0),
+                      expect_figure(signed_.out, "sign_errors", 0, 0),
+                      expect_figure(signed_.out, "sign_unjudged", 0, 0),
+                      expect_figure(compared.out, "restart_match_ps", 0, 0),
+                      expect_fails(fractional, "whole number"),
+                      expect_fails(sign_garbled, "no vector 'v(vcx)'")});
+    });
+
+    run_case("cli_strike_quiet_run", [] {
+        const StrikeSet set = write_strike_set("q", 8 * ps, 0.8, -3 * ps, 0.6);
+        std::vector<std::string> args = strike_args(set);
+        args.insert(args.end(), {"--quiet", set.twin});
+        const Command result = loopmeas(args);
+        if (result.status != 0)
+            return "exit status " + std::to_string(result.status) + ": " + result.err;
+        return expect_figure(result.out, "quiet_fires", 4, 0);
+    });
+
+    // Model against schematic
+
+    run_case("agreement", [] {
+        const std::vector<double> schematic = {100 * ps, 60 * ps, 30 * ps, 10 * ps};
+        const std::vector<double> close = {100 * ps, 62 * ps, 30 * ps, 10 * ps};
+        const std::vector<double> half = {50 * ps, 30 * ps, 15 * ps, 5 * ps};
+        const std::vector<double> flipped = {-100 * ps, -60 * ps, -30 * ps, -10 * ps};
+        const double rms = std::sqrt((100.0 * 100 + 60 * 60 + 30 * 30 + 10 * 10) / 4);
+        return first({expect_near("close", agreement_pct(schematic, close), 2.0, 1e-9),
+                      expect_near("half", agreement_pct(schematic, half), 50.0, 1e-9),
+                      expect_near("half, other order", agreement_pct(half, schematic), 100.0, 1e-9),
+                      expect_near("flipped", agreement_pct(schematic, flipped), 200.0, 1e-9),
+                      expect_near("rms part", 100 * 0.5 * rms / rms, 50.0, 1e-12),
+                      expect_error([&] { agreement_pct(schematic, {1 * ps}); }, "model cycles"),
+                      expect_error([&] { agreement_pct({0.0, 0.0}, {1 * ps, 0.0}); }, "no phase error")});
+    });
+
+    run_case("cli_agree", [] {
+        const std::string schematic = write_text("agree_s.txt", "# cycle time_s error_ps\n0 1e-9 100\n1 5e-9 50\n2 9e-9 20\n");
+        const std::string model = write_text("agree_m.txt", "# from the model\n0 1e-9 100\n1 5e-9 55\n2 9e-9 20\n");
+        const std::string garbled = write_text("agree_g.txt", "0 1e-9 100\n1 5e-9 missing\n2 9e-9 20\n");
+        const Command result = loopmeas({"agree", "--schematic", schematic, "--model", model, "--cycles", "3"});
+        const Command later = loopmeas({"agree", "--schematic", schematic, "--model", model, "--cycles", "1",
+                                        "--first", "2"});
+        if (result.status != 0 || later.status != 0)
+            return "exit status: " + result.err + later.err;
+        return first({expect_figure(result.out, "model_err_pct", 5.0, 1e-3),
+                      expect_figure(later.out, "model_err_pct", 0.0, 1e-3),
+                      expect_fails({"agree", "--schematic", schematic, "--model", model, "--cycles", "4"}, "needed"),
+                      expect_fails({"agree", "--schematic", schematic, "--model", garbled, "--cycles", "3"},
+                                   "no phase error"),
+                      expect_fails({"agree", "--schematic", schematic, "--model", path_of("none.txt"), "--cycles", "3"},
+                                   "cannot open")});
+    });
+
+    run_case("cli_strike_tables", [] {
+        const StrikeSet set = write_strike_set("t", 8 * ps, 0.8, -3 * ps, 0.6);
+        std::vector<std::string> args = strike_args(set);
+        args.insert(args.end(), {"--tables", path_of("shift")});
+        const Command result = loopmeas(args);
+        if (result.status != 0)
+            return "exit status " + std::to_string(result.status) + ": " + result.err;
+        const std::vector<double> held = table_errors(path_of("shift_held_pos.txt"), 0, 3);
+        const std::vector<double> armed = table_errors(path_of("shift_armed_neg.txt"), 0, 2);
+        return first({expect_near("held first", held[1], 30 * ps, 0.05 * ps),
+                      expect_near("armed negative first", armed[1], -12 * ps, 0.05 * ps)});
+    });
+
     remove_folder();
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vdd_bench vdd_bench 0 {vdd}
 
 * ring, its loads and the divider chain
-xring vctrl b0 b1 b2 b3 b4 b5 vdd ring_out vdd 0 ring
+xring vctrl b0 b1 b2 b3 b4 b5 b6 vdd ring_out vdd 0 ring
 xdiv2 ring_out div2_out vdd 0 div2
 xdivm div2_out m0 m1 m2 m3 m4 fb vdd 0 divm
 xdcc ring_out iref_dcc t0 t1 t2 t3 dcc_out vdd 0 dcc

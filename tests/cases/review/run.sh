@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
 # BORET cases: lock window against threshold, trim replay, strike at the window's ends
-# usage: benches/cases/run.sh [tt|ss|ff] [window|trim|strike ...]
+# usage: tests/cases/review/run.sh [tt|ss|ff] [window|trim|strike ...]
 set -euo pipefail
 
-ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-CASES="$ROOT/benches/cases"
+ROOT=$(cd "$(dirname "$0")/../../.." && pwd)
+CASES="$ROOT/tests/cases/review"
+CM="$ROOT/benches/cm"
 CORNER=${1:-tt}
 shift || true
 PARTS=${*:-window trim strike}
@@ -21,7 +22,7 @@ HALF=$(awk '/^\.param vdd=/ { split($2, a, "="); print a[2] / 2 }' "$HEADER")
 TP=35
 TN=35
 
-source "$CASES/lib.sh"
+source "$CM/lib.sh"
 
 # one folder a run: header copy (cscale edited if asked), block includes and the run's parameters
 prepare() {
@@ -133,7 +134,7 @@ window_case() {
 
 # trims found at the corner itself, then the strike at each common mode
 strike_case() {
-    BORET_CASES_DIR=$(dirname "$RUNS") "$CASES/strike_cm.sh" "$CORNER"
+    BORET_CASES_DIR=$(dirname "$RUNS") "$CM/strike_cm.sh" "$CORNER"
 }
 
 trim_case() {

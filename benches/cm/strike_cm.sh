@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # BORET case 3 as a command bench: trims at the corner, then the strike at each common mode
-# usage: benches/cases/strike_cm.sh [tt|ss|ff]   (under signoff the corner comes from SIGNOFF_HEADER)
+# usage: benches/cm/strike_cm.sh [tt|ss|ff]   (under signoff the corner comes from SIGNOFF_HEADER)
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-CASES="$ROOT/benches/cases"
+CM="$ROOT/benches/cm"
 
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
     HEADER=$SIGNOFF_HEADER
@@ -39,7 +39,7 @@ prepare() {
     mkdir -p "$folder"
     cp "$HEADER" "$folder/header.spice"
     { includes; printf '%s\n' "$@"; } > "$folder/setup.spice"
-    cp "$CASES/$deck" "$folder/"
+    cp "$CM/$deck" "$folder/"
 }
 
 # run a deck in its folder and fail unless the analysis reached its end
@@ -77,7 +77,7 @@ report() {
     echo "$1 = $text"
 }
 
-source "$CASES/lib.sh"
+source "$CM/lib.sh"
 
 # trims at 0.325 V with bias, as the start-up logic finds them
 trim="$RUNS/trim"

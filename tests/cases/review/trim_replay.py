@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 TRIAL = 4e-9
 LEAD = 1e-9                  # codes sit at zero before the first trial
 EDGE = 20e-12

@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+# cp bench: pump current over the control window, up/dn mismatch, and vref settling of the filter
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+DECKS = Path(__file__).resolve().parent
+
+WINDOW = (0.20, 0.45)
+NOMINAL_AT = 0.325           # each current is judged against its own value here, same corner
+WINDOW_STEP = 0.025
+TABLE_STEP = 0.05
+PLATEAU = 40e-9
+START = 150e-9               # bias and replica settle from zero before the first step
+AVERAGE_SPAN = 4e-9          # currents are averaged over the last 4 ns of a plateau
+SAMPLE_GAP = 5e-9            # and must agree within 0.2 % with the 4 ns ending 5 ns earlier
+SETTLED_SHIFT = 0.002
+SETTLED_SHIFT_OUTSIDE = 0.05  # the replica is slow outside the window, where only the model reads
+
+T_CAL = 256e-9               # the sequencer waits 64 reference cycles for the bias
+SETTLE_SPAN = 400e-9
+SETTLE_TOL = 1e-3
+SPLIT_TOL = 0.5e-3
+VSEL = {"0.20": (0, 0), "0.325": (1, 0), "0.45": (0, 1)}
+
+# up and dn drive levels: a low input turns the switch on through its driver
+STATES = {"off": (1, 1), "up": (0, 1), "dn": (1, 0), "both": (0, 0)}
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"unable to open|undefined parameter|too (few|many) parameters|failed!", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+# measurement routines
+
+def columns(path):
+    """Time and value columns of a wrdata file (time, value pairs side by side)."""
+    if not Path(path).is_file():
+        raise BenchError(f"missing {path}")
+    times, values = [], None
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            numbers = []
+        if not numbers or not all(math.isfinite(value) for value in numbers):
+            raise BenchError(f"{path}:{number}: unparsed line '{line.strip()}'")
+        if len(numbers) % 2 or (values is not None and len(numbers) // 2 != len(values)):
+            raise BenchError(f"{path}:{number}: expected time and value pairs")
+        if values is None:
+            values = [[] for _ in range(len(numbers) // 2)]
+        times.append(numbers[0])
+        for index in range(len(values)):
+            values[index].append(numbers[2 * index + 1])
+    if not times:
+        raise BenchError(f"{path} holds no data")
+    return times, values
+
+
+def sample(times, values, at):
+    """Linear interpolation of a waveform at one time inside its span."""
+    if not times or at < times[0] or at > times[-1]:
+        raise BenchError(f"time {at:.4g} outside the waveform")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (at - times[low]) / span
+
+
+def average(times, values, start, stop):
+    """Mean of a waveform over [start, stop] by the trapezoidal rule, which also removes the
+    point-to-point ringing that trap integration leaves in a source current."""
+    if stop <= start:
+        raise BenchError("empty averaging interval")
+    edges = [start] + [time for time in times if start < time < stop] + [stop]
+    points = [sample(times, values, time) for time in edges]
+    area = sum((edges[i + 1] - edges[i]) * (points[i + 1] + points[i]) / 2 for i in range(len(edges) - 1))
+    return area / (stop - start)
+
+
+def window_error(vctrl, i_up, i_dn, window=WINDOW, nominal_at=NOMINAL_AT):
+    """Worst error in % of up or dn against its own value at nominal_at over the window,
+    and the worst mismatch in % (difference over mean)."""
+    if not (len(vctrl) == len(i_up) == len(i_dn)):
+        raise BenchError("current tables of unequal length")
+    nominal = [index for index, volts in enumerate(vctrl) if abs(volts - nominal_at) < 1e-6]
+    inside = [index for index, volts in enumerate(vctrl) if window[0] - 1e-6 <= volts <= window[1] + 1e-6]
+    if not nominal or len(inside) < 2:
+        raise BenchError("the table does not cover the window")
+    up0, dn0 = i_up[nominal[0]], i_dn[nominal[0]]
+    if up0 <= 0 or dn0 <= 0:
+        raise BenchError(f"pump current at {nominal_at} V is not positive (up {up0:.3g}, dn {dn0:.3g})")
+    error = max(max(abs(i_up[index] / up0 - 1), abs(i_dn[index] / dn0 - 1)) for index in inside)
+    mismatch = max(abs(i_up[index] - i_dn[index]) * 2 / (i_up[index] + i_dn[index]) for index in inside)
+    return 100 * error, 100 * mismatch
+
+
+def settle_time(times, values, start, tolerance, final=None):
+    """Time after start from which the waveform stays within tolerance of final (default: its
+    last value). Fails when it is still outside at the end."""
+    if final is None:
+        final = values[-1]
+    if start < times[0] or start > times[-1]:
+        raise BenchError("settling start outside the waveform")
+    last_outside = None
+    for time, value in zip(times, values):
+        if time >= start and abs(value - final) > tolerance:
+            last_outside = time
+    if last_outside is None:
+        return 0.0
+    if last_outside >= times[-1]:
+        raise BenchError("the waveform has not settled by the end of the run")
+    return last_outside - start
+
+
+# runs
+
+def simulate(folder, deck, setup):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "setup.spice").write_text(setup)
+    (folder / deck).write_text((DECKS / deck).read_text())
+    with open(folder / "run.log", "w") as log:
+        try:
+            code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL, timeout=900).returncode
+        except FileNotFoundError:
+            raise BenchError("ngspice not found")
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice timed out in {folder}")
+    text = (folder / "run.log").read_text(errors="replace")
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code} in {folder}")
+    if match := ERRORS.search(text):
+        raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
+
+
+def grid(vdd, step):
+    count = int(vdd / step + 1e-6)
+    return [round(index * step, 6) for index in range(count + 1)]
+
+
+def staircase(points):
+    """PWL text holding each point for one plateau, with 1 ns steps, and the sample times."""
+    pairs, samples = [(0.0, points[0])], []
+    time = START
+    for index, volts in enumerate(points):
+        if index:
+            pairs.append((time + 1e-9, volts))
+            time += 1e-9
+        time += PLATEAU
+        pairs.append((time, volts))
+        samples.append(time)
+    text = " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs)
+    return text, samples, time + 1e-9
+
+
+def table_run(work, header, netlist, vdd, state, points):
+    up_n, dn_n = STATES[state]
+    pwl, samples, tstop = staircase(points)
+    setup = "\n".join([
+        f"* {state}",
+        f".include {header}", f".include {netlist}",
+        f".param up_n={up_n * vdd} dn_n={dn_n * vdd}",
+        f"Vc vctrl 0 pwl({pwl})",
+        ".option chgtol=1e-16",
+        # from zero with the short step: the operating point fails at ff with the bias core on
+        f".tran 0.1n {tstop:.6g} 0 0.1n uic", ""])
+    folder = work / f"table_{state}"
+    simulate(folder, "table.sp", setup)
+    times, (into_source, supply) = columns(folder / "table.txt")
+    if times[-1] < 0.999 * tstop:
+        raise BenchError(f"the analysis in {folder} ended at {times[-1]:.4g} before {tstop:.4g}")
+    currents, powers = [], []
+    for volts, time in zip(points, samples):
+        inside = WINDOW[0] - 1e-6 <= volts <= WINDOW[1] + 1e-6
+        shift = SETTLED_SHIFT if inside else SETTLED_SHIFT_OUTSIDE
+        # the source takes what the pump pushes into vctrl
+        now = average(times, into_source, time - AVERAGE_SPAN, time)
+        before = average(times, into_source, time - SAMPLE_GAP - AVERAGE_SPAN, time - SAMPLE_GAP)
+        if abs(now - before) > shift * max(abs(now), 20e-6):
+            raise BenchError(f"{state} current still moving at {time:.4g} s ({before:.4g} to {now:.4g} A)")
+        currents.append(now)
+        powers.append(average(times, supply, time - AVERAGE_SPAN, time) * vdd)
+    return currents, powers
+
+
+def pump_tables(work, header, netlist, vdd, jobs, step):
+    points = grid(vdd, step)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {state: pool.submit(table_run, work, header, netlist, vdd, state, points) for state in STATES}
+        results = {state: run.result() for state, run in runs.items()}
+    return points, results
+
+
+def settle_run(work, header, netlist, vdd, setting):
+    vsel0, vsel1 = VSEL[setting]
+    tstop = T_CAL + SETTLE_SPAN
+    setup = "\n".join([
+        f"* vsel {setting}",
+        f".include {header}", f".include {netlist}",
+        f".param vsel0_n={(1 - vsel0) * vdd} vsel1_n={(1 - vsel1) * vdd} tcal={T_CAL}",
+        ".option chgtol=1e-16",
+        # the core's start-up from zero needs the short step
+        f".tran 0.1n {tstop:.6g} 0 0.1n uic", ""])
+    folder = work / f"settle_{setting}"
+    simulate(folder, "settle.sp", setup)
+    times, (vctrl, vc1, vref, ibias) = columns(folder / "settle.txt")
+    if times[-1] < 0.999 * tstop:
+        raise BenchError(f"the analysis in {folder} ended at {times[-1]:.4g} before {tstop:.4g}")
+    split = [a - b for a, b in zip(vctrl, vc1)]
+    early = [index for index, time in enumerate(times) if time <= T_CAL - 1e-9]
+    before = sample(times, vref, T_CAL - 1e-9)
+    for name, wave in (("vctrl", vctrl), ("vc1", vc1)):
+        if abs(sample(times, wave, tstop - 50e-9) - wave[-1]) > SETTLE_TOL / 4:
+            raise BenchError(f"{name} still moving at the end of {folder}")
+    settled = max(settle_time(times, vctrl, T_CAL, SETTLE_TOL), settle_time(times, vc1, T_CAL, SETTLE_TOL))
+    return {"settle": settled,
+            "split": settle_time(times, split, T_CAL, SPLIT_TOL, final=0.0),
+            "vref": sample(times, vref, tstop - 1e-9),
+            "start": settle_time([times[i] for i in early], [vref[i] for i in early], times[0], SETTLE_TOL,
+                                 final=before),
+            "power": sample(times, ibias, tstop - 1e-9) * vdd}
+
+
+def model_parameters(work, header, netlist, vdd, jobs):
+    """Short block runs at the corner for the loop model; returns {name: float or list of floats}."""
+    work = Path(work)
+    points, results = pump_tables(work, header, netlist, vdd, jobs, TABLE_STEP)
+    return {"cp.vctrl": points,
+            "cp.i_up": results["up"][0],
+            "cp.i_dn": [-current for current in results["dn"][0]],
+            "cp.i_both": results["both"][0],
+            "cp.i_off": results["off"][0]}
+
+
+def need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def main():
+    work = Path(need("SIGNOFF_DIR"))
+    header, netlist = need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST")
+    vdd = float(need("SIGNOFF_VDD"))
+    jobs = int(os.environ.get("BORET_JOBS", "2"))
+    for path in (header, netlist, DECKS / "table.sp", DECKS / "settle.sp"):
+        if not Path(path).is_file():
+            raise BenchError(f"missing {path}")
+
+    points, results = pump_tables(work, header, netlist, vdd, jobs, WINDOW_STEP)
+    i_up = results["up"][0]
+    i_dn = [-current for current in results["dn"][0]]
+    error, mismatch = window_error(points, i_up, i_dn)
+    middle = points.index(NOMINAL_AT)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        settles = dict(zip(VSEL, pool.map(lambda setting: settle_run(work, header, netlist, vdd, setting), VSEL)))
+
+    figures = {
+        "icp_err_pct": error,
+        "mismatch_pct": mismatch,
+        "icp_up_ua": i_up[middle] * 1e6,
+        "icp_dn_ua": i_dn[middle] * 1e6,
+        "power_uw": results["off"][1][middle] * 1e6,
+        "vref_settle_ns": settles["0.325"]["settle"] * 1e9,
+        "vref_settle_lo_ns": settles["0.20"]["settle"] * 1e9,
+        "vref_settle_hi_ns": settles["0.45"]["settle"] * 1e9,
+        "vref_settle_max_ns": max(run["settle"] for run in settles.values()) * 1e9,
+        "vref_split_max_ns": max(run["split"] for run in settles.values()) * 1e9,
+        "vref_lo_mv": settles["0.20"]["vref"] * 1e3,
+        "vref_mid_mv": settles["0.325"]["vref"] * 1e3,
+        "vref_hi_mv": settles["0.45"]["vref"] * 1e3,
+        "bias_power_uw": settles["0.325"]["power"] * 1e6,
+        "bias_start_ns": max(run["start"] for run in settles.values()) * 1e9,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"cp bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,691 @@
+#!/usr/bin/env python3
+# BORET loop bench: lock point, offset trims, lock runs and strike runs on transistors
+
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path.cwd()
+MEASURE = ROOT / "build" / "bin" / "loopmeas"
+MODEL = ROOT / "build" / "bin" / "boret_model"
+DECKS = ROOT / "benches" / "loop"
+
+# loop settings
+F_REF = 250e6
+PERIOD = 1 / F_REF
+M_RATIO = int(os.environ.get("BORET_M", "16"))
+N_RATIO = 2 * M_RATIO
+F_TARGET = N_RATIO * F_REF
+LOCK_CYCLES = 64
+STEP_CYCLES = 20             # the half-period step run
+CHECK_CYCLES = 10            # cycles judged for count and sign
+STRIKE_CYCLE = 10
+STRIKE_SPAN = 30             # cycles after the strike that the strike and model rows use
+TWIN_SPAN = 3                # cycles after the strike that the continuous twin overlaps its restart
+LATE = 100e-12               # reference lateness of the lock run
+LATE_SMALL = 20e-12          # reference lateness of the ten transistor cycles started in lock
+C2 = 0.22e-12                # lpf's C2 before cscale
+C1 = 4.5e-12                 # lpf's C1 before cscale
+STRIKE_VOLTS = 0.05
+STRIKE_RISE, STRIKE_FALL = 10e-12, 100e-12
+DCC_CODE = 8
+BAND_BITS = 7
+TRIM_THRESHOLD_CODES = 5     # about 1 mV a code
+BIAS_SETTLE = 200e-9         # bias, pump and compensator alone, from zero
+START_RUN = 3e-9             # whole loop from the settled bias to running dividers
+RESTART_LEAD = 1e-9          # restarts begin this long before a reference edge, with ref low
+RING_KICK = "xring.s1"       # ring node held low at the start so every run starts the same way
+NICE = 4                     # priority of the strike runs below the lock runs
+
+
+class BenchError(Exception):
+    pass
+
+
+def need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+WORK = Path(need("SIGNOFF_DIR"))
+HEADER = need("SIGNOFF_HEADER")
+NETLIST = need("SIGNOFF_NETLIST")
+CORNER = need("SIGNOFF_CORNER")
+VDD = float(need("SIGNOFF_VDD"))
+CSCALE = float(os.environ.get("SIGNOFF_CSCALE", "1"))
+TMAX = os.environ.get("BORET_TMAX", "2.5p")
+JOBS = int(os.environ.get("BORET_JOBS", "6"))
+HALF = VDD / 2
+
+# outside CI only: the lock run alone, and blocks taken from behav/ for the swap record
+LOCK_ONLY = os.environ.get("BORET_LOCK_ONLY", "0") == "1"
+BEHAVIOURAL = os.environ.get("BORET_BEHAV", "").split()
+
+
+def swapped_netlist(cells, name, extra=""):
+    """The corner's netlist with the named blocks' subcircuits replaced by behavioural views."""
+    text = Path(NETLIST).read_text()
+    includes = []
+    for cell in cells:
+        pattern = re.compile(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*\n", re.I | re.M | re.S)
+        text, count = pattern.subn("", text)
+        view = ROOT / "behav" / f"{cell}.sp"
+        if count != 1 or not view.exists():
+            raise BenchError(f"cannot swap {cell}: {count} subcircuits in the netlist, view {view}")
+        if f".subckt {cell} " not in extra:
+            includes.append(f".include {view}")
+    path = WORK / f"netlist_{name}.spice"
+    path.write_text(text + extra + "\n".join(includes) + "\n")
+    return str(path)
+
+
+def bus(name, width, value):
+    return [f"V{name}{i} {name}{i} 0 {'{vdd}' if (value >> i) & 1 else 0}" for i in range(width)]
+
+
+def code_sources(codes):
+    lines = bus("b", BAND_BITS, codes["band"]) + bus("m", 5, M_RATIO) + bus("t", 4, DCC_CODE)
+    return lines + bus("tp", 6, codes.get("tp", 32)) + bus("tn", 6, codes.get("tn", 32))
+
+
+def setup(folder, netlist, lines, tran, ic=None, uic=False, loop=False, tmax=None, klu=True):
+    """setup.spice for one run: includes, options, sources and cards, initial state, analysis."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = ["* run setup, written by the loop bench",
+            f".include {HEADER}", f".include {netlist}", f".include {ROOT / 'analog' / 'pll_top.sp'}"]
+    if loop:
+        text.append(f".include {DECKS / 'circuit.sp'}")
+    # femtofarad nodes need a charge tolerance well under the default 10 fC
+    # KLU cannot place an .ic on a node that only a behavioural source drives
+    text.append(".option chgtol=1e-16" + (" klu" if klu else ""))
+    text += lines
+    driven = {match.group(1).lower() for line in lines
+              if (match := re.match(r"^V\S+\s+(\S+)\s+0\s", line, re.I))}
+    for node, value in (ic or {}).items():
+        if node.lower() not in driven:
+            text.append(f".ic v({node})={value:.10g}")
+    stop, start = tran
+    if stop:
+        text.append(f".tran 1p {stop:.9e} {start:.9e} {tmax or TMAX}" + (" uic" if uic else ""))
+    (folder / "setup.spice").write_text("\n".join(text) + "\n")
+
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"unable to open|undefined parameter|too (few|many) parameters|ic on non-existent node",
+                    re.I | re.M)
+
+
+def simulate(folder, deck, tstop, nice=0, measures_may_fail=False):
+    """Run one deck in its own folder and return its log; fail on any error or a short analysis.
+    Runs off the bench's longest path run at a lower priority, so that path keeps its core."""
+    (folder / deck).write_text((DECKS / deck).read_text())
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["nice", "-n", str(nice), "ngspice", "-b", deck], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+    text = (folder / "run.log").read_text(errors="replace")
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code} in {folder}")
+    judged = re.sub(r"^Error: measure .*$", "", text, flags=re.M) if measures_may_fail else text
+    if match := ERRORS.search(judged):
+        raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
+    if tstop:
+        end = values(text).get("tend")
+        if end is None or end < 0.999 * tstop:
+            raise BenchError(f"the analysis in {folder} ended at {end} before {tstop:.4g}")
+    return text
+
+
+def values(text):
+    found = {}
+    for name, number in re.findall(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M | re.I):
+        try:
+            found[name.lower()] = float(number)
+        except ValueError:
+            pass
+    return found
+
+
+def read_state(path):
+    """Node voltages at the last point of an ASCII raw file. Device-internal nodes (name#...) are
+    left out: .ic cannot reach them, and the operating point that follows sets them."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: not an ASCII raw file ({error})")
+    if len(numbers) < count + 1 or len(numbers) % (count + 1):
+        raise BenchError(f"{path}: {len(numbers)} numbers do not make whole points of {count} variables")
+    last = [float(number) for number in numbers[-count:]]
+    state = {}
+    for name, value in zip(names, last):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match and "#" not in match.group(1):
+            state[match.group(1)] = value
+    if not state:
+        raise BenchError(f"{path}: no node voltages")
+    return state
+
+
+def chain(folder, band, vctrl, cycles, f_low, slow_is_none=False):
+    """Ring, its loads and the divider at a fixed vctrl; the ring's frequency over a number of cycles
+    after 1 ns. f_low is the lowest frequency the run times; a slower ring fails the run, or gives
+    None where the caller only asks whether the band is below the target."""
+    tstop = 1e-9 + (cycles + 2) / f_low
+    cards = [f".param vctrl={vctrl:.6f} tref_src=1",
+             ".save v(ring_out)",
+             f".meas tran ring_a when v(ring_out)={HALF} rise=1 td=1n",
+             f".meas tran ring_b when v(ring_out)={HALF} rise={cycles + 1} td=1n"]
+    if "ring" not in BEHAVIOURAL:
+        cards.append(f".ic v({RING_KICK})=0")
+    setup(folder, NETLIST, code_sources({"band": band}) + cards, (tstop, 0), uic=True)
+    found = values(simulate(folder, "chain.sp", tstop, measures_may_fail=slow_is_none))
+    missing = [name for name in ("ring_a", "ring_b") if name not in found]
+    if missing == ["ring_b"] and slow_is_none:
+        return None
+    if missing:
+        raise BenchError(f"measures {missing} failed in {folder}")
+    return cycles / (found["ring_b"] - found["ring_a"])
+
+
+def find_band(pool):
+    """MSB-first search at mid-window, as the logic runs it, then the nearer of the result and the
+    band above."""
+    band = 0
+    for bit in range(BAND_BITS - 1, -1, -1):
+        trial = band | (1 << bit)
+        frequency = chain(WORK / "band" / str(trial), trial, 0.325, 6, F_TARGET / 2, slow_is_none=True)
+        if frequency is None or frequency <= F_TARGET:
+            band = trial
+    candidates = [band] + ([band + 1] if band < 2 ** BAND_BITS - 1 else [])
+    runs = list(pool.map(lambda code: chain(WORK / "band" / f"{code}_near", code, 0.325, 6, F_TARGET / 2),
+                         candidates))
+    return min(zip(candidates, runs), key=lambda pair: abs(pair[1] - F_TARGET))
+
+
+def find_vctrl(pool, band):
+    """Bracket the lock point, narrow it by quadrisection, then take a secant step inside the bracket.
+    The ring is timed over N cycles, one fb period."""
+    cycles = N_RATIO
+
+    def measure(points, tag):
+        folders = [WORK / "vctrl" / f"{tag}_{i}" for i in range(len(points))]
+        found = list(pool.map(lambda args: chain(args[0], band, args[1], cycles, F_TARGET * 0.8),
+                              zip(folders, points)))
+        return list(zip(points, found))
+
+    table = measure([0.15, 0.325, 0.50], "r0")
+    for low, high in zip(table, table[1:]):
+        if low[1] <= F_TARGET <= high[1]:
+            break
+    else:
+        spread = ", ".join(f"{v:.3f} V: {f / 1e9:.4f} GHz" for v, f in table)
+        raise BenchError(f"band {band} does not reach {F_TARGET / 1e9} GHz between 0.15 and 0.50 V ({spread})")
+    for round_index in range(1, 3):
+        step = (high[0] - low[0]) / 4
+        table = [low] + measure([low[0] + step * i for i in (1, 2, 3)], f"r{round_index}") + [high]
+        for low, high in zip(table, table[1:]):
+            if low[1] <= F_TARGET <= high[1]:
+                break
+    vctrl = low[0] + (F_TARGET - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
+    return vctrl, measure([vctrl], "final")[0][1]
+
+
+def find_trims(vctrl, band):
+    """Successive approximation of each amplifier's trip code at zero input, as the sequencer runs it."""
+    code_p = code_n = 0
+    for bit in range(5, -1, -1):
+        trial_p, trial_n = code_p | (1 << bit), code_n | (1 << bit)
+        folder = WORK / "trim" / f"bit{bit}"
+        codes = {"band": band, "tp": trial_p, "tn": trial_n}
+        setup(folder, NETLIST, code_sources(codes) + [f".param vctrl={vctrl:.6f}"], (0, 0))
+        found = values(simulate(folder, "trim.sp", 0))
+        if "trip_p" not in found or "trip_n" not in found:
+            raise BenchError(f"no trip levels in {folder}/run.log")
+        if found["trip_p"] > HALF:
+            code_p = trial_p
+        if found["trip_n"] > HALF:
+            code_n = trial_n
+    top = 63 - 1 - TRIM_THRESHOLD_CODES
+    if code_p > top or code_n > top:
+        raise BenchError(f"offset trim out of range (trip codes {code_p}, {code_n})")
+    return code_p + 1 + TRIM_THRESHOLD_CODES, code_n + 1 + TRIM_THRESHOLD_CODES
+
+
+def settle_bias(codes, vctrl):
+    """Bias, idle PFD, pump, filter and compensator alone, settled from zero with vctrl held; their node
+    voltages, named as in the whole loop, start every loop run so that no run settles them."""
+    folder = WORK / "bias"
+    tran = (BIAS_SETTLE, BIAS_SETTLE - 0.2e-9)
+    # nothing here switches, so the step can be long
+    setup(folder, NETLIST, code_sources(codes) + [f".param vctrl={vctrl:.6f}"], tran, uic=True, tmax="50p")
+    simulate(folder, "bias.sp", BIAS_SETTLE)
+    state = {}
+    for node, value in read_state(folder / "state.raw").items():
+        if node.startswith(("xbias.", "xpfd.", "xcp.", "xcomp.", "xlpf.")) or \
+                node in ("iref_cp", "iref_comp", "vref", "up", "upb", "dn", "dnb"):
+            state[f"xdut.{node}"] = value
+    return state
+
+
+def sources(t_ref_src, t_enable, arm, peak=0.0, t_strike=1.0, offset=0.0, step=None):
+    """The bench's timed sources; a restart at 'offset' sees them shifted, with the PFD and arm
+    already on and the reference low. step = (cycle, shift) moves the reference edges from that
+    cycle on later by shift."""
+    delay = t_ref_src - offset
+    if delay < 0:
+        delay += PERIOD * (1 + int(-delay // PERIOD))
+    if step is None:
+        reference = f"Vref_src ref_src 0 PULSE(0 {{vdd}} {delay:.9e} 20p 20p 1.98n {PERIOD:.6e})"
+    else:
+        cycle, shift, count = step
+        points = ["0 0"]
+        for k in range(count):
+            edge = delay + k * PERIOD + (shift if k >= cycle else 0.0)
+            points += [f"{edge:.9e} 0", f"{edge + 20e-12:.9e} {VDD}", f"{edge + 2e-9:.9e} {VDD}",
+                       f"{edge + 2.02e-9:.9e} 0"]
+        reference = f"Vref_src ref_src 0 PWL({' '.join(points)})"
+    lines = [reference,
+             f"Istrike 0 vctrl EXP(0 {peak:.6e} {t_strike - offset:.9e} {STRIKE_RISE:.3e} "
+             f"{t_strike - offset:.9e} {STRIKE_FALL:.3e})"]
+    if offset > t_enable:
+        lines += ["Vpfd_en pfd_en 0 {vdd}", f"Varm arm 0 {arm * VDD:.4f}"]
+    else:
+        edge = f"{t_enable - offset:.9e}"
+        lines += [f"Vpfd_en pfd_en 0 PWL(0 0 {edge} 0 {{{edge}+20p}} {{vdd}})",
+                  f"Varm arm 0 PWL(0 0 {edge} 0 {{{edge}+20p}} {{{arm}*vdd}})"]
+    return lines
+
+
+SAVED = ".save v(ref) v(fb) v(clk_out) v(vctrl) v(vc1) v(inwin) v(fire_p) v(fire_n) v(trip_p) v(trip_n) i(vdd)"
+
+
+class Variant:
+    """One form of the loop deck (all transistors, or the settling run's behavioural ring and dividers),
+    with the state every run of it starts from."""
+
+    def __init__(self, name, netlist, codes, vctrl, kick=True, klu=True):
+        self.name = name
+        self.kick = kick
+        self.klu = klu
+        self.netlist = netlist
+        self.codes = codes
+        self.vctrl = vctrl
+
+    def start(self, bias_state):
+        """Whole loop from the settled bias with the ring kicked and the PFD idle, long enough for
+        the dividers to run; its last point is the state every later run starts from."""
+        folder = WORK / self.name / "start"
+        lines = code_sources(self.codes) + sources(1.0, 1.0, 0) + [
+            f".ic v(vctrl)={self.vctrl:.6f} v(vc1)={self.vctrl:.6f}"]
+        if self.kick:
+            lines.append(f".ic v(xdut.{RING_KICK})=0")
+        setup(folder, self.netlist, lines, (START_RUN, START_RUN - 5e-12), ic=bias_state, uic=True, loop=True,
+              klu=self.klu)
+        simulate(folder, "state.sp", START_RUN)
+        self.state = read_state(folder / "state.raw")
+
+    def initial(self, vctrl):
+        state = dict(self.state)
+        state["vctrl"] = state["vc1"] = vctrl
+        return state
+
+    def preset(self, pool):
+        """Two runs with the PFD idle at vctrl 1 mV apart, interpolated to the vctrl that gives the
+        target fb period and to the fb edge that the loop runs are timed from. One reference edge
+        after the fb edges times the reference driver in the loop's own load."""
+        t_meas = 1.5e-9
+        t_ref_src = t_meas + 2 * PERIOD + 0.3e-9
+        tstop = t_ref_src + 0.5e-9
+
+        def run(index_and_value):
+            index, value = index_and_value
+            folder = WORK / self.name / "preset" / str(index)
+            cards = code_sources(self.codes) + sources(t_ref_src, 1.0, 0) + [SAVED]
+            cards += [f".meas tran fb_{k} when v(fb)={HALF} rise={k} td={t_meas:.3e}" for k in (1, 2)]
+            cards.append(f".meas tran ref_edge when v(ref)={HALF} rise=1 td={t_ref_src - 0.1e-9:.6e}")
+            setup(folder, self.netlist, cards, (tstop, 0), ic=self.initial(value), loop=True, klu=self.klu)
+            found = values(simulate(folder, "lock.sp", tstop))
+            missing = [name for name in ("fb_1", "fb_2", "ref_edge") if name not in found]
+            if missing:
+                raise BenchError(f"measures {missing} failed in {folder}")
+            return value, found["fb_1"], found["fb_2"] - found["fb_1"], found["ref_edge"] - t_ref_src
+
+        # The whole loop runs a little off the ring-and-divider runs (vctrl carries the ring's
+        # ripple), so the pair is moved to where it brackets the target, at most three times.
+        first = self.vctrl
+        for attempt in range(3):
+            pair = (self.vctrl - 0.5e-3, self.vctrl + 0.5e-3)
+            low, high = pool.map(run, enumerate(pair, 2 * attempt))
+            share = (PERIOD - low[2]) / (high[2] - low[2])
+            self.vctrl = low[0] + share * (high[0] - low[0])
+            if -0.5 <= share <= 1.5:
+                break
+        else:
+            raise BenchError(f"{self.name}: the fb period does not cross {PERIOD:.3g} s near "
+                             f"vctrl = {self.vctrl:.4f} V after three pairs")
+        shift = self.vctrl - first
+        self.t_fb = low[1] + share * (high[1] - low[1])
+        self.driver_delay = (low[3] + high[3]) / 2
+        return shift
+
+    def run(self, name, late, cycles, arm, strike=0, restart=None, stop_cycle=None, head=False, nice=0,
+            step_cycle=None):
+        """One loop run: the first reference edge comes 'late' after the preset fb edge. A restart
+        continues from a head run's state, in the head run's time shifted by its offset."""
+        folder = WORK / self.name / name
+        t_ref0 = self.t_fb + late
+        t_strike = t_ref0 + STRIKE_CYCLE * PERIOD
+        last = cycles - 1 if stop_cycle is None else stop_cycle
+        t_end = t_ref0 + last * PERIOD + PERIOD / 2
+        if step_cycle is not None:
+            t_end += PERIOD / 2
+        offset, state, tstart = 0.0, self.initial(self.vctrl), 0.0
+        if head:
+            t_end = t_ref0 + (STRIKE_CYCLE - 1) * PERIOD - RESTART_LEAD
+            tstart = t_end - 5e-12
+        if restart is not None:
+            offset, state = restart["t_end"], restart["state"]
+        peak = strike * STRIKE_VOLTS * C2 * CSCALE / (STRIKE_FALL - STRIKE_RISE)
+        step = None if step_cycle is None else (step_cycle, PERIOD / 2, cycles + 1)
+        cards = code_sources(self.codes) + sources(t_ref0 - self.driver_delay, self.t_fb - 1e-9, arm, peak,
+                                                   t_strike, offset, step)
+        cards += [] if head else [SAVED]
+        setup(folder, self.netlist, cards, (t_end - offset, tstart), ic=state, loop=True, klu=self.klu)
+        simulate(folder, "state.sp" if head else "lock.sp", t_end - offset, nice)
+        result = {"folder": folder, "wave": folder / "wave.txt", "t_ref0": t_ref0 - offset,
+                  "t_end": t_end, "tstop": t_end - offset, "t_strike": t_strike - offset, "offset": offset}
+        if head:
+            result["state"] = read_state(folder / "state.raw")
+        return result
+
+
+def loopmeas(*args):
+    done = subprocess.run([str(MEASURE), *map(str, args)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"loopmeas {args[0]} failed: {done.stderr.strip()}")
+    return values(done.stdout)
+
+
+def probe(run):
+    return ["--ref", "v(ref)", "--fb", "v(fb)", "--level", HALF, "--period", PERIOD,
+            "--start", max(0.0, run["t_ref0"] - PERIOD / 2)]
+
+
+def lock_figures(run, prefix=""):
+    found = loopmeas("lock", "--wave", run["wave"], *probe(run), "--tol", 5e-12,
+                     "--table", run["folder"] / "phase_error.txt")
+    return {prefix + name: value for name, value in found.items()}
+
+
+def check_figures(run):
+    """Feedback edge count and pump charge sign over the first ten cycles."""
+    found = loopmeas("count", "--wave", run["wave"], *probe(run), "--cycles", CHECK_CYCLES)
+    found |= loopmeas("sign", "--wave", run["wave"], *probe(run), "--cycles", CHECK_CYCLES,
+                      "--vctrl", "v(vctrl)", "--vc1", "v(vc1)", "--c1", C1 * CSCALE, "--c2", C2 * CSCALE)
+    return found
+
+
+def cpu(run):
+    return float((run["folder"] / "cpu_seconds").read_text())
+
+
+def strike_runs(pool, variant):
+    """Head to a cycle before the strike, a continuous twin that overlaps the restarts, and the
+    strike-free and four struck restarts from the head's state."""
+    twin = pool.submit(variant.run, "twin", 0, 0, 1, stop_cycle=STRIKE_CYCLE + TWIN_SPAN, nice=NICE)
+    head = variant.run("head", 0, 0, 1, head=True, nice=NICE)
+    settings = {"quiet": (1, 0), "armed_pos": (1, 1), "held_pos": (0, 1), "armed_neg": (1, -1),
+                "held_neg": (0, -1)}
+    restarts = {name: pool.submit(variant.run, name, 0, 0, arm, strike, restart=head,
+                                  stop_cycle=STRIKE_CYCLE + STRIKE_SPAN, nice=NICE)
+                for name, (arm, strike) in settings.items()}
+    done = {name: future.result() for name, future in restarts.items()}
+    twin = twin.result()
+
+    quiet = done["quiet"]
+    figures = loopmeas("compare", "--a", twin["wave"], "--b", quiet["wave"], "--offset", quiet["offset"],
+                       "--signals", "v(fb),v(clk_out)", "--level", HALF, "--from", quiet["offset"],
+                       "--to", twin["t_end"])
+    figures |= loopmeas("strike", "--twin", quiet["wave"],
+                        *[arg for name in ("armed-pos", "held-pos", "armed-neg", "held-neg")
+                          for arg in (f"--{name}", done[name.replace("-", "_")]["wave"])],
+                        "--quiet", twin["wave"], "--clk", "v(clk_out)", "--fire-p", "v(fire_p)",
+                        "--fire-n", "v(fire_n)", *probe(quiet), "--strike-time", quiet["t_strike"],
+                        "--tables", WORK / variant.name / "shift")
+    figures["strike_cpu_s"] = cpu(twin) + cpu(head) + sum(cpu(run) for run in done.values())
+    return figures
+
+
+def settling_variant(pool, codes, bias_state):
+    """The settling run of the two-run form: ring, dividers and the output path behavioural, the ring
+    fitted to the ring bench's measurements at this corner."""
+    sys.path.insert(0, str(ROOT / "benches" / "ring"))
+    import ring as ring_bench
+    fit = ring_bench.model_parameters(WORK / "ring_fit", HEADER, NETLIST, VDD, JOBS)
+    cells = ["ring", "div2", "divm", "dcc", "obuf", "dcdet"]
+    netlist = swapped_netlist(cells, "settling", fitted_ring(fit))
+    capacitance = fit["ring.cap0"] + sum(c for i, c in enumerate(fit["ring.cap_bits"]) if codes["band"] >> i & 1)
+    grid, drive = fit["ring.vctrl"], fit["ring.drive"]
+    frequency = [d / capacitance for d in drive]
+    for k in range(len(grid) - 1):
+        if frequency[k] <= F_TARGET <= frequency[k + 1]:
+            vctrl = grid[k] + (F_TARGET - frequency[k]) * (grid[k + 1] - grid[k]) / (frequency[k + 1] - frequency[k])
+            break
+    else:
+        raise BenchError(f"the fitted ring does not reach {F_TARGET / 1e9} GHz on band {codes['band']}")
+    variant = Variant("settling", netlist, codes, vctrl, kick=False, klu=False)
+    variant.start(bias_state)
+    variant.preset(pool)
+    return variant, fit
+
+
+def fitted_ring(fit):
+    """A behavioural ring whose frequency follows the ring fit: drive(vctrl) over the band's capacitance."""
+    points = " ".join(f"({v:.4f},{d:.6e})" for v, d in zip(fit["ring.vctrl"], fit["ring.drive"]))
+    bits = " + ".join(f"{c:.6e}*high(v(b{i},vss))" for i, c in enumerate(fit["ring.cap_bits"]))
+    return "\n".join([
+        "* ring: fitted behavioural oscillator, written by the loop bench",
+        ".subckt ring vctrl b0 b1 b2 b3 b4 b5 b6 en out vdd vss",
+        ".func high(x) {0.5*(1+tanh((x-vdd/2)/10m))}",
+        f"Edrive drive vss TABLE {{v(vctrl,vss)}} = {points}",
+        f"Bfreq freq vss V = 1e-9*v(drive,vss)/({fit['ring.cap0']:.6e} + {bits})",
+        # 1 pA per Hz into 1 pF: the node voltage counts cycles
+        "Bphase vss phase I = u(time)*high(v(en,vss))*1e-3*v(freq,vss)",
+        "Cphase phase vss 1p",
+        "Rphase phase vss 1e15",
+        "Bout out_drv vss V = vdd*high(v(en,vss))*0.5*(1-tanh(0.35/(15p*1g*v(freq,vss))*cos(2*pi*v(phase,vss)))"
+        "/tanh(0.35/(15p*1g*v(freq,vss))))",
+        "Rout out_drv out 100",
+        "Cen en vss 0.5f",
+        ".ends ring", ""])
+
+
+COMPARE_LOCK = 40            # cycles of the lock run's step that the model is compared on
+COMPARE_STEP_FIRST = 3       # first cycle after the half-period step; the step's own cycle reads +-T/2
+COMPARE_STRIKE = 30          # cycles from the strike
+
+
+def model_bench():
+    path = ROOT / "benches" / "model" / "model.py"
+    spec = importlib.util.spec_from_file_location("boret_model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class Model:
+    """The loop model at this corner, on parameters that this bench run measures from the blocks."""
+
+    def __init__(self, codes):
+        self.codes = codes
+        self.work = WORK / "model"
+        self.work.mkdir(parents=True, exist_ok=True)
+        bench = model_bench()
+        corner = bench.header_params(HEADER)
+        try:
+            values = bench.block_parameters(self.work, HEADER, NETLIST, VDD, 2)
+            values.update(bench.lpf_values(NETLIST, corner["rscale"], corner["cscale"]))
+        except bench.BenchError as error:
+            raise BenchError(f"model parameters: {error}")
+        values["ref.period"] = PERIOD
+        self.params = self.work / "params.txt"
+        bench.write_params(self.params, values)
+        self.fit_error = values["ring.fit_err_pct"]
+
+    def table(self, name, mode, *options):
+        """A model run with the transistor runs' codes; its per-cycle errors as a loopmeas table."""
+        raw = self.work / f"{name}_model.txt"
+        done = subprocess.run([str(MODEL), mode, str(self.params), "--band", str(self.codes["band"]), "--m",
+                               str(M_RATIO), "--vctrl", "lock", *map(str, options), "--table", str(raw)],
+                              capture_output=True, text=True)
+        if done.returncode != 0:
+            raise BenchError(f"boret_model {mode} ({name}) failed: {done.stderr.strip()}")
+        rows = []
+        for line in raw.read_text().splitlines():
+            if line.startswith("#") or not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != 4:
+                raise BenchError(f"{raw}: unparsed line '{line}'")
+            error = "missing" if fields[3] == "missing" else f"{float(fields[3]) * 1e12:.4f}"
+            rows.append((int(fields[0]), float(fields[1]), error))
+        return rows
+
+    @staticmethod
+    def write(path, rows):
+        path.write_text("# cycle time_s error_ps, written by the loop bench from the model\n" +
+                        "".join(f"{cycle} {time:.10g} {error}\n" for cycle, time, error in rows))
+        return path
+
+    def lock(self):
+        return self.write(self.work / "lock.txt", self.table("lock", "lock", "--late", LATE,
+                                                              "--cycles", LOCK_CYCLES, "--arm", 0))
+
+    def step(self):
+        return self.write(self.work / "step.txt", self.table("step", "step", "--step", "half", "--sign", 1,
+                                                              "--step-cycle", 2, "--cycles", STEP_CYCLES,
+                                                              "--arm", 0))
+
+    def strikes(self):
+        """Strike minus strike-free twin, cycle by cycle from the strike's cycle, for each run."""
+        cycles = STRIKE_CYCLE + STRIKE_SPAN + 1
+        twin = self.table("twin", "strike", "--arm", 1, "--sign", 0, "--cycles", cycles)
+        shifts = {}
+        for name, arm, sign in (("armed_pos", 1, 1), ("held_pos", 0, 1), ("armed_neg", 1, -1), ("held_neg", 0, -1)):
+            run = self.table(name, "strike", "--arm", arm, "--sign", sign, "--strike-cycle", STRIKE_CYCLE,
+                             "--cycles", cycles)
+            rows = []
+            for (cycle, time, error), (_, _, quiet) in zip(run, twin):
+                if cycle < STRIKE_CYCLE:
+                    continue
+                shift = "missing" if "missing" in (error, quiet) else f"{float(error) - float(quiet):.4f}"
+                rows.append((cycle - STRIKE_CYCLE, time, shift))
+            shifts[name] = self.write(self.work / f"shift_{name}.txt", rows)
+        return shifts
+
+
+def agree(schematic, model, cycles, first=0):
+    return loopmeas("agree", "--schematic", schematic, "--model", model, "--cycles", cycles,
+                    "--first", first)["model_err_pct"]
+
+
+def main():
+    global NETLIST
+    if not MEASURE.exists():
+        raise BenchError(f"{MEASURE} is missing; build it with make")
+    if CORNER != "tt" and float(os.environ.get("SIGNOFF_WSCALE", "1")) != 1:
+        raise BenchError("the strike runs with doubled wire loads are not built yet, and no other row is judged here")
+    if BEHAVIOURAL:
+        NETLIST = swapped_netlist(BEHAVIOURAL, "swapped")
+    figures = {"ratio_n": N_RATIO}
+    # chains of runs wait on single runs, never the other way, so two pools cannot deadlock
+    with ThreadPoolExecutor(JOBS) as pool, ThreadPoolExecutor(6) as chains:
+        band, f_mid = find_band(pool)
+        figures["band_code"] = band
+        figures["band_f_mid_ghz"] = f_mid / 1e9
+
+        vctrl, f_final = find_vctrl(pool, band)
+        figures["vctrl_lock_v"] = vctrl
+        figures["lock_point_error_ppm"] = (f_final / F_TARGET - 1) * 1e6
+
+        code_p, code_n = find_trims(vctrl, band)
+        figures["trim_p_code"], figures["trim_n_code"] = code_p, code_n
+        codes = {"band": band, "tp": code_p, "tn": code_n}
+        bias_state = settle_bias(codes, vctrl)
+
+        loop = Variant("loop", NETLIST, codes, vctrl, kick="ring" not in BEHAVIOURAL, klu=not BEHAVIOURAL)
+        loop.start(bias_state)
+        figures["preset_shift_mv"] = loop.preset(pool) * 1e3
+        figures["vctrl_preset_v"] = loop.vctrl
+
+        two_run = CORNER != "tt" and not LOCK_ONLY and not BEHAVIOURAL
+        if two_run:
+            settling = chains.submit(settling_variant, pool, codes, bias_state)
+            check = chains.submit(loop.run, "check", LATE_SMALL, CHECK_CYCLES + 1, 0)
+        else:
+            lock = chains.submit(loop.run, "lock", LATE, LOCK_CYCLES, 0)
+        strikes = step = model = None
+        if not LOCK_ONLY:
+            strikes = chains.submit(strike_runs, pool, loop)
+            step = chains.submit(loop.run, "halfstep", 0, STEP_CYCLES, 0, nice=NICE, step_cycle=2)
+            model = chains.submit(Model, codes)
+
+        if two_run:
+            variant, fit = settling.result()
+            figures["settling_vctrl_v"] = variant.vctrl
+            figures["settling_fit_err_pct"] = fit["ring.fit_err_pct"]
+            lock = variant.run("lock", LATE, LOCK_CYCLES, 0)
+            figures |= lock_figures(lock)
+            check = check.result()
+            figures |= check_figures(check)
+            figures["check_cpu_s"] = cpu(check)
+        else:
+            lock = lock.result()
+            figures |= lock_figures(lock)
+            figures |= check_figures(lock)
+            figures |= loopmeas("power", "--wave", lock["wave"], "--current", "i(vdd)", "--vdd", VDD,
+                                "--from", lock["tstop"] - 16 * PERIOD, "--to", lock["tstop"])
+        figures["lock_cpu_s"] = cpu(lock)
+        if strikes is not None:
+            figures |= strikes.result()
+            step = step.result()
+            figures |= lock_figures(step, "halfstep_")
+            figures["halfstep_cpu_s"] = cpu(step)
+
+            # model against transistors, each figure naming the runs it compares
+            model = model.result()
+            figures["model_fit_err_pct"] = model.fit_error
+            lock_error = agree(lock["folder"] / "phase_error.txt", model.lock(), COMPARE_LOCK)
+            step_error = agree(step["folder"] / "phase_error.txt", model.step(), STEP_CYCLES - COMPARE_STEP_FIRST,
+                               COMPARE_STEP_FIRST)
+            figures[f"model_{lock['folder'].parent.name}_lock_err_pct"] = lock_error
+            figures["model_halfstep_err_pct"] = step_error
+            figures["model_step_err_pct"] = max(lock_error, step_error)
+            shifts = model.strikes()
+            errors = {name: agree(WORK / "loop" / f"shift_{name}.txt", shifts[name], COMPARE_STRIKE) for name in shifts}
+            for name, error in errors.items():
+                figures[f"model_strike_{name}_err_pct"] = error
+            figures["model_strike_err_pct"] = max(errors.values())
+
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        sys.exit(1)

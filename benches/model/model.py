@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Model bench: block parameters at the corner, then the loop model's figures."""
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL = ROOT / "build" / "bin" / "boret_model"
+BLOCKS = [("ring", "ring"), ("cp", "cp"), ("comp", "comp"), ("div", "div")]
+PREFIXES = {"ring": ("ring.",), "cp": ("cp.",), "comp": ("comp.",), "div": ("div.", "pfd.", "lockwin.")}
+REF_PERIOD = 4e-9
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def header_params(header):
+    """The .param values of the corner's header (vdd, rscale, cscale, wscale)."""
+    found = {}
+    for line in Path(header).read_text().splitlines():
+        if line.strip().lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([^\s]+)", line):
+                found[name.lower()] = spice_number(value)
+    for name in ("vdd", "rscale", "cscale"):
+        if name not in found:
+            raise BenchError(f"{header}: no .param {name}")
+    return found
+
+
+def lpf_values(netlist, rscale, cscale):
+    """R1, C1 and C2 of the lpf subcircuit, scaled to the corner."""
+    text = Path(netlist).read_text()
+    block = re.search(r"^\.subckt\s+lpf\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not block:
+        raise BenchError(f"{netlist}: no lpf subcircuit")
+    found = {}
+    for line in block.group(1).splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0].upper() in ("R1", "C1", "C2"):
+            value = re.fullmatch(r"\{\s*([^*\s]+)\s*\*\s*(rscale|cscale)\s*\}", fields[3], re.I)
+            if not value:
+                raise BenchError(f"lpf: cannot read '{line.strip()}'")
+            scale = rscale if value.group(2).lower() == "rscale" else cscale
+            found[fields[0].upper()] = spice_number(value.group(1)) * scale
+    if set(found) != {"R1", "C1", "C2"}:
+        raise BenchError(f"lpf: found {sorted(found)} of R1, C1 and C2")
+    return {"lpf.r1": found["R1"], "lpf.c1": found["C1"], "lpf.c2": found["C2"]}
+
+
+def load_block(bench, module):
+    path = ROOT / "benches" / bench / f"{module}.py"
+    if not path.is_file():
+        raise BenchError(f"{path.relative_to(ROOT)} is missing")
+    spec = importlib.util.spec_from_file_location(f"boret_{module}_bench", path)
+    loaded = importlib.util.module_from_spec(spec)
+    sys.path.insert(0, str(path.parent))
+    try:
+        spec.loader.exec_module(loaded)
+    finally:
+        sys.path.remove(str(path.parent))
+    if not hasattr(loaded, "model_parameters"):
+        raise BenchError(f"{path.relative_to(ROOT)} has no model_parameters")
+    return loaded
+
+
+def block_parameters(work, header, netlist, vdd, jobs):
+    values = {}
+    for bench, module in BLOCKS:
+        try:
+            found = load_block(bench, module).model_parameters(work / bench, header, netlist, vdd, jobs)
+        except BenchError:
+            raise
+        except Exception as error:
+            raise BenchError(f"{bench} block parameters failed: {error}") from error
+        if not isinstance(found, dict) or not found:
+            raise BenchError(f"{bench} block parameters returned nothing")
+        for name, value in found.items():
+            if not name.startswith(PREFIXES[bench]):
+                raise BenchError(f"{bench} returned {name}, outside its own names")
+            values[name] = value
+    return values
+
+
+def write_params(path, values):
+    lines = []
+    for name in sorted(values):
+        items = values[name] if isinstance(values[name], (list, tuple)) else [values[name]]
+        numbers = [float(item) for item in items]
+        if not numbers or any(number != number or abs(number) == float("inf") for number in numbers):
+            raise BenchError(f"{name} has no finite value")
+        lines.append(f"{name} = " + " ".join(repr(number) for number in numbers))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(params):
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL.relative_to(ROOT)} is missing (build it with the model make rule)")
+    done = subprocess.run([str(MODEL), "figures", str(params)], capture_output=True, text=True)
+    sys.stderr.write(done.stderr)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise BenchError(f"boret_model printed an unparsed line: '{line}'")
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise BenchError(f"boret_model printed '{line}'") from error
+    if done.returncode != 0:
+        raise BenchError(f"boret_model figures exited with {done.returncode}")
+    for name in ("step_fires", "step_relock_us", "cold_start_us", "pm_min_deg", "strike_ratio"):
+        if name not in figures:
+            raise BenchError(f"boret_model printed no {name}")
+    return figures
+
+
+def main():
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["--params"] and len(arguments) == 2:
+        params = Path(arguments[1])
+        if not params.is_file():
+            raise BenchError(f"{params} is missing")
+    elif arguments:
+        raise BenchError("usage: model.py [--params FILE]")
+    else:
+        work = Path(need("SIGNOFF_DIR")).resolve() / "model"
+        work.mkdir(parents=True, exist_ok=True)
+        header = str(Path(need("SIGNOFF_HEADER")).resolve())
+        netlist = str(Path(need("SIGNOFF_NETLIST")).resolve())
+        corner = header_params(header)
+        jobs = int(os.environ.get("BORET_JOBS", "4"))
+        values = block_parameters(work, header, netlist, corner["vdd"], jobs)
+        values.update(lpf_values(netlist, corner["rscale"], corner["cscale"]))
+        values["ref.period"] = REF_PERIOD
+        params = work / "params.txt"
+        write_params(params, values)
+
+    figures = run_model(params)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    fit = [line for line in params.read_text().splitlines() if line.startswith("ring.fit_err_pct")]
+    if len(fit) != 1:
+        raise BenchError("params has no ring.fit_err_pct")
+    print(f"ring_fit_err_pct = {float(fit[0].split('=')[1]):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, subprocess.SubprocessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

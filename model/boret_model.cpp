@@ -1,0 +1,524 @@
+// boret_model: comparison runs for the loop bench and the loop's figures at one corner
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "loop.h"
+
+using namespace model;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double us = 1e-6;
+constexpr double first_fb = 2e-9;
+constexpr double lock_tol = 5e-12;
+
+const char* usage =
+    "usage: boret_model lock PARAMS [--band B] [--m M] [--vctrl V|lock] [--late S] [--cycles N] [--arm 0|1] [--table FILE]\n"
+    "       boret_model step PARAMS [...] --step half|S [--sign +1|-1] [--step-cycle K] [--cycles N]\n"
+    "       boret_model strike PARAMS [...] --arm 0|1 --sign +1|-1|0 [--strike-cycle K] [--cycles N]\n"
+    "       boret_model figures PARAMS\n"
+    "       boret_model hold PARAMS [--m M] [--cycles N] [--jitter RMS_S]\n";
+
+class Options {
+public:
+    Options(int argc, char** argv, int first, const std::set<std::string>& allowed)
+    {
+        for (int k = first; k < argc; k += 2) {
+            std::string name = argv[k];
+            if (name.rfind("--", 0) != 0 || !allowed.count(name.substr(2)))
+                throw ModelError("unknown option " + name);
+            if (k + 1 >= argc)
+                throw ModelError(name + " needs a value");
+            values[name.substr(2)] = argv[k + 1];
+        }
+    }
+
+    bool has(const std::string& name) const { return values.count(name) != 0; }
+    std::string text(const std::string& name, const std::string& fallback) const
+    {
+        return has(name) ? values.at(name) : fallback;
+    }
+    double number(const std::string& name, double fallback) const
+    {
+        if (!has(name))
+            return fallback;
+        std::size_t used = 0;
+        double value = 0.0;
+        try {
+            value = std::stod(values.at(name), &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != values.at(name).size())
+            throw ModelError("--" + name + ": '" + values.at(name) + "' is not a number");
+        return value;
+    }
+    int integer(const std::string& name, int fallback) const
+    {
+        double value = number(name, fallback);
+        if (value != std::round(value))
+            throw ModelError("--" + name + " must be a whole number");
+        return int(value);
+    }
+
+private:
+    std::map<std::string, std::string> values;
+};
+
+struct Point {
+    int band;
+    int m;
+    double vctrl;
+};
+
+Point lock_point(const Params& p, int m, int band = -1)
+{
+    if (m < 8 || m > 16)
+        throw ModelError("M = " + std::to_string(m) + " outside 8 to 16");
+    if (band < 0)
+        band = lock_band(p, m);
+    if (band < 0)
+        throw ModelError("no band locks M = " + std::to_string(m) + " inside 0.20 to 0.45 V");
+    double vctrl = lock_vctrl(p, band, m, 0.0, p.vdd());
+    if (vctrl < 0)
+        throw ModelError("band " + std::to_string(band) + " does not reach M = " + std::to_string(m));
+    return {band, m, vctrl};
+}
+
+Point point_from(const Params& p, const Options& options)
+{
+    int m = options.integer("m", 16);
+    Point point = lock_point(p, m, options.integer("band", -1));
+    std::string vctrl = options.text("vctrl", "lock");
+    if (vctrl != "lock")
+        point.vctrl = options.number("vctrl", 0.0);
+    return point;
+}
+
+// Fixed codes at the lock point, the first fb edge at first_fb and the reference late after it
+void start_locked(Loop& loop, const Params& p, const Point& point, double late, bool arm)
+{
+    Codes codes;
+    codes.band = point.band;
+    codes.m = point.m;
+    codes.arm = arm;
+    codes.tp = p.trim_p;
+    codes.tn = p.trim_n;
+    loop.set_filter(point.vctrl, point.vctrl);
+    loop.set_codes(codes);
+    loop.set_window(true);
+    loop.set_first_fb(first_fb);
+    loop.set_reference(first_fb + late);
+}
+
+double ref_edge(const Params& p, double late, int cycle)
+{
+    return first_fb + late + cycle * p.ref_period;
+}
+
+void write_table(const std::vector<CycleRecord>& records, const std::string& path)
+{
+    std::ofstream file;
+    if (path != "-") {
+        file.open(path);
+        if (!file)
+            throw ModelError(path + ": cannot write");
+    }
+    std::ostream& out = path == "-" ? std::cout : file;
+    out << "# cycle t_ref_s t_fb_s error_s\n" << std::setprecision(12);
+    for (const CycleRecord& record : records) {
+        out << record.cycle << ' ' << record.t_ref << ' ';
+        if (record.fb_found)
+            out << record.t_fb << ' ' << record.error << '\n';
+        else
+            out << "missing missing\n";
+    }
+    if (!out)
+        throw ModelError(path + ": write failed");
+}
+
+// Cycles before |error| stays under tol to the end
+int settling(const std::vector<CycleRecord>& records, double tol)
+{
+    int last = -1;
+    for (const CycleRecord& record : records)
+        if (!record.fb_found || std::fabs(record.error) >= tol)
+            last = int(record.cycle);
+    return last + 1;
+}
+
+struct StepResult {
+    long fires = 0;
+    double relock = 0.0;   // s from the step to locked again
+    bool relocked = false;
+};
+
+// Cold start with the logic, a reference step once the compensator is armed, and the fires and
+// relock that follow within the given cycles
+StepResult logic_step(const Params& p, int m, double shift, long after)
+{
+    Loop loop(p, make_logic());
+    loop.set_filter(0.0, 0.0);
+    double release = 2.0 * p.ref_period;
+    if (m != 16)
+        loop.write_register(release + 2 * p.ref_period, NDIV, m);
+    loop.keep_records(false);
+
+    bool armed = false, dropped = false;
+    double step_time = -1.0;
+    long since = 0;
+    StepResult result;
+    loop.on_cycle([&](Loop&, const CycleRecord& record) {
+        bool locked = (record.rdata & 0x1) && record.codes.m == m;
+        if (!armed) {
+            armed = locked && record.codes.arm && record.t_ref > release + 8 * p.ref_period;
+            return;
+        }
+        if (step_time < 0 || record.t_ref < step_time)
+            return;
+        ++since;
+        if (!locked)
+            dropped = true;
+        if (dropped && locked && !result.relocked) {
+            result.relocked = true;
+            result.relock = record.t_ref - step_time;
+        }
+    });
+    loop.run_while(release + 20 * us, [&] { return !armed; });
+    if (!armed)
+        throw ModelError("compensator not armed within 20 us at M = " + std::to_string(m));
+
+    // the step lands on the reference edge after next
+    step_time = loop.time() + p.ref_period;
+    loop.step_reference(step_time, shift);
+    long before = loop.fires_p() + loop.fires_n();
+    loop.run_while(1.0, [&] { return since < after; });
+    result.fires = loop.fires_p() + loop.fires_n() - before;
+    if (!dropped)
+        result.relocked = true;
+    return result;
+}
+
+// Peak of the output's edge shift against the strike-free twin, in s
+double strike_excursion(const Params& p, const Point& point, bool arm, int sign, int strike_cycle, int cycles,
+                        double late, std::vector<CycleRecord>* table)
+{
+    double strike_time = ref_edge(p, late, strike_cycle);
+    double end = ref_edge(p, late, cycles);
+    std::vector<std::pair<double, double>> phases[2];
+    for (int run = 0; run < 2; ++run) {
+        Loop loop(p);
+        start_locked(loop, p, point, late, arm);
+        if (run == 1)
+            loop.add_strike(Strike{strike_time, sign});
+        loop.sample_phase(strike_time - 1e-9, end, 2e-12);
+        loop.run_cycles(cycles);
+        phases[run] = loop.samples();
+        if (run == 1 && table)
+            *table = loop.records();
+    }
+    std::size_t count = std::min(phases[0].size(), phases[1].size());
+    double frequency = 2.0 * point.m / p.ref_period;
+    double peak = 0.0;
+    for (std::size_t k = 0; k < count; ++k) {
+        if (std::fabs(phases[0][k].first - phases[1][k].first) > 1e-15)
+            throw ModelError("strike run and twin sampled at different times");
+        peak = std::max(peak, std::fabs(phases[1][k].second - phases[0][k].second) / frequency);
+    }
+    return peak;
+}
+
+// Cold start from reset with the Verilated logic, in s from reset release to locked
+double cold_start(const Params& p, int m, int& band)
+{
+    Loop loop(p, make_logic());
+    loop.set_filter(0.0, 0.0);
+    double release = 0.5 * p.ref_period + 1.5 * p.ref_period;
+    if (m != 16)
+        loop.write_register(release + 2 * p.ref_period, NDIV, m);
+    loop.keep_records(false);
+    double locked_at = -1.0;
+    bool unreachable = false;
+    loop.on_cycle([&](Loop&, const CycleRecord& record) {
+        if (record.t_ref < release + 8 * p.ref_period || locked_at >= 0)
+            return;
+        if (record.rdata & 0x4)
+            unreachable = true;
+        if ((record.rdata & 0x1) && record.codes.m == m)
+            locked_at = record.t_ref;
+    });
+    loop.run_while(release + 20 * us, [&] { return locked_at < 0 && !unreachable; });
+    if (unreachable)
+        throw ModelError("logic flagged M = " + std::to_string(m) + " unreachable");
+    if (locked_at < 0)
+        throw ModelError("no lock within 20 us at M = " + std::to_string(m));
+    band = loop.codes().band;
+    return locked_at - release;
+}
+
+void print(const std::string& name, double value)
+{
+    std::cout << name << " = " << std::setprecision(6) << value << '\n';
+}
+
+int figures(const Params& p)
+{
+    int status = 0;
+
+    // cold start with the logic in the loop, which also gives the bands in use
+    std::vector<Point> points;
+    std::vector<Point> in_use;
+    double cold_worst = 0.0;
+    for (int m = 8; m <= 16; ++m) {
+        Point nearest = lock_point(p, m);
+        points.push_back(nearest);
+        in_use.push_back(nearest);
+        int band = -1;
+        double time = cold_start(p, m, band);
+        cold_worst = std::max(cold_worst, time);
+        print("cold_start_m" + std::to_string(m) + "_us", time / us);
+        if (band != nearest.band) {
+            std::cerr << "boret_model: note: the logic chose band " << band << " at M = " << m
+                      << ", the lock point nearest 0.325 V is in band " << nearest.band << "\n";
+            in_use.push_back(lock_point(p, m, band));
+        }
+    }
+    print("cold_start_us", cold_worst / us);
+
+    // linearised loop over the lock points in use and Icp at its bounds
+    double icp_low = 1.0, icp_high = 0.0;
+    for (double v = 0.20; v <= 0.45 + 1e-9; v += 0.05)
+        for (const Table* table : {&p.cp_up, &p.cp_dn}) {
+            icp_low = std::min(icp_low, (*table)(v));
+            icp_high = std::max(icp_high, (*table)(v));
+        }
+    double pm_min = 1e9, kvco_low = 1e30, kvco_high = 0.0;
+    int settle_worst = 0, settle_best = 1 << 30;
+    for (const Point& point : in_use) {
+        int m = point.m;
+        double kvco = p.gain(point.vctrl, point.band);
+        kvco_low = std::min(kvco_low, kvco);
+        kvco_high = std::max(kvco_high, kvco);
+        for (double icp : {icp_low, icp_high}) {
+            LinearLoop linear{icp, kvco, 2 * m, p.r1, p.c1, p.c2, p.ref_period};
+            pm_min = std::min(pm_min, linear.phase_margin_deg());
+            int cycles = linear.settling_cycles(100 * ps, lock_tol);
+            settle_worst = std::max(settle_worst, cycles);
+            settle_best = std::min(settle_best, cycles);
+        }
+    }
+    const Point& top = points.back();
+    double icp_nominal = 0.5 * (p.cp_up(top.vctrl) + p.cp_dn(top.vctrl));
+    LinearLoop nominal{icp_nominal, p.gain(top.vctrl, top.band), 32, p.r1, p.c1, p.c2, p.ref_period};
+
+    print("pm_min_deg", pm_min);
+    print("settle_cycles", settle_worst);
+    print("settle_cycles_best", settle_best);
+    print("kvco_min_ghz_v", kvco_low / 1e9);
+    print("kvco_max_ghz_v", kvco_high / 1e9);
+    print("icp_min_ua", icp_low / 1e-6);
+    print("icp_max_ua", icp_high / 1e-6);
+    print("unity_mhz", nominal.unity_hz() / 1e6);
+    print("bw_mhz", nominal.closed_loop_3db_hz() / 1e6);
+    print("c1_c2", p.c1 / p.c2);
+
+    // lock from 100 ps at N = 32, fixed codes
+    {
+        Loop loop(p);
+        start_locked(loop, p, top, 100 * ps, false);
+        loop.run_cycles(64);
+        print("lock_cycles", settling(loop.records(), lock_tol));
+    }
+
+    // half-period steps, both signs, every ratio, armed by the logic
+    long step_fires = 0;
+    double relock_worst = 0.0;
+    for (const Point& point : points)
+        for (int sign : {+1, -1}) {
+            StepResult result = logic_step(p, point.m, sign * 0.5 * p.ref_period, 1500);
+            step_fires += result.fires;
+            if (!result.relocked) {
+                std::cerr << "boret_model: no relock within 1500 cycles after a half-period step at M = "
+                          << point.m << ", sign " << sign << "\n";
+                status = 1;
+                relock_worst = std::max(relock_worst, 1500 * p.ref_period);
+            } else {
+                relock_worst = std::max(relock_worst, result.relock);
+            }
+        }
+    print("step_fires", double(step_fires));
+    print("step_relock_us", relock_worst / us);
+
+    // small armed steps, which must not fire
+    long small_fires = 0;
+    for (int m : {8, 16})
+        for (int sign : {+1, -1})
+            for (int size = 5; size <= 50; size += 5)
+                small_fires += logic_step(p, m, sign * size * ps, 100).fires;
+    print("armed_step_fires", double(small_fires));
+
+    // strikes at the reference edge of cycle 10, N = 32
+    double ratio = 0.0, armed_peak = 0.0, held_peak = 0.0;
+    for (int sign : {+1, -1}) {
+        double armed = strike_excursion(p, top, true, sign, 10, 42, 0.0, nullptr);
+        double held = strike_excursion(p, top, false, sign, 10, 42, 0.0, nullptr);
+        if (!(held > 0))
+            throw ModelError("held-off strike moved the output by nothing");
+        if (armed / held > ratio) {
+            ratio = armed / held;
+            armed_peak = armed;
+            held_peak = held;
+        }
+    }
+    print("strike_ratio", ratio);
+    print("strike_armed_ps", armed_peak / ps);
+    print("strike_held_ps", held_peak / ps);
+
+    return status;
+}
+
+// Cold start with the logic, then cycles in lock: window misses, arm drops and fires, and the
+// CPU time of the cycles in lock. The jitter is a stand-in for a noise estimate, given in s rms
+// on every fb edge with a fixed seed.
+int hold(const Params& p, int m, long cycles, double jitter)
+{
+    Loop loop(p, make_logic());
+    if (jitter > 0)
+        loop.set_fb_jitter(jitter, 1);
+    loop.set_filter(0.0, 0.0);
+    double release = 2.0 * p.ref_period;
+    if (m != 16)
+        loop.write_register(release + 2 * p.ref_period, NDIV, m);
+    loop.keep_records(false);
+    long counted = 0, misses = 0, arm_drops = 0;
+    bool locked = false, armed = false;
+    loop.on_cycle([&](Loop&, const CycleRecord& record) {
+        if (!locked) {
+            locked = record.t_ref > release + 8 * p.ref_period && (record.rdata & 0x1) && record.codes.m == m;
+            return;
+        }
+        ++counted;
+        if (!record.inwin)
+            ++misses;
+        if (armed && !record.codes.arm)
+            ++arm_drops;
+        armed = record.codes.arm;
+    });
+    loop.run_while(release + 20 * us, [&] { return !locked; });
+    if (!locked)
+        throw ModelError("no lock within 20 us at M = " + std::to_string(m));
+    long fires_before = loop.fires_p() + loop.fires_n();
+    std::clock_t start = std::clock();
+    loop.run_while(1.0, [&] { return counted < cycles; });
+    double cpu = double(std::clock() - start) / CLOCKS_PER_SEC;
+    print("hold_cycles", double(counted));
+    print("hold_window_misses", double(misses));
+    print("hold_arm_drops", double(arm_drops));
+    print("hold_fires", double(loop.fires_p() + loop.fires_n() - fires_before));
+    print("hold_cpu_s", cpu);
+    return 0;
+}
+
+int run(int argc, char** argv)
+{
+    if (argc < 3)
+        throw ModelError(usage);
+    std::string mode = argv[1];
+    Params p = read_params(argv[2]);
+
+    if (mode == "figures") {
+        if (argc != 3)
+            throw ModelError(usage);
+        return figures(p);
+    }
+
+    if (mode == "hold") {
+        Options options(argc, argv, 3, {"m", "cycles", "jitter"});
+        return hold(p, options.integer("m", 16), options.integer("cycles", 100000), options.number("jitter", 0.0));
+    }
+
+    std::set<std::string> allowed = {"band", "m", "vctrl", "late", "cycles", "arm", "table"};
+    if (mode == "step")
+        allowed.insert({"step", "sign", "step-cycle"});
+    else if (mode == "strike")
+        allowed.insert({"sign", "strike-cycle"});
+    else if (mode != "lock")
+        throw ModelError("unknown mode " + mode + "\n" + usage);
+    Options options(argc, argv, 3, allowed);
+    Point point = point_from(p, options);
+    bool arm = options.integer("arm", 0) != 0;
+    std::string table = options.text("table", "-");
+
+    if (mode == "lock") {
+        Loop loop(p);
+        start_locked(loop, p, point, options.number("late", 100 * ps), arm);
+        loop.run_cycles(options.integer("cycles", 64));
+        write_table(loop.records(), table);
+        if (table != "-")
+            print("lock_cycles", settling(loop.records(), lock_tol));
+        return 0;
+    }
+
+    if (mode == "step") {
+        double late = options.number("late", 0.0);
+        std::string size = options.text("step", "half");
+        double shift = size == "half" ? 0.5 * p.ref_period : options.number("step", 0.0);
+        int sign = options.integer("sign", +1);
+        if (sign != 1 && sign != -1)
+            throw ModelError("--sign must be +1 or -1");
+        int step_cycle = options.integer("step-cycle", 2);
+        Loop loop(p);
+        start_locked(loop, p, point, late, arm);
+        loop.step_reference(ref_edge(p, late, step_cycle) - 0.5 * p.ref_period, sign * shift);
+        loop.run_cycles(options.integer("cycles", 20));
+        write_table(loop.records(), table);
+        if (table != "-")
+            print("fires", double(loop.fires_p() + loop.fires_n()));
+        return 0;
+    }
+
+    int sign = options.integer("sign", +1);
+    if (sign < -1 || sign > 1)
+        throw ModelError("--sign must be +1, -1 or 0");
+    int strike_cycle = options.integer("strike-cycle", 10);
+    int cycles = options.integer("cycles", 42);
+    if (!options.has("arm"))
+        throw ModelError("strike needs --arm 0 or 1");
+    double late = options.number("late", 0.0);
+    std::vector<CycleRecord> records;
+    if (sign == 0) {
+        Loop loop(p);
+        start_locked(loop, p, point, late, arm);
+        loop.run_cycles(cycles);
+        records = loop.records();
+    } else {
+        double peak = strike_excursion(p, point, arm, sign, strike_cycle, cycles, late, &records);
+        if (table != "-")
+            print("excursion_ps", peak / ps);
+    }
+    write_table(records, table);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::cerr << "boret_model: " << error.what() << '\n';
+        return 1;
+    }
+}

@@ -1,0 +1,444 @@
+// Known-answer tests for the loop model
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+
+#include "loop.h"
+
+using namespace model;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+
+int passed = 0;
+int failed = 0;
+std::string cases;
+
+void check(bool ok, const std::string& name, const std::string& detail = "")
+{
+    if (ok) {
+        ++passed;
+    } else {
+        ++failed;
+        std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << '\n';
+    }
+}
+
+bool near(double value, double expected, double tol)
+{
+    return std::fabs(value - expected) <= tol;
+}
+
+std::string show(double value, double expected)
+{
+    std::ostringstream text;
+    text.precision(10);
+    text << "got " << value << ", expected " << expected;
+    return text.str();
+}
+
+bool throws(const std::function<void()>& body)
+{
+    try {
+        body();
+    } catch (const ModelError&) {
+        return true;
+    }
+    return false;
+}
+
+std::string typed_text()
+{
+    std::ifstream in(cases + "/model_params_tt.txt");
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+Params typed()
+{
+    return read_params(cases + "/model_params_tt.txt");
+}
+
+Table flat(const Table& table, double value)
+{
+    Table result = table;
+    for (double& y : result.y)
+        y = value;
+    return result;
+}
+
+// Typed-in parameters with flat pump tables, so that charges have exact answers
+Params flat_pump(double icp)
+{
+    Params p = typed();
+    p.cp_up = flat(p.cp_up, icp);
+    p.cp_dn = flat(p.cp_dn, icp);
+    p.cp_both = flat(p.cp_both, 0.0);
+    p.cp_off = flat(p.cp_off, 0.0);
+    return p;
+}
+
+double charge(const Params& p, const Loop& loop)
+{
+    return p.c1 * loop.vc1() + p.c2 * loop.vctrl();
+}
+
+Codes quiet_codes()
+{
+    Codes codes;
+    codes.pfd_en = false;
+    codes.en = false;
+    return codes;
+}
+
+// Filter
+
+void test_filter_rc()
+{
+    Params p = flat_pump(0.0);
+    Loop loop(p);
+    loop.set_codes(quiet_codes());
+    loop.set_filter(0.40, 0.30);
+    double t = 5 * ns;
+    loop.run_until(t);
+
+    double tau = p.r1 * p.c1 * p.c2 / (p.c1 + p.c2);
+    double settled = (p.c1 * 0.30 + p.c2 * 0.40) / (p.c1 + p.c2);
+    double expected = settled + (0.40 - settled) * std::exp(-t / tau);
+    check(near(loop.vctrl(), expected, 1e-9), "filter relaxes through R1 as an RC", show(loop.vctrl(), expected));
+    check(near(charge(p, loop), p.c1 * 0.30 + p.c2 * 0.40, 1e-24), "filter keeps its charge");
+}
+
+void test_filter_current()
+{
+    Params p = flat_pump(0.0);
+    double current = 1e-6;
+    p.cp_off = flat(p.cp_off, current);
+    Loop loop(p);
+    loop.set_codes(quiet_codes());
+    loop.set_filter(0.30, 0.30);
+    double t = 40 * ns;
+    loop.run_until(t);
+
+    double tau = p.r1 * p.c1 * p.c2 / (p.c1 + p.c2);
+    double difference = current * p.r1 * p.c1 / (p.c1 + p.c2) * (1 - std::exp(-t / tau));
+    check(near(loop.vctrl() - loop.vc1(), difference, 1e-9), "held current across R1",
+          show(loop.vctrl() - loop.vc1(), difference));
+    check(near(charge(p, loop) - 0.30 * (p.c1 + p.c2), current * t, 1e-21), "held current charges the filter",
+          show(charge(p, loop) - 0.30 * (p.c1 + p.c2), current * t));
+}
+
+// Ring and dividers
+
+void test_ring_frequency()
+{
+    Params p = flat_pump(0.0);
+    p.ring_drive = flat(p.ring_drive, 2e-4);
+    Codes codes = quiet_codes();
+    codes.en = true;
+    codes.band = 5;
+    codes.m = 12;
+    Loop loop(p);
+    loop.set_codes(codes);
+    loop.set_filter(0.325, 0.325);
+    loop.set_first_fb(1 * ns);
+    loop.run_until(40 * ns);
+
+    double frequency = 2e-4 / (p.ring_cap0 + p.ring_cap_bits[0] + p.ring_cap_bits[2]);
+    check(near(p.frequency(0.325, 5), frequency, 1.0), "frequency from the fit");
+    const auto& edges = loop.fb_edges();
+    check(edges.size() >= 5, "fb edges at a flat drive");
+    if (edges.size() >= 5) {
+        check(near(edges[0], 1 * ns, 1e-16), "first fb edge where placed", show(edges[0], 1 * ns));
+        double period = 24.0 / frequency;
+        double worst = 0.0;
+        for (std::size_t k = 1; k < edges.size(); ++k)
+            worst = std::max(worst, std::fabs(edges[k] - edges[k - 1] - period));
+        check(worst < 1e-16, "fb period is 2M ring cycles", show(worst, 0.0));
+    }
+    Loop again(p);
+    again.set_codes(codes);
+    again.set_filter(0.325, 0.325);
+    again.set_first_fb(1 * ns);
+    double start = again.phase();
+    again.run_until(40 * ns);
+    check(near(again.phase() - start, frequency * 40 * ns, 1e-6), "ring phase grows at f",
+          show(again.phase() - start, frequency * 40 * ns));
+}
+
+// The ring's phase under a moving vctrl, against a fine Runge-Kutta integration of the
+// filter and the ring over a strike pulse
+void test_ring_integration()
+{
+    Params p = flat_pump(0.0);
+    Codes codes = quiet_codes();
+    codes.en = true;
+    codes.band = 96;
+    codes.m = 16;
+    int sign = +1;
+    double strike_time = 3 * ns;
+    double charge_value = 4 * p.strike_charge();
+    Loop loop(p);
+    loop.set_codes(codes);
+    loop.set_filter(0.30, 0.30);
+    loop.set_first_fb(1 * ns);
+    loop.add_strike(Strike{strike_time, sign, charge_value});
+    double start_phase = loop.phase();
+    loop.run_until(30 * ns);
+
+    double h = 0.01 * ps;
+    double v2 = 0.30, v1 = 0.30, phase = start_phase, t = 0.0;
+    double cap = p.band_cap(96);
+    double scale = charge_value / (100 * ps - 10 * ps);
+    auto derivative = [&](double time, double a2, double a1, double& d2, double& d1, double& dphase) {
+        double age = time - strike_time;
+        double current = age > 0 ? scale * (std::exp(-age / (100 * ps)) - std::exp(-age / (10 * ps))) : 0.0;
+        double through = (a2 - a1) / p.r1;
+        d2 = (current - through) / p.c2;
+        d1 = through / p.c1;
+        dphase = p.ring_drive(a2) / cap;
+    };
+    std::vector<double> crossings;
+    double target = start_phase + p.frequency(0.30, 96) * (1 * ns - p.div_delay);
+    while (t < 30 * ns) {
+        double k2[4], k1[4], kp[4];
+        derivative(t, v2, v1, k2[0], k1[0], kp[0]);
+        derivative(t + h / 2, v2 + h / 2 * k2[0], v1 + h / 2 * k1[0], k2[1], k1[1], kp[1]);
+        derivative(t + h / 2, v2 + h / 2 * k2[1], v1 + h / 2 * k1[1], k2[2], k1[2], kp[2]);
+        derivative(t + h, v2 + h * k2[2], v1 + h * k1[2], k2[3], k1[3], kp[3]);
+        double step_phase = h / 6 * (kp[0] + 2 * kp[1] + 2 * kp[2] + kp[3]);
+        if (phase + step_phase >= target) {
+            crossings.push_back(t + h * (target - phase) / step_phase + p.div_delay);
+            target += 32.0;
+        }
+        v2 += h / 6 * (k2[0] + 2 * k2[1] + 2 * k2[2] + k2[3]);
+        v1 += h / 6 * (k1[0] + 2 * k1[1] + 2 * k1[2] + k1[3]);
+        phase += step_phase;
+        t += h;
+    }
+    const auto& edges = loop.fb_edges();
+    check(edges.size() == crossings.size() && edges.size() >= 6, "fb edges under a strike, count");
+    double worst = 0.0;
+    for (std::size_t k = 0; k < std::min(edges.size(), crossings.size()); ++k)
+        worst = std::max(worst, std::fabs(edges[k] - crossings[k]));
+    check(worst < 0.01 * ps, "fb edges under a strike against Runge-Kutta", show(worst, 0.0));
+    double moved = edges.size() > 6 ? (edges[6] - edges[0]) - 6 * 32.0 / p.frequency(0.30, 96) : 0.0;
+    check(std::fabs(moved) > 5 * ps, "strike moves the fb edges", show(moved, 0.0));
+}
+
+// The same half-period step with every segment capped at 0.1 ps
+void test_step_accuracy()
+{
+    Params p = typed();
+    auto edges = [&](double cap) {
+        Loop loop(p);
+        Codes codes;
+        codes.band = lock_band(p, 16);
+        codes.m = 16;
+        loop.set_codes(codes);
+        double v = lock_vctrl(p, codes.band, 16, 0.0, 0.7);
+        loop.set_filter(v, v);
+        loop.set_window(true);
+        loop.set_first_fb(2 * ns);
+        loop.set_reference(2 * ns);
+        loop.step_reference(8 * ns, 2 * ns);
+        if (cap > 0)
+            loop.set_max_step(cap);
+        loop.run_until(60 * ns);
+        return loop.fb_edges();
+    };
+    auto coarse = edges(0.0);
+    auto fine = edges(0.1 * ps);
+    double worst = 0.0;
+    for (std::size_t k = 0; k < std::min(coarse.size(), fine.size()); ++k)
+        worst = std::max(worst, std::fabs(coarse[k] - fine[k]));
+    check(coarse.size() == fine.size() && coarse.size() > 10, "half-period step, fb edge count");
+    check(worst < 0.01 * ps, "half-period step against 0.1 ps segments", show(worst, 0.0));
+}
+
+// PFD and pump
+
+void test_pfd_charge()
+{
+    double icp = 40e-6;
+    Params p = flat_pump(icp);
+    p.ring_drive = flat(p.ring_drive, 2e-4);
+    for (double offset : {100 * ps, -100 * ps, 30 * ps}) {
+        Codes codes;
+        codes.band = 96;
+        codes.m = 16;
+        Loop loop(p);
+        loop.set_codes(codes);
+        loop.set_filter(0.30, 0.30);
+        loop.set_first_fb(2 * ns);
+        loop.set_reference(2 * ns - offset);
+        double before = charge(p, loop);
+        loop.run_until(3.5 * ns);
+        double expected = icp * offset;
+        check(near(charge(p, loop) - before, expected, 1e-19),
+              "PFD charge for fb " + std::to_string(int(std::round(offset / ps))) + " ps late",
+              show(charge(p, loop) - before, expected));
+    }
+}
+
+// Strikes and the compensator
+
+void test_strike_charge()
+{
+    Params p = flat_pump(0.0);
+    for (int sign : {+1, -1}) {
+        Loop loop(p);
+        loop.set_codes(quiet_codes());
+        loop.set_filter(0.30, 0.30);
+        loop.add_strike(Strike{1 * ns, sign});
+        double before = charge(p, loop);
+        loop.run_until(1.05 * ns);
+        double early = charge(p, loop) - before;
+        loop.run_until(5 * ns);
+        double expected = sign * 0.05 * p.c2;
+        check(near(charge(p, loop) - before, expected, 1e-6 * std::fabs(expected)),
+              "strike charge is 50 mV x C2, sign " + std::to_string(sign), show(charge(p, loop) - before, expected));
+        check(std::fabs(early) < 0.5 * std::fabs(expected) && early * sign > 0, "strike charge still arriving at 50 ps");
+    }
+}
+
+void test_compensator()
+{
+    Params p = typed();
+    int band = lock_band(p, 16);
+    double v = lock_vctrl(p, band, 16, 0.0, 0.7);
+    for (int sign : {+1, -1})
+        for (bool arm : {true, false}) {
+            Loop loop(p);
+            Codes codes;
+            codes.band = band;
+            codes.m = 16;
+            codes.arm = arm;
+            codes.tp = p.trim_p;
+            codes.tn = p.trim_n;
+            loop.set_codes(codes);
+            loop.set_filter(v, v);
+            loop.set_window(true);
+            loop.set_first_fb(2 * ns);
+            loop.set_reference(2 * ns);
+            loop.add_strike(Strike{2 * ns + 10 * 4 * ns, sign});
+            loop.run_cycles(30);
+            std::string name = std::string(arm ? "armed" : "held off") + " strike, sign " + std::to_string(sign);
+            long right = sign > 0 ? loop.fires_p() : loop.fires_n();
+            long wrong = sign > 0 ? loop.fires_n() : loop.fires_p();
+            check(right == (arm ? 1 : 0) && wrong == 0, name + " fires the right pull once",
+                  std::to_string(right) + " and " + std::to_string(wrong));
+        }
+}
+
+// Parameters and tables
+
+void test_params()
+{
+    check(!throws([] { typed(); }), "typed-in parameters read");
+    check(throws([] { read_params(cases + "/model_params_none.txt"); }), "missing params file fails");
+    check(throws([] { read_params(cases + "/model_params_garbled.txt"); }), "garbled params file fails");
+
+    std::string text = typed_text();
+    auto variant = [&](const std::string& from, const std::string& to) {
+        std::string changed = text;
+        auto at = changed.find(from);
+        if (at == std::string::npos)
+            return false;
+        changed.replace(at, from.size(), to);
+        std::istringstream in(changed);
+        return throws([&] { parse_params(in, "variant"); });
+    };
+    check(variant("lpf.c2 = 2.2e-13", ""), "missing name fails");
+    check(variant("lpf.c2 = 2.2e-13", "lpf.c2 = 2.2e-13x"), "unparsed number fails");
+    check(variant("lpf.c2 = 2.2e-13", "lpf.c2 2.2e-13"), "line without '=' fails");
+    check(variant("comp.thr_p = 0.0053 0.0053", "comp.thr_p = 0.0053"), "short list fails");
+    check(variant("cp.i_off = ", "cp.i_off = 0 "), "table of the wrong length fails");
+    check(variant("lpf.r1 = 13400", "lpf.r1 = 13400\nlpf.r1 = 13400"), "repeated name fails");
+    check(variant("comp.thr_n = -0.0053 -0.0053", "comp.thr_n = 0.0053 -0.0053"), "threshold of the wrong sign fails");
+}
+
+void test_table_range()
+{
+    Params p = typed();
+    check(throws([&] { p.cp_up(-0.01); }), "pump table below 0 V fails");
+    check(throws([&] { p.cp_up(0.71); }), "pump table above vdd fails");
+    check(throws([&] { p.pull_p(0.11); }), "pull table past 0.1 V fails");
+    check(!throws([&] { p.cp_up(0.7); }), "pump table at vdd reads");
+    check(near(p.cp_up(0.575), 0.5 * (p.cp_up(0.55) + p.cp_up(0.6)), 1e-15), "table interpolates");
+
+    Params pushed = flat_pump(0.0);
+    pushed.cp_off = flat(pushed.cp_off, 50e-6);
+    Loop loop(pushed);
+    loop.set_codes(quiet_codes());
+    loop.set_filter(0.6, 0.6);
+    check(throws([&] { loop.run_until(100 * ns); }), "vctrl pushed past its table stops the model");
+}
+
+// Whole loop and its linearisation
+
+void test_lock()
+{
+    Params p = typed();
+    int band = lock_band(p, 16);
+    double v = lock_vctrl(p, band, 16, 0.0, 0.7);
+    check(near(p.frequency(v, band), 8e9, 1.0), "lock point runs at 8 GHz");
+    Loop loop(p);
+    Codes codes;
+    codes.band = band;
+    codes.m = 16;
+    loop.set_codes(codes);
+    loop.set_filter(v, v);
+    loop.set_first_fb(2 * ns);
+    loop.set_reference(2 * ns + 100 * ps);
+    loop.run_cycles(64);
+    const auto& records = loop.records();
+    check(records.size() == 64 && near(records[0].error, -100 * ps, 0.01 * ps), "lock run starts 100 ps late");
+    int last = -1;
+    for (const auto& record : records)
+        if (std::fabs(record.error) >= 5 * ps)
+            last = int(record.cycle);
+    // the transistor lock run at tt settles in 36 cycles
+    check(last + 1 >= 33 && last + 1 <= 39, "lock settles near the transistor run's 36 cycles",
+          std::to_string(last + 1));
+
+    LinearLoop linear{37.5e-6, 3.2e9, 32, 13.4e3, 4.5e-12, 0.22e-12, 4e-9};
+    check(near(linear.phase_margin_deg(), 63.5, 1.0), "phase margin of the first loop",
+          show(linear.phase_margin_deg(), 63.5));
+    check(near(linear.unity_hz(), 7.9e6, 0.3e6), "crossover of the first loop", show(linear.unity_hz(), 7.9e6));
+    LinearLoop weaker = linear;
+    weaker.icp *= 0.5;
+    check(weaker.unity_hz() < linear.unity_hz() && weaker.settling_cycles(100 * ps, 5 * ps) >
+                                                       linear.settling_cycles(100 * ps, 5 * ps),
+          "half the pump current is slower");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    cases = argc > 1 ? argv[1] : "tests/cases";
+    const std::pair<const char*, void (*)()> tests[] = {
+        {"filter_rc", test_filter_rc},         {"filter_current", test_filter_current},
+        {"ring_frequency", test_ring_frequency}, {"ring_integration", test_ring_integration},
+        {"step_accuracy", test_step_accuracy}, {"pfd_charge", test_pfd_charge},
+        {"strike_charge", test_strike_charge}, {"compensator", test_compensator},
+        {"params", test_params},               {"table_range", test_table_range},
+        {"lock", test_lock},
+    };
+    for (const auto& test : tests) {
+        try {
+            test.second();
+        } catch (const std::exception& error) {
+            check(false, test.first, std::string("threw ") + error.what());
+        }
+    }
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed ? 1 : 0;
+}

@@ -19,7 +19,7 @@ error of an early loop run move in 2.5 ps steps.
 | cp | up and dn current sources on vctrl, each steered by its true and complement inputs, mirrored from a square-law PMOS diode on iref | 50 uA (5 times iref), iref pin near vdd - 0.4 V at 10 uA |
 | lpf | ideal passives, with cal tying vctrl and vc1 to vref through 1 kohm each | R1 = 13.4 kohm, C1 = 4.5 pF, C2 = 0.22 pF, scaled by rscale and cscale |
 | comp | one amplifier a side on vctrl - vc1, a pull on each side gated by arm, inwin and blanking | threshold (code - 32) x 1 mV, decision 0.1 ns on and off, blanking tail 0.1 ns, pull 50 uA x min(1, error / 20 mV) |
-| ring | phase integrated on a capacitor, output shaped by a tanh of the phase | f = 4.0 GHz x 1.0113^code x (1 + 0.30 (vctrl - 0.325 V)), edges 15 ps |
+| ring | phase integrated on a capacitor, output shaped by a tanh of the phase | f = 11.1 GHz / (6.0 - 5.0 code / 127) x (1 + 0.60 (vctrl - 0.325 V)), a 7-bit code, edges 15 ps |
 | div2 | master-slave flop with d = not q | 50 % duty |
 | divm | count held as a voltage, wrapping at M - 1, and a registered output that is high for counts below M/2 | M from m4..m0 |
 | lockwin | each input sampled by a flop clocked by the other input delayed by W | W = 10 ps |
@@ -27,8 +27,8 @@ error of an early loop run move in 2.5 ps steps.
 | dcdet | three 1 ns averages of the squared-up input, compared with vdd/2 | |
 | obuf | buffer with a soft transfer curve behind 340 ohm | 15 ps edges into 20 fF |
 
-Band 62 is 8.03 GHz at vctrl = 0.325 V, so the loop locks at 0.313 V for 8.0 GHz, near the middle of
-the window. Kvco is then 2.41 GHz/V.
+Band 117 is 7.96 GHz at vctrl = 0.325 V, so the loop locks at 0.332 V for 8.0 GHz, near the middle of
+the window. Kvco is then 4.8 GHz/V, close to the transistor ring at tt.
 
 ## Loop deck
 

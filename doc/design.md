@@ -7,11 +7,11 @@ stage and then by M in a programmable counter, and the PFD compares the counter'
 the reference. The pump drives a second-order filter: R1 from vctrl to vc1, C1 on vc1 and C2 on
 vctrl. The loop runs at N = 32 (8.0 GHz) in every transistor run so far.
 
-The ring's gain came out at 3.2 GHz/V at 8 GHz (band 57, vctrl = 0.326 V, in the ring's own test
-deck at tt), not the 2.4 GHz/V first planned, because a band span of at least 7.5 % across the
-0.20 to 0.45 V window needs that gain with this ring. We kept the filter and scaled the pump current
-instead, so the product Icp R1 Kvco and with it the crossover and the zero stay where they were
-planned:
+The first ring's gain came out at 3.2 GHz/V at 8 GHz, not the 2.4 GHz/V first planned, because a
+band span of at least 7.5 % across the 0.20 to 0.45 V window needs that gain. We kept the filter and
+scaled the pump current instead, so the product Icp R1 Kvco and with it the crossover and the zero
+stay where they were planned. The 7-bit ring that replaced it has its lowest Kvco / N at ss and
+8 GHz, where the same values give the planned crossover (see Ring below), so they were kept:
 
 | quantity | value |
 |---|---|
@@ -37,13 +37,13 @@ start-up with vctrl = vc1 by an MSB-first successive approximation. The search k
 code that still trips at zero input, and the code in use is the next one up (the first that does not
 trip) plus 5. The amplifiers have no hysteresis while no pull acts, so the search reads a clean trip
 point, and a replay of the search in transient lands on the same code as the search by operating
-points (benches/cases/trim_replay.py at tt). When vctrl - vc1 passes the positive threshold, an
+points (tests/cases/review/trim_replay.py at tt). When vctrl - vc1 passes the positive threshold, an
 NMOS pull discharges vctrl, and past the negative one a PMOS pull charges it. The pull current
 follows the error, and about 3 codes of hysteresis, present only while a pull acts, let it run on
 to about 1.5 mV. The pulls are blanked while up or dn is high and for about 0.1 ns after, and act
 only while arm and inwin are both high.
 
-The compensator's own strike bench (benches/cases/strike_cm.sh, the cm bench) trims the amplifiers
+The compensator's own strike bench (benches/cm/strike_cm.sh, the cm bench) trims the amplifiers
 at the corner and strikes the filter at vctrl = 0.20, 0.325 and 0.45 V. Its figures at the three
 corners, from that bench run outside CI while the block was finished, were:
 
@@ -62,16 +62,84 @@ We made W about 10 ps, narrower than the 15 to 20 ps first planned, so that a ph
 inside the window moves C2 by less than the lowest trimmed threshold: W Icp / C2 is 1.7 mV at
 nominal C2 and 2.1 mV with C2 20 % low, against a 4 mV lowest threshold.
 
+## Ring
+
+The ring is three inverters (330 fins each side, l = 70 nm) with a 7-bit binary bank of switched
+capacitors on every stage node. Bit i connects 2^i x 7.9 fF through a PMOS switch, so code 127 has
+every capacitor off and runs fastest. There is no fixed load. The inverters' own capacitance sets
+the top band, which keeps the spread over corners narrower than a capacitor that scales with cscale
+would. The 70 nm length slows the bare ring to about 11.7 GHz at tt and keeps flicker noise down.
+Tuning adds a vctrl-set current in parallel with each pull-down (an slvt control device feeding
+three wide 70 nm devices), so the ring is only lightly starved.
+
+With the 7.9 fF unit the step between adjacent bands is at most 3.3 % at tt and 4.4 % at ss, largest
+at the fast end (126 to 127). Each band spans 10 to 16 % across the 0.20 to 0.45 V window, so
+adjacent bands overlap by 7 % or more at every corner and both temperature ends. The gain is close to
+a fixed fraction of the frequency, 0.6 to 0.75 per volt at the lock points, about twice the plan's
+0.3 to 0.4. Within one band it peaks near 0.33 V and falls by about a third towards both ends of the
+window. At the lock points the ring bench found these gains:
+
+| corner | 8.0 GHz: band, vctrl, gain | 4.0 GHz: band, vctrl, gain |
+|---|---|---|
+| tt 25 C | 116, 0.308 V, 5.41 GHz/V | 78, 0.318 V, 2.97 GHz/V |
+| ss 125 C | 125, 0.361 V, 3.26 GHz/V | 104, 0.306 V, 2.69 GHz/V |
+| ff -40 C | 93, 0.317 V, 5.88 GHz/V | 18, 0.325 V, 3.11 GHz/V |
+
+The loop is sized on Kvco / N, and the lowest of it is at ss and 8 GHz (3.26 GHz/V over 32). There
+the pump's 39 uA with R1 = 13.4 kohm gives a crossover of 8.5 MHz, and 7.2 MHz with Icp 15 % low, so
+the first loop's Icp R1 already meets R16 and was kept. The highest, at ff and 8 GHz, puts the
+crossover near 15 MHz, where the zero and pole still leave over 60 degrees. The model bench checks
+both ends at every corner (pm_min_deg and the linear settling over the gain range).
+
+## Pump and bias
+
+The pump's sources run in weak inversion at 0.5 uA a fin with l = 60 nm, so the up source stays in
+saturation with 0.18 V across it at ss and vctrl = 0.45 V. Icp is set only by the fin ratio of the
+sources to the reference diode and the replica (75 to 20 for 37.5 uA; it measures about 39 uA,
+because the sources see more drain voltage than the diode). The up switches (32 fins) drop under
+30 mV at 60 uA. A replica branch at 10 uA, with switch copies in the same ratio, holds dn equal to up
+within 1.3 % over the window at every corner.
+
+vref is a buffered ladder tap. The ladder (10 uA) feeds a PMOS-input amplifier that drives the pass
+device through an NMOS and a PMOS mirror, and the NMOS driver matches the amplifier's load, so vref
+rests within 1.7 mV of the tap. The pass device sources tens of uA while C1 charges, and a 10 uA
+sink pulls vref down. With the lpf's cal switches doubled (12 fins on vc1, 4 on vctrl) the filter
+settles at vref within 66 ns at ss and the 0.45 V setting, the slowest case. vref is a fraction of
+vdd, so it moves by 5 % with the supply.
+
+## Logic
+
+The control logic in rtl/ runs on the reference clock. After a 64-cycle bias wait it raises cal and
+waits 50 cycles (0.2 us) for the filter. It then trims both amplifiers and, alongside, searches the
+7-bit band MSB first, counting fb over 64 cycles a bit. It measures the two neighbouring bands and
+keeps the nearest count, and checks band 0 or 127 with vref at the window's far end. It declares lock
+after 32 in-window cycles and arms the compensator after HOLDOFF more. fb is counted in its own clock
+domain and handed over by a request and answer toggle, and each fire pulse clocks its own Gray
+counter. The register map is in rtl/README.md.
+
+## Model
+
+The loop model (model/) steps the loop from event to event: reference and fb edges, PFD states,
+amplifier decisions after their delays, blanking tails, window decisions and strikes. Between events
+the filter moves in closed form under the held pump and pull currents, and the ring's phase is
+integrated by Gauss-Legendre quadrature to within 0.001 ps of a fine integration. Its inputs are
+the block benches' tables at the corner (benches/NAME/NAME.py, model_parameters), and reading any
+table outside its grid stops the model. The logic is the Verilated boret_ctrl, or fixed codes for the
+comparison with the transistor runs. The ring is described by a fit, f = drive(vctrl) / (cap0 +
+the set bits' capacitance), from a chain of measured bands through the 4 and 8 GHz lock bands. On
+those bands it is within 1 %, and on other bands in the lock range it is off by up to 3.3 %, because
+a bit's capacitance looks smaller at fast bands (its switch's Ron C is about 3 ps).
+
 ## Blocks
 
 | block | ports | transistors | function |
 |---|---|---|---|
-| bias | en vsel0 vsel1 iref_cp iref_comp iref_dcc vref vdd vss | 19 | beta-multiplier reference sinking 10 uA at each iref, vref from a ladder (0.20, 0.325 or 0.45 V for vsel1 vsel0 = 00, 01, 1x) |
+| bias | en vsel0 vsel1 iref_cp iref_comp iref_dcc vref vdd vss | 29 | beta-multiplier reference sinking 10 uA at each iref, vref from a ladder tap (0.20, 0.325 or 0.45 V for vsel1 vsel0 = 00, 01, 1x) through a buffer |
 | pfd | ref fb en up upb dn dnb vdd vss | 28 | tri-state PFD of two precharge flops, 40 ps reset pulse |
 | cp | up upb dn dnb iref vctrl vdd vss | 21 | current-steering pump, replica amplifier for equal up and dn, dump node buffered to vctrl |
 | lpf | vctrl vc1 vref cal vdd vss | 6 | R1, C1, C2 and transmission gates to vref while cal is high |
 | comp | vctrl vc1 up dn arm inwin iref tp0..tp5 tn0..tn5 trip_p trip_n fire_p fire_n vdd vss | 66 | the compensator above |
-| ring | vctrl b0..b5 en out vdd vss | 37 | three inverters with a binary capacitor bank each, vctrl current in parallel with the pull-downs |
+| ring | vctrl b0..b6 en out vdd vss | 40 | three inverters with a 7-bit binary capacitor bank each and no fixed load, vctrl current in parallel with the pull-downs |
 | div2 | clk out vdd vss | 11 | TSPC divide-by-2 |
 | divm | clk m0..m4 out vdd vss | 79 | TSPC ripple counter dividing by M = 8 to 16, fb high for M - 1 input cycles |
 | lockwin | ref fb inwin vdd vss | 28 | each input sampled on the other's delayed edge, W about 10 ps |
@@ -79,7 +147,7 @@ nominal C2 and 2.1 mV with C2 20 % low, against a 4 mV lowest threshold.
 | dcdet | in hi vdd vss | 10 | RC average of clk_out against vdd/2 |
 | obuf | in out vdd vss | 4 | two inverters into the 20 fF serializer load |
 
-The whole loop is 323 transistors. dcc has one port more than the plan (iref, second), because the
+The whole loop is 336 transistors. dcc has one port more than the plan (iref, second), because the
 bias block sinks a 10 uA current meant for it and the corrector biases its current-limited edge
 from that current. dcdet senses clk_out, after the output buffer, since the duty cycle that counts
 is the one at the serializer.

@@ -74,6 +74,11 @@ project).
 | The first pump pulses of every loop run raised vctrl by 10 mV although fb led the reference, and the twin stayed out of the lock window until cycle 16, so the compensator never saw the strike | the runs start from zero (uic), and the pump's dn mirror gate (0.5 pF, fed by a 5 uA tail) takes about 30 ns to reach its level, so at first only up pulses carried current | the PFD is enabled only after 42 ns, once the pump's bias nodes have settled, and the preset measures fb there |
 | The twin started 11.9 ps off lock and the lock run 110.8 ps, not 100 ps | the reference driver was timed in the chain deck from the source's own crossing, which leaves out the 10 ps from the source's start to that crossing | the preset runs time the reference from the source's start to the crossing at the ref pin, in the whole loop |
 | At tt the loop bench reached its 50-minute limit in CI during the lock run | the bench's steps before the loop runs took about 20 minutes on a shared machine, and the 300 ns lock run about 45 CPU-minutes | the lock point search times the ring over 64 cycles in 14 ns runs instead of fb over 34 ns, the wire-load corner skips the loop runs that no row judges, and the limit is 105 minutes |
+| The whole loop's operating point failed (singular matrix at the lock window's and divider's dynamic nodes, then gmin and source stepping failed), with or without a 1e12 ohm shunt on every node | the TSPC flops' inner nodes have no DC path, so the loop runs had started from zero with uic and settled the pump's bias for 42 ns in every run | the bias, idle PFD, pump, filter and compensator settle alone from zero in 200 ns of a cheap deck (11 CPU s), a 3 ns whole-loop start run takes their node voltages, and every loop run starts from the start run's last point |
+| A restart that set every node by .ic with uic ran 1.4 to 2.0 ps off the continuous run after 1 ns, and vctrl 1.7 mV high | each transistor's internal nodes (name#di and name#t in the raw file) cannot be set by .ic, so with uic they started at 0 V and drew charge from vctrl | restarts clamp every node by .ic without uic, so the operating point sets the internal nodes; the same restart then ran within 0.07 ps of the continuous run over its first nanosecond |
+| In the whole-loop start run the pump's dump node fell to 6 mV in 3 ns and vctrl rose 1.5 mV above vc1 | the start run set the pump's nodes but the PFD's came up from 0 V with uic, so upb and dnb began low and steered both sources the wrong way | the bias deck includes the idle PFD, and its up, upb, dn and dnb start the loop runs |
+| The preset pair at vctrl +-0.5 mV did not bracket the 4.000 ns fb period (the loop ran 0.13 % fast at the ring-and-divider lock point) | the first 7-bit ring puts a ripple of about +-1.4 mV on vctrl through its control device, and the whole loop runs off the chain runs by about 2 mV of vctrl | the preset moves its pair to the interpolated point and runs again, at most three times |
+| The bias deck stopped at once ("indexing a scalar") | its analysis kept only the last 20 ps, and at a 50 ps step that is a single point | the last 0.2 ns are kept |
 
 ## The swap record
 

@@ -6,25 +6,41 @@ specification's ideal R and C and the estimated wire loads) unless it says behav
 
 ## Loop bench
 
-`signoff sim signoff/boret.toml loop --corner tt` runs benches/loop.py at the typical corner. The
-bench works in these steps, each ngspice run in its own folder with one thread:
+`signoff sim signoff/boret.toml loop --corner tt` runs benches/loop/loop.py at the typical corner
+(`make loop M=8` runs it at N = 16). The bench works in these steps, each ngspice run in its own
+folder with one thread:
 
-1. Band. A successive approximation on the band code with the ring, its loads and the divider chain
-   at vctrl = 0.325 V, then the nearer of the result and the band above it.
-2. Lock point. The fb period of the same chain at five vctrl values from 0.15 to 0.50 V, two rounds
-   of quadrisection of the bracket that holds 8.0 GHz, and a secant step inside the last bracket.
+1. Band. A successive approximation on the 7-bit band code with the ring, its loads and the divider
+   chain at vctrl = 0.325 V, then the nearer of the result and the band above it. Every search is
+   sized from the target frequency 2 M x 250 MHz.
+2. Lock point. The ring's period over N cycles in the same chain at 0.15, 0.325 and 0.50 V, two rounds
+   of quadrisection of the bracket that holds the target, and a secant step inside the last bracket.
 3. Offset trims. An MSB-first successive approximation on each amplifier's code at vctrl = vc1 (one
    operating point a trial, with the bias and the pump that share its reference), keeping the first
    code that no longer trips and adding 5 codes.
-4. Preset. The whole loop with the PFD held idle at two vctrl values 1 mV apart around the lock
-   point, interpolated to the vctrl that gives a 4.000 ns fb period in the whole loop and to the fb
-   edge after 6 ns that the loop runs are timed from.
-5. Loop runs, side by side. The lock run starts at the preset with the reference 100 ps late, the PFD
-   enabled 1 ns before the first compared fb edge, arm low, and lasts 64 reference cycles. At tt the
-   strike-free twin and the four strike runs (armed and held off, each polarity) start at the preset
-   with the reference aligned to fb and last 42 cycles; the strike lands at the reference edge of
-   cycle 10.
-6. Figures, from build/bin/loopmeas on each run's waveforms.
+4. Settled bias. Bias, idle PFD, pump, filter and compensator alone, from zero over 200 ns with vctrl
+   held at the lock point (about 11 CPU s). No whole-loop run settles the pump's bias.
+5. Start. The whole loop for 3 ns from the settled bias, with the ring kicked and the PFD idle. Its
+   last point (every node voltage) starts every later run, which clamps each node by .ic and lets the
+   operating point set the devices' internal nodes.
+6. Preset. The whole loop from the start state with the PFD idle at two vctrl values 1 mV apart,
+   interpolated to the vctrl that gives a 4.000 ns fb period and to the fb edge that the loop runs are
+   timed from. The pair moves to the interpolated point and runs again, at most three times.
+7. Loop runs, side by side. At tt the lock run starts with the reference 100 ps late and lasts 64
+   cycles; its first ten cycles give the fb edge count and the pump charge's sign (rows lock_count and
+   lock_sign). At ss and ff the lock row takes the two-run form: a settling run of 64 cycles with the
+   ring, dividers and output path behavioural (the ring fitted to the ring bench's measurements at
+   the corner, benches/ring/ring.py), and ten transistor cycles started in lock with the reference
+   20 ps late for the count and sign rows. At every corner a head run goes to 1 ns before the
+   reference edge of cycle 9, and five runs restart from its last point: the strike-free twin and the
+   four strike runs (armed and held off, each polarity), each lasting to 30 cycles after the strike
+   at the reference edge of cycle 10. A continuous twin runs to cycle 13 for the restart check and the
+   quiet fires. A 20-cycle run of a half-period reference step (the reference edges from cycle 2 on
+   move 2 ns later) is compared with the model.
+8. Model. The block benches' model_parameters at the corner (benches/model/model.py's reading) feed
+   build/bin/boret_model, which runs the lock run, the half-period step and the strike runs with the
+   same band, and build/bin/loopmeas compares the per-cycle phase errors.
+9. Figures, from build/bin/loopmeas on each run's waveforms.
 
 ### Results at tt
 
