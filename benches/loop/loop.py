@@ -281,8 +281,8 @@ def settle_bias(codes, vctrl):
 
 def sources(t_ref_src, t_enable, arm, peak=0.0, t_strike=1.0, offset=0.0, step=None):
     """The bench's timed sources; a restart at 'offset' sees them shifted, with the PFD and arm
-    already on and the reference low. step = (cycle, shift) moves the reference edges from that
-    cycle on later by shift."""
+    already on and the reference low. step = (cycle, shift, count) writes count reference edges
+    and moves those from that cycle on later by shift."""
     delay = t_ref_src - offset
     if delay < 0:
         delay += PERIOD * (1 + int(-delay // PERIOD))
@@ -363,14 +363,15 @@ class Variant:
             return value, found["fb_1"], found["fb_2"] - found["fb_1"], found["ref_edge"] - t_ref_src
 
         # The whole loop runs a little off the ring-and-divider runs (vctrl carries the ring's
-        # ripple), so the pair is moved to where it brackets the target, at most three times.
+        # ripple). The fb period is straight over a few mV, so a pair that lands within 4 mV of the
+        # target is extrapolated; one further off is moved there and run again, at most three times.
         first = self.vctrl
         for attempt in range(3):
             pair = (self.vctrl - 0.5e-3, self.vctrl + 0.5e-3)
             low, high = pool.map(run, enumerate(pair, 2 * attempt))
             share = (PERIOD - low[2]) / (high[2] - low[2])
             self.vctrl = low[0] + share * (high[0] - low[0])
-            if -0.5 <= share <= 1.5:
+            if -4 <= share <= 5:
                 break
         else:
             raise BenchError(f"{self.name}: the fb period does not cross {PERIOD:.3g} s near "

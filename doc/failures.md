@@ -1,8 +1,9 @@
 # Design failures
 
-Each failure met while building BORET, with its symptom, cause and fix. Block figures come from the
-block's own schematic test decks at tt (2.5 ps maximum step), which are not part of the project.
-Loop failures come from the loop bench and name the run.
+Each failure met while building BORET, with its symptom, cause and fix. Block figures of the first
+loop come from the block's own schematic test decks at tt (2.5 ps maximum step), which are not part
+of the project; later ones come from the block benches in benches/ (ring, cp, comp, div) at the
+corner named. Loop failures come from the loop bench and name the run.
 
 ## Blocks
 
@@ -15,6 +16,12 @@ Loop failures come from the loop bench and name the run.
 | Gain varied from 0.34 to 4.2 GHz/V across the window with a series vctrl footer | the series footer compresses at the top, and an lvt device turns on near 0.2 V | tuning current moved into a parallel pull-down with an slvt control device, giving 1.8 to 3.2 GHz/V |
 | After en fell, a stage node stayed at 0.49 V for over 2 ns | with the footer off, nothing pulled a low node up | three 8-fin PMOS pull-ups on en |
 | The ring's gain at 8 GHz came out at 3.2 GHz/V, not the planned 2.4 GHz/V | a band span of at least 7.5 % needs this gain with the curve of this ring | the pump current was scaled from 50 uA to 37.5 uA, so Icp R1 Kvco / N and the zero at w_c/3 stay as planned with the same filter |
+| The 6-bit ring with a fixed 82 fF a stage reached only 5.95 GHz at ss and 125 C, and its slowest band ran at 5.95 GHz at ff and -40 C | the fixed capacitor scales with cscale and widens the spread over corners | a 7-bit bank with no fixed load, and l = 70 nm to slow the bare ring |
+| Without the fixed load the fastest band ran at 23 to 25 GHz at l = 40 nm | the inverters' own load is small | l = 70 nm on the inverters and tuning devices |
+| Band steps of 4.53 % (ss, 125 C) and then 4.52 % (ss, -40 C) with 8.5 fF and 8.2 fF units | the steps are largest at the fast end and grow at ss | a 7.9 fF unit |
+| A band read 20 % off just after a large capacitor was switched in, in the ring bench | the disturbed periods were counted | two periods dropped after a band change |
+| The same band read up to 1.2 % apart in two runs of the ring bench | whichever run finished last set the value | the earlier run in the list is kept and the difference printed (repeat_diff_pct) |
+| The ring fit missed bands off its chain by up to 3.3 %, and its first form missed the 4 GHz lock band | a bit's capacitance looks smaller at fast bands, because of its switch's Ron C of about 3 ps | the fit runs through a chain of bands that passes the 8 and 4 GHz lock bands; off the chain the error stands (doc/design.md, Model) |
 
 ### Phase detector, pump and bias
 
@@ -26,6 +33,12 @@ Loop failures come from the loop bench and name the run.
 | Up and dn currents 8 % apart at 0.20 V and 0.45 V | PMOS and NMOS mirrors lose current in opposite directions with vctrl | a replica branch whose amplifier sets the dn mirror's gate for equal currents |
 | Icp 9.6 % low at 0.45 V | headroom of the up source at 2.5 uA per fin | 1.25 uA per fin |
 | vref 5 mV high on every tap | on-resistance of the ladder's enable switch | a wider switch, and the bottom resistor reduced by its on-resistance |
+| The pump was 16 % low at vctrl = 0.45 V at ss, with 6.6 % up/dn mismatch (cp bench) | the up source and its switch had 0.215 V there, and the source left saturation | sources in weak inversion at 0.5 uA a fin with l = 60 nm, 32-fin up switches (18 mV at 37.5 uA), replica switches scaled with them: 5.0 % and 1.3 % at ss |
+| A .dc sweep of the pump with up on converged to dump at -52 V and 36 A | the dump node has no DC path once one source is steered into it | the cp bench takes its tables from a transient staircase |
+| The current through the source holding vctrl alternated by about 2 % between time points | trap ringing on the held node | each current is a 4 ns average |
+| vctrl and vc1 were 55 mV short of vref and 2.2 mV apart 200 ns after cal, and the transient trim then gave +8.0 and -4.1 mV thresholds | vref came from a ladder tap of 17 kohm, which charges the filter with a time constant over 100 ns (design review R18) | vref is buffered from the ladder tap |
+| The filter took 107 ns to settle at ss and 0.45 V even from an ideal vref | the lpf's cal switches (6 and 2 fins) | switches doubled (12 fins on vc1, 4 on vctrl, 2 in the cal inverter): 66 ns |
+| Bias start-up from zero stopped with 'timestep too small' at xbias.vbn with a 0.5 ns step at ff | the core's start-up edge is fast | the loop bench's bias deck uses a 50 ps step, and the block benches 2.5 ps |
 
 ### Compensator
 
@@ -39,6 +52,10 @@ Loop failures come from the loop bench and name the run.
 | The quiet filter drifted 1.5 mV in 10 ns at ss | the off slvt switch of the PMOS pull sourced 205 nA into vctrl and the NMOS side sank 90 nA | rvt pull switches, leaving 9.3 nA |
 | A 12-fin PMOS-side pull overshot 4.8 mV past zero at ff | the stronger pull outran the release | 10 fins, the most that keeps the overshoot 2.8 mV from the opposite threshold |
 | The armed strike deck had no operating point at ss | the fire feedback through the hysteresis resistor has no unique DC solution while armed | the strike bench raises arm at 0.2 ns, after the operating point |
+| The trimmed threshold reached 6.04 mV at tt (vc1 = 0.45 V) and 6.83 mV at ss (vc1 = 0.20 V) in the comp bench, against 6 mV | the trim is made at 0.325 V and the threshold moves by 1 to 2.7 mV across the window, and the 5 added codes are about 1.1 mV each at ss | not fixed yet (comp_threshold_high on signoff/pending) |
+| The comp bench's transient trim at ss came out 3 codes high | the bench's 10 fF hold capacitor, precharged high, dumped charge onto trip_p at each sample | trip is copied by a controlled source before the sample switch |
+| The comp bench's characterisation had no operating point at ff with codes 36 | the trim deck's operating point failure (trim_op) | the codes are applied 0.3 ns after the operating point |
+| comp and div bench runs stopped with 'timestep too small' (xbias.vbn, a driver's middle node) at 10 to 50 ps steps | convergence at fast edges with the compiled models | a 2.5 ps step in every run |
 
 ### Dividers
 
@@ -58,6 +75,16 @@ Loop failures come from the loop bench and name the run.
 | The corrector's duty moved unevenly with its code (3 % and 8 % end steps) | trim by switched current makes the delay go as 1/I | trim by switched capacitance on a current-limited edge |
 | The corrector's operating point was singular | trim capacitor plates floated when switched off | a PMOS parks each unused plate at vdd |
 | The corrector's low bits were too heavy | 0.12 fF of fixed switch and wire capacitance per plate | each capacitor set 0.12 fF under its binary value |
+
+## Logic and model
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The Icarus reset test counted one unknown output | flops clocked by fb with an asynchronous reset never saw a reset edge, because rst_n started low at time 0 and fb never toggled | the testbench asserts reset with an edge (rst_n high, falling at 1 ns) |
+| The first fb count handed to the reference domain was wrong at fast ratios | a free-running Gray count through two flops cannot follow fb running several times faster than the reference | fb runs a free counter in its own domain, copied to a snapshot by a request and answer toggle at each window's end |
+| The model's cold start trimmed both amplifiers to code 63 | the model's amplifiers decided only while cal was low, so the trips set at power-up held through the trim | the amplifiers decide at all times |
+| The model stopped at loop closure with vctrl below 0 V | a typed pump table held full current down to 0 V | tables from the cp bench, which fall to zero near the rails |
+| end_slow chose band 68 in the logic bench | the bench never wrote NDIV for M other than 16 | the cases write NDIV at 20 ns |
 
 ## The loop
 

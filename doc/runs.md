@@ -25,7 +25,8 @@ folder with one thread:
    operating point set the devices' internal nodes.
 6. Preset. The whole loop from the start state with the PFD idle at two vctrl values 1 mV apart,
    interpolated to the vctrl that gives a 4.000 ns fb period and to the fb edge that the loop runs are
-   timed from. The pair moves to the interpolated point and runs again, at most three times.
+   timed from. The fb period is straight over a few mV, so a pair within 4 mV of the target is
+   extrapolated; one further off moves to the extrapolated point and runs again, at most three times.
 7. Loop runs, side by side. At tt the lock run starts with the reference 100 ps late and lasts 64
    cycles; its first ten cycles give the fb edge count and the pump charge's sign (rows lock_count and
    lock_sign). At ss and ff the lock row takes the two-run form: a settling run of 64 cycles with the
@@ -87,7 +88,9 @@ and lock run) runs at the step under test. Under `signoff sim` the 1 ps side rea
 105-minute limit in its lock run and is stopped, so `make step-compare-finish` then runs the lock
 deck that the bench wrote, in the bench's own folder, and measures it as the bench does (the 1 ps
 lock run below was run with that target's commands). The figures are from commit f59c480
-(schematic). CPU is each ngspice process's own user and system time;
+(schematic), with the first, 6-bit ring and the loop bench of that commit, whose runs settled the
+pump's bias for 42 ns; the step-compare-finish target went with that bench. The 7-bit ring and the
+restarted runs were not compared again, and the step stays 2.5 ps. CPU is each ngspice process's own user and system time;
 the runs shared the machine with the swap record and with a CI run, so the times compare only with
 each other.
 
@@ -128,7 +131,7 @@ The loop was closed on the behavioural blocks first and then moved to transistor
 lock run only (BORET_LOCK_ONLY=1), on the corner's netlist with the blocks not yet swapped taken from
 behav/ (BORET_BEHAV), so every step finds its own band, lock point, trims and preset as the bench
 does. The steps ran side by side, one thread each, on commit f59c480 (2.5 ps step, schematic for the
-swapped blocks).
+swapped blocks), with the first, 6-bit ring; the record was not made again for the 7-bit ring.
 
 | step | block swapped in | band | lock point of the whole loop (V) | lock_cycles | final error (ps) | lock run CPU (s) |
 |---|---|---|---|---|---|---|
