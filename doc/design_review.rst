@@ -26,14 +26,16 @@ signoff/pending.
      - high
      - Blanking tail of about 0.1 ns, amplifiers that decide within 0.1 ns, a pull driven in
        proportion to the error, and hysteresis that is present only while a pull acts.
-     - Loop bench strike runs at tt (loop.strike_ratio), and the cm bench at every corner. At tt the loop's strike ratio is
-       0.096 (within the 0.25 limit and the 0.18 aim); ss and ff strike runs are not built yet.
+     - Loop bench strike runs at every corner (loop.strike_ratio), and the cm bench at every corner. The
+       loop's strike ratio is 0.111 at tt, 0.104 at ss and 0.090 at ff in the CI run of ef51425,
+       within the 0.25 limit and the 0.18 aim. Covered.
    * - R2
      - With the zero at w_c/4.5 the 100 ps step is still outside 5 ps at cycle 43.
      - high
      - Zero near w_c/3 with C1 = 20 C2, and a 64-cycle lock run.
-     - loop.lock_cycles in the lock run: 36 cycles at tt (met). The model's
-       linear settling at every corner waits for the model.
+     - loop.lock_cycles: 38 cycles at tt and 26 at ff; at ss the settling run holds a static
+       phase error of +5.7 ps and never counts as locked (lock on signoff/pending). The model's
+       linear settling from 100 ps is 23 to 29 cycles at every corner. Open at ss.
    * - R3
      - A loop deck preset from two ring points starts a few mV off lock, and the strike figures
        would measure the preset transient.
