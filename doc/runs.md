@@ -286,7 +286,7 @@ cores, with nothing else running) ended SIGNOFF FAIL: its spec stage took 5990 s
 failed on lock at ss (64 cycles), lock_sign at ff (1 cycle) and the pending row of model_step, which
 it met at every corner; every other failing row was on signoff/pending. The next commit takes lock
 and lock_sign into signoff/pending and model_step out, and changes nothing that runs; it was not
-run through CI again. CI_TOTAL
+run through CI again. The fault stage took 608 s and both faults were caught (logic_bench failed 2 checks with the neighbour comparison dropped; with C2 a decade high, pm_min_deg fell to 27.6 deg at tt and 30.2 at ff). The whole run took about 114 minutes from start to end, package installation included, over the 90-minute ceiling and under CI's 120-minute limit.
 
 The run is over the 90-minute ceiling and the 30-minute aim (signoff/pending, ci_time). The loop
 bench at every corner sets the length: its three corners ran side by side with the block benches,
