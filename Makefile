@@ -28,9 +28,11 @@ meas-test: $(BIN)/test_measure
 
 # known-answer tests of the block benches' own measurement code
 bench-test:
+	python3 benches/test_benchlib.py
 	python3 benches/ring/test_ring.py
 	python3 benches/cp/test_cp.py
 	python3 benches/comp/test_comp.py
+	python3 benches/comp/test_dynamics.py
 	python3 benches/div/test_div.py
 
 # the loop bench at the typical corner; M sets the ratio (N = 2M)

@@ -6,64 +6,73 @@
 Nbias iref iref vdd vdd pmos_slvt l=40n nfin=40 $ 0.25 uA/fin, long and weakly inverted for headroom
 Nnb nbias iref vdd vdd pmos_slvt l=40n nfin=4 $ 1 uA into the nmos bias
 Nnd nbias nbias vss vss nmos_slvt l=40n nfin=4 $ nmos bias diode, 0.25 uA/fin
-Ntail src iref vdd vdd pmos_slvt l=40n nfin=96 $ 24 uA, long so it holds at 0.1 V drop (vctrl 0.45 V)
+* The tail is a stacked pair so its current, and with it the pair's gm and the trim step, holds
+* within about 4 % from vctrl 0.20 to 0.45 V. A single 40 nm tail lost 8 % at 0.45 V, where it has 0.1 V.
+Ntail src_m iref vdd vdd pmos_slvt l=40n nfin=144 $ upper half of the stacked tail, about 23 uA
+Ntail2 src iref src_m vdd pmos_slvt l=40n nfin=288 $ lower half, wide so it takes little of the drop
 
 * input stage, one pair with split drains
-Nin_ap a_p vctrl src vdd pmos_slvt l=20n nfin=24 $ amplifier p, 24 fins for offset inside the trim range
-Nin_bp b_p vc1 src vdd pmos_slvt l=20n nfin=24 $ matches Nin_ap
-Nin_an a_n vctrl src vdd pmos_slvt l=20n nfin=24 $ amplifier n, as amplifier p
-Nin_bn b_n vc1 src vdd pmos_slvt l=20n nfin=24 $ matches Nin_an
+Nin_ap a_p vctrl src vdd pmos_slvt l=20n nfin=36 $ amplifier p, 36 fins for offset inside the trim range and a lower Vsg
+Nin_bp b_p vc1 src vdd pmos_slvt l=20n nfin=36 $ matches Nin_ap
+Nin_an a_n vctrl src vdd pmos_slvt l=20n nfin=36 $ amplifier n, as amplifier p
+Nin_bn b_n vc1 src vdd pmos_slvt l=20n nfin=36 $ matches Nin_an
 
 * loads of amplifier p
-* The loads are kept low so the input pair stays out of triode at vctrl = 0.15 V and ss, where
-* 23 kohm cost half the first-stage gain, a weak pull and a threshold nearly 4 mV above the trimmed one.
-Rload_ap a_p vss {19.5k*rscale}
-Rload_bp b_p vss {19.5k*rscale}
+* The loads keep the drains near 0.18 V at ss, so the input pair keeps 0.1 V across it at
+* vctrl = 0.20 V. With 19.5 kohm it neared triode there and the threshold rose 1.5 mV at ss.
+Rload_ap a_p vss {15k*rscale}
+Rload_bp b_p vss {15k*rscale}
 
 * offset trim p, binary weighted from the code lines
-* The code lines drive these resistors directly and source or sink up to 5 uA each. Rhys lowers
-* the threshold by 3 codes while the pull acts, and fire is low during the trim search.
-Rtp0 tp0 a_p {3.55meg*rscale}
-Rtp1 tp1 a_p {1.775meg*rscale}
-Rtp2 tp2 a_p {887.5k*rscale}
-Rtp3 tp3 a_p {443.75k*rscale}
-Rtp4 tp4 a_p {221.88k*rscale}
-Rtp5 tp5 a_p {110.94k*rscale}
-Rbal_up_p vdd b_p {102k*rscale}
-Rbal_dn_p b_p vss {126.79k*rscale}
+* The code lines drive these resistors directly, so a step is vdd / 4 Mohm over the pair's gm. The
+* bias is a beta multiplier with the same resistors, which holds the step near 0.9 mV at every
+* corner. Each balance side has the same total conductance as the trim ladder, so the drains
+* move together and the trip code stays put over the window. Rhys lowers the threshold while
+* the pull acts, and fire is low during the trim search.
+Rtp0 tp0 a_p {4meg*rscale}
+Rtp1 tp1 a_p {2meg*rscale}
+Rtp2 tp2 a_p {1meg*rscale}
+Rtp3 tp3 a_p {500k*rscale}
+Rtp4 tp4 a_p {250k*rscale}
+Rtp5 tp5 a_p {125k*rscale}
+Rbal_up_p vdd b_p {155.4k*rscale}
+Rbal_dn_p b_p vss {116.6k*rscale}
 Rhys_p fire_p b_p {1.1833meg*rscale}
 
 * loads of amplifier n
-Rload_an a_n vss {19.5k*rscale}
-Rload_bn b_n vss {19.5k*rscale}
+Rload_an a_n vss {15k*rscale}
+Rload_bn b_n vss {15k*rscale}
 
 * offset trim n
-Rtn0 tn0 b_n {3.55meg*rscale}
-Rtn1 tn1 b_n {1.775meg*rscale}
-Rtn2 tn2 b_n {887.5k*rscale}
-Rtn3 tn3 b_n {443.75k*rscale}
-Rtn4 tn4 b_n {221.88k*rscale}
-Rtn5 tn5 b_n {110.94k*rscale}
-Rbal_up_n vdd a_n {102k*rscale}
-Rbal_dn_n a_n vss {126.79k*rscale}
+Rtn0 tn0 b_n {4meg*rscale}
+Rtn1 tn1 b_n {2meg*rscale}
+Rtn2 tn2 b_n {1meg*rscale}
+Rtn3 tn3 b_n {500k*rscale}
+Rtn4 tn4 b_n {250k*rscale}
+Rtn5 tn5 b_n {125k*rscale}
+Rbal_up_n vdd a_n {155.4k*rscale}
+Rbal_dn_n a_n vss {116.6k*rscale}
 Rhys_n fire_n a_n {1.1833meg*rscale}
 
 * second stage p
-Ns2t_p s2p iref vdd vdd pmos_slvt l=40n nfin=64 $ 16 uA for a 0.1 ns release
-Ns2a_p o2p a_p s2p vdd pmos_slvt l=20n nfin=12 $ 12 fins, its offset is divided only by a first stage gain of 3
-Ns2b_p k_p b_p s2p vdd pmos_slvt l=20n nfin=12 $ matches Ns2a_p
-Nk_p k_p k_p vss vss nmos_slvt l=20n nfin=12 $ mirror load, sized with the pair for matching
-No_p o2p k_p vss vss nmos_slvt l=20n nfin=12 $ matches Nk_p
+* The rvt mirror rests o2p near the decision inverter's switching point, so the second stage
+* trips close to balance. With slvt loads it needed 13 to 20 mV from the first stage, and that
+* offset, divided by a first-stage gain that falls at both ends of the window, bowed the threshold.
+Ns2t_p s2p iref vdd vdd pmos_slvt l=40n nfin=160 $ 40 uA, the release runs on a 2 mV overdrive
+Ns2a_p o2p a_p s2p vdd pmos_rvt l=20n nfin=12 $ rvt lifts s2p and keeps the pair out of triode with o2p near 0.3 V
+Ns2b_p k_p b_p s2p vdd pmos_rvt l=20n nfin=12 $ matches Ns2a_p
+Nk_p k_p k_p vss vss nmos_rvt l=20n nfin=12 $ mirror load, rvt puts k_p near 0.3 V
+No_p o2p k_p vss vss nmos_rvt l=20n nfin=12 $ matches Nk_p
 
 * second stage n
-Ns2t_n s2n iref vdd vdd pmos_slvt l=40n nfin=64 $ 16 uA for a 0.1 ns release
-Ns2a_n o2n b_n s2n vdd pmos_slvt l=20n nfin=12 $ as amplifier p
-Ns2b_n k_n a_n s2n vdd pmos_slvt l=20n nfin=12 $ matches Ns2a_n
-Nk_n k_n k_n vss vss nmos_slvt l=20n nfin=12 $ mirror load
-No_n o2n k_n vss vss nmos_slvt l=20n nfin=12 $ matches Nk_n
+Ns2t_n s2n iref vdd vdd pmos_slvt l=40n nfin=160 $ as amplifier p
+Ns2a_n o2n b_n s2n vdd pmos_rvt l=20n nfin=12 $ as amplifier p
+Ns2b_n k_n a_n s2n vdd pmos_rvt l=20n nfin=12 $ matches Ns2a_n
+Nk_n k_n k_n vss vss nmos_rvt l=20n nfin=12 $ mirror load
+No_n o2n k_n vss vss nmos_rvt l=20n nfin=12 $ matches Nk_n
 
 * decision buffers
-Ni1p_n trip_pb o2p vss vss nmos_slvt l=20n nfin=2 $ switching point near 0.3 V, o2p swings 0.1 to 0.43 V
+Ni1p_n trip_pb o2p vss vss nmos_slvt l=20n nfin=2 $ switching point near 0.3 V, where the mirror rests
 Ni1p_p trip_pb o2p vdd vdd pmos_lvt l=20n nfin=2 $ lvt against slvt for that switching point
 Ni2p_n trip_p trip_pb vss vss nmos_lvt l=20n nfin=2 $ drives the port
 Ni2p_p trip_p trip_pb vdd vdd pmos_lvt l=20n nfin=2 $ drives the port
@@ -112,7 +121,7 @@ Npa_p gp a_p gt_p vdd pmos_slvt l=20n nfin=4 $ output side, a_p falls as vctrl r
 Npb_p c1 b_p gt_p vdd pmos_slvt l=20n nfin=4 $ matches Npa_p
 Nmc_d c1 c1 vss vss nmos_slvt l=40n nfin=4 $ mirror, long against DIBL
 Nmc_o gp c1 vss vss nmos_slvt l=40n nfin=4 $ gp takes the difference
-Ndz_p gp nbias vss vss nmos_slvt l=40n nfin=5 $ 1.25 uA sets the pull's zero, 0.75 uA ran 3 mV past zero at ss
+Ndz_p gp nbias vss vss nmos_slvt l=40n nfin=2 $ 0.5 uA puts the pull's zero about 4 mV above release, 1 uA left 2.2 mV on C2
 Ngp gp gp vss vss nmos_slvt l=20n nfin=1 $ diode into the pull
 Npull_p vctrl gp sp vss nmos_slvt l=20n nfin=32 $ about 50 uA at 50 mV error at ss and vctrl 0.20 V
 Nsw_p sp fire_p vss vss nmos_rvt l=20n nfin=22 $ source switch, rvt against the off leak into vctrl at 125 C
@@ -123,7 +132,7 @@ Npa_n dn1 b_n gt_n vdd pmos_slvt l=20n nfin=4 $ output side, b_n falls as vctrl 
 Npb_n d2 a_n gt_n vdd pmos_slvt l=20n nfin=4 $ matches Npa_n
 Nmd_d d2 d2 vss vss nmos_slvt l=40n nfin=4 $ mirror, long against DIBL
 Nmd_o dn1 d2 vss vss nmos_slvt l=40n nfin=4 $ dn1 takes the difference
-Ndz_n dn1 nbias vss vss nmos_slvt l=40n nfin=5 $ as Ndz_p
+Ndz_n dn1 nbias vss vss nmos_slvt l=40n nfin=2 $ as Ndz_p
 Ndn1 dn1 dn1 vss vss nmos_slvt l=20n nfin=1 $ diode
 Ndn2 gn dn1 vss vss nmos_slvt l=20n nfin=3 $ 1:3 into the pmos diode
 Ngn gn gn vdd vdd pmos_slvt l=20n nfin=1 $ diode into the pull
@@ -156,6 +165,7 @@ Cw_fire_p fire_p vss {0.15f*wscale}
 Cw_fire_n fire_n vss {0.15f*wscale}
 Cw_nbias nbias vss {0.15f*wscale}
 Cw_src src vss {0.15f*wscale}
+Cw_src_m src_m vss {0.15f*wscale}
 Cw_a_p a_p vss {0.15f*wscale}
 Cw_b_p b_p vss {0.15f*wscale}
 Cw_a_n a_n vss {0.15f*wscale}

@@ -20,12 +20,14 @@ Nfn3 fmid farm vss vss nmos_lvt l=20n nfin=3 $ in series with Nfn2
 Nfkeep fset dn vdd vdd pmos_lvt l=40n nfin=1 $ weak keeper, fset floats between edges
 
 * output drivers
-* upb rises fast and dn falls slowly so that both pump currents stop together, which keeps the
-* net charge at zero phase error near zero.
-Nupp up rset vdd vdd pmos_lvt l=20n nfin=4 $ drives pump switch, blanking gate and 1 fF
+* The up path has one inverter more than dn. Nupp and Nubn start the up current early enough
+* against the 32-fin pump switches that the net charge at zero phase error is near zero at tt.
+* The skew is a delay, so it grows at ss and shrinks at ff, leaving net up at ss and net dn at ff
+* of 2 to 3 ps.
+Nupp up rset vdd vdd pmos_lvt l=20n nfin=6 $ fast rise into the 32-fin dump switch starts the up current
 Nupn up rset vss vss nmos_lvt l=20n nfin=3 $ matched fall
 Nubp upb up vdd vdd pmos_lvt l=20n nfin=5 $ fast rise ends the up current with the dn current
-Nubn upb up vss vss nmos_lvt l=20n nfin=2 $ matched fall
+Nubn upb up vss vss nmos_lvt l=20n nfin=8 $ fast fall into the 32-fin pump switch, with Nupp sets the up start
 Ndnp dn fset vdd vdd pmos_lvt l=20n nfin=5 $ drives pump switch, blanking gate and 1 fF
 Ndnn dn fset vss vss nmos_lvt l=20n nfin=2 $ slow fall waits for upb
 Ndbp dnb dn vdd vdd pmos_lvt l=20n nfin=3 $ pump switch and reset gate

@@ -138,8 +138,10 @@ signoff/pending.
      - A strike-free restart within 0.05 ps of the twin (row restart_match), and CI's time with a
        budget table in doc/runs.md. The strike runs restart from a head run's node voltages 1 ns
        before the reference edge of cycle 9, and every run starts from a 3 ns whole-loop start run
-       on a bias settled in its own 200 ns deck. Open: the restart matches the twin within 0.16 to
-       0.41 ps, not 0.05 ps (signoff/pending).
+       on a bias settled in its own 200 ns deck. Open: at the 2.5 ps step the restart matches the
+       twin within 0.09 to 0.64 ps, not 0.05 ps; at a 1 ps step it matches within 0.005 ps, and the
+       same continuous run at 2.4 and 2.5 ps differs by 0.55 ps, so the row needs a step that the CI
+       budget cannot carry (doc/runs.md, Time step; signoff/pending).
    * - R13
      - At ss the up source and its switch have 0.215 V at vctrl = 0.45 V, and the pump is about
        16 % low there.
@@ -191,14 +193,17 @@ signoff/pending.
        corner, the comp bench's transient trim from a discharged filter, and the cp bench's
        vref_settle row (66 ns at ss and 0.45 V with a buffered vref and wider cal switches). The
        logic and comp benches check that vctrl has settled, not vctrl - vc1, because the model
-       charges both with one time constant. The loop bench still trims from operating points
-       (trim_op on signoff/pending). Covered.
+       charges both with one time constant. The loop bench trims from operating points, and a
+       trial whose point does not converge runs again with vctrl = vc1 moved by 20 uV
+       (doc/failures.md, the loop). Covered.
    * - R19
      - The window's floor leaves out the static phase offset from pump mismatch over the reset
        pulse and leakage into vctrl.
      - medium
      - W less the static offset at least 5 times the rms phase error.
-     - The model's 100 000-cycle check with the offset included. Not built (next step).
+     - The model's 100 000-cycle check with the offset included. Not built (next step). The cp
+       bench now measures the static offset itself (row static_phase): 0.17 ps at tt, 2.8 ps at ss
+       and 2.7 ps at ff over vctrl = 0.275 to 0.375 V, outside CI.
    * - R20
      - The CI budget of the first plan misadds, and restarts and a larger step alone cannot bring
        the transistor strike runs at three corners and the stretch condition under 60 minutes.
@@ -206,6 +211,8 @@ signoff/pending.
      - Lock rows at ss and ff in the two-run form (lock_count, lock_sign), every run budgeted
        from the cycles its rows need, and a CI ceiling of 90 minutes on 8 cores.
      - The budget table with every CI run (doc/runs.md). The two-run form runs at ss and ff:
-       a 64-cycle settling run with the ring, dividers and output path behavioural and the ring
-       fitted at the corner, and ten transistor cycles started 20 ps off lock for the count and
-       sign rows.
+       a 64-cycle settling run with the ring and dividers behavioural in the phase domain (the ring
+       fitted at the corner, fb squared up with the divider's edges) and the output path
+       behavioural, and ten transistor cycles started 20 ps off lock for the count and sign rows.
+       The phase-domain settling run costs about 550 to 650 CPU s against about 2000 for the
+       fitted ring that drew every ring edge.

@@ -19,6 +19,9 @@ constexpr double step_strike = 2e-12;
 // The cal switches and the bias ladder pull vctrl and vc1 to vref within about 100 ns
 constexpr double cal_tau = 20e-9;
 
+// Step response of two equal lags, (1 + x) exp(-x), falls to 1/e at x = 2.146
+constexpr double two_pole_1e = 2.1461932206205825;
+
 // Ring phase integral: Gauss-Legendre, 4 points on pieces of at most this much vctrl or time
 constexpr double piece_volts = 0.5e-3;
 constexpr double piece_time = 100e-12;
@@ -32,6 +35,25 @@ double vref_of(int vsel)
 }
 
 }  // namespace
+
+void lag_advance(std::array<double, 2>& stages, double tau, double dt, double start, double end)
+{
+    if (tau <= 0) {
+        stages = {end, end};
+        return;
+    }
+    double slope = dt > 0 ? (end - start) / dt : 0.0;
+    double decay = std::exp(-dt / tau);
+    double first = stages[0] - start + slope * tau;
+    double second = stages[1] - start + 2 * slope * tau;
+    stages[1] = end - 2 * slope * tau + (second + first * dt / tau) * decay;
+    stages[0] = end - slope * tau + first * decay;
+}
+
+double two_pole_tau(double time)
+{
+    return time / two_pole_1e;
+}
 
 Loop::Loop(const Params& params, std::unique_ptr<Logic> logic) : p(params), control(std::move(logic))
 {
@@ -61,6 +83,10 @@ void Loop::set_filter(double vctrl, double vc1)
 {
     v2 = vctrl;
     v1 = vc1;
+    double settled_p = p.pull_static(0, vctrl - vc1);
+    double settled_n = p.pull_static(1, vctrl - vc1);
+    gate_p = {settled_p, settled_p};
+    gate_n = {settled_n, settled_n};
 }
 
 void Loop::set_reference(double first_edge)
@@ -151,7 +177,7 @@ void Loop::schedule(double time, Kind kind, long tag, double value)
 
 // Filter
 
-double Loop::current_at(double vctrl, double vc1) const
+double Loop::current_at(double vctrl, const Lag& lag_p, const Lag& lag_n) const
 {
     double total = 0.0;
     if (up && dn)
@@ -162,11 +188,22 @@ double Loop::current_at(double vctrl, double vc1) const
         total = -p.cp_dn(vctrl);
     else
         total = p.cp_off(vctrl);
-    if (pull_p_on)
-        total -= p.pull_p(vctrl - vc1);
-    if (pull_n_on)
-        total += p.pull_n(vc1 - vctrl);
+    if (switched[0])
+        total -= lag_p[1];
+    if (switched[1])
+        total += lag_n[1];
     return total;
+}
+
+// The pulls' gates follow vctrl - vc1 through the first stage and the pull mirror whether or not
+// the switches are on, so a pull keeps drawing current for tens of ps after the difference has
+// fallen. We take each pull's current as its static table through two equal first-order lags,
+// which matches the slow start of the comp block's step response. pull_tau is that response's
+// 1/e time.
+void Loop::gate_advance(double dt, double from, double to, Lag& lag_p, Lag& lag_n) const
+{
+    lag_advance(lag_p, two_pole_tau(p.pull_tau[0]), dt, p.pull_static(0, from), p.pull_static(0, to));
+    lag_advance(lag_n, two_pole_tau(p.pull_tau[1]), dt, p.pull_static(1, from), p.pull_static(1, to));
 }
 
 // Moves vctrl and vc1 by dt from time t0 under a held current plus the strike pulses. The
@@ -234,7 +271,7 @@ double Loop::segment_cap() const
     double cap = step_quiet;
     if (up || dn)
         cap = step_pump;
-    if (pull_p_on || pull_n_on)
+    if (pull_p_on || pull_n_on || switched[0] || switched[1])
         cap = step_pull;
     for (const Pulse& pulse : pulses)
         if (now - pulse.start < 10 * pulse.fall)
@@ -250,10 +287,12 @@ void Loop::advance(double until)
     double dt = std::min(until - now, segment_cap());
     bool final_segment = dt >= until - now;
 
-    double i0 = current_at(v2, v1);
+    double i0 = current_at(v2, gate_p, gate_n);
     double m2 = v2, m1 = v1;
     filter_advance(0.5 * dt, i0, now, m2, m1);
-    double held = current_at(m2, m1);
+    Lag lag_p = gate_p, lag_n = gate_n;
+    gate_advance(0.5 * dt, v2 - v1, m2 - m1, lag_p, lag_n);
+    double held = current_at(m2, lag_p, lag_n);
 
     double end = dt;
     enum { none, ring, positive, negative } cause = none;
@@ -320,7 +359,9 @@ void Loop::advance(double until)
         ring_phase = next_target;
     else if (running)
         ring_phase += end == dt ? swept : ring_integral(now, end, held, v2, v1, current.band);
+    double start_difference = v2 - v1;
     filter_advance(end, held, now, v2, v1);
+    gate_advance(end, start_difference, v2 - v1, gate_p, gate_n);
     now = (final_segment && end == dt) ? until : now + end;
     pulses.erase(std::remove_if(pulses.begin(), pulses.end(),
                                 [this](const Pulse& pulse) { return now - pulse.start > 40 * pulse.fall; }),
@@ -328,6 +369,9 @@ void Loop::advance(double until)
 
     if (!(v2 >= 0.0 && v2 <= p.vdd()) || !std::isfinite(v1))
         throw ModelError("vctrl at " + std::to_string(v2) + " V left 0 V to vdd at t = " + std::to_string(now));
+    if ((switched[0] && v2 - v1 > p.pull_p.x.back()) || (switched[1] && v1 - v2 > p.pull_n.x.back()))
+        throw ModelError("pull on at vctrl - vc1 = " + std::to_string(v2 - v1) + " V, past its table, at t = " +
+                         std::to_string(now));
 
     if (cause == ring) {
         if (fb_high) {
@@ -368,6 +412,19 @@ void Loop::amplifier_input(bool positive, bool condition)
                  generation, condition ? 1.0 : 0.0);
 }
 
+// The pull's current follows its fire line by the switch's own delay. The switch gates rise more
+// slowly than they fall (fire p drives its switch through the NOR's series pull-up), so each edge
+// has its own delay.
+void Loop::set_switch(int side, bool on)
+{
+    ++switch_generation[side];
+    double delay = on ? p.switch_on[side] : p.switch_off[side];
+    if (delay <= 0)
+        switched[side] = on;
+    else
+        schedule(now + delay, Kind::pull_switch, side * 2 + (on ? 1 : 0), double(switch_generation[side]));
+}
+
 // The pulls act while their amplifier has tripped, the pump is quiet and its tail has passed,
 // and arm and inwin are both high.
 void Loop::recompute_compensator()
@@ -392,6 +449,10 @@ void Loop::recompute_compensator()
             ++cycle_fires_n;
         }
         bool changed = new_p != pull_p_on || new_n != pull_n_on;
+        if (new_p != pull_p_on)
+            set_switch(0, new_p);
+        if (new_n != pull_n_on)
+            set_switch(1, new_n);
         pull_p_on = new_p;
         pull_n_on = new_n;
 
@@ -608,6 +669,10 @@ void Loop::handle(const Event& event)
         break;
     case Kind::tail_end:
         recompute_compensator();
+        break;
+    case Kind::pull_switch:
+        if (long(event.value) == switch_generation[event.tag / 2])
+            switched[event.tag / 2] = event.tag % 2 == 1;
         break;
     case Kind::trip_p:
     case Kind::trip_n: {

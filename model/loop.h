@@ -50,6 +50,9 @@ struct Params {
     double comp_hysteresis = 0.0;
     Table pull_p;                      // A drawn from vctrl against vctrl - vc1
     Table pull_n;                      // A pushed into vctrl against vc1 - vctrl
+    std::array<double, 2> pull_tau{};    // 1/e time of the pulls' step response, p and n (0: no lag)
+    std::array<double, 2> switch_on{};   // fire rising to half the pull current, p and n
+    std::array<double, 2> switch_off{};  // fire falling to half the pull current, p and n
     int trim_p = 0;
     int trim_n = 0;
 
@@ -70,6 +73,7 @@ struct Params {
     double gain(double vctrl, int band) const;        // Hz/V
     double threshold_p(double vc1, int code) const;   // at the trim code in use
     double threshold_n(double vc1, int code) const;
+    double pull_static(int side, double difference) const;   // A of pull p (0) or n (1), settled
     double strike_charge() const { return 0.05 * c2; }
 };
 
@@ -190,6 +194,10 @@ public:
     bool fire_n() const { return pull_n_on; }
     bool trip_p() const { return trip_p_out; }
     bool trip_n() const { return trip_n_out; }
+    double pull_gate_p() const { return gate_p[1]; }   // A that pull p carries while switched on
+    double pull_gate_n() const { return gate_n[1]; }
+    bool pull_switched_p() const { return switched[0]; }
+    bool pull_switched_n() const { return switched[1]; }
     long fires_p() const { return fire_count_p; }
     long fires_n() const { return fire_count_n; }
     long cycles() const { return cycles_closed; }
@@ -202,7 +210,7 @@ public:
 
 private:
     enum class Kind {
-        ref_rise, ref_fall, fb_rise, fb_fall, up_rise, dn_rise, pfd_reset, tail_end, trip_p, trip_n,
+        ref_rise, ref_fall, fb_rise, fb_fall, up_rise, dn_rise, pfd_reset, tail_end, trip_p, trip_n, pull_switch,
         window_set, window_check, cycle_close, action, strike, sample, logic_input
     };
 
@@ -226,12 +234,15 @@ private:
     };
 
     // segments and closed forms
-    double current_at(double vctrl, double vc1) const;
+    using Lag = std::array<double, 2>;   // pull current through the first and second lag, A
+    double current_at(double vctrl, const Lag& lag_p, const Lag& lag_n) const;
+    void gate_advance(double dt, double from, double to, Lag& lag_p, Lag& lag_n) const;
     void filter_advance(double dt, double current, double t0, double& vctrl, double& vc1) const;
     double ring_integral(double t0, double dt, double current, double vctrl, double vc1, int band) const;
     void advance(double until);
     double segment_cap() const;
     void recompute_compensator();
+    void set_switch(int side, bool on);
     void apply_codes(const Codes& codes);
     void drive_logic();
     void schedule(double time, Kind kind, long tag = 0, double value = 0.0);
@@ -288,6 +299,10 @@ private:
     long trip_n_generation = 0;
     bool pull_p_on = false;
     bool pull_n_on = false;
+    Lag gate_p{};
+    Lag gate_n{};
+    std::array<bool, 2> switched{};           // pull switches, p and n, following fire by their own delays
+    std::array<long, 2> switch_generation{};
     long fire_count_p = 0;
     long fire_count_n = 0;
     int cycle_fires_p = 0;
@@ -336,6 +351,14 @@ struct LinearLoop {
     // Reference cycles before |t(fb) - t(ref)| stays under tol, from an initial error
     int settling_cycles(double initial, double tol, int limit = 400) const;
 };
+
+// Two equal first-order lags in cascade, tau each, advanced by dt while their input moves linearly
+// from start to end; stages holds the first and the second lag's output. With tau = 0 both follow
+// the input.
+void lag_advance(std::array<double, 2>& stages, double tau, double dt, double start, double end);
+
+// Time constant of each of two equal lags whose step response falls to 1/e at time
+double two_pole_tau(double time);
 
 // vctrl where the band runs at 2M times the reference, or a negative number if the band
 // does not reach it inside [low, high]

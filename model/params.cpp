@@ -93,6 +93,16 @@ double Params::threshold_n(double vc1, int code) const
     return trimmed + (code - trim_n) * trimmed / 5.5;
 }
 
+// The NMOS pull (side 0) draws current from vctrl above zero difference and the PMOS pull
+// (side 1) pushes it in below. Each is cut off on its other side. Past the table's end the gate
+// still follows, and the pull stays at the end value, where its tail current has saturated it.
+double Params::pull_static(int side, double difference) const
+{
+    const Table& table = side == 0 ? pull_p : pull_n;
+    double drive = side == 0 ? difference : -difference;
+    return table(std::clamp(drive, 0.0, table.x.back()));
+}
+
 Params parse_params(std::istream& in, const std::string& origin)
 {
     std::map<std::string, std::vector<double>> found;
@@ -189,6 +199,15 @@ Params parse_params(std::istream& in, const std::string& origin)
     p.comp_hysteresis = single("comp.hysteresis");
     p.pull_p = table("comp.pull_i_p", "comp.pull_dv");
     p.pull_n = table("comp.pull_i_n", "comp.pull_dv");
+    auto pair = [&](const std::string& name, std::array<double, 2>& value) {
+        auto both = list(name, 2);
+        if (!(both[0] >= 0 && both[1] >= 0))
+            throw ModelError(origin + ": " + name + " must not be negative");
+        value = {both[0], both[1]};
+    };
+    pair("comp.pull_tau", p.pull_tau);
+    pair("comp.switch_on", p.switch_on);
+    pair("comp.switch_off", p.switch_off);
     p.trim_p = int(std::lround(single("comp.trim_p")));
     p.trim_n = int(std::lround(single("comp.trim_n")));
 

@@ -1,4 +1,5 @@
 // Known-answer tests for the loop model
+#include <array>
 #include <cmath>
 #include <fstream>
 #include <functional>
@@ -337,6 +338,136 @@ void test_compensator()
         }
 }
 
+// Pull dynamics
+
+void test_lag()
+{
+    double tau = 30 * ps;
+    double time = 70 * ps;
+
+    // steps both ways, read at the 1/e time
+    std::array<double, 2> falling = {1.0, 1.0};
+    lag_advance(falling, two_pole_tau(time), time, 0.0, 0.0);
+    check(near(falling[1], std::exp(-1.0), 1e-12), "falling step reaches 1/e at its time", show(falling[1], std::exp(-1.0)));
+    std::array<double, 2> rising = {-2.0, -2.0};
+    lag_advance(rising, two_pole_tau(time), time, 1.0, 1.0);
+    check(near(rising[1], 1.0 - 3.0 * std::exp(-1.0), 1e-12), "rising step from below",
+          show(rising[1], 1.0 - 3.0 * std::exp(-1.0)));
+
+    // first stage alone, and the second against (1 + x) exp(-x)
+    std::array<double, 2> step = {0.0, 0.0};
+    lag_advance(step, tau, 2 * tau, 1.0, 1.0);
+    check(near(step[0], 1.0 - std::exp(-2.0), 1e-12), "first lag of a step", show(step[0], 1.0 - std::exp(-2.0)));
+    check(near(step[1], 1.0 - 3.0 * std::exp(-2.0), 1e-12), "second lag of a step", show(step[1], 1.0 - 3.0 * std::exp(-2.0)));
+
+    // a ramp from rest: y = s (t - 2 tau) + s (2 tau + t) exp(-t / tau)
+    double slope = 1e9;
+    double t = 3 * tau;
+    std::array<double, 2> ramp = {0.0, 0.0};
+    lag_advance(ramp, tau, t, 0.0, slope * t);
+    double expected = slope * (t - 2 * tau) + slope * (2 * tau + t) * std::exp(-t / tau);
+    check(near(ramp[1], expected, 1e-12), "ramp through both lags", show(ramp[1], expected));
+
+    // the ramp taken in 7 pieces lands on the same value
+    std::array<double, 2> pieces = {0.0, 0.0};
+    for (int k = 0; k < 7; ++k)
+        lag_advance(pieces, tau, t / 7, slope * t * k / 7, slope * t * (k + 1) / 7);
+    check(near(pieces[1], expected, 1e-12), "ramp in pieces", show(pieces[1], expected));
+
+    std::array<double, 2> none = {0.5, 0.5};
+    lag_advance(none, 0.0, 1 * ps, 0.2, 0.3);
+    check(none[0] == 0.3 && none[1] == 0.3, "no lag follows the input");
+}
+
+void test_pull_static()
+{
+    Params p = typed();
+    for (double& y : p.pull_n.y)
+        y *= 0.5;
+    check(near(p.pull_static(0, 0.025), 30e-6, 1e-12), "pull p above zero", show(p.pull_static(0, 0.025), 30e-6));
+    check(near(p.pull_static(1, -0.025), 15e-6, 1e-12), "pull n below zero", show(p.pull_static(1, -0.025), 15e-6));
+    check(p.pull_static(0, -0.02) == p.pull_p(0.0), "pull p cut off below zero");
+    check(p.pull_static(1, 0.02) == p.pull_n(0.0), "pull n cut off above zero");
+    check(p.pull_static(0, 0.2) == p.pull_p(0.1) && p.pull_static(1, -0.2) == p.pull_n(0.1), "pulls saturate past the table");
+
+    // a filter placed across R1 starts with the pulls' gates settled, and they follow it down
+    Loop loop(p);
+    loop.set_codes(quiet_codes());
+    loop.set_filter(0.33, 0.30);
+    check(near(loop.pull_gate_p(), 36e-6, 1e-12) && loop.pull_gate_n() == p.pull_n(0.0), "pull gates start settled",
+          show(loop.pull_gate_p(), 36e-6));
+
+    // the difference relaxes as exp(-t / T), which two lags of tau pass as x / (1 - tau / T)^2
+    loop.set_max_step(5 * ps);
+    loop.run_until(1 * ns);
+    double relax = p.r1 * p.c1 * p.c2 / (p.c1 + p.c2);
+    double tau = two_pole_tau(p.pull_tau[0]);
+    double difference = loop.vctrl() - loop.vc1();
+    double expected = 1.2e-3 * difference / ((1 - tau / relax) * (1 - tau / relax));
+    check(difference > 0.02 && near(loop.pull_gate_p(), expected, 1e-3 * expected), "pull gate lags a falling difference",
+          show(loop.pull_gate_p(), expected));
+}
+
+// Times at which fire and the pull current's switch change, scanned in 0.25 ps steps around a strike
+struct SwitchTimes {
+    double fire_on = -1, fire_off = -1, switch_on = -1, switch_off = -1;
+};
+
+SwitchTimes switch_times(const Params& p, int sign)
+{
+    int band = lock_band(p, 16);
+    Loop loop(p);
+    Codes codes;
+    codes.band = band;
+    codes.m = 16;
+    codes.arm = true;
+    codes.tp = p.trim_p;
+    codes.tn = p.trim_n;
+    loop.set_codes(codes);
+    double v = lock_vctrl(p, band, 16, 0.0, 0.7);
+    loop.set_filter(v, v);
+    loop.set_window(true);
+    loop.set_first_fb(2 * ns);
+    loop.set_reference(2 * ns);
+    double strike = 2 * ns + 10 * 4 * ns;
+    loop.add_strike(Strike{strike, sign});
+    SwitchTimes times;
+    bool fire = false, on = false;
+    for (double t = strike; t < strike + 2 * ns; t += 0.25 * ps)
+        loop.at(t, [&, sign](Loop& l) {
+            bool fire_now = sign > 0 ? l.fire_p() : l.fire_n();
+            bool on_now = sign > 0 ? l.pull_switched_p() : l.pull_switched_n();
+            if (fire_now != fire)
+                (fire_now ? times.fire_on : times.fire_off) = l.time();
+            if (on_now != on)
+                (on_now ? times.switch_on : times.switch_off) = l.time();
+            fire = fire_now;
+            on = on_now;
+        });
+    loop.run_until(strike + 2 * ns);
+    return times;
+}
+
+void test_pull_switch()
+{
+    Params p = typed();
+    p.switch_on = {40 * ps, 15 * ps};
+    p.switch_off = {3 * ps, 11 * ps};
+    for (int sign : {+1, -1}) {
+        SwitchTimes times = switch_times(p, sign);
+        int side = sign > 0 ? 0 : 1;
+        std::string name = sign > 0 ? "pull p" : "pull n";
+        bool seen = times.fire_on > 0 && times.fire_off > 0 && times.switch_on > 0 && times.switch_off > 0;
+        check(seen, name + " fires and releases within 2 ns of the strike");
+        if (!seen)
+            continue;
+        check(near(times.switch_on - times.fire_on, p.switch_on[side], 0.3 * ps), name + " switches on after fire",
+              show(times.switch_on - times.fire_on, p.switch_on[side]));
+        check(near(times.switch_off - times.fire_off, p.switch_off[side], 0.3 * ps), name + " switches off after fire",
+              show(times.switch_off - times.fire_off, p.switch_off[side]));
+    }
+}
+
 // Parameters and tables
 
 void test_params()
@@ -362,6 +493,20 @@ void test_params()
     check(variant("cp.i_off = ", "cp.i_off = 0 "), "table of the wrong length fails");
     check(variant("lpf.r1 = 13400", "lpf.r1 = 13400\nlpf.r1 = 13400"), "repeated name fails");
     check(variant("comp.thr_n = -0.0053 -0.0053", "comp.thr_n = 0.0053 -0.0053"), "threshold of the wrong sign fails");
+    check(variant("comp.pull_tau = 7e-11 6.5e-11", "comp.pull_tau = 7e-11"), "one pull lag fails");
+    check(variant("comp.switch_on = 4.5e-11 1.5e-11", "comp.switch_on = -4.5e-11 1.5e-11"), "negative switch delay fails");
+
+    Params read = typed();
+    check(read.pull_tau[0] == 7e-11 && read.pull_tau[1] == 6.5e-11 && read.switch_on[0] == 4.5e-11 &&
+              read.switch_off[1] == 1.1e-11,
+          "pull dynamics read in p, n order");
+    for (const char* name : {"comp.pull_tau", "comp.switch_on", "comp.switch_off"}) {
+        std::string without = text;
+        auto at = without.find(name);
+        without.erase(at, without.find('\n', at) - at + 1);
+        std::istringstream in(without);
+        check(throws([&] { parse_params(in, "without"); }), std::string("missing ") + name + " fails");
+    }
 }
 
 void test_table_range()
@@ -429,6 +574,8 @@ int main(int argc, char** argv)
         {"ring_frequency", test_ring_frequency}, {"ring_integration", test_ring_integration},
         {"step_accuracy", test_step_accuracy}, {"pfd_charge", test_pfd_charge},
         {"strike_charge", test_strike_charge}, {"compensator", test_compensator},
+        {"lag", test_lag},                     {"pull_static", test_pull_static},
+        {"pull_switch", test_pull_switch},
         {"params", test_params},               {"table_range", test_table_range},
         {"lock", test_lock},
     };

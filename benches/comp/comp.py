@@ -8,6 +8,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from benchlib import BenchError, crossings, first_crossing, need, read_wave, run, value_at, values  # noqa: E402
+import dynamics  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 
 # sequencer timing
@@ -41,76 +46,7 @@ TRIM_LEAD = 0.5e-9
 CODES_AT = 0.3e-9
 
 
-class BenchError(Exception):
-    pass
-
-
 # waveform measurements
-
-def read_wave(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
-    if len(names) < 2:
-        raise BenchError(f"no vector names in {path}")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(names):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, {len(names)} names")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unreadable line") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    if len(columns[names[0]]) < 2:
-        raise BenchError(f"{path} holds fewer than two points")
-    return columns
-
-
-def crossings(times, values, level, direction, start, stop):
-    """Times where values cross level in the given direction (+1 rising, -1 falling) within
-    [start, stop], linearly interpolated."""
-    found = []
-    for i in range(1, len(times)):
-        t0, t1 = times[i - 1], times[i]
-        if t1 < start or t0 > stop:
-            continue
-        v0, v1 = values[i - 1] - level, values[i] - level
-        if (direction > 0 and v0 < 0 <= v1) or (direction < 0 and v0 > 0 >= v1):
-            t = t0 + (t1 - t0) * v0 / (v0 - v1)
-            if start <= t <= stop:
-                found.append(t)
-    return found
-
-
-def first_crossing(times, values, level, direction, start, stop, what):
-    found = crossings(times, values, level, direction, start, stop)
-    if not found:
-        raise BenchError(f"no {'rising' if direction > 0 else 'falling'} crossing of {level:.4g} "
-                         f"for {what} between {start:.4g} and {stop:.4g} s")
-    return found[0]
-
-
-def value_at(times, values, t):
-    """Linear interpolation of values at time t, which must lie inside the record."""
-    if not times[0] <= t <= times[-1]:
-        raise BenchError(f"time {t:.4g} s is outside the record")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= t:
-            low = middle
-        else:
-            high = middle
-    t0, t1 = times[low], times[high]
-    if t1 == t0:
-        return values[high]
-    return values[low] + (values[high] - values[low]) * (t - t0) / (t1 - t0)
-
 
 # stimulus
 
@@ -242,16 +178,6 @@ def pull_time(window, dv):
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                     r"unable to open|undefined parameter|too (few|many) parameters|no such vector", re.I | re.M)
-
-
-def values(text):
-    found = {}
-    for name, number in re.findall(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M | re.I):
-        try:
-            found[name.lower()] = float(number)
-        except ValueError:
-            pass
-    return found
 
 
 def pwl(points):
@@ -458,7 +384,7 @@ def model_parameters(work, header, netlist, vdd, jobs):
     # The filter's settling before the trim is checked by the comp bench itself, so the model's trim
     # starts from a settled filter and saves that run (about 150 CPU seconds).
     found = characterise(Path(work), header, netlist, vdd, settle=False)
-    return {
+    parameters = {
         "comp.thr_p": [found[f"thr_p_{vc1}"] for vc1 in THRESHOLD_VC1],
         "comp.thr_n": [found[f"thr_n_{vc1}"] for vc1 in THRESHOLD_VC1],
         "comp.delay_on": max(found["delay_on_p"], found["delay_on_n"]),
@@ -471,13 +397,9 @@ def model_parameters(work, header, netlist, vdd, jobs):
         "comp.trim_p": float(found["trim_p"]),
         "comp.trim_n": float(found["trim_n"]),
     }
-
-
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
+    codes = {"tp": found["trim_p"], "tn": found["trim_n"]}
+    parameters.update(dynamics.pull_dynamics(Path(work), header, netlist, vdd, codes))
+    return parameters
 
 
 def main():
@@ -508,8 +430,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"comp bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "comp bench")

@@ -9,6 +9,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benchlib import BenchError, need, read_state, run, value_at  # noqa: E402
+
 DECKS = Path(__file__).resolve().parent
 
 WINDOW = (0.20, 0.45)
@@ -26,6 +29,17 @@ T_CAL = 256e-9               # the sequencer waits 64 reference cycles for the b
 SETTLE_SPAN = 400e-9
 SETTLE_TOL = 1e-3
 SPLIT_TOL = 0.5e-3
+
+PERIOD = 4e-9
+HOLD_POINTS = (0.275, 0.325, 0.375)   # the lock points lie within a band step of 0.325 V
+OFFSETS = (-6e-12, 12e-12)           # fb after ref at the sources, the fb driver being 3 to 5 ps faster
+SEGMENT_CYCLES = 3                    # the first cycle of a segment is left out
+FIRST_EDGE = 0.6e-9
+HOLD_SETTLE = 200e-9                  # bias, pump and compensator from zero before the clocks start
+HELD_NODES = {"vdd", "vdd_bench", "ref_src", "fb_src", "vctrl", "vc1"} | \
+    {f"{bus}{bit}" for bus in ("tp", "tn") for bit in range(6)}
+BEFORE_EDGE = 0.5e-9                  # a cycle's charge is taken from 0.5 ns before its ref edge
+CYCLE_AGREEMENT = 0.01e-15            # cycles of one segment must agree within 0.25 ps of pump current
 VSEL = {"0.20": (0, 0), "0.325": (1, 0), "0.45": (0, 1)}
 
 # up and dn drive levels: a low input turns the switch on through its driver
@@ -33,10 +47,6 @@ STATES = {"off": (1, 1), "up": (0, 1), "dn": (1, 0), "both": (0, 0)}
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                     r"unable to open|undefined parameter|too (few|many) parameters|failed!", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
 
 
 # measurement routines
@@ -68,30 +78,13 @@ def columns(path):
     return times, values
 
 
-def sample(times, values, at):
-    """Linear interpolation of a waveform at one time inside its span."""
-    if not times or at < times[0] or at > times[-1]:
-        raise BenchError(f"time {at:.4g} outside the waveform")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= at:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    if span <= 0:
-        return values[low]
-    return values[low] + (values[high] - values[low]) * (at - times[low]) / span
-
-
 def average(times, values, start, stop):
     """Mean of a waveform over [start, stop] by the trapezoidal rule, which also removes the
     point-to-point ringing that trap integration leaves in a source current."""
     if stop <= start:
         raise BenchError("empty averaging interval")
     edges = [start] + [time for time in times if start < time < stop] + [stop]
-    points = [sample(times, values, time) for time in edges]
+    points = [value_at(times, values, time) for time in edges]
     area = sum((edges[i + 1] - edges[i]) * (points[i + 1] + points[i]) / 2 for i in range(len(edges) - 1))
     return area / (stop - start)
 
@@ -129,6 +122,53 @@ def settle_time(times, values, start, tolerance, final=None):
     if last_outside >= times[-1]:
         raise BenchError("the waveform has not settled by the end of the run")
     return last_outside - start
+
+
+def rising_edges(times, values, level):
+    """Times where the waveform crosses level upwards, interpolated."""
+    edges = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before < level <= after:
+            edges.append(times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before))
+    return edges
+
+
+def cycle_charges(times, ref, fb, current, level, period=PERIOD, before=BEFORE_EDGE):
+    """(ref edge, fb - ref, net charge) for each ref edge with a fb edge within half a period and
+    a whole period of current from 'before' ahead of the edge. The pump pulse and the quiet rest
+    of the cycle both fall inside that period."""
+    fb_edges = rising_edges(times, fb, level)
+    cycles = []
+    for edge in rising_edges(times, ref, level):
+        if edge - before < times[0] or edge - before + period > times[-1]:
+            continue
+        nearest = [other for other in fb_edges if abs(other - edge) < period / 2]
+        if len(nearest) != 1:
+            raise BenchError(f"{len(nearest)} fb edges within half a period of the ref edge at {edge:.6g} s")
+        charge = average(times, current, edge - before, edge - before + period) * period
+        cycles.append((edge, nearest[0] - edge, charge))
+    return cycles
+
+
+def zero_crossing(points):
+    """Offset where the net charge crosses zero, by linear interpolation between the two neighbouring
+    (offset, charge) points that bracket it. The charge must rise with the offset."""
+    if len(points) < 2:
+        raise BenchError("fewer than two offsets for the zero crossing")
+    for offset, charge in points:
+        if not (math.isfinite(offset) and math.isfinite(charge)):
+            raise BenchError(f"bad point ({offset}, {charge}) for the zero crossing")
+    ordered = sorted(points)
+    for (low, q_low), (high, q_high) in zip(ordered, ordered[1:]):
+        if high - low <= 0:
+            raise BenchError(f"repeated offset {low:.4g} s")
+        if q_high <= q_low:
+            raise BenchError(f"net charge falls from {q_low:.4g} to {q_high:.4g} C as the offset rises")
+    for (low, q_low), (high, q_high) in zip(ordered, ordered[1:]):
+        if q_low <= 0 <= q_high:
+            return low + (high - low) * -q_low / (q_high - q_low)
+    raise BenchError(f"net charge does not cross zero between {ordered[0][0]:.4g} and {ordered[-1][0]:.4g} s")
 
 
 # runs
@@ -227,17 +267,88 @@ def settle_run(work, header, netlist, vdd, setting):
         raise BenchError(f"the analysis in {folder} ended at {times[-1]:.4g} before {tstop:.4g}")
     split = [a - b for a, b in zip(vctrl, vc1)]
     early = [index for index, time in enumerate(times) if time <= T_CAL - 1e-9]
-    before = sample(times, vref, T_CAL - 1e-9)
+    before = value_at(times, vref, T_CAL - 1e-9)
     for name, wave in (("vctrl", vctrl), ("vc1", vc1)):
-        if abs(sample(times, wave, tstop - 50e-9) - wave[-1]) > SETTLE_TOL / 4:
+        if abs(value_at(times, wave, tstop - 50e-9) - wave[-1]) > SETTLE_TOL / 4:
             raise BenchError(f"{name} still moving at the end of {folder}")
     settled = max(settle_time(times, vctrl, T_CAL, SETTLE_TOL), settle_time(times, vc1, T_CAL, SETTLE_TOL))
     return {"settle": settled,
             "split": settle_time(times, split, T_CAL, SPLIT_TOL, final=0.0),
-            "vref": sample(times, vref, tstop - 1e-9),
+            "vref": value_at(times, vref, tstop - 1e-9),
             "start": settle_time([times[i] for i in early], [vref[i] for i in early], times[0], SETTLE_TOL,
                                  final=before),
-            "power": sample(times, ibias, tstop - 1e-9) * vdd}
+            "power": value_at(times, ibias, tstop - 1e-9) * vdd}
+
+
+def clock_source(name, edges, vdd):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.6e} 0", f"{edge + 20e-12:.6e} {vdd}", f"{edge + PERIOD / 2:.6e} {vdd}",
+                   f"{edge + PERIOD / 2 + 20e-12:.6e} 0"]
+    return f"V{name} {name} 0 pwl({' '.join(points)})"
+
+
+def offset_run(work, header, netlist, vdd, vhold):
+    """Net charge per cycle against the measured fb - ref offset at one held control voltage;
+    one (offset, charge) pair for each segment, averaged over its cycles after the first."""
+    folder = work / f"offset_{vhold:.3f}"
+
+    # The operating point search fails at some corners, so the circuit starts from zero with the
+    # clocks low, and the clocked run starts from its last point.
+    simulate(folder / "start", "offset.sp", "\n".join([
+        f"* vctrl {vhold}, start",
+        f".include {header}", f".include {netlist}",
+        f".param vhold={vhold}",
+        "Vref_src ref_src 0 0", "Vfb_src fb_src 0 0",
+        ".option chgtol=1e-16",
+        # the 0.1 ns step of the table runs: 50 ps stalls at ff in the first 0.1 ns
+        f".tran 0.1n {HOLD_SETTLE:.6g} {HOLD_SETTLE - 0.2e-9:.6g} 0.1n uic",
+        ".control", "run", "let tend = time[length(time) - 1]", 'echo "tend = $&tend"',
+        "set filetype=ascii", "set numdgt=12", "write state.raw", ".endc", ""]))
+    state = read_state(folder / "start" / "state.raw", HELD_NODES)
+
+    count = len(OFFSETS) * SEGMENT_CYCLES
+    ref_edges = [FIRST_EDGE + k * PERIOD for k in range(count)]
+    fb_edges = [edge + OFFSETS[k // SEGMENT_CYCLES] for k, edge in enumerate(ref_edges)]
+    tstop = ref_edges[-1] - BEFORE_EDGE + PERIOD + 0.1e-9
+    simulate(folder, "offset.sp", "\n".join([
+        f"* vctrl {vhold}",
+        f".include {header}", f".include {netlist}",
+        f".param vhold={vhold}",
+        clock_source("ref_src", ref_edges, vdd), clock_source("fb_src", fb_edges, vdd),
+        ".option chgtol=1e-16",
+        *[f".ic v({node})={value:.9g}" for node, value in sorted(state.items())],
+        f".tran 2.5p {tstop:.6g} 0 2.5p",
+        ".control", "run", "let tend = time[length(time) - 1]", 'echo "tend = $&tend"',
+        "set numdgt=12", "wrdata offset.txt v(ref) v(fb) i(vctrl) i(vc1)", ".endc", ""]))
+    times, (ref, fb, into_vctrl, into_vc1) = columns(folder / "offset.txt")
+    if times[-1] < 0.999 * tstop:
+        raise BenchError(f"the analysis in {folder} ended at {times[-1]:.4g} before {tstop:.4g}")
+    # the sources take what flows into the filter, and vc1's share reaches vctrl through R1
+    current = [a + b for a, b in zip(into_vctrl, into_vc1)]
+    cycles = cycle_charges(times, ref, fb, current, vdd / 2)
+    if len(cycles) != count:
+        raise BenchError(f"{len(cycles)} of {count} cycles measured in {folder}")
+    with open(folder / "charge.txt", "w") as table:
+        table.write("# ref edge (s), fb - ref (s), net charge (C)\n")
+        for cycle in cycles:
+            table.write(" ".join(f"{value:.6e}" for value in cycle) + "\n")
+    points = []
+    for segment in range(len(OFFSETS)):
+        # the pump's bias nodes move for a cycle after each change of offset
+        kept = cycles[segment * SEGMENT_CYCLES + 1:(segment + 1) * SEGMENT_CYCLES]
+        charges = [cycle[2] for cycle in kept]
+        if max(charges) - min(charges) > CYCLE_AGREEMENT:
+            raise BenchError(f"cycle charges {', '.join(f'{q:.4g}' for q in charges)} C disagree in {folder}")
+        points.append((sum(cycle[1] for cycle in kept) / len(kept), sum(charges) / len(kept)))
+    return points
+
+
+def static_offsets(work, header, netlist, vdd, jobs, holds=HOLD_POINTS):
+    """Static phase offset (fb - ref at zero net charge, s) at each held control voltage."""
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = {vhold: pool.submit(offset_run, work, header, netlist, vdd, vhold) for vhold in holds}
+        return {vhold: zero_crossing(run.result()) for vhold, run in runs.items()}
 
 
 def model_parameters(work, header, netlist, vdd, jobs):
@@ -251,19 +362,12 @@ def model_parameters(work, header, netlist, vdd, jobs):
             "cp.i_off": results["off"][0]}
 
 
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def main():
     work = Path(need("SIGNOFF_DIR"))
     header, netlist = need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST")
     vdd = float(need("SIGNOFF_VDD"))
     jobs = int(os.environ.get("BORET_JOBS", "2"))
-    for path in (header, netlist, DECKS / "table.sp", DECKS / "settle.sp"):
+    for path in (header, netlist, DECKS / "table.sp", DECKS / "settle.sp", DECKS / "offset.sp"):
         if not Path(path).is_file():
             raise BenchError(f"missing {path}")
 
@@ -275,6 +379,8 @@ def main():
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         settles = dict(zip(VSEL, pool.map(lambda setting: settle_run(work, header, netlist, vdd, setting), VSEL)))
+
+    offsets = static_offsets(work, header, netlist, vdd, jobs)
 
     figures = {
         "icp_err_pct": error,
@@ -292,14 +398,13 @@ def main():
         "vref_hi_mv": settles["0.45"]["vref"] * 1e3,
         "bias_power_uw": settles["0.325"]["power"] * 1e6,
         "bias_start_ns": max(run["start"] for run in settles.values()) * 1e9,
+        "static_offset_ps": max(abs(offset) for offset in offsets.values()) * 1e12,
     }
+    for vhold, offset in offsets.items():
+        figures[f"static_offset_{round(vhold * 1000)}mv_ps"] = offset * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"cp bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "cp bench")

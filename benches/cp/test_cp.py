@@ -14,11 +14,11 @@ import cp  # noqa: E402
 
 class Sampling(unittest.TestCase):
     def test_interpolates(self):
-        self.assertAlmostEqual(cp.sample([0, 1, 2], [0, 10, 30], 1.5), 20)
+        self.assertAlmostEqual(cp.value_at([0, 1, 2], [0, 10, 30], 1.5), 20)
 
     def test_outside_fails(self):
         with self.assertRaises(cp.BenchError):
-            cp.sample([0, 1], [0, 1], 1.5)
+            cp.value_at([0, 1], [0, 1], 1.5)
 
     def test_average_of_ringing(self):
         times = [i * 1e-10 for i in range(101)]
@@ -145,6 +145,141 @@ class Staircase(unittest.TestCase):
     def test_grid(self):
         self.assertEqual(cp.grid(0.665, 0.05)[-1], 0.65)
         self.assertEqual(cp.grid(0.7, 0.05)[-1], 0.7)
+
+
+class ZeroCrossing(unittest.TestCase):
+    def test_known_answer(self):
+        # 40 uA of pump current: 0.04 fC a ps, zero at +3 ps
+        points = [(-4e-12, -0.28e-15), (8e-12, 0.2e-15)]
+        self.assertAlmostEqual(cp.zero_crossing(points) * 1e12, 3.0, places=6)
+
+    def test_order_does_not_matter(self):
+        points = [(-4e-12, -0.28e-15), (2e-12, -0.04e-15), (8e-12, 0.2e-15)]
+        self.assertAlmostEqual(cp.zero_crossing(points) * 1e12, 3.0, places=6)
+        self.assertAlmostEqual(cp.zero_crossing(points[::-1]) * 1e12, 3.0, places=6)
+
+    def test_negative_offset(self):
+        self.assertAlmostEqual(cp.zero_crossing([(0.0, 0.1e-15), (-5e-12, -0.1e-15)]) * 1e12, -2.5, places=6)
+
+    def test_bracketing_pair_is_used(self):
+        # a bend between the outer points: the answer comes from the pair around zero
+        points = [(-10e-12, -0.5e-15), (0.0, -0.1e-15), (10e-12, 0.3e-15)]
+        self.assertAlmostEqual(cp.zero_crossing(points) * 1e12, 2.5, places=6)
+
+    def test_no_crossing_fails(self):
+        with self.assertRaises(cp.BenchError):
+            cp.zero_crossing([(0.0, 0.1e-15), (5e-12, 0.3e-15)])
+
+    def test_falling_charge_fails(self):
+        with self.assertRaises(cp.BenchError):
+            cp.zero_crossing([(0.0, 0.1e-15), (5e-12, -0.1e-15)])
+
+    def test_one_point_fails(self):
+        with self.assertRaises(cp.BenchError):
+            cp.zero_crossing([(0.0, 0.1e-15)])
+
+    def test_nan_fails(self):
+        with self.assertRaises(cp.BenchError):
+            cp.zero_crossing([(0.0, float("nan")), (5e-12, 0.1e-15)])
+
+    def test_repeated_offset_fails(self):
+        with self.assertRaises(cp.BenchError):
+            cp.zero_crossing([(1e-12, -0.1e-15), (1e-12, 0.1e-15)])
+
+
+def clock(times, edges, vdd, rise=20e-12):
+    """Square wave with linear edges: high for half a period after each edge."""
+    values = []
+    for time in times:
+        level = 0.0
+        for edge in edges:
+            if edge <= time < edge + rise:
+                level = vdd * (time - edge) / rise
+            elif edge + rise <= time < edge + cp.PERIOD / 2:
+                level = vdd
+            elif edge + cp.PERIOD / 2 <= time < edge + cp.PERIOD / 2 + rise:
+                level = vdd * (1 - (time - edge - cp.PERIOD / 2) / rise)
+        values.append(level)
+    return values
+
+
+class CycleCharges(unittest.TestCase):
+    times = [k * 1e-12 for k in range(12401)]
+    ref_edges = [1e-9, 5e-9, 9e-9]
+
+    def run_case(self, lag, width, current):
+        """fb lags ref by lag; the current flows for width from each ref edge."""
+        ref = clock(self.times, self.ref_edges, 0.7)
+        fb = clock(self.times, [edge + lag for edge in self.ref_edges], 0.7)
+        flow = [current if any(edge <= time < edge + width for edge in self.ref_edges) else 0.0
+                for time in self.times]
+        return cp.cycle_charges(self.times, ref, fb, flow, 0.35)
+
+    def test_known_charge_and_offset(self):
+        # 40 uA for 50 ps is 2 fC; the last edge lacks a whole period of data
+        cycles = self.run_case(5e-12, 50e-12, 40e-6)
+        self.assertEqual(len(cycles), 2)
+        for edge, offset, charge in cycles:
+            self.assertAlmostEqual(offset * 1e12, 5.0, places=3)
+            self.assertAlmostEqual(charge * 1e15, 2.0, delta=0.05)
+        self.assertAlmostEqual(cycles[0][0] * 1e9, 1.01, places=3)
+
+    def test_early_fb_and_negative_charge(self):
+        cycles = self.run_case(-7e-12, 25e-12, -40e-6)
+        self.assertAlmostEqual(cycles[0][1] * 1e12, -7.0, places=3)
+        self.assertAlmostEqual(cycles[0][2] * 1e15, -1.0, delta=0.05)
+
+    def test_missing_fb_fails(self):
+        ref = clock(self.times, self.ref_edges, 0.7)
+        with self.assertRaises(cp.BenchError):
+            cp.cycle_charges(self.times, ref, [0.0] * len(self.times), [0.0] * len(self.times), 0.35)
+
+    def test_rising_edges(self):
+        self.assertEqual(cp.rising_edges([0, 1, 2, 3, 4], [0, 1, 0, 0.5, 1], 0.5), [0.5, 3])
+
+
+class State(unittest.TestCase):
+    raw = """Title: test
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+	0	time	time
+	1	vbn	voltage
+	2	xcp.nupon#dnode	voltage
+	3	vctrl	voltage
+Values:
+ 0	0.000000e+00
+	1.000000e-01
+	2.000000e-01
+	3.000000e-01
+ 1	1.000000e-09
+	2.500000e-01
+	2.600000e-01
+	3.250000e-01
+"""
+
+    def write(self, text):
+        folder = Path(tempfile.mkdtemp())
+        (folder / "state.raw").write_text(text)
+        return folder / "state.raw"
+
+    def test_last_point(self):
+        self.assertEqual(cp.read_state(self.write(self.raw), cp.HELD_NODES), {"vbn": 0.25})
+
+    def test_short_values_fail(self):
+        with self.assertRaises(cp.BenchError):
+            cp.read_state(self.write(self.raw.rsplit("\n", 2)[0] + "\n"), cp.HELD_NODES)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(cp.BenchError):
+            cp.read_state(self.write(self.raw.replace("2.500000e-01", "2.5x")), cp.HELD_NODES)
+
+    def test_not_raw_fails(self):
+        with self.assertRaises(cp.BenchError):
+            cp.read_state(self.write("no header here\n"), cp.HELD_NODES)
 
 
 if __name__ == "__main__":

@@ -10,8 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent / "comp"))
-from comp import BenchError, crossings, read_wave  # noqa: E402
+sys.path.insert(0, str(HERE.parent))
+from benchlib import BenchError, crossings, need, read_wave, run  # noqa: E402
 
 BAND = 127
 VCTRL = 0.45
@@ -254,13 +254,6 @@ def model_parameters(work, header, netlist, vdd, jobs):
             "lockwin.delay": max(timing["settle"])}
 
 
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def main():
     work = Path(need("SIGNOFF_DIR")) / "div"
     header, netlist, vdd = need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), float(need("SIGNOFF_VDD"))
@@ -285,8 +278,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"div bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "div bench")

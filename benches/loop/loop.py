@@ -9,6 +9,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benchlib import BenchError, need, read_state, run, values  # noqa: E402
+
 ROOT = Path.cwd()
 MEASURE = ROOT / "build" / "bin" / "loopmeas"
 MODEL = ROOT / "build" / "bin" / "boret_model"
@@ -38,19 +41,9 @@ TRIM_THRESHOLD_CODES = 5     # about 1 mV a code
 BIAS_SETTLE = 200e-9         # bias, pump and compensator alone, from zero
 START_RUN = 3e-9             # whole loop from the settled bias to running dividers
 RESTART_LEAD = 1e-9          # restarts begin this long before a reference edge, with ref low
+STATE_KEPT = 50e-12          # end of a state run kept in its raw file, a few points at the longest step
 RING_KICK = "xring.s1"       # ring node held low at the start so every run starts the same way
 NICE = 4                     # priority of the strike runs below the lock runs
-
-
-class BenchError(Exception):
-    pass
-
-
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 WORK = Path(need("SIGNOFF_DIR"))
@@ -60,6 +53,7 @@ CORNER = need("SIGNOFF_CORNER")
 VDD = float(need("SIGNOFF_VDD"))
 CSCALE = float(os.environ.get("SIGNOFF_CSCALE", "1"))
 TMAX = os.environ.get("BORET_TMAX", "2.5p")
+SETTLING_TMAX = os.environ.get("BORET_SETTLING_TMAX", TMAX)
 JOBS = int(os.environ.get("BORET_JOBS", "6"))
 HALF = VDD / 2
 
@@ -144,40 +138,6 @@ def simulate(folder, deck, tstop, nice=0, measures_may_fail=False):
     return text
 
 
-def values(text):
-    found = {}
-    for name, number in re.findall(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M | re.I):
-        try:
-            found[name.lower()] = float(number)
-        except ValueError:
-            pass
-    return found
-
-
-def read_state(path):
-    """Node voltages at the last point of an ASCII raw file. Device-internal nodes (name#...) are
-    left out: .ic cannot reach them, and the operating point that follows sets them."""
-    lines = Path(path).read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        first = lines.index("Variables:") + 1
-        names = [lines[first + k].split()[1] for k in range(count)]
-        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
-    except (StopIteration, ValueError, IndexError) as error:
-        raise BenchError(f"{path}: not an ASCII raw file ({error})")
-    if len(numbers) < count + 1 or len(numbers) % (count + 1):
-        raise BenchError(f"{path}: {len(numbers)} numbers do not make whole points of {count} variables")
-    last = [float(number) for number in numbers[-count:]]
-    state = {}
-    for name, value in zip(names, last):
-        match = re.fullmatch(r"v\((.+)\)", name)
-        if match and "#" not in match.group(1):
-            state[match.group(1)] = value
-    if not state:
-        raise BenchError(f"{path}: no node voltages")
-    return state
-
-
 def chain(folder, band, vctrl, cycles, f_low, slow_is_none=False):
     """Ring, its loads and the divider at a fixed vctrl; the ring's frequency over a number of cycles
     after 1 ns. f_low is the lowest frequency the run times; a slower ring fails the run, or gives
@@ -242,6 +202,20 @@ def find_vctrl(pool, band):
     return vctrl, measure([vctrl], "final")[0][1]
 
 
+def trim_trial(folder, codes, vctrl):
+    """One operating point of the amplifiers at zero input. At a few scattered vctrl values it has no
+    converging path, so a failed one is run again with vctrl = vc1 moved by 20 uV: the threshold moves
+    by about 4 mV a volt of common mode, well under 1 uV here."""
+    for attempt, shift in enumerate((0.0, 20e-6, -20e-6)):
+        trial = folder if attempt == 0 else folder.with_name(f"{folder.name}_shift{attempt}")
+        setup(trial, NETLIST, code_sources(codes) + [f".param vctrl={vctrl + shift:.7f}"], (0, 0))
+        try:
+            return values(simulate(trial, "trim.sp", 0))
+        except BenchError as error:
+            failure = error
+    raise failure
+
+
 def find_trims(vctrl, band):
     """Successive approximation of each amplifier's trip code at zero input, as the sequencer runs it."""
     code_p = code_n = 0
@@ -249,8 +223,7 @@ def find_trims(vctrl, band):
         trial_p, trial_n = code_p | (1 << bit), code_n | (1 << bit)
         folder = WORK / "trim" / f"bit{bit}"
         codes = {"band": band, "tp": trial_p, "tn": trial_n}
-        setup(folder, NETLIST, code_sources(codes) + [f".param vctrl={vctrl:.6f}"], (0, 0))
-        found = values(simulate(folder, "trim.sp", 0))
+        found = trim_trial(folder, codes, vctrl)
         if "trip_p" not in found or "trip_n" not in found:
             raise BenchError(f"no trip levels in {folder}/run.log")
         if found["trip_p"] > HALF:
@@ -315,8 +288,9 @@ class Variant:
     """One form of the loop deck (all transistors, or the settling run's behavioural ring and dividers),
     with the state every run of it starts from."""
 
-    def __init__(self, name, netlist, codes, vctrl, kick=True, klu=True):
+    def __init__(self, name, netlist, codes, vctrl, kick=True, klu=True, tmax=None):
         self.name = name
+        self.tmax = tmax
         self.kick = kick
         self.klu = klu
         self.netlist = netlist
@@ -331,8 +305,8 @@ class Variant:
             f".ic v(vctrl)={self.vctrl:.6f} v(vc1)={self.vctrl:.6f}"]
         if self.kick:
             lines.append(f".ic v(xdut.{RING_KICK})=0")
-        setup(folder, self.netlist, lines, (START_RUN, START_RUN - 5e-12), ic=bias_state, uic=True, loop=True,
-              klu=self.klu)
+        setup(folder, self.netlist, lines, (START_RUN, START_RUN - STATE_KEPT), ic=bias_state, uic=True, loop=True,
+              klu=self.klu, tmax=self.tmax)
         simulate(folder, "state.sp", START_RUN)
         self.state = read_state(folder / "state.raw")
 
@@ -355,7 +329,8 @@ class Variant:
             cards = code_sources(self.codes) + sources(t_ref_src, 1.0, 0) + [SAVED]
             cards += [f".meas tran fb_{k} when v(fb)={HALF} rise={k} td={t_meas:.3e}" for k in (1, 2)]
             cards.append(f".meas tran ref_edge when v(ref)={HALF} rise=1 td={t_ref_src - 0.1e-9:.6e}")
-            setup(folder, self.netlist, cards, (tstop, 0), ic=self.initial(value), loop=True, klu=self.klu)
+            setup(folder, self.netlist, cards, (tstop, 0), ic=self.initial(value), loop=True, klu=self.klu,
+                  tmax=self.tmax)
             found = values(simulate(folder, "lock.sp", tstop))
             missing = [name for name in ("fb_1", "fb_2", "ref_edge") if name not in found]
             if missing:
@@ -395,7 +370,7 @@ class Variant:
         offset, state, tstart = 0.0, self.initial(self.vctrl), 0.0
         if head:
             t_end = t_ref0 + (STRIKE_CYCLE - 1) * PERIOD - RESTART_LEAD
-            tstart = t_end - 5e-12
+            tstart = t_end - STATE_KEPT
         if restart is not None:
             offset, state = restart["t_end"], restart["state"]
         peak = strike * STRIKE_VOLTS * C2 * CSCALE / (STRIKE_FALL - STRIKE_RISE)
@@ -403,7 +378,8 @@ class Variant:
         cards = code_sources(self.codes) + sources(t_ref0 - self.driver_delay, self.t_fb - 1e-9, arm, peak,
                                                    t_strike, offset, step)
         cards += [] if head else [SAVED]
-        setup(folder, self.netlist, cards, (t_end - offset, tstart), ic=state, loop=True, klu=self.klu)
+        setup(folder, self.netlist, cards, (t_end - offset, tstart), ic=state, loop=True, klu=self.klu,
+              tmax=self.tmax)
         simulate(folder, "state.sp" if head else "lock.sp", t_end - offset, nice)
         result = {"folder": folder, "wave": folder / "wave.txt", "t_ref0": t_ref0 - offset,
                   "t_end": t_end, "tstop": t_end - offset, "t_strike": t_strike - offset, "offset": offset}
@@ -446,7 +422,7 @@ def strike_runs(pool, variant):
     """Head to a cycle before the strike, a continuous twin that overlaps the restarts, and the
     strike-free and four struck restarts from the head's state."""
     twin = pool.submit(variant.run, "twin", 0, 0, 1, stop_cycle=STRIKE_CYCLE + TWIN_SPAN, nice=NICE)
-    head = variant.run("head", 0, 0, 1, head=True, nice=NICE)
+    head = variant.run("head", 0, 0, 1, head=True)
     settings = {"quiet": (1, 0), "armed_pos": (1, 1), "held_pos": (0, 1), "armed_neg": (1, -1),
                 "held_neg": (0, -1)}
     restarts = {name: pool.submit(variant.run, name, 0, 0, arm, strike, restart=head,
@@ -469,14 +445,11 @@ def strike_runs(pool, variant):
     return figures
 
 
-def settling_variant(pool, codes, bias_state):
-    """The settling run of the two-run form: ring, dividers and the output path behavioural, the ring
-    fitted to the ring bench's measurements at this corner."""
-    sys.path.insert(0, str(ROOT / "benches" / "ring"))
-    import ring as ring_bench
-    fit = ring_bench.model_parameters(WORK / "ring_fit", HEADER, NETLIST, VDD, JOBS)
+def settling_variant(pool, codes, bias_state, fit):
+    """The settling run of the two-run form: ring and dividers behavioural in the phase domain, the
+    ring fitted to the ring bench's measurements at this corner, the output path behavioural."""
     cells = ["ring", "div2", "divm", "dcc", "obuf", "dcdet"]
-    netlist = swapped_netlist(cells, "settling", fitted_ring(fit))
+    netlist = swapped_netlist(cells, "settling", phase_domain(fit))
     capacitance = fit["ring.cap0"] + sum(c for i, c in enumerate(fit["ring.cap_bits"]) if codes["band"] >> i & 1)
     grid, drive = fit["ring.vctrl"], fit["ring.drive"]
     frequency = [d / capacitance for d in drive]
@@ -486,31 +459,42 @@ def settling_variant(pool, codes, bias_state):
             break
     else:
         raise BenchError(f"the fitted ring does not reach {F_TARGET / 1e9} GHz on band {codes['band']}")
-    variant = Variant("settling", netlist, codes, vctrl, kick=False, klu=False)
+    variant = Variant("settling", netlist, codes, vctrl, kick=False, klu=False, tmax=SETTLING_TMAX)
     variant.start(bias_state)
     variant.preset(pool)
-    return variant, fit
+    return variant
 
 
-def fitted_ring(fit):
-    """A behavioural ring whose frequency follows the ring fit: drive(vctrl) over the band's capacitance."""
+def phase_domain(fit):
+    """Ring and dividers as one phase: the ring's phase in cycles follows the ring fit, drive(vctrl)
+    over the band's capacitance, each divider divides it, and divm squares it up into fb. No node
+    carries the ring's own edges, so the time step follows the reference and the pump."""
     points = " ".join(f"({v:.4f},{d:.6e})" for v, d in zip(fit["ring.vctrl"], fit["ring.drive"]))
     bits = " + ".join(f"{c:.6e}*high(v(b{i},vss))" for i, c in enumerate(fit["ring.cap_bits"]))
+    bits_m = " + ".join(f"{1 << i}*high(v(m{i},vss))" for i in range(5))
+    # fb edges of 6.5 ps from 10 to 90 %, as the transistor divider drives them at tt: the PFD's
+    # net charge at zero phase error moves with the fb edge's rate
     return "\n".join([
-        "* ring: fitted behavioural oscillator, written by the loop bench",
+        "* ring and dividers in the phase domain, written by the loop bench",
         ".subckt ring vctrl b0 b1 b2 b3 b4 b5 b6 en out vdd vss",
         ".func high(x) {0.5*(1+tanh((x-vdd/2)/10m))}",
         f"Edrive drive vss TABLE {{v(vctrl,vss)}} = {points}",
         f"Bfreq freq vss V = 1e-9*v(drive,vss)/({fit['ring.cap0']:.6e} + {bits})",
-        # 1 pA per Hz into 1 pF: the node voltage counts cycles
-        "Bphase vss phase I = u(time)*high(v(en,vss))*1e-3*v(freq,vss)",
-        "Cphase phase vss 1p",
-        "Rphase phase vss 1e15",
-        "Bout out_drv vss V = vdd*high(v(en,vss))*0.5*(1-tanh(0.35/(15p*1g*v(freq,vss))*cos(2*pi*v(phase,vss)))"
-        "/tanh(0.35/(15p*1g*v(freq,vss))))",
-        "Rout out_drv out 100",
+        # 1 pA per Hz into 1 pF: one volt a ring cycle
+        "Bphase vss out I = high(v(en,vss))*1e-3*v(freq,vss)",
+        "Cphase out vss 1p",
+        "Rphase out vss 1e15",
         "Cen en vss 0.5f",
-        ".ends ring", ""])
+        ".ends ring",
+        ".subckt div2 clk out vdd vss",
+        "Bhalf out vss V = v(clk,vss)/2",
+        ".ends div2",
+        ".subckt divm clk m0 m1 m2 m3 m4 out vdd vss",
+        ".func high(x) {0.5*(1+tanh((x-vdd/2)/10m))}",
+        f"Bmodulus modulus vss V = {bits_m}",
+        "Bout out_drv vss V = vdd*0.5*(1+tanh(215*sin(2*pi*v(clk,vss)/v(modulus,vss)))/tanh(215))",
+        "Rout out_drv out 100",
+        ".ends divm", ""])
 
 
 COMPARE_LOCK = 40            # cycles of the lock run's step that the model is compared on
@@ -526,17 +510,27 @@ def model_bench():
     return module
 
 
+def ring_fit():
+    """The ring bench's fit at this corner, shared by the settling run and the model."""
+    bench = model_bench()
+    try:
+        return bench.load_block("ring", "ring").model_parameters(WORK / "ring_fit", HEADER, NETLIST, VDD, 2)
+    except bench.BenchError as error:
+        raise BenchError(f"ring fit: {error}")
+
+
 class Model:
     """The loop model at this corner, on parameters that this bench run measures from the blocks."""
 
-    def __init__(self, codes):
+    def __init__(self, codes, fit=None):
         self.codes = codes
         self.work = WORK / "model"
         self.work.mkdir(parents=True, exist_ok=True)
         bench = model_bench()
         corner = bench.header_params(HEADER)
+        known = {"ring": fit} if fit else None
         try:
-            values = bench.block_parameters(self.work, HEADER, NETLIST, VDD, 2)
+            values = bench.block_parameters(self.work, HEADER, NETLIST, VDD, 2, known)
             values.update(bench.lpf_values(NETLIST, corner["rscale"], corner["cscale"]))
         except bench.BenchError as error:
             raise BenchError(f"model parameters: {error}")
@@ -613,6 +607,9 @@ def main():
     figures = {"ratio_n": N_RATIO}
     # chains of runs wait on single runs, never the other way, so two pools cannot deadlock
     with ThreadPoolExecutor(JOBS) as pool, ThreadPoolExecutor(6) as chains:
+        two_run = CORNER != "tt" and not LOCK_ONLY and not BEHAVIOURAL
+        if two_run:
+            fit = chains.submit(ring_fit)
         band, f_mid = find_band(pool)
         figures["band_code"] = band
         figures["band_f_mid_ghz"] = f_mid / 1e9
@@ -631,9 +628,7 @@ def main():
         figures["preset_shift_mv"] = loop.preset(pool) * 1e3
         figures["vctrl_preset_v"] = loop.vctrl
 
-        two_run = CORNER != "tt" and not LOCK_ONLY and not BEHAVIOURAL
         if two_run:
-            settling = chains.submit(settling_variant, pool, codes, bias_state)
             check = chains.submit(loop.run, "check", LATE_SMALL, CHECK_CYCLES + 1, 0)
         else:
             lock = chains.submit(loop.run, "lock", LATE, LOCK_CYCLES, 0)
@@ -641,10 +636,16 @@ def main():
         if not LOCK_ONLY:
             strikes = chains.submit(strike_runs, pool, loop)
             step = chains.submit(loop.run, "halfstep", 0, STEP_CYCLES, 0, nice=NICE, step_cycle=2)
-            model = chains.submit(Model, codes)
+
+        # the settling run and the model share the ring fit
+        fit = fit.result() if two_run else None
+        if two_run:
+            settling = chains.submit(settling_variant, pool, codes, bias_state, fit)
+        if not LOCK_ONLY:
+            model = chains.submit(Model, codes, fit)
 
         if two_run:
-            variant, fit = settling.result()
+            variant = settling.result()
             figures["settling_vctrl_v"] = variant.vctrl
             figures["settling_fit_err_pct"] = fit["ring.fit_err_pct"]
             lock = variant.run("lock", LATE, LOCK_CYCLES, 0)
@@ -685,8 +686,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"loop bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "loop bench")

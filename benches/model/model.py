@@ -5,7 +5,11 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benchlib import BenchError, need, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "build" / "bin" / "boret_model"
@@ -14,17 +18,6 @@ PREFIXES = {"ring": ("ring.",), "cp": ("cp.",), "comp": ("comp.",), "div": ("div
 REF_PERIOD = 4e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
-
-
-class BenchError(Exception):
-    pass
-
-
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def spice_number(text):
@@ -83,15 +76,26 @@ def load_block(bench, module):
     return loaded
 
 
-def block_parameters(work, header, netlist, vdd, jobs):
-    values = {}
-    for bench, module in BLOCKS:
+def block_parameters(work, header, netlist, vdd, jobs, known=None):
+    """Each block's model parameters at the corner, the blocks side by side; a block in 'known' was
+    measured by the caller."""
+    known = known or {}
+    # modules load one at a time, because loading moves sys.path
+    modules = {bench: load_block(bench, module) for bench, module in BLOCKS if bench not in known}
+
+    def measure(bench):
         try:
-            found = load_block(bench, module).model_parameters(work / bench, header, netlist, vdd, jobs)
+            return modules[bench].model_parameters(work / bench, header, netlist, vdd, jobs)
         except BenchError:
             raise
         except Exception as error:
             raise BenchError(f"{bench} block parameters failed: {error}") from error
+
+    with ThreadPoolExecutor(len(modules) or 1) as pool:
+        measured = dict(zip(modules, pool.map(measure, modules)))
+    values = {}
+    for bench, _ in BLOCKS:
+        found = known[bench] if bench in known else measured[bench]
         if not isinstance(found, dict) or not found:
             raise BenchError(f"{bench} block parameters returned nothing")
         for name, value in found.items():
@@ -148,7 +152,7 @@ def main():
         header = str(Path(need("SIGNOFF_HEADER")).resolve())
         netlist = str(Path(need("SIGNOFF_NETLIST")).resolve())
         corner = header_params(header)
-        jobs = int(os.environ.get("BORET_JOBS", "4"))
+        jobs = int(os.environ.get("BORET_JOBS", "2"))
         values = block_parameters(work, header, netlist, corner["vdd"], jobs)
         values.update(lpf_values(netlist, corner["rscale"], corner["cscale"]))
         values["ref.period"] = REF_PERIOD
@@ -165,8 +169,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, OSError, subprocess.SubprocessError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "model", (OSError, subprocess.SubprocessError))

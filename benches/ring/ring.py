@@ -9,6 +9,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benchlib import BenchError, need, run, values  # noqa: E402
+
 DECKS = Path(__file__).resolve().parent
 
 WINDOW = (0.20, 0.45)
@@ -47,10 +50,6 @@ TMAX = "2.5p"
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                     r"unable to open|undefined parameter|too (few|many) parameters|failed!", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
 
 
 # measurement routines
@@ -301,16 +300,6 @@ def simulate(folder, header, netlist, vdd, steps, slack):
     return results, cpu
 
 
-def values(text):
-    found = {}
-    for name, number in re.findall(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text, re.M | re.I):
-        try:
-            found[name.lower()] = float(number)
-        except ValueError:
-            pass
-    return found
-
-
 class Runner:
     """Runs staircases in parallel and keeps every band's frequencies and the CPU time. A band and
     level measured twice keeps the value of the earlier run in the list, and the difference is kept."""
@@ -459,13 +448,6 @@ def model_parameters(work, header, netlist, vdd, jobs):
             "ring.fit_err_pct": error}
 
 
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def write_table(path, runner):
     with open(path, "w") as table:
         table.write("code vctrl_v frequency_hz ring_power_w\n")
@@ -530,8 +512,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"ring bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "ring bench")

@@ -32,7 +32,7 @@ cycles at a 2.5 ps step, as the plan predicts.
 
 ## Compensator
 
-Two amplifiers compare vctrl with vc1. Each has a 6-bit offset trim of about 1 mV a step, set at
+Two amplifiers compare vctrl with vc1. Each has a 6-bit offset trim of about 0.9 mV a step, set at
 start-up with vctrl = vc1 by an MSB-first successive approximation. The search keeps the largest
 code that still trips at zero input, and the code in use is the next one up (the first that does not
 trip) plus 5. The amplifiers have no hysteresis while no pull acts, so the search reads a clean trip
@@ -43,6 +43,15 @@ follows the error, and about 3 codes of hysteresis, present only while a pull ac
 to about 1.5 mV. The pulls are blanked while up or dn is high and for about 0.1 ns after, and act
 only while arm and inwin are both high.
 
+Each amplifier trips within a fraction of a millivolt of its second stage's balance, because that
+stage's rvt mirror rests at the decision inverter's switching point. The trim steps by vdd / 4 Mohm
+over the input pair's gm, about 0.9 mV at every corner, because the bias current tracks the same
+resistors, and a stacked tail holds gm, and so the step, within about 4 % over the 0.20 to 0.45 V
+window. With 5 codes of margin the thresholds lie between 4.53 and 5.53 mV at every corner and both
+ends of the window (comp bench, doc/runs.md). The trip code moves by 0.35 codes or less over the
+window; before the second stage was re-biased it needed 13 to 20 mV from the first stage, and the
+threshold rose by about 1.5 codes at both ends of the window at ss.
+
 The compensator's own strike bench (benches/cm/strike_cm.sh, the cm bench) trims the amplifiers
 at the corner and strikes the filter at vctrl = 0.20, 0.325 and 0.45 V. Its figures at the three
 corners, from that bench run outside CI while the block was finished, were:
@@ -52,6 +61,9 @@ corners, from that bench run outside CI while the block was finished, were:
 | tt | 35 | +5.28 / -5.26 mV | 61 / 69 uA | 0.094 | 0 |
 | ss | 30 | +4.46 / -4.45 mV | 48 / 37 uA | 0.125 | 0 |
 | ff | 36 | +5.22 / -5.18 mV | 67 / 81 uA | 0.082 | 0 |
+
+That table is of the compensator before its second stage was re-biased; on the present one the cm
+bench at tt gave 0.099 and no opposite fires (outside CI), and the CI run gives the three corners.
 
 The proxy ratio is the integral of |vctrl - vctrl_quiet| over 10 ns, armed over held off. The
 loop's own strike ratio is measured on the whole loop by the loop bench. The cm rows in signoff
@@ -100,6 +112,15 @@ because the sources see more drain voltage than the diode). The up switches (32 
 30 mV at 60 uA. A replica branch at 10 uA, with switch copies in the same ratio, holds dn equal to up
 within 1.3 % over the window at every corner.
 
+
+The PFD's up path has one inverter more than its dn path. Nupp and Nubn are sized so that the up
+current starts early enough against the 32-fin pump switches that the net charge at zero phase
+error is near zero at tt: the cp bench puts the static phase offset within 0.17 ps over vctrl =
+0.275 to 0.375 V there. That skew is a delay, so it scales with the corner's gate delay, and ss keeps
+about 2.5 ps of net up and ff about 2.5 ps of net dn (static_phase, signoff/pending). The running
+ring also pushes about 12 nA into vctrl at tt, which moves the loop's static error by about -1.2 ps
+against the cp bench's figure.
+
 vref is a buffered ladder tap. The ladder (10 uA) feeds a PMOS-input amplifier that drives the pass
 device through an NMOS and a PMOS mirror, and the NMOS driver matches the amplifier's load, so vref
 rests within 1.7 mV of the tap. The pass device sources tens of uA while C1 charges, and a 10 uA
@@ -130,6 +151,12 @@ the set bits' capacitance), from a chain of measured bands through the 4 and 8 G
 those bands it is within 1 %, and on other bands in the lock range it is off by up to 3.3 %, because
 a bit's capacitance looks smaller at fast bands (its switch's Ron C is about 3 ps).
 
+The compensator's pulls are modelled with their measured dynamics. A pull's gate follows vctrl -
+vc1 whether or not its switch is on, so the model passes each pull's static current through two
+equal lags whose step response reaches 1/e at comp.pull_tau, and switches it comp.switch_on and
+comp.switch_off after the fire edges (benches/comp/dynamics.py). Without the lag the model's pull
+current collapsed under about 8 mV and the pull stalled above its release level.
+
 ## Blocks
 
 | block | ports | transistors | function |
@@ -138,7 +165,7 @@ a bit's capacitance looks smaller at fast bands (its switch's Ron C is about 3 p
 | pfd | ref fb en up upb dn dnb vdd vss | 28 | tri-state PFD of two precharge flops, 40 ps reset pulse |
 | cp | up upb dn dnb iref vctrl vdd vss | 21 | current-steering pump, replica amplifier for equal up and dn, dump node buffered to vctrl |
 | lpf | vctrl vc1 vref cal vdd vss | 6 | R1, C1, C2 and transmission gates to vref while cal is high |
-| comp | vctrl vc1 up dn arm inwin iref tp0..tp5 tn0..tn5 trip_p trip_n fire_p fire_n vdd vss | 66 | the compensator above |
+| comp | vctrl vc1 up dn arm inwin iref tp0..tp5 tn0..tn5 trip_p trip_n fire_p fire_n vdd vss | 67 | the compensator above |
 | ring | vctrl b0..b6 en out vdd vss | 40 | three inverters with a 7-bit binary capacitor bank each and no fixed load, vctrl current in parallel with the pull-downs |
 | div2 | clk out vdd vss | 11 | TSPC divide-by-2 |
 | divm | clk m0..m4 out vdd vss | 79 | TSPC ripple counter dividing by M = 8 to 16, fb high for M - 1 input cycles |
@@ -147,7 +174,7 @@ a bit's capacitance looks smaller at fast bands (its switch's Ron C is about 3 p
 | dcdet | in hi vdd vss | 10 | RC average of clk_out against vdd/2 |
 | obuf | in out vdd vss | 4 | two inverters into the 20 fF serializer load |
 
-The whole loop is 336 transistors. dcc has one port more than the plan (iref, second), because the
+The whole loop is 337 transistors. dcc has one port more than the plan (iref, second), because the
 bias block sinks a 10 uA current meant for it and the corrector biases its current-limited edge
 from that current. dcdet senses clk_out, after the output buffer, since the duty cycle that counts
 is the one at the serializer.

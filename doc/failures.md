@@ -39,6 +39,10 @@ corner named. Loop failures come from the loop bench and name the run.
 | vctrl and vc1 were 55 mV short of vref and 2.2 mV apart 200 ns after cal, and the transient trim then gave +8.0 and -4.1 mV thresholds | vref came from a ladder tap of 17 kohm, which charges the filter with a time constant over 100 ns (design review R18) | vref is buffered from the ladder tap |
 | The filter took 107 ns to settle at ss and 0.45 V even from an ideal vref | the lpf's cal switches (6 and 2 fins) | switches doubled (12 fins on vc1, 4 on vctrl, 2 in the cal inverter): 66 ns |
 | Bias start-up from zero stopped with 'timestep too small' at xbias.vbn with a 0.5 ns step at ff | the core's start-up edge is fast | the loop bench's bias deck uses a 50 ps step, and the block benches 2.5 ps |
+| The loop settled at +3.8 ps (tt), +5.7 ps (ss, settling run) and +2.4 ps (ff), against -0.9 ps for the first loop, so ss never counted as locked (CI run of ef51425) | the 32-fin up switches of the new pump, driven by PFD drivers skewed for the first pump: the cp bench's static offset was +4.9, +6.2 and +6.5 ps at the lock points | Nupp 4 to 6 fins and Nubn 2 to 8, so the up current starts earlier: 0.17 ps at tt, -2.8 ps at ss and +2.7 ps at ff; every driver's skew scales with the corner's gate delay, so ss and ff stay about 5 ps apart (static_phase, signoff/pending) |
+| The cp bench's static-offset deck had no operating point at ff (the point search ended in NaN) | not found in any one block; no ngspice option fixed it reliably | the deck starts from zero with the clocks low for 200 ns, and the clocked run starts from that run's last point by .ic |
+| That start run stalled at ff with a 50 ps step ('timestep too small' at 87 ps) | the bias core's start-up edge, as in the row above | the 0.1 ns step of the pump's table runs |
+| At ff and 0.275 V the first cycle after a change of the ref-to-fb offset differed by 0.03 fC (0.7 ps) from the next | the pump's bias nodes move with the new pulse widths | the first cycle of each segment is dropped and the others must agree within 0.01 fC |
 
 ### Compensator
 
@@ -56,6 +60,10 @@ corner named. Loop failures come from the loop bench and name the run.
 | The comp bench's transient trim at ss came out 3 codes high | the bench's 10 fF hold capacitor, precharged high, dumped charge onto trip_p at each sample | trip is copied by a controlled source before the sample switch |
 | The comp bench's characterisation had no operating point at ff with codes 36 | the trim deck's operating point failure (trim_op) | the codes are applied 0.3 ns after the operating point |
 | comp and div bench runs stopped with 'timestep too small' (xbias.vbn, a driver's middle node) at 10 to 50 ps steps | convergence at fast edges with the compiled models | a 2.5 ps step in every run |
+| comp_threshold_high was missed at tt (6.04 mV) and ss (6.83 mV): the trimmed threshold moved by 1 to 2.7 mV across the window (CI run of ef51425) | the second stage's slvt mirror rested about 0.12 V below the decision inverter's switching point, so the second stage needed 13 to 20 mV from the first to trip, and that offset over a first-stage gain that falls at both ends of the window raised the threshold there; the pair's gm, and with it the trim step, also moved by 12 % over the window | rvt mirror and pair in the second stage, a stacked input tail, 36-fin input devices, 15 kohm loads and a 4 Mohm to 125 kohm trim ladder: 4.53 to 5.53 mV at every corner and both ends of the window (comp bench, outside CI) |
+| With the second stage balanced, the cm bench's ratio at tt rose from 0.094 to 0.187, and the pulls released at 2.2 mV instead of 0.9 mV | the pull's zero had sat 13 to 20 mV of first-stage output below the trip point only because of the old second-stage offset; without it, the zero sat about 7.7 mV above the release point | Ndz from 5 to 2 fins (0.5 uA): 0.099 |
+| The pull-dynamics deck's operating point failed at ff ('timestep too small' at xbias.vbn) | inwin was high at the operating point | inwin and arm stay low until after the operating point |
+| The pull current through the source holding vctrl alternated by about 2 % between time points and failed the dynamics deck's settling check | trap ringing on the held node | a 1-2-1 smoothing over neighbouring points, placed at the matching mean time |
 
 ### Dividers
 
@@ -85,6 +93,7 @@ corner named. Loop failures come from the loop bench and name the run.
 | The model's cold start trimmed both amplifiers to code 63 | the model's amplifiers decided only while cal was low, so the trips set at power-up held through the trim | the amplifiers decide at all times |
 | The model stopped at loop closure with vctrl below 0 V | a typed pump table held full current down to 0 V | tables from the cp bench, which fall to zero near the rails |
 | end_slow chose band 68 in the logic bench | the bench never wrote NDIV for M other than 16 | the cases write NDIV at 20 ns |
+| Armed strikes in the model missed the transistor runs by 47 to 277 % of their peaks, while held-off strikes agreed within 8 % (CI run of ef51425) | the model's pull followed its static table at once and switched with fire, so its current collapsed under about 8 mV and the pull stalled above its release level, while the transistors' pull gate lags vctrl - vc1 by 60 to 80 ps and the switch lags fire by 3 to 50 ps | two equal lags set by comp.pull_tau and the switch delays comp.switch_on and comp.switch_off, measured on the comp block (benches/comp/dynamics.py); against the kept transistor tables of that run the armed error fell to 10.7 / 33.3 % at tt, 19.8 / 200.2 % at ss and 37.5 / 36.4 % at ff (positive / negative), so the row is still missed |
 
 ## The loop
 
@@ -106,6 +115,8 @@ project).
 | In the whole-loop start run the pump's dump node fell to 6 mV in 3 ns and vctrl rose 1.5 mV above vc1 | the start run set the pump's nodes but the PFD's came up from 0 V with uic, so upb and dnb began low and steered both sources the wrong way | the bias deck includes the idle PFD, and its up, upb, dn and dnb start the loop runs |
 | The preset pair at vctrl +-0.5 mV did not bracket the 4.000 ns fb period (the loop ran 0.13 % fast at the ring-and-divider lock point) | the first 7-bit ring puts a ripple of about +-1.4 mV on vctrl through its control device, and the whole loop runs off the chain runs by about 2 mV of vctrl | the preset moves its pair to the interpolated point and runs again, at most three times |
 | The bias deck stopped at once ("indexing a scalar") | its analysis kept only the last 20 ps, and at a 50 ps step that is a single point | the last 0.2 ns are kept |
+| The settling run of the two-run form cost as much CPU as the transistor lock run (1994 s at ss in the CI run of ef51425) | its fitted ring still drew every 8 GHz edge, so the behavioural dividers and the remaining transistors were solved at the ring's time step | the ring and dividers of the settling run are one phase in the phase domain, squared up only at fb: 547 CPU s at ss, within 0.5 ps of the earlier run (doc/runs.md, Time step) |
+| The phase-domain settling run at ff stopped with 'timestep too small' at its first reference edge (4.997 ns) with a 10 ps maximum step, which at ss had followed the 2.5 ps run within 0.14 ps | not found; the run's only fast events are the reference, fb and the pump's pulses | the settling run keeps the loop's 2.5 ps step |
 
 ## The swap record
 
@@ -116,4 +127,4 @@ brought into the behavioural loop one at a time. The table of every step is in d
 |---|---|---|
 | With the transistor PFD on the behavioural pump (step 6) the loop settled at +4.4 ps instead of -0.9 ps, so it stayed within 5 ps only from cycle 54 | the PFD's drivers are skewed for the transistor pump's switches (a strong upb pull-up and a slow dn fall, see the phase detector above), while the behavioural pump steers on the mean of each true and complement input at vdd/2, so the pulses it sees at zero phase error differ by about 5 ps | none in the PFD, which is tuned for the pump that follows it; with the transistor pump in (steps 9 and 10) the loop settles at -2.7 and -2.4 ps |
 | Steps 7 and 8 (transistor PFD and pump, behavioural compensator) stopped with "timestep too small" at the dn node 0.15 ns (step 7) and 1.1 ns (step 8) after the PFD was enabled | not found. The behavioural compensator is all that differs from step 9, which runs through. In step 7 ref, fb, up and dn stayed quiet from the PFD's enable to the stop, so no PFD edge was being resolved. The gear method stopped at the same point, a blanking source without its dn term stopped 5 ps earlier at another node (a vsel source's branch), and a 2 fF load on the behavioural dn pin in place of 0.5 fF passed the point but had not reached 60 ns after 9 CPU minutes, where the stop at 43 ns came after 2 | none; steps 7 and 8 were not run again, and the compensator's swap at step 9 runs |
-| Step 11 stopped in the offset trim, before any loop run: the operating point of the trim deck (bias, pump and compensator with vctrl = vc1 = 0.313273 V, code 32) did not converge | the trim deck's operating point has no converging path at a few scattered vctrl values: at code 32, 2 of 120 values from 0.300 to 0.330 V failed, a nodeset on the bias core left 1 failing, and itl1 = 500 left 2 of 240 (15 with itl6 = 200 as well). The same deck converges at 0.313270 V | not made yet. It is listed in signoff/pending (trim_op), because a new lock point in CI can land on such a value |
+| Step 11 stopped in the offset trim, before any loop run: the operating point of the trim deck (bias, pump and compensator with vctrl = vc1 = 0.313273 V, code 32) did not converge | the trim deck's operating point has no converging path at a few scattered vctrl values: at code 32, 2 of 120 values from 0.300 to 0.330 V failed, a nodeset on the bias core left 1 failing, and itl1 = 500 left 2 of 240 (15 with itl6 = 200 as well). The same deck converges at 0.313270 V. With the 7-bit ring, band 116 at tt, 6 of 121 values from 0.300 to 0.330 V in 0.25 mV steps failed at code 32 | a failed trial runs again with vctrl = vc1 moved by 20 uV (the threshold moves by about 4 mV a volt of common mode, so well under 1 uV); all 6 failing values then converged at the first shift |

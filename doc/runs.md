@@ -17,7 +17,8 @@ folder with one thread:
    of quadrisection of the bracket that holds the target, and a secant step inside the last bracket.
 3. Offset trims. An MSB-first successive approximation on each amplifier's code at vctrl = vc1 (one
    operating point a trial, with the bias and the pump that share its reference), keeping the first
-   code that no longer trips and adding 5 codes.
+   code that no longer trips and adding 5 codes. A trial whose operating point fails runs again with
+   vctrl = vc1 moved by 20 uV (doc/failures.md, the loop).
 4. Settled bias. Bias, idle PFD, pump, filter and compensator alone, from zero over 200 ns with vctrl
    held at the lock point (about 11 CPU s). No whole-loop run settles the pump's bias.
 5. Start. The whole loop for 3 ns from the settled bias, with the ring kicked and the PFD idle. Its
@@ -30,9 +31,12 @@ folder with one thread:
 7. Loop runs, side by side. At tt the lock run starts with the reference 100 ps late and lasts 64
    cycles; its first ten cycles give the fb edge count and the pump charge's sign (rows lock_count and
    lock_sign). At ss and ff the lock row takes the two-run form: a settling run of 64 cycles with the
-   ring, dividers and output path behavioural (the ring fitted to the ring bench's measurements at
-   the corner, benches/ring/ring.py), and ten transistor cycles started in lock with the reference
-   20 ps late for the count and sign rows. At every corner a head run goes to 1 ns before the
+   ring and dividers behavioural in the phase domain (the ring's phase in cycles follows the ring
+   bench's fit at the corner, benches/ring/ring.py, and fb is squared up from it with 6.5 ps edges,
+   as the transistor divider drives it at tt) and the output
+   path behavioural, at the loop's 2.5 ps step, and ten transistor cycles started in lock with the
+   reference 20 ps late for the count and sign rows. The ring fit is measured once and also feeds
+   the model. At every corner a head run goes to 1 ns before the
    reference edge of cycle 9, and five runs restart from its last point: the strike-free twin and the
    four strike runs (armed and held off, each polarity), each lasting to 30 cycles after the strike
    at the reference edge of cycle 10. A continuous twin runs to cycle 13 for the restart check and the
@@ -134,6 +138,19 @@ and times the filter's settling at vref from cal rising, at each vsel setting.
 | ss | 5.01 | 42.37 / 42.08 | 1.28 | 192.5 / 309.4 / 426.9 | 56.7 / 53.8 / 65.6 | 54.1 / 34.9 |
 | ff | 2.38 | 40.05 / 40.07 | 0.05 | 210.1 / 341.1 / 472.0 | 32.7 / 22.2 / 63.4 | 56.3 / 40.5 |
 
+The cp bench also measures the static phase offset of PFD and pump: the loop's bias, PFD, pump,
+filter, compensator (disarmed, trims at 32) and lock window, with ref and fb through drivers like
+the loop's and vctrl and vc1 held at 0.275, 0.325 and 0.375 V. Each point settles for 200 ns from
+zero with the clocks low, then runs two segments of three reference cycles with fb 6 ps early and
+12 ps late. The first cycle of each segment is dropped, and the offset is where the net charge into
+the held nodes, interpolated between the segments, crosses zero, in the sign of the loop's phase
+error (fb late is positive). Outside CI, before the PFD was re-balanced, it gave +4.9 ps at tt
+(0.3062 V), +6.2 ps at ss (0.3553 V) and +6.5 ps at ff (0.3165 V), where the loop settled at +3.8,
++5.7 and +2.4 ps: the running ring pushes about 12 nA into vctrl (-1.2 ps at tt), and the settling
+run's fb edges were slower than the divider's. After it, 0.14 to 0.17 ps at tt, -1.9 to -2.8 ps at
+ss and +2.1 to +2.7 ps at ff (three `signoff sim` runs, one a corner, with the compensator then in
+the work tree). Those runs also gave the pump figures of the table above unchanged.
+
 vref is a fixed fraction of vdd, so at ss and ff it sits 16 to 23 mV from 0.20, 0.325 and 0.45 V;
 the 10 mV budget of the architecture holds at tt (within 0.6 mV). The old pump, run through the same
 bench before the change, gave 16.0 % and 6.6 % mismatch at ss.
@@ -146,15 +163,34 @@ holds it at vref for 50 reference cycles, and each code is then found MSB first 
 disarmed at vc1 = 0.20 and 0.45 V on ramps of 1 mV/ns out and back; the mean of the two crossings
 cancels the amplifier's delay.
 
-| corner | trip / code in use | thr_p at 0.20 / 0.45 V (mV) | thr_n at 0.20 / 0.45 V (mV) | hysteresis (mV) | delay on / off (ps) | tail (ps) | pull at 50 mV (uA) |
+| corner | trip / code in use | thr_p at 0.20 / 0.45 V (mV) | thr_n at 0.20 / 0.45 V (mV) | hysteresis (mV) | delay on / off (ps) | tail (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 29 / 35 | 5.08 / 6.04 | -5.08 / -5.96 | 3.6 | 58 / 143 | 106 | 63.7 |
-| ss | 24 / 30 | 6.35 / 5.99 | -6.83 / -5.81 | 3.1 | 55 / 230 | 149 | 58.8 |
-| ff | 30 / 36 | 4.96 / 5.64 | -4.95 / -5.61 | 3.7 | 51 / 122 | 73 | 69.8 |
+| tt | 28 / 34 | 5.31 / 5.53 | -5.30 / -5.51 | 3.44 | 50 / 139 | 106 | 524 |
+| ss | 30 / 36 | 4.59 / 4.87 | -4.55 / -4.87 | 2.96 | 54 / 171 | 149 | 451 |
+| ff | 26 / 32 | 4.53 / 4.76 | -4.53 / -4.76 | 3.54 | 41 / 143 | 73 | 552 |
 
-comp_threshold_high is missed at tt (6.04 mV) and ss (6.83 mV); the threshold moves by 1 to 2.7 mV
-across the window and is set at 0.325 V. The release delay and the tail are over the architecture's
-0.1 ns at ss.
+These come from `signoff sim` runs of the comp bench, one a corner, outside CI, on the present
+compensator; delays and tail are amplifier p's, and n's are within 10 ps of them. Before its second
+stage was re-biased, the thresholds moved by 1 to 2.7 mV across the window and reached 6.04 mV at tt
+and 6.83 mV at ss (CI run of ef51425). The release delay and the tail are over the architecture's
+0.1 ns at every corner, and the release at ff is 21 ps slower than before, because the trim landed low
+in its code and the release point is 1.32 mV. The pull at 100 mV rose at every corner (89 / 98 uA at
+ff, against 74 / 81 uA).
+
+benches/comp/dynamics.py measures what the loop model needs of the pulls' dynamics, with the codes in
+use. vctrl - vc1 is held at 30 mV (-30 mV for the n side), stepped to 8 mV, and the same step taken
+disarmed is subtracted; comp.pull_tau is the time from the step's midpoint to the pull current's 1/e
+point. A 0.5 ns blanking pulse on up then switches each pull off and on at a 30 mV hold, and
+comp.switch_off and comp.switch_on are the times from fire crossing vdd/2 to the current crossing
+halfway. The switch-on delay grows at small overdrive (48 ps at 25 mV and 89 ps at 15 mV at tt, p
+side, on the earlier compensator), so the model's fixed delay holds best for strikes well past the
+threshold. On the present compensator (outside CI, with the codes its trim found):
+
+| corner | codes | pull_tau p / n (ps) | switch_on p / n (ps) | switch_off p / n (ps) |
+|---|---|---|---|---|
+| tt | 34 / 34 | 60.7 / 59.9 | 51.0 / 16.6 | 3.8 / 11.2 |
+| ss | 36 / 36 | 61.5 / 70.2 | 66.1 / 24.3 | 5.6 / 15.7 |
+| ff | 33 / 33 | 56.1 / 51.8 | 36.6 / 12.1 | 3.1 / 8.7 |
 
 ### Dividers, PFD and lock window
 
@@ -175,7 +211,9 @@ the specification judges these; they bear on the lock window's floor (design rev
 ### Model bench
 
 benches/model/model.py measures the blocks' model parameters at the corner (the four block benches'
-model_parameters) and runs build/bin/boret_model figures.
+model_parameters, side by side, two ngspice processes each) and runs build/bin/boret_model figures.
+With the blocks side by side the bench takes about 3 minutes at tt on a lightly loaded machine,
+where one block after another took about 10 in the fault stage of the CI run of ef51425.
 
 | corner | cold start (us) | PM min (deg) | linear settling (cycles, worst / best) | Kvco at lock points (GHz/V) | Icp over the window (uA) | step relock (us) | step fires | armed step fires | strike ratio (armed / held, ps) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -232,6 +270,39 @@ at every cycle (0.7 ps after cycle 8), and its tail sits 0.3 to 0.6 ps higher. T
 against 36. Each run costs 1.8 to 2.0 times as much CPU at 1 ps, and the bench at tt reached its
 105-minute limit at 1 ps with the lock run alone. We keep 2.5 ps. The lock row keeps at least 3 cycles
 of margin at either step.
+
+### The 7-bit loop, restarts and the settling run
+
+Three comparisons were run on the 7-bit loop at commit bb8cfd7's circuits, outside CI (`signoff sim`
+on small drivers of benches/loop/loop.py with band and lock point given, schematic, one thread a run;
+the machine was shared, so CPU times compare only within a row).
+
+| comparison (tt unless said) | 1 ps | 2.5 ps | 10 ps |
+|---|---|---|---|
+| continuous twin from the preset, phase error at cycles 4 / 8 / 13 (ps) | 2.86 / 3.31 / 3.48 | 4.32 / 4.59 / 4.32 | |
+| strike-free restart against the continuous twin, cycles 9 to 13 (loop.restart_match_ps) | 0.0047 ps | 0.184 ps | |
+| the same continuous twin at a 2.4 ps step against 2.5 ps, cycles 9 to 13 / 0 to 13 | | 0.554 / 0.662 ps | |
+| CPU of head (9 cycles) / twin (13 cycles) / restart (4 cycles) | 470 / 634 / 222 s | 280 / 391 / 146 s | |
+| settling run at ss (phase domain), 64 cycles: final phase error / largest difference from 2.5 ps | | +5.339 ps | +5.345 / 0.137 ps |
+| settling run at ss, CPU | | 547 s | 230 s |
+
+The restart reproduces the continuous run to 5 fs at a 1 ps step, so the state it carries is whole.
+At 2.5 ps the two runs take different time points after the restart, and that alone moves edges by
+a few tenths of a picosecond: the same continuous run at 2.4 ps differs from itself at 2.5 ps by
+0.55 ps. The 0.05 ps of the restart_match row therefore needs about a 1 ps step for every strike
+run, 1.6 to 1.9 times the CPU, which the CI budget cannot carry, and the row stays unmet at 2.5 ps
+(signoff/pending). The step also moves the loop's static phase error by about 1 ps (3.5 ps at 1 ps
+against 4.3 to 4.6 ps at 2.5 ps), which the lock rows' 5 ps line must leave room for.
+
+The settling run of the two-run form draws no 8 GHz edge in the phase domain, so its step follows
+the reference and the pump. At ss a 10 ps step followed the 2.5 ps run within 0.14 ps over 64
+cycles at less than half the CPU, but at ff the same run stopped with 'timestep too small' at its
+first reference edge, so the settling run keeps the loop's 2.5 ps. The
+earlier settling run, whose fitted ring drew every ring edge, settled at +5.7 ps at ss and +2.4 ps at
+ff in the CI run of ef51425 and cost about 2000 CPU s; the phase-domain run, then with fb edges of
+about 20 ps, followed it within 0.50 ps at ss and 0.56 ps at ff (480 CPU s at ff). The cp bench then
+showed that the static offset moves with the fb edge's rate (Pump and vref, below), so the
+phase-domain fb now has the transistor divider's 6.5 ps edges.
 
 ## Behavioural loop
 
