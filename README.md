@@ -27,24 +27,26 @@ The table gives every row of the specification and the project's own rows, with 
 each corner. Figures come from the schematic (transistor blocks with the specification's ideal R and
 C and the estimated wire loads) through the benches named in doc/runs.md, except the model.* rows,
 which come from the loop model in model/ run on block parameters measured at the same corner. At ss
-and ff the lock row comes from the two-run form's settling run, with the ring, dividers and output
-path behavioural and the ring fitted at the corner (doc/runs.md, Loop bench). A row that is not met
+and ff the lock row comes from the two-run form's settling run, with the ring and dividers
+behavioural in the phase domain, the ring fitted at the corner (doc/runs.md, Loop bench). In that
+CI run the armed strikes at ss ran with the compensator disarmed, because the twin had drifted out of
+the lock window (doc/runs.md, Results), which is on signoff/pending. A row that is not met
 or not built stands in signoff/pending with its reason.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit ef51425 (signoff run signoff/boret.toml, schematic; model.* rows from the loop model on block parameters measured at the corner); the pending list is the one of the commit after it, which takes the lock and lock_sign misses in and the met model_step out. Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
+Figures from clean-clone CI run of commit c0a9830. Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_typical | <= 40 cycles | 38 |  |  | met |
-| lock | <= 40 cycles | 38 | 64 | 26 | unmet, pending |
+| lock_typical | <= 40 cycles | 19 |  |  | met |
+| lock | <= 40 cycles | 19 | 27 | 24 | met |
 | lock_count | <= 0 cycles | 0 | 0 | 0 | met |
-| lock_sign | <= 0 cycles | 0 | 0 | 1 | unmet, pending |
+| lock_sign | <= 0 cycles | 1 | 0 | 0 | unmet, pending |
 | quiet_in_lock | <= 0 fires | 0 | 0 | 0 | met |
-| strike_ratio | <= 0.25 | 0.1113 | 0.1043 | 0.08997 | met |
-| strike_return | <= 20 cycles | 4 | 5 | 6 | met |
-| strike_return_fast (stretch) | <= 10 cycles | 4 | 5 | 6 | met (stretch) |
+| strike_ratio | <= 0.25 | 0.1069 | 0.9997 | 0.08101 | unmet |
+| strike_return | <= 20 cycles | 4 | 22 | 3 | unmet |
+| strike_return_fast (stretch) | <= 10 cycles | 4 | 22 | 3 | unmet (stretch) |
 | strike_ratio_wires2 (stretch) | <= 0.25 |  |  |  | no figure (stretch) |
 | strike_return_wires2 (stretch) | <= 20 cycles |  |  |  | no figure (stretch) |
 | range_low | <= 4.0 GHz | 1.991 | 1.2 | 3.315 | met |
@@ -56,29 +58,30 @@ Figures from the clean-clone CI run of commit ef51425 (signoff run signoff/boret
 | step_relock | <= 3.0 us | 0.388 | 0.456 | 0.308 | met |
 | cold_start | <= 5.0 us | 3.494 | 3.562 | 3.362 | met |
 | phase_margin | >= 45 deg | 65.52 | 61.64 | 63.35 | met |
-| model_strike_ratio | <= 0.25 | 0.148 | 0.1138 | 0.1547 | met |
+| model_strike_ratio | <= 0.25 | 0.1145 | 0.1281 | 0.08971 | met |
 | unreachable_flag | <= 0 cases | 0 |  |  | met |
 | logic_reset | <= 0 outputs | 0 |  |  | met |
 | logic_bench | <= 0 checks | 0 |  |  | met |
-| model_step | <= 20 % | 15.06 | 18.23 | 11.45 | met |
-| model_strike | <= 20 % | 74.81 | 276.6 | 99.07 | unmet, pending |
-| comp_threshold_low | >= 4.0 mV | 5.078 | 5.813 | 4.948 | met |
-| comp_threshold_high | <= 6.0 mV | 6.036 | 6.827 | 5.64 | unmet, pending |
+| model_step | <= 20 % | 12.65 | 17.62 | 11.7 | met |
+| model_strike | <= 20 % | 81.2 | 90.94 | 119.2 | unmet, pending |
+| comp_threshold_low | >= 4.0 mV | 5.302 | 4.554 | 4.53 | met |
+| comp_threshold_high | <= 6.0 mV | 5.53 | 4.874 | 4.764 | met |
 | comp_threshold_mismatch_low | >= 2.0 mV |  |  |  | pending, no figure |
 | comp_threshold_mismatch_high | <= 10.0 mV |  |  |  | pending, no figure |
 | duty | <= 2.0 % |  |  |  | pending, no figure |
 | jitter | <= 4.0 ps |  |  |  | pending, no figure |
 | ref_spur | <= -35 dBc |  |  |  | pending, no figure |
-| power | <= 20 mW | 3.165 |  |  | met |
+| power | <= 20 mW | 3.199 |  |  | met |
 | flow_setup | >= 0 ns |  |  |  | pending, no figure |
 | flow_hold | >= 0 ns |  |  |  | pending, no figure |
 | flow_route | <= 0 violations |  |  |  | pending, no figure |
 | flow_electrical | <= 0 violations |  |  |  | pending, no figure |
+| static_phase | <= 1.0 ps | 0.1692 | 2.793 | 2.676 | unmet, pending |
 | pump_mismatch | <= 3 % | 0.1248 | 1.277 | 0.05029 | met |
 | vref_settle | <= 100 ns | 56.84 | 65.6 | 63.4 | met |
 | armed_step_quiet | <= 0 fires | 0 | 0 | 0 | met |
-| restart_match | <= 0.05 ps | 0.2278 | 0.0864 | 0.6371 | unmet, pending |
-| strike_cm_ratio | <= 0.25 | 0.09361 | 0.1248 | 0.0824 | met |
+| restart_match | <= 0.05 ps | 0.2364 | 0.0978 | 1.19 | unmet, pending |
+| strike_cm_ratio | <= 0.25 | 0.0993 | 0.09643 | 0.08133 | met |
 | strike_cm_opposite | <= 0 fires | 0 | 0 | 0 | met |
 
 <!-- end of results -->

@@ -117,6 +117,8 @@ project).
 | The bias deck stopped at once ("indexing a scalar") | its analysis kept only the last 20 ps, and at a 50 ps step that is a single point | the last 0.2 ns are kept |
 | The settling run of the two-run form cost as much CPU as the transistor lock run (1994 s at ss in the CI run of ef51425) | its fitted ring still drew every 8 GHz edge, so the behavioural dividers and the remaining transistors were solved at the ring's time step | the ring and dividers of the settling run are one phase in the phase domain, squared up only at fb: 547 CPU s at ss, within 0.5 ps of the earlier run (doc/runs.md, Time step) |
 | The phase-domain settling run at ff stopped with 'timestep too small' at its first reference edge (4.997 ns) with a 10 ps maximum step, which at ss had followed the 2.5 ps run within 0.14 ps | not found; the run's only fast events are the reference, fb and the pump's pulses | the settling run keeps the loop's 2.5 ps step |
+| With the raw-file reader shared by the benches, every preset run warned 'IC on non-existent node' for tend and i(varm) and stopped | the shared reader took every vector that is not a device-internal node, and a state file also holds the deck's let vectors and the sources' currents | the reader keeps only the vectors that the raw file types as voltage |
+| In the CI run of c0a9830 the armed strikes at ss ran as held-off ones (strike_ratio 0.9997, return 22 cycles) | the preset pair landed 3.97 mV from the whole loop's lock point and was extrapolated, which left the twin about 1 mV off lock; it drifted to -14.1 ps by cycle 9, outside the 13 ps lock window, so inwin was low when the strikes came | not made: with the preset limited to 1 mV of extrapolation (outside CI) the twin still reached -12.1 ps at cycle 9, so the twin must start from the loop's own settled state rather than from a preset with the PFD idle (signoff/pending) |
 
 ## The swap record
 

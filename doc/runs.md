@@ -49,41 +49,43 @@ folder with one thread:
 
 ### Results
 
-From the clean-clone CI run of commit ef51425 (`signoff run signoff/boret.toml`, loop bench at
+From the clean-clone CI run of commit c0a9830 (`signoff run signoff/boret.toml`, loop bench at
 every corner, 2.5 ps step). Every figure is from the schematic (transistor runs) except the
-settling run at ss and ff (ring, dividers and output path behavioural, the ring fitted at the
+settling run at ss and ff (ring and dividers behavioural in the phase domain, the ring fitted at the
 corner) and the model columns.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, lock point of the chain / whole loop (V) | 116, 0.3081 / 0.3062 | 125, 0.3597 / 0.3553 | 93, 0.3174 / 0.3165 |
-| trim codes p / n | 35 / 35 | 30 / 30 | 36 / 36 |
-| lock_cycles (from -100 ps, within 5 ps) | 38 (transistor lock run) | 64, settles to +5.7 ps (settling run) | 26 (settling run) |
-| final phase error after 64 cycles (ps) | +3.8 | +5.7 | +2.4 |
-| count / sign errors in ten transistor cycles | 0 / 0 (lock run) | 0 / 0, 2 unjudged under 0.5 ps (started 20 ps off) | 0 / 1 (started 20 ps off) |
-| power in lock (mW) | 3.17 | | |
-| strike_ratio (worst polarity) | 0.111 | 0.104 | 0.090 |
-| clk_out peak, positive strike, armed / held off (ps) | 8.70 / 78.16 | 7.03 / 67.40 | 5.52 / 61.37 |
-| strike_return_cycles (armed, worst) | 4 | 5 | 6 |
-| return held off, positive / negative (cycles) | 18 / 15 | 10 / 23 | 22 / 21 |
+| band, lock point of the chain / whole loop (V) | 116, 0.3081 / 0.3064 | 125, 0.3597 / 0.3557 | 93, 0.3174 / 0.3167 |
+| trim codes p / n | 33 / 33 | 36 / 36 | 32 / 32 |
+| lock_cycles (from -100 ps, within 5 ps) | 19 (transistor lock run) | 27 (settling run) | 24 (settling run) |
+| final phase error after 64 cycles (ps) | -1.63 | -0.76 | +0.90 |
+| count / sign errors in ten transistor cycles | 0 / 1 (lock run) | 0 / 0 (started 20 ps off) | 0 / 0, 1 unjudged under 0.5 ps |
+| power in lock (mW) | 3.20 | | |
+| strike_ratio (worst polarity) | 0.107 | 0.9997, the compensator never armed | 0.081 |
+| clk_out peak, positive strike, armed / held off (ps) | 8.38 / 78.42 | 67.62 / 67.64 | 5.00 / 61.69 |
+| strike_return_cycles (armed, worst) | 4 | 22 | 3 |
+| return held off, positive / negative (cycles) | 20 / 14 | 10 / 22 | 18 / 25 |
 | quiet_fires | 0 | 0 | 0 |
-| restart_match_ps | 0.228 | 0.086 | 0.637 |
-| model_step_err_pct (lock run's step / half step) | 15.1 (15.1 / 2.4) | 18.2 (18.2 against the settling run / 17.0) | 11.4 (9.7 against the settling run / 11.4) |
-| model_strike_err_pct (armed pos / neg, held pos / neg) | 74.8 (46.8 / 74.8, 2.8 / 4.5) | 276.6 (10.1 / 276.6, 7.4 / 7.4) | 99.1 (81.8 / 99.1, 3.6 / 3.7) |
-| lock run CPU / strike runs CPU (s) | 2088 / 5998 | 1994 (settling) / 5528 | 2082 (settling) / 7077 |
+| restart_match_ps | 0.236 | 0.098 | 1.190 |
+| model_step_err_pct (lock run's step / half step) | 12.7 (12.7 / 2.9) | 17.6 (7.6 against the settling run / 17.6) | 11.7 (4.7 against the settling run / 11.7) |
+| model_strike_err_pct (armed pos / neg, held pos / neg) | 81.2 (18.4 / 81.2, 2.8 / 5.2) | 90.9 (89.9 / 90.9, 7.7 / 7.4) | 119.2 (48.4 / 119.2, 5.9 / 6.3) |
+| lock run CPU / strike runs CPU (s) | 1986 / 5456 | 638 (settling) / 5190 | 672 (settling) / 6474 |
 
-The static phase error in lock is +3.8 ps at tt, about +5.7 ps in the settling run at ss and
-+2.4 ps at ff, where the first loop settled at -0.9 ps. The lock row counts cycles until the error stays within 5 ps, so
-at ss the run never counts as locked, and at tt the tail from the overshoot crosses 5 ps only at
-cycle 38. The new pump's larger switches load the PFD's drivers differently from the first pump's,
-which the PFD's skew was set for (doc/failures.md, phase detector), so the net charge at zero phase
-error has moved; the PFD's drivers were not re-balanced in this step. The same imbalance gives the one wrong-sign
-cycle at ff, where the phase error of the ten transistor cycles is small. The armed strikes differ most
-between model and transistors because their shift is small (a few ps) and the model's compensator
-releases earlier.
+At ss the preset pair landed 3.97 mV from the whole loop's lock point, inside the 4 mV that the
+bench then extrapolated over, and the extrapolated vctrl left the loop about 1 mV off lock. The
+twin drifted from +0.8 ps to -14.1 ps by cycle 9, outside the 13 ps lock window at ss, so inwin
+was low from 33 ns to 55 ns, and the compensator was not armed when the strikes came at cycle 10:
+the armed strikes ran as held-off ones (strike_ratio 0.9997, return 22 cycles), and the model
+comparison of the armed strikes at ss means nothing in that run. At tt and ff the twin stayed within
+4 ps. A run outside CI with the preset limited to 1 mV of extrapolation (two pairs, the twin's vctrl
+0.36 mV lower) still took the twin at ss to -12.1 ps by cycle 9, with inwin falling for about 0.3 ns
+at each reference edge, so the drift is mostly the loop's own transient from a preset made with
+the PFD idle; the fix is not made (signoff/pending). At tt the lock run's one wrong-sign cycle comes
+where the phase error crosses zero inside the static error of -1.6 ps.
 
-doc/plots/lock_tt.png is generated by plots/lock.gp (`make plot`) from the lock run of the
-first loop (commit d727b12) and was not made again.
+doc/plots/lock_tt.png is generated by plots/lock.gp from the lock run at tt of the CI run of commit
+c0a9830 (the recipe of `make plot`, with SIM set to that run's loop folder at tt).
 
 ### Compensator strike bench (cm)
 
@@ -352,31 +354,36 @@ start whose first pump pulses carried only up current.
 
 ## CI
 
-The clean-clone CI run of commit ef51425 (`bash .ci/run` with CI=true and an empty HOME, on 8
-cores, with nothing else running) ended SIGNOFF FAIL: its spec stage took 5990 s (100 minutes) and
-failed on lock at ss (64 cycles), lock_sign at ff (1 cycle) and the pending row of model_step, which
-it met at every corner; every other failing row was on signoff/pending. The next commit takes lock
-and lock_sign into signoff/pending and model_step out, and changes nothing that runs; it was not
-run through CI again. The fault stage took 608 s and both faults were caught (logic_bench failed 2 checks with the neighbour comparison dropped; with C2 a decade high, pm_min_deg fell to 27.6 deg at tt and 30.2 at ff). The whole run took about 114 minutes from start to end, package installation included, over the 90-minute ceiling and under CI's 120-minute limit.
+The clean-clone CI run of commit c0a9830 (`bash .ci/run` with CI=true and an empty HOME, on 8
+cores, with a short loop run of the twin at ss beside it for its last 10 minutes) ended SIGNOFF FAIL:
+its spec stage took 5023 s (84 minutes) and failed on lock_sign at tt (one cycle), and on strike_ratio
+and strike_return at ss, where the twin had drifted out of the lock window before the strikes
+(Results, above); every other failing row was on signoff/pending. The fault stage took 347 s (608 s in the run of
+ef51425, before the model bench ran its blocks side by side) and both faults were caught: logic_bench
+failed 2 checks with the neighbour comparison dropped, and with C2 a decade high pm_min_deg fell to
+23.2 to 30.2 deg. The whole run took 5471 s (91 minutes) from start to end, package installation
+included, over the 90-minute ceiling by about a minute. The next commit takes lock_sign
+at tt and strike_ratio and strike_return at ss into signoff/pending and changes no bench or circuit;
+it was not run through CI again.
 
-The run is over the 90-minute ceiling and the 30-minute aim (signoff/pending, ci_time). The loop
-bench at every corner sets the length: its three corners ran side by side with the block benches,
-about 20 ngspice processes on 8 cores, and each strike chain's head run, which gates the five
-restarts, ran at the restarts' lower priority. Budget by bench and corner in that run (wall time
-from the bench's start to its last output; CPU as recorded by the bench's own runs, where it records
-it):
+The loop bench's CPU fell from 170, 176 and 207 minutes (tt, ss, ff, CI run of ef51425) to 160, 138 and
+170: the settling run in the phase domain (about 640 CPU s against 2000), one ring fit, and one
+preset pair at ss. The model bench's four blocks run side by side. The spec stage is still about
+84 minutes, over the 30-minute aim (signoff/pending, ci_time), because the three loop benches and
+the block benches share 8 cores. Budget by bench and corner in that run (wall time from the
+bench's start to its last output, start counted from the beginning of the CI run; CPU as recorded by
+the bench's own runs, where it records it):
 
-| bench | corner | wall (min) | CPU (min) | what ran |
-|---|---|---|---|---|
-| loop | tt | 94.7 | 169.9 | band, lock point, trims, bias, start, preset, then the 64-cycle lock run (34.8), head, twin and five restarts (100.0), half step (11.4) and the model |
-| loop | ss | 93.6 | 175.9 | as at tt, with the settling run (33.2) and ten transistor cycles (5.9) for the lock rows; strike runs 92.1 |
-| loop | ff | 99.8 | 207.1 | as at ss; settling run 34.7, strike runs 117.9 |
-| loop | ff, wscale 2 | 0 | 0 | stops at once, because the strike runs with doubled wire loads are not built |
-| ring | each corner and temperature | 4.5 to 6.8 | 4.6 to 6.7 | one run a band list, printed as cpu_seconds |
-| cp | tt, ss, ff | 2.8 to 3.0 | not recorded | pump tables and vref settling |
-| comp | tt, ss, ff | 22.3 to 25.5 | about 9 | settle, trim and characterisation |
-| div | tt, ss, ff | 11.2 to 13.1 | 9.4 to 10.4 | nine ratios, PFD and lock window |
-| model | tt, ss, ff | 19.2 to 28.2 | 7.6 to 8.5 | the four blocks' model_parameters and the model's figures |
-| logic | none | 1.6 | not recorded | Icarus, Verilator and the cases |
-| cm | tt, ss, ff | 4.5 to 5.4 | not recorded | the trim deck and three strike decks |
-
+| bench | corner | start (min) | wall (min) | CPU (min) | what ran |
+|---|---|---|---|---|---|
+| loop | tt | 1.7 | 79.7 | 159.8 | band, lock point, trims, bias, start, preset, the 64-cycle lock run (33.1), head, twin and five restarts (90.9), half step (10.9) and the model |
+| loop | ss | 1.7 | 78.3 | 138.4 | as at tt, with the phase-domain settling run (10.6) and ten transistor cycles (5.7) for the lock rows; strike runs 86.5 |
+| loop | ff | 1.7 | 83.7 | 170.2 | as at ss; settling run 11.2, check 7.7, strike runs 107.9, half step 13.4 |
+| loop | ff, wscale 2 | 1.7 | 0 | 0 | stops at once, because the strike runs with doubled wire loads are not built |
+| ring | each corner and temperature | 1.7 to 7.8 | 6.1 to 8.6 | about 5 each | one run a band list |
+| cp | tt, ss, ff | 7.9 to 8.8 | 6.7 to 7.0 | not recorded | pump tables, vref settling and the static offset |
+| div | tt, ss, ff | 10.3 to 14.9 | 15.0 to 18.6 | 10.2 to 10.7 | nine ratios, PFD and lock window |
+| model | tt, ss, ff | 15.4 to 25.3 | 12.9 to 15.4 | 7.9 to 9.3 | the four blocks' model_parameters side by side and the model's figures |
+| logic | none | 28.3 | 1.7 | not recorded | Icarus, Verilator and the cases |
+| comp | tt, ss, ff | 28.5 to 33.0 | 19.8 to 22.2 | 9.2 to 9.5 | settle, trim, characterisation and the pull dynamics |
+| cm | tt, ss, ff | 33.4 to 40.7 | 4.1 to 4.9 | not recorded | the trim deck and three strike decks |
