@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benchlib import BenchError, need, read_state, run, value_at  # noqa: E402
+from benchlib import BenchError, crossings, need, read_state, run, value_at  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
 
@@ -124,23 +124,13 @@ def settle_time(times, values, start, tolerance, final=None):
     return last_outside - start
 
 
-def rising_edges(times, values, level):
-    """Times where the waveform crosses level upwards, interpolated."""
-    edges = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if before < level <= after:
-            edges.append(times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before))
-    return edges
-
-
 def cycle_charges(times, ref, fb, current, level, period=PERIOD, before=BEFORE_EDGE):
     """(ref edge, fb - ref, net charge) for each ref edge with a fb edge within half a period and
     a whole period of current from 'before' ahead of the edge. The pump pulse and the quiet rest
     of the cycle both fall inside that period."""
-    fb_edges = rising_edges(times, fb, level)
+    fb_edges = crossings(times, fb, level, 1, times[0], times[-1])
     cycles = []
-    for edge in rising_edges(times, ref, level):
+    for edge in crossings(times, ref, level, 1, times[0], times[-1]):
         if edge - before < times[0] or edge - before + period > times[-1]:
             continue
         nearest = [other for other in fb_edges if abs(other - edge) < period / 2]

@@ -235,7 +235,7 @@ class CycleCharges(unittest.TestCase):
             cp.cycle_charges(self.times, ref, [0.0] * len(self.times), [0.0] * len(self.times), 0.35)
 
     def test_rising_edges(self):
-        self.assertEqual(cp.rising_edges([0, 1, 2, 3, 4], [0, 1, 0, 0.5, 1], 0.5), [0.5, 3])
+        self.assertEqual(cp.crossings([0, 1, 2, 3, 4], [0, 1, 0, 0.5, 1], 0.5, 1, 0, 4), [0.5, 3])
 
 
 class State(unittest.TestCase):
