@@ -51,7 +51,7 @@ module boret_ctrl #(
     logic [3:0] trim_manual;
     logic [5:0] offp_manual, offn_manual;
     logic [7:0] holdoff;
-    logic       holdoff_write, change_request, change_pending;
+    logic       holdoff_write, change_request, change_pending, offset_hold;
 
     logic       search_run, search_done, search_unreachable;
     logic       closed, locked, lost, timeout, trim_run, trim_done;
@@ -86,7 +86,7 @@ module boret_ctrl #(
         .clk, .rst_n, .enable, .manual_offset, .offp_manual, .offn_manual, .ndiv,
         .change_request, .trip_p(trip_p_sync), .trip_n(trip_n_sync),
         .search_done, .search_unreachable, .band, .locked, .timeout, .arm,
-        .en, .cal, .pfd_en, .m, .tp, .tn, .search_run, .closed, .trim_run,
+        .en, .cal, .pfd_en, .m, .tp, .tn, .offset_hold, .search_run, .closed, .trim_run,
         .change_pending, .unreachable, .state_code
     );
 
@@ -105,7 +105,7 @@ module boret_ctrl #(
         .LOCK_TIMEOUT(LOCK_TIMEOUT)
     ) lock (
         .clk, .rst_n, .closed, .inwin(inwin_sync), .comp_enable,
-        .hold(change_pending || change_request), .holdoff, .holdoff_write,
+        .hold(change_pending || change_request), .offset_hold, .holdoff, .holdoff_write,
         .locked, .lost, .timeout, .arm
     );
 

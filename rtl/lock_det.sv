@@ -1,7 +1,7 @@
 // Lock, loss of lock and compensator arming from the synchronised inwin.
 // Lock is declared after LOCK_CYCLES in-window cycles in a row and dropped after LOSS_CYCLES misses
-// in a row. Once locked, arm waits for holdoff in-window cycles in a row, and any miss, a hold-off
-// write or a pending mode change drops it at once and restarts that count.
+// in a row. Once locked, arm waits for holdoff in-window cycles in a row. Any miss, a hold-off write
+// or an offset hold drops it at once and restarts that count, and a pending mode change drops it.
 module lock_det #(
     parameter int LOCK_CYCLES  = 32,
     parameter int LOSS_CYCLES  = 4,
@@ -13,6 +13,7 @@ module lock_det #(
     input  logic       inwin,
     input  logic       comp_enable,
     input  logic       hold,            // mode change pending
+    input  logic       offset_hold,     // manual offset trims, or a trim change waiting
     input  logic [7:0] holdoff,
     input  logic       holdoff_write,
     output logic       locked,
@@ -83,7 +84,7 @@ module lock_det #(
 
     // hold-off count and arm
     always_comb begin
-        if (!locked_next || !inwin || holdoff_write)
+        if (!locked_next || !inwin || holdoff_write || offset_hold)
             hold_next = '0;
         else if (!locked)
             hold_next = '0;
@@ -99,7 +100,8 @@ module lock_det #(
             arm        <= 1'b0;
         end else begin
             hold_count <= hold_next;
-            arm        <= closed && locked_next && comp_enable && !hold && hold_next >= holdoff;
+            arm        <= closed && locked_next && comp_enable && !hold && !offset_hold
+                          && hold_next >= holdoff;
         end
     end
 

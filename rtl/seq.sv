@@ -1,7 +1,9 @@
 // Start-up sequencer and offset trims. After the bias wait it raises cal, lets the filter settle at
 // vref, then trims both amplifiers by successive approximation on their trip outputs while the band
 // search runs, and closes the loop. A mode change is only taken once arm has been low for a cycle,
-// so cal, pfd_en, band, m and vsel never move under an armed compensator.
+// so cal, pfd_en, band, m and vsel never move under an armed compensator. tp and tn are registers
+// that load their target only while arm is low, and offset_hold keeps arm low until they have and
+// for as long as manual offset trims are selected.
 module seq #(
     parameter int BIAS_CYCLES     = 64,
     parameter int SETTLE_CYCLES   = 50,
@@ -37,6 +39,7 @@ module seq #(
     output logic [4:0] m,
     output logic [5:0] tp,
     output logic [5:0] tn,
+    output logic       offset_hold,
     output logic       search_run,
     output logic       closed,
     output logic       trim_run,
@@ -59,7 +62,8 @@ module seq #(
     logic [2:0]           offset_bit;
     logic [WAIT_BITS-1:0] offset_timer;
     logic [5:0]           code_p, code_n, trial_bit;
-    logic [5:0]           use_p, use_n;
+    logic [5:0]           trial_p, trial_n, auto_p, auto_n, target_p, target_n;
+    logic                 auto_valid;
 
     assign trial_bit = 6'd1 << offset_bit;
 
@@ -70,8 +74,33 @@ module seq #(
         return sum[6] ? 6'd63 : sum[5:0];
     endfunction
 
-    assign tp = manual_offset ? offp_manual : use_p;
-    assign tn = manual_offset ? offn_manual : use_n;
+    // trim targets, taken only while arm is low
+    always_comb begin
+        if (manual_offset) begin
+            target_p = offp_manual;
+            target_n = offn_manual;
+        end else if (offset_busy) begin
+            target_p = trial_p;
+            target_n = trial_n;
+        end else begin
+            target_p = auto_p;
+            target_n = auto_n;
+        end
+    end
+
+    // A manual code can leave a threshold of about 1 mV, and automatic codes that were never
+    // trimmed can be worse, so arm stays low for as long as either is selected.
+    assign offset_hold = manual_offset || !auto_valid || tp != target_p || tn != target_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tp <= '0;
+            tn <= '0;
+        end else if (!arm) begin
+            tp <= target_p;
+            tn <= target_n;
+        end
+    end
 
     assign search_run = state == CALIBRATE;
     assign closed     = state == LOOP;
@@ -192,12 +221,17 @@ module seq #(
             offset_timer <= '0;
             code_p       <= '0;
             code_n       <= '0;
-            use_p        <= '0;
-            use_n        <= '0;
+            trial_p      <= '0;
+            trial_n      <= '0;
+            auto_p       <= '0;
+            auto_n       <= '0;
+            auto_valid   <= 1'b0;
         end else if (state != CALIBRATE) begin
             offset_busy <= 1'b0;
             offset_done <= 1'b0;
         end else if (manual_offset) begin
+            // an interrupted trim keeps the last complete result
+            offset_busy <= 1'b0;
             offset_done <= 1'b1;
         end else if (!offset_busy && !offset_done) begin
             offset_busy  <= 1'b1;
@@ -205,8 +239,8 @@ module seq #(
             offset_timer <= '0;
             code_p       <= '0;
             code_n       <= '0;
-            use_p        <= 6'd32;
-            use_n        <= 6'd32;
+            trial_p      <= 6'd32;
+            trial_n      <= 6'd32;
         end else if (offset_busy) begin
             if (offset_timer != WAIT_BITS'(OFFSET_WAIT - 1)) begin
                 offset_timer <= offset_timer + 1'b1;
@@ -215,19 +249,20 @@ module seq #(
 
                 // a trial bit stays while its amplifier trips
                 if (trip_p)
-                    code_p <= use_p;
+                    code_p <= trial_p;
                 if (trip_n)
-                    code_n <= use_n;
+                    code_n <= trial_n;
 
                 if (offset_bit == 3'd0) begin
-                    use_p       <= threshold_code(trip_p ? use_p : code_p);
-                    use_n       <= threshold_code(trip_n ? use_n : code_n);
+                    auto_p      <= threshold_code(trip_p ? trial_p : code_p);
+                    auto_n      <= threshold_code(trip_n ? trial_n : code_n);
+                    auto_valid  <= 1'b1;
                     offset_busy <= 1'b0;
                     offset_done <= 1'b1;
                 end else begin
                     offset_bit <= offset_bit - 3'd1;
-                    use_p      <= (trip_p ? use_p : code_p) | (trial_bit >> 1);
-                    use_n      <= (trip_n ? use_n : code_n) | (trial_bit >> 1);
+                    trial_p    <= (trip_p ? trial_p : code_p) | (trial_bit >> 1);
+                    trial_n    <= (trip_n ? trial_n : code_n) | (trial_bit >> 1);
                 end
             end
         end

@@ -537,6 +537,145 @@ void case_fires(Bench& b)
     b.loop->release(b.now(), Input::fire_n);
 }
 
+// edges from `from` where tp or tn moved with arm high on that edge or the one before
+std::vector<long> offset_moves_armed(const Bench& b, long from)
+{
+    std::vector<long> found;
+    const auto& edges = b.probe->edges;
+    for (std::size_t i = std::size_t(std::max(from, 2L) - 1); i < edges.size(); ++i) {
+        const Codes& now = edges[i].codes;
+        const Codes& before = edges[i - 1].codes;
+        if ((now.tp != before.tp || now.tn != before.tn) && (now.arm || before.arm))
+            found.push_back(edges[i].index);
+    }
+    return found;
+}
+
+std::string edge_list(const std::vector<long>& edges)
+{
+    std::string list;
+    for (std::size_t i = 0; i < edges.size() && i < 4; ++i)
+        list += (i ? " " : "edges ") + text(edges[i]);
+    return edges.size() > 4 ? list + " and " + text(long(edges.size() - 4)) + " more" : list;
+}
+
+// R27: OFFP and OFFN written while the automatic codes are in use change nothing the loop sees
+void case_offset_auto(Bench& b)
+{
+    progress("offset_auto_write");
+    Codes before = b.last().codes;
+    b.write(model::OFFP, 33);
+    b.write(model::OFFN, 26);
+    bool moved = false, dropped = false;
+    b.run_until([&] {
+        const Codes& c = b.last().codes;
+        moved = moved || c.tp != before.tp || c.tn != before.tn;
+        dropped = dropped || !c.arm;
+        return false;
+    }, 20);
+    check(!moved, "offset_auto_write automatic codes kept");
+    check(!dropped, "offset_auto_write arm kept");
+    check(b.read(model::OFFP) == b.params.trim_p && b.read(model::OFFN) == b.params.trim_n,
+          "offset_auto_write reads the codes in use");
+}
+
+// R27: manual offset trims selected while armed. `writes` are sent on consecutive edges with
+// CTRL[5] first, `later` halfway through the manual spell. arm must be low on every edge where tp
+// or tn moves, stay low while CTRL[5] is set, and return only a full hold-off after it is cleared.
+void case_offset_armed(Bench& b, const std::string& name, const std::vector<std::pair<int, int>>& writes,
+                       std::pair<int, int> later, int tp, int tn)
+{
+    progress(name);
+    bool ready = b.run_until([&] { return b.status_has(STATUS_LOCKED | STATUS_ARMED); }, 400);
+    check(ready, name + " armed before the write");
+    long from = b.edge();
+    Codes before = b.last().codes;
+    b.write(model::CTRL, 0x25);
+    for (const auto& w : writes)
+        b.write(w.first, w.second);
+
+    // manual spell of 1000 cycles
+    long arm_low = -1, armed_after = -1;
+    bool changed = false, unlocked = false, sent = false;
+    b.run_until([&] {
+        const Edge& e = b.last();
+        if (arm_low < 0 && !e.codes.arm)
+            arm_low = e.index;
+        if (arm_low > 0 && armed_after < 0 && e.codes.arm)
+            armed_after = e.index;
+        changed = changed || !same_drive(e.codes, before);
+        unlocked = unlocked || (b.status() >= 0 && !(b.status() & STATUS_LOCKED));
+        if (!sent && e.index >= from + 500) {
+            b.write(later.first, later.second);
+            sent = true;
+        }
+        return false;
+    }, 1000);
+    check(arm_low > 0 && arm_low <= from + 3, name + " arm drops",
+          arm_low > 0 ? "arm low at " + text(arm_low - from) + " edges" : "arm never low");
+    check(arm_low > 0 && armed_after < 0, name + " arm low for 1000 cycles",
+          armed_after > 0 ? "armed again after " + text(armed_after - from) + " edges" : "");
+    const Codes& manual = b.last().codes;
+    check(manual.tp == tp && manual.tn == tn, name + " manual codes in use",
+          "tp " + text(manual.tp) + " tn " + text(manual.tn));
+    check(b.read(model::OFFP) == tp && b.read(model::OFFN) == tn, name + " manual codes read back");
+    check(!changed && !unlocked, name + " stays locked, no mode change");
+
+    // back to the automatic codes
+    long cleared = b.edge();
+    b.write(model::CTRL, 0x05);
+    long back = -1;
+    b.run_until([&] {
+        if (b.last().codes.arm)
+            back = b.last().index;
+        return back > 0;
+    }, 400);
+    const Codes& after = b.last().codes;
+    check(back > 0 && back - cleared >= HOLDOFF_DEFAULT + 1 && back - cleared <= HOLDOFF_DEFAULT + 4,
+          name + " re-arms after the hold-off once cleared",
+          back > 0 ? text(back - cleared) + " edges after the write" : "no arm in 400 cycles");
+    check(after.tp == b.params.trim_p && after.tn == b.params.trim_n, name + " automatic codes back",
+          "tp " + text(after.tp) + " tn " + text(after.tn));
+
+    std::vector<long> armed_moves = offset_moves_armed(b, from);
+    check(armed_moves.empty(), name + " tp and tn move only with arm low", edge_list(armed_moves));
+}
+
+// Manual offset trims from reset, so the automatic codes were never trimmed: no arm until a restart
+void case_offset_untrimmed()
+{
+    progress("offset_untrimmed");
+    Bench b(nominal());
+    b.loop->set_filter(0.0, 0.0);
+    b.loop->write_register(20e-9, model::CTRL, 0x25);
+    long locked = -1;
+    bool armed = false;
+    b.run_until([&] {
+        armed = armed || b.last().codes.arm;
+        if (locked < 0 && b.status_has(STATUS_LOCKED))
+            locked = b.edge();
+        return locked > 0 && b.edge() > locked + 200;
+    }, 2500);
+    check(locked > 0, "offset_untrimmed locks");
+    check(!armed, "offset_untrimmed no arm with manual codes");
+
+    b.write(model::CTRL, 0x05);
+    b.run_until([&] {
+        armed = armed || b.last().codes.arm;
+        return false;
+    }, 400);
+    check(!armed, "offset_untrimmed no arm on untrimmed automatic codes");
+    check(b.status_has(STATUS_LOCKED), "offset_untrimmed stays locked");
+
+    b.write(model::CTRL, 0x07);
+    long from = b.edge();
+    bool ok = b.run_until([&] { return b.status_has(STATUS_LOCKED | STATUS_ARMED) && b.edge() > from + 200; }, 3000);
+    check(ok && b.last().codes.tp == b.params.trim_p && b.last().codes.tn == b.params.trim_n,
+          "offset_untrimmed restart trims and arms", "tp " + text(b.last().codes.tp) + " tn " + text(b.last().codes.tn));
+    std::vector<long> armed_moves = offset_moves_armed(b, 1);
+    check(armed_moves.empty(), "offset_untrimmed codes never move while armed", edge_list(armed_moves));
+}
+
 // Manual band, duty trim and offset trims by CTRL bits
 void case_manual(Bench& b, int m)
 {
@@ -548,13 +687,19 @@ void case_manual(Bench& b, int m)
     b.write(model::OFFN, 30);
     b.write(model::CTRL, 0x3d);
     long from = b.edge();
-    bool other_band = false;
-    bool ok = b.run_until([&] {
+    bool other_band = false, dropped = false, armed = false;
+    long locked = -1;
+    b.run_until([&] {
         other_band = other_band || b.last().codes.band != band;
-        return b.status_has(STATUS_LOCKED | STATUS_ARMED) && b.edge() > from + 200;
+        armed = armed || (dropped && b.last().codes.arm);
+        dropped = dropped || !b.last().codes.arm;
+        if (locked < 0 && b.status_has(STATUS_LOCKED) && b.edge() > from + 200)
+            locked = b.edge();
+        return locked > 0 && b.edge() > locked + 200;
     }, 2000);
     const Codes& c = b.last().codes;
-    check(ok, "manual relocks and arms");
+    check(locked > 0, "manual relocks");
+    check(dropped && !armed, "manual offsets keep arm low");
     check(!other_band, "manual band held, no search");
     check(c.trim == 5 && c.tp == 38 && c.tn == 30, "manual trim and offsets in use",
           "trim " + text(c.trim) + " tp " + text(c.tp) + " tn " + text(c.tn));
@@ -564,7 +709,7 @@ void case_manual(Bench& b, int m)
     // back to calibration
     b.write(model::CTRL, 0x05);
     from = b.edge();
-    ok = b.run_until([&] { return b.status_has(STATUS_LOCKED | STATUS_ARMED) && b.edge() > from + 200; }, 3000);
+    bool ok = b.run_until([&] { return b.status_has(STATUS_LOCKED | STATUS_ARMED) && b.edge() > from + 200; }, 3000);
     check(ok && b.last().codes.tp == b.params.trim_p && b.last().codes.tn == b.params.trim_n,
           "calibrated offsets after manual mode");
 }
@@ -640,10 +785,18 @@ void run()
             case_rerun(b, "restart_armed", model::CTRL, 0x07, 16);
             case_rerun(b, "ndiv_12_armed", model::NDIV, 12, 12);
             case_fires(b);
+            case_offset_auto(b);
+            case_offset_armed(b, "ctrl5_armed", {}, {model::OFFP, 34}, 34, 26);
+            case_offset_armed(b, "offp_armed", {{model::OFFP, 35}}, {model::OFFN, 27}, 35, 27);
+            case_offset_armed(b, "offn_armed", {{model::OFFN, 30}}, {model::OFFP, 39}, 39, 30);
             case_manual(b, 12);
             check(b.loop->fires_p() == 0 && b.loop->fires_n() == 0, "no compensator fire in the loop");
+            std::vector<long> armed_moves = offset_moves_armed(b, 1);
+            check(armed_moves.empty(), "offset codes never move while armed", edge_list(armed_moves));
         }
     }
+
+    case_offset_untrimmed();
 
     // Neighbours, with a step of 7 % from band 125 to 126. With the target 5.1 % above band 125 the
     // search always reads 65 or more for band 126 and ends on 125, and the neighbour is nearer.

@@ -6,16 +6,16 @@ clocked by the 250 MHz reference, with boret_ctrl at the top.
 
 | module | file | function | yosys cells |
 |---|---|---|---|
-| boret_ctrl | boret_ctrl.sv | top, input synchronisers | 1584 in all |
-| seq | seq.sv | start-up sequence, offset trims, mode changes | 313 |
+| boret_ctrl | boret_ctrl.sv | top, input synchronisers | 1659 in all |
+| seq | seq.sv | start-up sequence, offset trims, mode changes | 370 |
 | band_search | band_search.sv | fb counter, band search, neighbours, end-band check | 673 |
-| lock_det | lock_det.sv | lock, loss of lock, lock time-out, hold-off and arm | 175 |
+| lock_det | lock_det.sv | lock, loss of lock, lock time-out, hold-off and arm | 177 |
 | dcc_trim | dcc_trim.sv | duty-cycle trim | 87 |
 | regs | regs.sv | registers, fire counter, irq | 344 |
 | sync | sync.sv | two-flop synchroniser | 2 a bit |
 
 The cell counts are from `synth` in yosys with each module as its own top and the default
-parameters. The whole logic has 317 flip-flops and no latch.
+parameters. The whole logic has 342 flip-flops and no latch.
 
 ## Start-up
 
@@ -27,7 +27,9 @@ start, side by side.
 Each offset trim is a successive approximation over the six bits of tp (or tn), MSB first. A trial
 bit is kept while its amplifier trips (trip_p or trip_n high) at zero input, and each decision waits
 8 cycles. The code in use is the trip code plus 1 plus 5, the 5 mV threshold at about 1 mV a code,
-held at 63 when the sum overflows.
+held at 63 when the sum overflows. tp and tn are registers (see below), so a trial code reaches the
+amplifier one cycle after it is set, and the amplifier and its two synchroniser flops share the
+remaining 7 cycles. A trim cut short by manual offset mode keeps the last complete result.
 
 The band search counts fb over 64 reference cycles for each of the seven bits, MSB first, against a
 target of 64 counts. A trial bit is kept unless fb runs fast, so the search ends on the band just
@@ -52,15 +54,30 @@ lock, the search runs again from the settling step. When that happens on band 0 
 treated as unreachable and the logic stops in FAULT, because a new search would end on the same
 band.
 
-arm is high only while the loop is closed and locked, comp_enable is set, no mode change is pending
-and the last HOLDOFF cycles were all in the window. Any miss or a HOLDOFF write clears that count,
-so one missed cycle drops arm and it returns HOLDOFF cycles later, without losing lock.
+arm is high only while the loop is closed and locked, comp_enable is set, no mode change is pending,
+the calibrated offset trims are in use and the last HOLDOFF cycles were all in the window. Any miss
+or a HOLDOFF write clears that count, so one missed cycle drops arm and it returns HOLDOFF cycles
+later, without losing lock.
 
 A write that would move cal, pfd_en, band, m or vsel (a valid NDIV write, a restart, enable cleared
 or set, manual band switched, or a BAND write in manual band mode) is held pending. arm falls on the
 next edge, and the sequencer takes the change only on an edge where arm is already low, so arm is
 always low for at least one cycle before any of those outputs moves. The change runs the sequence
 again from the bias wait, with the new M loaded into m.
+
+The offset trims move the compensator's thresholds, so they wait for arm as well, but they need no
+new sequence. tp and tn are registers that load their target only on an edge where arm is already
+low. The target is OFFP and OFFN in manual offset mode and the calibrated codes otherwise, and arm
+is held low while tp or tn differs from it. Setting CTRL[5] while armed therefore drops arm on the
+next edge, and tp and tn move on the edge after that. arm then stays low for as long as CTRL[5] is
+set, because a manual code can sit close to the amplifier's trip point. At ss, code 32 against a
+trimmed 36 leaves a threshold of about 1 mV, under the 2.1 mV that an in-window error puts on C2
+(the design review, R27). OFFP and OFFN can be written at any time. While CTRL[5] is clear they only
+store the manual values, and neither the codes in use nor arm change. Clearing CTRL[5] brings the
+calibrated codes back on the next edge and starts the hold-off count from zero, so arm returns
+HOLDOFF cycles later if the loop stays in the window. If no offset trim has finished since reset
+(CTRL[5] set before the first one), arm stays low in automatic mode too, until a restart has
+trimmed both amplifiers.
 
 ## Clock domains
 
@@ -104,7 +121,7 @@ or cfg_err is set.
 
 In manual band mode the search is skipped and the BAND value is used, with no end-band check. In
 manual trim mode trim follows TRIM at once and clk_ok follows lock. In manual offset mode tp and tn
-follow OFFP and OFFN at once.
+follow OFFP and OFFN once arm is low, and arm stays low.
 
 ## Parameters
 
