@@ -303,13 +303,17 @@ int figures(const Params& p)
             icp_low = std::min(icp_low, (*table)(v));
             icp_high = std::max(icp_high, (*table)(v));
         }
-    double pm_min = 1e9, kvco_low = 1e30, kvco_high = 0.0;
+    double pm_min = 1e9, kvco_low = 1e30, kvco_high = 0.0, unity_low = 1e30, unity_high = 0.0;
     int settle_worst = 0, settle_best = 1 << 30;
     for (const Point& point : in_use) {
         int m = point.m;
         double kvco = p.gain(point.vctrl, point.band);
         kvco_low = std::min(kvco_low, kvco);
         kvco_high = std::max(kvco_high, kvco);
+        double icp_here = 0.5 * (p.cp_up(point.vctrl) + p.cp_dn(point.vctrl));
+        double unity = LinearLoop{icp_here, kvco, 2 * m, p.r1, p.c1, p.c2, p.ref_period}.unity_hz();
+        unity_low = std::min(unity_low, unity);
+        unity_high = std::max(unity_high, unity);
         for (double icp : {icp_low, icp_high}) {
             LinearLoop linear{icp, kvco, 2 * m, p.r1, p.c1, p.c2, p.ref_period};
             pm_min = std::min(pm_min, linear.phase_margin_deg());
@@ -330,6 +334,8 @@ int figures(const Params& p)
     print("icp_min_ua", icp_low / 1e-6);
     print("icp_max_ua", icp_high / 1e-6);
     print("unity_mhz", nominal.unity_hz() / 1e6);
+    print("unity_min_mhz", unity_low / 1e6);
+    print("unity_max_mhz", unity_high / 1e6);
     print("bw_mhz", nominal.closed_loop_3db_hz() / 1e6);
     print("c1_c2", p.c1 / p.c2);
 

@@ -10,6 +10,7 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
+// Without the PFD's sampling delay, which only turns the phase
 std::complex<double> open_loop(const LinearLoop& loop, double hz)
 {
     std::complex<double> s(0.0, 2 * pi * hz);
@@ -26,9 +27,15 @@ double LinearLoop::open_loop_magnitude(double hz) const
     return std::abs(open_loop(*this, hz));
 }
 
+// The PFD samples the phase error once a reference period, which acts as a delay of half a
+// period, e^(-s T/2). Its phase is added unwrapped, because at the crossover it takes the total
+// past -180 degrees where arg() would fold it back.
 double LinearLoop::open_loop_phase_deg(double hz) const
 {
-    return std::arg(open_loop(*this, hz)) * 180.0 / pi;
+    double phase = std::arg(open_loop(*this, hz)) * 180.0 / pi;
+    if (phase > 0)
+        phase -= 360.0;
+    return phase - 360.0 * hz * sampling_delay();
 }
 
 double LinearLoop::unity_hz() const
@@ -45,16 +52,13 @@ double LinearLoop::unity_hz() const
 
 double LinearLoop::phase_margin_deg() const
 {
-    double phase = open_loop_phase_deg(unity_hz());
-    if (phase > 0)
-        phase -= 360.0;
-    return 180.0 + phase;
+    return 180.0 + open_loop_phase_deg(unity_hz());
 }
 
 double LinearLoop::closed_loop_3db_hz() const
 {
     auto closed = [&](double hz) {
-        std::complex<double> g = open_loop(*this, hz);
+        std::complex<double> g = std::polar(open_loop_magnitude(hz), open_loop_phase_deg(hz) * pi / 180.0);
         return std::abs(g / (1.0 + g));
     };
     const double half_power = std::sqrt(0.5);

@@ -343,6 +343,7 @@ struct LinearLoop {
     double c2;
     double period;
 
+    double sampling_delay() const { return 0.5 * period; }
     double open_loop_magnitude(double hz) const;
     double open_loop_phase_deg(double hz) const;
     double unity_hz() const;

@@ -553,15 +553,50 @@ void test_lock()
     check(last + 1 >= 33 && last + 1 <= 39, "lock settles near the transistor run's 36 cycles",
           std::to_string(last + 1));
 
+    // 63.5 degrees without the sampling delay, less 5.7 for 2 ns at 7.9 MHz
     LinearLoop linear{37.5e-6, 3.2e9, 32, 13.4e3, 4.5e-12, 0.22e-12, 4e-9};
-    check(near(linear.phase_margin_deg(), 63.5, 1.0), "phase margin of the first loop",
-          show(linear.phase_margin_deg(), 63.5));
+    check(near(linear.phase_margin_deg(), 57.8, 1.0), "phase margin of the first loop",
+          show(linear.phase_margin_deg(), 57.8));
     check(near(linear.unity_hz(), 7.9e6, 0.3e6), "crossover of the first loop", show(linear.unity_hz(), 7.9e6));
     LinearLoop weaker = linear;
     weaker.icp *= 0.5;
     check(weaker.unity_hz() < linear.unity_hz() && weaker.settling_cycles(100 * ps, 5 * ps) >
                                                        linear.settling_cycles(100 * ps, 5 * ps),
           "half the pump current is slower");
+}
+
+// The margin against the filter's own phase at the crossover less w T / 2
+void test_sampling_delay()
+{
+    const double pi = 3.14159265358979323846;
+    for (double kvco : {3.2e9, 6.5e9}) {
+        LinearLoop linear{40e-6, kvco, 32, 13.4e3, 4.5e-12, 0.22e-12, 4e-9};
+        double w = 2 * pi * linear.unity_hz();
+        double pole = linear.r1 * linear.c1 * linear.c2 / (linear.c1 + linear.c2);
+        double filter = std::atan(w * linear.r1 * linear.c1) - std::atan(w * pole);
+        double expected = (filter - w * 2e-9) * 180.0 / pi;
+        std::string at = " at " + std::to_string(kvco / 1e9) + " GHz/V";
+        check(near(linear.phase_margin_deg(), expected, 0.05), "margin includes half a period of delay" + at,
+              show(linear.phase_margin_deg(), expected));
+
+        // a delay of a whole period, or none, moves the margin by w T / 2 either way
+        LinearLoop slower = linear;
+        slower.period = 8e-9;
+        double shift = linear.phase_margin_deg() - slower.phase_margin_deg();
+        check(near(shift, w * 2e-9 * 180.0 / pi, 0.05) && near(slower.unity_hz(), linear.unity_hz(), 1.0),
+              "doubling the period doubles the delay's phase, not the crossover" + at,
+              show(shift, w * 2e-9 * 180.0 / pi));
+        check(linear.open_loop_phase_deg(linear.unity_hz()) < -180.0 + filter * 180.0 / pi - 1.0,
+              "the delay lags the phase" + at);
+    }
+
+    // past -180 degrees the phase keeps falling instead of folding back
+    LinearLoop linear{40e-6, 3.2e9, 32, 13.4e3, 4.5e-12, 0.22e-12, 4e-9};
+    double w = 2 * pi * 200e6;
+    double pole = linear.r1 * linear.c1 * linear.c2 / (linear.c1 + linear.c2);
+    double expected = -180.0 + (std::atan(w * linear.r1 * linear.c1) - std::atan(w * pole) - w * 2e-9) * 180.0 / pi;
+    check(expected < -270.0 && near(linear.open_loop_phase_deg(200e6), expected, 0.01), "delay's phase is unwrapped",
+          show(linear.open_loop_phase_deg(200e6), expected));
 }
 
 }  // namespace
@@ -577,7 +612,7 @@ int main(int argc, char** argv)
         {"lag", test_lag},                     {"pull_static", test_pull_static},
         {"pull_switch", test_pull_switch},
         {"params", test_params},               {"table_range", test_table_range},
-        {"lock", test_lock},
+        {"lock", test_lock},                   {"sampling_delay", test_sampling_delay},
     };
     for (const auto& test : tests) {
         try {
