@@ -2,11 +2,14 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <deque>
+#include <functional>
 #include <ctime>
 #include <fstream>
 #include <iomanip>
 #include <iostream>
 #include <map>
+#include <memory>
 #include <set>
 #include <sstream>
 #include <string>
@@ -162,27 +165,45 @@ struct StepResult {
     long fires = 0;
     double relock = 0.0;   // s from the step to locked again
     bool relocked = false;
+    double settled = 0.0;  // phase error before the step, s
+    double shift = 0.0;    // the step taken, s
 };
 
-// Cold start with the logic, a reference step once the compensator is armed, and the fires and
-// relock that follow within the given cycles
-StepResult logic_step(const Params& p, int m, double shift, long after)
+// Cold start with the logic, the loop released from reset and set to M
+std::unique_ptr<Loop> logic_loop(const Params& p, int m, double& release)
 {
-    Loop loop(p, make_logic());
-    loop.set_filter(0.0, 0.0);
-    double release = 2.0 * p.ref_period;
+    auto loop = std::make_unique<Loop>(p, make_logic());
+    loop->set_filter(0.0, 0.0);
+    release = 2.0 * p.ref_period;
     if (m != 16)
-        loop.write_register(release + 2 * p.ref_period, NDIV, m);
+        loop->write_register(release + 2 * p.ref_period, NDIV, m);
+    return loop;
+}
+
+// Cold start with the logic, a reference step once the compensator is armed, and the fires and
+// relock that follow within the given cycles. The step is given as a function of the settled
+// phase error (t_fb - t_ref, the mean of the last four cycles before the step).
+StepResult logic_step(const Params& p, int m, const std::function<double(double)>& shift_of, long after)
+{
+    double release = 0.0;
+    std::unique_ptr<Loop> owner = logic_loop(p, m, release);
+    Loop& loop = *owner;
     loop.keep_records(false);
 
     bool armed = false, dropped = false;
     double step_time = -1.0;
     long since = 0;
+    std::deque<double> recent;
     StepResult result;
     loop.on_cycle([&](Loop&, const CycleRecord& record) {
         bool locked = (record.rdata & 0x1) && record.codes.m == m;
         if (!armed) {
             armed = locked && record.codes.arm && record.t_ref > release + 8 * p.ref_period;
+            if (record.fb_found) {
+                recent.push_back(record.error);
+                if (recent.size() > 4)
+                    recent.pop_front();
+            }
             return;
         }
         if (step_time < 0 || record.t_ref < step_time)
@@ -198,16 +219,26 @@ StepResult logic_step(const Params& p, int m, double shift, long after)
     loop.run_while(release + 20 * us, [&] { return !armed; });
     if (!armed)
         throw ModelError("compensator not armed within 20 us at M = " + std::to_string(m));
+    if (recent.size() < 4)
+        throw ModelError("no settled phase error before the step at M = " + std::to_string(m));
+    for (double error : recent)
+        result.settled += error / recent.size();
 
     // the step lands on the reference edge after next
+    result.shift = shift_of(result.settled);
     step_time = loop.time() + p.ref_period;
-    loop.step_reference(step_time, shift);
+    loop.step_reference(step_time, result.shift);
     long before = loop.fires_p() + loop.fires_n();
     loop.run_while(1.0, [&] { return since < after; });
     result.fires = loop.fires_p() + loop.fires_n() - before;
     if (!dropped)
         result.relocked = true;
     return result;
+}
+
+StepResult logic_step(const Params& p, int m, double shift, long after)
+{
+    return logic_step(p, m, [shift](double) { return shift; }, after);
 }
 
 // Peak of the output's edge shift against the strike-free twin, in s
@@ -237,6 +268,85 @@ double strike_excursion(const Params& p, const Point& point, bool arm, int sign,
         peak = std::max(peak, std::fabs(phases[1][k].second - phases[0][k].second) / frequency);
     }
     return peak;
+}
+
+struct TwoStrikes {
+    double first = 0.0;        // armed peaks of the output's edge shift against the twin, s
+    double second = 0.0;
+    double held = 0.0;         // the second strike alone, with the pulls held off
+    long arm_low = 0;          // cycles from the first strike to the second with arm low
+    long inwin_low = 0;
+    long fires = 0;
+};
+
+// Two strikes of one sign, gap reference cycles apart, with the logic driving arm, against the
+// strike-free twin. The first lands on the reference edge two cycles after the compensator is
+// armed; the run goes on for after cycles past the second.
+TwoStrikes two_strikes(const Params& p, int m, int sign, int gap, int after)
+{
+    constexpr double sample_every = 2e-12;
+    double release = 0.0;
+    double first = -1.0;
+    std::unique_ptr<Loop> twin = logic_loop(p, m, release);
+    twin->keep_records(false);
+    twin->on_cycle([&](Loop&, const CycleRecord& record) {
+        bool locked = (record.rdata & 0x1) && record.codes.m == m;
+        if (first < 0 && locked && record.codes.arm && record.t_ref > release + 8 * p.ref_period)
+            first = record.t_ref + 2 * p.ref_period;
+    });
+    twin->run_while(release + 20 * us, [&] { return first < 0; });
+    if (first < 0)
+        throw ModelError("compensator not armed within 20 us at M = " + std::to_string(m));
+    double second = first + gap * p.ref_period;
+    double end = second + after * p.ref_period;
+    twin->sample_phase(first - 1e-9, end, sample_every);
+    twin->run_until(end);
+
+    auto struck = [&](bool both, bool held) {
+        std::unique_ptr<Loop> loop = logic_loop(p, m, release);
+        if (both)
+            loop->add_strike(Strike{first, sign});
+        loop->add_strike(Strike{second, sign});
+        if (held)
+            loop->hold_off(true);
+        loop->sample_phase(first - 1e-9, end, sample_every);
+        loop->run_until(end);
+        return loop;
+    };
+    std::unique_ptr<Loop> armed = struck(true, false);
+    std::unique_ptr<Loop> held = struck(false, true);
+
+    double frequency = 2.0 * m / p.ref_period;
+    auto peak = [&](const Loop& loop, double from, double to) {
+        const auto& a = twin->samples();
+        const auto& b = loop.samples();
+        if (a.size() != b.size() || a.empty())
+            throw ModelError("two-strike run and twin sampled differently");
+        double largest = 0.0;
+        for (std::size_t k = 0; k < a.size(); ++k) {
+            if (std::fabs(a[k].first - b[k].first) > 1e-15)
+                throw ModelError("two-strike run and twin sampled at different times");
+            if (a[k].first < first - 1e-12 && std::fabs(a[k].second - b[k].second) > 1e-9)
+                throw ModelError("two-strike run left its twin before the first strike");
+            if (a[k].first >= from && a[k].first < to)
+                largest = std::max(largest, std::fabs(b[k].second - a[k].second) / frequency);
+        }
+        return largest;
+    };
+
+    TwoStrikes result;
+    result.first = peak(*armed, first, second);
+    result.second = peak(*armed, second, end + 1e-9);
+    result.held = peak(*held, second, end + 1e-9);
+    if (!(result.held > 0))
+        throw ModelError("held-off strike moved the output by nothing");
+    for (const CycleRecord& record : armed->records())
+        if (record.t_ref > first && record.t_ref <= second) {
+            result.arm_low += record.codes.arm ? 0 : 1;
+            result.inwin_low += record.inwin ? 0 : 1;
+        }
+    result.fires = armed->fires_p() + armed->fires_n();
+    return result;
 }
 
 // Cold start from reset with the Verilated logic, in s from reset release to locked
@@ -366,13 +476,25 @@ int figures(const Params& p)
     print("step_fires", double(step_fires));
     print("step_relock_us", relock_worst / us);
 
-    // small armed steps, which must not fire
-    long small_fires = 0;
-    for (int m : {8, 16})
+    // small armed steps, and steps to 0.5 ps inside the window on either side, which must not fire
+    long small_fires = 0, edge_fires = 0;
+    double edge_largest = 0.0;
+    for (int m : {8, 16}) {
         for (int sign : {+1, -1})
             for (int size = 5; size <= 50; size += 5)
                 small_fires += logic_step(p, m, sign * size * ps, 100).fires;
-    print("armed_step_fires", double(small_fires));
+        for (int side : {+1, -1}) {
+            auto shift = [&p, side](double settled) { return window_edge_step(p, settled, side, 0.5 * ps); };
+            StepResult result = logic_step(p, m, shift, 100);
+            edge_fires += result.fires;
+            edge_largest = std::max(edge_largest, std::fabs(result.shift));
+            std::cerr << "boret_model: armed step of " << result.shift / ps << " ps at M = " << m
+                      << " from a settled error of " << result.settled / ps << " ps: " << result.fires << " fires\n";
+        }
+    }
+    print("armed_step_fires", double(small_fires + edge_fires));
+    print("armed_edge_fires", double(edge_fires));
+    print("armed_edge_step_ps", edge_largest / ps);
 
     // strikes at the reference edge of cycle 10, N = 32
     double ratio = 0.0, armed_peak = 0.0, held_peak = 0.0;
@@ -390,6 +512,28 @@ int figures(const Params& p)
     print("strike_ratio", ratio);
     print("strike_armed_ps", armed_peak / ps);
     print("strike_held_ps", held_peak / ps);
+
+    // two strikes 20 cycles apart with the logic driving arm, N = 32
+    TwoStrikes worst;
+    double second_ratio = -1.0;
+    long arm_low = 0, inwin_low = 0;
+    for (int sign : {+1, -1}) {
+        TwoStrikes result = two_strikes(p, 16, sign, 20, 30);
+        std::cerr << "boret_model: two strikes of sign " << sign << ": first " << result.first / ps << " ps, second "
+                  << result.second / ps << " ps armed and " << result.held / ps << " ps held off, arm low "
+                  << result.arm_low << " cycles, inwin low " << result.inwin_low << ", " << result.fires << " fires\n";
+        arm_low = std::max(arm_low, result.arm_low);
+        inwin_low = std::max(inwin_low, result.inwin_low);
+        if (result.second / result.held > second_ratio) {
+            second_ratio = result.second / result.held;
+            worst = result;
+        }
+    }
+    print("second_strike_ratio", second_ratio);
+    print("second_strike_armed_ps", worst.second / ps);
+    print("second_strike_held_ps", worst.held / ps);
+    print("second_strike_arm_low_cycles", double(arm_low));
+    print("second_strike_inwin_low_cycles", double(inwin_low));
 
     return status;
 }

@@ -50,6 +50,12 @@ void lag_advance(std::array<double, 2>& stages, double tau, double dt, double st
     stages[0] = end - slope * tau + first * decay;
 }
 
+// Moving the reference later by shift takes the error t_fb - t_ref from settled to settled - shift
+double window_edge_step(const Params& params, double settled, int side, double inset)
+{
+    return settled - side * (params.window - inset);
+}
+
 double two_pole_tau(double time)
 {
     return time / two_pole_1e;
@@ -102,6 +108,13 @@ void Loop::set_window(bool inwin)
 void Loop::set_max_step(double step)
 {
     max_step = step;
+}
+
+void Loop::hold_off(bool held)
+{
+    held_off = held;
+    if (started)
+        recompute_compensator();
 }
 
 void Loop::set_fb_jitter(double rms, unsigned seed)
@@ -430,7 +443,7 @@ void Loop::set_switch(int side, bool on)
 void Loop::recompute_compensator()
 {
     for (int pass = 0; pass < 4; ++pass) {
-        bool enable = current.arm && window_in && !up && !dn && now >= blank_until && !current.cal;
+        bool enable = current.arm && !held_off && window_in && !up && !dn && now >= blank_until && !current.cal;
         bool new_p = trip_p_out && enable;
         bool new_n = trip_n_out && enable;
         if ((new_p && !pull_p_on) || (new_n && !pull_n_on))

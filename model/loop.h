@@ -167,6 +167,7 @@ public:
     void set_window(bool inwin);               // lock window state before the first edges
     void set_max_step(double step);            // caps every segment, for accuracy checks
     void set_fb_jitter(double rms, unsigned seed);   // Gaussian, added to every fb edge
+    void hold_off(bool held);                  // pulls kept off whatever arm says, from the next event
 
     // Stimulus
     void step_reference(double time, double shift);   // reference edges after time move later by shift
@@ -260,6 +261,7 @@ private:
     std::unique_ptr<Logic> control;
     Codes current;
     bool codes_from_logic = false;
+    bool held_off = false;
 
     double now = 0.0;
     double v2 = 0.325;
@@ -352,6 +354,10 @@ struct LinearLoop {
     // Reference cycles before |t(fb) - t(ref)| stays under tol, from an initial error
     int settling_cycles(double initial, double tol, int limit = 400) const;
 };
+
+// The reference step that takes the phase error from settled to inset inside the lock window on
+// side (+1: fb late)
+double window_edge_step(const Params& params, double settled, int side, double inset);
 
 // Two equal first-order lags in cascade, tau each, advanced by dt while their input moves linearly
 // from start to end; stages holds the first and the second lag's output. With tau = 0 both follow

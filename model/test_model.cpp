@@ -315,7 +315,8 @@ void test_compensator()
     int band = lock_band(p, 16);
     double v = lock_vctrl(p, band, 16, 0.0, 0.7);
     for (int sign : {+1, -1})
-        for (bool arm : {true, false}) {
+        for (int mode = 0; mode < 3; ++mode) {
+            bool arm = mode != 1;
             Loop loop(p);
             Codes codes;
             codes.band = band;
@@ -329,12 +330,50 @@ void test_compensator()
             loop.set_first_fb(2 * ns);
             loop.set_reference(2 * ns);
             loop.add_strike(Strike{2 * ns + 10 * 4 * ns, sign});
+            // the third run is armed but held off from just before the strike
+            if (mode == 2)
+                loop.at(2 * ns + 10 * 4 * ns - 1 * ns, [](Loop& l) { l.hold_off(true); });
             loop.run_cycles(30);
-            std::string name = std::string(arm ? "armed" : "held off") + " strike, sign " + std::to_string(sign);
+            const char* names[] = {"armed", "disarmed", "armed and held off"};
+            std::string name = std::string(names[mode]) + " strike, sign " + std::to_string(sign);
             long right = sign > 0 ? loop.fires_p() : loop.fires_n();
             long wrong = sign > 0 ? loop.fires_n() : loop.fires_p();
-            check(right == (arm ? 1 : 0) && wrong == 0, name + " fires the right pull once",
+            check(right == (mode == 0 ? 1 : 0) && wrong == 0, name + " fires the right pull once",
                   std::to_string(right) + " and " + std::to_string(wrong));
+        }
+}
+
+// A reference step to 0.5 ps inside the window keeps inwin, and one to 0.5 ps outside drops it
+void test_window_edge_step()
+{
+    Params p = typed();
+    check(near(window_edge_step(p, -2.8 * ps, +1, 0.5 * ps), -2.8 * ps - p.window + 0.5 * ps, 1e-18) &&
+              near(window_edge_step(p, -2.8 * ps, -1, 0.5 * ps), -2.8 * ps + p.window - 0.5 * ps, 1e-18),
+          "window edge step from a settled -2.8 ps");
+    int band = lock_band(p, 16);
+    double v = lock_vctrl(p, band, 16, 0.0, 0.7);
+    for (int side : {+1, -1})
+        for (double inset : {0.5 * ps, -0.5 * ps}) {
+            Loop loop(p);
+            Codes codes;
+            codes.band = band;
+            codes.m = 16;
+            loop.set_codes(codes);
+            loop.set_filter(v, v);
+            loop.set_window(true);
+            loop.set_first_fb(2 * ns);
+            loop.set_reference(2 * ns + 0.5 * ps);
+            loop.run_cycles(2);
+            double settled = loop.records().back().error;
+            // edge 2 is already scheduled, so the step lands on edge 3
+            loop.step_reference(loop.time(), window_edge_step(p, settled, side, inset));
+            loop.run_cycles(3);
+            const CycleRecord& stepped = loop.records()[3];
+            std::string name = "step to " + std::to_string(inset / ps) + " ps inside the window, side " +
+                               std::to_string(side);
+            check(near(stepped.error, side * (p.window - inset), 0.2 * ps), name + " lands there",
+                  show(stepped.error, side * (p.window - inset)));
+            check(loop.records()[4].inwin == (inset > 0), name + (inset > 0 ? " keeps inwin" : " drops inwin"));
         }
 }
 
@@ -613,6 +652,7 @@ int main(int argc, char** argv)
         {"pull_switch", test_pull_switch},
         {"params", test_params},               {"table_range", test_table_range},
         {"lock", test_lock},                   {"sampling_delay", test_sampling_delay},
+        {"window_edge_step", test_window_edge_step},
     };
     for (const auto& test : tests) {
         try {
