@@ -16,6 +16,10 @@ constexpr double step_pump = 10e-12;
 constexpr double step_pull = 2e-12;
 constexpr double step_strike = 2e-12;
 
+// The charge a pull's source node drains into vctrl as its switch opens, as a pulse of this shape
+constexpr double kick_rise = 5e-12;
+constexpr double kick_fall = 50e-12;
+
 // The cal switches and the bias ladder pull vctrl and vc1 to vref within about 100 ns
 constexpr double cal_tau = 20e-9;
 
@@ -213,10 +217,17 @@ double Loop::current_at(double vctrl, const Lag& lag_p, const Lag& lag_n) const
 // fallen. We take each pull's current as its static table through two equal first-order lags,
 // which matches the slow start of the comp block's step response. pull_tau is that response's
 // 1/e time.
+// The first stage drives a rising gate hard, so only a falling one takes the slower lag at low
+// current.
 void Loop::gate_advance(double dt, double from, double to, Lag& lag_p, Lag& lag_n) const
 {
-    lag_advance(lag_p, two_pole_tau(p.pull_tau[0]), dt, p.pull_static(0, from), p.pull_static(0, to));
-    lag_advance(lag_n, two_pole_tau(p.pull_tau[1]), dt, p.pull_static(1, from), p.pull_static(1, to));
+    Lag* lags[2] = {&lag_p, &lag_n};
+    for (int side = 0; side < 2; ++side) {
+        Lag& lag = *lags[side];
+        double start = p.pull_static(side, from), end = p.pull_static(side, to);
+        double tau = end < lag[1] ? p.pull_fall_tau(side, lag[1]) : p.pull_tau[side];
+        lag_advance(lag, two_pole_tau(tau), dt, start, end);
+    }
 }
 
 // Moves vctrl and vc1 by dt from time t0 under a held current plus the strike pulses. The
@@ -683,10 +694,18 @@ void Loop::handle(const Event& event)
     case Kind::tail_end:
         recompute_compensator();
         break;
-    case Kind::pull_switch:
-        if (long(event.value) == switch_generation[event.tag / 2])
-            switched[event.tag / 2] = event.tag % 2 == 1;
+    case Kind::pull_switch: {
+        int side = int(event.tag / 2);
+        bool on = event.tag % 2 == 1;
+        if (long(event.value) != switch_generation[side])
+            break;
+        if (switched[side] && !on && p.switch_kick[side] != 0.0) {
+            double charge = side == 0 ? -p.switch_kick[side] : p.switch_kick[side];
+            pulses.push_back(Pulse{now, charge / (kick_fall - kick_rise), kick_rise, kick_fall});
+        }
+        switched[side] = on;
         break;
+    }
     case Kind::trip_p:
     case Kind::trip_n: {
         bool positive = event.kind == Kind::trip_p;

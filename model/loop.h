@@ -51,8 +51,11 @@ struct Params {
     Table pull_p;                      // A drawn from vctrl against vctrl - vc1
     Table pull_n;                      // A pushed into vctrl against vc1 - vctrl
     std::array<double, 2> pull_tau{};    // 1/e time of the pulls' step response, p and n (0: no lag)
+    std::array<double, 2> pull_tau_low{};   // the same for a step down to a small difference
+    std::array<double, 3> pull_steps{};     // |vctrl - vc1| the steps start from and fall to, V
     std::array<double, 2> switch_on{};   // fire rising to half the pull current, p and n
     std::array<double, 2> switch_off{};  // fire falling to half the pull current, p and n
+    std::array<double, 2> switch_kick{}; // C the pull's source node drains as its switch opens, p and n
     int trim_p = 0;
     int trim_n = 0;
 
@@ -74,6 +77,7 @@ struct Params {
     double threshold_p(double vc1, int code) const;   // at the trim code in use
     double threshold_n(double vc1, int code) const;
     double pull_static(int side, double difference) const;   // A of pull p (0) or n (1), settled
+    double pull_fall_tau(int side, double level) const;      // 1/e time of a falling pull at level A
     double strike_charge() const { return 0.05 * c2; }
 };
 

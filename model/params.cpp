@@ -103,6 +103,24 @@ double Params::pull_static(int side, double difference) const
     return table(std::clamp(drive, 0.0, table.x.back()));
 }
 
+// A falling pull recovers through its gate's diode, whose own current sets the speed, so the lag
+// grows as the current falls. Each measured 1/e time belongs to the current at the step's 1/e
+// point, and the lag follows a power of the current through those two points. Below a tenth of
+// the lower point it is held, rather than extrapolated towards a pull that never stops.
+double Params::pull_fall_tau(int side, double level) const
+{
+    double sign = side == 0 ? 1.0 : -1.0;
+    double top = pull_static(side, sign * pull_steps[0]);
+    double middle = pull_static(side, sign * pull_steps[1]);
+    double bottom = pull_static(side, sign * pull_steps[2]);
+    double high = middle + (top - middle) / std::exp(1.0);
+    double low = bottom + (middle - bottom) / std::exp(1.0);
+    if (!(high > low && low > 0) || level >= high || !(pull_tau_low[side] > pull_tau[side]))
+        return pull_tau[side];
+    double power = std::log(pull_tau_low[side] / pull_tau[side]) / std::log(high / low);
+    return pull_tau[side] * std::pow(high / std::max(level, 0.1 * low), power);
+}
+
 Params parse_params(std::istream& in, const std::string& origin)
 {
     std::map<std::string, std::vector<double>> found;
@@ -206,6 +224,13 @@ Params parse_params(std::istream& in, const std::string& origin)
         value = {both[0], both[1]};
     };
     pair("comp.pull_tau", p.pull_tau);
+    pair("comp.pull_tau_low", p.pull_tau_low);
+    auto kick = list("comp.switch_kick", 2);
+    p.switch_kick = {kick[0], kick[1]};
+    auto steps = list("comp.pull_steps", 3);
+    if (!(steps[0] > steps[1] && steps[1] > steps[2] && steps[2] > 0))
+        throw ModelError(origin + ": comp.pull_steps must fall and stay above zero");
+    std::copy(steps.begin(), steps.end(), p.pull_steps.begin());
     pair("comp.switch_on", p.switch_on);
     pair("comp.switch_off", p.switch_off);
     p.trim_p = int(std::lround(single("comp.trim_p")));

@@ -447,6 +447,86 @@ void test_pull_static()
           show(loop.pull_gate_p(), expected));
 }
 
+// A falling pull's lag, on pull tables straight in the difference (1 uA a mV) so that the steps'
+// 1/e levels are 8 + 22 / e and 3 + 5 / e uA
+void test_pull_fall_tau()
+{
+    Params p = typed();
+    for (Table* table : {&p.pull_p, &p.pull_n})
+        for (std::size_t k = 0; k < table->x.size(); ++k)
+            table->y[k] = 1e-3 * table->x[k];
+    p.pull_steps = {0.03, 0.008, 0.003};
+    p.pull_tau = {60 * ps, 50 * ps};
+    p.pull_tau_low = {120 * ps, 200 * ps};
+    double high = 8e-6 + 22e-6 / std::exp(1.0);
+    double low = 3e-6 + 5e-6 / std::exp(1.0);
+    for (int side : {0, 1}) {
+        std::string name = side == 0 ? "pull p" : "pull n";
+        double fast = p.pull_tau[side], slow = p.pull_tau_low[side];
+        check(near(p.pull_fall_tau(side, high), fast, 1e-3 * ps) && near(p.pull_fall_tau(side, 40e-6), fast, 1e-3 * ps),
+              name + " falls at pull_tau from the upper 1/e level up", show(p.pull_fall_tau(side, high), fast));
+        check(near(p.pull_fall_tau(side, low), slow, 1e-3 * ps), name + " falls at pull_tau_low at the lower 1/e level",
+              show(p.pull_fall_tau(side, low), slow));
+        double power = std::log(slow / fast) / std::log(high / low);
+        double expected = fast * std::pow(high / 1e-6, power);
+        check(near(p.pull_fall_tau(side, 1e-6), expected, 1e-3 * ps), name + " lag follows a power of the current",
+              show(p.pull_fall_tau(side, 1e-6), expected));
+        check(p.pull_fall_tau(side, 1e-9) == p.pull_fall_tau(side, 0.1 * low), name + " lag held below a tenth");
+    }
+    Params faster = p;
+    faster.pull_tau_low = {30 * ps, 30 * ps};
+    check(faster.pull_fall_tau(0, 1e-6) == 60 * ps, "a faster low step leaves the lag at pull_tau");
+
+    // the slower lag holds a falling gate up and leaves a rising one alone; a small R1 lets the
+    // difference fall within 0.2 ns
+    p.r1 = 1e3;
+    auto gate = [](const Params& q, double vctrl, double vc1, bool strike) {
+        Loop loop(q);
+        loop.set_codes(quiet_codes());
+        loop.set_filter(vctrl, vc1);
+        loop.set_max_step(2 * ps);
+        if (strike)
+            loop.add_strike(Strike{0.1 * ns, +1});
+        loop.run_until(strike ? 0.16 * ns : 0.4 * ns);
+        return loop.pull_gate_p();
+    };
+    Params equal = p;
+    equal.pull_tau_low = p.pull_tau;
+    check(gate(p, 0.308, 0.30, false) > 1.5 * gate(equal, 0.308, 0.30, false), "falling gate held up at low current",
+          show(gate(p, 0.308, 0.30, false), gate(equal, 0.308, 0.30, false)));
+    check(gate(p, 0.30, 0.30, true) == gate(equal, 0.30, 0.30, true), "rising gate takes pull_tau");
+}
+
+// The charge a pull's source node drains into vctrl as its switch opens, p and n unequal
+void test_switch_kick()
+{
+    Params p = typed();
+    for (int sign : {+1, -1}) {
+        double charges[2];
+        for (int kicked = 0; kicked < 2; ++kicked) {
+            Params q = p;
+            q.switch_kick = kicked ? std::array<double, 2>{0.1e-15, 0.25e-15} : std::array<double, 2>{0.0, 0.0};
+            Loop loop(q);
+            Codes codes = quiet_codes();
+            codes.arm = true;
+            codes.tp = q.trim_p;
+            codes.tn = q.trim_n;
+            loop.set_codes(codes);
+            loop.set_filter(0.325, 0.325);
+            loop.set_window(true);
+            loop.add_strike(Strike{1 * ns, sign});
+            loop.run_until(6 * ns);
+            check((sign > 0 ? loop.fires_p() : loop.fires_n()) == 1 && !loop.fire_p() && !loop.fire_n(),
+                  "struck pull fires once and releases, sign " + std::to_string(sign));
+            charges[kicked] = charge(q, loop);
+        }
+        double expected = sign > 0 ? -0.1e-15 : 0.25e-15;
+        check(near(charges[1] - charges[0], expected, 1e-3 * std::fabs(expected)),
+              "release kick drains the source node into vctrl, sign " + std::to_string(sign),
+              show(charges[1] - charges[0], expected));
+    }
+}
+
 // Times at which fire and the pull current's switch change, scanned in 0.25 ps steps around a strike
 struct SwitchTimes {
     double fire_on = -1, fire_off = -1, switch_on = -1, switch_off = -1;
@@ -534,12 +614,16 @@ void test_params()
     check(variant("comp.thr_n = -0.0053 -0.0053", "comp.thr_n = 0.0053 -0.0053"), "threshold of the wrong sign fails");
     check(variant("comp.pull_tau = 7e-11 6.5e-11", "comp.pull_tau = 7e-11"), "one pull lag fails");
     check(variant("comp.switch_on = 4.5e-11 1.5e-11", "comp.switch_on = -4.5e-11 1.5e-11"), "negative switch delay fails");
+    check(variant("comp.pull_steps = 0.03 0.008 0.003", "comp.pull_steps = 0.03 0.003 0.008"), "rising pull steps fail");
+    check(variant("comp.pull_steps = 0.03 0.008 0.003", "comp.pull_steps = 0.03 0.008"), "two pull steps fail");
+    check(variant("comp.switch_kick = 0 0", "comp.switch_kick = 0"), "one switch kick fails");
 
     Params read = typed();
     check(read.pull_tau[0] == 7e-11 && read.pull_tau[1] == 6.5e-11 && read.switch_on[0] == 4.5e-11 &&
               read.switch_off[1] == 1.1e-11,
           "pull dynamics read in p, n order");
-    for (const char* name : {"comp.pull_tau", "comp.switch_on", "comp.switch_off"}) {
+    for (const char* name : {"comp.pull_tau", "comp.switch_on", "comp.switch_off", "comp.pull_tau_low",
+                             "comp.pull_steps", "comp.switch_kick"}) {
         std::string without = text;
         auto at = without.find(name);
         without.erase(at, without.find('\n', at) - at + 1);
@@ -649,7 +733,8 @@ int main(int argc, char** argv)
         {"step_accuracy", test_step_accuracy}, {"pfd_charge", test_pfd_charge},
         {"strike_charge", test_strike_charge}, {"compensator", test_compensator},
         {"lag", test_lag},                     {"pull_static", test_pull_static},
-        {"pull_switch", test_pull_switch},
+        {"pull_switch", test_pull_switch},      {"pull_fall_tau", test_pull_fall_tau},
+        {"switch_kick", test_switch_kick},
         {"params", test_params},               {"table_range", test_table_range},
         {"lock", test_lock},                   {"sampling_delay", test_sampling_delay},
         {"window_edge_step", test_window_edge_step},

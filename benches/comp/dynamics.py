@@ -17,6 +17,12 @@ DECK = "dynamics.sp"
 VC1 = 0.325
 HIGH = 30e-3                 # vctrl - vc1 held before the step
 LOW = 8e-3                   # after the step, still above the armed release point
+TAIL = 3e-3                  # a second step, near the release point at every corner
+TAIL_HOLD = 2.5e-9
+RELEASE_RAMP = 3e-9          # TAIL to zero, through the armed release point
+RELEASE_AFTER = 1e-9
+KICK_BEFORE = 20e-12         # the source node's charge is summed from this far ahead of fire falling
+KICK_WINDOW = 1e-9           # to this far after it
 HOLD = 1.5e-9
 EDGE = 10e-12
 PUMP_EDGE = 20e-12
@@ -107,6 +113,24 @@ def switch_times(times, pull, fire, pump, window, vdd, what):
     return on, off
 
 
+def switch_kick(times, pull, fire, window, switch_off, vdd, what):
+    """Charge the pull delivers when its switch opens at the release point, beyond its current
+    running on for switch_off: the source node's own charge, which the switch's gate throws onto it
+    and which then drains through the pull into vctrl."""
+    start, stop = window
+    fall = first_crossing(times, fire, vdd / 2, -1, start, stop, f"{what} fire falling at release")
+    if fall + KICK_WINDOW > stop or fall - KICK_BEFORE < start:
+        raise BenchError(f"{what} released at {fall:.4g} s, too near its window's end")
+    level = value_at(times, pull, fall - KICK_BEFORE)
+    if not level > 0:
+        raise BenchError(f"{what} pull is not on before release ({level:.4g} A)")
+    points = [(fall - KICK_BEFORE, level)]
+    points += [(t, v) for t, v in zip(times, pull) if fall - KICK_BEFORE < t < fall + KICK_WINDOW]
+    points.append((fall + KICK_WINDOW, value_at(times, pull, fall + KICK_WINDOW)))
+    charge = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return charge - level * (KICK_BEFORE + switch_off)
+
+
 def check_fire_high(times, fire, start, stop, vdd, what):
     low = min((v for t, v in zip(times, fire) if start <= t <= stop), default=None)
     if low is None:
@@ -116,23 +140,27 @@ def check_fire_high(times, fire, start, stop, vdd, what):
 
 
 def measure(wave, windows, vdd):
-    """pull_tau, switch_on and switch_off, p side then n side, from the run's waveform."""
+    """pull_tau, pull_tau_low, switch_on, switch_off and switch_kick, p side then n side, from the
+    run's waveform."""
     times = wave["time"]
     current = smooth(times, wave["i(vsense)"])
-    result = {"comp.pull_tau": [], "comp.switch_on": [], "comp.switch_off": []}
+    result = {"comp.pull_tau": [], "comp.pull_tau_low": [], "comp.switch_on": [], "comp.switch_off": [],
+              "comp.switch_kick": []}
     for tag, sign in SIDES:
         # Vsense feeds vctrl, so its current is positive against the NMOS pull and negative
         # against the PMOS pull. The same step taken disarmed is subtracted because the input
         # pair's displacement current (about 4 uA, a tenth of the step) would otherwise add to it.
-        armed_start, armed_stop = windows[f"step_{tag}_armed"]
-        base_start, _ = windows[f"step_{tag}_disarmed"]
-        pick = [i for i, t in enumerate(times) if armed_start - 20e-12 <= t <= armed_stop + 20e-12]
-        if len(pick) < 2:
-            raise BenchError(f"no points in the armed step of side {tag}")
-        step_times = [times[i] for i in pick]
-        pull = [sign * (current[i] - value_at(times, current, base_start + times[i] - armed_start)) for i in pick]
-        check_fire_high(times, wave[f"v(fire_{tag})"], armed_start, armed_stop, vdd, f"side {tag}")
-        result["comp.pull_tau"].append(step_time(step_times, pull, armed_start, armed_stop - GUARD, f"pull {tag}"))
+        for step, name in (("step", "comp.pull_tau"), ("tail", "comp.pull_tau_low")):
+            armed_start, armed_stop = windows[f"{step}_{tag}_armed"]
+            base_start, _ = windows[f"{step}_{tag}_disarmed"]
+            pick = [i for i, t in enumerate(times) if armed_start - 20e-12 <= t <= armed_stop + 20e-12]
+            if len(pick) < 2:
+                raise BenchError(f"no points in the armed {step} of side {tag}")
+            step_times = [times[i] for i in pick]
+            pull = [sign * (current[i] - value_at(times, current, base_start + times[i] - armed_start))
+                    for i in pick]
+            check_fire_high(times, wave[f"v(fire_{tag})"], armed_start, armed_stop, vdd, f"side {tag}")
+            result[name].append(step_time(step_times, pull, armed_start, armed_stop - GUARD, f"pull {tag} {step}"))
 
         # the input is held through the blanking pulse, so no baseline here
         pulled = [sign * value for value in current]
@@ -141,6 +169,10 @@ def measure(wave, windows, vdd):
                                vdd, f"side {tag}")
         result["comp.switch_on"].append(on)
         result["comp.switch_off"].append(off)
+
+        # vctrl moves at 1 mV/ns here, so the input pair's displacement current is negligible
+        result["comp.switch_kick"].append(switch_kick(times, pulled, wave[f"v(fire_{tag})"], windows[f"release_{tag}"],
+                                                      off, vdd, f"side {tag}"))
     return result
 
 
@@ -186,7 +218,15 @@ def plan(vdd):
             line.move(EDGE, force_diff=sign * LOW)
             line.hold(HOLD)
             line.mark(f"step_{tag}_{state}", start)
+            start = line.now
+            line.move(EDGE, force_diff=sign * TAIL)
+            line.hold(TAIL_HOLD)
+            line.mark(f"tail_{tag}_{state}", start)
             if state == "armed":
+                start = line.now
+                line.move(RELEASE_RAMP, force_diff=0.0)
+                line.hold(RELEASE_AFTER)
+                line.mark(f"release_{tag}", start)
                 line.move(EDGE, force_diff=sign * HIGH)
                 line.hold(1e-9)
                 start = line.now
@@ -263,4 +303,6 @@ def pull_dynamics(work, header, netlist, vdd, codes):
     cpu = simulate(folder, header, netlist, sources(line, vdd, codes), line.now + 0.1e-9)
     (folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
     names = ["v(fire_p)", "v(fire_n)", "v(up)", "i(vsense)"]
-    return measure(read_wave(folder / "wave.txt", names), line.windows, vdd)
+    found = measure(read_wave(folder / "wave.txt", names), line.windows, vdd)
+    found["comp.pull_steps"] = [HIGH, LOW, TAIL]
+    return found

@@ -138,13 +138,16 @@ class SwitchTimes(unittest.TestCase):
             dynamics.switch_times(times, pull, [VDD] * len(times), up, window, VDD, "test")
 
 
-def full_wave(plan, tau, on, off, fire_drop=None):
-    """The run's waveform for a compensator whose pulls have the given 1/e times and switch delays
-    (dicts by side). Both runs of each step carry the same displacement spike, which the baseline
-    must remove, and the source current rings by 0.8 uA from point to point as trap leaves it."""
+def full_wave(plan, tau, on, off, tau_low=None, kick=None, fire_drop=None, release=True):
+    """The run's waveform for a compensator whose pulls have the given 1/e times, switch delays and
+    release kicks (dicts by side). Both runs of each step carry the same displacement spike, which
+    the baseline must remove, and the source current rings by 0.8 uA from point to point as trap
+    leaves it."""
+    tau_low = tau_low or {"p": 90 * PS, "n": 120 * PS}
+    kick = kick or {"p": 0.12e-15, "n": 0.13e-15}
     windows = plan.windows
     times = [i * 1 * PS for i in range(int(plan.now / PS) + 1)]
-    high, low = {"p": 40e-6, "n": 32e-6}, {"p": 5e-6, "n": 4e-6}
+    high, low, tail = {"p": 40e-6, "n": 32e-6}, {"p": 5e-6, "n": 4e-6}, {"p": 0.4e-6, "n": 0.6e-6}
     current, fire = {"p": [], "n": []}, {"p": [], "n": []}
     up = []
     for t in times:
@@ -152,28 +155,41 @@ def full_wave(plan, tau, on, off, fire_drop=None):
         for side, sign in (("p", 1), ("n", -1)):
             pull, level = 0.0, VDD
             step_start, step_stop = windows[f"step_{side}_armed"]
-            base_start, base_stop = windows[f"step_{side}_disarmed"]
+            tail_start, tail_stop = windows[f"tail_{side}_armed"]
+            release_start, release_stop = windows[f"release_{side}"]
             switch_start, switch_stop = windows[f"switch_{side}"]
-            middle = step_start + dynamics.EDGE / 2
             if step_start - 1e-9 <= t < step_stop:
-                pull = decay(t, middle, high[side], low[side], tau[side])
-            elif step_stop <= t <= switch_stop:
+                pull = decay(t, step_start + dynamics.EDGE / 2, high[side], low[side], tau[side])
+            elif tail_start <= t < tail_stop:
+                pull = decay(t, tail_start + dynamics.EDGE / 2, low[side], tail[side], tau_low[side])
+            elif release_start <= t < release_stop:
+                fall = release_start + 0.7e-9
+                if release:
+                    level = ramp(t, fall, 10 * PS, VDD, 0)
+                    pull = ramp(t, fall + off[side], 2 * PS, tail[side], 0.0)
+                    if t > fall:
+                        pull += kick[side] / (40 * PS) * math.exp(-(t - fall) / (40 * PS))
+                else:
+                    pull = tail[side]
+            elif release_stop <= t <= switch_stop:
                 fall, end = switch_start + 30 * PS, switch_start + 0.53e-9
                 rise = end + 0.1e-9
                 if t < switch_start + 0.3e-9:
                     pump = ramp(t, switch_start + 10 * PS, 20 * PS, 0, VDD)
                     level = ramp(t, fall, 10 * PS, VDD, 0)
                     pull = ramp(t, fall + off[side], 8 * PS, high[side], 0.0)
-                else:
+                elif t >= switch_start:
                     pump = ramp(t, end, 20 * PS, VDD, 0)
                     level = ramp(t, rise, 10 * PS, 0, VDD)
                     pull = ramp(t, rise + on[side], 8 * PS, 0.0, high[side])
             if fire_drop == side and step_start + 0.7e-9 <= t < step_start + 0.8e-9:
                 level = 0.0
             spike = 0.0
-            for start in (step_start, base_start):
-                if start <= t < start + 30 * PS:
-                    spike = -sign * 20e-6 * math.sin(math.pi * (t - start) / (30 * PS))
+            for step in ("step", "tail"):
+                for state in ("armed", "disarmed"):
+                    start = windows[f"{step}_{side}_{state}"][0]
+                    if start <= t < start + 30 * PS:
+                        spike = -sign * 20e-6 * math.sin(math.pi * (t - start) / (30 * PS))
             current[side].append(sign * pull + spike)
             fire[side].append(level)
         up.append(pump)
@@ -187,24 +203,74 @@ class Measure(unittest.TestCase):
     def setUp(self):
         self.plan = dynamics.plan(VDD)
 
-    def check(self, tau, on, off):
-        found = dynamics.measure(full_wave(self.plan, tau, on, off), self.plan.windows, VDD)
+    def check(self, tau, on, off, tau_low, kick):
+        found = dynamics.measure(full_wave(self.plan, tau, on, off, tau_low, kick), self.plan.windows, VDD)
         for index, side in enumerate("pn"):
             self.assertAlmostEqual(found["comp.pull_tau"][index] / tau[side], 1.0, delta=0.02)
+            self.assertAlmostEqual(found["comp.pull_tau_low"][index] / tau_low[side], 1.0, delta=0.02)
             self.assertAlmostEqual(found["comp.switch_on"][index] / PS, on[side] / PS, delta=1.0)
             self.assertAlmostEqual(found["comp.switch_off"][index] / PS, off[side] / PS, delta=1.0)
+            self.assertAlmostEqual(found["comp.switch_kick"][index] / kick[side], 1.0, delta=0.05)
 
     def test_sides_in_order(self):
-        self.check({"p": 72 * PS, "n": 50 * PS}, {"p": 45 * PS, "n": 15 * PS}, {"p": 3 * PS, "n": 11 * PS})
+        self.check({"p": 72 * PS, "n": 50 * PS}, {"p": 45 * PS, "n": 15 * PS}, {"p": 3 * PS, "n": 11 * PS},
+                   {"p": 90 * PS, "n": 160 * PS}, {"p": 0.06e-15, "n": 0.14e-15})
 
     def test_sides_in_reverse_order(self):
-        self.check({"p": 50 * PS, "n": 72 * PS}, {"p": 15 * PS, "n": 45 * PS}, {"p": 11 * PS, "n": 3 * PS})
+        self.check({"p": 50 * PS, "n": 72 * PS}, {"p": 15 * PS, "n": 45 * PS}, {"p": 11 * PS, "n": 3 * PS},
+                   {"p": 160 * PS, "n": 90 * PS}, {"p": 0.14e-15, "n": 0.06e-15})
+
+    def test_kick_against_the_pull(self):
+        self.check({"p": 72 * PS, "n": 50 * PS}, {"p": 45 * PS, "n": 15 * PS}, {"p": 3 * PS, "n": 11 * PS},
+                   {"p": 90 * PS, "n": 160 * PS}, {"p": -0.1e-15, "n": 0.2e-15})
 
     def test_fire_dropping_in_the_step_fails(self):
         wave = full_wave(self.plan, {"p": 70 * PS, "n": 60 * PS}, {"p": 40 * PS, "n": 15 * PS},
                          {"p": 3 * PS, "n": 11 * PS}, fire_drop="n")
         with self.assertRaises(dynamics.BenchError):
             dynamics.measure(wave, self.plan.windows, VDD)
+
+    def test_no_release_fails(self):
+        wave = full_wave(self.plan, {"p": 70 * PS, "n": 60 * PS}, {"p": 40 * PS, "n": 15 * PS},
+                         {"p": 3 * PS, "n": 11 * PS}, release=False)
+        with self.assertRaises(dynamics.BenchError):
+            dynamics.measure(wave, self.plan.windows, VDD)
+
+
+class Kick(unittest.TestCase):
+
+    def wave(self, charge, level=0.5e-6, off=5 * PS):
+        times = [i * 0.5 * PS for i in range(int(3e-9 / (0.5 * PS)) + 1)]
+        fall = 1e-9
+        fire = [ramp(t, fall, 10 * PS, VDD, 0) for t in times]
+        pull = [ramp(t, fall + off, 2 * PS, level, 0.0) + (charge / (60 * PS) * math.exp(-(t - fall) / (60 * PS))
+                                                             if t > fall else 0.0) for t in times]
+        return times, pull, fire, (0.5e-9, times[-1])
+
+    def test_known_kick(self):
+        times, pull, fire, window = self.wave(0.1e-15)
+        found = dynamics.switch_kick(times, pull, fire, window, 5 * PS, VDD, "test")
+        self.assertAlmostEqual(found / 0.1e-15, 1.0, delta=0.02)
+
+    def test_factor_of_two(self):
+        one = dynamics.switch_kick(*self.wave(0.08e-15), 5 * PS, VDD, "one")
+        two = dynamics.switch_kick(*self.wave(0.16e-15), 5 * PS, VDD, "two")
+        self.assertAlmostEqual(two / one, 2.0, delta=0.04)
+
+    def test_no_kick(self):
+        times, pull, fire, window = self.wave(0.0, level=2e-6, off=8 * PS)
+        found = dynamics.switch_kick(times, pull, fire, window, 8 * PS, VDD, "test")
+        self.assertLess(abs(found), 0.002e-15)
+
+    def test_release_too_late_fails(self):
+        times, pull, fire, _ = self.wave(0.1e-15)
+        with self.assertRaises(dynamics.BenchError):
+            dynamics.switch_kick(times, pull, fire, (0.5e-9, 1.5e-9), 5 * PS, VDD, "test")
+
+    def test_pull_off_before_release_fails(self):
+        times, pull, fire, window = self.wave(0.1e-15, level=0.0)
+        with self.assertRaises(dynamics.BenchError):
+            dynamics.switch_kick(times, pull, fire, window, 5 * PS, VDD, "test")
 
 
 class ReadWave(unittest.TestCase):
