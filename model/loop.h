@@ -51,8 +51,11 @@ struct Params {
     Table pull_p;                      // A drawn from vctrl against vctrl - vc1
     Table pull_n;                      // A pushed into vctrl against vc1 - vctrl
     std::array<double, 2> pull_tau{};    // 1/e time of the pulls' step response, p and n (0: no lag)
+    std::array<double, 2> pull_tau_low{};   // the same for a step down to a small difference
+    std::array<double, 3> pull_steps{};     // |vctrl - vc1| the steps start from and fall to, V
     std::array<double, 2> switch_on{};   // fire rising to half the pull current, p and n
     std::array<double, 2> switch_off{};  // fire falling to half the pull current, p and n
+    std::array<double, 2> switch_kick{}; // C the pull's source node drains as its switch opens, p and n
     int trim_p = 0;
     int trim_n = 0;
 
@@ -74,6 +77,7 @@ struct Params {
     double threshold_p(double vc1, int code) const;   // at the trim code in use
     double threshold_n(double vc1, int code) const;
     double pull_static(int side, double difference) const;   // A of pull p (0) or n (1), settled
+    double pull_fall_tau(int side, double level) const;      // 1/e time of a falling pull at level A
     double strike_charge() const { return 0.05 * c2; }
 };
 
@@ -167,6 +171,7 @@ public:
     void set_window(bool inwin);               // lock window state before the first edges
     void set_max_step(double step);            // caps every segment, for accuracy checks
     void set_fb_jitter(double rms, unsigned seed);   // Gaussian, added to every fb edge
+    void hold_off(bool held);                  // pulls kept off whatever arm says, from the next event
 
     // Stimulus
     void step_reference(double time, double shift);   // reference edges after time move later by shift
@@ -260,6 +265,7 @@ private:
     std::unique_ptr<Logic> control;
     Codes current;
     bool codes_from_logic = false;
+    bool held_off = false;
 
     double now = 0.0;
     double v2 = 0.325;
@@ -343,6 +349,7 @@ struct LinearLoop {
     double c2;
     double period;
 
+    double sampling_delay() const { return 0.5 * period; }
     double open_loop_magnitude(double hz) const;
     double open_loop_phase_deg(double hz) const;
     double unity_hz() const;
@@ -351,6 +358,10 @@ struct LinearLoop {
     // Reference cycles before |t(fb) - t(ref)| stays under tol, from an initial error
     int settling_cycles(double initial, double tol, int limit = 400) const;
 };
+
+// The reference step that takes the phase error from settled to inset inside the lock window on
+// side (+1: fb late)
+double window_edge_step(const Params& params, double settled, int side, double inset);
 
 // Two equal first-order lags in cascade, tau each, advanced by dt while their input moves linearly
 // from start to end; stages holds the first and the second lag's output. With tau = 0 both follow

@@ -315,7 +315,8 @@ void test_compensator()
     int band = lock_band(p, 16);
     double v = lock_vctrl(p, band, 16, 0.0, 0.7);
     for (int sign : {+1, -1})
-        for (bool arm : {true, false}) {
+        for (int mode = 0; mode < 3; ++mode) {
+            bool arm = mode != 1;
             Loop loop(p);
             Codes codes;
             codes.band = band;
@@ -329,12 +330,50 @@ void test_compensator()
             loop.set_first_fb(2 * ns);
             loop.set_reference(2 * ns);
             loop.add_strike(Strike{2 * ns + 10 * 4 * ns, sign});
+            // the third run is armed but held off from just before the strike
+            if (mode == 2)
+                loop.at(2 * ns + 10 * 4 * ns - 1 * ns, [](Loop& l) { l.hold_off(true); });
             loop.run_cycles(30);
-            std::string name = std::string(arm ? "armed" : "held off") + " strike, sign " + std::to_string(sign);
+            const char* names[] = {"armed", "disarmed", "armed and held off"};
+            std::string name = std::string(names[mode]) + " strike, sign " + std::to_string(sign);
             long right = sign > 0 ? loop.fires_p() : loop.fires_n();
             long wrong = sign > 0 ? loop.fires_n() : loop.fires_p();
-            check(right == (arm ? 1 : 0) && wrong == 0, name + " fires the right pull once",
+            check(right == (mode == 0 ? 1 : 0) && wrong == 0, name + " fires the right pull once",
                   std::to_string(right) + " and " + std::to_string(wrong));
+        }
+}
+
+// A reference step to 0.5 ps inside the window keeps inwin, and one to 0.5 ps outside drops it
+void test_window_edge_step()
+{
+    Params p = typed();
+    check(near(window_edge_step(p, -2.8 * ps, +1, 0.5 * ps), -2.8 * ps - p.window + 0.5 * ps, 1e-18) &&
+              near(window_edge_step(p, -2.8 * ps, -1, 0.5 * ps), -2.8 * ps + p.window - 0.5 * ps, 1e-18),
+          "window edge step from a settled -2.8 ps");
+    int band = lock_band(p, 16);
+    double v = lock_vctrl(p, band, 16, 0.0, 0.7);
+    for (int side : {+1, -1})
+        for (double inset : {0.5 * ps, -0.5 * ps}) {
+            Loop loop(p);
+            Codes codes;
+            codes.band = band;
+            codes.m = 16;
+            loop.set_codes(codes);
+            loop.set_filter(v, v);
+            loop.set_window(true);
+            loop.set_first_fb(2 * ns);
+            loop.set_reference(2 * ns + 0.5 * ps);
+            loop.run_cycles(2);
+            double settled = loop.records().back().error;
+            // edge 2 is already scheduled, so the step lands on edge 3
+            loop.step_reference(loop.time(), window_edge_step(p, settled, side, inset));
+            loop.run_cycles(3);
+            const CycleRecord& stepped = loop.records()[3];
+            std::string name = "step to " + std::to_string(inset / ps) + " ps inside the window, side " +
+                               std::to_string(side);
+            check(near(stepped.error, side * (p.window - inset), 0.2 * ps), name + " lands there",
+                  show(stepped.error, side * (p.window - inset)));
+            check(loop.records()[4].inwin == (inset > 0), name + (inset > 0 ? " keeps inwin" : " drops inwin"));
         }
 }
 
@@ -406,6 +445,86 @@ void test_pull_static()
     double expected = 1.2e-3 * difference / ((1 - tau / relax) * (1 - tau / relax));
     check(difference > 0.02 && near(loop.pull_gate_p(), expected, 1e-3 * expected), "pull gate lags a falling difference",
           show(loop.pull_gate_p(), expected));
+}
+
+// A falling pull's lag, on pull tables straight in the difference (1 uA a mV) so that the steps'
+// 1/e levels are 8 + 22 / e and 3 + 5 / e uA
+void test_pull_fall_tau()
+{
+    Params p = typed();
+    for (Table* table : {&p.pull_p, &p.pull_n})
+        for (std::size_t k = 0; k < table->x.size(); ++k)
+            table->y[k] = 1e-3 * table->x[k];
+    p.pull_steps = {0.03, 0.008, 0.003};
+    p.pull_tau = {60 * ps, 50 * ps};
+    p.pull_tau_low = {120 * ps, 200 * ps};
+    double high = 8e-6 + 22e-6 / std::exp(1.0);
+    double low = 3e-6 + 5e-6 / std::exp(1.0);
+    for (int side : {0, 1}) {
+        std::string name = side == 0 ? "pull p" : "pull n";
+        double fast = p.pull_tau[side], slow = p.pull_tau_low[side];
+        check(near(p.pull_fall_tau(side, high), fast, 1e-3 * ps) && near(p.pull_fall_tau(side, 40e-6), fast, 1e-3 * ps),
+              name + " falls at pull_tau from the upper 1/e level up", show(p.pull_fall_tau(side, high), fast));
+        check(near(p.pull_fall_tau(side, low), slow, 1e-3 * ps), name + " falls at pull_tau_low at the lower 1/e level",
+              show(p.pull_fall_tau(side, low), slow));
+        double power = std::log(slow / fast) / std::log(high / low);
+        double expected = fast * std::pow(high / 1e-6, power);
+        check(near(p.pull_fall_tau(side, 1e-6), expected, 1e-3 * ps), name + " lag follows a power of the current",
+              show(p.pull_fall_tau(side, 1e-6), expected));
+        check(p.pull_fall_tau(side, 1e-9) == p.pull_fall_tau(side, 0.1 * low), name + " lag held below a tenth");
+    }
+    Params faster = p;
+    faster.pull_tau_low = {30 * ps, 30 * ps};
+    check(faster.pull_fall_tau(0, 1e-6) == 60 * ps, "a faster low step leaves the lag at pull_tau");
+
+    // the slower lag holds a falling gate up and leaves a rising one alone; a small R1 lets the
+    // difference fall within 0.2 ns
+    p.r1 = 1e3;
+    auto gate = [](const Params& q, double vctrl, double vc1, bool strike) {
+        Loop loop(q);
+        loop.set_codes(quiet_codes());
+        loop.set_filter(vctrl, vc1);
+        loop.set_max_step(2 * ps);
+        if (strike)
+            loop.add_strike(Strike{0.1 * ns, +1});
+        loop.run_until(strike ? 0.16 * ns : 0.4 * ns);
+        return loop.pull_gate_p();
+    };
+    Params equal = p;
+    equal.pull_tau_low = p.pull_tau;
+    check(gate(p, 0.308, 0.30, false) > 1.5 * gate(equal, 0.308, 0.30, false), "falling gate held up at low current",
+          show(gate(p, 0.308, 0.30, false), gate(equal, 0.308, 0.30, false)));
+    check(gate(p, 0.30, 0.30, true) == gate(equal, 0.30, 0.30, true), "rising gate takes pull_tau");
+}
+
+// The charge a pull's source node drains into vctrl as its switch opens, p and n unequal
+void test_switch_kick()
+{
+    Params p = typed();
+    for (int sign : {+1, -1}) {
+        double charges[2];
+        for (int kicked = 0; kicked < 2; ++kicked) {
+            Params q = p;
+            q.switch_kick = kicked ? std::array<double, 2>{0.1e-15, 0.25e-15} : std::array<double, 2>{0.0, 0.0};
+            Loop loop(q);
+            Codes codes = quiet_codes();
+            codes.arm = true;
+            codes.tp = q.trim_p;
+            codes.tn = q.trim_n;
+            loop.set_codes(codes);
+            loop.set_filter(0.325, 0.325);
+            loop.set_window(true);
+            loop.add_strike(Strike{1 * ns, sign});
+            loop.run_until(6 * ns);
+            check((sign > 0 ? loop.fires_p() : loop.fires_n()) == 1 && !loop.fire_p() && !loop.fire_n(),
+                  "struck pull fires once and releases, sign " + std::to_string(sign));
+            charges[kicked] = charge(q, loop);
+        }
+        double expected = sign > 0 ? -0.1e-15 : 0.25e-15;
+        check(near(charges[1] - charges[0], expected, 1e-3 * std::fabs(expected)),
+              "release kick drains the source node into vctrl, sign " + std::to_string(sign),
+              show(charges[1] - charges[0], expected));
+    }
 }
 
 // Times at which fire and the pull current's switch change, scanned in 0.25 ps steps around a strike
@@ -495,12 +614,16 @@ void test_params()
     check(variant("comp.thr_n = -0.0053 -0.0053", "comp.thr_n = 0.0053 -0.0053"), "threshold of the wrong sign fails");
     check(variant("comp.pull_tau = 7e-11 6.5e-11", "comp.pull_tau = 7e-11"), "one pull lag fails");
     check(variant("comp.switch_on = 4.5e-11 1.5e-11", "comp.switch_on = -4.5e-11 1.5e-11"), "negative switch delay fails");
+    check(variant("comp.pull_steps = 0.03 0.008 0.003", "comp.pull_steps = 0.03 0.003 0.008"), "rising pull steps fail");
+    check(variant("comp.pull_steps = 0.03 0.008 0.003", "comp.pull_steps = 0.03 0.008"), "two pull steps fail");
+    check(variant("comp.switch_kick = 0 0", "comp.switch_kick = 0"), "one switch kick fails");
 
     Params read = typed();
     check(read.pull_tau[0] == 7e-11 && read.pull_tau[1] == 6.5e-11 && read.switch_on[0] == 4.5e-11 &&
               read.switch_off[1] == 1.1e-11,
           "pull dynamics read in p, n order");
-    for (const char* name : {"comp.pull_tau", "comp.switch_on", "comp.switch_off"}) {
+    for (const char* name : {"comp.pull_tau", "comp.switch_on", "comp.switch_off", "comp.pull_tau_low",
+                             "comp.pull_steps", "comp.switch_kick"}) {
         std::string without = text;
         auto at = without.find(name);
         without.erase(at, without.find('\n', at) - at + 1);
@@ -553,15 +676,50 @@ void test_lock()
     check(last + 1 >= 33 && last + 1 <= 39, "lock settles near the transistor run's 36 cycles",
           std::to_string(last + 1));
 
+    // 63.5 degrees without the sampling delay, less 5.7 for 2 ns at 7.9 MHz
     LinearLoop linear{37.5e-6, 3.2e9, 32, 13.4e3, 4.5e-12, 0.22e-12, 4e-9};
-    check(near(linear.phase_margin_deg(), 63.5, 1.0), "phase margin of the first loop",
-          show(linear.phase_margin_deg(), 63.5));
+    check(near(linear.phase_margin_deg(), 57.8, 1.0), "phase margin of the first loop",
+          show(linear.phase_margin_deg(), 57.8));
     check(near(linear.unity_hz(), 7.9e6, 0.3e6), "crossover of the first loop", show(linear.unity_hz(), 7.9e6));
     LinearLoop weaker = linear;
     weaker.icp *= 0.5;
     check(weaker.unity_hz() < linear.unity_hz() && weaker.settling_cycles(100 * ps, 5 * ps) >
                                                        linear.settling_cycles(100 * ps, 5 * ps),
           "half the pump current is slower");
+}
+
+// The margin against the filter's own phase at the crossover less w T / 2
+void test_sampling_delay()
+{
+    const double pi = 3.14159265358979323846;
+    for (double kvco : {3.2e9, 6.5e9}) {
+        LinearLoop linear{40e-6, kvco, 32, 13.4e3, 4.5e-12, 0.22e-12, 4e-9};
+        double w = 2 * pi * linear.unity_hz();
+        double pole = linear.r1 * linear.c1 * linear.c2 / (linear.c1 + linear.c2);
+        double filter = std::atan(w * linear.r1 * linear.c1) - std::atan(w * pole);
+        double expected = (filter - w * 2e-9) * 180.0 / pi;
+        std::string at = " at " + std::to_string(kvco / 1e9) + " GHz/V";
+        check(near(linear.phase_margin_deg(), expected, 0.05), "margin includes half a period of delay" + at,
+              show(linear.phase_margin_deg(), expected));
+
+        // a delay of a whole period, or none, moves the margin by w T / 2 either way
+        LinearLoop slower = linear;
+        slower.period = 8e-9;
+        double shift = linear.phase_margin_deg() - slower.phase_margin_deg();
+        check(near(shift, w * 2e-9 * 180.0 / pi, 0.05) && near(slower.unity_hz(), linear.unity_hz(), 1.0),
+              "doubling the period doubles the delay's phase, not the crossover" + at,
+              show(shift, w * 2e-9 * 180.0 / pi));
+        check(linear.open_loop_phase_deg(linear.unity_hz()) < -180.0 + filter * 180.0 / pi - 1.0,
+              "the delay lags the phase" + at);
+    }
+
+    // past -180 degrees the phase keeps falling instead of folding back
+    LinearLoop linear{40e-6, 3.2e9, 32, 13.4e3, 4.5e-12, 0.22e-12, 4e-9};
+    double w = 2 * pi * 200e6;
+    double pole = linear.r1 * linear.c1 * linear.c2 / (linear.c1 + linear.c2);
+    double expected = -180.0 + (std::atan(w * linear.r1 * linear.c1) - std::atan(w * pole) - w * 2e-9) * 180.0 / pi;
+    check(expected < -270.0 && near(linear.open_loop_phase_deg(200e6), expected, 0.01), "delay's phase is unwrapped",
+          show(linear.open_loop_phase_deg(200e6), expected));
 }
 
 }  // namespace
@@ -575,9 +733,11 @@ int main(int argc, char** argv)
         {"step_accuracy", test_step_accuracy}, {"pfd_charge", test_pfd_charge},
         {"strike_charge", test_strike_charge}, {"compensator", test_compensator},
         {"lag", test_lag},                     {"pull_static", test_pull_static},
-        {"pull_switch", test_pull_switch},
+        {"pull_switch", test_pull_switch},      {"pull_fall_tau", test_pull_fall_tau},
+        {"switch_kick", test_switch_kick},
         {"params", test_params},               {"table_range", test_table_range},
-        {"lock", test_lock},
+        {"lock", test_lock},                   {"sampling_delay", test_sampling_delay},
+        {"window_edge_step", test_window_edge_step},
     };
     for (const auto& test : tests) {
         try {
