@@ -2,11 +2,19 @@
 .subckt lockwin ref fb inwin vdd vss
 
 * window delays
-* W comes mostly from this RC, so it follows cscale together with C2.
+* W is this delay less the flop's aperture. Most of the load on refr is gate capacitance rather than
+* a cscale capacitor, so W moves by 1.22 at ss and 0.85 at ff, against 1.36 and 0.74 when an RC
+* carried it. With no bias input the block cannot follow C2 / Icp itself.
+* Settled error plus armed excursion < W < ceiling (the design review, R25 and R31), in ps:
+* tt 10.0 < 13.3 < 22.3, ss 13.7 < 16.3 < 17.8, ff 7.7 < 11.3 < 15.2
 Rd_ref ref refr {20k*rscale}
-Cd_ref refr vss {0.3f*cscale}
+Cd_ref refr vss {0.15f*cscale}
+Ncrn vss refr vss vss nmos_lvt l=20n nfin=4      $ 4 fins: gate load that grows as refr rises, evens out Ncrp's
+Ncrp vdd refr vdd vdd pmos_lvt l=20n nfin=4      $ 4 fins: with Rd_ref, sets W near 13 ps at tt
 Rd_fb fb fbr {20k*rscale}
-Cd_fb fbr vss {0.3f*cscale}
+Cd_fb fbr vss {0.15f*cscale}
+Ncfn vss fbr vss vss nmos_lvt l=20n nfin=4       $ same as the ref delay, so W is symmetric
+Ncfp vdd fbr vdd vdd pmos_lvt l=20n nfin=4       $ same as the ref delay
 Nmdrn refd refr vss vss nmos_lvt l=20n nfin=2    $ 2 fins: sharp clock edge after the slow RC
 Nmdrp refd refr vdd vdd pmos_lvt l=20n nfin=2    $ 2 fins
 Nmdfn fbd fbr vss vss nmos_lvt l=20n nfin=2      $ same as the ref delay, so W is symmetric

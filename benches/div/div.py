@@ -24,7 +24,7 @@ PERIOD = 4e-9
 RING_KICK = "xring.s1"
 
 # fb minus ref at the sources, one offset a reference cycle
-WINDOW_STEPS = [5e-12 + 0.5e-12 * i for i in range(21)]
+WINDOW_STEPS = [6e-12 + 0.5e-12 * i for i in range(33)]
 PFD_OFFSET = 200e-12
 
 
@@ -139,9 +139,10 @@ def pfdwin_run(folder):
 
 
 def pfdwin_measure(wave, plan, first, vdd):
-    """PFD delay and reset width, lock window width and delay, from the pins' edges cycle by cycle."""
+    """PFD delay and reset width, lock window width, and inwin's delay from the later edge, on every
+    change and on misses alone, from the pins' edges cycle by cycle."""
     time, half = wave["time"], vdd / 2
-    delays, resets, window, settle = [], [], [], []
+    delays, resets, window, settle, miss = [], [], [], [], []
     previous = None
     for k, (_, kind) in enumerate(plan):
         start = first + k * PERIOD - PERIOD / 4
@@ -171,9 +172,13 @@ def pfdwin_measure(wave, plan, first, vdd):
             if not edge:
                 raise BenchError(f"cycle {k}: inwin changed without a clean edge")
             settle.append(edge[-1] - later)
+            if not inside:
+                miss.append(edge[-1] - later)
         if kind != "warm":
             previous = inside
-    return {"delay": delays, "reset": resets, "width": window_width(window), "settle": settle}
+    if not miss:
+        raise BenchError("inwin never fell")
+    return {"delay": delays, "reset": resets, "width": window_width(window), "settle": settle, "miss": miss}
 
 
 def value_near(times, values, t):
@@ -257,7 +262,10 @@ def model_parameters(work, header, netlist, vdd, jobs):
 def main():
     work = Path(need("SIGNOFF_DIR")) / "div"
     header, netlist, vdd = need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), float(need("SIGNOFF_VDD"))
-    points = divider_points(work, header, netlist, vdd, 2, list(RATIOS))
+    jobs = int(os.environ.get("BORET_JOBS", "2"))
+    if jobs < 1:
+        raise BenchError("no ngspice process allowed")
+    points = divider_points(work, header, netlist, vdd, jobs, list(RATIOS))
     timing = pfd_and_window(work, header, netlist, vdd)
     figures = {"miss": sum(found["miss"] for found in points.values()),
                "ring_ghz": points[16]["frequency"] / 1e9,
@@ -270,6 +278,7 @@ def main():
                "lockwin_w_pos_ps": timing["width"][0] * 1e12,
                "lockwin_w_neg_ps": timing["width"][1] * 1e12,
                "lockwin_delay_ps": max(timing["settle"]) * 1e12,
+               "lockwin_miss_delay_ps": max(timing["miss"]) * 1e12,
                "cpu_s": sum(found["cpu"] for found in points.values()) + timing["cpu"]}
     for ratio, found in points.items():
         figures[f"ring_ghz_m{ratio}"] = found["frequency"] / 1e9

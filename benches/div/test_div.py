@@ -105,9 +105,12 @@ class Window(unittest.TestCase):
 class PfdWindow(unittest.TestCase):
     """PFD with known delay and reset, window with known width and settling, on the bench's plan."""
 
-    delay, reset, width, settle = 12e-12, 40e-12, 9.7e-12, 45e-12
+    delay, reset, width, rise, fall = 12e-12, 40e-12, 9.7e-12, 45e-12, 20e-12
 
-    def record(self, skew=0.0):
+    def record(self, skew=0.0, width=None, rise=None, fall=None):
+        width = self.width if width is None else width
+        rise = self.rise if rise is None else rise
+        fall = self.fall if fall is None else fall
         plan = div.pfdwin_plan()
         first = 1e-9
         ref, fb, up, dn, inwin = [], [], [], [], []
@@ -121,12 +124,9 @@ class PfdWindow(unittest.TestCase):
             end = max(up_rise, dn_rise) + self.reset
             up += [up_rise, end]
             dn += [dn_rise, end]
-            now = abs(t_fb - t_ref) < self.width
-            if inside is None:
-                if now:
-                    inwin.append(max(t_ref, t_fb) + self.settle)
-            elif now != inside:
-                inwin.append(max(t_ref, t_fb) + self.settle)
+            now = abs(t_fb - t_ref) < width
+            if (inside is None and now) or (inside is not None and now != inside):
+                inwin.append(max(t_ref, t_fb) + (rise if now else fall))
             inside = now
         stop = first + len(plan) * div.PERIOD
         signals = {"v(ref)": pulses(ref), "v(fb)": pulses(fb), "v(up)": pulses(up), "v(dn)": pulses(dn),
@@ -143,8 +143,31 @@ class PfdWindow(unittest.TestCase):
         for value in found["width"]:
             self.assertAlmostEqual(value, self.width, delta=0.13e-12)
         self.assertEqual(len(found["settle"]), 8)
-        for value in found["settle"]:
-            self.assertAlmostEqual(value, self.settle, delta=0.05e-12)
+        self.assertEqual(len(found["miss"]), 4)
+        for value in found["miss"]:
+            self.assertAlmostEqual(value, self.fall, delta=0.05e-12)
+        rises = [value for value in found["settle"] if abs(value - self.fall) > 1e-12]
+        self.assertEqual(len(rises), 4)
+        for value in rises:
+            self.assertAlmostEqual(value, self.rise, delta=0.05e-12)
+
+    def test_miss_delay_either_order(self):
+        for rise, fall in ((45e-12, 20e-12), (20e-12, 45e-12)):
+            record, plan, first = self.record(rise=rise, fall=fall)
+            found = div.pfdwin_measure(record, plan, first, VDD)
+            self.assertAlmostEqual(max(found["settle"]), max(rise, fall), delta=0.05e-12)
+            self.assertAlmostEqual(max(found["miss"]), fall, delta=0.05e-12)
+
+    def test_widths_across_the_sweep(self):
+        for width in (6.3e-12, 13.3e-12, 16.3e-12, 21.6e-12):
+            record, plan, first = self.record(width=width)
+            for value in div.pfdwin_measure(record, plan, first, VDD)["width"]:
+                self.assertAlmostEqual(value, width, delta=0.26e-12)
+
+    def test_width_past_the_sweep(self):
+        record, plan, first = self.record(width=max(div.WINDOW_STEPS) + 1e-12)
+        with self.assertRaises(div.BenchError):
+            div.pfdwin_measure(record, plan, first, VDD)
 
     def test_skew_moves_sides(self):
         record, plan, first = self.record(skew=1e-12)
