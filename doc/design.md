@@ -70,9 +70,35 @@ loop's own strike ratio is measured on the whole loop by the loop bench. The cm 
 hold the proxy to 0.25 at every corner.
 
 The lock window (lockwin) raises inwin when the last ref and fb edges were within W of each other.
-We made W about 10 ps, narrower than the 15 to 20 ps first planned, so that a phase error just
-inside the window moves C2 by less than the lowest trimmed threshold: W Icp / C2 is 1.7 mV at
-nominal C2 and 2.1 mV with C2 20 % low, against a 4 mV lowest threshold.
+W has a floor and a ceiling. An armed strike must not take the phase error out of the window, or the
+logic drops arm and the next strike in the hold-off goes uncompensated (design review, R25), so W
+must hold the settled error plus the worst armed excursion. The charge that an in-window error puts
+on C2, (W + the settled error) x Icp / C2, times the share of the last cycle's charge still on C2 at
+the next edge, must stay under the lowest trimmed threshold (R31).
+
+W is the delay from ref (or fb) to the clock of the flop that samples the other input, less that
+flop's aperture. The first window used an RC of 20 kohm and 0.3 fF, which follows rscale x cscale,
+so W moved by 1.36 at ss and 0.74 at ff. A W wide enough at ff then ran into the ceiling at ss. The
+delay now keeps the 20 kohm resistor and carries most of its load as gate capacitance, a 4-fin NMOS
+and a 4-fin PMOS gate on the delayed node with 0.15 fF beside them. Gate capacitance does not follow
+cscale, so W moves by 1.22 at ss and 0.85 at ff. Both gate types are used because the NMOS gate takes
+up load as the node rises while the PMOS gate gives it up, so the load does not rest on one device's
+threshold. The div bench gives W = 13.3, 16.3 and 11.3 ps at tt, ss and ff (outside CI, schematic).
+
+| corner | W (ps) | settled error + armed excursion (ps) | ceiling figure (mV) | lowest threshold (mV) |
+|---|---|---|---|---|
+| tt | 13.3 | 1.6 + 8.4 = 10.0 | 3.31 | 5.30 |
+| ss | 16.3 | 2.8 + 10.9 = 13.7 | 4.20 | 4.55 |
+| ff | 11.3 | 2.7 + 5.0 = 7.7 | 3.53 | 4.53 |
+
+The settled errors are the lock run's at tt and the cp bench's static offsets at ss and ff. The ss
+excursion is the tt one scaled by the slower blanking tail and amplifier (203 against 156 ps),
+because the armed strikes at ss had not run armed when the window was sized. The ceiling takes the
+carry-over as one plus exp(-4 ns / tau), with tau = R1 C1 C2 / (C1 + C2) (1.24, 1.37 and 1.11), an
+upper bound because the loop has removed part of the error by the second edge. The ss ceiling is the
+tightest, with 1.6 ps of W to spare. The block has no bias input, so W cannot follow C2 / Icp itself,
+and the pump code of the planned gain calibration must be checked against this ceiling at its largest
+step. On a miss inwin falls 25, 32 and 21 ps after the later edge, well inside the blanking tail.
 
 ## Ring
 
@@ -138,6 +164,16 @@ after 32 in-window cycles and arms the compensator after HOLDOFF more. fb is cou
 domain and handed over by a request and answer toggle, and each fire pulse clocks its own Gray
 counter. The register map is in rtl/README.md.
 
+The offset trims wait for arm like every other mode change (design review, R27). tp and tn are
+registers that load their target only on an edge where arm is already low, and arm is held low while
+either differs from its target. Setting manual offset trims (CTRL[5]) while armed therefore drops arm
+on the next edge, and the codes move on the edge after. arm then stays low for as long as CTRL[5] is
+set, because a manual code can leave a threshold of about 1 mV at ss (code 32 against a trimmed 36),
+under the 2.1 mV that an in-window error puts on C2. Writes of OFFP and OFFN with CTRL[5] clear only
+store the manual values. When CTRL[5] is cleared the calibrated codes return on the next edge and the
+hold-off starts again, so arm comes back HOLDOFF cycles later. If no offset trim has finished since
+reset, arm stays low in automatic mode too, until a restart has trimmed the amplifiers.
+
 ## Model
 
 The loop model (model/) steps the loop from event to event: reference and fb edges, PFD states,
@@ -157,6 +193,22 @@ equal lags whose step response reaches 1/e at comp.pull_tau, and switches it com
 comp.switch_off after the fire edges (benches/comp/dynamics.py). Without the lag the model's pull
 current collapsed under about 8 mV and the pull stalled above its release level.
 
+A pull's gate recovers through its own diode, so a falling pull slows as its current falls. The
+dynamics run therefore takes a second step, from 8 mV down to 3 mV, and the model passes a falling
+pull through a lag that follows a power of the current between the two steps' 1/e levels
+(comp.pull_tau at the upper, comp.pull_tau_low at the lower). A rising gate is driven by the first
+stage and keeps comp.pull_tau. When a pull's switch opens, its gate throws the pull's source node past
+the rail, and that node then drains through the pull into vctrl. The dynamics run takes this charge
+at the release point (comp.switch_kick, about 0.1 to 0.17 fC), and the model adds it as a short pulse
+whenever a switch opens.
+
+The linear loop includes the PFD's sampling delay of half a reference period, e^(-sT/2), in the
+open-loop phase. It leaves the crossover where it was and takes 9 to 11 degrees off the margin at the
+model's 12 to 15 MHz. The model prints the crossover at every lock point in use, from N = 16 to 32
+over the bands that the logic chose (unity_min_mhz, unity_max_mhz), beside the one at N = 32. The
+model also runs two strikes 20 reference cycles apart with the Verilated logic driving arm, and armed
+reference steps that take the phase error to 0.5 ps inside W on either side of its settled error.
+
 ## Blocks
 
 | block | ports | transistors | function |
@@ -169,7 +221,7 @@ current collapsed under about 8 mV and the pull stalled above its release level.
 | ring | vctrl b0..b6 en out vdd vss | 40 | three inverters with a 7-bit binary capacitor bank each and no fixed load, vctrl current in parallel with the pull-downs |
 | div2 | clk out vdd vss | 11 | TSPC divide-by-2 |
 | divm | clk m0..m4 out vdd vss | 79 | TSPC ripple counter dividing by M = 8 to 16, fb high for M - 1 input cycles |
-| lockwin | ref fb inwin vdd vss | 28 | each input sampled on the other's delayed edge, W about 10 ps |
+| lockwin | ref fb inwin vdd vss | 32 | each input sampled on the other's delayed edge, W 11.3 to 16.3 ps over the corners |
 | dcc | in iref t0..t3 out vdd vss | 14 | duty corrector, switched capacitance on a current-limited edge, code 8 at the centre |
 | dcdet | in hi vdd vss | 10 | RC average of clk_out against vdd/2 |
 | obuf | in out vdd vss | 4 | two inverters into the 20 fF serializer load |

@@ -200,15 +200,25 @@ benches/div/div.py runs every M from 8 to 16 at the ring's fastest band (127) an
 loaded by the PFD and the lock window, and drops the first fb period after start-up; the next two
 must each be 2M ring periods within a quarter of a ring period.
 
-| corner | ring (GHz) | miss | worst period error (ring periods) | ring to fb delay (ps) | PFD reset (ps) | W (ps) | inwin delay (ps) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 11.72 | 0 | 0.013 | 23.1 | 39.8 | 9.75 | 52.0 | 565 |
-| ss | 8.92 | 0 | 0.015 | 30.1 | 57.4 | 13.24 | 70.8 | 611 |
-| ff | 15.31 | 0 | 0.016 | 18.2 | 28.4 | 7.18 | 38.8 | 625 |
+The lock window was widened (doc/design.md, Compensator), and the bench now sweeps the window from
+6 to 22 ps in 0.5 ps steps and prints inwin's delay on a miss beside its delay on every change. The
+figures below are from `BORET_JOBS=1 signoff sim signoff/boret.toml div --corner C`, one corner at a
+time, outside CI, on the widened window (schematic):
 
-Outside the architecture's budgets: W is 13.2 ps at ss and 7.2 ps at ff (8 to 12 ps), the inwin
-delay is 70.8 ps at ss (60 ps), and the PFD's reset pulse is 28.4 ps at ff (30 to 60 ps). No row of
-the specification judges these; they bear on the lock window's floor (design review R15, R19).
+| corner | ring (GHz) | miss | worst period error (ring periods) | ring to fb delay (ps) | PFD delay up / dn (ps) | PFD reset (ps) | W (ps) | inwin delay, every change / misses (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 11.72 | 0 | 0.017 | 23.0 | 12.36 / 10.98 | 39.1 | 13.32 | 56.6 / 25.2 | 234 |
+| ss | 8.92 | 0 | 0.015 | 30.1 | 15.72 / 13.92 | 56.5 | 16.26 | 74.4 / 31.8 | 253 |
+| ff | 15.32 | 0 | 0.018 | 18.2 | 10.03 / 8.86 | 27.9 | 11.28 | 44.0 / 21.0 | 250 |
+
+The first window gave W = 9.75, 13.24 and 7.18 ps (CI run of ef51425; 9.75 ps again at tt outside CI
+with the new sweep). W is now outside the architecture's first 8 to 12 ps at every corner, as the
+floor of armed strikes needs (design review, R25). The inwin delay on every change, a return into the
+window, is 74.4 ps at ss against the architecture's 60 ps (70.8 ps before), and on a miss inwin
+falls 21 to 32 ps after the later edge, well before the compensator's blanking tail ends (73 to
+149 ps). The PFD's reset pulse at ff is still under the architecture's 30 to 60 ps (27.9 ps). No row
+of the specification judges these. At ff with wscale = 2, the bench's window deck run outside signoff
+gave W = 12.30 ps, under the ff ceiling of 15.2 ps.
 
 ### Model bench
 
@@ -229,11 +239,32 @@ cycles in lock with the logic in the loop take 3.8 to 4.2 CPU s on one core
 (`build/bin/boret_model hold tests/cases/model_params_tt.txt --m 16 --cycles 100000`, a benchmark
 made while the model was written, with the machine's load average near 5).
 
+With the PFD's sampling delay in the linear loop, the window-edge steps and the two strikes with the
+logic in the loop, the model bench at each corner outside CI (`signoff sim ... model`, one corner at a
+time, on the first lock window) gave these model figures:
+
+| corner | PM min with / without the delay (deg) | crossover at N = 32, least to largest over the lock points (MHz) | largest window-edge step (ps) | armed step fires | second strike ratio | armed strike peak + / - (ps) |
+|---|---|---|---|---|---|---|
+| tt | 55.75 / 65.52 | 13.34, 11.65 to 13.37 | 9.28 | 0 | 0.0967 | 7.70 / 6.94 |
+| ss | 50.39 / 61.64 | 15.22, 12.42 to 15.22 | 12.91 | 0 | 0.1166 | 10.78 / 9.03 |
+| ff | 54.68 / 63.35 | 12.32, 12.31 to 12.48 | 6.69 | 0 | 0.0598 | 3.69 / 3.40 |
+
+The crossover is 11.6 to 15.2 MHz against the specification's 8 MHz (design review, R26), which the
+planned pump-current calibration addresses. The model's own settled error is 0.01 to 0.17 ps, far from
+the transistor loop's, so its window-edge steps are nearly symmetric. arm stayed high between the two
+strikes at every corner. With W cut to 6 ps at tt in a scratch parameter file, arm was low for 16
+cycles between the strikes and the second strike's ratio was 0.998, the case of R25. The armed
+negative strike at tt peaks at 6.94 ps in the model after the pull's low-current lag and release kick
+were added (8.62 ps before), against 5.3 ps on transistors in the CI run of c0a9830. With the C2 fault
+applied to a scratch copy, phase_margin fell to 22.2 degrees at tt.
+
 ### Logic bench
 
 `bash benches/logic/run.sh` (corner-free): the Icarus reset test gives reset_unknown = 0, and the
-115 checks of the cases around the model give 0 failures and unreachable_missed = 0; the logic's
-cold start there is 3.37 us on synthetic loop parameters.
+153 checks of the cases around the model give 0 failures and unreachable_missed = 0; the logic's
+cold start there is 3.37 us on synthetic loop parameters (outside CI, on the logic that makes the
+offset trims wait for arm). The cases for manual offset trims written while armed (CTRL[5], OFFP and
+OFFN, design review R27) failed 20 checks on the logic before that change, run in a scratch copy.
 
 ## Time step
 
