@@ -95,3 +95,18 @@ test: tools meas-test model-test bench-test
 
 clean:
 	rm -rf build
+
+# dcdet's input offset at nominal devices and over 20 mismatch seeds at CORNER (outside CI)
+DCDET_NETLIST ?= analog/dcdet.sp
+DCDET_RUN ?= build/dcdet/$(CORNER)
+dcdet-offset:
+	@mkdir -p build/dcdet/common
+	for corner in tt:TT:25:0.7:1.0 ss:SS:125:0.665:1.2 ff:FF:-40:0.735:0.8; do \
+		IFS=: read name model temp vdd scale <<< "$$corner"; \
+		printf '.include %s\n.temp %s\n.param vdd=%s\n.param rscale=%s\n.param cscale=%s\n.param wscale=1.0\n' \
+			"$(PDK_ROOT)/asap7/models/ngspice/7nm_$$model.pm" $$temp $$vdd $$scale $$scale > build/dcdet/common/header_$$name.spice; \
+	done
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" > build/dcdet/common/.spiceinit
+	python3 tests/cases/dcdet/offset.py --self-test build/dcdet/self_test
+	SPICE_USERINIT_DIR=$(CURDIR)/build/dcdet/common python3 tests/cases/dcdet/offset.py \
+		$(DCDET_RUN) build/dcdet/common/header_$(CORNER).spice --netlist $(DCDET_NETLIST)

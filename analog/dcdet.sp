@@ -12,18 +12,24 @@ Cmid mid vss {50f*cscale}
 
 * bias
 Rbias vdd vbn {80k*rscale}
-Nmb vbn vbn vss vss nmos_lvt l=40n nfin=2        $ diode for about 5 uA
+Nmb vbn vbn vss vss nmos_lvt l=40n nfin=4        $ diode for about 5 uA
 
 * input stage
-Nmt tail vbn vss vss nmos_lvt l=40n nfin=4       $ twice the diode: 10 uA tail
-Nm1 d1 avg tail vss nmos_lvt l=40n nfin=8        $ 8 fins, 40n: offset well under 2 mV before mismatch
-Nm2 o1 mid tail vss nmos_lvt l=40n nfin=8        $ same as Nm1
-Nm3 d1 d1 vdd vdd pmos_lvt l=40n nfin=2          $ mirror load, 40n for output resistance
-Nm4 o1 d1 vdd vdd pmos_lvt l=40n nfin=2          $ same as Nm3
+* Pair and mirror both run in weak inversion at about 22 nA a fin, where gm/ID is near its ceiling
+* for either type, so the mirror's offset reaches the input almost undivided and it needs as many
+* fins as the pair. With 30 mV over sqrt(nfin) a device, the input sees 2.7 mV at one sigma
+* (0.39 % of duty at 0.7 V), about 2.8 mV at ss and ff.
+Nmt tail vbn vss vss nmos_lvt l=40n nfin=16      $ four times the diode: 20 uA tail, 0.08 mV at the input
+Nm1 d1 avg tail vss nmos_lvt l=40n nfin=448      $ 448 fins: 30 mV / sqrt(448) = 1.42 mV at the input
+Nm2 o1 mid tail vss nmos_lvt l=40n nfin=448      $ same as Nm1
+* rvt and l=80n keep the mirror's source-gate drop above 0.1 V at ss and 125 C. On lvt it fell to
+* 60 mV there, left the diode out of saturation and cut the first stage's gain to about 5.
+Nm3 d1 d1 vdd vdd pmos_rvt l=80n nfin=448        $ 1.42 mV times gm3/gm1 = 0.92: 1.3 mV at the input
+Nm4 o1 d1 vdd vdd pmos_rvt l=80n nfin=448        $ same as Nm3
 
 * gain stage
-Nm5 o2 o1 vdd vdd pmos_lvt l=40n nfin=4          $ twice Nm4, so it balances Nm6 with no systematic offset
-Nm6 o2 vbn vss vss nmos_lvt l=40n nfin=4         $ same as the tail
+Nm5 o2 o1 vdd vdd pmos_rvt l=80n nfin=224        $ half of Nm4 at half its current: no systematic offset
+Nm6 o2 vbn vss vss nmos_lvt l=40n nfin=4         $ same as the diode: 5 uA, 0.15 mV at the input
 
 * output inverter
 Nm7 hi o2 vss vss nmos_lvt l=20n nfin=1          $ 1 fin: hi is read at 250 MHz
