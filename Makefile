@@ -96,7 +96,7 @@ test: tools meas-test model-test bench-test
 clean:
 	rm -rf build
 
-# dcdet's input offset at nominal devices and over 20 mismatch seeds at CORNER (outside CI)
+# dcdet's input offset, nominal and over 20 mismatch seeds, and its duty error at CORNER (outside CI)
 DCDET_NETLIST ?= analog/dcdet.sp
 DCDET_RUN ?= build/dcdet/$(CORNER)
 dcdet-offset:

@@ -2,13 +2,17 @@
 .subckt dcdet in hi vdd vss
 
 * duty average and reference
-* Rtop is 1 % high to put mid 2 mV under vdd/2, which cancels the offset that the
-* unequal edge shapes of clk_out give its average.
+* The unequal edge shapes of clk_out put its average under vdd times its duty cycle, by 1.5 mV
+* at tt, 3.9 mV at ss and 0.6 mV at ff. Rtop is 1.45 % high, so mid sits 2.5 mV under vdd/2 and
+* the trip is centred on that spread rather than on tt.
+* The tap is 20 kohm, not 100 kohm like the average, because the pair's 5 fF of gate-drain
+* capacitance kicks mid as o1 swings and the tap must drain that within a trim decision.
+* Cmid keeps the tap's time constant equal to the average's (6.1 ns with the pair's gate).
 Ravg in avg {100k*rscale}
 Cavg avg vss {50f*cscale}
-Rtop vdd mid {202k*rscale}
-Rbot mid vss {200k*rscale}
-Cmid mid vss {50f*cscale}
+Rtop vdd mid {40.58k*rscale}
+Rbot mid vss {40k*rscale}
+Cmid mid vss {290f*cscale}
 
 * bias
 Rbias vdd vbn {80k*rscale}
@@ -17,8 +21,8 @@ Nmb vbn vbn vss vss nmos_lvt l=40n nfin=4        $ diode for about 5 uA
 * input stage
 * Pair and mirror both run in weak inversion at about 22 nA a fin, where gm/ID is near its ceiling
 * for either type, so the mirror's offset reaches the input almost undivided and it needs as many
-* fins as the pair. With 30 mV over sqrt(nfin) a device, the input sees 2.7 mV at one sigma
-* (0.39 % of duty at 0.7 V), about 2.8 mV at ss and ff.
+* fins as the pair. With 30 mV over sqrt(nfin) a device, the input sees 2.7 to 2.8 mV at one
+* sigma at every corner (0.39 % of duty at tt).
 Nmt tail vbn vss vss nmos_lvt l=40n nfin=16      $ four times the diode: 20 uA tail, 0.08 mV at the input
 Nm1 d1 avg tail vss nmos_lvt l=40n nfin=448      $ 448 fins: 30 mV / sqrt(448) = 1.42 mV at the input
 Nm2 o1 mid tail vss nmos_lvt l=40n nfin=448      $ same as Nm1

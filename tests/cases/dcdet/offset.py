@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# BORET case: dcdet's input offset at nominal devices and over seeded threshold mismatch
+# BORET case: dcdet's input offset, nominal and over seeded threshold mismatch, and its duty error on the output path
 # usage: offset.py RUN_FOLDER HEADER [--netlist analog/dcdet.sp] [--seeds 20] | offset.py --self-test
 
 import argparse
@@ -14,6 +14,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 DECK = Path(__file__).with_name("offset.sp")
+DUTY_DECK = Path(__file__).with_name("duty.sp")
+DUTIES = (0.47, 0.50, 0.53)  # source duty cycles of the transient runs
+PERIOD = 125e-12
+TSTOP = 80e-9
+WINDOW = 40                  # whole periods averaged at the end of each run
 SIGMA_ONE_FIN = 0.030        # threshold sigma of a 1-fin device (V), over sqrt(nfin) for larger ones
 PROBE_SHIFT = 0.010          # delvtrand step for each device's sensitivity (V)
 SEEDS = 20
@@ -115,6 +120,83 @@ def rising_trip(sweep, output, level):
     return found[0]
 
 
+def edges(times, values, level):
+    """Rising and falling crossings of level, interpolated."""
+    rises, falls = [], []
+    for k in range(1, len(times)):
+        low, high = values[k - 1] - level, values[k] - level
+        if (low < 0 <= high) or (low >= 0 > high):
+            t = times[k - 1] + (0 - low) * (times[k] - times[k - 1]) / (high - low)
+            (rises if high > low else falls).append(t)
+    return rises, falls
+
+
+def duty_cycle(times, values, level, periods):
+    """Mean high time over the last whole periods, each from a rising edge to the next."""
+    rises, falls = edges(times, values, level)
+    if len(rises) < periods + 1:
+        raise CheckError(f"{len(rises)} rising edges, fewer than {periods + 1}")
+    rises = rises[-periods - 1:]
+    shares = []
+    for start, stop in zip(rises, rises[1:]):
+        fall = [t for t in falls if start < t < stop]
+        if len(fall) != 1:
+            raise CheckError(f"{len(fall)} falling edges between rising edges at {start:.4e} s")
+        shares.append((fall[0] - start) / (stop - start))
+    return statistics.mean(shares), rises[0], rises[-1]
+
+
+def mean_between(times, values, start, stop):
+    """Time average of a piecewise-linear wave from start to stop."""
+    total = 0.0
+    for k in range(1, len(times)):
+        left, right = max(times[k - 1], start), min(times[k], stop)
+        if right <= left:
+            continue
+        slope = (values[k] - values[k - 1]) / (times[k] - times[k - 1])
+        total += (right - left) * (values[k - 1] + slope * ((left + right) / 2 - times[k - 1]))
+    return total / (stop - start)
+
+
+def read_wave(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if not lines or lines[0][0] != "time" or any(name not in lines[0] for name in names):
+        raise CheckError(f"{path} lacks the vectors {', '.join(names)}")
+    columns = {name: [] for name in lines[0]}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(lines[0]):
+            raise CheckError(f"{path}:{number}: {len(fields)} fields for {len(lines[0])} names")
+        try:
+            for name, field in zip(lines[0], fields):
+                columns[name].append(float(field))
+        except ValueError:
+            raise CheckError(f"{path}:{number}: unreadable line") from None
+    if len(columns["time"]) < 2:
+        raise CheckError(f"{path} holds fewer than two points")
+    return columns
+
+
+def trip_duty(points, offset):
+    """Duty cycle where the mean of avg - mid meets the detector's own offset, by a least-squares line
+    through (duty, avg - mid) that must bracket it."""
+    duties = [duty for duty, _ in points]
+    differences = [difference for _, difference in points]
+    if len(points) < 2 or max(duties) - min(duties) <= 0:
+        raise CheckError("fewer than two distinct duty cycles")
+    centre, level = statistics.mean(duties), statistics.mean(differences)
+    slope = sum((d - centre) * (v - level) for d, v in points) / sum((d - centre) ** 2 for d in duties)
+    if slope <= 0:
+        raise CheckError("the average of clk_out does not rise with its duty cycle")
+    trip = centre + (offset - level) / slope
+    if not min(duties) <= trip <= max(duties):
+        raise CheckError(f"the trip at {100 * trip:.2f} % lies outside the runs' duty cycles")
+    return trip, slope
+
+
 def spread(offsets):
     """Mean, sample standard deviation and the largest magnitude (signed)."""
     if len(offsets) < 2:
@@ -192,10 +274,50 @@ def check(folder, header, netlist, seeds):
     figures.update({"seeds": seeds, "offset_mean_mv": 1e3 * mean, "offset_std_mv": 1e3 * deviation,
                     "offset_mean_pct": 100 * mean / vdd, "offset_std_pct": 100 * deviation / vdd,
                     "offset_worst_mv": 1e3 * worst, "offset_worst_pct": 100 * worst / vdd})
+    figures.update(duty_error(Path(folder) / "duty", header, netlist, body, vdd, nominal))
     with open(Path(folder) / "offsets.txt", "w") as table:
         table.write("# case offset_mV\n")
         for case, value in offsets.items():
             table.write(f"{case} {1e3 * value:.4f}\n")
+    return figures
+
+
+def duty_error(folder, header, netlist, body, vdd, offset):
+    """clk_out's duty cycle at which hi trips, with the nominal detector on the real output path."""
+    cells = [(ROOT / "analog" / f"{block}.sp").read_text() for block in ("dcc", "obuf")]
+    cells.append("\n".join(body))
+    points, states = [], []
+    for duty in DUTIES:
+        run = folder / f"duty_{round(1000 * duty)}"
+        run.mkdir(parents=True, exist_ok=True)
+        shutil.copy(header, run / "header.spice")
+        shutil.copy(DUTY_DECK, run / DUTY_DECK.name)
+        (run / "cells.spice").write_text("\n".join(cells) + "\n")
+        tstart = TSTOP - (WINDOW + 2) * PERIOD
+        (run / "run.spice").write_text(f".param duty={duty} tstop={TSTOP} tstart={tstart}\n")
+        with open(run / "run.log", "w") as log:
+            code = subprocess.run(["ngspice", "-b", DUTY_DECK.name], cwd=run, stdout=log,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=1800).returncode
+        text = (run / "run.log").read_text(errors="replace")
+        found = re.findall(r"^tend = ([-+0-9.eE]+)", text, re.M)
+        if code != 0 or re.search(r"simulation\(s\) aborted|timestep too small|^error", text, re.I | re.M) \
+                or not found or float(found[-1]) < 0.999 * TSTOP:
+            raise CheckError(f"ngspice failed in {run}")
+        wave = read_wave(run / "wave.txt", ("v(clk_out)", "v(xdet.avg)", "v(xdet.mid)", "v(hi)"))
+        measured, start, stop = duty_cycle(wave["time"], wave["v(clk_out)"], vdd / 2, WINDOW)
+        difference = [a - m for a, m in zip(wave["v(xdet.avg)"], wave["v(xdet.mid)"])]
+        points.append((measured, mean_between(wave["time"], difference, start, stop)))
+        states.append((measured, wave["v(hi)"][-1] > vdd / 2))
+    trip, slope = trip_duty(points, offset)
+    for measured, high in states:
+        if abs(measured - trip) > 0.002 and high != (measured > trip):
+            raise CheckError(f"hi is {'high' if high else 'low'} at {100 * measured:.2f} % with the trip at {100 * trip:.2f} %")
+    if not any(high for _, high in states) or all(high for _, high in states):
+        raise CheckError("hi takes one state in every run")
+    figures = {"duty_trip_pct": 100 * trip, "duty_error_pct": 100 * (trip - 0.5),
+               "duty_slope_v": slope}
+    for measured, difference in points:
+        figures[f"duty_run_{round(100 * measured, 2):g}_avg_minus_mid_mv".replace(".", "p")] = 1e3 * difference
     return figures
 
 
@@ -220,6 +342,26 @@ def self_test(folder):
     expect_error("a falling hi", lambda: rising_trip(sweep, [0.7 - v for v in step], 0.35))
     expect_error("a hi that never trips", lambda: rising_trip(sweep, [0.1] * len(sweep), 0.35))
     expect_error("two trips", lambda: rising_trip(sweep, [0.7 if 0.32 < x < 0.34 else 0.0 for x in sweep], 0.35))
+
+    times = [k * 1e-12 for k in range(1001)]
+    square = [0.7 if (t % 100e-12) < 37e-12 else 0.0 for t in times]
+    share, start, stop = duty_cycle(times, square, 0.35, 8)
+    assert abs(share - 0.37) < 0.011 and abs(stop - start - 800e-12) < 2e-12
+    expect_error("too few periods", lambda: duty_cycle(times, square, 0.35, 20))
+    assert abs(mean_between(times, square, start, stop) - 0.7 * share) < 0.01
+    assert abs(mean_between([0.0, 1.0, 2.0], [0.0, 1.0, 3.0], 0.5, 1.5) - 1.125) < 1e-12
+    trip, slope = trip_duty([(0.48, -0.0141), (0.50, 0.0), (0.52, 0.0139)], 0.0007)
+    assert abs(slope - 0.70) < 1e-9 and abs(trip - 0.501) < 1e-4
+    trip, _ = trip_duty([(0.52, 0.0139), (0.48, -0.0141), (0.50, 0.0)], 0.0007)
+    assert abs(trip - 0.501) < 1e-4
+    expect_error("a falling average", lambda: trip_duty([(0.48, 0.014), (0.52, -0.014)], 0.0))
+    expect_error("a trip outside the runs", lambda: trip_duty([(0.48, -0.014), (0.52, 0.014)], 0.03))
+    (folder / "wave.txt").write_text("time v(a)\n0 0.1\n1e-12 0.2\n")
+    assert read_wave(folder / "wave.txt", ("v(a)",))["v(a)"] == [0.1, 0.2]
+    expect_error("a wave without its vector", lambda: read_wave(folder / "wave.txt", ("v(b)",)))
+    (folder / "wave.txt").write_text("time v(a)\n0 0.1\n1e-12 0.2x\n")
+    expect_error("a garbled wave", lambda: read_wave(folder / "wave.txt", ("v(a)",)))
+    expect_error("a missing wave", lambda: read_wave(folder / "absent.txt", ("v(a)",)))
 
     mean, deviation, worst = spread([1.0, 2.0, 3.0, 4.0])
     assert mean == 2.5 and abs(deviation - 1.2909944) < 1e-6
