@@ -27,7 +27,7 @@ Nmt tail vbn vss vss nmos_lvt l=40n nfin=16      $ four times the diode: 20 uA t
 Nm1 d1 avg tail vss nmos_lvt l=40n nfin=448      $ 448 fins: 30 mV / sqrt(448) = 1.42 mV at the input
 Nm2 o1 mid tail vss nmos_lvt l=40n nfin=448      $ same as Nm1
 * rvt and l=80n keep the mirror's source-gate drop above 0.1 V at ss and 125 C. On lvt it fell to
-* 60 mV there, left the diode out of saturation and cut the first stage's gain to about 5.
+* 60 mV there, left the diode out of saturation and cut the first stage's gain to about 3.
 Nm3 d1 d1 vdd vdd pmos_rvt l=80n nfin=448        $ 1.42 mV times gm3/gm1 = 0.92: 1.3 mV at the input
 Nm4 o1 d1 vdd vdd pmos_rvt l=80n nfin=448        $ same as Nm3
 
