@@ -223,13 +223,27 @@ reference steps that take the phase error to 0.5 ps inside W on either side of i
 | divm | clk m0..m4 out vdd vss | 79 | TSPC ripple counter dividing by M = 8 to 16, fb high for M - 1 input cycles |
 | lockwin | ref fb inwin vdd vss | 32 | each input sampled on the other's delayed edge, W 11.3 to 16.3 ps over the corners |
 | dcc | in iref t0..t3 out vdd vss | 14 | duty corrector, switched capacitance on a current-limited edge, code 8 at the centre |
-| dcdet | in hi vdd vss | 10 | RC average of clk_out against vdd/2 |
+| dcdet | in hi vdd vss | 10 | RC average of clk_out against a supply tap, 448-fin pair and mirror for 2.6 mV of offset at one sigma |
 | obuf | in out vdd vss | 4 | two inverters into the 20 fF serializer load |
 
-The whole loop is 337 transistors. dcc has one port more than the plan (iref, second), because the
+The whole loop is 341 transistors. dcc has one port more than the plan (iref, second), because the
 bias block sinks a 10 uA current meant for it and the corrector biases its current-limited edge
 from that current. dcdet senses clk_out, after the output buffer, since the duty cycle that counts
 is the one at the serializer.
+
+The duty detector (dcdet) averages clk_out through 100 kohm and compares the average with a tap of
+the supply, and the duty trim stops wherever it balances, so its input offset must stay under
+3.5 mV at one sigma (0.5 % of duty, design review R24). The pair and the mirror both run in weak
+inversion at about 22 nA a fin, so the mirror's threshold offset reaches the input almost undivided
+(gm ratio 0.92), and the mirror needs as many fins as the pair. With 448 fins in each, every device
+contributes 1.3 to 1.4 mV at the input. A mirror in moderate inversion would divide its share, but
+at 130 fins it needs about 90 uA a side, over the block's power budget. The mirror and gain stage
+are pmos_rvt at 80 nm, which keeps the diode in saturation at ss and 125 C. The pair's gate-drain
+capacitance kicks the tap during a decision, so the tap is 20 kohm with 290 fF, the average's time
+constant (6.1 ns). The tap sits 1.45 % high to centre the trip on clk_out's edge-shape offset over
+the corners. `make dcdet-offset CORNER=C` (tests/cases/dcdet, outside CI) gave 2.58, 2.58 and
+2.56 mV at one sigma over seeds 1 to 20 at tt, ss and ff (22.0 mV for the first detector), and a
+nominal duty error of -0.09, +0.27 and -0.23 % at 8 GHz through dcc and obuf.
 
 The trim codes of comp feed binary resistors inside the block, so each code line carries up to
 4.5 uA and must be driven by a logic output.

@@ -83,6 +83,12 @@ corner named. Loop failures come from the loop bench and name the run.
 | The corrector's duty moved unevenly with its code (3 % and 8 % end steps) | trim by switched current makes the delay go as 1/I | trim by switched capacitance on a current-limited edge |
 | The corrector's operating point was singular | trim capacitor plates floated when switched off | a PMOS parks each unused plate at vdd |
 | The corrector's low bits were too heavy | 0.12 fF of fixed switch and wire capacitance per plate | each capacitor set 0.12 fF under its binary value |
+| An armed positive strike at tt held inwin low at two reference edges (CI run of c0a9830), so in the product the logic would drop arm for the hold-off | W was 9.75 ps against a settled error of -1.6 ps and an armed excursion of 8.4 ps, and its RC spread it by 1.36 and 0.74 over the corners, so a W wide enough at ff met the threshold ceiling at ss | a delay loaded mostly by gate capacitance, which does not follow cscale: W 13.3 / 16.3 / 11.3 ps at tt / ss / ff |
+| The div bench's window deck stopped at ss with 'timestep too small' at 161 ns with the window's resistor at 19.5 kohm (old and new window alike) | KLU at the breakpoint of the reset cycle after the sweep's widest offset; the same deck ran to the end without KLU | the window kept at 20 kohm, where the deck runs with KLU at every corner; the default solver is the fallback |
+| The duty detector's input offset was 21.5 mV at one sigma with the stated mismatch (3.1 % of duty), not the 15 mV of its pair alone | the pair and the mirror both run in weak inversion, so the mirror's offset reaches the input almost undivided (gm ratio 0.5 in the old sizing) | 448-fin pair and mirror: 2.58 mV over 20 seeds at every corner (make dcdet-offset, outside CI) |
+| With a 448-fin lvt mirror the detector's seeds spread by 9.3 mV at ss | at 125 C the mirror's diode held its current with 61 mV of source-gate drop and left saturation, so the first stage's gain fell to about 3 | pmos_rvt mirror and gain stage at l = 80 nm with a 20 uA tail |
+| A detector decision took 73 ns at 0.2 % of duty past the trip | the large pair's gate-drain capacitance coupled the first stage's swing onto the tap, which drained it through 100 kohm | a 20 kohm tap with 290 fF, the same 6.1 ns as the average: 37 ns, inside the trim's 128 ns a decision |
+| The detector check's deck with 31 detectors side by side failed its operating point at ff | gmin and source stepping failed over many high-impedance nodes at -40 C | one deck a case |
 
 ## Logic and model
 
@@ -90,6 +96,8 @@ corner named. Loop failures come from the loop bench and name the run.
 |---|---|---|
 | The Icarus reset test counted one unknown output | flops clocked by fb with an asynchronous reset never saw a reset edge, because rst_n started low at time 0 and fb never toggled | the testbench asserts reset with an edge (rst_n high, falling at 1 ns) |
 | The first fb count handed to the reference domain was wrong at fast ratios | a free-running Gray count through two flops cannot follow fb running several times faster than the reference | fb runs a free counter in its own domain, copied to a snapshot by a request and answer toggle at each window's end |
+| A manual offset trim reached the armed compensator on the next edge, and arm came back after the hold-off with a manual code about 1 mV from a threshold | seq.sv assigned tp and tn straight from the registers, while every other mode change waited for arm to fall | tp and tn are registers that load only while arm is low, and arm stays low while manual offset trims are selected |
+| Setting manual offset trims in the middle of a trim could leave a half-finished trial code as the automatic code | the trial code and the calibrated code were one register | separate trial and calibrated codes; an interrupted trim keeps the last complete result |
 | The model's cold start trimmed both amplifiers to code 63 | the model's amplifiers decided only while cal was low, so the trips set at power-up held through the trim | the amplifiers decide at all times |
 | The model stopped at loop closure with vctrl below 0 V | a typed pump table held full current down to 0 V | tables from the cp bench, which fall to zero near the rails |
 | end_slow chose band 68 in the logic bench | the bench never wrote NDIV for M other than 16 | the cases write NDIV at 20 ns |
