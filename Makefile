@@ -7,7 +7,7 @@ BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
-.PHONY: all tools test meas-test bench-test loop plot step-compare ring-sweep behav-loop swap cases clean
+.PHONY: all tools test meas-test bench-test loop loop-wires2 plot step-compare ring-sweep behav-loop swap cases clean
 
 all: loop plot
 
@@ -39,6 +39,11 @@ bench-test:
 M ?= 16
 loop: $(BIN)/loopmeas
 	BORET_M=$(M) signoff sim signoff/boret.toml loop --corner tt --at wscale=1
+
+# the loop bench at ff with the wire loads doubled, for the stretch rows strike_ratio_wires2 and
+# strike_return_wires2 (outside CI, a whole corner of CPU)
+loop-wires2: $(BIN)/loopmeas
+	BORET_WIRES2=1 signoff sim signoff/boret.toml loop --corner ff --at wscale=2 --out build/loop_wires2
 
 plot:
 	gnuplot -e "wave='$(SIM)/loop/lock/wave.txt'; table='$(SIM)/loop/lock/phase_error.txt'; out='doc/plots/lock_tt.png'; label='lock run at tt, schematic (make loop)'" plots/lock.gp

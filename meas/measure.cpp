@@ -174,7 +174,7 @@ namespace {
 double sample(const std::vector<double>& time, const std::vector<double>& value, double at)
 {
     if (time.empty() || at < time.front() || at > time.back())
-        throw MeasureError("sign: " + format_time(at) + " lies outside the run");
+        throw MeasureError(format_time(at) + " lies outside the run");
     const std::size_t i = std::lower_bound(time.begin(), time.end(), at) - time.begin();
     if (i == 0)
         return value.front();
@@ -186,8 +186,10 @@ double sample(const std::vector<double>& time, const std::vector<double>& value,
 
 SignCheck sign_errors(const std::vector<Cycle>& cycles, const std::vector<double>& time,
                       const std::vector<double>& vctrl, const std::vector<double>& vc1, double c1,
-                      double c2, double period, std::size_t count, double floor)
+                      double c2, double period, std::size_t count, double floor, double settled)
 {
+    if (!std::isfinite(settled))
+        throw MeasureError("sign: the settled error is not a number");
     if (time.size() != vctrl.size() || time.size() != vc1.size())
         throw MeasureError("sign: time, vctrl and vc1 differ in length");
     if (!(c1 > 0.0) || !(c2 > 0.0) || !(period > 0.0))
@@ -202,13 +204,41 @@ SignCheck sign_errors(const std::vector<Cycle>& cycles, const std::vector<double
         const Cycle& cycle = cycles[k];
         const double delta = charge(cycle.ref + 0.5 * period) -
                              charge(std::max(cycle.ref - 0.5 * period, time.front()));
-        if (cycle.missing)
+        const double error = cycle.error - settled;
+        if (cycle.missing) {
             ++check.wrong;
-        else if (std::fabs(cycle.error) < floor)
+        } else if (std::fabs(error) < floor) {
             ++check.unjudged;
-        else if ((cycle.error > 0.0) != (delta > 0.0))
+            check.unjudged_cycles.push_back(k);
+        } else if ((error > 0.0) != (delta > 0.0)) {
             ++check.wrong;
+        }
     }
+    return check;
+}
+
+WindowCheck window_misses(const std::vector<double>& ref, const std::vector<double>& time,
+                          const std::vector<double>& inwin, const std::vector<double>& arm, double level,
+                          double start, double strike_time)
+{
+    if (time.size() != inwin.size() || time.size() != arm.size())
+        throw MeasureError("window: time, inwin and arm differ in length");
+    if (time.empty() || strike_time < time.front() || strike_time > time.back())
+        throw MeasureError("window: the strike at " + format_time(strike_time) + " lies outside the run");
+
+    WindowCheck check;
+    std::size_t judged = 0;
+    for (double edge : ref) {
+        if (edge < start || edge > time.back())
+            continue;
+        ++judged;
+        if (sample(time, inwin, edge) < level)
+            ++check.misses;
+    }
+    if (judged == 0)
+        throw MeasureError("window: no reference edges after " + format_time(start));
+    check.armed_at_strike = sample(time, arm, strike_time) >= level;
+    check.inwin_at_strike = sample(time, inwin, strike_time) >= level;
     return check;
 }
 
@@ -529,7 +559,9 @@ const char* const usage =
     "                  [--quiet F]\n"
     "  loopmeas count --wave F --ref NAME --fb NAME --level V --period S --start S --cycles N [--band V]\n"
     "  loopmeas sign --wave F --ref NAME --fb NAME --vctrl NAME --vc1 NAME --c1 F --c2 F\n"
-    "                --level V --period S --start S --cycles N [--floor S] [--band V]\n"
+    "                --level V --period S --start S --cycles N --settled S [--floor S] [--band V]\n"
+    "  loopmeas window --armed-pos F --armed-neg F --ref NAME --inwin NAME --arm NAME --level V\n"
+    "                  --start S --strike-time S [--band V]\n"
     "  loopmeas compare --a F --b F --offset S --signals NAME,NAME --level V --from S --to S [--band V]\n"
     "  loopmeas agree --schematic F --model F --cycles N [--first N]\n";
 
@@ -774,7 +806,7 @@ void count_command(const std::vector<std::string>& args, std::ostream& out)
 void sign_command(const std::vector<std::string>& args, std::ostream& out)
 {
     const Options options(args, {"wave", "ref", "fb", "vctrl", "vc1", "c1", "c2", "level", "period", "start",
-                                 "cycles"},
+                                 "cycles", "settled"},
                           {"floor", "band"});
     const double level = options.number("level");
     const double band = band_option(options);
@@ -787,11 +819,53 @@ void sign_command(const std::vector<std::string>& args, std::ostream& out)
         phase_errors(edges(wave, options.text("ref"), level, band, Slope::rising),
                      edges(wave, options.text("fb"), level, band, Slope::rising), period,
                      options.number("start"), wave.end_time());
+    const double settled = options.number("settled");
+    const std::size_t count = cycles_option(options);
     const SignCheck check =
         sign_errors(cycles, wave.time(), wave.column(options.text("vctrl")), wave.column(options.text("vc1")),
-                    options.positive("c1"), options.positive("c2"), period, cycles_option(options), floor);
+                    options.positive("c1"), options.positive("c2"), period, count, floor, settled);
+    if (count - check.unjudged < std::min(count, sign_min_judged)) {
+        std::ostringstream list;
+        for (std::size_t k : check.unjudged_cycles)
+            list << ' ' << k << " (" << ps(cycles[k].error) << " ps)";
+        throw MeasureError(wave.source() + ": " + std::to_string(count - check.unjudged) + " of " +
+                           std::to_string(count) + " cycles judged, at least " +
+                           std::to_string(std::min(count, sign_min_judged)) + " needed; within " + ps(floor) +
+                           " ps of the settled error " + ps(settled) + " ps:" + list.str());
+    }
     out << "sign_errors = " << check.wrong << '\n';
     out << "sign_unjudged = " << check.unjudged << '\n';
+    out << "sign_settled_error_ps = " << ps(settled) << '\n';
+    for (std::size_t k : check.unjudged_cycles)
+        out << "sign_unjudged_cycle_" << k << "_ps = " << ps(cycles[k].error) << '\n';
+}
+
+void window_command(const std::vector<std::string>& args, std::ostream& out)
+{
+    const Options options(args, {"armed-pos", "armed-neg", "ref", "inwin", "arm", "level", "start", "strike-time"},
+                          {"band"});
+    const double level = options.number("level");
+    const double band = band_option(options);
+    const double start = options.number("start");
+    const double strike_time = options.number("strike-time");
+
+    std::size_t worst = 0;
+    std::ostringstream figures;
+    for (const char* run : {"armed-pos", "armed-neg"}) {
+        const Waveform wave = Waveform::load(options.text(run));
+        const WindowCheck check =
+            window_misses(edges(wave, options.text("ref"), level, band, Slope::rising), wave.time(),
+                          wave.column(options.text("inwin")), wave.column(options.text("arm")), level, start,
+                          strike_time);
+        if (!check.armed_at_strike || !check.inwin_at_strike)
+            throw MeasureError(wave.source() + ": the compensator is not enabled at the strike (" +
+                               format_time(strike_time) + "): " + options.text(check.armed_at_strike ? "inwin" : "arm") +
+                               " is low");
+        worst = std::max(worst, check.misses);
+        figures << "window_misses_" << (std::string(run) == "armed-pos" ? "pos" : "neg") << " = " << check.misses
+                << '\n';
+    }
+    out << figures.str() << "window_misses = " << worst << '\n';
 }
 
 void compare_command(const std::vector<std::string>& args, std::ostream& out)
@@ -852,6 +926,8 @@ int run_loopmeas(const std::vector<std::string>& args, std::ostream& out, std::o
             count_command(args, figures);
         else if (command == "sign")
             sign_command(args, figures);
+        else if (command == "window")
+            window_command(args, figures);
         else if (command == "compare")
             compare_command(args, figures);
         else if (command == "agree")

@@ -69,16 +69,31 @@ std::size_t count_errors(const std::vector<double>& ref, const std::vector<doubl
 struct SignCheck {
     std::size_t wrong = 0;
     std::size_t unjudged = 0;
+    std::vector<std::size_t> unjudged_cycles;
 };
 
 // Net charge on the filter (c1 vc1 + c2 vctrl) from half a period before each reference edge to
-// half a period after, against the sign of that cycle's phase error. A feedback edge late on the
-// reference needs charge in (up). Cycles with |error| under floor are counted as unjudged, and a
-// missing feedback edge counts as wrong. A window that begins before the run begins with the run,
-// since the PFD is idle before the first reference edge.
+// half a period after, against the sign of that cycle's phase error less the loop's settled error.
+// A feedback edge later than in the settled loop needs charge in (up). Cycles within floor of the
+// settled error are unjudged, and a missing feedback edge counts as wrong. A window that begins
+// before the run begins with the run, since the PFD is idle before the first reference edge.
 SignCheck sign_errors(const std::vector<Cycle>& cycles, const std::vector<double>& time,
                       const std::vector<double>& vctrl, const std::vector<double>& vc1, double c1,
-                      double c2, double period, std::size_t count, double floor);
+                      double c2, double period, std::size_t count, double floor, double settled = 0.0);
+
+// Fewer judged cycles than this in a sign check fails it
+constexpr std::size_t sign_min_judged = 6;
+
+struct WindowCheck {
+    std::size_t misses = 0;
+    bool armed_at_strike = false;
+    bool inwin_at_strike = false;
+};
+
+// Reference edges at or after start where inwin is below level, and arm and inwin at the strike
+WindowCheck window_misses(const std::vector<double>& ref, const std::vector<double>& time,
+                          const std::vector<double>& inwin, const std::vector<double>& arm, double level,
+                          double start, double strike_time);
 
 // Largest difference between edges of a and the nearest edges of b shifted by offset, over a's
 // edges in [from, to]

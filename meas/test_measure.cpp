@@ -989,6 +989,60 @@ int main()
         return expect_count("wrong", check.wrong, 0);
     });
 
+    run_case("sign_against_settled_error", [] {
+        // The loop settles at -1.6 ps. Charge in, in, out, out, out for errors +5, -1.0, -1.4, -4, -6 ps:
+        // against the settled error the second cycle is still late and the third is within the floor.
+        const std::vector<double> errors = {5 * ps, -1.0 * ps, -1.4 * ps, -4 * ps, -6 * ps};
+        const std::vector<double> steps = {1e-3, 1e-3, -1e-3, -1e-3, -1e-3};
+        auto cycles_of = [&](double sign) {
+            std::vector<Cycle> cycles;
+            for (std::size_t k = 0; k < errors.size(); ++k) {
+                Cycle cycle;
+                cycle.ref = 2 * ns + k * ref_period;
+                cycle.error = sign * errors[k];
+                cycles.push_back(cycle);
+            }
+            return cycles;
+        };
+        auto charge_of = [&](double sign, std::vector<double>& time, std::vector<double>& vctrl) {
+            time = {0.0};
+            vctrl = {0.3};
+            for (std::size_t k = 0; k < steps.size(); ++k) {
+                const double edge = 2 * ns + k * ref_period;
+                time.push_back(edge - 0.1 * ns);
+                vctrl.push_back(vctrl.back());
+                time.push_back(edge + 0.1 * ns);
+                vctrl.push_back(vctrl.back() + sign * steps[k]);
+            }
+            time.push_back(30 * ns);
+            vctrl.push_back(vctrl.back());
+        };
+        std::vector<double> time, vctrl, time_mirror, vctrl_mirror;
+        charge_of(1.0, time, vctrl);
+        charge_of(-1.0, time_mirror, vctrl_mirror);
+        const std::vector<double> vc1(time.size(), 0.3);
+        auto check = [&](double sign, double settled) {
+            return sign > 0 ? sign_errors(cycles_of(1.0), time, vctrl, vc1, 4.5e-12, 0.22e-12, ref_period, 5, 0.5 * ps,
+                                          settled)
+                            : sign_errors(cycles_of(-1.0), time_mirror, vctrl_mirror, vc1, 4.5e-12, 0.22e-12, ref_period,
+                                          5, 0.5 * ps, settled);
+        };
+        const SignCheck negative = check(1.0, -1.6 * ps);
+        const SignCheck positive = check(-1.0, 1.6 * ps);
+        const SignCheck at_zero = check(1.0, 0.0);
+        const SignCheck swapped = check(1.0, 1.6 * ps);
+        return first({expect_count("wrong, settled -1.6 ps", negative.wrong, 0),
+                      expect_count("unjudged, settled -1.6 ps", negative.unjudged, 1),
+                      expect_count("unjudged cycle, settled -1.6 ps",
+                                   negative.unjudged_cycles.empty() ? 99 : negative.unjudged_cycles[0], 2),
+                      expect_count("wrong, settled +1.6 ps", positive.wrong, 0),
+                      expect_count("unjudged, settled +1.6 ps", positive.unjudged, 1),
+                      expect_count("wrong against zero", at_zero.wrong, 1),
+                      expect_count("unjudged against zero", at_zero.unjudged, 0),
+                      expect_count("wrong, settled error of the other sign", swapped.wrong, 1),
+                      expect_error([&] { check(1.0, std::nan("")); }, "not a number")});
+    });
+
     run_case("edge_match", [] {
         const std::vector<double> a = {1 * ns, 2 * ns, 3 * ns, 4 * ns};
         const std::vector<double> b = {0.5 * ns + 0.03 * ps, 1.5 * ns - 0.07 * ps, 2.5 * ns, 3.5 * ns + 0.01 * ps};
@@ -1028,7 +1082,8 @@ int main()
         count.insert(count.end(), probe.begin(), probe.end());
         std::vector<std::string> sign = {"sign"};
         sign.insert(sign.end(), probe.begin(), probe.end());
-        sign.insert(sign.end(), {"--vctrl", "v(vctrl)", "--vc1", "v(vc1)", "--c1", "4.5e-12", "--c2", "0.22e-12"});
+        sign.insert(sign.end(), {"--vctrl", "v(vctrl)", "--vc1", "v(vc1)", "--c1", "4.5e-12", "--c2", "0.22e-12",
+                                 "--settled", "0"});
         std::vector<std::string> sign_garbled = sign;
         sign_garbled[16] = "v(vcx)";
         std::vector<std::string> fractional = count;
@@ -1045,6 +1100,132 @@ int main()
                       expect_figure(compared.out, "restart_match_ps", 0, 0),
                       expect_fails(fractional, "whole number"),
                       expect_fails(sign_garbled, "no vector 'v(vcx)'")});
+    });
+
+    run_case("cli_sign_settled", [] {
+        // Ten cycles around a settled error of +2 ps with vctrl stepped each cycle as the error
+        // against it asks: cycles 2, 5 and 7 sit within 0.5 ps of it and are left unjudged.
+        const std::vector<double> errors = {12 * ps, -3 * ps, 2.3 * ps, 6 * ps, -1 * ps, 1.8 * ps, 4 * ps, 2.1 * ps,
+                                            -4 * ps, 9 * ps};
+        const std::vector<double> ref = every(1 * ns, ref_period, 10);
+        std::vector<double> fb;
+        Pwl vctrl;
+        vctrl.add(0.0, 0.3);
+        double now = 0.3;
+        for (std::size_t k = 0; k < ref.size(); ++k) {
+            fb.push_back(ref[k] + errors[k]);
+            vctrl.add(ref[k], now);
+            now += errors[k] > 2 * ps ? 0.5e-3 : -0.5e-3;
+            vctrl.add(ref[k] + 50 * ps, now);
+        }
+        Pwl vc1;
+        vc1.add(0.0, 0.3);
+        const std::string wave = write_signals("cli_settled.txt", {"v(ref)", "v(fb)", "v(vctrl)", "v(vc1)"},
+                                               {pulses(ref, 2 * ns), pulses(fb, 2 * ns), vctrl, vc1}, 43 * ns);
+        auto sign = [&](const std::string& settled, const std::string& cycles) {
+            return std::vector<std::string>{"sign", "--wave", wave, "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.35",
+                                            "--period", "4e-9", "--start", "0", "--cycles", cycles, "--vctrl", "v(vctrl)",
+                                            "--vc1", "v(vc1)", "--c1", "4.5e-12", "--c2", "0.22e-12", "--settled", settled};
+        };
+        const Command judged = loopmeas(sign("2e-12", "10"));
+        const Command against_zero = loopmeas(sign("0", "10"));
+        if (judged.status != 0 || against_zero.status != 0)
+            return "exit status: " + judged.err + against_zero.err;
+        std::vector<std::string> no_settled = sign("0", "10");
+        no_settled.resize(no_settled.size() - 2);
+        return first({expect_figure(judged.out, "sign_errors", 0, 0),
+                      expect_figure(judged.out, "sign_unjudged", 3, 0),
+                      expect_figure(judged.out, "sign_settled_error_ps", 2, 1e-4),
+                      expect_figure(judged.out, "sign_unjudged_cycle_2_ps", 2.3, 1e-3),
+                      expect_figure(judged.out, "sign_unjudged_cycle_5_ps", 1.8, 1e-3),
+                      expect_figure(judged.out, "sign_unjudged_cycle_7_ps", 2.1, 1e-3),
+                      // against zero, cycle 5 (1.8 ps late, charge out) is wrong
+                      expect_figure(against_zero.out, "sign_errors", 1, 0),
+                      // five judged of eight is too few
+                      expect_fails(sign("2e-12", "8"), "5 of 8 cycles judged, at least 6 needed"),
+                      expect_fails(no_settled, "needs --settled"),
+                      expect_fails(sign("2ps", "10"), "--settled takes a number")});
+    });
+
+    run_case("window_misses", [] {
+        const std::vector<double> ref = every(2 * ns, ref_period, 6);
+        Pwl inwin;
+        inwin.add(0.0, vdd);
+        for (double low : {ref[2], ref[4]}) {
+            inwin.add(low - 0.3 * ns, vdd);
+            inwin.add(low - 0.2 * ns, 0.0);
+            inwin.add(low + 0.2 * ns, 0.0);
+            inwin.add(low + 0.3 * ns, vdd);
+        }
+        Pwl arm;
+        arm.add(0.0, vdd);
+        const std::vector<double> time = grid(24 * ns);
+        std::vector<double> inwin_v, arm_v, arm_late;
+        for (double t : time) {
+            inwin_v.push_back(inwin.at(t));
+            arm_v.push_back(arm.at(t));
+            arm_late.push_back(t < 15 * ns ? 0.0 : vdd);
+        }
+        const WindowCheck all = window_misses(ref, time, inwin_v, arm_v, level, 0.0, ref[3]);
+        const WindowCheck later = window_misses(ref, time, inwin_v, arm_v, level, ref[3], ref[3]);
+        const WindowCheck at_low = window_misses(ref, time, inwin_v, arm_v, level, 0.0, ref[2]);
+        const WindowCheck disarmed = window_misses(ref, time, inwin_v, arm_late, level, 0.0, ref[3]);
+        return first({expect_count("misses", all.misses, 2), expect_count("misses from cycle 3", later.misses, 1),
+                      expect_count("enabled", all.armed_at_strike && all.inwin_at_strike, 1),
+                      expect_count("inwin at a low edge", at_low.inwin_at_strike, 0),
+                      expect_count("arm low", disarmed.armed_at_strike, 0),
+                      expect_error([&] { window_misses(ref, time, inwin_v, arm_v, level, 30 * ns, ref[3]); },
+                                   "no reference edges"),
+                      expect_error([&] { window_misses(ref, time, inwin_v, arm_v, level, 0.0, 30 * ns); },
+                                   "outside the run"),
+                      expect_error([&] { window_misses(ref, time, {vdd}, arm_v, level, 0.0, ref[3]); },
+                                   "differ in length")});
+    });
+
+    run_case("cli_window", [] {
+        // Armed runs with inwin low at two and at one reference edge, in both orders
+        const std::vector<double> ref = every(2 * ns, ref_period, 6);
+        auto run = [&](const std::string& name, const std::vector<int>& lows, double arm_level) {
+            Pwl inwin;
+            inwin.add(0.0, vdd);
+            for (int k : lows) {
+                inwin.add(ref[k] - 0.3 * ns, vdd);
+                inwin.add(ref[k] - 0.2 * ns, 0.0);
+                inwin.add(ref[k] + 0.2 * ns, 0.0);
+                inwin.add(ref[k] + 0.3 * ns, vdd);
+            }
+            Pwl arm;
+            arm.add(0.0, arm_level);
+            return write_signals(name, {"v(ref)", "v(inwin)", "v(arm)"}, {pulses(ref, 2 * ns), inwin, arm}, 24 * ns);
+        };
+        const std::string two = run("win_two.txt", {1, 4}, vdd);
+        const std::string one = run("win_one.txt", {5}, vdd);
+        const std::string at_strike = run("win_strike.txt", {3}, vdd);
+        const std::string disarmed = run("win_disarmed.txt", {}, 0.0);
+        const std::string garbled = write_text("win_garbled.txt", " time v(ref) v(inwin) v(arm)\n0 0 0.7\n");
+        auto window = [&](const std::string& pos, const std::string& neg) {
+            return std::vector<std::string>{"window", "--armed-pos", pos, "--armed-neg", neg, "--ref", "v(ref)",
+                                            "--inwin", "v(inwin)", "--arm", "v(arm)", "--level", "0.35", "--start", "0",
+                                            "--strike-time", "14e-9"};
+        };
+        const Command forward = loopmeas(window(two, one));
+        const Command backward = loopmeas(window(one, two));
+        if (forward.status != 0 || backward.status != 0)
+            return "exit status: " + forward.err + backward.err;
+        std::vector<std::string> no_arm = window(two, one);
+        no_arm[10] = "v(armx)";
+        return first({expect_figure(forward.out, "window_misses", 2, 0),
+                      expect_figure(forward.out, "window_misses_pos", 2, 0),
+                      expect_figure(forward.out, "window_misses_neg", 1, 0),
+                      expect_figure(backward.out, "window_misses", 2, 0),
+                      expect_figure(backward.out, "window_misses_pos", 1, 0),
+                      expect_figure(backward.out, "window_misses_neg", 2, 0),
+                      expect_fails(window(two, at_strike), "not enabled at the strike"),
+                      expect_fails(window(disarmed, one), "v(arm) is low"),
+                      expect_fails(window(at_strike, one), "v(inwin) is low"),
+                      expect_fails(no_arm, "no vector 'v(armx)'"),
+                      expect_fails(window(two, garbled), "fields"),
+                      expect_fails(window(two, path_of("none.txt")), "cannot open")});
     });
 
     run_case("cli_strike_quiet_run", [] {

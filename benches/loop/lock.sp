@@ -8,6 +8,6 @@ echo "tend = $&tend"
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(ref) v(fb) v(clk_out) v(vctrl) v(vc1) v(inwin) v(fire_p) v(fire_n) v(trip_p) v(trip_n) i(vdd)
+wrdata wave.txt v(ref) v(fb) v(clk_out) v(vctrl) v(vc1) v(inwin) v(arm) v(fire_p) v(fire_n) v(trip_p) v(trip_n) i(vdd)
 .endc
 .end

@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
 # BORET loop bench: lock point, offset trims, lock runs and strike runs on transistors
 
+import copy
 import importlib.util
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benchlib import BenchError, need, read_state, run, values  # noqa: E402
+from benchlib import BenchError, need, read_state, read_wave, run, value_at, values  # noqa: E402
 
 ROOT = Path.cwd()
 MEASURE = ROOT / "build" / "bin" / "loopmeas"
@@ -28,18 +32,25 @@ STEP_CYCLES = 20             # the half-period step run
 CHECK_CYCLES = 10            # cycles judged for count and sign
 STRIKE_CYCLE = 10
 STRIKE_SPAN = 30             # cycles after the strike that the strike and model rows use
-TWIN_SPAN = 3                # cycles after the strike that the continuous twin overlaps its restart
+DRIFT_CYCLES = 5             # cycles before the strike over which the twin's drift is printed
+SETTLED_CYCLES = 10          # last cycles of a settled run whose mean is the loop's settled error
+PROBE_CYCLES = 6             # closed-loop run that finds the settled vctrl and phase error
+PROBE_LATE = 10e-12          # its reference lateness, so the phase error sweeps a range
 LATE = 100e-12               # reference lateness of the lock run
 LATE_SMALL = 20e-12          # reference lateness of the ten transistor cycles started in lock
 C2 = 0.22e-12                # lpf's C2 before cscale
 C1 = 4.5e-12                 # lpf's C1 before cscale
+R1 = 13.4e3                  # lpf's R1 before rscale
 STRIKE_VOLTS = 0.05
 STRIKE_RISE, STRIKE_FALL = 10e-12, 100e-12
 DCC_CODE = 8
 BAND_BITS = 7
 TRIM_THRESHOLD_CODES = 5     # about 1 mV a code
 BIAS_SETTLE = 200e-9         # bias, pump and compensator alone, from zero
-START_RUN = 3e-9             # whole loop from the settled bias to running dividers
+# The band capacitors' bottom plates settle through their resistors for tens of ns once the ring
+# runs, and the ring speeds up meanwhile (about 1.5 mV of vctrl at ss). Every later run starts
+# from this run's last point, so the ring must be settled here.
+START_RUN = 40e-9            # whole loop from the settled bias, PFD idle
 RESTART_LEAD = 1e-9          # restarts begin this long before a reference edge, with ref low
 STATE_KEPT = 50e-12          # end of a state run kept in its raw file, a few points at the longest step
 RING_KICK = "xring.s1"       # ring node held low at the start so every run starts the same way
@@ -52,10 +63,37 @@ NETLIST = need("SIGNOFF_NETLIST")
 CORNER = need("SIGNOFF_CORNER")
 VDD = float(need("SIGNOFF_VDD"))
 CSCALE = float(os.environ.get("SIGNOFF_CSCALE", "1"))
+RSCALE = float(os.environ.get("SIGNOFF_RSCALE", "1"))
+WSCALE = float(os.environ.get("SIGNOFF_WSCALE", "1"))
 TMAX = os.environ.get("BORET_TMAX", "2.5p")
 SETTLING_TMAX = os.environ.get("BORET_SETTLING_TMAX", TMAX)
 JOBS = int(os.environ.get("BORET_JOBS", "6"))
 HALF = VDD / 2
+
+
+
+class Slots:
+    """A count of ngspice processes that this bench may run at once, its block benches' included."""
+
+    def __init__(self, count):
+        self.free = count
+        self.condition = threading.Condition()
+
+    @contextmanager
+    def take(self, count=1):
+        with self.condition:
+            self.condition.wait_for(lambda: self.free >= count)
+            self.free -= count
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += count
+                self.condition.notify_all()
+
+
+SLOTS = Slots(JOBS)
+BLOCK_JOBS = min(2, JOBS)    # processes of the ring fit
 
 # outside CI only: the lock run alone, and blocks taken from behav/ for the swap record
 LOCK_ONLY = os.environ.get("BORET_LOCK_ONLY", "0") == "1"
@@ -88,7 +126,7 @@ def code_sources(codes):
     return lines + bus("tp", 6, codes.get("tp", 32)) + bus("tn", 6, codes.get("tn", 32))
 
 
-def setup(folder, netlist, lines, tran, ic=None, uic=False, loop=False, tmax=None, klu=True):
+def setup(folder, netlist, lines, tran, ic=None, uic=False, loop=False, tmax=None, klu=True, print_step=1e-12):
     """setup.spice for one run: includes, options, sources and cards, initial state, analysis."""
     folder.mkdir(parents=True, exist_ok=True)
     text = ["* run setup, written by the loop bench",
@@ -106,7 +144,7 @@ def setup(folder, netlist, lines, tran, ic=None, uic=False, loop=False, tmax=Non
             text.append(f".ic v({node})={value:.10g}")
     stop, start = tran
     if stop:
-        text.append(f".tran 1p {stop:.9e} {start:.9e} {tmax or TMAX}" + (" uic" if uic else ""))
+        text.append(f".tran {print_step:.9e} {stop:.9e} {start:.9e} {tmax or TMAX}" + (" uic" if uic else ""))
     (folder / "setup.spice").write_text("\n".join(text) + "\n")
 
 
@@ -119,7 +157,7 @@ def simulate(folder, deck, tstop, nice=0, measures_may_fail=False):
     """Run one deck in its own folder and return its log; fail on any error or a short analysis.
     Runs off the bench's longest path run at a lower priority, so that path keeps its core."""
     (folder / deck).write_text((DECKS / deck).read_text())
-    with open(folder / "run.log", "w") as log:
+    with open(folder / "run.log", "w") as log, SLOTS.take():
         process = subprocess.Popen(["nice", "-n", str(nice), "ngspice", "-b", deck], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
@@ -243,13 +281,16 @@ def settle_bias(codes, vctrl):
     tran = (BIAS_SETTLE, BIAS_SETTLE - 0.2e-9)
     # nothing here switches, so the step can be long
     setup(folder, NETLIST, code_sources(codes) + [f".param vctrl={vctrl:.6f}"], tran, uic=True, tmax="50p")
-    simulate(folder, "bias.sp", BIAS_SETTLE)
+    found = values(simulate(folder, "bias.sp", BIAS_SETTLE))
+    if "vc1_source_current" not in found:
+        raise BenchError(f"no vc1 source current in {folder}/run.log")
     state = {}
     for node, value in read_state(folder / "state.raw").items():
         if node.startswith(("xbias.", "xpfd.", "xcp.", "xcomp.", "xlpf.")) or \
                 node in ("iref_cp", "iref_comp", "vref", "up", "upb", "dn", "dnb"):
             state[f"xdut.{node}"] = value
-    return state
+    # the source feeds what leaks out of vc1; in lock that current flows through R1 from vctrl
+    return state, -found["vc1_source_current"]
 
 
 def sources(t_ref_src, t_enable, arm, peak=0.0, t_strike=1.0, offset=0.0, step=None):
@@ -281,7 +322,7 @@ def sources(t_ref_src, t_enable, arm, peak=0.0, t_strike=1.0, offset=0.0, step=N
     return lines
 
 
-SAVED = ".save v(ref) v(fb) v(clk_out) v(vctrl) v(vc1) v(inwin) v(fire_p) v(fire_n) v(trip_p) v(trip_n) i(vdd)"
+SAVED = ".save v(ref) v(fb) v(clk_out) v(vctrl) v(vc1) v(inwin) v(arm) v(fire_p) v(fire_n) v(trip_p) v(trip_n) i(vdd)"
 
 
 class Variant:
@@ -310,9 +351,10 @@ class Variant:
         simulate(folder, "state.sp", START_RUN)
         self.state = read_state(folder / "state.raw")
 
-    def initial(self, vctrl):
+    def initial(self, vctrl, vc1=None):
         state = dict(self.state)
-        state["vctrl"] = state["vc1"] = vctrl
+        state["vctrl"] = vctrl
+        state["vc1"] = vctrl if vc1 is None else vc1
         return state
 
     def preset(self, pool):
@@ -354,7 +396,65 @@ class Variant:
         shift = self.vctrl - first
         self.t_fb = low[1] + share * (high[1] - low[1])
         self.driver_delay = (low[3] + high[3]) / 2
+        self.period_slope = (high[2] - low[2]) / (high[0] - low[0])
+        self.fb_slope = (high[1] - low[1]) / (high[0] - low[0])
         return shift
+
+    def settle(self, leak_vc1):
+        """The loop's own lock point, from a closed-loop run started at the idle preset with the
+        reference late. Each fb period gives the vctrl that would have made it exactly one reference
+        period (its mean vctrl corrected by the phase error's change over the gain), and the net
+        charge on the filter over each cycle against that cycle's phase error crosses zero at the
+        settled error. vc1 then sits below the mean vctrl by the drop across R1 that feeds vc1's
+        leakage. Later runs start there, with the first reference edge at the settled error."""
+        # held off, so that no pull can act while the phase error sweeps
+        probe = self.run("probe", PROBE_LATE, 0, 0, stop_cycle=PROBE_CYCLES)
+        lock_figures(probe)
+        rows = phase_table(probe["folder"] / "phase_error.txt")
+        wave = read_wave(probe["wave"], ("v(vctrl)", "v(vc1)"))
+        time, vctrl, vc1 = wave["time"], wave["v(vctrl)"], wave["v(vc1)"]
+        if len(rows) < PROBE_CYCLES + 1:
+            raise BenchError(f"{probe['folder']}: {len(rows)} cycles, {PROBE_CYCLES + 1} needed")
+
+        def mean(start, stop):
+            total, k = 0.0, 0
+            while k + 1 < len(time) and time[k + 1] <= start:
+                k += 1
+            at, value = start, value_at(time, vctrl, start)
+            while k + 1 < len(time) and time[k + 1] < stop:
+                total += (time[k + 1] - at) * (value + vctrl[k + 1]) / 2
+                at, value = time[k + 1], vctrl[k + 1]
+                k += 1
+            total += (stop - at) * (value + value_at(time, vctrl, stop)) / 2
+            return total / (stop - start)
+
+        def charge(at):
+            return C1 * CSCALE * value_at(time, vc1, at) + C2 * CSCALE * value_at(time, vctrl, at)
+
+        points, charges, errors = [], [], []
+        for k in range(1, PROBE_CYCLES):
+            (t0, e0), (t1, e1) = rows[k], rows[k + 1]
+            points.append(mean(t0 + e0, t1 + e1) - (e1 - e0) / self.period_slope)
+            charges.append(charge(t1 - PERIOD / 2) - charge(t0 - PERIOD / 2))
+            errors.append(e0)
+        count = len(errors)
+        e_mean, q_mean = sum(errors) / count, sum(charges) / count
+        spread = sum((e - e_mean) ** 2 for e in errors)
+        if spread < count * (1e-12) ** 2:
+            raise BenchError(f"{probe['folder']}: the phase error hardly moves ({min(errors) * 1e12:.2f} to "
+                             f"{max(errors) * 1e12:.2f} ps), so the settled error cannot be found")
+        current = sum((e - e_mean) * (q - q_mean) for e, q in zip(errors, charges)) / spread
+        # the pump's own current, from a few to 100 uA, or the fit did not see the pump
+        if not 5e-6 < current < 100e-6:
+            raise BenchError(f"{probe['folder']}: net charge against phase error gives {current * 1e6:.2f} uA")
+        self.settled_error = e_mean - q_mean / current
+        lock_point = sum(points[-3:]) / 3
+        self.t_fb += self.fb_slope * (lock_point - self.vctrl)
+        self.vctrl = lock_point
+        self.vc1 = lock_point - leak_vc1 * R1 * RSCALE
+        return {"probe_lock_point_v": lock_point, "probe_lock_point_spread_mv": (max(points[-3:]) - min(points[-3:])) * 1e3,
+                "probe_settled_error_ps": self.settled_error * 1e12, "probe_pump_ua": current * 1e6,
+                "probe_vc1_v": self.vc1}
 
     def run(self, name, late, cycles, arm, strike=0, restart=None, stop_cycle=None, head=False, nice=0,
             step_cycle=None):
@@ -367,10 +467,10 @@ class Variant:
         t_end = t_ref0 + last * PERIOD + PERIOD / 2
         if step_cycle is not None:
             t_end += PERIOD / 2
-        offset, state, tstart = 0.0, self.initial(self.vctrl), 0.0
+        offset, state, tstart = 0.0, self.initial(self.vctrl, getattr(self, "vc1", None)), 0.0
         if head:
             t_end = t_ref0 + (STRIKE_CYCLE - 1) * PERIOD - RESTART_LEAD
-            tstart = t_end - STATE_KEPT
+            tstart = t_ref0 + (STRIKE_CYCLE - DRIFT_CYCLES) * PERIOD - PERIOD / 2
         if restart is not None:
             offset, state = restart["t_end"], restart["state"]
         peak = strike * STRIKE_VOLTS * C2 * CSCALE / (STRIKE_FALL - STRIKE_RISE)
@@ -378,9 +478,11 @@ class Variant:
         cards = code_sources(self.codes) + sources(t_ref0 - self.driver_delay, self.t_fb - 1e-9, arm, peak,
                                                    t_strike, offset, step)
         cards += [] if head else [SAVED]
+        # The head keeps every node, and its print step is half its record, so that linearize writes
+        # three points; a step of the whole record would fail linearize's own check by rounding.
         setup(folder, self.netlist, cards, (t_end - offset, tstart), ic=state, loop=True, klu=self.klu,
-              tmax=self.tmax)
-        simulate(folder, "state.sp" if head else "lock.sp", t_end - offset, nice)
+              tmax=self.tmax, print_step=(t_end - tstart) * (0.5 - 1e-9) if head else 1e-12)
+        simulate(folder, "branch.sp" if head else "lock.sp", t_end - offset, nice)
         result = {"folder": folder, "wave": folder / "wave.txt", "t_ref0": t_ref0 - offset,
                   "t_end": t_end, "tstop": t_end - offset, "t_strike": t_strike - offset, "offset": offset}
         if head:
@@ -406,11 +508,43 @@ def lock_figures(run, prefix=""):
     return {prefix + name: value for name, value in found.items()}
 
 
-def check_figures(run):
-    """Feedback edge count and pump charge sign over the first ten cycles."""
+def phase_table(path):
+    """(reference edge time, phase error) in s for each cycle of a loopmeas table."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 or fields[2] == "missing":
+            raise BenchError(f"{path}: no phase error in '{line}'")
+        rows.append((float(fields[1]), float(fields[2]) * 1e-12))
+    return rows
+
+
+def cycle_errors(run):
+    """Phase error of each cycle of a run, keyed by the cycle's number from the run's first reference
+    edge, in the head's count for a restart."""
+    table = run["folder"] / "phase_error.txt"
+    if not table.exists():
+        lock_figures(run)
+    return {round((edge - run["t_ref0"]) / PERIOD): error for edge, error in phase_table(table)}
+
+
+def settled_error(run):
+    errors = cycle_errors(run)
+    last = sorted(errors)[-SETTLED_CYCLES:]
+    if len(last) < SETTLED_CYCLES:
+        raise BenchError(f"{run['folder']}: {len(last)} cycles for the settled error, {SETTLED_CYCLES} needed")
+    return sum(errors[k] for k in last) / SETTLED_CYCLES
+
+
+def check_figures(run, settled):
+    """Feedback edge count and pump charge sign over the first ten cycles, the sign judged against the
+    loop's settled error."""
     found = loopmeas("count", "--wave", run["wave"], *probe(run), "--cycles", CHECK_CYCLES)
     found |= loopmeas("sign", "--wave", run["wave"], *probe(run), "--cycles", CHECK_CYCLES,
-                      "--vctrl", "v(vctrl)", "--vc1", "v(vc1)", "--c1", C1 * CSCALE, "--c2", C2 * CSCALE)
+                      "--vctrl", "v(vctrl)", "--vc1", "v(vc1)", "--c1", C1 * CSCALE, "--c2", C2 * CSCALE,
+                      "--settled", settled)
     return found
 
 
@@ -419,29 +553,43 @@ def cpu(run):
 
 
 def strike_runs(pool, variant):
-    """Head to a cycle before the strike, a continuous twin that overlaps the restarts, and the
-    strike-free and four struck restarts from the head's state."""
-    twin = pool.submit(variant.run, "twin", 0, 0, 1, stop_cycle=STRIKE_CYCLE + TWIN_SPAN, nice=NICE)
-    head = variant.run("head", 0, 0, 1, head=True)
+    """Head from the settled start to a cycle before the strike, then the strike-free twin and the
+    four struck runs restarted from the head's last point."""
+    # a late reference reads as a negative phase error
+    late = -variant.settled_error
+    head = variant.run("head", late, 0, 1, head=True)
     settings = {"quiet": (1, 0), "armed_pos": (1, 1), "held_pos": (0, 1), "armed_neg": (1, -1),
                 "held_neg": (0, -1)}
-    restarts = {name: pool.submit(variant.run, name, 0, 0, arm, strike, restart=head,
+    restarts = {name: pool.submit(variant.run, name, late, 0, arm, strike, restart=head,
                                   stop_cycle=STRIKE_CYCLE + STRIKE_SPAN, nice=NICE)
                 for name, (arm, strike) in settings.items()}
     done = {name: future.result() for name, future in restarts.items()}
-    twin = twin.result()
 
+    # the twin at the strike, against the head five cycles before
     quiet = done["quiet"]
-    figures = loopmeas("compare", "--a", twin["wave"], "--b", quiet["wave"], "--offset", quiet["offset"],
-                       "--signals", "v(fb),v(clk_out)", "--level", HALF, "--from", quiet["offset"],
-                       "--to", twin["t_end"])
+    twin, before = cycle_errors(quiet), cycle_errors(head)
+    first = STRIKE_CYCLE - DRIFT_CYCLES
+    if STRIKE_CYCLE not in twin or first not in before:
+        raise BenchError(f"no phase error at cycle {STRIKE_CYCLE} of {quiet['folder']} or {first} of {head['folder']}")
+    figures = {"twin_error_ps": twin[STRIKE_CYCLE] * 1e12,
+               "twin_drift_ps": (twin[STRIKE_CYCLE] - before[first]) * 1e12,
+               "twin_start_error_ps": variant.settled_error * 1e12,
+               "twin_settled_error_ps": settled_error(quiet) * 1e12}
+
+    # an armed run whose compensator is not enabled at the strike fails here
+    figures |= loopmeas("window", "--armed-pos", done["armed_pos"]["wave"], "--armed-neg", done["armed_neg"]["wave"],
+                        "--ref", "v(ref)", "--inwin", "v(inwin)", "--arm", "v(arm)", "--level", HALF,
+                        "--start", 0, "--strike-time", quiet["t_strike"])
     figures |= loopmeas("strike", "--twin", quiet["wave"],
                         *[arg for name in ("armed-pos", "held-pos", "armed-neg", "held-neg")
                           for arg in (f"--{name}", done[name.replace("-", "_")]["wave"])],
-                        "--quiet", twin["wave"], "--clk", "v(clk_out)", "--fire-p", "v(fire_p)",
+                        "--quiet", head["wave"], "--clk", "v(clk_out)", "--fire-p", "v(fire_p)",
                         "--fire-n", "v(fire_n)", *probe(quiet), "--strike-time", quiet["t_strike"],
                         "--tables", WORK / variant.name / "shift")
-    figures["strike_cpu_s"] = cpu(twin) + cpu(head) + sum(cpu(run) for run in done.values())
+    figures["cpu_head_s"] = cpu(head)
+    for name, run in done.items():
+        figures[f"cpu_{name}_s"] = cpu(run)
+    figures["strike_cpu_s"] = cpu(head) + sum(cpu(run) for run in done.values())
     return figures
 
 
@@ -514,7 +662,9 @@ def ring_fit():
     """The ring bench's fit at this corner, shared by the settling run and the model."""
     bench = model_bench()
     try:
-        return bench.load_block("ring", "ring").model_parameters(WORK / "ring_fit", HEADER, NETLIST, VDD, 2)
+        with SLOTS.take(BLOCK_JOBS):
+            return bench.load_block("ring", "ring").model_parameters(WORK / "ring_fit", HEADER, NETLIST, VDD,
+                                                                     BLOCK_JOBS)
     except bench.BenchError as error:
         raise BenchError(f"ring fit: {error}")
 
@@ -529,8 +679,11 @@ class Model:
         bench = model_bench()
         corner = bench.header_params(HEADER)
         known = {"ring": fit} if fit else None
+        # the model bench measures its blocks side by side, one process each here
+        blocks = len(bench.BLOCKS) - len(known or {})
         try:
-            values = bench.block_parameters(self.work, HEADER, NETLIST, VDD, 2, known)
+            with SLOTS.take(min(blocks, JOBS)):
+                values = bench.block_parameters(self.work, HEADER, NETLIST, VDD, 1, known)
             values.update(bench.lpf_values(NETLIST, corner["rscale"], corner["cscale"]))
         except bench.BenchError as error:
             raise BenchError(f"model parameters: {error}")
@@ -596,12 +749,34 @@ def agree(schematic, model, cycles, first=0):
                     "--first", first)["model_err_pct"]
 
 
+def strike_chain(pool, variant, leak_vc1):
+    figures = variant.settle(leak_vc1)
+    figures["cpu_probe_s"] = float((WORK / variant.name / "probe" / "cpu_seconds").read_text())
+    return figures | strike_runs(pool, variant)
+
+
+def cpu_figures():
+    """CPU of every ngspice run the bench waited for, by step, and of all its child processes."""
+    steps = {}
+    for path in WORK.rglob("cpu_seconds"):
+        step = path.relative_to(WORK).parts[0]
+        steps[step] = steps.get(step, 0.0) + float(path.read_text())
+    figures = {f"cpu_{step}_s": seconds for step, seconds in sorted(steps.items())}
+    for name in ("start", "preset"):
+        figures[f"cpu_{name}_s"] = sum(float(path.read_text()) for path in (WORK / "loop" / name).rglob("cpu_seconds"))
+    figures["cpu_runs_s"] = sum(steps.values())
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_total_s"] = usage.ru_utime + usage.ru_stime
+    return figures
+
+
 def main():
     global NETLIST
     if not MEASURE.exists():
         raise BenchError(f"{MEASURE} is missing; build it with make")
-    if CORNER != "tt" and float(os.environ.get("SIGNOFF_WSCALE", "1")) != 1:
-        raise BenchError("the strike runs with doubled wire loads are not built yet, and no other row is judged here")
+    # the doubled wire loads at ff cost a whole corner, so CI leaves them to a make target
+    if CORNER != "tt" and WSCALE != 1 and os.environ.get("BORET_WIRES2") != "1":
+        raise BenchError(f"wscale = {WSCALE:g} runs outside CI only: make loop-wires2")
     if BEHAVIOURAL:
         NETLIST = swapped_netlist(BEHAVIOURAL, "swapped")
     figures = {"ratio_n": N_RATIO}
@@ -621,7 +796,8 @@ def main():
         code_p, code_n = find_trims(vctrl, band)
         figures["trim_p_code"], figures["trim_n_code"] = code_p, code_n
         codes = {"band": band, "tp": code_p, "tn": code_n}
-        bias_state = settle_bias(codes, vctrl)
+        bias_state, leak_vc1 = settle_bias(codes, vctrl)
+        figures["vc1_leak_na"] = leak_vc1 * 1e9
 
         loop = Variant("loop", NETLIST, codes, vctrl, kick="ring" not in BEHAVIOURAL, klu=not BEHAVIOURAL)
         loop.start(bias_state)
@@ -634,7 +810,7 @@ def main():
             lock = chains.submit(loop.run, "lock", LATE, LOCK_CYCLES, 0)
         strikes = step = model = None
         if not LOCK_ONLY:
-            strikes = chains.submit(strike_runs, pool, loop)
+            strikes = chains.submit(strike_chain, pool, copy.copy(loop), leak_vc1)
             step = chains.submit(loop.run, "halfstep", 0, STEP_CYCLES, 0, nice=NICE, step_cycle=2)
 
         # the settling run and the model share the ring fit
@@ -651,17 +827,22 @@ def main():
             lock = variant.run("lock", LATE, LOCK_CYCLES, 0)
             figures |= lock_figures(lock)
             check = check.result()
-            figures |= check_figures(check)
             figures["check_cpu_s"] = cpu(check)
         else:
             lock = lock.result()
             figures |= lock_figures(lock)
-            figures |= check_figures(lock)
             figures |= loopmeas("power", "--wave", lock["wave"], "--current", "i(vdd)", "--vdd", VDD,
                                 "--from", lock["tstop"] - 16 * PERIOD, "--to", lock["tstop"])
         figures["lock_cpu_s"] = cpu(lock)
         if strikes is not None:
             figures |= strikes.result()
+
+        # sign against the settled error: the lock run's own at tt, the strike-free twin's at ss and ff
+        if two_run:
+            figures |= check_figures(check, figures["twin_settled_error_ps"] * 1e-12)
+        else:
+            figures |= check_figures(lock, settled_error(lock))
+        if strikes is not None:
             step = step.result()
             figures |= lock_figures(step, "halfstep_")
             figures["halfstep_cpu_s"] = cpu(step)
@@ -681,6 +862,7 @@ def main():
                 figures[f"model_strike_{name}_err_pct"] = error
             figures["model_strike_err_pct"] = max(errors.values())
 
+    figures |= cpu_figures()
     for name, number in figures.items():
         print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
 

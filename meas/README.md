@@ -63,6 +63,50 @@ one whose edge is nearest the strike time.
 A held-off run with no excursion is an error, because the ratio would have nothing to compare
 against.
 
+## Count, sign and window
+
+```
+loopmeas count --wave F --ref NAME --fb NAME --level V --period S --start S --cycles N [--band V]
+loopmeas sign --wave F --ref NAME --fb NAME --vctrl NAME --vc1 NAME --c1 F --c2 F
+              --level V --period S --start S --cycles N --settled S [--floor S] [--band V]
+loopmeas window --armed-pos F --armed-neg F --ref NAME --inwin NAME --arm NAME --level V
+                --start S --strike-time S [--band V]
+```
+
+The count and sign commands judge the first `--cycles` reference cycles at or after `--start`. A
+cycle's window runs from half a period before its reference edge to half a period after.
+
+The sign command takes the net charge that a cycle leaves on the filter, C1 dv(vc1) + C2 dv(vctrl)
+over the cycle's window, and compares its sign with the cycle's phase error less `--settled`, the
+phase error at which the same loop sits once settled. In lock the pump's net charge is zero at that
+error, not at zero phase error, so a cycle between zero and the settled error is not judged wrong.
+For example, with the loop settled at -1.6 ps, a cycle at -1.0 ps must carry charge in. A cycle
+within `--floor` (0.5 ps unless given) of the settled error is left unjudged, and a missing feedback
+edge counts as wrong. Fewer than six judged cycles (or fewer than `--cycles`, if that is under six)
+fail the command, with the unjudged cycles listed.
+
+| Figure | Meaning |
+|---|---|
+| `count_errors` | Cycles whose window holds other than exactly one feedback edge |
+| `sign_errors` | Judged cycles whose net charge has the wrong sign, plus missing cycles |
+| `sign_unjudged` | Cycles within the floor of the settled error |
+| `sign_settled_error_ps` | The settled error given |
+| `sign_unjudged_cycle_K_ps` | Phase error of each unjudged cycle K, in ps |
+
+The window command reads the two armed strike runs. It counts the reference edges at or after
+`--start` where inwin is below `--level`, as the logic samples it, and it fails unless both arm and
+inwin are at or above `--level` at `--strike-time`, because a strike that lands on a disabled
+compensator is a held-off strike.
+
+| Figure | Meaning |
+|---|---|
+| `window_misses` | Larger of the two counts below |
+| `window_misses_pos`, `window_misses_neg` | Reference edges with inwin low in each armed run |
+
+`loopmeas compare` prints `restart_match_ps`, the largest difference of matching edges of two runs,
+and `loopmeas agree` prints `model_err_pct` for a model table against a schematic one, the worse of
+the rms difference over the schematic's rms and the peak difference over the schematic's peak.
+
 ## Errors
 
 A missing or empty file, an unknown column, a row with the wrong number of fields, a field that is
@@ -85,5 +129,6 @@ build/bin/test_measure
 /tmp and checks known answers: phase errors of a delayed square wave to 0.05 ps with both signs, a
 decaying error that settles at cycle 18, strike sets where each polarity in turn is the worse one,
 a zero-charge strike, twins that disagree before the strike, power of constant and square currents,
-and every malformed input. The command line is tested through `run_loopmeas`, which `main` calls.
+charge signs against settled errors of both signs, inwin counts in both orders, and every malformed
+input. The command line is tested through `run_loopmeas`, which `main` calls.
 It prints `ok NAME` or `FAIL NAME: detail` for each case and ends with `N passed, M failed`.
