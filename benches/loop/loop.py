@@ -774,8 +774,8 @@ def main():
     global NETLIST
     if not MEASURE.exists():
         raise BenchError(f"{MEASURE} is missing; build it with make")
-    # the doubled wire loads at ff cost a whole corner, so CI leaves them to a make target
-    if CORNER != "tt" and WSCALE != 1 and os.environ.get("BORET_WIRES2") != "1":
+    # doubled wire loads cost a whole corner, so CI leaves them to a make target
+    if WSCALE != 1 and os.environ.get("BORET_WIRES2") != "1":
         raise BenchError(f"wscale = {WSCALE:g} runs outside CI only: make loop-wires2")
     if BEHAVIOURAL:
         NETLIST = swapped_netlist(BEHAVIOURAL, "swapped")
