@@ -5,13 +5,15 @@
 * W is this delay less the flop's aperture. Most of the load on refr is gate capacitance rather than
 * a cscale capacitor, so W moves by 1.22 at ss and 0.85 at ff, against 1.36 and 0.74 when an RC
 * carried it. With no bias input the block cannot follow C2 / Icp itself.
-* Settled error plus armed excursion < W < ceiling (the design review, R25 and R31), in ps:
-* tt 10.0 < 13.3 < 22.3, ss 13.7 < 16.3 < 17.8, ff 7.7 < 11.3 < 15.2
-Rd_ref ref refr {20k*rscale}
+* Worst armed excursion from the settled error < W < ceiling (the design review, R25 and R31), in ps:
+* tt 10.4 < 11.8 < 22.3, ss 10.3 < 14.3 < 15.2, ff 7.7 < 10.2 < 15.2
+* At ss the ceiling is set by a 35 ps armed step that re-enters the window with C2 still charged
+* while arm is still high, which fires in the model above about 15.2 ps.
+Rd_ref ref refr {17.6k*rscale}
 Cd_ref refr vss {0.15f*cscale}
 Ncrn vss refr vss vss nmos_lvt l=20n nfin=4      $ 4 fins: gate load that grows as refr rises, evens out Ncrp's
-Ncrp vdd refr vdd vdd pmos_lvt l=20n nfin=4      $ 4 fins: with Rd_ref, sets W near 13 ps at tt
-Rd_fb fb fbr {20k*rscale}
+Ncrp vdd refr vdd vdd pmos_lvt l=20n nfin=4      $ 4 fins: with Rd_ref, sets W near 12 ps at tt
+Rd_fb fb fbr {17.6k*rscale}
 Cd_fb fbr vss {0.15f*cscale}
 Ncfn vss fbr vss vss nmos_lvt l=20n nfin=4       $ same as the ref delay, so W is symmetric
 Ncfp vdd fbr vdd vdd pmos_lvt l=20n nfin=4       $ same as the ref delay
