@@ -5,7 +5,7 @@
 * W is this delay less the flop's aperture. Most of the load on refr is gate capacitance rather than
 * a cscale capacitor, so W moves by 1.22 at ss and 0.85 at ff, against 1.36 and 0.74 when an RC
 * carried it. With no bias input the block cannot follow C2 / Icp itself.
-* Worst armed excursion from the settled error < W < ceiling (the design review, R25 and R31), in ps:
+* Worst phase error of an armed strike run < W < ceiling (the design review, R25 and R31), in ps:
 * tt 10.4 < 11.8 < 22.3, ss 10.3 < 14.3 < 15.2, ff 7.7 < 10.2 < 15.2
 * At ss the ceiling is set by a 35 ps armed step that re-enters the window with C2 still charged
 * while arm is still high, which fires in the model above about 15.2 ps.

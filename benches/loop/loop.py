@@ -37,6 +37,8 @@ SETTLED_CYCLES = 10          # last cycles of a settled run whose mean is the lo
 PROBE_CYCLES = 6             # closed-loop run that finds the settled vctrl and phase error
 PROBE_LATE = 10e-12          # its reference lateness, so the phase error sweeps a range
 LATE = 100e-12               # reference lateness of the lock run
+LOCK_STRIKE_CYCLE = 40       # lock run's cycle that the strikes branch to at tt, long after it settles
+LOCK_ARM_CYCLE = 25          # lock run's cycle where the bench raises arm, once settled
 LATE_SMALL = 20e-12          # reference lateness of the ten transistor cycles started in lock
 C2 = 0.22e-12                # lpf's C2 before cscale
 C1 = 4.5e-12                 # lpf's C1 before cscale
@@ -48,9 +50,9 @@ BAND_BITS = 7
 TRIM_THRESHOLD_CODES = 5     # about 1 mV a code
 BIAS_SETTLE = 200e-9         # bias, pump and compensator alone, from zero
 # The band capacitors' bottom plates settle through their resistors for tens of ns once the ring
-# runs, and the ring speeds up meanwhile (about 1.5 mV of vctrl at ss). Every later run starts
-# from this run's last point, so the ring must be settled here.
-START_RUN = 40e-9            # whole loop from the settled bias, PFD idle
+# runs, and the ring speeds up meanwhile (about 1.5 mV of vctrl at ss, Rb Cb 5.7 ns). Every later
+# run starts from this run's last point, so the ring must be settled here.
+START_RUN = 25e-9            # whole loop from the settled bias, PFD idle, 4.4 plate time constants at ss
 RESTART_LEAD = 1e-9          # restarts begin this long before a reference edge, with ref low
 STATE_KEPT = 50e-12          # end of a state run kept in its raw file, a few points at the longest step
 RING_KICK = "xring.s1"       # ring node held low at the start so every run starts the same way
@@ -293,7 +295,7 @@ def settle_bias(codes, vctrl):
     return state, -found["vc1_source_current"]
 
 
-def sources(t_ref_src, t_enable, arm, peak=0.0, t_strike=1.0, offset=0.0, step=None):
+def sources(t_ref_src, t_enable, arm, peak=0.0, t_strike=1.0, offset=0.0, step=None, t_arm=None):
     """The bench's timed sources; a restart at 'offset' sees them shifted, with the PFD and arm
     already on and the reference low. step = (cycle, shift, count) writes count reference edges
     and moves those from that cycle on later by shift."""
@@ -313,12 +315,14 @@ def sources(t_ref_src, t_enable, arm, peak=0.0, t_strike=1.0, offset=0.0, step=N
     lines = [reference,
              f"Istrike 0 vctrl EXP(0 {peak:.6e} {t_strike - offset:.9e} {STRIKE_RISE:.3e} "
              f"{t_strike - offset:.9e} {STRIKE_FALL:.3e})"]
-    if offset > t_enable:
+    t_arm = t_enable if t_arm is None else t_arm
+    if offset > max(t_enable, t_arm):
         lines += ["Vpfd_en pfd_en 0 {vdd}", f"Varm arm 0 {arm * VDD:.4f}"]
     else:
         edge = f"{t_enable - offset:.9e}"
+        arm_edge = f"{t_arm - offset:.9e}"
         lines += [f"Vpfd_en pfd_en 0 PWL(0 0 {edge} 0 {{{edge}+20p}} {{vdd}})",
-                  f"Varm arm 0 PWL(0 0 {edge} 0 {{{edge}+20p}} {{{arm}*vdd}})"]
+                  f"Varm arm 0 PWL(0 0 {arm_edge} 0 {{{arm_edge}+20p}} {{{arm}*vdd}})"]
     return lines
 
 
@@ -457,26 +461,29 @@ class Variant:
                 "probe_vc1_v": self.vc1}
 
     def run(self, name, late, cycles, arm, strike=0, restart=None, stop_cycle=None, head=False, nice=0,
-            step_cycle=None):
+            step_cycle=None, strike_cycle=STRIKE_CYCLE, keep_all=False, arm_cycle=None):
         """One loop run: the first reference edge comes 'late' after the preset fb edge. A restart
-        continues from a head run's state, in the head run's time shifted by its offset."""
+        continues from a head run's state, in the head run's time shifted by its offset. A head runs
+        to a cycle before strike_cycle and keeps its waveforms from a few cycles before its end, or
+        from its start with keep_all. arm rises in mid-cycle at arm_cycle where one is given."""
         folder = WORK / self.name / name
         t_ref0 = self.t_fb + late
-        t_strike = t_ref0 + STRIKE_CYCLE * PERIOD
+        t_strike = t_ref0 + strike_cycle * PERIOD
         last = cycles - 1 if stop_cycle is None else stop_cycle
         t_end = t_ref0 + last * PERIOD + PERIOD / 2
         if step_cycle is not None:
             t_end += PERIOD / 2
         offset, state, tstart = 0.0, self.initial(self.vctrl, getattr(self, "vc1", None)), 0.0
         if head:
-            t_end = t_ref0 + (STRIKE_CYCLE - 1) * PERIOD - RESTART_LEAD
-            tstart = t_ref0 + (STRIKE_CYCLE - DRIFT_CYCLES) * PERIOD - PERIOD / 2
+            t_end = t_ref0 + (strike_cycle - 1) * PERIOD - RESTART_LEAD
+            tstart = 0.0 if keep_all else t_ref0 + (strike_cycle - DRIFT_CYCLES) * PERIOD - PERIOD / 2
         if restart is not None:
             offset, state = restart["t_end"], restart["state"]
         peak = strike * STRIKE_VOLTS * C2 * CSCALE / (STRIKE_FALL - STRIKE_RISE)
         step = None if step_cycle is None else (step_cycle, PERIOD / 2, cycles + 1)
+        t_arm = None if arm_cycle is None else t_ref0 + (arm_cycle + 0.5) * PERIOD
         cards = code_sources(self.codes) + sources(t_ref0 - self.driver_delay, self.t_fb - 1e-9, arm, peak,
-                                                   t_strike, offset, step)
+                                                   t_strike, offset, step, t_arm)
         cards += [] if head else [SAVED]
         # The head keeps every node, and its print step is half its record, so that linearize writes
         # three points; a step of the whole record would fail linearize's own check by rounding.
@@ -549,31 +556,29 @@ def check_figures(run, settled):
 
 
 def cpu(run):
+    if "cpu" in run:
+        return run["cpu"]
     return float((run["folder"] / "cpu_seconds").read_text())
 
 
-def strike_runs(pool, variant):
-    """Head from the settled start to a cycle before the strike, then the strike-free twin and the
-    four struck runs restarted from the head's last point."""
-    # a late reference reads as a negative phase error
-    late = -variant.settled_error
-    head = variant.run("head", late, 0, 1, head=True)
+def strike_runs(pool, variant, head, late, strike_cycle=STRIKE_CYCLE):
+    """The strike-free twin and the four struck runs restarted from a head's last point, a cycle
+    before the strike."""
     settings = {"quiet": (1, 0), "armed_pos": (1, 1), "held_pos": (0, 1), "armed_neg": (1, -1),
                 "held_neg": (0, -1)}
     restarts = {name: pool.submit(variant.run, name, late, 0, arm, strike, restart=head,
-                                  stop_cycle=STRIKE_CYCLE + STRIKE_SPAN, nice=NICE)
+                                  stop_cycle=strike_cycle + STRIKE_SPAN, nice=NICE, strike_cycle=strike_cycle)
                 for name, (arm, strike) in settings.items()}
     done = {name: future.result() for name, future in restarts.items()}
 
     # the twin at the strike, against the head five cycles before
     quiet = done["quiet"]
     twin, before = cycle_errors(quiet), cycle_errors(head)
-    first = STRIKE_CYCLE - DRIFT_CYCLES
-    if STRIKE_CYCLE not in twin or first not in before:
-        raise BenchError(f"no phase error at cycle {STRIKE_CYCLE} of {quiet['folder']} or {first} of {head['folder']}")
-    figures = {"twin_error_ps": twin[STRIKE_CYCLE] * 1e12,
-               "twin_drift_ps": (twin[STRIKE_CYCLE] - before[first]) * 1e12,
-               "twin_start_error_ps": variant.settled_error * 1e12,
+    first = strike_cycle - DRIFT_CYCLES
+    if strike_cycle not in twin or first not in before:
+        raise BenchError(f"no phase error at cycle {strike_cycle} of {quiet['folder']} or {first} of {head['folder']}")
+    figures = {"twin_error_ps": twin[strike_cycle] * 1e12,
+               "twin_drift_ps": (twin[strike_cycle] - before[first]) * 1e12,
                "twin_settled_error_ps": settled_error(quiet) * 1e12}
 
     # an armed run whose compensator is not enabled at the strike fails here
@@ -590,7 +595,7 @@ def strike_runs(pool, variant):
     for name, run in done.items():
         figures[f"cpu_{name}_s"] = cpu(run)
     figures["strike_cpu_s"] = cpu(head) + sum(cpu(run) for run in done.values())
-    return figures
+    return figures, quiet
 
 
 def settling_variant(pool, codes, bias_state, fit):
@@ -750,9 +755,53 @@ def agree(schematic, model, cycles, first=0):
 
 
 def strike_chain(pool, variant, leak_vc1):
+    """At ss and ff: the closed-loop probe, a head from the settled start with the first reference
+    edge at the settled error, and the restarts from it."""
     figures = variant.settle(leak_vc1)
     figures["cpu_probe_s"] = float((WORK / variant.name / "probe" / "cpu_seconds").read_text())
-    return figures | strike_runs(pool, variant)
+    figures["twin_start_error_ps"] = variant.settled_error * 1e12
+    # a late reference reads as a negative phase error
+    late = -variant.settled_error
+    head = variant.run("head", late, 0, 1, head=True)
+    found, _ = strike_runs(pool, variant, head, late)
+    return figures | found
+
+
+def lock_chain(pool, variant):
+    """At tt: the lock run, with arm raised once it has settled, runs as the head to a cycle before
+    LOCK_STRIKE_CYCLE, and the restarts branch from it. The strike-free twin carries the lock run on,
+    so the lock figures come from the head and the twin joined."""
+    head = variant.run("lock", LATE, 0, 1, head=True, strike_cycle=LOCK_STRIKE_CYCLE, keep_all=True,
+                       arm_cycle=LOCK_ARM_CYCLE)
+    figures, quiet = strike_runs(pool, variant, head, LATE, LOCK_STRIKE_CYCLE)
+    t_stop = head["t_ref0"] + (LOCK_CYCLES - 1) * PERIOD + PERIOD / 2
+    return figures, joined(head, quiet, "lock_run", t_stop)
+
+
+def joined(head, tail, name, t_stop):
+    """A head's waveforms followed by a restart's, in the head's time, up to t_stop."""
+    folder = WORK / "loop" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    head_lines = head["wave"].read_text().splitlines()
+    tail_lines = tail["wave"].read_text().splitlines()
+    if len(head_lines) < 2 or len(tail_lines) < 2 or head_lines[0].split() != tail_lines[0].split():
+        raise BenchError(f"{head['wave']} and {tail['wave']} do not hold the same signals")
+    rows = head_lines[1:]
+    last = float(rows[-1].split()[0])
+    for line in tail_lines[1:]:
+        fields = line.split()
+        time = float(fields[0]) + tail["offset"]
+        if time <= last:
+            continue
+        rows.append(" ".join([f"{time:.15e}"] + fields[1:]))
+        if time > t_stop:
+            break
+    else:
+        raise BenchError(f"{tail['wave']} ends before {t_stop:.4g} s")
+    wave = folder / "wave.txt"
+    wave.write_text("\n".join([head_lines[0]] + rows) + "\n")
+    return {"folder": folder, "wave": wave, "t_ref0": head["t_ref0"], "t_end": t_stop, "tstop": t_stop,
+            "offset": 0.0, "cpu": cpu(head) + cpu(tail)}
 
 
 def cpu_figures():
@@ -804,13 +853,15 @@ def main():
         figures["preset_shift_mv"] = loop.preset(pool) * 1e3
         figures["vctrl_preset_v"] = loop.vctrl
 
+        strikes = step = model = None
         if two_run:
             check = chains.submit(loop.run, "check", LATE_SMALL, CHECK_CYCLES + 1, 0)
-        else:
-            lock = chains.submit(loop.run, "lock", LATE, LOCK_CYCLES, 0)
-        strikes = step = model = None
-        if not LOCK_ONLY:
             strikes = chains.submit(strike_chain, pool, copy.copy(loop), leak_vc1)
+        elif LOCK_ONLY:
+            lock = chains.submit(loop.run, "lock", LATE, LOCK_CYCLES, 0)
+        else:
+            strikes = chains.submit(lock_chain, pool, loop)
+        if not LOCK_ONLY:
             step = chains.submit(loop.run, "halfstep", 0, STEP_CYCLES, 0, nice=NICE, step_cycle=2)
 
         # the settling run and the model share the ring fit
@@ -829,7 +880,12 @@ def main():
             check = check.result()
             figures["check_cpu_s"] = cpu(check)
         else:
-            lock = lock.result()
+            if LOCK_ONLY:
+                lock = lock.result()
+            else:
+                found, lock = strikes.result()
+                figures |= found
+                strikes = None
             figures |= lock_figures(lock)
             figures |= loopmeas("power", "--wave", lock["wave"], "--current", "i(vdd)", "--vdd", VDD,
                                 "--from", lock["tstop"] - 16 * PERIOD, "--to", lock["tstop"])
@@ -842,7 +898,7 @@ def main():
             figures |= check_figures(check, figures["twin_settled_error_ps"] * 1e-12)
         else:
             figures |= check_figures(lock, settled_error(lock))
-        if strikes is not None:
+        if step is not None:
             step = step.result()
             figures |= lock_figures(step, "halfstep_")
             figures["halfstep_cpu_s"] = cpu(step)
