@@ -92,8 +92,11 @@ class Slots:
                 self.condition.notify_all()
 
 
-SLOTS = Slots(JOBS)
-BLOCK_JOBS = min(2, JOBS)    # processes of the ring fit
+# BORET_JOBS caps every ngspice process of the bench, its block benches' included. Unset, as in CI,
+# the bench runs its chains beside a pool of 6 and the block benches at 2 processes each.
+CAPPED = "BORET_JOBS" in os.environ
+SLOTS = Slots(JOBS if CAPPED else 10 ** 6)
+BLOCK_JOBS = 1 if CAPPED else 2   # processes of each block bench
 
 # outside CI only: the lock run alone, and blocks taken from behav/ for the swap record
 LOCK_ONLY = os.environ.get("BORET_LOCK_ONLY", "0") == "1"
@@ -662,9 +665,9 @@ def ring_fit():
     """The ring bench's fit at this corner, shared by the settling run and the model."""
     bench = model_bench()
     try:
-        with SLOTS.take(BLOCK_JOBS):
+        with SLOTS.take(min(2, JOBS)):
             return bench.load_block("ring", "ring").model_parameters(WORK / "ring_fit", HEADER, NETLIST, VDD,
-                                                                     BLOCK_JOBS)
+                                                                     min(2, JOBS))
     except bench.BenchError as error:
         raise BenchError(f"ring fit: {error}")
 
@@ -679,11 +682,11 @@ class Model:
         bench = model_bench()
         corner = bench.header_params(HEADER)
         known = {"ring": fit} if fit else None
-        # the model bench measures its blocks side by side, one process each here
+        # the model bench measures its blocks side by side
         blocks = len(bench.BLOCKS) - len(known or {})
         try:
-            with SLOTS.take(min(blocks, JOBS)):
-                values = bench.block_parameters(self.work, HEADER, NETLIST, VDD, 1, known)
+            with SLOTS.take(min(blocks * BLOCK_JOBS, JOBS)):
+                values = bench.block_parameters(self.work, HEADER, NETLIST, VDD, BLOCK_JOBS, known)
             values.update(bench.lpf_values(NETLIST, corner["rscale"], corner["cscale"]))
         except bench.BenchError as error:
             raise BenchError(f"model parameters: {error}")
