@@ -20,32 +20,56 @@ folder with one thread:
    code that no longer trips and adding 5 codes. A trial whose operating point fails runs again with
    vctrl = vc1 moved by 20 uV (doc/failures.md, the loop).
 4. Settled bias. Bias, idle PFD, pump, filter and compensator alone, from zero over 200 ns with vctrl
-   held at the lock point (about 11 CPU s). No whole-loop run settles the pump's bias.
-5. Start. The whole loop for 3 ns from the settled bias, with the ring kicked and the PFD idle. Its
+   and vc1 held at the lock point (about 11 CPU s). No whole-loop run settles the pump's bias. The
+   current that the vc1 source delivers is the leakage out of vc1 (18 nA at ss), which in lock flows
+   through R1, so the later runs start with vc1 below vctrl by that current times R1.
+5. Start. The whole loop for 25 ns from the settled bias, with the ring kicked and the PFD idle. Its
    last point (every node voltage) starts every later run, which clamps each node by .ic and lets the
-   operating point set the devices' internal nodes.
+   operating point set the devices' internal nodes. The ring's band capacitors have their bottom
+   plates on resistors (Rb Cb about 4 ns, 5.7 ns at ss), and with the 3 ns start of the first benches
+   those plates were still settling while the preset timed the fb period, so the ring then sped up by
+   the equivalent of about 1.5 mV of vctrl at ss (doc/failures.md, the loop).
 6. Preset. The whole loop from the start state with the PFD idle at two vctrl values 1 mV apart,
    interpolated to the vctrl that gives a 4.000 ns fb period and to the fb edge that the loop runs are
    timed from. The fb period is straight over a few mV, so a pair within 4 mV of the target is
    extrapolated; one further off moves to the extrapolated point and runs again, at most three times.
-7. Loop runs, side by side. At tt the lock run starts with the reference 100 ps late and lasts 64
-   cycles; its first ten cycles give the fb edge count and the pump charge's sign (rows lock_count and
-   lock_sign). At ss and ff the lock row takes the two-run form: a settling run of 64 cycles with the
-   ring and dividers behavioural in the phase domain (the ring's phase in cycles follows the ring
-   bench's fit at the corner, benches/ring/ring.py, and fb is squared up from it with 6.5 ps edges,
-   as the transistor divider drives it at tt) and the output
-   path behavioural, at the loop's 2.5 ps step, and ten transistor cycles started in lock with the
-   reference 20 ps late for the count and sign rows. The ring fit is measured once and also feeds
-   the model. At every corner a head run goes to 1 ns before the
-   reference edge of cycle 9, and five runs restart from its last point: the strike-free twin and the
-   four strike runs (armed and held off, each polarity), each lasting to 30 cycles after the strike
-   at the reference edge of cycle 10. A continuous twin runs to cycle 13 for the restart check and the
-   quiet fires. A 20-cycle run of a half-period reference step (the reference edges from cycle 2 on
-   move 2 ns later) is compared with the model.
-8. Model. The block benches' model_parameters at the corner (benches/model/model.py's reading) feed
+7. Lock rows. At tt the lock run starts with the reference 100 ps late and runs to 1 ns before the
+   reference edge of cycle 39, keeping its waveforms; the bench raises arm in mid-cycle 25, once the
+   run has settled. Its first ten cycles give the fb edge count and the pump charge's sign (rows
+   lock_count and lock_sign), and the strike-free twin below carries it on from cycle 38, so the lock
+   figures come from the two joined to cycle 63. At ss and ff the lock row takes the two-run form: a
+   settling run of 64 cycles with the ring and dividers behavioural in the phase domain (the ring's
+   phase in cycles follows the ring bench's fit at the corner, benches/ring/ring.py, and fb is
+   squared up from it with 6.5 ps edges, as the transistor divider drives it at tt) and the output
+   path behavioural, at the loop's 2.5 ps step, and ten transistor cycles started at the preset with
+   the reference 20 ps late for the count and sign rows. The ring fit is measured once and also feeds
+   the model. The sign of each cycle's net pump charge is judged against the phase error less the
+   loop's settled error, the mean of the last ten cycles of the lock run at tt and of the strike-free
+   twin at ss and ff; cycles within 0.5 ps of it are left unjudged and printed, and fewer than six
+   judged cycles of ten fail.
+8. Strike runs, from the settled loop. At tt they branch from the lock run at cycle 38. At ss and
+   ff a closed-loop probe of 6 cycles runs first from the preset, with the reference 10 ps late and
+   the compensator held off: each fb period gives the vctrl that would have made it exactly 4 ns
+   (its mean vctrl, corrected by the phase error's change over the period's slope), the last three
+   give the loop's own lock point, and the net charge on the filter over each cycle against that
+   cycle's phase error crosses zero at the settled error. A head then runs from that state, with the
+   first reference edge at the settled error, to 1 ns before the reference edge of cycle 9, keeping
+   its waveforms from cycle 5. Five runs restart from the head's last point: the strike-free twin and
+   the four strike runs (armed and held off, each polarity), each lasting to 30 cycles after the
+   strike. The bench prints the twin's error at the strike and its drift over the five cycles before,
+   counts the reference edges with inwin low in the armed runs (row strike_in_window), and stops when
+   arm or inwin is low at an armed strike. A 20-cycle run of a half-period reference step (the
+   reference edges from cycle 2 on move 2 ns later) is compared with the model.
+9. Model. The block benches' model_parameters at the corner (benches/model/model.py's reading) feed
    build/bin/boret_model, which runs the lock run, the half-period step and the strike runs with the
    same band, and build/bin/loopmeas compares the per-cycle phase errors.
-9. Figures, from build/bin/loopmeas on each run's waveforms.
+10. Figures, from build/bin/loopmeas on each run's waveforms, and the CPU of every run, by step.
+
+The continuous twin of the first benches, which overlapped the restarts to check them against a run
+that had not restarted (row restart_match), is no longer run, to make room in CI (design review, R23),
+so restart_match has no figure (signoff/pending). The stretch rows with doubled wire loads at ff
+(strike_ratio_wires2, strike_return_wires2) run outside CI: `make loop-wires2` runs the loop bench at
+ff with wscale = 2, and in CI the bench stops at once at wscale = 2 and names that target.
 
 ### Results
 
