@@ -36,6 +36,7 @@ DRIFT_CYCLES = 5             # cycles before the strike over which the twin's dr
 SETTLED_CYCLES = 10          # last cycles of a settled run whose mean is the loop's settled error
 PROBE_CYCLES = 6             # closed-loop run that finds the settled vctrl and phase error
 PROBE_LATE = 10e-12          # its reference lateness, so the phase error sweeps a range
+PROBE_SPREAD = 0.25e-3       # spread of the probe's last lock points above which it runs again
 LATE = 100e-12               # reference lateness of the lock run
 LATE_SMALL = 20e-12          # reference lateness of the ten transistor cycles started in lock
 C2 = 0.22e-12                # lpf's C2 before cscale
@@ -409,9 +410,21 @@ class Variant:
         period (its mean vctrl corrected by the phase error's change over the gain), and the net
         charge on the filter over each cycle against that cycle's phase error crosses zero at the
         settled error. vc1 then sits below the mean vctrl by the drop across R1 that feeds vc1's
-        leakage. Later runs start there, with the first reference edge at the settled error."""
+        leakage. Later runs start there, with the first reference edge at the settled error. Where
+        the idle preset is far off (2 to 3 mV at ff) the last lock points still move, and the probe
+        runs once more from its own result."""
+        figures = {}
+        for attempt in (1, 2):
+            found = self.probe(f"probe{attempt}" if attempt > 1 else "probe", leak_vc1)
+            figures |= {(name if attempt == 1 else name.replace("probe_", f"probe{attempt}_")): value
+                        for name, value in found.items()}
+            if found["probe_lock_point_spread_mv"] * 1e-3 <= PROBE_SPREAD:
+                break
+        return figures
+
+    def probe(self, name, leak_vc1):
         # held off, so that no pull can act while the phase error sweeps
-        probe = self.run("probe", PROBE_LATE, 0, 0, stop_cycle=PROBE_CYCLES)
+        probe = self.run(name, PROBE_LATE, 0, 0, stop_cycle=PROBE_CYCLES)
         lock_figures(probe)
         rows = phase_table(probe["folder"] / "phase_error.txt")
         wave = read_wave(probe["wave"], ("v(vctrl)", "v(vc1)"))
@@ -457,7 +470,7 @@ class Variant:
         self.vc1 = lock_point - leak_vc1 * R1 * RSCALE
         return {"probe_lock_point_v": lock_point, "probe_lock_point_spread_mv": (max(points[-3:]) - min(points[-3:])) * 1e3,
                 "probe_settled_error_ps": self.settled_error * 1e12, "probe_pump_ua": current * 1e6,
-                "probe_vc1_v": self.vc1}
+                "probe_vc1_v": self.vc1, f"cpu_{name}_s": cpu(probe)}
 
     def run(self, name, late, cycles, arm, strike=0, restart=None, stop_cycle=None, head=False, nice=0,
             step_cycle=None):
@@ -753,9 +766,7 @@ def agree(schematic, model, cycles, first=0):
 
 
 def strike_chain(pool, variant, leak_vc1):
-    figures = variant.settle(leak_vc1)
-    figures["cpu_probe_s"] = float((WORK / variant.name / "probe" / "cpu_seconds").read_text())
-    return figures | strike_runs(pool, variant)
+    return variant.settle(leak_vc1) | strike_runs(pool, variant)
 
 
 def cpu_figures():
