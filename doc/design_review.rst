@@ -3,7 +3,8 @@ Design review
 
 The plan was broken on paper before any circuit was drawn, and the faults found are kept here with
 the test or run that covers each one and where it stands now. R1 to R10 come from the first review
-of the plan, and R11 to R20 from the review of the first transistor loop and of the plan it changed. C1 to C3 come from a second reading of the plan and the specification, which simulated
+of the plan, R11 to R20 from the review of the first transistor loop and of the plan it changed, and
+R21 to R31 from the review of the loop at three corners and of the plan as revised for it. C1 to C3 come from a second reading of the plan and the specification, which simulated
 nothing; we ran the shortest simulation that shows each of them.
 
 Status words: *covered* means the named run exists and passes, *open* means the run exists and the
@@ -141,7 +142,9 @@ signoff/pending.
        on a bias settled in its own 200 ns deck. Open: at the 2.5 ps step the restart matches the
        twin within 0.09 to 0.64 ps, not 0.05 ps; at a 1 ps step it matches within 0.005 ps, and the
        same continuous run at 2.4 and 2.5 ps differs by 0.55 ps, so the row needs a step that the CI
-       budget cannot carry (doc/runs.md, Time step; signoff/pending).
+       budget cannot carry (doc/runs.md, Time step; signoff/pending). The continuous twin that the
+       check needs was then dropped to make room in CI (R23), so restart_match has no figure now.
+       The strike runs still restart from a head's node voltages, at tt from the lock run itself.
    * - R13
      - At ss the up source and its switch have 0.215 V at vctrl = 0.45 V, and the pump is about
        16 % low there.
@@ -216,3 +219,91 @@ signoff/pending.
        behavioural, and ten transistor cycles started 20 ps off lock for the count and sign rows.
        The phase-domain settling run costs about 550 to 650 CPU s against about 2000 for the
        fitted ring that drew every ring edge.
+   * - R21
+     - The strike chain started from a preset found with the PFD idle. At ss the twin drifted from
+       +0.8 ps to -14.1 ps by cycle 9, inwin fell, and the armed strikes ran disarmed (ratio
+       0.9997, return 22 cycles).
+     - high
+     - The preset error came from the ring's band capacitors, whose bottom plates were still
+       settling after a 3 ns start run, so the ring sped up by about 1.5 mV of vctrl over the next
+       tens of ns at ss. The start run lasts 40 ns, and a closed-loop probe of 6 cycles finds the
+       loop's own lock point and settled error, from which the head and its restarts start. The
+       bench prints the twin's error at the strike and its drift over the five cycles before, and
+       stops when arm or inwin is low at an armed strike.
+     - @@R21@@
+   * - R22
+     - lock_sign judged the pump's charge against zero phase error, so the lock run at tt, which
+       crosses zero at cycle 5 (-1.23 ps) on its way to a settled -1.63 ps, counted a wrong sign.
+     - medium
+     - The sign is judged against the error less the loop's settled error at the same corner in
+       the same bench run (the lock run's last ten cycles at tt, the strike-free twin's last ten at
+       ss and ff). Cycles within 0.5 ps of it are left unjudged and printed, and fewer than six
+       judged cycles of ten fail.
+     - loopmeas sign's known-answer tests with a settled error of both signs (make meas-test), and
+       lock_sign at every corner. @@R22@@
+   * - R23
+     - The rows still to come did not fit CI as the benches were built (85 to 91 minutes, 594 CPU
+       minutes, three quarters in the loop benches).
+     - high
+     - The loop bench drops the continuous twin and with it the restart check, all its ngspice
+       runs share one count of processes, the model's blocks run one process each, and the
+       stretch rows with doubled wire loads at ff run outside CI (make loop-wires2).
+     - The budget table of the CI run in doc/runs.md. @@R23@@
+   * - R24
+     - The duty detector's offset was about 15 mV at one sigma from its pair alone (21.5 mV with
+       its mirror, as measured), 2 to 3 % of duty against the 2 % row.
+     - high
+     - 448-fin pair and mirror in weak inversion, rvt mirror at 80 nm, a 20 kohm tap.
+     - make dcdet-offset at tt, ss and ff, outside CI: 2.58, 2.58 and 2.56 mV at one sigma over
+       seeds 1 to 20 (22.0 mV for the first detector). The 20-seed duty bench with the whole
+       output path mismatched is not built (duty on signoff/pending). Covered for the detector.
+   * - R25
+     - An armed strike at tt held inwin low at two reference edges, so the logic would drop arm and
+       leave the next strike in the hold-off uncompensated.
+     - medium
+     - W widened to 13.3, 16.3 and 11.3 ps at tt, ss and ff by a delay loaded mostly by gate
+       capacitance (doc/design.md, Compensator).
+     - Project row armed_in_window (reference edges with inwin low in the armed strike runs) and
+       the model's two strikes 20 cycles apart with the logic driving arm (row second_strike).
+       @@R25@@
+   * - R26
+     - The loop's crossover is 12 to 15 MHz against the specification's 8 MHz, and the linear
+       margin left out the PFD's sampling delay.
+     - medium
+     - The model's linear loop includes a delay of half a reference period and prints the least and
+       largest crossover over the lock points. The pump current calibrated from the measured gain
+       is not built.
+     - model.pm_min_deg with the delay, model.unity_min_mhz and unity_max_mhz. @@R26@@ The
+       crossover rows wait for the calibrated pump current. Open.
+   * - R27
+     - A manual offset trim reached the armed compensator at once, and arm came back after the
+       hold-off with a manual code about 1 mV from a threshold.
+     - medium
+     - tp and tn load only while arm is low, and arm stays low while manual trims are selected.
+     - Logic bench cases writing CTRL[5], OFFP and OFFN while armed (153 checks, 0 failures; 20
+       failures on the logic before the change). Covered.
+   * - R28
+     - A gain count at two vref settings cannot see Icp R1 or the vref step.
+     - high
+     - A pump reference of a voltage across a resistor of the filter's kind.
+     - Waits for the pump-current calibration. Not built.
+   * - R29
+     - 64-cycle counts read the gain to 14 %, and longer counts do not fit the cold start.
+     - high
+     - Counts sized for about 5 %, paid for by shorter counts on the band search's upper bits.
+     - Waits for the pump-current calibration. Not built.
+   * - R30
+     - A crossover pinned at 8 MHz puts the zero at w_c/4.4 at ss, where lock takes about 42
+       cycles.
+     - medium
+     - R1, C1 and C2 placed against both ends of the calibrated band.
+     - Waits for the pump-current calibration. Not built.
+   * - R31
+     - The window's ceiling left out the settled error and the charge left on C2 from the last
+       cycle.
+     - medium
+     - The ceiling (W + the settled error) x Icp / C2 x the carry-over, under the lowest trimmed
+       threshold, bounds the widening: 3.31, 4.20 and 3.53 mV against 5.30, 4.55 and 4.53 mV at
+       tt, ss and ff (carry-over 1.24, 1.37 and 1.11, an upper bound).
+     - armed_step_quiet with armed steps to 0.5 ps inside W on either side of the model's settled
+       error, M = 8 and 16, at every corner. @@R31@@
