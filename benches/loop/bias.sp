@@ -20,8 +20,6 @@ Vc1 vc1 0 {vctrl}
 run
 let tend = time[length(time)-1]
 echo "tend = $&tend"
-let vc1_current = i(vc1)[length(time)-1]
-echo "vc1_source_current = $&vc1_current"
 set filetype=ascii
 set numdgt=12
 write state.raw

@@ -41,7 +41,6 @@ LATE = 100e-12               # reference lateness of the lock run
 LATE_SMALL = 20e-12          # reference lateness of the ten transistor cycles started in lock
 C2 = 0.22e-12                # lpf's C2 before cscale
 C1 = 4.5e-12                 # lpf's C1 before cscale
-R1 = 13.4e3                  # lpf's R1 before rscale
 STRIKE_VOLTS = 0.05
 STRIKE_RISE, STRIKE_FALL = 10e-12, 100e-12
 DCC_CODE = 8
@@ -64,7 +63,6 @@ NETLIST = need("SIGNOFF_NETLIST")
 CORNER = need("SIGNOFF_CORNER")
 VDD = float(need("SIGNOFF_VDD"))
 CSCALE = float(os.environ.get("SIGNOFF_CSCALE", "1"))
-RSCALE = float(os.environ.get("SIGNOFF_RSCALE", "1"))
 WSCALE = float(os.environ.get("SIGNOFF_WSCALE", "1"))
 TMAX = os.environ.get("BORET_TMAX", "2.5p")
 SETTLING_TMAX = os.environ.get("BORET_SETTLING_TMAX", TMAX)
@@ -285,16 +283,13 @@ def settle_bias(codes, vctrl):
     tran = (BIAS_SETTLE, BIAS_SETTLE - 0.2e-9)
     # nothing here switches, so the step can be long
     setup(folder, NETLIST, code_sources(codes) + [f".param vctrl={vctrl:.6f}"], tran, uic=True, tmax="50p")
-    found = values(simulate(folder, "bias.sp", BIAS_SETTLE))
-    if "vc1_source_current" not in found:
-        raise BenchError(f"no vc1 source current in {folder}/run.log")
+    simulate(folder, "bias.sp", BIAS_SETTLE)
     state = {}
     for node, value in read_state(folder / "state.raw").items():
         if node.startswith(("xbias.", "xpfd.", "xcp.", "xcomp.", "xlpf.")) or \
                 node in ("iref_cp", "iref_comp", "vref", "up", "upb", "dn", "dnb"):
             state[f"xdut.{node}"] = value
-    # the source feeds what leaks out of vc1; in lock that current flows through R1 from vctrl
-    return state, -found["vc1_source_current"]
+    return state
 
 
 def sources(t_ref_src, t_enable, arm, peak=0.0, t_strike=1.0, offset=0.0, step=None):
@@ -355,10 +350,9 @@ class Variant:
         simulate(folder, "state.sp", START_RUN)
         self.state = read_state(folder / "state.raw")
 
-    def initial(self, vctrl, vc1=None):
+    def initial(self, vctrl):
         state = dict(self.state)
-        state["vctrl"] = vctrl
-        state["vc1"] = vctrl if vc1 is None else vc1
+        state["vctrl"] = state["vc1"] = vctrl
         return state
 
     def preset(self, pool):
@@ -404,25 +398,26 @@ class Variant:
         self.fb_slope = (high[1] - low[1]) / (high[0] - low[0])
         return shift
 
-    def settle(self, leak_vc1):
+    def settle(self):
         """The loop's own lock point, from a closed-loop run started at the idle preset with the
         reference late. Each fb period gives the vctrl that would have made it exactly one reference
         period (its mean vctrl corrected by the phase error's change over the gain), and the net
         charge on the filter over each cycle against that cycle's phase error crosses zero at the
-        settled error. vc1 then sits below the mean vctrl by the drop across R1 that feeds vc1's
-        leakage. Later runs start there, with the first reference edge at the settled error. Where
+        settled error. Later runs start there with vc1 = vctrl, because the current that leaks from
+        vc1 in the running loop is under 0.1 nA at every corner, and with the first reference edge
+        at the settled error. Where
         the idle preset is far off (2 to 3 mV at ff) the last lock points still move, and the probe
         runs once more from its own result."""
         figures = {}
         for attempt in (1, 2):
-            found = self.probe(f"probe{attempt}" if attempt > 1 else "probe", leak_vc1)
+            found = self.probe(f"probe{attempt}" if attempt > 1 else "probe")
             figures |= {(name if attempt == 1 else name.replace("probe_", f"probe{attempt}_")): value
                         for name, value in found.items()}
             if found["probe_lock_point_spread_mv"] * 1e-3 <= PROBE_SPREAD:
                 break
         return figures
 
-    def probe(self, name, leak_vc1):
+    def probe(self, name):
         # held off, so that no pull can act while the phase error sweeps
         probe = self.run(name, PROBE_LATE, 0, 0, stop_cycle=PROBE_CYCLES)
         lock_figures(probe)
@@ -467,10 +462,9 @@ class Variant:
         lock_point = sum(points[-3:]) / 3
         self.t_fb += self.fb_slope * (lock_point - self.vctrl)
         self.vctrl = lock_point
-        self.vc1 = lock_point - leak_vc1 * R1 * RSCALE
         return {"probe_lock_point_v": lock_point, "probe_lock_point_spread_mv": (max(points[-3:]) - min(points[-3:])) * 1e3,
                 "probe_settled_error_ps": self.settled_error * 1e12, "probe_pump_ua": current * 1e6,
-                "probe_vc1_v": self.vc1, f"cpu_{name}_s": cpu(probe)}
+                f"cpu_{name}_s": cpu(probe)}
 
     def run(self, name, late, cycles, arm, strike=0, restart=None, stop_cycle=None, head=False, nice=0,
             step_cycle=None):
@@ -483,7 +477,7 @@ class Variant:
         t_end = t_ref0 + last * PERIOD + PERIOD / 2
         if step_cycle is not None:
             t_end += PERIOD / 2
-        offset, state, tstart = 0.0, self.initial(self.vctrl, getattr(self, "vc1", None)), 0.0
+        offset, state, tstart = 0.0, self.initial(self.vctrl), 0.0
         if head:
             t_end = t_ref0 + (STRIKE_CYCLE - 1) * PERIOD - RESTART_LEAD
             tstart = t_ref0 + (STRIKE_CYCLE - DRIFT_CYCLES) * PERIOD - PERIOD / 2
@@ -765,8 +759,8 @@ def agree(schematic, model, cycles, first=0):
                     "--first", first)["model_err_pct"]
 
 
-def strike_chain(pool, variant, leak_vc1):
-    return variant.settle(leak_vc1) | strike_runs(pool, variant)
+def strike_chain(pool, variant):
+    return variant.settle() | strike_runs(pool, variant)
 
 
 def cpu_figures():
@@ -810,8 +804,7 @@ def main():
         code_p, code_n = find_trims(vctrl, band)
         figures["trim_p_code"], figures["trim_n_code"] = code_p, code_n
         codes = {"band": band, "tp": code_p, "tn": code_n}
-        bias_state, leak_vc1 = settle_bias(codes, vctrl)
-        figures["vc1_leak_na"] = leak_vc1 * 1e9
+        bias_state = settle_bias(codes, vctrl)
 
         loop = Variant("loop", NETLIST, codes, vctrl, kick="ring" not in BEHAVIOURAL, klu=not BEHAVIOURAL)
         loop.start(bias_state)
@@ -824,7 +817,7 @@ def main():
             lock = chains.submit(loop.run, "lock", LATE, LOCK_CYCLES, 0)
         strikes = step = model = None
         if not LOCK_ONLY:
-            strikes = chains.submit(strike_chain, pool, copy.copy(loop), leak_vc1)
+            strikes = chains.submit(strike_chain, pool, copy.copy(loop))
             step = chains.submit(loop.run, "halfstep", 0, STEP_CYCLES, 0, nice=NICE, step_cycle=2)
 
         # the settling run and the model share the ring fit
