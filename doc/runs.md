@@ -20,9 +20,7 @@ folder with one thread:
    code that no longer trips and adding 5 codes. A trial whose operating point fails runs again with
    vctrl = vc1 moved by 20 uV (doc/failures.md, the loop).
 4. Settled bias. Bias, idle PFD, pump, filter and compensator alone, from zero over 200 ns with vctrl
-   and vc1 held at the lock point (about 11 CPU s). No whole-loop run settles the pump's bias. The
-   current that the vc1 source delivers is the leakage out of vc1 (18 nA at ss), which in lock flows
-   through R1, so the later runs start with vc1 below vctrl by that current times R1.
+   and vc1 held at the lock point (about 11 CPU s). No whole-loop run settles the pump's bias.
 5. Start. The whole loop for 25 ns from the settled bias, with the ring kicked and the PFD idle. Its
    last point (every node voltage) starts every later run, which clamps each node by .ic and lets the
    operating point set the devices' internal nodes. The ring's band capacitors have their bottom
@@ -41,8 +39,9 @@ folder with one thread:
    settling run of 64 cycles with the ring and dividers behavioural in the phase domain (the ring's
    phase in cycles follows the ring bench's fit at the corner, benches/ring/ring.py, and fb is
    squared up from it with 6.5 ps edges, as the transistor divider drives it at tt) and the output
-   path behavioural, at the loop's 2.5 ps step, and ten transistor cycles started at the preset with
-   the reference 20 ps late for the count and sign rows. The ring fit is measured once and also feeds
+   path behavioural, at the loop's 2.5 ps step, and ten transistor cycles for the count and sign
+   rows, started from the probe's settled state (step 8) with the reference 20 ps off the settled
+   error. The ring fit is measured once and also feeds
    the model. The sign of each cycle's net pump charge is judged against the phase error less the
    loop's settled error, the mean of the last ten cycles of the lock run at tt and of the strike-free
    twin at ss and ff; cycles within 0.5 ps of it are left unjudged and printed, and fewer than six
@@ -52,7 +51,9 @@ folder with one thread:
    the compensator held off: each fb period gives the vctrl that would have made it exactly 4 ns
    (its mean vctrl, corrected by the phase error's change over the period's slope), the last three
    give the loop's own lock point, and the net charge on the filter over each cycle against that
-   cycle's phase error crosses zero at the settled error. A head then runs from that state, with the
+   cycle's phase error crosses zero at the settled error. Where the last three lock points still
+   spread by more than 0.25 mV (the idle preset was 2.5 mV off at ff), the probe runs once more from
+   its own result. A head then runs from that state, with the
    first reference edge at the settled error, to 1 ns before the reference edge of cycle 9, keeping
    its waveforms from cycle 5. Five runs restart from the head's last point: the strike-free twin and
    the four strike runs (armed and held off, each polarity), each lasting to 30 cycles after the
