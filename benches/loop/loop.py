@@ -902,9 +902,11 @@ def main():
                                 "--from", lock["tstop"] - 16 * PERIOD, "--to", lock["tstop"])
         figures["lock_cpu_s"] = cpu(lock)
 
-        # sign against the settled error: the lock run's own at tt, the strike-free twin's at ss and ff
+        # Sign against the settled error: the lock run's own at tt, and at ss and ff the probe's zero of
+        # net charge against phase error, because the twin there still drifts with the zero's time
+        # constant (1.2 ps over its 30 cycles at ff) and its mean is no balance point.
         if two_run:
-            figures |= check_figures(check, figures["twin_settled_error_ps"] * 1e-12)
+            figures |= check_figures(check, figures["twin_start_error_ps"] * 1e-12)
         else:
             figures |= check_figures(lock, settled_error(lock))
         if step is not None:
