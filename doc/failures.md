@@ -113,6 +113,7 @@ project).
 | At ss the strike chain's twin drifted from +0.8 ps to -14.1 ps by cycle 9 and left the lock window, so the armed strikes ran disarmed (ratio 0.9997, CI run of c0a9830) | every run started from a 3 ns start run, while the band capacitors' bottom plates were still settling through their resistors, so the ring sped up by about 1.5 mV of vctrl over the next tens of ns; the leakage out of vc1 (18 nA at ss, 0.29 mV across R1) was too small to explain it | a 25 ns start run; at ss and ff a closed-loop probe finds the lock point and the settled error, and the head starts there (twin drift -0.11 ps over the five cycles before the strike at ss, outside CI) |
 | At ff the twin drifted to +5.8 ps at the strike and two armed-run edges left the window (outside CI) | the chain started vc1 1.5 mV below vctrl, on the current that the settled-bias deck's vc1 source delivered (140 nA at ff), but in the running loop all of R1's current charges C1 (under 0.1 nA leaves vc1), so that current is no leakage of the loop | the strikes start with vc1 = vctrl at the probe's lock point |
 | At ff the ten count-and-sign cycles counted one wrong sign (outside CI) | they started from the idle preset, 2.5 to 2.8 mV off the closed loop's lock point, so the loop was still correcting that error | they start from the probe's settled state, 20 ps off the settled error |
+| From the settled state, the ten count-and-sign cycles at ff still counted one wrong sign against the twin's last ten cycles (+1.26 ps, outside CI) | the twin was still drifting (+0.11 ps at the strike, +1.26 ps at its end), so its mean was no balance point, and the cycle at +1.83 ps carried the charge of an error above the loop's true balance | the sign at ss and ff is judged against the probe's zero of net charge against phase error (+0.05 ps at ff, -3.56 ps at ss): no wrong sign at either, on the same waveforms |
 | The lock run at tt counted a wrong sign at cycle 5 (-1.23 ps) on its way to a settled -1.63 ps | the sign was judged against zero phase error, where the loop's net charge is not zero | the sign is judged against the loop's settled error from the same bench run, with a 0.5 ps band left unjudged |
 | An armed positive strike at tt held inwin low at one reference edge even from the settled loop (-10.37 ps against W = 9.75 ps, outside CI) | the first lock window was narrower than the settled error plus the armed excursion | the wider window (doc/design.md, Compensator) |
 | With W widened to 16.3 ps at ss, armed reference steps of 35 ps fired the compensator in the model (3 fires, armed_step_quiet) | the error re-entered the window a cycle or two after the step, while C2 still held the out-of-window pulses' charge and the logic had not yet dropped arm, so the pulls were enabled above the threshold | W taken back to 14.3 ps at ss (17.6 kohm); in the model such steps fire above about 15.2 ps |
