@@ -81,16 +81,22 @@ behav-loop: $(BIN)/loopmeas
 swap: $(BIN)/loopmeas
 	bash behav/swap.sh
 
-# the second review's cases (window, trim replay, strike at the window's ends) at CORNER (outside CI)
-CORNER ?= tt
-cases:
-	@mkdir -p build/cases/common
+# corner headers (tt, ss, ff at their supply, temperature and passives) and the ngspice start-up
+# file for the outside-CI decks, written into the folder given
+define corner_headers
+	@mkdir -p $(1)
 	for corner in tt:TT:25:0.7:1.0 ss:SS:125:0.665:1.2 ff:FF:-40:0.735:0.8; do \
 		IFS=: read name model temp vdd scale <<< "$$corner"; \
 		printf '.include %s\n.temp %s\n.param vdd=%s\n.param rscale=%s\n.param cscale=%s\n.param wscale=1.0\n' \
-			"$(PDK_ROOT)/asap7/models/ngspice/7nm_$$model.pm" $$temp $$vdd $$scale $$scale > build/cases/common/header_$$name.spice; \
+			"$(PDK_ROOT)/asap7/models/ngspice/7nm_$$model.pm" $$temp $$vdd $$scale $$scale > $(1)/header_$$name.spice; \
 	done
-	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" > build/cases/common/.spiceinit
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" > $(1)/.spiceinit
+endef
+
+# the second review's cases (window, trim replay, strike at the window's ends) at CORNER (outside CI)
+CORNER ?= tt
+cases:
+	$(call corner_headers,build/cases/common)
 	SPICE_USERINIT_DIR=$(CURDIR)/build/cases/common tests/cases/review/run.sh $(CORNER)
 
 test: tools meas-test model-test bench-test
@@ -105,13 +111,7 @@ clean:
 DCDET_NETLIST ?= analog/dcdet.sp
 DCDET_RUN ?= build/dcdet/$(CORNER)
 dcdet-offset:
-	@mkdir -p build/dcdet/common
-	for corner in tt:TT:25:0.7:1.0 ss:SS:125:0.665:1.2 ff:FF:-40:0.735:0.8; do \
-		IFS=: read name model temp vdd scale <<< "$$corner"; \
-		printf '.include %s\n.temp %s\n.param vdd=%s\n.param rscale=%s\n.param cscale=%s\n.param wscale=1.0\n' \
-			"$(PDK_ROOT)/asap7/models/ngspice/7nm_$$model.pm" $$temp $$vdd $$scale $$scale > build/dcdet/common/header_$$name.spice; \
-	done
-	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" > build/dcdet/common/.spiceinit
+	$(call corner_headers,build/dcdet/common)
 	python3 tests/cases/dcdet/offset.py --self-test build/dcdet/self_test
 	SPICE_USERINIT_DIR=$(CURDIR)/build/dcdet/common python3 tests/cases/dcdet/offset.py \
 		$(DCDET_RUN) build/dcdet/common/header_$(CORNER).spice --netlist $(DCDET_NETLIST)
