@@ -28,10 +28,8 @@ each corner. Figures come from the schematic (transistor blocks with the specifi
 C and the estimated wire loads) through the benches named in doc/runs.md, except the model.* rows,
 which come from the loop model in model/ run on block parameters measured at the same corner. At ss
 and ff the lock row comes from the two-run form's settling run, with the ring and dividers
-behavioural in the phase domain, the ring fitted at the corner (doc/runs.md, Loop bench). In that
-CI run the armed strikes at ss ran with the compensator disarmed, because the twin had drifted out of
-the lock window (doc/runs.md, Results), which is on signoff/pending. A row that is not met
-or not built stands in signoff/pending with its reason.
+behavioural in the phase domain, the ring fitted at the corner (doc/runs.md, Loop bench). A row
+that is not met or not built stands in signoff/pending with its reason.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
@@ -93,8 +91,10 @@ doc/plots/lock_tt.png; `make loop M=8` runs the loop bench at N = 16. `make test
 the measurement and model tests, then `signoff run signoff/boret.toml` over every row and corner,
 then prints signoff/pending. Outside CI, `make ring-sweep` measures all 128 bands at tt,
 `make behav-loop` runs the loop on the behavioural blocks, `make cases CORNER=ss` runs the second
-review's cases at a corner, `make step-compare` runs the time-step comparison, and `make swap` runs
-the lock run at tt with the transistor blocks brought into the behavioural loop one at a time.
+review's cases at a corner, `make step-compare` runs the time-step comparison, `make swap` runs
+the lock run at tt with the transistor blocks brought into the behavioural loop one at a time,
+`make loop-wires2` runs the loop bench at ff with doubled wire loads (the stretch rows), and
+`make dcdet-offset CORNER=tt` measures the duty detector's input offset over 20 mismatch seeds.
 `doc/results.py` writes the results table above from a signoff run.
 
 The project needs the `signoff` command, which judges every row of the specification against the
