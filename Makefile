@@ -46,7 +46,7 @@ loop-wires2: $(BIN)/loopmeas
 	BORET_WIRES2=1 signoff sim signoff/boret.toml loop --corner ff --at wscale=2 --out build/loop_wires2
 
 plot:
-	gnuplot -e "wave='$(SIM)/loop/lock/wave.txt'; table='$(SIM)/loop/lock/phase_error.txt'; out='doc/plots/lock_tt.png'; label='lock run at tt, schematic (make loop)'" plots/lock.gp
+	gnuplot -e "wave='$(SIM)/loop/lock_run/wave.txt'; table='$(SIM)/loop/lock_run/phase_error.txt'; out='doc/plots/lock_tt.png'; label='lock run at tt, schematic (make loop)'" plots/lock.gp
 
 # the time-step comparison behind the loop's 2.5 ps step, lock run only, side by side (outside CI)
 step-compare: $(BIN)/loopmeas
