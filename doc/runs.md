@@ -74,43 +74,43 @@ ff with wscale = 2, and in CI the bench stops at once at wscale = 2 and names th
 
 ### Results
 
-From the clean-clone CI run of commit c0a9830 (`signoff run signoff/boret.toml`, loop bench at
+From the clean-clone CI run of commit 0b2b1ca (`signoff run signoff/boret.toml`, loop bench at
 every corner, 2.5 ps step). Every figure is from the schematic (transistor runs) except the
 settling run at ss and ff (ring and dividers behavioural in the phase domain, the ring fitted at the
 corner) and the model columns.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, lock point of the chain / whole loop (V) | 116, 0.3081 / 0.3064 | 125, 0.3597 / 0.3557 | 93, 0.3174 / 0.3167 |
+| band, lock point of the chain / idle preset / closed-loop probe (V) | 116, 0.3081 / 0.3060 / lock run | 125, 0.3597 / 0.3536 / 0.3540 | 93, 0.3174 / 0.3161 / 0.3164 |
 | trim codes p / n | 33 / 33 | 36 / 36 | 32 / 32 |
-| lock_cycles (from -100 ps, within 5 ps) | 19 (transistor lock run) | 27 (settling run) | 24 (settling run) |
-| final phase error after 64 cycles (ps) | -1.63 | -0.76 | +0.90 |
-| count / sign errors in ten transistor cycles | 0 / 1 (lock run) | 0 / 0 (started 20 ps off) | 0 / 0, 1 unjudged under 0.5 ps |
-| power in lock (mW) | 3.20 | | |
-| strike_ratio (worst polarity) | 0.107 | 0.9997, the compensator never armed | 0.081 |
-| clk_out peak, positive strike, armed / held off (ps) | 8.38 / 78.42 | 67.62 / 67.64 | 5.00 / 61.69 |
-| strike_return_cycles (armed, worst) | 4 | 22 | 3 |
-| return held off, positive / negative (cycles) | 20 / 14 | 10 / 22 | 18 / 25 |
+| lock_cycles (from -100 ps, within 5 ps) | 21 (transistor lock run) | 28 (settling run) | 24 (settling run) |
+| final phase error after 64 cycles (ps) | -1.35 | -0.64 | +0.96 |
+| settled error for the sign (ps) | -1.61 (lock run, cycles 54 to 63) | -3.56 (probe) | +0.05 (probe) |
+| count / sign errors in ten transistor cycles, unjudged | 0 / 0, 0 (lock run) | 0 / 0, 1 (started 20 ps off) | 0 / 0, 1 (started 20 ps off) |
+| twin at the strike, drift over the five cycles before (ps) | -0.21, -0.89 | -4.53, +0.16 | +0.11, +0.74 |
+| reference edges with inwin low in the armed runs | 0 | 0 | 0 |
+| power in lock (mW) | 3.21 | | |
+| strike_ratio (worst polarity) | 0.092 | 0.113 | 0.079 |
+| clk_out peak, positive / negative strike, armed and held off (ps) | 7.24 / 78.92, 6.64 / 78.29 | 7.61 / 67.43, 7.53 / 76.04 | 4.79 / 60.82, 3.76 / 60.03 |
+| strike_return_cycles (armed, worst) | 4 | 5 | 3 |
+| return held off, positive / negative (cycles) | 20 / 15 | 10 / 23 | 20 / 26 |
 | quiet_fires | 0 | 0 | 0 |
-| restart_match_ps | 0.236 | 0.098 | 1.190 |
-| model_step_err_pct (lock run's step / half step) | 12.7 (12.7 / 2.9) | 17.6 (7.6 against the settling run / 17.6) | 11.7 (4.7 against the settling run / 11.7) |
-| model_strike_err_pct (armed pos / neg, held pos / neg) | 81.2 (18.4 / 81.2, 2.8 / 5.2) | 90.9 (89.9 / 90.9, 7.7 / 7.4) | 119.2 (48.4 / 119.2, 5.9 / 6.3) |
-| lock run CPU / strike runs CPU (s) | 1986 / 5456 | 638 (settling) / 5190 | 672 (settling) / 6474 |
+| model_step_err_pct (lock run's step / half step) | 6.8 (6.8 / 2.7) | 17.2 (5.9 against the settling run / 17.2) | 11.5 (4.9 against the settling run / 11.5) |
+| model_strike_err_pct (armed pos / neg, held pos / neg) | 20.3 (17.5 / 20.3, 3.1 / 4.8) | 15.6 (8.0 / 15.6, 7.4 / 7.8) | 59.2 (59.2 / 51.4, 4.7 / 4.7) |
 
-At ss the preset pair landed 3.97 mV from the whole loop's lock point, inside the 4 mV that the
-bench then extrapolated over, and the extrapolated vctrl left the loop about 1 mV off lock. The
-twin drifted from +0.8 ps to -14.1 ps by cycle 9, outside the 13 ps lock window at ss, so inwin
-was low from 33 ns to 55 ns, and the compensator was not armed when the strikes came at cycle 10:
-the armed strikes ran as held-off ones (strike_ratio 0.9997, return 22 cycles), and the model
-comparison of the armed strikes at ss means nothing in that run. At tt and ff the twin stayed within
-4 ps. A run outside CI with the preset limited to 1 mV of extrapolation (two pairs, the twin's vctrl
-0.36 mV lower) still took the twin at ss to -12.1 ps by cycle 9, with inwin falling for about 0.3 ns
-at each reference edge, so the drift is mostly the loop's own transient from a preset made with
-the PFD idle; the fix is not made (signoff/pending). At tt the lock run's one wrong-sign cycle comes
-where the phase error crosses zero inside the static error of -1.6 ps.
+At tt the strike runs branch from the lock run, 1 ns before the reference edge of cycle 39, and the
+lock run has not quite settled there: it sits at -0.21 ps at the strike and settles at -1.6 ps, a
+drift of about 0.2 ps a cycle, which the strike figures do not see because each is the difference of
+a strike run and the twin. At ss and ff the head starts from the probe's lock point and settled
+error. At ff the twin still drifts by +0.74 ps over the five cycles before the strike and reaches
++1.26 ps on its last ten cycles, so the probe's lock point is a little off there. The armed runs'
+worst phase error is -10.3 ps at ss and about -10.4 ps at tt (outside CI, on the first window),
+inside W at every corner. model_strike is still missed at tt (20.3 %, the armed negative strike) and
+at ff (59.2 %, both armed strikes, whose peaks are 4.8 and 3.8 ps), and met at ss (signoff/pending).
 
 doc/plots/lock_tt.png is generated by plots/lock.gp from the lock run at tt of the CI run of commit
-c0a9830 (the recipe of `make plot`, with SIM set to that run's loop folder at tt).
+0b2b1ca (the head to cycle 38 joined with the strike-free twin, the recipe of `make plot` with SIM
+set to that run's loop folder at tt).
 
 ### Compensator strike bench (cm)
 
@@ -410,36 +410,36 @@ start whose first pump pulses carried only up current.
 
 ## CI
 
-The clean-clone CI run of commit c0a9830 (`bash .ci/run` with CI=true and an empty HOME, on 8
-cores, with a short loop run of the twin at ss beside it for its last 10 minutes) ended SIGNOFF FAIL:
-its spec stage took 5023 s (84 minutes) and failed on lock_sign at tt (one cycle), and on strike_ratio
-and strike_return at ss, where the twin had drifted out of the lock window before the strikes
-(Results, above); every other failing row was on signoff/pending. The fault stage took 347 s (608 s in the run of
-ef51425, before the model bench ran its blocks side by side) and both faults were caught: logic_bench
-failed 2 checks with the neighbour comparison dropped, and with C2 a decade high pm_min_deg fell to
-23.2 to 30.2 deg. The whole run took 5471 s (91 minutes) from start to end, package installation
-included, over the 90-minute ceiling by about a minute. The next commit takes lock_sign
-at tt and strike_ratio and strike_return at ss into signoff/pending and changes no bench or circuit;
-it was not run through CI again.
+The clean-clone CI run of commit 0b2b1ca (`bash .ci/run` with CI=true and an empty HOME, on 8
+cores, with nothing else running on the machine) took 2588 s (43 minutes) from start to end,
+package installation included: 2373 s in its spec stage and 168 s in its faults. Both faults were
+caught. It ended SIGNOFF FAIL only because three rows of signoff/pending (strike_ratio,
+strike_return and lock_sign) were met at every corner and so had to leave the list; every other
+failing row was on it. The next commit takes them out of signoff/pending, changes nothing that a
+bench runs, and its own clean-clone run is recorded below when it has finished. The run before this
+work (commit c0a9830) took 91 minutes, 84 in its spec stage.
 
-The loop bench's CPU fell from 170, 176 and 207 minutes (tt, ss, ff, CI run of ef51425) to 160, 138 and
-170: the settling run in the phase domain (about 640 CPU s against 2000), one ring fit, and one
-preset pair at ss. The model bench's four blocks run side by side. The spec stage is still about
-84 minutes, over the 30-minute aim (signoff/pending, ci_time), because the three loop benches and
-the block benches share 8 cores. Budget by bench and corner in that run (wall time from the
-bench's start to its last output, start counted from the beginning of the CI run; CPU as recorded by
-the bench's own runs, where it records it):
+The loop bench's CPU fell from 160, 138 and 170 minutes (tt, ss, ff) to 74, 75 and 89. At tt the
+strike chain now branches from the lock run, so the separate head, the probe and the lock run's last
+24 cycles go, and no continuous twin runs at any corner. The block benches also cost about half
+their CPU of the last run, because they now share the machine with fewer loop processes. Budget by
+bench and corner (start and wall time from the files each bench wrote, counted from the start of
+the spec stage; CPU as the bench printed it, where it prints it):
 
 | bench | corner | start (min) | wall (min) | CPU (min) | what ran |
 |---|---|---|---|---|---|
-| loop | tt | 1.7 | 79.7 | 159.8 | band, lock point, trims, bias, start, preset, the 64-cycle lock run (33.1), head, twin and five restarts (90.9), half step (10.9) and the model |
-| loop | ss | 1.7 | 78.3 | 138.4 | as at tt, with the phase-domain settling run (10.6) and ten transistor cycles (5.7) for the lock rows; strike runs 86.5 |
-| loop | ff | 1.7 | 83.7 | 170.2 | as at ss; settling run 11.2, check 7.7, strike runs 107.9, half step 13.4 |
-| loop | ff, wscale 2 | 1.7 | 0 | 0 | stops at once, because the strike runs with doubled wire loads are not built |
-| ring | each corner and temperature | 1.7 to 7.8 | 6.1 to 8.6 | about 5 each | one run a band list |
-| cp | tt, ss, ff | 7.9 to 8.8 | 6.7 to 7.0 | not recorded | pump tables, vref settling and the static offset |
-| div | tt, ss, ff | 10.3 to 14.9 | 15.0 to 18.6 | 10.2 to 10.7 | nine ratios, PFD and lock window |
-| model | tt, ss, ff | 15.4 to 25.3 | 12.9 to 15.4 | 7.9 to 9.3 | the four blocks' model_parameters side by side and the model's figures |
-| logic | none | 28.3 | 1.7 | not recorded | Icarus, Verilator and the cases |
-| comp | tt, ss, ff | 28.5 to 33.0 | 19.8 to 22.2 | 9.2 to 9.5 | settle, trim, characterisation and the pull dynamics |
-| cm | tt, ss, ff | 33.4 to 40.7 | 4.1 to 4.9 | not recorded | the trim deck and three strike decks |
+| loop | tt | 0.0 | 39.5 | 73.8 | band, lock point, trims, bias, 25 ns start, preset, the lock run to cycle 38 as the head (18.7 with its twin), five restarts (53.4 with the head), half step (5.3) and the model's blocks (4.9) |
+| loop | ss | 0.0 | 36.1 | 75.1 | as at tt, with the probe, a head and five restarts (43.9), the ten count-and-sign cycles (2.6) and the phase-domain settling runs (5.5) for the lock rows |
+| loop | ff | 0.0 | 39.1 | 89.2 | as at ss; head and restarts 55.4, half step 6.5, count-and-sign cycles 3.2 |
+| loop | ff, wscale 2 | 0.0 | 0 | 0 | stops at once and names make loop-wires2 |
+| ring | each corner and temperature | 0.0 to 1.9 | 1.9 to 3.0 | 1.8 to 2.8 each | one run a band list |
+| cp | tt, ss, ff | 2.0 to 2.3 | 2.7 to 2.9 | not printed | pump tables, vref settling and the static offset |
+| div | tt, ss, ff | 3.0 to 4.9 | 6.6 to 7.9 | 5.0 to 5.7 | nine ratios, PFD and lock window |
+| model | tt, ss, ff | 4.9 to 8.8 | 3.9 to 6.2 | not printed | the four blocks' model_parameters side by side and the model's figures |
+| logic | none | 9.0 | 0.7 | not printed | Icarus, Verilator and the cases |
+| comp | tt, ss, ff | 9.6 to 12.5 | 7.0 to 8.7 | 3.8 to 4.1 | settle, trim, characterisation and the pull dynamics |
+| cm | tt, ss, ff | 12.6 to 15.0 | 2.0 to 2.1 | not printed | the trim deck and three strike decks |
+
+The three loop benches set the length of the spec stage, and from about 17 minutes on nothing else
+runs. The rows still to come (mismatch, duty, spur and jitter) therefore fit beside them if each
+stays within a few CPU minutes a corner and the loop benches' restarts keep the cores busy.
