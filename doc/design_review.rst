@@ -230,7 +230,11 @@ signoff/pending.
        loop's own lock point and settled error, from which the head and its restarts start. The
        bench prints the twin's error at the strike and its drift over the five cycles before, and
        stops when arm or inwin is low at an armed strike.
-     - @@R21@@
+     - Loop bench at every corner (twin_error_ps, twin_drift_ps, the window check at the strike).
+       In the CI run of 0b2b1ca the twin sits at -0.21, -4.53 and +0.11 ps at the strike (tt, ss,
+       ff) and drifts by -0.89, +0.16 and +0.74 ps over the five cycles before; every armed strike
+       ran armed, and strike_ratio is 0.092, 0.113 and 0.079, strike_return 4, 5 and 3 cycles.
+       Covered.
    * - R22
      - lock_sign judged the pump's charge against zero phase error, so the lock run at tt, which
        crosses zero at cycle 5 (-1.23 ps) on its way to a settled -1.63 ps, counted a wrong sign.
@@ -240,7 +244,10 @@ signoff/pending.
        ss and ff). Cycles within 0.5 ps of it are left unjudged and printed, and fewer than six
        judged cycles of ten fail.
      - loopmeas sign's known-answer tests with a settled error of both signs (make meas-test), and
-       lock_sign at every corner. @@R22@@
+       lock_sign at every corner. In the CI run of 0b2b1ca lock_sign is 0 at every corner, with the
+       settled error at -1.61 ps at tt (lock run), -3.56 ps at ss and +0.05 ps at ff (probe); the
+       twin's own mean could not serve at ff, where it still drifts (doc/failures.md, the loop).
+       Covered.
    * - R23
      - The rows still to come did not fit CI as the benches were built (85 to 91 minutes, 594 CPU
        minutes, three quarters in the loop benches).
@@ -248,7 +255,10 @@ signoff/pending.
      - The loop bench drops the continuous twin and with it the restart check, all its ngspice
        runs share one count of processes, the model's blocks run one process each, and the
        stretch rows with doubled wire loads at ff run outside CI (make loop-wires2).
-     - The budget table of the CI run in doc/runs.md. @@R23@@
+     - The budget table of the CI run in doc/runs.md. The clean-clone CI run of 0b2b1ca took 43 minutes on 8 cores
+       (91 before), the loop benches 74, 75 and 89 CPU minutes (160, 138 and 170 before). The
+       stretch rows at ff with doubled wire loads have not been run by their make target yet
+       (signoff/pending). Covered for the CI time.
    * - R24
      - The duty detector's offset was about 15 mV at one sigma from its pair alone (21.5 mV with
        its mirror, as measured), 2 to 3 % of duty against the 2 % row.
@@ -261,11 +271,13 @@ signoff/pending.
      - An armed strike at tt held inwin low at two reference edges, so the logic would drop arm and
        leave the next strike in the hold-off uncompensated.
      - medium
-     - W widened to 13.3, 16.3 and 11.3 ps at tt, ss and ff by a delay loaded mostly by gate
+     - W widened to 11.8, 14.3 and 10.2 ps at tt, ss and ff by a delay loaded mostly by gate
        capacitance (doc/design.md, Compensator).
      - Project row armed_in_window (reference edges with inwin low in the armed strike runs) and
        the model's two strikes 20 cycles apart with the logic driving arm (row second_strike).
-       @@R25@@
+       In the CI run of 0b2b1ca no armed run had inwin low at any reference
+       edge at any corner, and the model's second strike is compensated at every corner (ratio
+       0.097, 0.117 and 0.060, arm never low between the strikes). Covered.
    * - R26
      - The loop's crossover is 12 to 15 MHz against the specification's 8 MHz, and the linear
        margin left out the PFD's sampling delay.
@@ -273,7 +285,9 @@ signoff/pending.
      - The model's linear loop includes a delay of half a reference period and prints the least and
        largest crossover over the lock points. The pump current calibrated from the measured gain
        is not built.
-     - model.pm_min_deg with the delay, model.unity_min_mhz and unity_max_mhz. @@R26@@ The
+     - model.pm_min_deg with the delay, model.unity_min_mhz and unity_max_mhz. In the CI run of 0b2b1ca pm_min_deg with the delay is 55.8, 50.4 and
+       54.7 degrees at tt, ss and ff (65.5, 61.6 and 63.4 without it), and the crossover over the lock
+       points spans 11.6 to 15.2 MHz. The
        crossover rows wait for the calibrated pump current. Open.
    * - R27
      - A manual offset trim reached the armed compensator at once, and arm came back after the
@@ -303,7 +317,10 @@ signoff/pending.
        cycle.
      - medium
      - The ceiling (W + the settled error) x Icp / C2 x the carry-over, under the lowest trimmed
-       threshold, bounds the widening: 3.31, 4.20 and 3.53 mV against 5.30, 4.55 and 4.53 mV at
-       tt, ss and ff (carry-over 1.24, 1.37 and 1.11, an upper bound).
+       threshold, bounds the widening (carry-over 1.24, 1.37 and 1.11 at tt, ss and ff, an upper
+       bound), and re-entry after an out-of-window armed step bounds it further at ss.
      - armed_step_quiet with armed steps to 0.5 ps inside W on either side of the model's settled
-       error, M = 8 and 16, at every corner. @@R31@@
+       error, M = 8 and 16, at every corner. In the CI run of 0b2b1ca no armed step fires at any corner. Widening W
+       to 16.3 ps at ss had made armed 35 ps steps fire in the model as the error re-entered the
+       window with C2 still charged and arm still high, so W was taken back to 14.3 ps there (11.8 at
+       tt, 10.2 at ff); in the model such steps fire above about 15.2 ps at ss. Covered.

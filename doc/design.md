@@ -79,26 +79,32 @@ the next edge, must stay under the lowest trimmed threshold (R31).
 W is the delay from ref (or fb) to the clock of the flop that samples the other input, less that
 flop's aperture. The first window used an RC of 20 kohm and 0.3 fF, which follows rscale x cscale,
 so W moved by 1.36 at ss and 0.74 at ff. A W wide enough at ff then ran into the ceiling at ss. The
-delay now keeps the 20 kohm resistor and carries most of its load as gate capacitance, a 4-fin NMOS
-and a 4-fin PMOS gate on the delayed node with 0.15 fF beside them. Gate capacitance does not follow
-cscale, so W moves by 1.22 at ss and 0.85 at ff. Both gate types are used because the NMOS gate takes
-up load as the node rises while the PMOS gate gives it up, so the load does not rest on one device's
-threshold. The div bench gives W = 13.3, 16.3 and 11.3 ps at tt, ss and ff (outside CI, schematic).
+delay now carries most of its load as gate capacitance, a 4-fin NMOS and a 4-fin PMOS gate on the
+delayed node with 0.15 fF beside them, through 17.6 kohm. Gate capacitance does not follow cscale, so
+W moves by 1.22 at ss and 0.85 at ff. Both gate types are used because the NMOS gate takes up load as
+the node rises while the PMOS gate gives it up, so the load does not rest on one device's threshold.
 
-| corner | W (ps) | settled error + armed excursion (ps) | ceiling figure (mV) | lowest threshold (mV) |
+A second ceiling showed up in the model. With W at 16.3 ps at ss, armed reference steps of 35 ps fired
+the compensator: the error left the window, the pump pulses charged C2 while the pulls were disabled,
+and a cycle or two later the error came back inside W with C2 still charged and arm still high, since
+the logic sees the miss only through its synchroniser. Such steps fire above about 15.2 ps at ss in
+the model, so the resistor was set for 14.3 ps there.
+
+| corner | W (ps) | worst phase error of an armed strike run (ps) | lowest threshold (mV) | in-window ceiling figure (mV) |
 |---|---|---|---|---|
-| tt | 13.3 | 1.6 + 8.4 = 10.0 | 3.31 | 5.30 |
-| ss | 16.3 | 2.8 + 10.9 = 13.7 | 4.20 | 4.55 |
-| ff | 11.3 | 2.7 + 5.0 = 7.7 | 3.53 | 4.53 |
+| tt | 11.8 | -7.5 | 5.30 | 2.96 |
+| ss | 14.3 | -11.9 | 4.55 | 3.93 |
+| ff | 10.2 | +3.8, -4.1 | 4.53 | 3.29 |
 
-The settled errors are the lock run's at tt and the cp bench's static offsets at ss and ff. The ss
-excursion is the tt one scaled by the slower blanking tail and amplifier (203 against 156 ps),
-because the armed strikes at ss had not run armed when the window was sized. The ceiling takes the
-carry-over as one plus exp(-4 ns / tau), with tau = R1 C1 C2 / (C1 + C2) (1.24, 1.37 and 1.11), an
-upper bound because the loop has removed part of the error by the second edge. The ss ceiling is the
-tightest, with 1.6 ps of W to spare. The block has no bias input, so W cannot follow C2 / Icp itself,
-and the pump code of the planned gain calibration must be checked against this ceiling at its largest
-step. On a miss inwin falls 25, 32 and 21 ps after the later edge, well inside the blanking tail.
+W is from the div bench and the armed runs from the loop bench, both in the CI run of 0b2b1ca
+(schematic). The ceiling figure is (W + the settled error) x Icp / C2 times the carry-over, with
+Icp from the cp bench, the settled errors of the loop bench (-1.6, -3.6 and +0.05 ps, taken at
+2.8 ps at ff from the cp bench's static offset to be safe) and the carry-over taken as one plus
+exp(-4 ns / tau), tau = R1 C1 C2 / (C1 + C2) (1.24, 1.37 and 1.11), an upper bound because the loop
+has removed part of the error by the second edge. The block has no bias input, so W cannot follow
+C2 / Icp itself, and the pump code of the planned gain calibration must be checked against both
+ceilings at its largest step. On a miss inwin falls 21 to 32 ps after the later edge, well inside the
+blanking tail.
 
 ## Ring
 
@@ -221,7 +227,7 @@ reference steps that take the phase error to 0.5 ps inside W on either side of i
 | ring | vctrl b0..b6 en out vdd vss | 40 | three inverters with a 7-bit binary capacitor bank each and no fixed load, vctrl current in parallel with the pull-downs |
 | div2 | clk out vdd vss | 11 | TSPC divide-by-2 |
 | divm | clk m0..m4 out vdd vss | 79 | TSPC ripple counter dividing by M = 8 to 16, fb high for M - 1 input cycles |
-| lockwin | ref fb inwin vdd vss | 32 | each input sampled on the other's delayed edge, W 11.3 to 16.3 ps over the corners |
+| lockwin | ref fb inwin vdd vss | 32 | each input sampled on the other's delayed edge, W 10.2 to 14.3 ps over the corners |
 | dcc | in iref t0..t3 out vdd vss | 14 | duty corrector, switched capacitance on a current-limited edge, code 8 at the centre |
 | dcdet | in hi vdd vss | 10 | RC average of clk_out against a supply tap, 448-fin pair and mirror for 2.6 mV of offset at one sigma |
 | obuf | in out vdd vss | 4 | two inverters into the 20 fF serializer load |

@@ -83,7 +83,7 @@ corner named. Loop failures come from the loop bench and name the run.
 | The corrector's duty moved unevenly with its code (3 % and 8 % end steps) | trim by switched current makes the delay go as 1/I | trim by switched capacitance on a current-limited edge |
 | The corrector's operating point was singular | trim capacitor plates floated when switched off | a PMOS parks each unused plate at vdd |
 | The corrector's low bits were too heavy | 0.12 fF of fixed switch and wire capacitance per plate | each capacitor set 0.12 fF under its binary value |
-| An armed positive strike at tt held inwin low at two reference edges (CI run of c0a9830), so in the product the logic would drop arm for the hold-off | W was 9.75 ps against a settled error of -1.6 ps and an armed excursion of 8.4 ps, and its RC spread it by 1.36 and 0.74 over the corners, so a W wide enough at ff met the threshold ceiling at ss | a delay loaded mostly by gate capacitance, which does not follow cscale: W 13.3 / 16.3 / 11.3 ps at tt / ss / ff |
+| An armed positive strike at tt held inwin low at two reference edges (CI run of c0a9830), so in the product the logic would drop arm for the hold-off | W was 9.75 ps against a settled error of -1.6 ps and an armed excursion of 8.4 ps, and its RC spread it by 1.36 and 0.74 over the corners, so a W wide enough at ff met the threshold ceiling at ss | a delay loaded mostly by gate capacitance, which does not follow cscale: W 11.8 / 14.3 / 10.2 ps at tt / ss / ff |
 | The div bench's window deck stopped at ss with 'timestep too small' at 161 ns with the window's resistor at 19.5 kohm (old and new window alike) | KLU at the breakpoint of the reset cycle after the sweep's widest offset; the same deck ran to the end without KLU | the window kept at 20 kohm, where the deck runs with KLU at every corner; the default solver is the fallback |
 | The duty detector's input offset was 21.5 mV at one sigma with the stated mismatch (3.1 % of duty), not the 15 mV of its pair alone | the pair and the mirror both run in weak inversion, so the mirror's offset reaches the input almost undivided (gm ratio 0.5 in the old sizing) | 448-fin pair and mirror: 2.58 mV over 20 seeds at every corner (make dcdet-offset, outside CI) |
 | With a 448-fin lvt mirror the detector's seeds spread by 9.3 mV at ss | at 125 C the mirror's diode held its current with 61 mV of source-gate drop and left saturation, so the first stage's gain fell to about 3 | pmos_rvt mirror and gain stage at l = 80 nm with a 20 uA tail |

@@ -227,23 +227,22 @@ must each be 2M ring periods within a quarter of a ring period.
 
 The lock window was widened (doc/design.md, Compensator), and the bench now sweeps the window from
 6 to 22 ps in 0.5 ps steps and prints inwin's delay on a miss beside its delay on every change. The
-figures below are from `BORET_JOBS=1 signoff sim signoff/boret.toml div --corner C`, one corner at a
-time, outside CI, on the widened window (schematic):
+figures below are from the CI run of 0b2b1ca (schematic):
 
-| corner | ring (GHz) | miss | worst period error (ring periods) | ring to fb delay (ps) | PFD delay up / dn (ps) | PFD reset (ps) | W (ps) | inwin delay, every change / misses (ps) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.72 | 0 | 0.017 | 23.0 | 12.36 / 10.98 | 39.1 | 13.32 | 56.6 / 25.2 | 234 |
-| ss | 8.92 | 0 | 0.015 | 30.1 | 15.72 / 13.92 | 56.5 | 16.26 | 74.4 / 31.8 | 253 |
-| ff | 15.32 | 0 | 0.018 | 18.2 | 10.03 / 8.86 | 27.9 | 11.28 | 44.0 / 21.0 | 250 |
+| corner | ring (GHz) | miss | ring to fb delay (ps) | PFD delay up / dn (ps) | PFD reset (ps) | W (ps) | inwin delay, every change / misses (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.72 | 0 | 23.1 | 12.39 / 11.01 | 39.1 | 11.75 | 54.7 / 25.1 | 299 |
+| ss | 8.92 | 0 | 30.1 | 15.77 / 13.96 | 56.5 | 14.27 | 72.1 / 31.8 | 342 |
+| ff | 15.32 | 0 | 18.3 | 10.07 / 8.90 | 27.9 | 10.24 | 42.3 / 20.5 | 334 |
 
-The first window gave W = 9.75, 13.24 and 7.18 ps (CI run of ef51425; 9.75 ps again at tt outside CI
-with the new sweep). W is now outside the architecture's first 8 to 12 ps at every corner, as the
-floor of armed strikes needs (design review, R25). The inwin delay on every change, a return into the
-window, is 74.4 ps at ss against the architecture's 60 ps (70.8 ps before), and on a miss inwin
-falls 21 to 32 ps after the later edge, well before the compensator's blanking tail ends (73 to
-149 ps). The PFD's reset pulse at ff is still under the architecture's 30 to 60 ps (27.9 ps). No row
-of the specification judges these. At ff with wscale = 2, the bench's window deck run outside signoff
-gave W = 12.30 ps, under the ff ceiling of 15.2 ps.
+The first window gave W = 9.75, 13.24 and 7.18 ps (CI run of ef51425). With the window's resistor at
+20 kohm, outside CI, the bench gave 13.32, 16.26 and 11.28 ps, which the model's armed steps at ss
+showed too wide (doc/failures.md, the loop). W now lies outside the architecture's first 8 to 12 ps
+at ss, as the floor of armed strikes needs (design review, R25). The inwin delay on every change, a
+return into the window, is 72.1 ps at ss against the architecture's 60 ps (70.8 ps before), and on a
+miss inwin falls 21 to 32 ps after the later edge, well before the compensator's blanking tail ends
+(73 to 149 ps). The PFD's reset pulse at ff is still under the architecture's 30 to 60 ps (27.9 ps).
+No row of the specification judges these.
 
 ### Model bench
 
