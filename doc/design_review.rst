@@ -138,7 +138,7 @@ signoff/pending.
        bias for 42 ns, and the step and tolerances chosen by a recorded comparison.
      - A strike-free restart within 0.05 ps of the twin (row restart_match), and CI's time with a
        budget table in doc/runs.md. The strike runs restart from a head run's node voltages 1 ns
-       before the reference edge of cycle 9, and every run starts from a 3 ns whole-loop start run
+       before the reference edge of cycle 9, and every run starts from a whole-loop start run (3 ns, 25 ns since R21)
        on a bias settled in its own 200 ns deck. Open: at the 2.5 ps step the restart matches the
        twin within 0.09 to 0.64 ps, not 0.05 ps; at a 1 ps step it matches within 0.005 ps, and the
        same continuous run at 2.4 and 2.5 ps differs by 0.55 ps, so the row needs a step that the CI
@@ -252,9 +252,9 @@ signoff/pending.
      - The rows still to come did not fit CI as the benches were built (85 to 91 minutes, 594 CPU
        minutes, three quarters in the loop benches).
      - high
-     - The loop bench drops the continuous twin and with it the restart check, all its ngspice
-       runs share one count of processes, the model's blocks run one process each, and the
-       stretch rows with doubled wire loads at ff run outside CI (make loop-wires2).
+     - The loop bench drops the continuous twin and with it the restart check, at tt its strike
+       runs branch from the lock run (so a separate head and the lock run's last 24 cycles go), and
+       the stretch rows with doubled wire loads at ff run outside CI (make loop-wires2).
      - The budget table of the CI run in doc/runs.md. The clean-clone CI run of 0b2b1ca took 43 minutes on 8 cores
        (91 before), the loop benches 74, 75 and 89 CPU minutes (160, 138 and 170 before). The
        stretch rows at ff with doubled wire loads have not been run by their make target yet
