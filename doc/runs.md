@@ -414,9 +414,10 @@ cores, with nothing else running on the machine) took 2588 s (43 minutes) from s
 package installation included: 2373 s in its spec stage and 168 s in its faults. Both faults were
 caught. It ended SIGNOFF FAIL only because three rows of signoff/pending (strike_ratio,
 strike_return and lock_sign) were met at every corner and so had to leave the list; every other
-failing row was on it. The next commit takes them out of signoff/pending, changes nothing that a
-bench runs, and its own clean-clone run is recorded below when it has finished. The run before this
-work (commit c0a9830) took 91 minutes, 84 in its spec stage.
+failing row was on it. The next commit, 3a8a6f8, takes them out of signoff/pending and changes
+nothing that a bench runs. Its own clean-clone run ended SIGNOFF OPEN with exit 0 in 2773 s (46
+minutes), with `make loop-wires2` running beside it on the same machine for the whole run, and gave
+the same figures. The run before this work (commit c0a9830) took 91 minutes, 84 in its spec stage.
 
 The loop bench's CPU fell from 160, 138 and 170 minutes (tt, ss, ff) to 74, 75 and 89. At tt the
 strike chain now branches from the lock run, so the separate head, the probe and the lock run's last
