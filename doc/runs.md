@@ -72,6 +72,13 @@ so restart_match has no figure (signoff/pending). The stretch rows with doubled 
 (strike_ratio_wires2, strike_return_wires2) run outside CI: `make loop-wires2` runs the loop bench at
 ff with wscale = 2, and in CI the bench stops at once at wscale = 2 and names that target.
 
+`make loop-wires2` on commit 3a8a6f8 (BORET_JOBS=4, beside that commit's clean-clone CI run, schematic
+with every wire load doubled) met both stretch rows at ff: strike_ratio 0.079 (armed / held-off peaks
+4.84 / 61.25 ps positive, 3.87 / 60.09 ps negative), strike_return 1 cycle, no reference edge with
+inwin low in the armed runs, lock 22 cycles in the settling run, no count or sign error, and a twin
+at -0.87 ps at the strike with a drift of +0.73 ps over the five cycles before. model_strike was
+190 % there (armed strikes of 4 to 5 ps), and the bench took 73 CPU minutes.
+
 ### Results
 
 From the clean-clone CI run of commit 0b2b1ca (`signoff run signoff/boret.toml`, loop bench at
