@@ -208,7 +208,6 @@ SignCheck sign_errors(const std::vector<Cycle>& cycles, const std::vector<double
         if (cycle.missing) {
             ++check.wrong;
         } else if (std::fabs(error) < floor) {
-            ++check.unjudged;
             check.unjudged_cycles.push_back(k);
         } else if ((error > 0.0) != (delta > 0.0)) {
             ++check.wrong;
@@ -824,17 +823,17 @@ void sign_command(const std::vector<std::string>& args, std::ostream& out)
     const SignCheck check =
         sign_errors(cycles, wave.time(), wave.column(options.text("vctrl")), wave.column(options.text("vc1")),
                     options.positive("c1"), options.positive("c2"), period, count, floor, settled);
-    if (count - check.unjudged < std::min(count, sign_min_judged)) {
+    if (count - check.unjudged() < std::min(count, sign_min_judged)) {
         std::ostringstream list;
         for (std::size_t k : check.unjudged_cycles)
             list << ' ' << k << " (" << ps(cycles[k].error) << " ps)";
-        throw MeasureError(wave.source() + ": " + std::to_string(count - check.unjudged) + " of " +
+        throw MeasureError(wave.source() + ": " + std::to_string(count - check.unjudged()) + " of " +
                            std::to_string(count) + " cycles judged, at least " +
                            std::to_string(std::min(count, sign_min_judged)) + " needed; within " + ps(floor) +
                            " ps of the settled error " + ps(settled) + " ps:" + list.str());
     }
     out << "sign_errors = " << check.wrong << '\n';
-    out << "sign_unjudged = " << check.unjudged << '\n';
+    out << "sign_unjudged = " << check.unjudged() << '\n';
     out << "sign_settled_error_ps = " << ps(settled) << '\n';
     for (std::size_t k : check.unjudged_cycles)
         out << "sign_unjudged_cycle_" << k << "_ps = " << ps(cycles[k].error) << '\n';

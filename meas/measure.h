@@ -68,8 +68,8 @@ std::size_t count_errors(const std::vector<double>& ref, const std::vector<doubl
 
 struct SignCheck {
     std::size_t wrong = 0;
-    std::size_t unjudged = 0;
     std::vector<std::size_t> unjudged_cycles;
+    std::size_t unjudged() const { return unjudged_cycles.size(); }
 };
 
 // Net charge on the filter (c1 vc1 + c2 vctrl) from half a period before each reference edge to

@@ -967,7 +967,7 @@ int main()
         std::vector<Cycle> missing = cycles;
         missing[1].missing = true;
         const SignCheck lost = sign_errors(missing, time, vctrl, vc1, 4.5e-12, 0.22e-12, ref_period, 2, 0.5 * ps);
-        return first({expect_count("wrong", check.wrong, 1), expect_count("unjudged", check.unjudged, 1),
+        return first({expect_count("wrong", check.wrong, 1), expect_count("unjudged", check.unjudged(), 1),
                       expect_count("wrong, errors flipped", inverse.wrong, 3),
                       expect_count("missing edge", lost.wrong, 1),
                       expect_error([&] { sign_errors(cycles, time, vctrl, vc1, 4.5e-12, 0.22e-12, ref_period, 6, 0.5 * ps); },
@@ -1032,13 +1032,13 @@ int main()
         const SignCheck at_zero = check(1.0, 0.0);
         const SignCheck swapped = check(1.0, 1.6 * ps);
         return first({expect_count("wrong, settled -1.6 ps", negative.wrong, 0),
-                      expect_count("unjudged, settled -1.6 ps", negative.unjudged, 1),
+                      expect_count("unjudged, settled -1.6 ps", negative.unjudged(), 1),
                       expect_count("unjudged cycle, settled -1.6 ps",
                                    negative.unjudged_cycles.empty() ? 99 : negative.unjudged_cycles[0], 2),
                       expect_count("wrong, settled +1.6 ps", positive.wrong, 0),
-                      expect_count("unjudged, settled +1.6 ps", positive.unjudged, 1),
+                      expect_count("unjudged, settled +1.6 ps", positive.unjudged(), 1),
                       expect_count("wrong against zero", at_zero.wrong, 1),
-                      expect_count("unjudged against zero", at_zero.unjudged, 0),
+                      expect_count("unjudged against zero", at_zero.unjudged(), 0),
                       expect_count("wrong, settled error of the other sign", swapped.wrong, 1),
                       expect_error([&] { check(1.0, std::nan("")); }, "not a number")});
     });

@@ -72,7 +72,6 @@ JOBS = int(os.environ.get("BORET_JOBS", "6"))
 HALF = VDD / 2
 
 
-
 class Slots:
     """A count of ngspice processes that this bench may run at once, its block benches' included."""
 
@@ -409,9 +408,8 @@ class Variant:
         charge on the filter over each cycle against that cycle's phase error crosses zero at the
         settled error. Later runs start there with vc1 = vctrl, because the current that leaks from
         vc1 in the running loop is under 0.1 nA at every corner, and with the first reference edge
-        at the settled error. Where
-        the idle preset is far off (2 to 3 mV at ff) the last lock points still move, and the probe
-        runs once more from its own result."""
+        at the settled error. Where the idle preset is far off (2 to 3 mV at ff) the last lock
+        points still move, and the probe runs once more from its own result."""
         figures = {}
         for attempt in (1, 2):
             found = self.probe(f"probe{attempt}" if attempt > 1 else "probe")
@@ -888,7 +886,6 @@ def main():
             figures |= lock_figures(lock)
             found, check = strikes.result()
             figures |= found
-            strikes = None
             figures["check_cpu_s"] = cpu(check)
         else:
             if LOCK_ONLY:
@@ -896,7 +893,6 @@ def main():
             else:
                 found, lock = strikes.result()
                 figures |= found
-                strikes = None
             figures |= lock_figures(lock)
             figures |= loopmeas("power", "--wave", lock["wave"], "--current", "i(vdd)", "--vdd", VDD,
                                 "--from", lock["tstop"] - 16 * PERIOD, "--to", lock["tstop"])
