@@ -1,6 +1,7 @@
 """Pieces shared by the signoff benches."""
 import math
 import os
+import random
 import re
 import sys
 from pathlib import Path
@@ -131,6 +132,63 @@ def read_state(path, skip=()):
     if not state:
         raise BenchError(f"{path} holds no node voltages")
     return state
+
+
+# The specification's mismatch: each device's threshold offset is drawn from N(0, sigma) with
+# sigma = 30 mV / sqrt(nfin * m), given as the BSIM-CMG instance parameter delvtrand.
+MISMATCH_SIGMA_V = 0.030
+DEVICE = re.compile(r"^(N\S+)\s", re.I)
+
+
+def _instance_number(line, key, default=None):
+    match = re.search(rf"\s{key}\s*=\s*([0-9.]+)(?:\s|$)", line, re.I)
+    if not match:
+        if default is None:
+            raise BenchError(f"device line without {key}: {line.strip()}")
+        return default
+    return float(match.group(1))
+
+
+def mismatch(netlist, seed, cells):
+    """The netlist with every device of the named subcircuits given its own threshold offset.
+
+    Each offset is drawn from a generator seeded by the seed, the cell and the device's name, so a
+    seed is reproducible and a device's draw does not move when another device is added. Every cell
+    is meant to be instantiated once in the bench; a cell that is missing or holds no device fails."""
+    if not isinstance(seed, int) or seed < 1:
+        raise BenchError(f"mismatch seed {seed!r} is not a positive integer")
+    wanted = {cell.lower() for cell in cells}
+    if not wanted:
+        raise BenchError("mismatch: no cells named")
+    out, cell, counts = [], None, {}
+    lines = netlist.split("\n")
+    for number, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            cell = words[1].lower() if len(words) > 1 else None
+            if cell in wanted:
+                counts[cell] = 0
+        elif head == ".ends":
+            cell = None
+        elif cell in wanted and DEVICE.match(line):
+            if number + 1 < len(lines) and lines[number + 1].lstrip().startswith("+"):
+                raise BenchError(f"mismatch: continued device line in {cell}: {line.strip()}")
+            if re.search(r"\sdelvtrand\s*=", line, re.I):
+                raise BenchError(f"mismatch: {cell} already sets delvtrand: {line.strip()}")
+            fins = _instance_number(line, "nfin") * _instance_number(line, "m", 1.0)
+            name = DEVICE.match(line).group(1).lower()
+            sigma = MISMATCH_SIGMA_V / math.sqrt(fins)
+            offset = random.Random(f"{seed}:{cell}:{name}").normalvariate(0.0, sigma)
+            body, dollar, comment = line.partition("$")
+            line = f"{body.rstrip()} delvtrand={offset:.6e}" + (f" {dollar}{comment}" if dollar else "")
+            counts[cell] += 1
+        out.append(line)
+    missing = sorted(wanted - set(counts))
+    empty = sorted(name for name, count in counts.items() if count == 0)
+    if missing or empty:
+        raise BenchError(f"mismatch: cells missing {missing} or without devices {empty}")
+    return "\n".join(out)
 
 
 def run(main, label, errors=()):

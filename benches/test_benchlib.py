@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # tests of the benches' shared pieces: python3 benches/test_benchlib.py
 
+import math
 import os
 import sys
 import tempfile
@@ -99,6 +100,65 @@ class Run(unittest.TestCase):
             raise KeyError("x")
         with self.assertRaises(KeyError):
             benchlib.run(main, "test bench")
+
+
+class Mismatch(unittest.TestCase):
+    CELL = (".subckt amp a b vdd vss\n"
+            "Nin1 a b vss vss nmos_lvt l=20n nfin=1 $ one fin\n"
+            "Nin2 b a vss vss nmos_lvt l=20n nfin=100\n"
+            "R1 a vdd {10k*rscale}\n"
+            ".ends amp\n"
+            ".subckt other x vss\nNo x x vss vss nmos_lvt l=20n nfin=4\n.ends other\n")
+
+    @staticmethod
+    def offsets(text):
+        found = {}
+        for line in text.split("\n"):
+            if "delvtrand=" in line:
+                found[line.split()[0]] = float(line.split("delvtrand=")[1].split()[0])
+        return found
+
+    def test_only_named_cells_and_comments_kept(self):
+        text = benchlib.mismatch(self.CELL, 3, ["amp"])
+        self.assertEqual(sorted(self.offsets(text)), ["Nin1", "Nin2"])
+        self.assertIn("$ one fin", text)
+        self.assertIn("R1 a vdd {10k*rscale}", text)
+
+    def test_sigma_follows_the_fin_count(self):
+        # 400 seeds: the one-fin device's spread is 30 mV and ten times the 100-fin device's
+        one, hundred = [], []
+        for seed in range(1, 401):
+            found = self.offsets(benchlib.mismatch(self.CELL, seed, ["amp"]))
+            one.append(found["Nin1"])
+            hundred.append(found["Nin2"])
+        rms = lambda xs: math.sqrt(sum(x * x for x in xs) / len(xs))
+        self.assertAlmostEqual(rms(one), 0.030, delta=0.003)
+        self.assertAlmostEqual(rms(hundred), 0.003, delta=0.0003)
+        self.assertLess(abs(sum(one) / len(one)), 0.005)
+
+    def test_a_seed_repeats_and_seeds_differ(self):
+        a = self.offsets(benchlib.mismatch(self.CELL, 7, ["amp"]))
+        self.assertEqual(a, self.offsets(benchlib.mismatch(self.CELL, 7, ["amp"])))
+        self.assertNotEqual(a, self.offsets(benchlib.mismatch(self.CELL, 8, ["amp"])))
+        # a device's draw does not move when another device is added to the cell
+        grown = self.CELL.replace("R1 a", "Nextra a a vss vss nmos_lvt l=20n nfin=2\nR1 a")
+        self.assertEqual(a["Nin2"], self.offsets(benchlib.mismatch(grown, 7, ["amp"]))["Nin2"])
+
+    def test_multiplier_counts_as_fins(self):
+        with_m = self.CELL.replace("nfin=1 $", "nfin=1 m=100 $")
+        runs = [self.offsets(benchlib.mismatch(with_m, seed, ["amp"]))["Nin1"] for seed in range(1, 201)]
+        self.assertLess(math.sqrt(sum(x * x for x in runs) / len(runs)), 0.0045)
+
+    def test_bad_input_fails(self):
+        for text, cells, seed in ((self.CELL, ["absent"], 1),
+                                  (self.CELL.replace(" nfin=100", ""), ["amp"], 1),
+                                  (self.CELL.replace("nfin=100", "nfin=100\n+ nf=2"), ["amp"], 1),
+                                  (self.CELL.replace("nfin=100", "nfin=100 delvtrand=0.01"), ["amp"], 1),
+                                  (".subckt amp a\nR1 a 0 1k\n.ends amp\n", ["amp"], 1),
+                                  (self.CELL, ["amp"], 0),
+                                  (self.CELL, [], 1)):
+            with self.assertRaises(benchlib.BenchError):
+                benchlib.mismatch(text, seed, cells)
 
 
 if __name__ == "__main__":
