@@ -14,6 +14,7 @@
 #include <vector>
 
 #include "measure.h"
+#include "noise.h"
 
 using namespace meas;
 
@@ -420,6 +421,85 @@ std::vector<std::string> strike_args(const StrikeSet& set)
             "--clk",         "v(clk_out)",  "--fire-p",    "v(fire_p)",   "--fire-n",
             "v(fire_n)",     "--level",     "0.35",        "--period",    "1e-9",
             "--start",       "0",           "--strike-time", "8.25e-9"};
+}
+
+
+// Noise measurements
+
+constexpr double two_pi = 6.283185307179586;
+constexpr double kick_period = 100 * ps;
+constexpr double kick_charge = 2e-15;
+
+// Edges every kick_period (rising at k T, falling half a period later), with each kick's shift
+// added to every edge after it
+std::vector<EdgePair> kicked_edges(const std::vector<Kick>& kicks, const std::vector<double>& steps, int cycles)
+{
+    EdgePair rising, falling;
+    for (int k = 0; k < cycles; ++k)
+        for (EdgePair* pair : {&rising, &falling}) {
+            const double twin = k * kick_period + (pair == &falling ? 0.5 * kick_period : 0.0);
+            double shift = 0.0;
+            for (std::size_t j = 0; j < kicks.size(); ++j)
+                if (kicks[j].time < twin)
+                    shift += steps[j];
+            pair->twin.push_back(twin);
+            pair->kicked.push_back(twin + shift);
+        }
+    return {rising, falling};
+}
+
+std::vector<Kick> kicks_at(const std::vector<double>& cycles, const std::string& node = "v(s1)")
+{
+    std::vector<Kick> kicks;
+    for (double cycle : cycles)
+        kicks.push_back({cycle * kick_period, kick_charge, node});
+    return kicks;
+}
+
+Command noisemeas(const std::vector<std::string>& args)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    const int status = run_noisemeas(args, out, err);
+    return {status, out.str(), err.str()};
+}
+
+std::string expect_noise_fails(const std::vector<std::string>& args, const std::string& fragment)
+{
+    const Command result = noisemeas(args);
+    if (result.status == 0)
+        return "exit status 0 for a bad command";
+    if (!result.out.empty())
+        return "figures printed by a failing command: " + result.out;
+    if (result.err.find(fragment) == std::string::npos)
+        return "stderr '" + result.err + "' does not mention '" + fragment + "'";
+    return "";
+}
+
+// A square wave of period 200 ps whose edges move by each kick's step after the kick
+std::string write_kicked(const std::string& name, const std::vector<double>& kick_times,
+                         const std::vector<double>& steps, double early = 0.0)
+{
+    std::vector<double> rises;
+    for (int k = 0; k < 12; ++k) {
+        double rise = 100 * ps + k * 200 * ps + early;
+        for (std::size_t j = 0; j < kick_times.size(); ++j)
+            if (kick_times[j] < rise)
+                rise += steps[j];
+        rises.push_back(rise);
+    }
+    return write_signals(name, {"v(a)"}, {pulses(rises, 100 * ps)}, 2.6 * ns);
+}
+
+// ngspice's noise density column: frequency, then V/sqrt(Hz)
+std::string write_spectrum(const std::string& name, double white, double flicker)
+{
+    std::ostringstream text;
+    text << " frequency      onoise_spectrum\n";
+    text.precision(12);
+    for (double f = 1e3; f <= 1.0001e9; f *= std::pow(10.0, 0.2))
+        text << ' ' << f << ' ' << std::sqrt(white + flicker / f) << '\n';
+    return write_text(name, text.str());
 }
 
 }  // namespace
@@ -1284,6 +1364,276 @@ int main()
         const std::vector<double> armed = table_errors(path_of("shift_armed_neg.txt"), 0, 2);
         return first({expect_near("held first", held[1], 30 * ps, 0.05 * ps),
                       expect_near("armed negative first", armed[1], -12 * ps, 0.05 * ps)});
+    });
+
+
+    // Impulse sensitivity
+
+    run_case("isf_known_steps", [] {
+        // a delay is a phase lag, so positive steps give negative sensitivity
+        const std::vector<Kick> kicks = kicks_at({3.25, 6.5, 9.75});
+        const std::vector<double> steps = {0.5 * ps, -0.3 * ps, 0.1 * ps};
+        const std::vector<EdgePair> pairs = kicked_edges(kicks, steps, 14);
+        const ImpulseSensitivity result =
+            impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, kicks, kick_period);
+        if (result.kicks.size() != 3)
+            return std::string("expected three kicks");
+        std::vector<std::string> checks = {expect_near("period", result.period, kick_period, 1e-18),
+                                           expect_near("twin match", result.twin_match, 0.0, 1e-18),
+                                           expect_near("spread", result.spread, 0.0, 1e-18)};
+        const double phases[] = {0.25, (0.5 * kick_period - 0.5 * ps) / kick_period,
+                                 (0.75 * kick_period - 0.2 * ps) / kick_period};
+        for (std::size_t j = 0; j < 3; ++j) {
+            const std::string label = "kick " + std::to_string(j);
+            checks.push_back(expect_near(label + " sensitivity", result.kicks[j].sensitivity,
+                                         -two_pi * steps[j] / kick_period / kick_charge, 1e-6 * 1.6e13));
+            checks.push_back(expect_near(label + " phase", result.kicks[j].phase, phases[j], 1e-9));
+        }
+        return first(checks);
+    });
+
+    run_case("isf_charge_sign", [] {
+        // the same steps from negative kicks give the opposite sensitivity
+        std::vector<Kick> kicks = kicks_at({3.25, 6.5});
+        for (Kick& kick : kicks)
+            kick.charge = -kick_charge;
+        const std::vector<EdgePair> pairs = kicked_edges(kicks, {0.5 * ps, 0.2 * ps}, 10);
+        const ImpulseSensitivity result =
+            impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, kicks, kick_period);
+        return first({expect_near("first", result.kicks[0].sensitivity, two_pi * 5e-3 / kick_charge, 1e3),
+                      expect_near("second", result.kicks[1].sensitivity, two_pi * 2e-3 / kick_charge, 1e3)});
+    });
+
+    run_case("isf_unsettled_and_twin", [] {
+        // a spread inside the window, and edges that differ before the first kick
+        const std::vector<Kick> kicks = kicks_at({3.25, 6.5});
+        std::vector<EdgePair> pairs = kicked_edges(kicks, {0.5 * ps, 0.2 * ps}, 10);
+        pairs[1].kicked[5] += 0.1 * ps;
+        pairs[0].kicked[1] += 0.02 * ps;
+        const ImpulseSensitivity result =
+            impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, kicks, kick_period);
+        return first({expect_near("spread", result.spread, 0.1 * ps, 1e-18),
+                      expect_near("twin match", result.twin_match, 0.02 * ps, 1e-18)});
+    });
+
+    run_case("isf_bad_input", [] {
+        const std::vector<Kick> kicks = kicks_at({3.25, 6.5});
+        const std::vector<EdgePair> pairs = kicked_edges(kicks, {0.5 * ps, 0.2 * ps}, 10);
+        std::vector<EdgePair> short_run = pairs;
+        short_run[0].kicked.resize(7);
+        return first({expect_error([&] { impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, {}, kick_period); },
+                                   "no kicks"),
+                      expect_error([&] { impulse_sensitivity(short_run, pairs[0].twin, pairs[0].kicked, kicks, kick_period); },
+                                   "edge counts differ"),
+                      expect_error([&] { impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, kicks_at({3.25, 3.75}),
+                                                             kick_period); },
+                                   "before its shift settles"),
+                      expect_error([&] { impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, kicks_at({-0.5, 6.5}),
+                                                             kick_period); },
+                                   "no edges before the first kick"),
+                      expect_error([&] { impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, kicks_at({3.25, 8.5}),
+                                                             kick_period); },
+                                   "fewer than two settled edges"),
+                      expect_error([&] { impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, kicks, 0.0); },
+                                   "must be positive")});
+    });
+
+    run_case("kick_file", [] {
+        const std::string good = write_text("kicks.txt", "# time charge node\n1e-9 2e-15 v(s1)\n2e-9 -2e-15 v(s2)\n");
+        const std::vector<Kick> kicks = read_kicks(good);
+        if (kicks.size() != 2 || kicks[1].node != "v(s2)")
+            return std::string("wrong kicks read");
+        return first({expect_near("charge", kicks[1].charge, -2e-15, 1e-27),
+                      expect_error([] { read_kicks(path_of("no_kicks.txt")); }, "cannot open"),
+                      expect_error([] { read_kicks(write_text("k1.txt", "1e-9 2e-15\n")); }, "expected 3 fields"),
+                      expect_error([] { read_kicks(write_text("k2.txt", "1e-9 2fC v(s1)\n")); }, "not a finite number"),
+                      expect_error([] { read_kicks(write_text("k3.txt", "1e-9 0 v(s1)\n")); }, "no charge"),
+                      expect_error([] { read_kicks(write_text("k4.txt", "2e-9 1e-15 v(s1)\n1e-9 1e-15 v(s1)\n")); },
+                                   "must increase"),
+                      expect_error([] { read_kicks(write_text("k5.txt", "# nothing\n")); }, "no rows")});
+    });
+
+    run_case("periodic_interpolation", [] {
+        const std::vector<double> phases = {0.75, 0.25, 0.5};
+        const std::vector<double> values = {3.0, 1.0, 2.0};
+        return first({expect_near("inside", periodic_interpolate(phases, values, 0.375), 1.5, 1e-12),
+                      expect_near("across the wrap", periodic_interpolate(phases, values, 0.0), 2.0, 1e-12),
+                      expect_near("below the first", periodic_interpolate(phases, values, 0.125), 1.5, 1e-12),
+                      expect_near("next cycle", periodic_interpolate(phases, values, 1.625), 2.5, 1e-12),
+                      expect_error([] { periodic_interpolate({0.1}, {1.0}, 0.2); }, "at least two"),
+                      expect_error([] { periodic_interpolate({0.25, 1.25}, {1.0, 2.0}, 0.2); }, "appears twice")});
+    });
+
+    run_case("linearity_worst", [] {
+        std::vector<KickShift> base;
+        for (int j = 0; j < 4; ++j) {
+            KickShift kick;
+            kick.node = "v(s1)";
+            kick.phase = j / 4.0;
+            kick.sensitivity = std::cos(two_pi * kick.phase) * 1e13;
+            base.push_back(kick);
+        }
+        KickShift near = base[0], far = base[2];
+        near.sensitivity *= 1.05;
+        far.sensitivity *= 1.10;
+        KickShift stray = base[1];
+        stray.node = "v(s9)";
+        return first({expect_near("near, far", linearity_pct(base, {near, far}), 10.0, 1e-9),
+                      expect_near("far, near", linearity_pct(base, {far, near}), 10.0, 1e-9),
+                      expect_near("same", linearity_pct(base, base), 0.0, 1e-9),
+                      expect_error([&] { linearity_pct(base, {stray}); }, "no sensitivity at node v(s9)"),
+                      expect_error([&] { linearity_pct(base, {}); }, "no kicks")});
+    });
+
+    run_case("cli_isf", [] {
+        // kicks of 2 fC at 0.95, 1.55 and 2.05 ns; edges every 200 ps from 100 ps
+        const std::vector<double> times = {0.95 * ns, 1.55 * ns, 2.05 * ns};
+        const std::vector<double> steps = {0.4 * ps, -0.6 * ps, 0.2 * ps};
+        const std::string twin = write_kicked("isf_twin.txt", times, {0, 0, 0});
+        const std::string kicked = write_kicked("isf_kicked.txt", times, steps);
+        const std::string doubled = write_kicked("isf_doubled.txt", {0.95 * ns}, {0.8 * ps});
+        const std::string early = write_kicked("isf_early.txt", times, steps, 0.05 * ps);
+        const std::string kicks = write_text("isf_kicks.txt", "0.95e-9 2e-15 v(a)\n1.55e-9 2e-15 v(a)\n2.05e-9 2e-15 v(a)\n");
+        const std::string twice = write_text("isf_twice.txt", "0.95e-9 4e-15 v(a)\n");
+        const std::string table = path_of("isf_table.txt");
+        const std::vector<std::string> args = {"isf", "--twin", twin, "--kicked", kicked, "--kicks", kicks,
+                                               "--signals", "v(a)", "--level", "0.35", "--settle", "150e-12",
+                                               "--table", table, "--check", doubled, "--check-kicks", twice};
+        const Command result = noisemeas(args);
+        if (result.status != 0)
+            return "exit status " + std::to_string(result.status) + ": " + result.err;
+        std::vector<std::string> bad = args;
+        bad[4] = early;
+        bad[14] = path_of("isf_table_bad.txt");
+        std::vector<std::string> unpaired(args.begin(), args.end() - 2);
+        return first({expect_figure(result.out, "isf_kicks", 3, 0),
+                      expect_figure(result.out, "isf_period_s", 200e-12, 1e-20),
+                      expect_figure(result.out, "isf_twin_match_ps", 0.0, 1e-4),
+                      expect_figure(result.out, "isf_shift_max_ps", 0.4, 1e-4),
+                      expect_figure(result.out, "isf_linearity_pct", 0.0, 1e-3),
+                      expect_noise_fails(bad, "differ by 0.0500 ps before the first kick"),
+                      expect_noise_fails(unpaired, "--check and --check-kicks go together"),
+                      expect_noise_fails({"isf", "--twin", twin}, "isf needs"),
+                      expect_noise_fails({"isf", "--twin", twin, "--kicked", path_of("none.txt"), "--kicks", kicks,
+                                          "--signals", "v(a)", "--level", "0.35", "--settle", "150e-12", "--table", table},
+                                         "cannot open")});
+    });
+
+    run_case("cli_isf_table", [] {
+        // the first kick's 0.4 ps delay over 200 ps and 2 fC, a quarter into the cycle from 0.9 ns
+        std::ifstream table(path_of("isf_table.txt"));
+        std::string header, node;
+        double time = 0, charge = 0, phase = 0, shift = 0, spread = 0, sensitivity = 0;
+        std::getline(table, header);
+        table >> node >> time >> charge >> phase >> shift >> spread >> sensitivity;
+        if (!table || node != "v(a)")
+            return std::string("unreadable table row");
+        return first({expect_near("phase", phase, 0.25, 1e-9),
+                      expect_near("shift", shift, 0.4 * ps, 1e-17),
+                      expect_near("sensitivity", sensitivity, -two_pi * 0.4 / 200 / 2e-15, 1e-3 * 6.3e12)});
+    });
+
+    // Noise fits
+
+    run_case("noise_fit_known", [] {
+        std::vector<double> frequency, power;
+        for (double f = 1e2; f <= 1e10; f *= 2) {
+            frequency.push_back(f);
+            power.push_back(5e-22 + 2e-16 / f);
+        }
+        const NoiseFit fit = fit_white_flicker(frequency, power, 1e3, 1e9);
+        return first({expect_near("white", fit.white, 5e-22, 5e-28),
+                      expect_near("flicker", fit.flicker, 2e-16, 2e-22),
+                      expect_near("error", fit.error_pct, 0.0, 1e-6)});
+    });
+
+    run_case("noise_fit_bad", [] {
+        const std::vector<double> frequency = {1e3, 1e4, 1e5, 1e6, 1e7};
+        const std::vector<double> white = {0.9e-22, 0.99e-22, 0.999e-22, 1e-22, 1e-22};
+        std::vector<double> broken = {1e-19, 1e-20, -1e-21, 1e-22, 1e-22};
+        return first({expect_error([&] { fit_white_flicker(frequency, white, 1e3, 1e7); }, "must both be positive"),
+                      expect_error([&] { fit_white_flicker(frequency, broken, 1e3, 1e7); }, "is not positive"),
+                      expect_error([&] { fit_white_flicker(frequency, white, 1e6, 1e7); }, "fewer than four"),
+                      expect_error([&] { fit_white_flicker(frequency, {1e-22}, 1e3, 1e7); }, "differ in length")});
+    });
+
+    run_case("cli_noisefit", [] {
+        const std::string spectrum = write_spectrum("spectrum.txt", 4e-22, 3e-16);
+        const Command result = noisemeas({"noisefit", "--spectrum", spectrum, "--from", "1e3", "--to", "1e9"});
+        if (result.status != 0)
+            return "exit status " + std::to_string(result.status) + ": " + result.err;
+        const std::string garbled = write_text("spectrum_bad.txt", " frequency onoise_spectrum\n 1e3 1e-10\n 1e4 x\n");
+        const std::string wide = write_text("spectrum_wide.txt", " frequency a b\n 1e3 1e-10 1e-10\n");
+        return first({expect_figure(result.out, "noise_white", 4e-22, 4e-27),
+                      expect_figure(result.out, "noise_flicker", 3e-16, 3e-21),
+                      expect_noise_fails({"noisefit", "--spectrum", garbled, "--from", "1e3", "--to", "1e9"}, "'x'"),
+                      expect_noise_fails({"noisefit", "--spectrum", wide, "--from", "1e3", "--to", "1e9"},
+                                         "one noise density"),
+                      expect_noise_fails({"noisefit", "--spectrum", path_of("none.txt"), "--from", "1e3", "--to", "1e9"},
+                                         "cannot open"),
+                      expect_noise_fails({"noisefit", "--spectrum", spectrum, "--from", "1e9", "--to", "1e3"},
+                                         "in order")});
+    });
+
+    // Ring phase noise
+
+    run_case("ring_noise_known", [] {
+        // h = H cos on s1 with flicker b (1.5 + cos)^2, and a constant h = H on s2
+        const double h = 1e13, white = 5e-22, flicker = 2e-16;
+        std::vector<KickShift> kicks;
+        std::vector<SourceNoise> sources;
+        for (int j = 0; j < 8; ++j) {
+            const double phase = j / 8.0, c = std::cos(two_pi * phase);
+            KickShift one;
+            one.node = "v(s1)";
+            one.phase = phase;
+            one.sensitivity = h * c;
+            KickShift two = one;
+            two.node = "v(s2)";
+            two.sensitivity = h;
+            kicks.push_back(one);
+            kicks.push_back(two);
+            sources.push_back({"v(s1)", phase, white, flicker * (1.5 + c) * (1.5 + c)});
+            sources.push_back({"v(s2)", phase, white, flicker});
+        }
+        const double scale = 4 * 3.14159265358979323846 * 3.14159265358979323846;
+        const RingNoise noise = ring_phase_noise(kicks, sources);
+        const double expected_white = (h * h * white / 2 + h * h * white) / scale;
+        const double expected_flicker = (h * h * flicker / 4 + h * h * flicker) / scale;
+        std::vector<KickShift> lone(kicks.begin(), kicks.end());
+        lone.push_back(kicks[0]);
+        lone.back().node = "v(s3)";
+        std::vector<SourceNoise> silent = sources;
+        silent[3].white = 0.0;
+        return first({expect_near("white", noise.white, expected_white, 1e-9 * expected_white),
+                      expect_near("flicker", noise.flicker, expected_flicker, 1e-9 * expected_flicker),
+                      expect_near("L(1 MHz)", ssb_dbc({1.0, 0.0}, 1e6), -10 * std::log10(2e12), 1e-9),
+                      expect_near("L(10 kHz) flicker", ssb_dbc({0.0, 1.0}, 1e4), -10 * std::log10(2e12), 1e-9),
+                      expect_error([&] { ring_phase_noise(lone, sources); }, "v(s3) was kicked but has no noise"),
+                      expect_error([&] { ring_phase_noise(kicks, silent); }, "no positive noise"),
+                      expect_error([&] { ring_phase_noise(kicks, {}); }, "no noise sources")});
+    });
+
+    run_case("cli_ringnoise", [] {
+        std::ostringstream isf, sources;
+        isf << "# node time_s charge_c phase shift_s spread_s rad_per_c\n";
+        sources << "# node phase white flicker\n";
+        for (int j = 0; j < 4; ++j) {
+            isf << "v(s1) 1e-9 2e-15 " << j / 4.0 << " 0 0 " << (j % 2 ? -2e13 : 2e13) << '\n';
+            sources << "v(s1) " << j / 4.0 << " 1e-21 1e-16\n";
+        }
+        const std::string isf_path = write_text("ring_isf.txt", isf.str());
+        const std::string sources_path = write_text("ring_sources.txt", sources.str());
+        const Command result = noisemeas({"ringnoise", "--isf", isf_path, "--sources", sources_path});
+        if (result.status != 0)
+            return "exit status " + std::to_string(result.status) + ": " + result.err;
+        const double white = 4e26 * 1e-21 / (4 * 3.14159265358979323846 * 3.14159265358979323846);
+        const std::string garbled = write_text("ring_bad.txt", "v(s1) 0 1e-21\n");
+        return first({expect_figure(result.out, "ring_white", white, 1e-5 * white),
+                      expect_figure(result.out, "ring_l_1mhz_dbc", 10 * std::log10(white / 1e12 / 2), 0.01),
+                      expect_noise_fails({"ringnoise", "--isf", isf_path, "--sources", garbled}, "expected 4 fields"),
+                      expect_noise_fails({"ringnoise", "--isf", path_of("none.txt"), "--sources", sources_path},
+                                         "cannot open")});
     });
 
     remove_folder();

@@ -13,8 +13,9 @@ from benchlib import BenchError, need, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "build" / "bin" / "boret_model"
-BLOCKS = [("ring", "ring"), ("cp", "cp"), ("comp", "comp"), ("div", "div")]
-PREFIXES = {"ring": ("ring.",), "cp": ("cp.",), "comp": ("comp.",), "div": ("div.", "pfd.", "lockwin.")}
+BLOCKS = [("ring", "ring"), ("cp", "cp"), ("comp", "comp"), ("div", "div"), ("noise", "noise")]
+PREFIXES = {"ring": ("ring.",), "cp": ("cp.",), "comp": ("comp.",), "div": ("div.", "pfd.", "lockwin."),
+            "noise": ("noise.",)}
 REF_PERIOD = 4e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
