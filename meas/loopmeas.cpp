@@ -1,4 +1,4 @@
-// loopmeas: lock, power and strike figures from loop bench waveforms
+// loopmeas: loop and noise bench figures from ngspice waveforms
 #include <iostream>
 #include <string>
 #include <vector>

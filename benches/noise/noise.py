@@ -56,6 +56,7 @@ FIT_LIMIT_PCT = 10.0         # a spectrum further than this from white + flicker
 # The pump's spectrum rises above about 100 MHz (by ten times at 1 GHz at tt), where noise on its bias
 # nodes couples through device capacitance, so its fit stops at 100 MHz and the rise is printed.
 PUMP_FIT_RANGE = (1e3, 1e8)
+RING_BUDGET_DBC = -80.0       # the ring's L(1 MHz) in the architecture's budget
 PUMP_CURRENT_MIN = 20e-6     # the pump's supply current with both switches on, below which the bias has not started
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -426,11 +427,13 @@ def main():
     jobs = int(os.environ.get("BORET_JOBS", "1"))
     figures = measure(work, header, netlist, vdd, jobs)
     write_figures(work / "figures.txt", figures)
-    budget = -80.0
     for name, value in figures.items():
         print(f"{name.replace('.', '_')} = {value:.6g}")
-    margin = budget - figures["ring_l_1mhz_dbc"]
+    margin = RING_BUDGET_DBC - figures["ring_l_1mhz_dbc"]
     print(f"ring_l_1mhz_margin_db = {margin:.3g}")
+    print(f"noise bench: the ring's L(1 MHz) is {figures['ring_l_1mhz_dbc']:.1f} dBc/Hz, an estimate, "
+          f"{abs(margin):.1f} dB {'under' if margin >= 0 else 'over'} the ring's budget of {RING_BUDGET_DBC:.0f} dBc/Hz",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

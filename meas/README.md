@@ -107,6 +107,69 @@ compensator is a held-off strike.
 and `loopmeas agree` prints `model_err_pct` for a model table against a schematic one, the worse of
 the rms difference over the schematic's rms and the peak difference over the schematic's peak.
 
+## Ring impulse sensitivity and noise fits
+
+```
+loopmeas isf --twin F --kicked F --kicks F --signals NAME,NAME,... --level V --settle S --table FILE
+             [--band V] [--match S] [--check F --check-kicks F]
+loopmeas noisefit --spectrum F --from HZ --to HZ
+loopmeas ringnoise --isf FILE --sources FILE
+```
+
+These commands serve the noise bench, which estimates the ring's phase noise from simulated
+sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in
+transient, so every figure below is an estimate. The method follows Hajimiri and Lee, "A general
+theory of phase noise in electrical oscillators", in its sections on the impulse sensitivity
+function and on cyclostationary noise sources.
+
+The isf command compares a kicked ring run with its kick-free twin. The kick file has one kick a
+line (time in s, charge in C, node name) with times increasing. Both slopes of every signal in
+`--signals` give edges, which are paired by index between the runs, and the shift after a kick is
+the mean of kicked less twin over the edges from `--settle` after it to a quarter of `--settle`
+before the next kick (to the end of the record for the last). A kick's sensitivity is the phase
+advance over its charge, -2 pi (shift after - shift before) / period / charge in rad/C, so a kick
+that delays the edges reads negative. The period comes from the twin's rising edges of the first
+signal, and the phase of a kick is its time after the kicked run's last rising edge of that signal,
+in cycles. The runs must agree within `--match` (1 fs unless given) before the first kick, which
+holds exactly when both runs carry the same kick breakpoints. `--check` gives a second kicked run,
+normally with twice the charge on a few kicks, and the command then prints how far its
+sensitivities lie from the first run's at the same node and phase (interpolated).
+
+| Figure | Meaning |
+|---|---|
+| `isf_kicks` | Kicks measured |
+| `isf_period_s` | The twin's period |
+| `isf_twin_match_ps` | Largest edge difference before the first kick |
+| `isf_spread_ps` | Worst spread (largest less smallest edge difference) inside a kick's window, which stays small once the shift has settled |
+| `isf_shift_max_ps` | Largest accumulated shift |
+| `isf_linearity_pct` | Worst difference of the check run's sensitivity, in % of the largest magnitude at that node |
+
+The table has one row a kick: node, time, charge, phase, shift, spread and sensitivity. Like the
+lock table, it is written before the run is judged.
+
+The noisefit command reads an ngspice noise density (frequency, then V/sqrt(Hz), as `wrdata`
+writes `onoise_spectrum`), squares it and fits white + flicker / f over `--from` to `--to` by least
+squares with each point weighted by its own value, so every decade counts alike. Both parts must
+come out positive. It prints `noise_white` (A^2/Hz when the output is a 1 ohm CCVS on a current),
+`noise_flicker` (A^2) and `noise_fit_err_pct`, the worst departure of the fit from a point.
+
+The ringnoise command combines the isf table with a table of noise sources (node, phase, white,
+flicker), one row for each node and bias point. For each node it interpolates the sensitivity h
+at the sources' phases and takes means over the cycle by the periodic trapezoid rule. The white
+part is the mean of h^2 S_white, and the flicker part is the square of the mean of
+h sqrt(S_flicker), because only the sensitivity's average turns flicker noise into close-in phase
+noise. Each is divided by 4 pi^2 and summed over the nodes, whose sources are taken as
+uncorrelated. The result is S_phi(df) = ring_white / df^2 + ring_flicker / df^3, one-sided.
+
+| Figure | Meaning |
+|---|---|
+| `ring_white` | rad^2 Hz |
+| `ring_flicker` | rad^2 Hz^2 |
+| `ring_l_1mhz_dbc`, `ring_l_10mhz_dbc` | 10 log10(S_phi / 2) at 1 and 10 MHz, in dBc/Hz |
+
+A node that was kicked but has no sources, fewer than four kicks or bias points at a node, and a
+source without positive white and flicker parts all fail the command.
+
 ## Errors
 
 A missing or empty file, an unknown column, a row with the wrong number of fields, a field that is
@@ -120,8 +183,8 @@ figures.
 
 ```
 mkdir -p build/bin
-g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/loopmeas meas/loopmeas.cpp meas/measure.cpp meas/waveform.cpp
-g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/test_measure meas/test_measure.cpp meas/measure.cpp meas/waveform.cpp
+g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/loopmeas meas/loopmeas.cpp meas/measure.cpp meas/waveform.cpp meas/noise.cpp
+g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/test_measure meas/test_measure.cpp meas/measure.cpp meas/waveform.cpp meas/noise.cpp
 build/bin/test_measure
 ```
 
@@ -129,6 +192,7 @@ build/bin/test_measure
 /tmp and checks known answers: phase errors of a delayed square wave to 0.05 ps with both signs, a
 decaying error that settles at cycle 18, strike sets where each polarity in turn is the worse one,
 a zero-charge strike, twins that disagree before the strike, power of constant and square currents,
-charge signs against settled errors of both signs, inwin counts in both orders, and every malformed
-input. The command line is tested through `run_loopmeas`, which `main` calls.
+charge signs against settled errors of both signs, inwin counts in both orders, kick shifts with
+known steps of both signs and both charge signs, a white plus flicker spectrum fitted back to its
+two parts, phase noise of a known sensitivity and source modulation, and every malformed input. The command line is tested through `run_loopmeas`, which `main` calls.
 It prints `ok NAME` or `FAIL NAME: detail` for each case and ends with `N passed, M failed`.
