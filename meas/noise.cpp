@@ -116,13 +116,18 @@ ImpulseSensitivity impulse_sensitivity(const std::vector<EdgePair>& pairs, const
         throw MeasureError("isf: no kicks");
     if (!(settle > 0.0))
         throw MeasureError("isf: the settling time must be positive");
-    if (marker_twin.size() < 3)
-        throw MeasureError("isf: fewer than three marker edges in the twin");
     if (pairs.empty())
         throw MeasureError("isf: no edges to compare");
 
+    // the period from the cycle of the first kick on, past the ring's start
     ImpulseSensitivity result;
-    result.period = (marker_twin.back() - marker_twin.front()) / (marker_twin.size() - 1);
+    auto from_first = std::upper_bound(marker_twin.begin(), marker_twin.end(), kicks.front().time);
+    if (from_first != marker_twin.begin())
+        --from_first;
+    const std::size_t cycles = marker_twin.end() - from_first - 1;
+    if (cycles < 2)
+        throw MeasureError("isf: fewer than two twin cycles from the first kick on");
+    result.period = (marker_twin.back() - *from_first) / cycles;
 
     // edge differences, kicked run less twin
     std::vector<std::pair<double, double>> shifts;

@@ -43,7 +43,8 @@ struct ImpulseSensitivity {
 // Each kick's phase advance per charge, -2 pi (shift after - shift before) / period / charge.
 // The shift after a kick is the mean edge difference from settle after it to the next kick
 // less a quarter of settle (or the end of the record), over every pair. marker_twin and marker_kicked are the rising edges
-// of one signal, which give the period (from the twin) and each kick's phase (from the kicked run).
+// of one signal, which give the period (from the twin, from the cycle of the first kick on) and each
+// kick's phase (from the kicked run).
 ImpulseSensitivity impulse_sensitivity(const std::vector<EdgePair>& pairs, const std::vector<double>& marker_twin,
                                        const std::vector<double>& marker_kicked, const std::vector<Kick>& kicks,
                                        double settle);

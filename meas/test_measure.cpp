@@ -1373,7 +1373,12 @@ int main()
         // a delay is a phase lag, so positive steps give negative sensitivity
         const std::vector<Kick> kicks = kicks_at({3.25, 6.5, 9.75});
         const std::vector<double> steps = {0.5 * ps, -0.3 * ps, 0.1 * ps};
-        const std::vector<EdgePair> pairs = kicked_edges(kicks, steps, 14);
+        std::vector<EdgePair> pairs = kicked_edges(kicks, steps, 14);
+        // a short first cycle, as the ring's start gives, must not reach the period
+        for (EdgePair& pair : pairs) {
+            pair.twin[0] += 10 * ps;
+            pair.kicked[0] += 10 * ps;
+        }
         const ImpulseSensitivity result =
             impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, kicks, kick_period);
         if (result.kicks.size() != 3)
@@ -1423,6 +1428,9 @@ int main()
         short_run[0].kicked.resize(7);
         return first({expect_error([&] { impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, {}, kick_period); },
                                    "no kicks"),
+                      expect_error([&] { impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, kicks_at({8.5}),
+                                                             kick_period); },
+                                   "fewer than two twin cycles"),
                       expect_error([&] { impulse_sensitivity(short_run, pairs[0].twin, pairs[0].kicked, kicks, kick_period); },
                                    "edge counts differ"),
                       expect_error([&] { impulse_sensitivity(pairs, pairs[0].twin, pairs[0].kicked, kicks_at({3.25, 3.75}),

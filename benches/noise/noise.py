@@ -60,7 +60,8 @@ RING_BUDGET_DBC = -80.0       # the ring's L(1 MHz) in the architecture's budget
 PUMP_CURRENT_MIN = 20e-6     # the pump's supply current with both switches on, below which the bias has not started
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                    r"unable to open|undefined parameter|too (few|many) parameters|failed!", re.I | re.M)
+                    r"unable to open|undefined parameter|too (few|many) parameters|failed!|ic on non-existent node",
+                    re.I | re.M)
 
 
 # netlist pieces
@@ -77,6 +78,14 @@ def ring_with_nodes(netlist_text):
         if not re.search(rf"\s{node}\s", body):
             raise BenchError(f"the ring has no node {node}")
     return f".subckt ring_nodes {match.group(1).strip()} {' '.join(NODES)}\n{body}\n"
+
+
+def band_plates(cell):
+    """(plate node, band bit) of every band capacitor's switched plate, three stages of seven."""
+    found = sorted({(match.group(0), int(match.group(2))) for match in re.finditer(r"\bplate(\d)_(\d)\b", cell)})
+    if len(found) != len(NODES) * BAND_BITS:
+        raise BenchError(f"the ring has {len(found)} band plates, not {len(NODES) * BAND_BITS}")
+    return found
 
 
 def header_temperature(header):
@@ -160,6 +169,7 @@ class Bench:
         self.jobs = max(1, min(int(jobs), 2))
         self.cpu = 0.0
         self.ring_cell = ring_with_nodes(Path(netlist).read_text())
+        self.plates = band_plates(self.ring_cell)
 
     def simulate(self, folder, deck, lines, tstop=None):
         folder.mkdir(parents=True, exist_ok=True)
@@ -191,10 +201,14 @@ class Bench:
         folder = self.work / name
         source = f"Vctrl vctrl 0 {vctrl:.7f}" if isinstance(vctrl, float) else f"Vctrl vctrl 0 {vctrl}"
         lines = [self.ring_cell, ".option chgtol=1e-16", source] + bits(band, self.vdd) + list(extra)
-        # The run starts from the operating point, where every band plate already sits at its running
-        # level, and a 20 fC pulse starts the ring. From a uic start the plates settle through their
-        # resistors for tens of ns and the ring speeds up by 0.2 % meanwhile.
-        lines += ["Istart 0 s1 PWL(0 0 5p 0 6p 20u 7p 0)", f".tran 1p {tstop:.9e} 0 {TMAX}"]
+        # The stage nodes start at mid-supply and every band plate at its running level (an off plate
+        # at vss, an on plate at vdd), and a 20 fC pulse starts the ring. Plates left at zero settle
+        # through their resistors for tens of ns, and the ring speeds up by 0.2 % meanwhile. The
+        # operating point would place them too, but it does not converge at ff.
+        start = [f"v({node})={self.vdd / 2:.4f}" for node in NODES]
+        start += [f"v(xring.{plate})={0 if band >> bit & 1 else self.vdd}" for plate, bit in self.plates]
+        lines += ["Istart 0 s1 PWL(0 0 5p 0 6p 20u 7p 0)", ".ic " + " ".join(start),
+                  f".tran 1p {tstop:.9e} 0 {TMAX} uic"]
         self.simulate(folder, "ring.sp", lines, tstop)
         return read_wave(folder / "wave.txt", [f"v({node})" for node in NODES])
 

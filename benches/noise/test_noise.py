@@ -56,6 +56,14 @@ class Netlist(unittest.TestCase):
         with self.assertRaises(noise.BenchError):
             noise.ring_with_nodes(RING.replace("s3", "s4"))
 
+    def test_plates(self):
+        lines = [f"Cb{stage}_{bit} s{stage} plate{stage}_{bit} {{7.9f*cscale}}" for stage in (1, 2, 3) for bit in range(7)]
+        plates = noise.band_plates("\n".join(lines))
+        self.assertEqual(len(plates), 21)
+        self.assertIn(("plate2_5", 5), plates)
+        with self.assertRaises(noise.BenchError):
+            noise.band_plates("\n".join(lines[:-1]))
+
     def test_temperature(self):
         folder = Path(tempfile.mkdtemp())
         (folder / "hot.spice").write_text(".include models\n.temp 125\n.param vdd=0.665\n")

@@ -129,7 +129,7 @@ the mean of kicked less twin over the edges from `--settle` after it to a quarte
 before the next kick (to the end of the record for the last). A kick's sensitivity is the phase
 advance over its charge, -2 pi (shift after - shift before) / period / charge in rad/C, so a kick
 that delays the edges reads negative. The period comes from the twin's rising edges of the first
-signal, and the phase of a kick is its time after the kicked run's last rising edge of that signal,
+signal from the cycle of the first kick on, which leaves out the ring's start, and the phase of a kick is its time after the kicked run's last rising edge of that signal,
 in cycles. The runs must agree within `--match` (1 fs unless given) before the first kick, which
 holds exactly when both runs carry the same kick breakpoints. `--check` gives a second kicked run,
 normally with twice the charge on a few kicks, and the command then prints how far its
