@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -37,7 +38,8 @@ SLOW = 5.0e9                 # a trial band is timed down to this, and called sl
 LEVEL_DWELL = 6              # cycles a staircase level holds
 FREQUENCY_TOL = 5e-4         # the lock point run must be this close to 8 GHz
 
-# Kicks: 16 phases a node, 48 in all, each small enough that the phase moves by under half a ps.
+# Kicks: 16 phases a node, 48 in all, each small enough that twice the charge moves the phase by twice
+# as much within a few %.
 # They come 2 cycles and a sixteenth apart, so that successive kicks step through the cycle and the
 # ring's amplitude has settled for a full cycle before the shift is read.
 KICK_CHARGE = 2e-15
@@ -53,10 +55,10 @@ SPREAD_LIMIT = 0.1           # settled window spread over the largest kick's shi
 NOISE_SWEEP = "dec 5 1e3 1e9"
 FIT_RANGE = (1e3, 1e9)
 FIT_LIMIT_PCT = 10.0         # a spectrum further than this from white + flicker / f fails
-# The pump's spectrum rises above about 100 MHz (by ten times at 1 GHz at tt), where noise on its bias
-# nodes couples through device capacitance, so its fit stops at 100 MHz and the rise is printed.
+# The pump's spectrum rises above about 100 MHz (ten times the white level at 1 GHz at tt), where noise
+# of the bias block's core reaches it through iref_cp, so its fit stops at 100 MHz and the rise is printed.
 PUMP_FIT_RANGE = (1e3, 1e8)
-RING_BUDGET_DBC = -80.0       # the ring's L(1 MHz) in the architecture's budget
+RING_BUDGET_DBC = -80.0      # the ring's L(1 MHz) in the architecture's budget
 PUMP_CURRENT_MIN = 20e-6     # the pump's supply current with both switches on, below which the bias has not started
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -135,7 +137,8 @@ def lock_vctrl(levels, frequencies, target):
 
 
 def kick_schedule(first_edge, period, count=len(NODES) * PHASES):
-    """(time, node) of each kick: node by node, phase j / PHASES after the marker edge, SPACING apart."""
+    """(time, node) of each kick: node by node, at phases (j + 1/2) / PHASES after the marker edge,
+    SPACING periods apart."""
     schedule = []
     for index in range(count):
         node = NODES[index // PHASES]
@@ -168,12 +171,13 @@ class Bench:
         self.header, self.netlist, self.vdd = str(header), str(netlist), vdd
         self.jobs = max(1, min(int(jobs), 2))
         self.cpu = 0.0
+        self.lock = threading.Lock()
         self.ring_cell = ring_with_nodes(Path(netlist).read_text())
         self.plates = band_plates(self.ring_cell)
 
     def simulate(self, folder, deck, lines, tstop=None):
         folder.mkdir(parents=True, exist_ok=True)
-        text = [f"* run setup, written by the noise bench", f".include {self.header}", f".include {self.netlist}"]
+        text = ["* run setup, written by the noise bench", f".include {self.header}", f".include {self.netlist}"]
         (folder / "setup.spice").write_text("\n".join(text + lines) + "\n")
         (folder / deck).write_text((DECKS / deck).read_text())
         with open(folder / "run.log", "w") as log:
@@ -183,7 +187,8 @@ class Bench:
             except FileNotFoundError:
                 raise BenchError("ngspice is not on the path") from None
             _, status, usage = os.wait4(process.pid, 0)
-        self.cpu += usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu += usage.ru_utime + usage.ru_stime
         log = (folder / "run.log").read_text(errors="replace")
         code = os.waitstatus_to_exitcode(status)
         if code != 0:
