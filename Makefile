@@ -7,7 +7,7 @@ BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
-.PHONY: all tools test meas-test bench-test loop loop-wires2 plot step-compare ring-sweep behav-loop swap cases clean
+.PHONY: all tools test meas-test bench-test loop loop-wires2 plot phase-noise step-compare ring-sweep behav-loop swap cases clean
 
 all: loop plot
 
@@ -47,6 +47,11 @@ loop-wires2: $(BIN)/loopmeas
 
 plot:
 	gnuplot -e "wave='$(SIM)/loop/lock_run/wave.txt'; table='$(SIM)/loop/lock_run/phase_error.txt'; out='doc/plots/lock_tt.png'; label='lock run at tt, schematic (make loop)'" plots/lock.gp
+
+# L(f) by source from a model bench run's folder at tt, RUN=build/.../model (outside CI)
+phase-noise:
+	@test -n "$(RUN)" -a -f "$(RUN)/phase_noise.txt" || { echo "RUN must name a model bench folder with phase_noise.txt"; exit 1; }
+	gnuplot -e "table='$(RUN)/phase_noise.txt'; out='doc/plots/phase_noise_tt.png'; label='L(f) at 8 GHz, tt: estimate from simulated sensitivities and device noise (model, $(RUN))'" plots/phase_noise.gp
 
 # the time-step comparison behind the loop's 2.5 ps step, lock run only, side by side (outside CI)
 step-compare: $(BIN)/loopmeas

@@ -25,13 +25,20 @@ constexpr double ps = 1e-12;
 constexpr double us = 1e-6;
 constexpr double first_fb = 2e-9;
 constexpr double lock_tol = 5e-12;
+constexpr double jitter_low = 10e3;
+constexpr double jitter_high = 125e6;
+constexpr unsigned noise_seed = 1;
+constexpr long noise_cycles = 100000;
+constexpr double offset_tol = 0.05e-12;
+constexpr double window_floor = 5.0;
 
 const char* usage =
     "usage: boret_model lock PARAMS [--band B] [--m M] [--vctrl V|lock] [--late S] [--cycles N] [--arm 0|1] [--table FILE]\n"
     "       boret_model step PARAMS [...] --step half|S [--sign +1|-1] [--step-cycle K] [--cycles N]\n"
     "       boret_model strike PARAMS [...] --arm 0|1 --sign +1|-1|0 [--strike-cycle K] [--cycles N]\n"
     "       boret_model figures PARAMS\n"
-    "       boret_model hold PARAMS [--m M] [--cycles N] [--jitter RMS_S]\n";
+    "       boret_model noise PARAMS [--table FILE]\n"
+    "       boret_model hold PARAMS [--m M] [--cycles N] [--jitter RMS_S] [--noise 0|1] [--seed S]\n";
 
 class Options {
 public:
@@ -382,7 +389,9 @@ void print(const std::string& name, double value)
     std::cout << name << " = " << std::setprecision(6) << value << '\n';
 }
 
-int figures(const Params& p)
+int noise_figures(const Params& p, const Point& top, const std::string& table);
+
+int figures(const Params& p, const std::string& noise_table)
 {
     int status = 0;
 
@@ -535,48 +544,223 @@ int figures(const Params& p)
     print("second_strike_arm_low_cycles", double(arm_low));
     print("second_strike_inwin_low_cycles", double(inwin_low));
 
+    std::cout.flush();
+    if (noise_figures(p, top, noise_table))
+        status = 1;
     return status;
 }
 
+// The loop's settled t(fb) - t(ref) with fixed codes at the lock point and no noise
+double settled_error(const Params& p, const Point& point, double skew)
+{
+    Loop loop(p);
+    loop.set_pfd_skew(skew);
+    start_locked(loop, p, point, 0.0, false);
+    loop.run_cycles(400);
+    const auto& records = loop.records();
+    double sum = 0.0;
+    for (std::size_t k = records.size() - 100; k < records.size(); ++k) {
+        if (!records[k].fb_found)
+            throw ModelError("no fb edge near a reference edge while settling");
+        sum += records[k].error;
+    }
+    return sum / 100;
+}
+
+struct Offset {
+    double target = 0.0;    // cp bench at the lock point's vctrl
+    double own = 0.0;       // the model's tables alone
+    double skew = 0.0;      // dn's extra delay that takes the model to the target
+    double settled = 0.0;   // the model with that skew
+};
+
+// The pump tables give the offset of the up and dn mismatch over the reset pulse and of the
+// leakage, but not of the switches' skew, which the cp bench's static offset includes. The rest is
+// put into the PFD as a delay of dn, which moves the settled error by as much the other way.
+Offset static_offset(const Params& p, const Point& point)
+{
+    const Table& table = p.static_offset;
+    if (table.x.size() < 2)
+        throw ModelError("cp.static_offset and cp.offset_vctrl missing");
+    double at = std::clamp(point.vctrl, table.x.front(), table.x.back());
+    if (at != point.vctrl)
+        std::cerr << "boret_model: note: static offset read at " << at << " V, the end of its table, for a lock point at "
+                  << point.vctrl << " V\n";
+    Offset result;
+    result.target = table(at);
+    result.own = settled_error(p, point, 0.0);
+    result.skew = result.own - result.target;
+    result.settled = settled_error(p, point, result.skew);
+    return result;
+}
+
+struct Hold {
+    long cycles = 0;
+    long misses = 0;
+    long arm_drops = 0;
+    long armed = 0;
+    long fires = 0;
+    long unmatched = 0;     // reference edges with no fb edge within half a period
+    double mean = 0.0;
+    double rms = 0.0;       // about the mean
+    double cpu = 0.0;
+};
+
 // Cold start with the logic, then cycles in lock: window misses, arm drops and fires, and the
-// CPU time of the cycles in lock. The jitter is a stand-in for a noise estimate, given in s rms
-// on every fb edge with a fixed seed.
-int hold(const Params& p, int m, long cycles, double jitter)
+// phase error's spread. The noise is either the device noise or a Gaussian jitter on every fb
+// edge, each from a fixed seed.
+Hold hold_run(const Params& p, int m, long cycles, const Noise* noise, double skew, double jitter, unsigned seed)
 {
     Loop loop(p, make_logic());
     if (jitter > 0)
-        loop.set_fb_jitter(jitter, 1);
+        loop.set_fb_jitter(jitter, seed);
+    loop.set_pfd_skew(skew);
     loop.set_filter(0.0, 0.0);
     double release = 2.0 * p.ref_period;
     if (m != 16)
         loop.write_register(release + 2 * p.ref_period, NDIV, m);
     loop.keep_records(false);
-    long counted = 0, misses = 0, arm_drops = 0;
+    Hold result;
     bool locked = false, armed = false;
-    loop.on_cycle([&](Loop&, const CycleRecord& record) {
+    double sum = 0.0, square = 0.0;
+    long found = 0;
+    // the noise starts at lock, because R1's noise voltage would take a discharged filter below 0 V
+    loop.on_cycle([&](Loop& running, const CycleRecord& record) {
         if (!locked) {
             locked = record.t_ref > release + 8 * p.ref_period && (record.rdata & 0x1) && record.codes.m == m;
+            if (locked && noise)
+                running.set_noise(*noise, seed);
             return;
         }
-        ++counted;
+        ++result.cycles;
         if (!record.inwin)
-            ++misses;
+            ++result.misses;
         if (armed && !record.codes.arm)
-            ++arm_drops;
+            ++result.arm_drops;
         armed = record.codes.arm;
+        result.armed += armed ? 1 : 0;
+        if (!record.fb_found) {
+            ++result.unmatched;
+            return;
+        }
+        ++found;
+        sum += record.error;
+        square += record.error * record.error;
     });
     loop.run_while(release + 20 * us, [&] { return !locked; });
     if (!locked)
         throw ModelError("no lock within 20 us at M = " + std::to_string(m));
     long fires_before = loop.fires_p() + loop.fires_n();
     std::clock_t start = std::clock();
-    loop.run_while(1.0, [&] { return counted < cycles; });
-    double cpu = double(std::clock() - start) / CLOCKS_PER_SEC;
-    print("hold_cycles", double(counted));
-    print("hold_window_misses", double(misses));
-    print("hold_arm_drops", double(arm_drops));
-    print("hold_fires", double(loop.fires_p() + loop.fires_n() - fires_before));
-    print("hold_cpu_s", cpu);
+    loop.run_while(1.0, [&] { return result.cycles < cycles; });
+    result.cpu = double(std::clock() - start) / CLOCKS_PER_SEC;
+    result.fires = loop.fires_p() + loop.fires_n() - fires_before;
+    if (found > 0) {
+        result.mean = sum / found;
+        result.rms = std::sqrt(std::max(0.0, square / found - result.mean * result.mean));
+    }
+    return result;
+}
+
+// L(f) by source at the ring output, 20 points a decade
+void write_phase_noise(const LinearLoop& loop, const Noise& noise, double on_time, const std::string& path)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw ModelError(path + ": cannot write");
+    file << "# L(f) at clk_out, N = " << loop.n << ", dBc/Hz: an estimate from simulated sensitivities and device "
+            "noise (model)\n# offset_hz ring cp r1 total\n";
+    int points = int(std::round(20 * std::log10(jitter_high / jitter_low)));
+    for (int k = 0; k <= points; ++k) {
+        double hz = jitter_low * std::pow(jitter_high / jitter_low, double(k) / points);
+        PhaseNoise point = output_phase_noise(loop, noise, on_time, hz);
+        file << std::setprecision(6) << hz << ' ' << std::fixed << std::setprecision(2) << dbc(point.ring) << ' '
+             << dbc(point.cp) << ' ' << dbc(point.r1) << ' ' << dbc(point.total()) << '\n' << std::defaultfloat;
+    }
+    if (!file)
+        throw ModelError(path + ": write failed");
+}
+
+std::string beside(const std::string& path, const std::string& name)
+{
+    auto slash = path.rfind('/');
+    return slash == std::string::npos ? name : path.substr(0, slash + 1) + name;
+}
+
+// Jitter from the linearised loop at N = 32, then 100 000 cycles in lock with the same noise in
+// the time domain and the cp bench's static offset. All of it is an estimate from simulated
+// sensitivities and device noise.
+int noise_figures(const Params& p, const Point& top, const std::string& table)
+{
+    Noise noise = checked_noise(p);
+    double ring_hz = 2.0 * top.m / p.ref_period;
+    if (std::fabs(noise.f0 / ring_hz - 1) > 0.01)
+        std::cerr << "boret_model: note: noise.f0 is " << noise.f0 / 1e9 << " GHz, the ring's noise is scaled to "
+                  << ring_hz / 1e9 << " GHz\n";
+
+    double icp = 0.5 * (p.cp_up(top.vctrl) + p.cp_dn(top.vctrl));
+    LinearLoop loop{icp, p.gain(top.vctrl, top.band), 2 * top.m, p.r1, p.c1, p.c2, p.ref_period};
+    Jitter jitter = integrated_jitter(loop, noise, p.pfd_reset, jitter_low, jitter_high);
+    print("jitter_ps", jitter.total / ps);
+    print("jitter_ring_ps", jitter.ring / ps);
+    print("jitter_cp_ps", jitter.cp / ps);
+    print("jitter_r1_ps", jitter.r1 / ps);
+    write_phase_noise(loop, noise, p.pfd_reset, table);
+    std::cerr << "boret_model: L(f) by source written to " << table
+              << "; jitter and L(f) are estimates from simulated sensitivities and device noise\n";
+
+    Offset offset = static_offset(p, top);
+    print("static_offset_target_ps", offset.target / ps);
+    print("static_offset_own_ps", offset.own / ps);
+    print("static_offset_ps", offset.settled / ps);
+    print("pfd_skew_ps", offset.skew / ps);
+    int status = 0;
+    if (std::fabs(offset.settled - offset.target) > offset_tol) {
+        std::cerr << "boret_model: the model settles at " << offset.settled / ps << " ps against the cp bench's "
+                  << offset.target / ps << " ps\n";
+        status = 1;
+    }
+
+    Hold hold = hold_run(p, top.m, noise_cycles, &noise, offset.skew, 0.0, noise_seed);
+    print("noise_cycles", double(hold.cycles));
+    print("noise_window_misses", double(hold.misses));
+    print("noise_arm_drops", double(hold.arm_drops));
+    print("noise_armed_cycles", double(hold.armed));
+    print("noise_fires", double(hold.fires));
+    print("noise_unmatched_edges", double(hold.unmatched));
+    print("noise_error_mean_ps", hold.mean / ps);
+    print("noise_error_rms_ps", hold.rms / ps);
+    double margin = hold.rms > 0 ? (p.window - std::fabs(hold.mean)) / hold.rms : 0.0;
+    print("window_margin", margin);
+    print("window_needed_ps", (std::fabs(hold.mean) + window_floor * hold.rms) / ps);
+    print("noise_cpu_s", hold.cpu);
+    if (!(hold.rms > 0)) {
+        std::cerr << "boret_model: the noise left the phase error without spread\n";
+        status = 1;
+    }
+    if (hold.armed == 0) {
+        std::cerr << "boret_model: arm never rose in the noise run\n";
+        status = 1;
+    }
+    return status;
+}
+
+int hold(const Params& p, int m, long cycles, double jitter, bool noisy, unsigned seed)
+{
+    Noise noise;
+    double skew = 0.0;
+    if (noisy) {
+        noise = checked_noise(p);
+        skew = static_offset(p, lock_point(p, m)).skew;
+    }
+    Hold result = hold_run(p, m, cycles, noisy ? &noise : nullptr, skew, jitter, seed);
+    print("hold_cycles", double(result.cycles));
+    print("hold_window_misses", double(result.misses));
+    print("hold_arm_drops", double(result.arm_drops));
+    print("hold_fires", double(result.fires));
+    print("hold_error_mean_ps", result.mean / ps);
+    print("hold_error_rms_ps", result.rms / ps);
+    print("hold_cpu_s", result.cpu);
     return 0;
 }
 
@@ -590,12 +774,18 @@ int run(int argc, char** argv)
     if (mode == "figures") {
         if (argc != 3)
             throw ModelError(usage);
-        return figures(p);
+        return figures(p, beside(argv[2], "phase_noise.txt"));
+    }
+
+    if (mode == "noise") {
+        Options options(argc, argv, 3, {"table"});
+        return noise_figures(p, lock_point(p, 16), options.text("table", beside(argv[2], "phase_noise.txt")));
     }
 
     if (mode == "hold") {
-        Options options(argc, argv, 3, {"m", "cycles", "jitter"});
-        return hold(p, options.integer("m", 16), options.integer("cycles", 100000), options.number("jitter", 0.0));
+        Options options(argc, argv, 3, {"m", "cycles", "jitter", "noise", "seed"});
+        return hold(p, options.integer("m", 16), options.integer("cycles", 100000), options.number("jitter", 0.0),
+                    options.integer("noise", 0) != 0, unsigned(options.integer("seed", 1)));
     }
 
     std::set<std::string> allowed = {"band", "m", "vctrl", "late", "cycles", "arm", "table"};

@@ -127,6 +127,21 @@ void Loop::set_fb_jitter(double rms, unsigned seed)
     noise.seed(seed);
 }
 
+// The ring's noise is referred to the ring's frequency at M, as the phase noise of one ring grows
+// with the square of its frequency.
+void Loop::set_noise(const Noise& sources, unsigned seed)
+{
+    double ring_hz = 2.0 * current.m / p.ref_period;
+    device_noise = std::make_unique<CycleNoise>(sources, ring_hz, p.ref_period, p.pfd_reset, p.r1, seed);
+}
+
+void Loop::set_pfd_skew(double skew)
+{
+    if (p.pfd_delay + skew <= 0)
+        throw ModelError("PFD skew takes dn's delay to zero or below");
+    pfd_skew = skew;
+}
+
 // Places the ring so that its next fb rise, with the divider's delay, falls at time
 void Loop::set_first_fb(double time)
 {
@@ -246,7 +261,7 @@ void Loop::filter_advance(double dt, double held, double t0, double& vctrl, doub
     double capacitance = p.c1 + p.c2;
     double tau = p.r1 * p.c1 * p.c2 / capacitance;
     double charge = p.c1 * vc1 + p.c2 * vctrl + held * dt;
-    double settled = held * tau / p.c2;
+    double settled = held * tau / p.c2 + r1_volts;
     double decay = std::exp(-dt / tau);
     double difference = settled + (vctrl - vc1 - settled) * decay;
 
@@ -287,7 +302,7 @@ double Loop::ring_integral(double t0, double dt, double held, double vctrl, doub
             sum += gauss_w[g] * 0.5 * width * p.ring_drive(a2);
         }
     }
-    return sum / cap;
+    return sum / cap + ring_offset_hz * dt;
 }
 
 double Loop::segment_cap() const
@@ -336,7 +351,7 @@ void Loop::advance(double until)
                 (phase < needed ? low : high) = guess;
                 double a2 = v2, a1 = v1;
                 filter_advance(guess, held, now, a2, a1);
-                double newton = guess + (needed - phase) / (p.ring_drive(a2) / p.band_cap(current.band));
+                double newton = guess + (needed - phase) / (p.ring_drive(a2) / p.band_cap(current.band) + ring_offset_hz);
                 guess = (newton > low && newton < high) ? newton : 0.5 * (low + high);
             }
             end = high;
@@ -566,6 +581,11 @@ void Loop::ref_edge(double time)
 {
     long k = ref_count++;
     ref_high = true;
+    if (device_noise) {
+        ring_offset_hz = device_noise->ring_offset_hz();
+        r1_volts = device_noise->r1_volts();
+        pump_charge = device_noise->pump_charge();
+    }
 
     CycleRecord record;
     record.cycle = k;
@@ -595,7 +615,7 @@ void Loop::fb_edge(double time)
     fb_times.push_back(time);
     fb_level = true;
     if (current.pfd_en && !pfd_resetting && !dn)
-        schedule(time + p.pfd_delay, Kind::dn_rise);
+        schedule(time + p.pfd_delay + pfd_skew, Kind::dn_rise);
     window_edge(false, time);
     drive_logic();
 }
@@ -686,6 +706,8 @@ void Loop::handle(const Event& event)
         if (pfd_resetting) {
             up = dn = false;
             pfd_resetting = false;
+            v2 += pump_charge / p.c2;
+            pump_charge = 0.0;
             blank_until = now + p.comp_tail;
             schedule(blank_until, Kind::tail_end);
         }

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <complex>
 #include <cstdint>
 #include <functional>
 #include <iosfwd>
@@ -29,6 +30,16 @@ struct Table {
 
     double operator()(double at) const;
     double slope(double at) const;
+};
+
+// Device noise at the corner, one-sided spectra in SI units. A value left at zero was not given.
+struct Noise {
+    double f0 = 0.0;              // ring frequency where the sensitivities were taken, Hz
+    double ring_white = 0.0;      // S_phi = ring_white / df^2 at the ring output, rad^2 Hz
+    double ring_flicker = 0.0;    // S_phi = ring_flicker / df^3, rad^2 Hz^2
+    double cp_white = 0.0;        // pump output current with up and dn both on, A^2/Hz
+    double cp_flicker = 0.0;      // S_i = cp_flicker / f, A^2
+    double temp_k = 0.0;          // for R1's 4 k T R1
 };
 
 struct Params {
@@ -70,6 +81,9 @@ struct Params {
     double c2 = 0.0;
     double ref_period = 0.0;
 
+    Noise noise;
+    Table static_offset;               // s, fb after ref at zero net charge (cp bench), against vctrl
+
     double vdd() const { return ring_drive.x.back(); }
     double band_cap(int band) const;
     double frequency(double vctrl, int band) const;   // ring output, Hz
@@ -80,6 +94,9 @@ struct Params {
     double pull_fall_tau(int side, double level) const;      // 1/e time of a falling pull at level A
     double strike_charge() const { return 0.05 * c2; }
 };
+
+// The noise keys, or ModelError naming each one missing or not positive
+Noise checked_noise(const Params& params);
 
 // Reads `name = v1 v2 ...` lines. A missing file, an unparsed line, a missing name or a table
 // of the wrong length throws ModelError.
@@ -157,6 +174,8 @@ struct CycleRecord {
     int rdata = 0;
 };
 
+class CycleNoise;
+
 class Loop {
 public:
     // Without logic the loop runs on the codes given by set_codes().
@@ -171,6 +190,8 @@ public:
     void set_window(bool inwin);               // lock window state before the first edges
     void set_max_step(double step);            // caps every segment, for accuracy checks
     void set_fb_jitter(double rms, unsigned seed);   // Gaussian, added to every fb edge
+    void set_noise(const Noise& noise, unsigned seed);   // device noise drawn once a reference cycle
+    void set_pfd_skew(double skew);            // dn rises this much later than up for the same edge
     void hold_off(bool held);                  // pulls kept off whatever arm says, from the next event
 
     // Stimulus
@@ -281,6 +302,11 @@ private:
     double max_step = 0.0;
     double fb_jitter = 0.0;
     std::mt19937_64 noise;
+    double pfd_skew = 0.0;
+    std::unique_ptr<CycleNoise> device_noise;
+    double ring_offset_hz = 0.0;     // ring frequency deviation held over the current cycle
+    double r1_volts = 0.0;           // R1's noise voltage held over the current cycle
+    double pump_charge = 0.0;        // C added to vctrl as the current cycle's reset pulse ends
 
     double ref_first = 0.0;
     double ref_shift = 0.0;
@@ -348,8 +374,10 @@ struct LinearLoop {
     double c1;
     double c2;
     double period;
+    bool sampled = true;    // false drops the PFD's sampling delay, for closed-form checks
 
-    double sampling_delay() const { return 0.5 * period; }
+    double sampling_delay() const { return sampled ? 0.5 * period : 0.0; }
+    std::complex<double> loop_gain(double hz) const;    // open loop with the sampling delay
     double open_loop_magnitude(double hz) const;
     double open_loop_phase_deg(double hz) const;
     double unity_hz() const;
@@ -377,5 +405,68 @@ double lock_vctrl(const Params& params, int band, int m, double low, double high
 
 // The band that the search settles on for M: lock point inside the window, nearest 0.325 V
 int lock_band(const Params& params, int m);
+
+// A 1/f process sampled once a period: one-sided PSD level / f, from a bank of first-order lags
+// four to a decade between low_hz and high_hz. Outside that band the spectrum falls away.
+class FlickerSource {
+public:
+    FlickerSource(double level, double period, double low_hz, double high_hz);
+    double next(std::mt19937_64& engine);
+
+private:
+    std::vector<double> keep;
+    std::vector<double> drive;
+    std::vector<double> spread;
+    std::vector<double> state;
+    bool started = false;
+};
+
+// The per-cycle draws of the loop's device noise, each source on its own engine so that the
+// sources do not disturb each other's sequences
+class CycleNoise {
+public:
+    CycleNoise(const Noise& noise, double ring_hz, double period, double on_time, double r1, unsigned seed);
+    double ring_offset_hz();     // held over one period, at the ring output
+    double pump_charge();        // C over one reset pulse
+    double r1_volts();           // held over one period, in series with R1
+
+private:
+    double period;
+    double ring_white_rms;
+    double ring_scale;
+    double charge_white_rms;
+    double on_time;
+    double r1_rms;
+    FlickerSource ring_flicker;
+    FlickerSource pump_flicker;
+    std::mt19937_64 ring_engine;
+    std::mt19937_64 pump_engine;
+    std::mt19937_64 r1_engine;
+};
+
+// Output phase noise of the linearised loop, S_phi in rad^2/Hz at the ring output, by source
+struct PhaseNoise {
+    double hz = 0.0;
+    double ring = 0.0;
+    double cp = 0.0;
+    double r1 = 0.0;
+    double total() const { return ring + cp + r1; }
+};
+
+// The pump conducts its noise for on_time a reference cycle (the reset pulse)
+PhaseNoise output_phase_noise(const LinearLoop& loop, const Noise& noise, double on_time, double hz);
+
+struct Jitter {
+    double ring = 0.0;   // s rms
+    double cp = 0.0;
+    double r1 = 0.0;
+    double total = 0.0;
+};
+
+// S_phi integrated from low to high and taken to time at the ring's own frequency 2 f_ref N / 2
+Jitter integrated_jitter(const LinearLoop& loop, const Noise& noise, double on_time, double low, double high);
+
+// L(f) in dBc/Hz from S_phi
+double dbc(double s_phi);
 
 }  // namespace model

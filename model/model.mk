@@ -3,11 +3,12 @@ VERILATOR ?= verilator
 MODEL_CXX ?= g++
 MODEL_FLAGS := -std=c++17 -O2 -Wall -Wextra
 LOGIC_SOURCES := rtl/boret_ctrl.sv rtl/seq.sv rtl/band_search.sv rtl/lock_det.sv rtl/dcc_trim.sv rtl/regs.sv rtl/sync.sv
-MODEL_SOURCES := model/loop.cpp model/params.cpp model/linear.cpp
+MODEL_SOURCES := model/loop.cpp model/params.cpp model/linear.cpp model/noise.cpp
 VERILATED := build/verilated
 
 $(VERILATED)/libVboret_ctrl.a: $(LOGIC_SOURCES)
 	rm -rf $(VERILATED)
+	@mkdir -p $(VERILATED)
 	$(VERILATOR) --cc --build -j 1 --Mdir $(VERILATED) --top-module boret_ctrl -CFLAGS "-std=c++17 -O2" $(LOGIC_SOURCES)
 
 build/bin/boret_model: model/boret_model.cpp model/logic.cpp $(MODEL_SOURCES) model/loop.h $(VERILATED)/libVboret_ctrl.a

@@ -247,6 +247,22 @@ Params parse_params(std::istream& in, const std::string& origin)
     p.c2 = positive("lpf.c2");
     p.ref_period = positive("ref.period");
 
+    // noise and the measured static offset are checked where they are used, because the
+    // modes without noise run on parameter files that have neither
+    const std::pair<const char*, double*> noise_keys[] = {
+        {"noise.f0", &p.noise.f0},           {"noise.ring_white", &p.noise.ring_white},
+        {"noise.ring_flicker", &p.noise.ring_flicker}, {"noise.cp_white", &p.noise.cp_white},
+        {"noise.cp_flicker", &p.noise.cp_flicker},     {"noise.temp_k", &p.noise.temp_k},
+    };
+    for (const auto& key : noise_keys)
+        if (found.count(key.first)) {
+            *key.second = single(key.first);
+            if (!(*key.second > 0.0))
+                throw ModelError(origin + ": " + key.first + " must be positive");
+        }
+    if (found.count("cp.static_offset") || found.count("cp.offset_vctrl"))
+        p.static_offset = table("cp.static_offset", "cp.offset_vctrl");
+
     if (p.ring_drive.x.front() > 1e-9 || p.cp_up.x.front() > 1e-9)
         throw ModelError(origin + ": ring.vctrl and cp.vctrl must start at 0 V");
     for (double drive : p.ring_drive.y)
@@ -257,6 +273,23 @@ Params parse_params(std::istream& in, const std::string& origin)
         if (!used.count(entry.first))
             std::cerr << origin << ": note: " << entry.first << " is not used by the model\n";
     return p;
+}
+
+Noise checked_noise(const Params& params)
+{
+    const Noise& noise = params.noise;
+    const std::pair<const char*, double> keys[] = {
+        {"noise.f0", noise.f0},           {"noise.ring_white", noise.ring_white},
+        {"noise.ring_flicker", noise.ring_flicker}, {"noise.cp_white", noise.cp_white},
+        {"noise.cp_flicker", noise.cp_flicker},     {"noise.temp_k", noise.temp_k},
+    };
+    std::string missing;
+    for (const auto& key : keys)
+        if (!(key.second > 0.0) || !std::isfinite(key.second))
+            missing += std::string(missing.empty() ? "" : ", ") + key.first;
+    if (!missing.empty())
+        throw ModelError("noise parameters missing or not positive: " + missing);
+    return noise;
 }
 
 Params read_params(const std::string& path)

@@ -1,11 +1,14 @@
 // Known-answer tests for the loop model
+#include <algorithm>
 #include <array>
 #include <cmath>
+#include <complex>
 #include <fstream>
 #include <functional>
 #include <iostream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "loop.h"
 
@@ -722,6 +725,331 @@ void test_sampling_delay()
           show(linear.open_loop_phase_deg(200e6), expected));
 }
 
+// Noise
+
+// Proportional gain alone (C1 huge, C2 negligible) and no sampling delay give G = f_c / (j f), so
+// each source's integral has a closed form
+LinearLoop first_order_loop()
+{
+    LinearLoop loop{40e-6, 5e9, 32, 1e4, 1.0, 1e-30, 4e-9};
+    loop.sampled = false;
+    return loop;
+}
+
+Noise noise_of(double ring_white, double ring_flicker, double cp_white, double cp_flicker, double temp_k)
+{
+    Noise noise;
+    noise.f0 = 8e9;
+    noise.ring_white = ring_white;
+    noise.ring_flicker = ring_flicker;
+    noise.cp_white = cp_white;
+    noise.cp_flicker = cp_flicker;
+    noise.temp_k = temp_k;
+    return noise;
+}
+
+bool relative(double value, double expected, double tol)
+{
+    return std::fabs(value - expected) <= tol * std::fabs(expected);
+}
+
+void test_jitter_closed_form()
+{
+    const double pi = 3.14159265358979323846;
+    const double boltzmann = 1.380649e-23;
+    LinearLoop loop = first_order_loop();
+    double carrier = loop.n / loop.period;
+    double fc = loop.icp * loop.kvco * loop.r1 / (2 * pi * loop.n);
+    auto arcs = [fc](double low, double high) { return std::atan(high / fc) - std::atan(low / fc); };
+    auto seconds = [&](double variance) { return std::sqrt(variance) / (2 * pi * carrier); };
+    double on = 40 * ps;
+
+    // white FM ring: a / f^2 x f^2 / (f^2 + fc^2)
+    double a = 400.0;
+    Noise ring = noise_of(a, 0.0, 0.0, 0.0, 0.0);
+    double expected = seconds(a / fc * arcs(10e3, 125e6));
+    Jitter got = integrated_jitter(loop, ring, on, 10e3, 125e6);
+    check(relative(got.ring, expected, 1e-4) && got.cp == 0 && got.r1 == 0, "white FM ring in a first-order loop",
+          show(got.ring, expected));
+    check(relative(got.total, got.ring, 1e-12), "total of the ring alone");
+
+    // the upper limit matters
+    double narrow = seconds(a / fc * arcs(10e3, 20e6));
+    Jitter narrower = integrated_jitter(loop, ring, on, 10e3, 20e6);
+    check(relative(narrower.ring, narrow, 1e-4) && narrow < 0.9 * expected, "ring integrated to 20 MHz",
+          show(narrower.ring, narrow));
+
+    // flicker FM: b / (f (f^2 + fc^2)), whose integral grows as the lower limit falls
+    double b = 4e8;
+    Noise flicker = noise_of(0.0, b, 0.0, 0.0, 0.0);
+    auto flicker_variance = [&](double low, double high) {
+        auto primitive = [&](double f) { return (std::log(f) - 0.5 * std::log(f * f + fc * fc)) * b / (fc * fc); };
+        return primitive(high) - primitive(low);
+    };
+    for (double low : {10e3, 1e3}) {
+        double want = seconds(flicker_variance(low, 125e6));
+        double have = integrated_jitter(loop, flicker, on, low, 125e6).ring;
+        check(relative(have, want, 1e-4), "flicker FM ring from " + std::to_string(int(low)) + " Hz", show(have, want));
+    }
+    check(seconds(flicker_variance(1e3, 125e6)) > 1.1 * seconds(flicker_variance(10e3, 125e6)),
+          "flicker's integral depends on the lower limit");
+
+    // white pump: (2 pi N / Icp)^2 x S on / T x fc^2 / (f^2 + fc^2)
+    double s = 1e-23;
+    Noise pump = noise_of(0.0, 0.0, s, 0.0, 0.0);
+    double gain = 2 * pi * loop.n / loop.icp;
+    double want_cp = seconds(gain * gain * s * on / loop.period * fc * arcs(10e3, 125e6));
+    Jitter pumped = integrated_jitter(loop, pump, on, 10e3, 125e6);
+    check(relative(pumped.cp, want_cp, 1e-4) && pumped.ring == 0, "white pump over its reset pulse",
+          show(pumped.cp, want_cp));
+    Jitter longer = integrated_jitter(loop, pump, 2 * on, 10e3, 125e6);
+    check(relative(longer.cp, std::sqrt(2.0) * want_cp, 1e-4), "twice the reset pulse, sqrt 2 the pump's jitter",
+          show(longer.cp, std::sqrt(2.0) * want_cp));
+
+    // R1: 4 k T R1 x Kvco^2 / (f^2 + fc^2)
+    Noise resistor = noise_of(0.0, 0.0, 0.0, 0.0, 300.0);
+    double want_r1 = seconds(4 * boltzmann * 300.0 * loop.r1 * loop.kvco * loop.kvco / fc * arcs(10e3, 125e6));
+    Jitter thermal = integrated_jitter(loop, resistor, on, 10e3, 125e6);
+    check(relative(thermal.r1, want_r1, 1e-4) && thermal.ring == 0 && thermal.cp == 0, "R1's thermal noise",
+          show(thermal.r1, want_r1));
+
+    // the ring's noise taken at 4 GHz is referred to the loop's 8 GHz
+    Noise lower = ring;
+    lower.f0 = 4e9;
+    check(relative(integrated_jitter(loop, lower, on, 10e3, 125e6).ring, 2 * got.ring, 1e-9),
+          "ring noise scales with the square of its frequency");
+    check(throws([&] { integrated_jitter(loop, ring, on, 125e6, 10e3); }), "band running downwards fails");
+}
+
+// On the typed-in loop with its sampling delay: a factor of 2 in each PSD shows as sqrt 2
+void test_jitter_scaling()
+{
+    Params p = typed();
+    Noise noise = checked_noise(p);
+    int band = lock_band(p, 16);
+    double v = lock_vctrl(p, band, 16, 0.0, 0.7);
+    LinearLoop loop{0.5 * (p.cp_up(v) + p.cp_dn(v)), p.gain(v, band), 32, p.r1, p.c1, p.c2, p.ref_period};
+    Jitter base = integrated_jitter(loop, noise, p.pfd_reset, 10e3, 125e6);
+    check(base.ring > 0 && base.cp > 0 && base.r1 > 0, "every source adds jitter");
+    check(relative(base.total * base.total, base.ring * base.ring + base.cp * base.cp + base.r1 * base.r1, 1e-9),
+          "sources add in power");
+
+    Noise doubled = noise;
+    doubled.ring_white *= 2;
+    doubled.ring_flicker *= 2;
+    doubled.cp_white *= 2;
+    doubled.cp_flicker *= 2;
+    doubled.temp_k *= 2;
+    Jitter twice = integrated_jitter(loop, doubled, p.pfd_reset, 10e3, 125e6);
+    check(relative(twice.ring, std::sqrt(2.0) * base.ring, 1e-9) && relative(twice.cp, std::sqrt(2.0) * base.cp, 1e-9) &&
+              relative(twice.r1, std::sqrt(2.0) * base.r1, 1e-9),
+          "twice each PSD gives sqrt 2 the jitter", show(twice.ring / base.ring, std::sqrt(2.0)));
+
+    // L(f) of -95 dBc/Hz is S_phi = 2 x 10^-9.5
+    check(near(dbc(2 * std::pow(10.0, -9.5)), -95.0, 1e-9), "L(f) from S_phi");
+    PhaseNoise far = output_phase_noise(loop, noise, p.pfd_reset, 1e9);
+    check(near(far.ring, noise.ring_white / 1e18 + noise.ring_flicker / 1e27, 0.2 * far.ring),
+          "far from the loop the ring runs free");
+}
+
+void test_noise_keys()
+{
+    check(!throws([] { checked_noise(typed()); }), "typed-in noise keys read");
+    std::string text = typed_text();
+    for (const char* name : {"noise.f0", "noise.ring_white", "noise.ring_flicker", "noise.cp_white", "noise.cp_flicker",
+                             "noise.temp_k"}) {
+        std::string without = text;
+        auto at = without.find(name);
+        without.erase(at, without.find('\n', at) - at + 1);
+        std::istringstream in(without);
+        Params p = parse_params(in, "without");
+        check(throws([&] { checked_noise(p); }), std::string("missing ") + name + " fails");
+        for (const char* value : {" = 0\n", " = -1\n", " = nan\n", " = 1 2\n"}) {
+            std::istringstream bad(without + name + value);
+            check(throws([&] { parse_params(bad, "bad"); }), std::string(name) + value + " fails");
+        }
+    }
+    Params without_offset = typed();
+    without_offset.static_offset = Table{};
+    check(without_offset.static_offset.x.empty() && !typed().static_offset.x.empty(), "static offset table read");
+}
+
+// One-sided PSD of x sampled at rate, averaged over Hann-windowed halves that overlap by half
+std::vector<double> welch(const std::vector<double>& x, double rate, std::size_t length)
+{
+    const double pi = 3.14159265358979323846;
+    std::vector<double> window(length), sum(length / 2 + 1, 0.0);
+    double power = 0.0;
+    for (std::size_t k = 0; k < length; ++k) {
+        window[k] = 0.5 - 0.5 * std::cos(2 * pi * k / length);
+        power += window[k] * window[k];
+    }
+    int segments = 0;
+    for (std::size_t start = 0; start + length <= x.size(); start += length / 2) {
+        std::vector<std::complex<double>> data(length);
+        for (std::size_t k = 0; k < length; ++k)
+            data[k] = x[start + k] * window[k];
+        // radix-2 FFT
+        for (std::size_t i = 1, j = 0; i < length; ++i) {
+            std::size_t bit = length >> 1;
+            for (; j & bit; bit >>= 1)
+                j ^= bit;
+            j ^= bit;
+            if (i < j)
+                std::swap(data[i], data[j]);
+        }
+        for (std::size_t size = 2; size <= length; size <<= 1) {
+            std::complex<double> turn = std::polar(1.0, -2 * pi / size);
+            for (std::size_t i = 0; i < length; i += size) {
+                std::complex<double> w = 1.0;
+                for (std::size_t k = 0; k < size / 2; ++k) {
+                    std::complex<double> u = data[i + k], v = data[i + k + size / 2] * w;
+                    data[i + k] = u + v;
+                    data[i + k + size / 2] = u - v;
+                    w *= turn;
+                }
+            }
+        }
+        for (std::size_t k = 0; k <= length / 2; ++k)
+            sum[k] += std::norm(data[k]) * (k == 0 || k == length / 2 ? 1.0 : 2.0) / (rate * power);
+        ++segments;
+    }
+    for (double& value : sum)
+        value /= segments;
+    return sum;
+}
+
+// The ring's per-cycle frequency offsets, accumulated into phase, against the PSD they were built
+// from: each octave from 20 kHz to 40 MHz within 1 dB (2^20 cycles at 4 ns)
+void test_ring_noise_psd()
+{
+    const double pi = 3.14159265358979323846;
+    double period = 4e-9;
+    for (double corner : {1e6, 1e-3}) {
+        double a = 316.2;
+        Noise noise = noise_of(a, a * corner, 1e-23, 1e-17, 300.0);
+        CycleNoise source(noise, 8e9, period, 40e-12, 1e4, 7);
+        std::size_t count = std::size_t(1) << 20;
+        std::vector<double> steps(count);
+        for (double& step : steps)
+            step = 2 * pi * source.ring_offset_hz() * period;
+        std::size_t length = std::size_t(1) << 16;
+        std::vector<double> psd = welch(steps, 1 / period, length);
+        double bin = 1 / (period * length);
+        double worst = 0.0;
+        for (double low = 20e3; low < 40e6; low *= 2) {
+            double measured = 0.0, target = 0.0;
+            for (std::size_t k = std::size_t(std::ceil(low / bin)); k * bin < 2 * low; ++k) {
+                double f = k * bin;
+                // a step held for a period, sampled at its end: |1 - z^-1|^2 against S_phi
+                double shape = 4 * std::pow(std::sin(pi * f * period), 2);
+                measured += psd[k];
+                target += shape * (a / (f * f) + a * corner / (f * f * f));
+            }
+            worst = std::max(worst, std::fabs(10 * std::log10(measured / target)));
+        }
+        check(worst < 1.0, "ring phase noise PSD within 1 dB from 20 kHz to 40 MHz, flicker corner " +
+                               std::to_string(corner) + " Hz",
+              show(worst, 0.0));
+    }
+
+    // per-cycle pump charge and R1 voltage
+    Noise noise = noise_of(316.2, 3.162e8, 1e-23, 1e-30, 300.0);
+    CycleNoise source(noise, 8e9, period, 40e-12, 1e4, 3);
+    double charge = 0.0, volts = 0.0;
+    int count = 200000;
+    for (int k = 0; k < count; ++k) {
+        double q = source.pump_charge(), v = source.r1_volts();
+        charge += q * q;
+        volts += v * v;
+    }
+    double want_charge = 1e-23 / 2 * 40e-12, want_volts = 2 * 1.380649e-23 * 300.0 * 1e4 / period;
+    check(relative(charge / count, want_charge, 0.02), "pump charge variance is S / 2 x on time",
+          show(charge / count, want_charge));
+    check(relative(volts / count, want_volts, 0.02), "R1 voltage variance is 2 k T R1 / T", show(volts / count, want_volts));
+}
+
+// Fixed codes at the lock point, the loop locked
+void start_at_lock(Loop& loop, const Params& p)
+{
+    int band = lock_band(p, 16);
+    double v = lock_vctrl(p, band, 16, 0.0, 0.7);
+    Codes codes;
+    codes.band = band;
+    codes.m = 16;
+    loop.set_codes(codes);
+    loop.set_filter(v, v);
+    loop.set_window(true);
+    loop.set_first_fb(2 * ns);
+    loop.set_reference(2 * ns);
+}
+
+double mean_error(const Loop& loop, std::size_t last)
+{
+    const auto& records = loop.records();
+    double sum = 0.0;
+    for (std::size_t k = records.size() - last; k < records.size(); ++k)
+        sum += records[k].error;
+    return sum / last;
+}
+
+void test_pfd_skew()
+{
+    Params p = typed();
+    double settled[2];
+    for (int k = 0; k < 2; ++k) {
+        Loop loop(p);
+        start_at_lock(loop, p);
+        loop.set_pfd_skew(k ? 1 * ps : -0.5 * ps);
+        loop.run_cycles(400);
+        settled[k] = mean_error(loop, 100);
+    }
+    check(near(settled[0] - settled[1], 1.5 * ps, 0.01 * ps), "dn's skew moves the settled error the other way",
+          show(settled[0] - settled[1], 1.5 * ps));
+    Loop loop(p);
+    start_at_lock(loop, p);
+    check(throws([&] { loop.set_pfd_skew(-p.pfd_delay); }), "skew that cancels dn's delay fails");
+}
+
+// The loop's phase error at the PFD under its device noise, against S_phi of the linearised loop
+// integrated from 1 / (the run) to f_ref / 2: within 10 % on the typed-in loop, both sources
+// scaled so that each dominates in turn
+void test_noise_in_loop()
+{
+    const double pi = 3.14159265358979323846;
+    Params p = typed();
+    Noise noise = checked_noise(p);
+    int band = lock_band(p, 16);
+    double v = lock_vctrl(p, band, 16, 0.0, 0.7);
+    LinearLoop linear{0.5 * (p.cp_up(v) + p.cp_dn(v)), p.gain(v, band), 32, p.r1, p.c1, p.c2, p.ref_period};
+    const long cycles = 20000;
+    for (int mix = 0; mix < 2; ++mix) {
+        Noise scaled = noise;
+        (mix ? scaled.temp_k : scaled.ring_white) *= 100;
+        Loop loop(p);
+        start_at_lock(loop, p);
+        loop.run_cycles(100);
+        loop.set_noise(scaled, 5);
+        loop.run_cycles(200);
+        loop.keep_records(false);
+        double sum = 0.0, square = 0.0;
+        long count = 0;
+        loop.on_cycle([&](Loop&, const CycleRecord& record) {
+            sum += record.error;
+            square += record.error * record.error;
+            ++count;
+        });
+        loop.run_cycles(cycles);
+        double mean = sum / count;
+        double rms = std::sqrt(square / count - mean * mean);
+        Jitter jitter = integrated_jitter(linear, scaled, p.pfd_reset, 1 / (cycles * p.ref_period), 0.5 / p.ref_period);
+        std::string name = mix ? "R1" : "ring";
+        check(relative(rms, jitter.total, 0.10), "time-domain phase error against the linear loop, " + name + " noise",
+              show(rms, jitter.total));
+        (void)pi;
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -738,6 +1066,9 @@ int main(int argc, char** argv)
         {"params", test_params},               {"table_range", test_table_range},
         {"lock", test_lock},                   {"sampling_delay", test_sampling_delay},
         {"window_edge_step", test_window_edge_step},
+        {"jitter_closed_form", test_jitter_closed_form}, {"jitter_scaling", test_jitter_scaling},
+        {"noise_keys", test_noise_keys},       {"ring_noise_psd", test_ring_noise_psd},
+        {"pfd_skew", test_pfd_skew},           {"noise_in_loop", test_noise_in_loop},
     };
     for (const auto& test : tests) {
         try {

@@ -345,11 +345,15 @@ def model_parameters(work, header, netlist, vdd, jobs):
     """Short block runs at the corner for the loop model; returns {name: float or list of floats}."""
     work = Path(work)
     points, results = pump_tables(work, header, netlist, vdd, jobs, TABLE_STEP)
+    # the tables leave out the switches' skew, so the model takes the measured offset as well
+    offsets = static_offsets(work, header, netlist, vdd, jobs)
     return {"cp.vctrl": points,
             "cp.i_up": results["up"][0],
             "cp.i_dn": [-current for current in results["dn"][0]],
             "cp.i_both": results["both"][0],
-            "cp.i_off": results["off"][0]}
+            "cp.i_off": results["off"][0],
+            "cp.offset_vctrl": list(HOLD_POINTS),
+            "cp.static_offset": [offsets[vhold] for vhold in HOLD_POINTS]}
 
 
 def main():

@@ -119,6 +119,8 @@ def write_params(path, values):
 def run_model(params):
     if not MODEL.is_file():
         raise BenchError(f"{MODEL.relative_to(ROOT)} is missing (build it with the model make rule)")
+    table = Path(params).parent / "phase_noise.txt"
+    table.unlink(missing_ok=True)
     done = subprocess.run([str(MODEL), "figures", str(params)], capture_output=True, text=True)
     sys.stderr.write(done.stderr)
     figures = {}
@@ -132,9 +134,15 @@ def run_model(params):
             raise BenchError(f"boret_model printed '{line}'") from error
     if done.returncode != 0:
         raise BenchError(f"boret_model figures exited with {done.returncode}")
-    for name in ("step_fires", "step_relock_us", "cold_start_us", "pm_min_deg", "strike_ratio"):
+    for name in ("step_fires", "step_relock_us", "cold_start_us", "pm_min_deg", "strike_ratio", "jitter_ps",
+                 "jitter_ring_ps", "jitter_cp_ps", "jitter_r1_ps", "static_offset_ps", "noise_window_misses",
+                 "noise_arm_drops", "noise_error_rms_ps", "window_margin"):
         if name not in figures:
             raise BenchError(f"boret_model printed no {name}")
+    if not table.is_file():
+        raise BenchError("boret_model wrote no phase_noise.txt")
+    sys.stderr.write("model: jitter_*, noise_*, window_* and phase_noise.txt are estimates from simulated "
+                     "sensitivities and device noise\n")
     return figures
 
 
