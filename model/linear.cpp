@@ -22,6 +22,11 @@ std::complex<double> open_loop(const LinearLoop& loop, double hz)
 
 }  // namespace
 
+std::complex<double> LinearLoop::loop_gain(double hz) const
+{
+    return open_loop(*this, hz) * std::exp(std::complex<double>(0.0, -2 * pi * hz * sampling_delay()));
+}
+
 double LinearLoop::open_loop_magnitude(double hz) const
 {
     return std::abs(open_loop(*this, hz));

@@ -431,7 +431,6 @@ public:
     double r1_volts();           // held over one period, in series with R1
 
 private:
-    double period;
     double ring_white_rms;
     double ring_scale;
     double charge_white_rms;

@@ -37,22 +37,13 @@ double pump_psd(const Noise& noise, double hz, double on_time, double period)
 
 }  // namespace
 
-std::complex<double> LinearLoop::loop_gain(double hz) const
-{
-    std::complex<double> s(0.0, 2 * pi * hz);
-    double total = c1 + c2;
-    double tau_pole = r1 * c1 * c2 / total;
-    std::complex<double> impedance = (1.0 + s * r1 * c1) / (s * total * (1.0 + s * tau_pole));
-    return icp * kvco * impedance / (double(n) * s) * std::exp(-s * sampling_delay());
-}
-
 double dbc(double s_phi)
 {
     return 10.0 * std::log10(s_phi / 2.0);
 }
 
-// The ring's noise sees the loop's high-pass. The pump current and R1's voltage reach vctrl
-// through the filter and then the ring, and the loop takes them out below its bandwidth.
+// The ring's noise sees the loop's high-pass. The pump current and R1's voltage enter inside the
+// loop, at vctrl, so they pass to the output below the bandwidth and fall away above it.
 PhaseNoise output_phase_noise(const LinearLoop& loop, const Noise& noise, double on_time, double hz)
 {
     std::complex<double> s(0.0, 2 * pi * hz);
@@ -130,8 +121,7 @@ double FlickerSource::next(std::mt19937_64& engine)
 }
 
 CycleNoise::CycleNoise(const Noise& noise, double ring_hz, double period, double on_time, double r1, unsigned seed)
-    : period(period),
-      ring_white_rms(std::sqrt(noise.ring_white / (2 * period))),
+    : ring_white_rms(std::sqrt(noise.ring_white / (2 * period))),
       ring_scale(ring_hz / noise.f0),
       charge_white_rms(std::sqrt(noise.cp_white / 2 * on_time)),
       on_time(on_time),

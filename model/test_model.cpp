@@ -869,9 +869,13 @@ void test_noise_keys()
             check(throws([&] { parse_params(bad, "bad"); }), std::string(name) + value + " fails");
         }
     }
-    Params without_offset = typed();
-    without_offset.static_offset = Table{};
-    check(without_offset.static_offset.x.empty() && !typed().static_offset.x.empty(), "static offset table read");
+    Params read = typed();
+    check(read.static_offset.x.size() == 3 && near(read.static_offset(0.325), 1.2e-13, 1e-18), "static offset table read");
+    std::string changed = text;
+    auto at = changed.find("cp.static_offset = ");
+    changed.replace(at, changed.find('\n', at) - at, "cp.static_offset = 1.6e-13 1.2e-13");
+    std::istringstream short_table(changed);
+    check(throws([&] { parse_params(short_table, "short"); }), "static offset of the wrong length fails");
 }
 
 // One-sided PSD of x sampled at rate, averaged over Hann-windowed halves that overlap by half

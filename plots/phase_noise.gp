@@ -3,7 +3,7 @@
 if (!exists("label")) label = "phase noise, estimate from simulated sensitivities and device noise (model)"
 set terminal pngcairo size 900,600 font ",10"
 set output out
-set title label
+set title label noenhanced
 set grid
 set logscale x
 set xrange [1e4:1.25e8]
