@@ -1,4 +1,4 @@
-// Device noise: the loop's output phase noise by source, and its per-cycle draws in the time domain
+// Device noise: the loop's output phase noise by source
 #include <cmath>
 
 #include "loop.h"
@@ -10,14 +10,6 @@ namespace {
 constexpr double pi = 3.14159265358979323846;
 constexpr double boltzmann = 1.380649e-23;
 constexpr int points_per_decade = 400;
-constexpr int poles_per_decade = 4;
-constexpr double flicker_low = 100.0;
-
-std::mt19937_64 engine_for(unsigned seed, unsigned source)
-{
-    std::seed_seq sequence{seed, source};
-    return std::mt19937_64(sequence);
-}
 
 double ring_psd(const Noise& noise, double hz, double ring_hz)
 {
@@ -89,68 +81,6 @@ Jitter integrated_jitter(const LinearLoop& loop, const Noise& noise, double on_t
     result.r1 = std::sqrt(r1 * width / 3) * to_seconds;
     result.total = std::sqrt((ring + cp + r1) * width / 3) * to_seconds;
     return result;
-}
-
-// Each lag carries level x 2 ln(r) / (pi f_pole) at low frequency, r the spacing of the poles, so
-// that the bank sums to level / f between its end poles.
-FlickerSource::FlickerSource(double level, double period, double low_hz, double high_hz)
-{
-    double spacing = std::pow(10.0, 1.0 / poles_per_decade);
-    for (double pole = low_hz; pole <= high_hz * 1.0001; pole *= spacing) {
-        double density = level * 2 * std::log(spacing) / (pi * pole);
-        double variance = density * pole * pi / 2;
-        double decay = std::exp(-2 * pi * pole * period);
-        keep.push_back(decay);
-        drive.push_back(std::sqrt(variance * (1 - decay * decay)));
-        spread.push_back(std::sqrt(variance));
-    }
-    state.assign(keep.size(), 0.0);
-}
-
-// The first call draws each lag from its stationary spread, so that the bank starts settled
-double FlickerSource::next(std::mt19937_64& engine)
-{
-    std::normal_distribution<double> gauss(0.0, 1.0);
-    double sum = 0.0;
-    for (std::size_t k = 0; k < state.size(); ++k) {
-        state[k] = started ? keep[k] * state[k] + drive[k] * gauss(engine) : spread[k] * gauss(engine);
-        sum += state[k];
-    }
-    started = true;
-    return sum;
-}
-
-CycleNoise::CycleNoise(const Noise& noise, double ring_hz, double period, double on_time, double r1, unsigned seed)
-    : ring_white_rms(std::sqrt(noise.ring_white / (2 * period))),
-      ring_scale(ring_hz / noise.f0),
-      charge_white_rms(std::sqrt(noise.cp_white / 2 * on_time)),
-      on_time(on_time),
-      r1_rms(std::sqrt(2 * boltzmann * noise.temp_k * r1 / period)),
-      ring_flicker(noise.ring_flicker, period, flicker_low, 0.125 / period),
-      pump_flicker(noise.cp_flicker, period, flicker_low, 0.125 / period),
-      ring_engine(engine_for(seed, 1)),
-      pump_engine(engine_for(seed, 2)),
-      r1_engine(engine_for(seed, 3))
-{
-}
-
-double CycleNoise::ring_offset_hz()
-{
-    std::normal_distribution<double> gauss(0.0, 1.0);
-    double white = ring_white_rms * gauss(ring_engine);
-    return ring_scale * (white + ring_flicker.next(ring_engine));
-}
-
-double CycleNoise::pump_charge()
-{
-    std::normal_distribution<double> gauss(0.0, 1.0);
-    return charge_white_rms * gauss(pump_engine) + on_time * pump_flicker.next(pump_engine);
-}
-
-double CycleNoise::r1_volts()
-{
-    std::normal_distribution<double> gauss(0.0, 1.0);
-    return r1_rms * gauss(r1_engine);
 }
 
 }  // namespace model
