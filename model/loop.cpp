@@ -33,6 +33,18 @@ constexpr double piece_time = 100e-12;
 const double gauss_x[4] = {-0.8611363115940526, -0.3399810435848563, 0.3399810435848563, 0.8611363115940526};
 const double gauss_w[4] = {0.3478548451374538, 0.6521451548625461, 0.6521451548625461, 0.3478548451374538};
 
+// Device noise drawn once a reference cycle: a 1/f bank with four poles a decade from 100 Hz
+constexpr double pi = 3.14159265358979323846;
+constexpr double boltzmann = 1.380649e-23;
+constexpr int poles_per_decade = 4;
+constexpr double flicker_low = 100.0;
+
+std::mt19937_64 engine_for(unsigned seed, unsigned source)
+{
+    std::seed_seq sequence{seed, source};
+    return std::mt19937_64(sequence);
+}
+
 double vref_of(int vsel)
 {
     return vsel == 0 ? 0.20 : vsel == 1 ? 0.325 : 0.45;
@@ -63,6 +75,72 @@ double window_edge_step(const Params& params, double settled, int side, double i
 double two_pole_tau(double time)
 {
     return time / two_pole_1e;
+}
+
+// Device noise
+
+// Each lag carries level x 2 ln(r) / (pi f_pole) at low frequency, r the spacing of the poles, so
+// that the bank sums to level / f between its end poles.
+FlickerSource::FlickerSource(double level, double period, double low_hz, double high_hz)
+{
+    double spacing = std::pow(10.0, 1.0 / poles_per_decade);
+    for (double pole = low_hz; pole <= high_hz * 1.0001; pole *= spacing) {
+        double density = level * 2 * std::log(spacing) / (pi * pole);
+        double variance = density * pole * pi / 2;
+        double decay = std::exp(-2 * pi * pole * period);
+        keep.push_back(decay);
+        drive.push_back(std::sqrt(variance * (1 - decay * decay)));
+        spread.push_back(std::sqrt(variance));
+    }
+    state.assign(keep.size(), 0.0);
+}
+
+// The first call draws each lag from its stationary spread, so that the bank starts settled
+double FlickerSource::next(std::mt19937_64& engine)
+{
+    std::normal_distribution<double> gauss(0.0, 1.0);
+    double sum = 0.0;
+    for (std::size_t k = 0; k < state.size(); ++k) {
+        state[k] = started ? keep[k] * state[k] + drive[k] * gauss(engine) : spread[k] * gauss(engine);
+        sum += state[k];
+    }
+    started = true;
+    return sum;
+}
+
+// The 1/f banks stop at f_ref / 8, because a lag sampled once a period near f_ref / 2 aliases into
+// white noise. Above that the white parts lead by far.
+CycleNoise::CycleNoise(const Noise& noise, double ring_hz, double period, double on_time, double r1, unsigned seed)
+    : ring_white_rms(std::sqrt(noise.ring_white / (2 * period))),
+      ring_scale(ring_hz / noise.f0),
+      charge_white_rms(std::sqrt(noise.cp_white / 2 * on_time)),
+      on_time(on_time),
+      r1_rms(std::sqrt(2 * boltzmann * noise.temp_k * r1 / period)),
+      ring_flicker(noise.ring_flicker, period, flicker_low, 0.125 / period),
+      pump_flicker(noise.cp_flicker, period, flicker_low, 0.125 / period),
+      ring_engine(engine_for(seed, 1)),
+      pump_engine(engine_for(seed, 2)),
+      r1_engine(engine_for(seed, 3))
+{
+}
+
+double CycleNoise::ring_offset_hz()
+{
+    std::normal_distribution<double> gauss(0.0, 1.0);
+    double white = ring_white_rms * gauss(ring_engine);
+    return ring_scale * (white + ring_flicker.next(ring_engine));
+}
+
+double CycleNoise::pump_charge()
+{
+    std::normal_distribution<double> gauss(0.0, 1.0);
+    return charge_white_rms * gauss(pump_engine) + on_time * pump_flicker.next(pump_engine);
+}
+
+double CycleNoise::r1_volts()
+{
+    std::normal_distribution<double> gauss(0.0, 1.0);
+    return r1_rms * gauss(r1_engine);
 }
 
 Loop::Loop(const Params& params, std::unique_ptr<Logic> logic) : p(params), control(std::move(logic))
@@ -125,6 +203,21 @@ void Loop::set_fb_jitter(double rms, unsigned seed)
 {
     fb_jitter = rms;
     noise.seed(seed);
+}
+
+// The ring's noise is referred to the ring's frequency at M, as the phase noise of one ring grows
+// with the square of its frequency.
+void Loop::set_noise(const Noise& sources, unsigned seed)
+{
+    double ring_hz = 2.0 * current.m / p.ref_period;
+    device_noise = std::make_unique<CycleNoise>(sources, ring_hz, p.ref_period, p.pfd_reset, p.r1, seed);
+}
+
+void Loop::set_pfd_skew(double skew)
+{
+    if (p.pfd_delay + skew <= 0)
+        throw ModelError("PFD skew takes dn's delay to zero or below");
+    pfd_skew = skew;
 }
 
 // Places the ring so that its next fb rise, with the divider's delay, falls at time
@@ -246,7 +339,7 @@ void Loop::filter_advance(double dt, double held, double t0, double& vctrl, doub
     double capacitance = p.c1 + p.c2;
     double tau = p.r1 * p.c1 * p.c2 / capacitance;
     double charge = p.c1 * vc1 + p.c2 * vctrl + held * dt;
-    double settled = held * tau / p.c2;
+    double settled = held * tau / p.c2 + r1_volts;
     double decay = std::exp(-dt / tau);
     double difference = settled + (vctrl - vc1 - settled) * decay;
 
@@ -287,7 +380,7 @@ double Loop::ring_integral(double t0, double dt, double held, double vctrl, doub
             sum += gauss_w[g] * 0.5 * width * p.ring_drive(a2);
         }
     }
-    return sum / cap;
+    return sum / cap + ring_offset_hz * dt;
 }
 
 double Loop::segment_cap() const
@@ -336,7 +429,7 @@ void Loop::advance(double until)
                 (phase < needed ? low : high) = guess;
                 double a2 = v2, a1 = v1;
                 filter_advance(guess, held, now, a2, a1);
-                double newton = guess + (needed - phase) / (p.ring_drive(a2) / p.band_cap(current.band));
+                double newton = guess + (needed - phase) / (p.ring_drive(a2) / p.band_cap(current.band) + ring_offset_hz);
                 guess = (newton > low && newton < high) ? newton : 0.5 * (low + high);
             }
             end = high;
@@ -566,6 +659,11 @@ void Loop::ref_edge(double time)
 {
     long k = ref_count++;
     ref_high = true;
+    if (device_noise) {
+        ring_offset_hz = device_noise->ring_offset_hz();
+        r1_volts = device_noise->r1_volts();
+        pump_charge = device_noise->pump_charge();
+    }
 
     CycleRecord record;
     record.cycle = k;
@@ -595,7 +693,7 @@ void Loop::fb_edge(double time)
     fb_times.push_back(time);
     fb_level = true;
     if (current.pfd_en && !pfd_resetting && !dn)
-        schedule(time + p.pfd_delay, Kind::dn_rise);
+        schedule(time + p.pfd_delay + pfd_skew, Kind::dn_rise);
     window_edge(false, time);
     drive_logic();
 }
@@ -686,6 +784,8 @@ void Loop::handle(const Event& event)
         if (pfd_resetting) {
             up = dn = false;
             pfd_resetting = false;
+            v2 += pump_charge / p.c2;
+            pump_charge = 0.0;
             blank_until = now + p.comp_tail;
             schedule(blank_until, Kind::tail_end);
         }
