@@ -13,6 +13,7 @@
 #include <string>
 #include <vector>
 
+#include "duty.h"
 #include "measure.h"
 
 using namespace meas;
@@ -1286,6 +1287,133 @@ int main()
                       expect_near("armed negative first", armed[1], -12 * ps, 0.05 * ps)});
     });
 
+    // Duty cycle
+
+    run_case("duty_known_answers", [] {
+        // 100 ps clocks with 20 ps edges, high for 45 % and 55 % of the period at mid-supply
+        std::vector<std::string> failures;
+        for (double share : {0.45, 0.55}) {
+            const Pwl wave = pulses(every(20 * ps, 100 * ps, 50), share * 100 * ps);
+            const std::vector<double> time = grid(5 * ns);
+            std::vector<double> value;
+            for (double t : time)
+                value.push_back(wave.at(t));
+            const Duty duty = duty_cycle(time, value, level, band, 0.5 * ns, 5 * ns, 0, 2, vdd);
+            failures.push_back(expect_near("duty", duty.duty, share, 1e-6));
+            failures.push_back(expect_near("mean", duty.mean, share * vdd, 1e-6));
+            failures.push_back(expect_near("period", duty.period, 100 * ps, 1e-16));
+            failures.push_back(expect_near("rise", duty.rise, 0.8 * ramp, 1e-15));
+            failures.push_back(expect_near("fall", duty.fall, 0.8 * ramp, 1e-15));
+            failures.push_back(expect_count("cycles", duty.cycles, 44));
+        }
+        return first(failures);
+    });
+
+    run_case("duty_unequal_edges_both_phases", [] {
+        // slow rise and fast fall, one copy starting low and the other high
+        std::vector<std::string> failures;
+        for (double phase : {0.0, 60 * ps}) {
+            Pwl wave;
+            wave.add(-1.0, phase > 0 ? vdd : 0.0);
+            if (phase > 0)
+                wave.add(20 * ps, vdd);
+            for (int k = 0; k < 40; ++k) {
+                const double rise = phase + 40 * ps + k * 125 * ps;
+                wave.add(rise - 15 * ps, 0.0);
+                wave.add(rise + 15 * ps, vdd);
+                wave.add(rise + 50 * ps, vdd);
+                wave.add(rise + 60 * ps, 0.0);
+            }
+            const std::vector<double> time = grid(5 * ns);
+            std::vector<double> value;
+            for (double t : time)
+                value.push_back(wave.at(t));
+            const Duty duty = duty_cycle(time, value, level, band, 0.3 * ns, 5 * ns, 4, 2, vdd);
+            failures.push_back(expect_near("duty", duty.duty, 0.44, 1e-6));
+            failures.push_back(expect_count("cycles", duty.cycles, 4));
+            failures.push_back(expect_near("rise", duty.rise, 24 * ps, 1e-15));
+            failures.push_back(expect_near("fall", duty.fall, 8 * ps, 1e-15));
+        }
+        return first(failures);
+    });
+
+    run_case("duty_after_settling", [] {
+        // 30 % for the first 2 ns, then 60 %: only the cycles after the settling time count
+        Pwl wave = pulses(every(20 * ps, 125 * ps, 15), 37.5 * ps);
+        const Pwl late = pulses(every(2 * ns + 20 * ps, 125 * ps, 15), 75 * ps);
+        for (std::size_t i = 1; i < late.t.size(); ++i)
+            wave.add(late.t[i], late.v[i]);
+        const std::vector<double> time = grid(4 * ns);
+        std::vector<double> value;
+        for (double t : time)
+            value.push_back(wave.at(t));
+        return first({expect_near("late", duty_cycle(time, value, level, band, 2 * ns, 4 * ns, 0, 2).duty, 0.6, 1e-6),
+                      expect_near("early", duty_cycle(time, value, level, band, 0, 1.9 * ns, 0, 2).duty, 0.3, 1e-6)});
+    });
+
+    run_case("duty_bad_signals", [] {
+        const std::vector<double> time = grid(2 * ns);
+        const std::vector<double> flat(time.size(), 0.2);
+        const std::vector<double> high(time.size(), vdd);
+        std::vector<double> clock;
+        std::vector<double> runt;
+        const Pwl wave = pulses(every(20 * ps, 125 * ps, 16), 60 * ps);
+        for (double t : time) {
+            clock.push_back(wave.at(t));
+            // a dip to 0.2 V inside each high phase
+            const double inside = std::fmod(t - 20 * ps + 125 * ps, 125 * ps);
+            runt.push_back(inside > 25 * ps && inside < 35 * ps ? 0.2 : wave.at(t));
+        }
+        return first({expect_error([&] { duty_cycle(time, flat, level, band, 0, 2 * ns, 0, 2); }, "does not swing"),
+                      expect_error([&] { duty_cycle(time, high, level, band, 0, 2 * ns, 0, 2); }, "does not swing"),
+                      expect_error([&] { duty_cycle(time, clock, level, band, 1.7 * ns, 2 * ns, 0, 4); }, "fewer than 4"),
+                      expect_error([&] { duty_cycle(time, clock, level, band, 0, 2 * ns, 40, 2); }, "fewer than 40"),
+                      expect_error([&] { duty_cycle(time, runt, level, band, 0, 2 * ns, 0, 2); }, "median period"),
+                      expect_error([&] { duty_cycle(time, clock, level, band, 0, 2 * ns, 0, 2, 2 * vdd); }, "10 to 90"),
+                      expect_error([&] { duty_cycle(time, clock, level, band, 1 * ns, 0.5 * ns, 0, 2); }, "ends before")});
+    });
+
+    run_case("cli_duty", [] {
+        Pwl flat;
+        flat.add(0.0, 0.3);
+        flat.add(1.0, 0.3);
+        const std::string path = write_signals("duty.txt", {"v(clk_out)", "v(flat)"},
+                                               {pulses(every(20 * ps, 125 * ps, 32), 0.55 * 125 * ps), flat}, 4 * ns);
+        std::ostringstream out;
+        std::ostringstream err;
+        const int status = run_duty({"duty", "--wave", path, "--signal", "v(clk_out)", "--level", "0.35", "--from",
+                                     "1e-9", "--vdd", "0.7"},
+                                    out, err);
+        if (status != 0)
+            return "exit status " + std::to_string(status) + ": " + err.str();
+
+        auto fails = [](const std::vector<std::string>& args, const std::string& fragment) -> std::string {
+            std::ostringstream bad_out;
+            std::ostringstream bad_err;
+            if (run_duty(args, bad_out, bad_err) == 0)
+                return "exit status 0 for a bad command";
+            if (!bad_out.str().empty())
+                return "figures printed by a failing command: " + bad_out.str();
+            if (bad_err.str().find(fragment) == std::string::npos)
+                return "stderr '" + bad_err.str() + "' does not mention '" + fragment + "'";
+            return "";
+        };
+        const std::string wave = path;
+        return first({expect_figure(out.str(), "duty_pct", 55.0, 1e-4),
+                      expect_figure(out.str(), "period_ps", 125.0, 1e-6),
+                      expect_figure(out.str(), "rise_ps", 16.0, 1e-6),
+                      fails({"duty", "--wave", wave, "--signal", "v(flat)", "--level", "0.35", "--from", "0"}, "does not swing"),
+                      fails({"duty", "--wave", wave, "--signal", "v(none)", "--level", "0.35", "--from", "0"}, "v(none)"),
+                      fails({"duty", "--wave", path_of("absent.txt"), "--signal", "v(clk_out)", "--level", "0.35",
+                             "--from", "0"}, "cannot open"),
+                      fails({"duty", "--wave", wave, "--signal", "v(clk_out)", "--level", "0.35x", "--from", "0"},
+                            "takes a number"),
+                      fails({"duty", "--wave", wave, "--signal", "v(clk_out)", "--level", "0.35", "--from", "0",
+                             "--cycles", "2.5"}, "whole number"),
+                      fails({"duty", "--wave", wave, "--signal", "v(clk_out)", "--level", "0.35"}, "needs --from"),
+                      fails({"duty", "--wave", wave, "--signal", "v(clk_out)", "--level", "0.35", "--from", "3.8e-9"},
+                            "fewer than 2")});
+    });
     remove_folder();
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;

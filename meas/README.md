@@ -1,9 +1,9 @@
 # Loop measurements
 
-`loopmeas` turns the loop bench's ngspice waveforms into the `loop.*` figures. It reads files
-written by `wrdata` after `set wr_singlescale`, `set wr_vecnames` and `set numdgt=15`, and it prints
-only `name = value` lines on stdout. Signals are named exactly as in the file's header (`v(ref)`,
-`i(vdd)`), and every time is given in seconds.
+`loopmeas` turns the loop bench's ngspice waveforms into the `loop.*` figures, and the duty bench's
+into its duty cycles. It reads files written by `wrdata` after `set wr_singlescale`, `set wr_vecnames`
+and `set numdgt=15`, and it prints only `name = value` lines on stdout. Signals are named exactly as
+in the file's header (`v(ref)`, `i(vdd)`), and every time is given in seconds.
 
 Edges are the rising crossings of `--level`, interpolated between samples. After an edge the signal
 must fall below level minus `--band` (0.05 V unless given) before the next one counts, so ringing
@@ -107,6 +107,31 @@ compensator is a held-off strike.
 and `loopmeas agree` prints `model_err_pct` for a model table against a schematic one, the worse of
 the rms difference over the schematic's rms and the peak difference over the schematic's peak.
 
+## Duty cycle
+
+```
+loopmeas duty --wave F --signal NAME --level V --from S [--to S] [--cycles N] [--min-cycles N]
+              [--band V] [--vdd V]
+```
+
+A cycle runs from one rising crossing of `--level` to the next, with the same hysteresis as the
+other commands. The duty cycle is the summed high time over the summed length of the whole cycles
+whose rising edges lie between `--from` and `--to` (the end of the data unless given). With
+`--cycles N` exactly the first N of them are used, which is how the duty bench averages one cycle
+of each of div2's alternate loads. Otherwise every whole cycle counts and fewer than `--min-cycles`
+(2 unless given) fail. A signal that does not swing through the level band, a cycle without
+exactly one falling edge and a cycle more than 25 % off the median period (a glitch that splits a
+cycle in two) fail as well. For example, a 125 ps clock that crosses mid-supply 56.25 ps after each
+rising edge reads 45 %, whatever its edges look like.
+
+| Figure | Meaning |
+|---|---|
+| `duty_pct` | High time over cycle time at `--level`, in % |
+| `mean_v` | Time average of the signal over the same cycles, in V |
+| `period_ps` | Mean cycle length, in ps |
+| `cycles` | Whole cycles used |
+| `rise_ps`, `fall_ps` | Mean 10 to 90 % edge times of a swing from 0 to `--vdd`, given only with `--vdd` |
+
 ## Errors
 
 A missing or empty file, an unknown column, a row with the wrong number of fields, a field that is
@@ -120,8 +145,8 @@ figures.
 
 ```
 mkdir -p build/bin
-g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/loopmeas meas/loopmeas.cpp meas/measure.cpp meas/waveform.cpp
-g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/test_measure meas/test_measure.cpp meas/measure.cpp meas/waveform.cpp
+g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/loopmeas meas/loopmeas.cpp meas/measure.cpp meas/waveform.cpp meas/duty.cpp
+g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/test_measure meas/test_measure.cpp meas/measure.cpp meas/waveform.cpp meas/duty.cpp
 build/bin/test_measure
 ```
 
@@ -129,6 +154,7 @@ build/bin/test_measure
 /tmp and checks known answers: phase errors of a delayed square wave to 0.05 ps with both signs, a
 decaying error that settles at cycle 18, strike sets where each polarity in turn is the worse one,
 a zero-charge strike, twins that disagree before the strike, power of constant and square currents,
-charge signs against settled errors of both signs, inwin counts in both orders, and every malformed
-input. The command line is tested through `run_loopmeas`, which `main` calls.
+charge signs against settled errors of both signs, inwin counts in both orders, 45 % and 55 %
+clocks with finite edges starting high and low, and every malformed input. The command line is
+tested through `run_loopmeas` and `run_duty`, which `main` calls.
 It prints `ok NAME` or `FAIL NAME: detail` for each case and ends with `N passed, M failed`.
