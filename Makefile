@@ -34,6 +34,7 @@ bench-test:
 	python3 benches/comp/test_comp.py
 	python3 benches/comp/test_dynamics.py
 	python3 benches/div/test_div.py
+	python3 benches/duty/test_duty.py
 
 # the loop bench at the typical corner; M sets the ratio (N = 2M)
 M ?= 16
