@@ -2,12 +2,12 @@
 .subckt dcc in iref t0 t1 t2 t3 out vdd vss
 
 * bias from iref_dcc
-Nmbias iref iref vdd vdd pmos_lvt l=40n nfin=2   $ diode for the 10 uA the bias block sinks, 40n for matching
-Nmsrc sp iref vdd vdd pmos_lvt l=40n nfin=20     $ 10x mirror: about 100 uA sets the slow rise of a
+Nmbias iref iref vdd vdd pmos_lvt l=40n nfin=8   $ diode for the 10 uA the bias block sinks; 8 fins, its spread moves the ramp most
+Nmsrc sp iref vdd vdd pmos_lvt l=40n nfin=80     $ 10x mirror: about 100 uA sets the slow rise of a
 
 * skew stage
-Nmpi a in sp vdd pmos_lvt l=20n nfin=4           $ 4 fins: switch only, the mirror limits the current
-Nmni a in vss vss nmos_lvt l=20n nfin=4          $ 4 fins: fast fall of a, so the trim acts on the rise
+Nmpi a in sp vdd pmos_lvt l=20n nfin=8           $ 8 fins: switch only, wide for a small share of the duty spread
+Nmni a in vss vss nmos_lvt l=20n nfin=8          $ 8 fins: fast fall of a, so the trim acts on the rise
 
 * trim capacitors on a
 Nms0 a t0 c0 vss nmos_lvt l=20n nfin=1           $ switch fins scale with the capacitor, same RC per bit
@@ -18,16 +18,16 @@ Nmk0 c0 t0 vdd vdd pmos_lvt l=20n nfin=1         $ minimum: parks an unused capa
 Nmk1 c1 t1 vdd vdd pmos_lvt l=20n nfin=1         $ minimum
 Nmk2 c2 t2 vdd vdd pmos_lvt l=20n nfin=1         $ minimum
 Nmk3 c3 t3 vdd vdd pmos_lvt l=20n nfin=1         $ minimum
-* Each capacitor is 0.12 fF under its binary value, because that much switch and wire
-* capacitance is always present on its plate and would make the low bits too heavy.
-Ct0 c0 vss {0.238f*cscale}
-Ct1 c1 vss {0.575f*cscale}
-Ct2 c2 vss {1.249f*cscale}
-Ct3 c3 vss {2.596f*cscale}
+* The capacitors are sized from the measured steps rather than as binary values, because about
+* 0.15 fF of switch and wire capacitance is always present on each plate.
+Ct0 c0 vss {0.310f*cscale}
+Ct1 c1 vss {0.711f*cscale}
+Ct2 c2 vss {1.511f*cscale}
+Ct3 c3 vss {3.175f*cscale}
 
 * output inverter, skewed to centre the trim
-Nmon out a vss vss nmos_lvt l=20n nfin=12        $ 12 fins: sets code 8 near 50 % at clk_out
-Nmop out a vdd vdd pmos_lvt l=20n nfin=2         $ 2 fins: slow rise of out shortens the high time
+Nmon out a vss vss nmos_lvt l=20n nfin=36        $ 36 fins with Nmop's 6: the skew of 12 to 2 at 0.58 of its spread
+Nmop out a vdd vdd pmos_lvt l=20n nfin=6         $ 6 fins: slow rise of out shortens the high time
 
 * wire load
 Cw_in in vss {0.15f*wscale}
