@@ -9,7 +9,7 @@ Nm1n mid in vss vss nmos_lvt l=20n nfin=7        $ 7 fins: with Nm1p, sets the l
 Nm1p mid in vdd vdd pmos_lvt l=20n nfin=4        $ 4 fins: slow rise of mid delays clk_out's fall
 
 * output stage
-Nm2n out mid vss vss nmos_lvt l=20n nfin=28      $ 28 fins: 20 fF falls 90-10 in 15 ps
+Nm2n out mid vss vss nmos_lvt l=20n nfin=28      $ 28 fins: 20 fF falls 90-10 in 17 ps at tt
 Nm2p out mid vdd vdd pmos_lvt l=20n nfin=32      $ 32 fins: rise nearly as fast as the fall
 
 * wire load
