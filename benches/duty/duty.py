@@ -40,7 +40,7 @@ RING_SETTLE = 1.5e-9
 RING_TOLERANCE = 0.03
 
 # The first code window is longer, because the run starts from zero with uic. After a code change
-# the first cycle is disturbed and the second has settled (0.02 % from the cycles after it, tt),
+# the first cycle is disturbed and the second has settled (within 0.02 % of the later cycles),
 # so each window skips two cycles and averages the next two, one of each of div2's alternate loads.
 LEAD = 1e-9
 WINDOW_CYCLES = 6
