@@ -1,8 +1,9 @@
-// loopmeas: loop and noise bench figures from ngspice waveforms
+// loopmeas: lock, power, strike, duty and noise figures from bench waveforms
 #include <iostream>
 #include <string>
 #include <vector>
 
+#include "duty.h"
 #include "measure.h"
 #include "noise.h"
 
@@ -11,5 +12,7 @@ int main(int argc, char** argv)
     const std::vector<std::string> args(argv + 1, argv + argc);
     if (!args.empty() && meas::noise_command(args[0]))
         return meas::run_noisemeas(args, std::cout, std::cerr);
+    if (!args.empty() && args[0] == "duty")
+        return meas::run_duty(args, std::cout, std::cerr);
     return meas::run_loopmeas(args, std::cout, std::cerr);
 }
