@@ -391,9 +391,57 @@ void print(const std::string& name, double value)
 
 int noise_figures(const Params& p, const Point& top, const std::string& table);
 
-int figures(const Params& p, const std::string& noise_table)
+// The loop's settled t(fb) - t(ref) with fixed codes at the lock point and no noise
+double settled_error(const Params& p, const Point& point, double skew)
+{
+    Loop loop(p);
+    loop.set_pfd_skew(skew);
+    start_locked(loop, p, point, 0.0, false);
+    loop.run_cycles(400);
+    const auto& records = loop.records();
+    double sum = 0.0;
+    for (std::size_t k = records.size() - 100; k < records.size(); ++k) {
+        if (!records[k].fb_found)
+            throw ModelError("no fb edge near a reference edge while settling");
+        sum += records[k].error;
+    }
+    return sum / 100;
+}
+
+struct Offset {
+    double target = 0.0;    // cp bench at the lock point's vctrl
+    double own = 0.0;       // the model's tables alone
+    double skew = 0.0;      // dn's extra delay that takes the model to the target
+    double settled = 0.0;   // the model with that skew
+};
+
+// The pump tables give the offset of the up and dn mismatch over the reset pulse and of the
+// leakage, but not of the switches' skew, which the cp bench's static offset includes. The rest is
+// put into the PFD as a delay of dn, which moves the settled error by as much the other way.
+Offset static_offset(const Params& p, const Point& point)
+{
+    const Table& table = p.static_offset;
+    if (table.x.size() < 2)
+        throw ModelError("cp.static_offset and cp.offset_vctrl missing");
+    double at = std::clamp(point.vctrl, table.x.front(), table.x.back());
+    if (at != point.vctrl)
+        std::cerr << "boret_model: note: static offset read at " << at << " V, the end of its table, for a lock point at "
+                  << point.vctrl << " V\n";
+    Offset result;
+    result.target = table(at);
+    result.own = settled_error(p, point, 0.0);
+    result.skew = result.own - result.target;
+    result.settled = settled_error(p, point, result.skew);
+    return result;
+}
+
+int figures(const Params& measured, const std::string& noise_table)
 {
     int status = 0;
+
+    // every run settles at the cp bench's static offset, not at the pump tables' own
+    Params p = measured;
+    p.pfd_skew = static_offset(measured, lock_point(measured, 16)).skew;
 
     // cold start with the logic in the loop, which also gives the bands in use
     std::vector<Point> points;
@@ -491,7 +539,12 @@ int figures(const Params& p, const std::string& noise_table)
     for (int m : {8, 16}) {
         for (int sign : {+1, -1})
             for (int size = 5; size <= 50; size += 5)
-                small_fires += logic_step(p, m, sign * size * ps, 100).fires;
+            {
+                long fired = logic_step(p, m, sign * size * ps, 100).fires;
+                if (fired)
+                    std::cerr << "boret_model: armed step of " << sign * size << " ps at M = " << m << ": " << fired << " fires\n";
+                small_fires += fired;
+            }
         for (int side : {+1, -1}) {
             auto shift = [&p, side](double settled) { return window_edge_step(p, settled, side, 0.5 * ps); };
             StepResult result = logic_step(p, m, shift, 100);
@@ -548,50 +601,6 @@ int figures(const Params& p, const std::string& noise_table)
     if (noise_figures(p, top, noise_table))
         status = 1;
     return status;
-}
-
-// The loop's settled t(fb) - t(ref) with fixed codes at the lock point and no noise
-double settled_error(const Params& p, const Point& point, double skew)
-{
-    Loop loop(p);
-    loop.set_pfd_skew(skew);
-    start_locked(loop, p, point, 0.0, false);
-    loop.run_cycles(400);
-    const auto& records = loop.records();
-    double sum = 0.0;
-    for (std::size_t k = records.size() - 100; k < records.size(); ++k) {
-        if (!records[k].fb_found)
-            throw ModelError("no fb edge near a reference edge while settling");
-        sum += records[k].error;
-    }
-    return sum / 100;
-}
-
-struct Offset {
-    double target = 0.0;    // cp bench at the lock point's vctrl
-    double own = 0.0;       // the model's tables alone
-    double skew = 0.0;      // dn's extra delay that takes the model to the target
-    double settled = 0.0;   // the model with that skew
-};
-
-// The pump tables give the offset of the up and dn mismatch over the reset pulse and of the
-// leakage, but not of the switches' skew, which the cp bench's static offset includes. The rest is
-// put into the PFD as a delay of dn, which moves the settled error by as much the other way.
-Offset static_offset(const Params& p, const Point& point)
-{
-    const Table& table = p.static_offset;
-    if (table.x.size() < 2)
-        throw ModelError("cp.static_offset and cp.offset_vctrl missing");
-    double at = std::clamp(point.vctrl, table.x.front(), table.x.back());
-    if (at != point.vctrl)
-        std::cerr << "boret_model: note: static offset read at " << at << " V, the end of its table, for a lock point at "
-                  << point.vctrl << " V\n";
-    Offset result;
-    result.target = table(at);
-    result.own = settled_error(p, point, 0.0);
-    result.skew = result.own - result.target;
-    result.settled = settled_error(p, point, result.skew);
-    return result;
 }
 
 struct Hold {
@@ -797,6 +806,7 @@ int run(int argc, char** argv)
         throw ModelError("unknown mode " + mode + "\n" + usage);
     Options options(argc, argv, 3, allowed);
     Point point = point_from(p, options);
+    p.pfd_skew = static_offset(p, point).skew;
     bool arm = options.integer("arm", 0) != 0;
     std::string table = options.text("table", "-");
 

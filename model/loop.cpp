@@ -146,6 +146,7 @@ double CycleNoise::r1_volts()
 Loop::Loop(const Params& params, std::unique_ptr<Logic> logic) : p(params), control(std::move(logic))
 {
     codes_from_logic = control != nullptr;
+    pfd_skew = p.pfd_skew;
     ref_first = 0.5 * p.ref_period;
     divide = current.m;
     fb_rise_target = 2.0 * divide;

@@ -73,6 +73,7 @@ struct Params {
     double div_delay = 0.0;
     double pfd_delay = 0.0;
     double pfd_reset = 0.0;
+    double pfd_skew = 0.0;             // dn's extra delay for the pump's switching skew, set from cp.static_offset
     double window = 0.0;
     double window_delay = 0.0;
 

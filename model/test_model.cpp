@@ -1013,6 +1013,15 @@ void test_pfd_skew()
     Loop loop(p);
     start_at_lock(loop, p);
     check(throws([&] { loop.set_pfd_skew(-p.pfd_delay); }), "skew that cancels dn's delay fails");
+
+    // a skew in the parameters reaches every loop built from them
+    Params skewed = p;
+    skewed.pfd_skew = 1 * ps;
+    Loop from_params(skewed);
+    start_at_lock(from_params, skewed);
+    from_params.run_cycles(400);
+    check(near(mean_error(from_params, 100), settled[1], 0.01 * ps), "the parameters' skew is the loop's",
+          show(mean_error(from_params, 100), settled[1]));
 }
 
 // The loop's phase error at the PFD under its device noise, against S_phi of the linearised loop
