@@ -4,7 +4,8 @@ SHELL := /bin/bash
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN := build/bin
-MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp
+MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp meas/spur.cpp
+MEAS_HEADERS := meas/measure.h meas/waveform.h meas/spur.h
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
 .PHONY: all tools test meas-test bench-test loop loop-wires2 plot step-compare ring-sweep behav-loop swap cases clean
@@ -15,11 +16,11 @@ include model/model.mk
 
 tools: $(BIN)/loopmeas $(BIN)/test_measure $(BIN)/boret_model $(BIN)/test_model
 
-$(BIN)/loopmeas: meas/loopmeas.cpp $(MEAS_SOURCES) meas/measure.h meas/waveform.h
+$(BIN)/loopmeas: meas/loopmeas.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ meas/loopmeas.cpp $(MEAS_SOURCES)
 
-$(BIN)/test_measure: meas/test_measure.cpp $(MEAS_SOURCES) meas/measure.h meas/waveform.h
+$(BIN)/test_measure: meas/test_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ meas/test_measure.cpp $(MEAS_SOURCES)
 
@@ -34,6 +35,7 @@ bench-test:
 	python3 benches/comp/test_comp.py
 	python3 benches/comp/test_dynamics.py
 	python3 benches/div/test_div.py
+	python3 benches/spur/test_spur.py
 
 # the loop bench at the typical corner; M sets the ratio (N = 2M)
 M ?= 16

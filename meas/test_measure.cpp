@@ -14,6 +14,7 @@
 #include <vector>
 
 #include "measure.h"
+#include "spur.h"
 
 using namespace meas;
 
@@ -422,6 +423,53 @@ std::vector<std::string> strike_args(const StrikeSet& set)
             "--start",       "0",           "--strike-time", "8.25e-9"};
 }
 
+
+// Ripple on a control line
+
+constexpr double spur_frequency = 250e6;
+constexpr double spur_offset = 0.3;
+
+// Sample times from 0 to end with steps from 1 to 40 ps in a fixed irregular order
+std::vector<double> uneven_grid(double end)
+{
+    std::vector<double> time = {0.0};
+    unsigned state = 12345;
+    while (time.back() < end) {
+        state = state * 1103515245u + 12345u;
+        time.push_back(time.back() + (1.0 + (state >> 16) % 40) * ps);
+    }
+    return time;
+}
+
+// Offset, a fundamental of amplitude a1 and a second harmonic of amplitude a2, plus a ramp
+std::vector<double> ripple(const std::vector<double>& time, double a1, double a2, double ramp_per_s = 0.0)
+{
+    const double w = 2 * 3.14159265358979323846 * spur_frequency;
+    std::vector<double> value;
+    for (double t : time)
+        value.push_back(spur_offset + a1 * std::sin(w * t + 0.4) + a2 * std::cos(2 * w * t - 1.1) + ramp_per_s * t);
+    return value;
+}
+
+Command spur(const std::vector<std::string>& args)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    const int status = run_spur(args, out, err);
+    return {status, out.str(), err.str()};
+}
+
+std::string expect_spur_fails(const std::vector<std::string>& args, const std::string& fragment)
+{
+    const Command result = spur(args);
+    if (result.status == 0)
+        return "exit status 0 for a bad command";
+    if (!result.out.empty())
+        return "figures printed by a failing command: " + result.out;
+    if (result.err.find(fragment) == std::string::npos)
+        return "stderr '" + result.err + "' does not mention '" + fragment + "'";
+    return "";
+}
 }  // namespace
 
 int main()
@@ -1284,6 +1332,117 @@ int main()
         const std::vector<double> armed = table_errors(path_of("shift_armed_neg.txt"), 0, 2);
         return first({expect_near("held first", held[1], 30 * ps, 0.05 * ps),
                       expect_near("armed negative first", armed[1], -12 * ps, 0.05 * ps)});
+    });
+
+
+    // Reference spur
+
+    run_case("spur_component_known_answer", [] {
+        const std::vector<double> time = uneven_grid(40 * ns);
+        const std::vector<double> value = ripple(time, 300e-6, 100e-6);
+        const double start = 1.37 * ns;
+        return first({expect_near("fundamental", component_amplitude(time, value, spur_frequency, start, 8, false),
+                                  300e-6, 1e-6),
+                      expect_near("second", component_amplitude(time, value, 2 * spur_frequency, start, 16, false),
+                                  100e-6, 1e-6),
+                      expect_near("third", component_amplitude(time, value, 3 * spur_frequency, start, 24, false),
+                                  0.0, 1e-6),
+                      expect_near("detrended", component_amplitude(time, value, spur_frequency, start, 8, true),
+                                  300e-6, 1e-6)});
+    });
+
+    run_case("spur_component_scales", [] {
+        const std::vector<double> time = uneven_grid(20 * ns);
+        const double small = component_amplitude(time, ripple(time, 150e-6, 0.0), spur_frequency, 0.0, 4, false);
+        const double large = component_amplitude(time, ripple(time, 300e-6, 0.0), spur_frequency, 0.0, 4, false);
+        return first({expect_near("150 uV", small, 150e-6, 0.5e-6), expect_near("300 uV", large, 300e-6, 0.5e-6)});
+    });
+
+    run_case("spur_triangle_on_its_corners", [] {
+        // a triangle of amplitude 1 mV sampled only at its corners: the straight segments are exact
+        std::vector<double> time;
+        std::vector<double> value;
+        const double period = 1 / spur_frequency;
+        for (int k = 0; k <= 16; ++k) {
+            time.push_back(k * period / 2);
+            value.push_back(k % 2 ? 1e-3 : -1e-3);
+        }
+        const double pi = 3.14159265358979323846;
+        return first({expect_near("fundamental", component_amplitude(time, value, spur_frequency, 0.0, 8, false),
+                                  8e-3 / (pi * pi), 1e-12),
+                      expect_near("second", component_amplitude(time, value, 2 * spur_frequency, 0.0, 16, false),
+                                  0.0, 1e-12),
+                      expect_near("third", component_amplitude(time, value, 3 * spur_frequency, 0.0, 24, false),
+                                  8e-3 / (9 * pi * pi), 1e-12)});
+    });
+
+    run_case("spur_ramp_detrended", [] {
+        // 2 mV of drift over the window is taken off; left on, it reads as ripple
+        const std::vector<double> time = uneven_grid(40 * ns);
+        const std::vector<double> value = ripple(time, 300e-6, 0.0, 2e-3 / (32 * ns));
+        const double kept = component_amplitude(time, value, spur_frequency, 2 * ns, 8, true);
+        const double raw = component_amplitude(time, value, spur_frequency, 2 * ns, 8, false);
+        if (std::fabs(raw - 300e-6) < 50e-6)
+            return std::string("the ramp did not show without detrending");
+        return expect_near("detrended", kept, 300e-6, 1e-6);
+    });
+
+    run_case("spur_sideband", [] {
+        // 5 GHz/V and 100 uV at 250 MHz: a deviation of 500 kHz, beta = 2e-3, sidebands at beta / 2
+        return first({expect_near("sideband", sideband_dbc(5e9, 100e-6, 250e6), -60.0, 1e-9),
+                      expect_near("double ripple", sideband_dbc(5e9, 200e-6, 250e6), -60.0 + 20 * std::log10(2.0), 1e-9),
+                      expect_error([] { sideband_dbc(-5e9, 100e-6, 250e6); }, "gain"),
+                      expect_error([] { sideband_dbc(5e9, 0.0, 250e6); }, "ripple of zero")});
+    });
+
+    run_case("spur_too_few_periods", [] {
+        const std::vector<double> time = uneven_grid(10 * ns);
+        const std::vector<double> value = ripple(time, 300e-6, 0.0);
+        return first({expect_error([&] { component_amplitude(time, value, spur_frequency, 0.0, 1, false); },
+                                   "too few periods"),
+                      expect_error([&] { component_amplitude(time, value, spur_frequency, 1 * ns, 3, false); },
+                                   "too few periods"),
+                      expect_error([&] { component_amplitude(time, value, spur_frequency, -1 * ns, 2, false); },
+                                   "too few periods")});
+    });
+
+    run_case("cli_spur", [] {
+        const std::vector<double> time = uneven_grid(40 * ns);
+        const std::vector<double> value = ripple(time, 300e-6, 100e-6);
+        const std::string path = write_wave("spur.txt", {"v(vctrl)"}, time, {value});
+        const std::vector<std::string> args = {"spur", "--wave", path, "--signal", "v(vctrl)", "--frequency", "250e6",
+                                               "--start", "2e-9", "--periods", "8", "--harmonics", "4", "--gain", "5e9"};
+        const Command result = spur(args);
+        if (result.status != 0)
+            return "exit status " + std::to_string(result.status) + ": " + result.err;
+        const double expected_dbc = 20 * std::log10(5e9 * 300e-6 / (2 * 250e6));
+        return first({expect_figure(result.out, "ripple_uv", 300.0, 0.5),
+                      expect_figure(result.out, "ripple_h2_uv", 100.0, 0.5),
+                      expect_figure(result.out, "ripple_h3_uv", 0.0, 0.5),
+                      expect_figure(result.out, "ripple_h4_uv", 0.0, 0.5),
+                      expect_figure(result.out, "ref_spur_dbc", expected_dbc, 0.02)});
+    });
+
+    run_case("cli_spur_bad_input", [] {
+        const std::vector<double> time = uneven_grid(12 * ns);
+        const std::string path = write_wave("spur_short.txt", {"v(vctrl)"}, time, {ripple(time, 300e-6, 0.0)});
+        const std::string garbled = write_text("spur_garbled.txt", " time v(vctrl)\n 0 0.3\n 1e-12 x\n");
+        auto command = [&](const std::string& wave, const std::string& signal, const std::string& periods) {
+            return std::vector<std::string>{"spur", "--wave", wave, "--signal", signal, "--frequency", "250e6",
+                                            "--start", "0", "--periods", periods};
+        };
+        std::vector<std::string> no_start = command(path, "v(vctrl)", "2");
+        no_start.erase(no_start.begin() + 7, no_start.begin() + 9);
+        std::vector<std::string> bad_gain = command(path, "v(vctrl)", "2");
+        bad_gain.insert(bad_gain.end(), {"--gain", "-1e9"});
+        return first({expect_spur_fails(command(path, "v(vc1)", "2"), "no vector 'v(vc1)'"),
+                      expect_spur_fails(command(path, "v(vctrl)", "4"), "too few periods"),
+                      expect_spur_fails(command(path, "v(vctrl)", "1"), "too few periods"),
+                      expect_spur_fails(command(path, "v(vctrl)", "2.5"), "whole number"),
+                      expect_spur_fails(command(path_of("absent.txt"), "v(vctrl)", "2"), "cannot open"),
+                      expect_spur_fails(command(garbled, "v(vctrl)", "2"), "not a finite number"),
+                      expect_spur_fails(no_start, "needs --start"),
+                      expect_spur_fails(bad_gain, "gain must be positive")});
     });
 
     remove_folder();

@@ -1,0 +1,11 @@
+* BORET spur bench: gate capacitance of the ring's vctrl input at the lock point
+.include setup.spice
+
+Vdd vdd 0 {vdd}
+
+.control
+run
+let tend = time[length(time)-1]
+echo "tend = $&tend"
+.endc
+.end

@@ -1,9 +1,9 @@
 # Loop measurements
 
-`loopmeas` turns the loop bench's ngspice waveforms into the `loop.*` figures. It reads files
-written by `wrdata` after `set wr_singlescale`, `set wr_vecnames` and `set numdgt=15`, and it prints
-only `name = value` lines on stdout. Signals are named exactly as in the file's header (`v(ref)`,
-`i(vdd)`), and every time is given in seconds.
+`loopmeas` turns the loop bench's ngspice waveforms into the `loop.*` figures, and the spur bench's
+ripple into `spur.*`. It reads files written by `wrdata` after `set wr_singlescale`,
+`set wr_vecnames` and `set numdgt=15`, and it prints only `name = value` lines on stdout. Signals
+are named exactly as in the file's header (`v(ref)`, `i(vdd)`), and every time is given in seconds.
 
 Edges are the rising crossings of `--level`, interpolated between samples. After an edge the signal
 must fall below level minus `--band` (0.05 V unless given) before the next one counts, so ringing
@@ -107,6 +107,44 @@ compensator is a held-off strike.
 and `loopmeas agree` prints `model_err_pct` for a model table against a schematic one, the worse of
 the rms difference over the schematic's rms and the peak difference over the schematic's peak.
 
+## Reference spur
+
+```
+loopmeas spur --wave F --signal NAME --frequency HZ --start S --periods N
+              [--harmonics N] [--gain HZ_PER_V] [--detrend 0|1]
+```
+
+The spur bench reads the ripple on vctrl in lock and turns it into the reference spur at clk_out.
+The command takes the component of `--signal` at `--frequency` over `--periods` whole periods from
+`--start`, and the harmonics up to `--harmonics` (1 unless given) over the same window. The samples
+are joined by straight lines, as ngspice's own interpolation does, and each segment is integrated
+against the sine and cosine in closed form, so uneven time steps need no resampling. The offset
+drops out over whole periods. With `--detrend 1` (the default) the straight line through the values
+at the two ends of the window is taken off first, which leaves a periodic ripple unchanged and
+removes a slow drift of the lock point from it.
+
+A ripple of amplitude A at f_ref on the control voltage moves the output frequency by Kvco A peak,
+which is narrow-band FM with index beta = Kvco A / f_ref. For beta well under 1 the carrier keeps
+nearly all its power and the first sidebands at f_ref either side stand at beta / 2 of it (B.
+Razavi, Design of Analog CMOS Integrated Circuits, the chapter on oscillators, section "Mathematical
+Model of VCOs", for a sinusoid on the control line; S. Haykin, Communication Systems, the section on
+frequency modulation, for narrow-band FM). The spur is therefore
+
+    ref_spur_dbc = 20 log10(Kvco A / (2 f_ref))
+
+with Kvco in Hz/V, A in V and f_ref in Hz. For example, 100 uV at 250 MHz through 5 GHz/V gives
+-60 dBc. The harmonics of the ripple put sidebands at their own offsets, and the command prints
+only their amplitudes.
+
+| Figure | Meaning |
+|---|---|
+| `ripple_uv` | Amplitude (peak) of the component at `--frequency`, in uV |
+| `ripple_hK_uv` | Amplitude of harmonic K, for K from 2 to `--harmonics`, in uV |
+| `ref_spur_dbc` | The sideband above, printed when `--gain` is given |
+
+Fewer than two periods, a window that starts before the record or ends after it, a gain that is not
+positive and a ripple of exactly zero are errors.
+
 ## Errors
 
 A missing or empty file, an unknown column, a row with the wrong number of fields, a field that is
@@ -120,8 +158,8 @@ figures.
 
 ```
 mkdir -p build/bin
-g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/loopmeas meas/loopmeas.cpp meas/measure.cpp meas/waveform.cpp
-g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/test_measure meas/test_measure.cpp meas/measure.cpp meas/waveform.cpp
+g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/loopmeas meas/loopmeas.cpp meas/measure.cpp meas/waveform.cpp meas/spur.cpp
+g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/test_measure meas/test_measure.cpp meas/measure.cpp meas/waveform.cpp meas/spur.cpp
 build/bin/test_measure
 ```
 
@@ -129,6 +167,8 @@ build/bin/test_measure
 /tmp and checks known answers: phase errors of a delayed square wave to 0.05 ps with both signs, a
 decaying error that settles at cycle 18, strike sets where each polarity in turn is the worse one,
 a zero-charge strike, twins that disagree before the strike, power of constant and square currents,
-charge signs against settled errors of both signs, inwin counts in both orders, and every malformed
-input. The command line is tested through `run_loopmeas`, which `main` calls.
+charge signs against settled errors of both signs, inwin counts in both orders, a sine with an
+offset and a second harmonic on uneven steps (300 and 100 uV to 1 uV), a triangle sampled only at
+its corners, a drifting sine, the sideband of 100 uV at 5 GHz/V (-60 dBc), and every malformed
+input. The command line is tested through `run_loopmeas` and `run_spur`, which `main` calls.
 It prints `ok NAME` or `FAIL NAME: detail` for each case and ends with `N passed, M failed`.
