@@ -25,6 +25,6 @@ echo "tend = $&tend"
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata ring.txt v(ring_out) i(vctrl) v(ring_d) v(ring_s) v(ring_b)
+wrdata ring.txt v(ring_out) v(ring_d) v(ring_s) v(ring_b)
 .endc
 .end

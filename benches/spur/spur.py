@@ -2,7 +2,6 @@
 # spur bench: reference spur at clk_out from the vctrl ripple of PFD, pump, filter and compensator in lock
 
 import importlib.util
-import math
 import os
 import re
 import resource
@@ -12,7 +11,7 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(BENCHES))
-from benchlib import BenchError, crossings, need, read_wave, run, value_at, values  # noqa: E402
+from benchlib import BenchError, crossings, need, read_state, read_wave, run, value_at, values  # noqa: E402
 
 ROOT = BENCHES.parent
 DECKS = Path(__file__).resolve().parent
@@ -35,13 +34,17 @@ RIPPLE_FIRST = 2             # first cycle of the ripple window
 RIPPLE_PERIODS = 4
 DELAYS = (0.0, 4e-12)        # fb delays at the sources of the two short trials
 LONG_TRIALS = 4
-# The drift scatters by about 3 aC from one fb delay to the next at the 2.5 ps step, the charge of
-# 0.1 ps of pump current, so the lock point is taken to twice that.
-LOCK_TOL = 0.2e-12           # residual drift allowed, as a time of the pump's full current
+# A net charge left on C2 each cycle decays through R1 within the cycle and moves the ripple's
+# fundamental by 0.4 to 1.4 uV an aC, against about 20 uV in lock. The drift also scatters by about
+# 3 aC from one fb delay to the next at the 2.5 ps step, so a run seldom lands within 1 aC, and the
+# ripple is usually taken from two runs of opposite drift weighted to zero net charge.
+LOCK_TOL = 0.03e-12          # residual drift taken as lock, as a time of the pump's full current
+BRACKET = 0.5e-12            # two long runs of opposite drift this close are blended
+OVERSHOOT = 0.1e-12          # Newton steps after a long run go this much further, to cross zero
 REPEAT_TOL_PCT = 3.0         # the ripple's two halves must agree this well
 PUMP_RANGE = (5e-6, 100e-6)  # the drift's slope against the fb delay is the pump current
 # At 5 and 10 ps the drift moved by several aC from cycle to cycle, the charge of 0.1 to 0.5 ps
-# of pump current, and the secant did not converge. At 2.5 ps it holds within 0.05 aC.
+# of pump current, and the search did not settle. At 2.5 ps it holds within 0.05 aC a cycle.
 TMAX = os.environ.get("BORET_SPUR_TMAX", "2.5p")
 
 # ring runs
@@ -192,6 +195,56 @@ def next_delay(trials, pump):
     return delay - charge / pump
 
 
+def lock_step(trials, runs, pump):
+    """The next step of the lock point's search: ("run", delay) for another long run, ("one", run)
+    when a long run holds the drift within LOCK_TOL, or ("two", below, above) when two long runs of
+    opposite drift lie within BRACKET of each other. The drift can step by up to about 30 aC between
+    fb delays a few tenths of a ps apart (the simulator's resolution at the 2.5 ps step, largest at
+    ff), so a zero may not exist between them."""
+    if runs:
+        best = min(runs, key=lambda run: abs(run["drift"]))
+        if abs(best["drift"]) <= pump * LOCK_TOL:
+            return ("one", best)
+    below = [run for run in runs if run["drift"] < 0]
+    above = [run for run in runs if run["drift"] > 0]
+    if below and above:
+        low = max(below, key=lambda run: run["drift"])
+        high = min(above, key=lambda run: run["drift"])
+        if abs(high["delay"] - low["delay"]) <= BRACKET:
+            return ("two", low, high)
+        # false position inside the bracket, kept off its ends
+        share = min(max(low["drift"] / (low["drift"] - high["drift"]), 0.2), 0.8)
+        delay = low["delay"] + share * (high["delay"] - low["delay"])
+    else:
+        delay = next_delay(trials, pump)
+        if runs:
+            delay += OVERSHOOT if delay > best["delay"] else -OVERSHOOT
+    if any(abs(run["delay"] - delay) < 1e-15 for run in runs):
+        raise BenchError(f"the lock point's search returns to an fb delay of {delay * 1e12:.4f} ps")
+    return ("run", delay)
+
+
+def blend_weights(below, above):
+    """Shares of two runs whose drifts cancel, as a loop dithering between them would spend its cycles."""
+    if not below["drift"] < 0 < above["drift"]:
+        raise BenchError(f"drifts of {below['drift']:.3g} and {above['drift']:.3g} C do not bracket zero")
+    share = above["drift"] / (above["drift"] - below["drift"])
+    return [share, 1 - share]
+
+
+def blend(waves, weights, start, stop):
+    """The weighted sum of the runs' vctrl over [start, stop], on every time point of either run, so
+    that each straight segment of both is kept and the component of the sum is the sum of theirs."""
+    times = sorted({t for wave in waves for t in wave["time"] if start <= t <= stop} | {start, stop})
+    ripple = [sum(w * value_at(wave["time"], wave["v(vctrl)"], t) for w, wave in zip(weights, waves)) for t in times]
+    return times, ripple
+
+
+def write_wave(path, times, ripple):
+    lines = [" time v(vctrl)"] + [f" {t:.15e} {v:.15e}" for t, v in zip(times, ripple)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def repeat_pct(first, second):
     if first <= 0 or second <= 0:
         raise BenchError(f"ripple halves of {first:.4g} and {second:.4g} V")
@@ -259,20 +312,19 @@ class Bench:
         return fit
 
     def ring_levels(self, band, vctrl, device, ports):
-        """The transistor ring at the lock point: averages of its vctrl device's terminals and of the
-        current into vctrl over whole ring periods, and the ring's frequency."""
+        """The transistor ring at the lock point: averages of its vctrl device's terminals over whole
+        ring periods, and the ring's frequency."""
         folder = self.work / "ring"
         lines = self.bus("b", BAND_BITS, band) + [f".param vctrl={vctrl:.6f}", f".ic v({RING_KICK})=0"]
         self.setup(folder, lines + probes(device, ports), (RING_TIME, "2.5p"), uic=True)
         self.simulate(folder, "ring.sp", RING_TIME, "ring")
-        wave = read_wave(folder / "ring.txt", ("v(ring_out)", "i(vctrl)", "v(ring_d)", "v(ring_s)", "v(ring_b)"))
+        wave = read_wave(folder / "ring.txt", ("v(ring_out)", "v(ring_d)", "v(ring_s)", "v(ring_b)"))
         times = wave["time"]
         edges = crossings(times, wave["v(ring_out)"], self.vdd / 2, 1, times[0], times[-1])[RING_SKIP:]
         if len(edges) < 4:
             raise BenchError(f"{folder}: {len(edges)} ring edges after the first {RING_SKIP}, 4 needed")
         levels = {key: period_average(times, wave[f"v(ring_{key})"], edges[0], edges[-1]) for key in ("d", "s", "b")}
-        leak = -period_average(times, wave["i(vctrl)"], edges[0], edges[-1])
-        return levels, leak, (len(edges) - 1) / (edges[-1] - edges[0])
+        return levels, (len(edges) - 1) / (edges[-1] - edges[0])
 
     def gate_load(self, vctrl, lines):
         """Capacitance of the replica's gate from a rise and a fall of RAMP about vctrl, leakage
@@ -318,6 +370,27 @@ def load(bench, module):
     return loaded
 
 
+def settled_bias(loop, codes, vctrl):
+    """The loop bench's settled bias, named as in the spur deck. Its start-up from zero at a 50 ps step
+    stops on a time step too small at ss and -40 C, a condition the loop bench never runs, so there
+    the same deck runs again at a 5 ps step without KLU (about 50 CPU s against 5)."""
+    try:
+        state = loop.settle_bias(codes, vctrl)
+    except BenchError:
+        log = loop.WORK / "bias" / "run.log"
+        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+        folder = loop.WORK / "bias_fine"
+        cards = loop.code_sources(codes) + [f".param vctrl={vctrl:.6f}"]
+        loop.setup(folder, loop.NETLIST, cards, (loop.BIAS_SETTLE, loop.BIAS_SETTLE - 0.2e-9), uic=True, tmax="5p",
+                   klu=False)
+        loop.simulate(folder, "bias.sp", loop.BIAS_SETTLE)
+        blocks = ("xbias.", "xpfd.", "xcp.", "xcomp.", "xlpf.")
+        state = {f"xdut.{node}": value for node, value in read_state(folder / "state.raw").items()
+                 if node.startswith(blocks) or node in ("iref_cp", "iref_comp", "vref", "up", "upb", "dn", "dnb")}
+    return {node[len("xdut."):]: value for node, value in state.items() if node.startswith("xdut.")}
+
+
 def loopmeas(*args):
     done = subprocess.run([str(MEASURE), *map(str, args)], capture_output=True, text=True)
     if done.returncode != 0:
@@ -355,10 +428,9 @@ def main():
 
     # the ring's load on vctrl: its vctrl device alone, biased as in the running ring
     device, ports = vctrl_device(Path(bench.netlist).read_text())
-    levels, ring_current, ring_frequency = bench.ring_levels(band, vctrl, device, ports)
+    levels, ring_frequency = bench.ring_levels(band, vctrl, device, ports)
     load_lines = replica(device, ports, levels)
     figures["ring_check_ghz"] = ring_frequency / 1e9
-    figures["ring_vctrl_current_na"] = ring_current * 1e9
     capacitance, leak = bench.gate_load(vctrl, load_lines)
     figures["ring_load_ff"] = capacitance * 1e15
     figures["ring_load_current_na"] = leak * 1e9
@@ -368,36 +440,45 @@ def main():
     code_p, code_n = loop.find_trims(vctrl, band)
     codes = {"band": band, "tp": code_p, "tn": code_n}
     figures["trim_p_code"], figures["trim_n_code"] = code_p, code_n
-    state = {node[len("xdut."):]: value for node, value in loop.settle_bias(codes, vctrl).items()
-             if node.startswith("xdut.")}
+    state = settled_bias(loop, codes, vctrl)
     state["vctrl"] = state["vc1"] = vctrl
     for step in ("trim", "bias"):
-        bench.cpu[step] = sum(float(path.read_text()) for path in (bench.work / step).rglob("cpu_seconds"))
+        bench.cpu[step] = sum(float(path.read_text()) for path in bench.work.glob(f"{step}*/**/cpu_seconds"))
 
-    # zero drift of the filter's charge: two short trials give the pump current, then Newton steps
-    trials, final = [], None
+    # zero drift of the filter's charge: two short trials give the pump current, then long runs
+    trials, runs = [], []
     for index, delay in enumerate(DELAYS):
         trials.append((delay, bench.lock_run(f"trial{index}", delay, SHORT_CYCLES, codes, state, load_lines)["drift"]))
     pump = pump_current(trials)
-    for index in range(len(DELAYS), len(DELAYS) + LONG_TRIALS):
-        delay = next_delay(trials, pump)
-        result = bench.lock_run(f"trial{index}", delay, LONG_CYCLES, codes, state, load_lines)
-        trials.append((delay, result["drift"]))
-        if abs(result["drift"]) <= pump * LOCK_TOL:
-            final = result
-            break
-    if final is None:
-        raise BenchError(f"no fb delay within {len(trials)} trials leaves the filter's charge still: "
-                         + ", ".join(f"{d * 1e12:.3f} ps: {q * 1e18:.3g} aC" for d, q in trials))
+    step = lock_step(trials, runs, pump)
+    while step[0] == "run":
+        if len(runs) == LONG_TRIALS:
+            raise BenchError(f"no fb delay within {len(trials)} trials leaves the filter's charge still: "
+                             + ", ".join(f"{d * 1e12:.3f} ps: {q * 1e18:.3g} aC" for d, q in trials))
+        result = bench.lock_run(f"trial{len(trials)}", step[1], LONG_CYCLES, codes, state, load_lines)
+        result["delay"] = step[1]
+        runs.append(result)
+        trials.append((step[1], result["drift"]))
+        step = lock_step(trials, runs, pump)
+    used = step[1:]
+    weights = [1.0] if len(used) == 1 else blend_weights(*used)
     figures["trials"] = len(trials)
-    figures["fb_delay_ps"] = delay * 1e12
     figures["pump_ua"] = pump * 1e6
-    figures["static_error_ps"] = final["error"] * 1e12
-    figures["lock_residual_ps"] = final["drift"] / pump * 1e12
+    figures["fb_delay_ps"] = sum(w * run["delay"] for w, run in zip(weights, used)) * 1e12
+    figures["static_error_ps"] = sum(w * run["error"] for w, run in zip(weights, used)) * 1e12
+    figures["lock_residual_ps"] = sum(w * run["drift"] for w, run in zip(weights, used)) / pump * 1e12
+    figures["lock_bracket_ps"] = abs(used[-1]["delay"] - used[0]["delay"]) * 1e12
 
     # ripple over whole reference periods from a quiet time, and its two halves
     start = marks(RIPPLE_FIRST)[-1]
-    wave_file = final["folder"] / "wave.txt"
+    stop = start + RIPPLE_PERIODS * PERIOD
+    if len(used) == 1:
+        wave_file = used[0]["folder"] / "wave.txt"
+    else:
+        wave_file = bench.work / "blend.txt"
+        # a little past both ends of the window, which loopmeas finds again by its own arithmetic
+        times, ripple = blend([run["wave"] for run in used], weights, start - 0.05e-9, stop + 0.05e-9)
+        write_wave(wave_file, times, ripple)
     common = ["--wave", wave_file, "--signal", "v(vctrl)", "--frequency", F_REF]
     found = loopmeas("spur", *common, "--start", start, "--periods", RIPPLE_PERIODS, "--harmonics", HARMONICS,
                      "--gain", gain)
@@ -405,12 +486,11 @@ def main():
                        "--periods", RIPPLE_PERIODS // 2)["ripple_uv"] for k in (0, 1)]
     figures["ripple_repeat_pct"] = repeat_pct(*halves)
     if figures["ripple_repeat_pct"] > REPEAT_TOL_PCT:
-        raise BenchError(f"the ripple's halves differ by {figures['ripple_repeat_pct']:.2f} % in {final['folder']}, "
+        raise BenchError(f"the ripple's halves differ by {figures['ripple_repeat_pct']:.2f} % in {wave_file}, "
                          f"so it is not periodic yet")
     figures |= found
-    wave = final["wave"]
-    figures["comp_fires"] = sum(rising_count(wave["time"], wave[name], bench.vdd / 2, FIRST_EDGE)
-                                for name in ("v(fire_p)", "v(fire_n)"))
+    figures["comp_fires"] = sum(rising_count(run["wave"]["time"], run["wave"][name], bench.vdd / 2, FIRST_EDGE)
+                                for run in used for name in ("v(fire_p)", "v(fire_n)"))
 
     for step, seconds in sorted(bench.cpu.items()):
         figures[f"cpu_{step}_s"] = seconds

@@ -2,6 +2,7 @@
 # tests of the spur bench's own routines: python3 benches/spur/test_spur.py
 
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -139,6 +140,60 @@ class Drift(unittest.TestCase):
             spur.pump_current([(0.0, -1e-15), (4e-12, 1e-15)])
         with self.assertRaises(spur.BenchError):
             spur.pump_current([(4e-12, 0.0), (4e-12, 1e-18)])
+
+    def long_run(self, delay, charge):
+        return {"delay": delay, "drift": charge}
+
+    def test_lock_step(self):
+        pump = 40e-6
+        trials = [(0.0, -120e-18), (4e-12, 40e-18)]
+        # no long run yet: Newton from the trial nearer zero
+        step = spur.lock_step(trials, [], pump)
+        self.assertEqual(step[0], "run")
+        self.assertAlmostEqual(step[1], 3e-12)
+        # a long run inside the tolerance ends the search
+        near = self.long_run(3e-12, 0.5 * pump * spur.LOCK_TOL)
+        self.assertEqual(spur.lock_step(trials, [near], pump), ("one", near))
+        # a step across zero between two close runs is blended, in either order
+        below, above = self.long_run(3.0e-12, -14e-18), self.long_run(3.3e-12, 18e-18)
+        self.assertEqual(spur.lock_step(trials, [below, above], pump), ("two", below, above))
+        self.assertEqual(spur.lock_step(trials, [above, below], pump), ("two", below, above))
+        # a wide bracket is narrowed by false position, kept off its ends
+        wide = self.long_run(4.0e-12, 36e-18)
+        step = spur.lock_step(trials, [below, wide], pump)
+        self.assertEqual(step[0], "run")
+        self.assertAlmostEqual(step[1], 3.0e-12 + 0.28 * 1e-12)
+        lopsided = self.long_run(4.0e-12, 1e-15)
+        self.assertAlmostEqual(spur.lock_step(trials, [below, lopsided], pump)[1], 3.2e-12)
+        # after a long run the Newton step goes OVERSHOOT further, to cross zero
+        first = self.long_run(3.2e-12, -8e-18)
+        step = spur.lock_step(trials + [(3.2e-12, -8e-18)], [first], pump)
+        self.assertAlmostEqual(step[1], 3.2e-12 + 0.2e-12 + spur.OVERSHOOT)
+        high = self.long_run(3.2e-12, 8e-18)
+        step = spur.lock_step(trials + [(3.2e-12, 8e-18)], [high], pump)
+        self.assertAlmostEqual(step[1], 3.2e-12 - 0.2e-12 - spur.OVERSHOOT)
+        # the search may not come back to a long run's delay
+        with self.assertRaises(spur.BenchError):
+            spur.lock_step(trials + [(3.2e-12, -8e-18)], [first, self.long_run(3.5e-12, -9e-18)], pump)
+
+    def test_blend(self):
+        below, above = self.long_run(3.0e-12, -10e-18), self.long_run(3.3e-12, 30e-18)
+        self.assertEqual(spur.blend_weights(below, above), [0.75, 0.25])
+        with self.assertRaises(spur.BenchError):
+            spur.blend_weights(above, below)
+        # two straight waves on different time points: the blend is exact at every point of either
+        first = {"time": [0.0, 1e-9, 3e-9, 4e-9], "v(vctrl)": [0.0, 1.0, 1.0, 0.0]}
+        second = {"time": [0.0, 2e-9, 4e-9], "v(vctrl)": [0.0, 2.0, 0.0]}
+        times, ripple = spur.blend([first, second], [0.75, 0.25], 0.5e-9, 4e-9)
+        self.assertEqual(times, [0.5e-9, 1e-9, 2e-9, 3e-9, 4e-9])
+        expected = [0.75 * 0.5 + 0.25 * 0.5, 0.75 + 0.25, 0.75 + 0.5, 0.75 + 0.25, 0.0]
+        for value, wanted in zip(ripple, expected):
+            self.assertAlmostEqual(value, wanted)
+        path = Path(tempfile.mkdtemp()) / "blend.txt"
+        spur.write_wave(path, times, ripple)
+        wave = spur.read_wave(path, ("v(vctrl)",))
+        self.assertEqual(wave["time"], times)
+        self.assertEqual(wave["v(vctrl)"], ripple)
 
     def test_repeat(self):
         self.assertAlmostEqual(spur.repeat_pct(20e-6, 21e-6), 5.0)
