@@ -200,7 +200,8 @@ def lock_step(trials, runs, pump):
     when a long run holds the drift within LOCK_TOL, or ("two", below, above) when two long runs of
     opposite drift lie within BRACKET of each other. The drift can step by up to about 30 aC between
     fb delays a few tenths of a ps apart (the simulator's resolution at the 2.5 ps step, largest at
-    ff), so a zero may not exist between them."""
+    ff), so a zero may not exist between them. Newton steps start from the best long run once there
+    is one, so that a step never comes back to the delay that a short run gave before."""
     if runs:
         best = min(runs, key=lambda run: abs(run["drift"]))
         if abs(best["drift"]) <= pump * LOCK_TOL:
@@ -215,10 +216,11 @@ def lock_step(trials, runs, pump):
         # false position inside the bracket, kept off its ends
         share = min(max(low["drift"] / (low["drift"] - high["drift"]), 0.2), 0.8)
         delay = low["delay"] + share * (high["delay"] - low["delay"])
+    elif runs:
+        delay = best["delay"] - best["drift"] / pump
+        delay += OVERSHOOT if best["drift"] < 0 else -OVERSHOOT
     else:
         delay = next_delay(trials, pump)
-        if runs:
-            delay += OVERSHOOT if delay > best["delay"] else -OVERSHOOT
     if any(abs(run["delay"] - delay) < 1e-15 for run in runs):
         raise BenchError(f"the lock point's search returns to an fb delay of {delay * 1e12:.4f} ps")
     return ("run", delay)

@@ -172,6 +172,10 @@ class Drift(unittest.TestCase):
         high = self.long_run(3.2e-12, 8e-18)
         step = spur.lock_step(trials + [(3.2e-12, 8e-18)], [high], pump)
         self.assertAlmostEqual(step[1], 3.2e-12 - 0.2e-12 - spur.OVERSHOOT)
+        # a short run nearer zero than the long run does not send the search back to the long run
+        late = [(0.0, -113e-18), (4e-12, 4.7e-18), (3.84e-12, -5.7e-18)]
+        step = spur.lock_step(late, [self.long_run(3.84e-12, -5.7e-18)], pump)
+        self.assertAlmostEqual(step[1], 3.84e-12 + 5.7e-18 / pump + spur.OVERSHOOT)
         # the search may not come back to a long run's delay
         with self.assertRaises(spur.BenchError):
             spur.lock_step(trials + [(3.2e-12, -8e-18)], [first, self.long_run(3.5e-12, -9e-18)], pump)
