@@ -5,7 +5,6 @@ CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp meas/spur.cpp
-MEAS_HEADERS := meas/measure.h meas/waveform.h meas/spur.h
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
 .PHONY: all tools test meas-test bench-test loop loop-wires2 plot step-compare ring-sweep behav-loop swap cases clean
@@ -16,11 +15,11 @@ include model/model.mk
 
 tools: $(BIN)/loopmeas $(BIN)/test_measure $(BIN)/boret_model $(BIN)/test_model
 
-$(BIN)/loopmeas: meas/loopmeas.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+$(BIN)/loopmeas: meas/loopmeas.cpp $(MEAS_SOURCES) meas/measure.h meas/waveform.h meas/spur.h
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ meas/loopmeas.cpp $(MEAS_SOURCES)
 
-$(BIN)/test_measure: meas/test_measure.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+$(BIN)/test_measure: meas/test_measure.cpp $(MEAS_SOURCES) meas/measure.h meas/waveform.h meas/spur.h
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ meas/test_measure.cpp $(MEAS_SOURCES)
 
