@@ -352,7 +352,8 @@ class Bench:
         lines += self.bus("tp", 6, codes["tp"]) + self.bus("tn", 6, codes["tn"]) + load_lines
         self.setup(folder, lines, (tstop, TMAX), ic=state)
         self.simulate(folder, "spur.sp", tstop, "lock_runs")
-        wave = read_wave(folder / "wave.txt", ("v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", "v(fire_p)", "v(fire_n)"))
+        wave = read_wave(folder / "wave.txt", ("v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", "v(inwin)", "v(fire_p)",
+                                               "v(fire_n)"))
         loopmeas("lock", "--wave", folder / "wave.txt", "--ref", "v(ref)", "--fb", "v(fb)",
                          "--level", self.vdd / 2, "--period", PERIOD, "--start", FIRST_EDGE - PERIOD / 4,
                          "--tol", 5e-12, "--table", folder / "phase_error.txt")
@@ -491,6 +492,12 @@ def main():
         raise BenchError(f"the ripple's halves differ by {figures['ripple_repeat_pct']:.2f} % in {wave_file}, "
                          f"so it is not periodic yet")
     figures |= found
+    # the compensator must be enabled through the window, as in lock
+    inwin = min(value for run in used for time, value in zip(run["wave"]["time"], run["wave"]["v(inwin)"])
+                if start <= time <= stop)
+    figures["inwin_min_v"] = inwin
+    if inwin < bench.vdd / 2:
+        raise BenchError(f"inwin falls to {inwin:.3f} V in the ripple window, so the compensator is not enabled")
     figures["comp_fires"] = sum(rising_count(run["wave"]["time"], run["wave"][name], bench.vdd / 2, FIRST_EDGE)
                                 for run in used for name in ("v(fire_p)", "v(fire_n)"))
 
