@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN := build/bin
-MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp meas/noise.cpp meas/duty.cpp
+MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp meas/noise.cpp meas/duty.cpp meas/spur.cpp
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
 .PHONY: all tools test meas-test bench-test loop loop-wires2 plot phase-noise step-compare ring-sweep behav-loop swap cases clean
@@ -15,11 +15,11 @@ include model/model.mk
 
 tools: $(BIN)/loopmeas $(BIN)/test_measure $(BIN)/boret_model $(BIN)/test_model
 
-$(BIN)/loopmeas: meas/loopmeas.cpp $(MEAS_SOURCES) meas/measure.h meas/waveform.h meas/noise.h meas/duty.h
+$(BIN)/loopmeas: meas/loopmeas.cpp $(MEAS_SOURCES) meas/measure.h meas/waveform.h meas/noise.h meas/duty.h meas/spur.h
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ meas/loopmeas.cpp $(MEAS_SOURCES)
 
-$(BIN)/test_measure: meas/test_measure.cpp $(MEAS_SOURCES) meas/measure.h meas/waveform.h meas/noise.h meas/duty.h
+$(BIN)/test_measure: meas/test_measure.cpp $(MEAS_SOURCES) meas/measure.h meas/waveform.h meas/noise.h meas/duty.h meas/spur.h
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ meas/test_measure.cpp $(MEAS_SOURCES)
 
@@ -36,6 +36,7 @@ bench-test:
 	python3 benches/div/test_div.py
 	python3 benches/noise/test_noise.py
 	python3 benches/duty/test_duty.py
+	python3 benches/spur/test_spur.py
 
 # the loop bench at the typical corner; M sets the ratio (N = 2M)
 M ?= 16

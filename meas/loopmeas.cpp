@@ -1,4 +1,4 @@
-// loopmeas: lock, power, strike, duty and noise figures from bench waveforms
+// loopmeas: lock, power, strike, duty, spur and noise figures from bench waveforms
 #include <iostream>
 #include <string>
 #include <vector>
@@ -6,6 +6,7 @@
 #include "duty.h"
 #include "measure.h"
 #include "noise.h"
+#include "spur.h"
 
 int main(int argc, char** argv)
 {
@@ -14,5 +15,7 @@ int main(int argc, char** argv)
         return meas::run_noisemeas(args, std::cout, std::cerr);
     if (!args.empty() && args[0] == "duty")
         return meas::run_duty(args, std::cout, std::cerr);
+    if (!args.empty() && args[0] == "spur")
+        return meas::run_spur(args, std::cout, std::cerr);
     return meas::run_loopmeas(args, std::cout, std::cerr);
 }
