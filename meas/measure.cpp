@@ -560,7 +560,7 @@ const char* const usage =
     "  loopmeas sign --wave F --ref NAME --fb NAME --vctrl NAME --vc1 NAME --c1 F --c2 F\n"
     "                --level V --period S --start S --cycles N --settled S [--floor S] [--band V]\n"
     "  loopmeas window --armed-pos F --armed-neg F --ref NAME --inwin NAME --arm NAME --level V\n"
-    "                  --start S --strike-time S [--band V]\n"
+    "                  --start S --strike-time S [--band V] [--disabled fail|report]\n"
     "  loopmeas compare --a F --b F --offset S --signals NAME,NAME --level V --from S --to S [--band V]\n"
     "  loopmeas agree --schematic F --model F --cycles N [--first N]\n";
 
@@ -842,11 +842,16 @@ void sign_command(const std::vector<std::string>& args, std::ostream& out)
 void window_command(const std::vector<std::string>& args, std::ostream& out)
 {
     const Options options(args, {"armed-pos", "armed-neg", "ref", "inwin", "arm", "level", "start", "strike-time"},
-                          {"band"});
+                          {"band", "disabled"});
     const double level = options.number("level");
     const double band = band_option(options);
     const double start = options.number("start");
     const double strike_time = options.number("strike-time");
+
+    // A strike with arm or inwin low fails, or with --disabled report prints their levels at the strike
+    const std::string disabled = options.has("disabled") ? options.text("disabled") : "fail";
+    if (disabled != "fail" && disabled != "report")
+        throw UsageError("--disabled takes fail or report, not '" + disabled + "'");
 
     std::size_t worst = 0;
     std::ostringstream figures;
@@ -856,13 +861,16 @@ void window_command(const std::vector<std::string>& args, std::ostream& out)
             window_misses(edges(wave, options.text("ref"), level, band, Slope::rising), wave.time(),
                           wave.column(options.text("inwin")), wave.column(options.text("arm")), level, start,
                           strike_time);
-        if (!check.armed_at_strike || !check.inwin_at_strike)
+        const std::string side = std::string(run) == "armed-pos" ? "pos" : "neg";
+        if (disabled == "report")
+            figures << "armed_at_strike_" << side << " = " << check.armed_at_strike << '\n'
+                    << "inwin_at_strike_" << side << " = " << check.inwin_at_strike << '\n';
+        else if (!check.armed_at_strike || !check.inwin_at_strike)
             throw MeasureError(wave.source() + ": the compensator is not enabled at the strike (" +
                                format_time(strike_time) + "): " + options.text(check.armed_at_strike ? "inwin" : "arm") +
                                " is low");
         worst = std::max(worst, check.misses);
-        figures << "window_misses_" << (std::string(run) == "armed-pos" ? "pos" : "neg") << " = " << check.misses
-                << '\n';
+        figures << "window_misses_" << side << " = " << check.misses << '\n';
     }
     out << figures.str() << "window_misses = " << worst << '\n';
 }

@@ -1228,6 +1228,53 @@ int main()
                       expect_fails(window(two, path_of("none.txt")), "cannot open")});
     });
 
+    run_case("cli_window_report", [] {
+        // arm low in one armed run and inwin low at the strike in the other, in both orders
+        const std::vector<double> ref = every(2 * ns, ref_period, 6);
+        auto run = [&](const std::string& name, bool inwin_low, double arm_level) {
+            Pwl inwin;
+            inwin.add(0.0, vdd);
+            if (inwin_low) {
+                inwin.add(ref[3] - 0.3 * ns, vdd);
+                inwin.add(ref[3] - 0.2 * ns, 0.0);
+                inwin.add(ref[3] + 0.2 * ns, 0.0);
+                inwin.add(ref[3] + 0.3 * ns, vdd);
+            }
+            Pwl arm;
+            arm.add(0.0, arm_level);
+            return write_signals(name, {"v(ref)", "v(inwin)", "v(arm)"}, {pulses(ref, 2 * ns), inwin, arm}, 24 * ns);
+        };
+        const std::string disarmed = run("report_disarmed.txt", false, 0.0);
+        const std::string outside = run("report_outside.txt", true, vdd);
+        const std::string enabled = run("report_enabled.txt", false, vdd);
+        auto window = [&](const std::string& pos, const std::string& neg, const std::string& disabled) {
+            return std::vector<std::string>{"window", "--armed-pos", pos, "--armed-neg", neg, "--ref", "v(ref)",
+                                            "--inwin", "v(inwin)", "--arm", "v(arm)", "--level", "0.35", "--start", "0",
+                                            "--strike-time", "14e-9", "--disabled", disabled};
+        };
+        const Command forward = loopmeas(window(disarmed, outside, "report"));
+        const Command backward = loopmeas(window(outside, disarmed, "report"));
+        const Command both = loopmeas(window(enabled, enabled, "report"));
+        if (forward.status != 0 || backward.status != 0 || both.status != 0)
+            return "exit status: " + forward.err + backward.err + both.err;
+        return first({expect_figure(forward.out, "armed_at_strike_pos", 0, 0),
+                      expect_figure(forward.out, "inwin_at_strike_pos", 1, 0),
+                      expect_figure(forward.out, "armed_at_strike_neg", 1, 0),
+                      expect_figure(forward.out, "inwin_at_strike_neg", 0, 0),
+                      expect_figure(forward.out, "window_misses", 1, 0),
+                      expect_figure(backward.out, "armed_at_strike_pos", 1, 0),
+                      expect_figure(backward.out, "inwin_at_strike_pos", 0, 0),
+                      expect_figure(backward.out, "armed_at_strike_neg", 0, 0),
+                      expect_figure(backward.out, "inwin_at_strike_neg", 1, 0),
+                      expect_figure(backward.out, "window_misses_pos", 1, 0),
+                      expect_figure(both.out, "armed_at_strike_neg", 1, 0),
+                      expect_figure(both.out, "inwin_at_strike_pos", 1, 0),
+                      expect_figure(both.out, "window_misses", 0, 0),
+                      expect_fails(window(disarmed, outside, "fail"), "v(arm) is low"),
+                      expect_fails(window(enabled, enabled, "maybe"), "--disabled takes fail or report"),
+                      expect_fails(window(enabled, path_of("none.txt"), "report"), "cannot open")});
+    });
+
     run_case("cli_strike_quiet_run", [] {
         const StrikeSet set = write_strike_set("q", 8 * ps, 0.8, -3 * ps, 0.6);
         std::vector<std::string> args = strike_args(set);
