@@ -70,7 +70,7 @@ loopmeas count --wave F --ref NAME --fb NAME --level V --period S --start S --cy
 loopmeas sign --wave F --ref NAME --fb NAME --vctrl NAME --vc1 NAME --c1 F --c2 F
               --level V --period S --start S --cycles N --settled S [--floor S] [--band V]
 loopmeas window --armed-pos F --armed-neg F --ref NAME --inwin NAME --arm NAME --level V
-                --start S --strike-time S [--band V]
+                --start S --strike-time S [--band V] [--disabled fail|report]
 ```
 
 The count and sign commands judge the first `--cycles` reference cycles at or after `--start`. A
@@ -96,12 +96,15 @@ fail the command, with the unjudged cycles listed.
 The window command reads the two armed strike runs. It counts the reference edges at or after
 `--start` where inwin is below `--level`, as the logic samples it, and it fails unless both arm and
 inwin are at or above `--level` at `--strike-time`, because a strike that lands on a disabled
-compensator is a held-off strike.
+compensator is a held-off strike. The strike-timing runs, whose strikes can land anywhere in the
+cycle, give `--disabled report`, and the command then prints both levels at the strike for each run.
 
 | Figure | Meaning |
 |---|---|
 | `window_misses` | Larger of the two counts below |
 | `window_misses_pos`, `window_misses_neg` | Reference edges with inwin low in each armed run |
+| `armed_at_strike_pos`, `armed_at_strike_neg` | 1 where arm is at or above the level at the strike (`--disabled report` only) |
+| `inwin_at_strike_pos`, `inwin_at_strike_neg` | 1 where inwin is at or above the level at the strike (`--disabled report` only) |
 
 `loopmeas compare` prints `restart_match_ps`, the largest difference of matching edges of two runs,
 and `loopmeas agree` prints `model_err_pct` for a model table against a schematic one, the worse of
