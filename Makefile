@@ -7,7 +7,7 @@ BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
-.PHONY: all tools test meas-test bench-test loop loop-wires2 plot step-compare ring-sweep behav-loop swap cases clean
+.PHONY: all tools test meas-test bench-test loop loop-wires2 strike-timing wires2 plot step-compare ring-sweep behav-loop swap cases clean
 
 all: loop plot
 
@@ -40,13 +40,27 @@ M ?= 16
 loop: $(BIN)/loopmeas
 	BORET_M=$(M) signoff sim signoff/boret.toml loop --corner tt --at wscale=1
 
-# the loop bench at ff with the wire loads doubled, for the stretch rows strike_ratio_wires2 and
-# strike_return_wires2 (outside CI, a whole corner of CPU)
+# the whole loop bench at ff with the wire loads doubled, every figure (outside CI; CI runs the
+# strike rows alone there)
 loop-wires2: $(BIN)/loopmeas
-	BORET_WIRES2=1 signoff sim signoff/boret.toml loop --corner ff --at wscale=2 --out build/loop_wires2
+	BORET_WIRES2=all signoff sim signoff/boret.toml loop --corner ff --at wscale=2 --out build/loop_wires2
+
+# strikes at eight times over one reference cycle at tt, armed and held off, both polarities
+# (outside CI); the table is strike_timing.txt in the bench's run folder
+STRIKE_TIMING_OUT ?= build/strike_timing
+strike-timing: $(BIN)/loopmeas
+	BORET_STRIKE_TIMING=1 BORET_JOBS=$(or $(JOBS),3) signoff sim signoff/boret.toml loop --corner tt --at wscale=1 \
+		--out $(STRIKE_TIMING_OUT)
 
 plot:
 	gnuplot -e "wave='$(SIM)/loop/lock_run/wave.txt'; table='$(SIM)/loop/lock_run/phase_error.txt'; out='doc/plots/lock_tt.png'; label='lock run at tt, schematic (make loop)'" plots/lock.gp
+
+# the wire-load study: every bench of signoff/boret.toml at every corner with wscale = 2, JOBS runs
+# side by side, each into build/wires2/BENCH/CORNER, and their figures in build/wires2/values.csv
+# (outside CI); BENCHES and CORNERS narrow it to a few for a trial
+wires2: tools
+	JOBS=$(or $(JOBS),4) WIRES2_BENCHES="$(BENCHES)" WIRES2_CORNERS="$(CORNERS)" \
+		WIRES2_OUT=$(or $(WIRES2_OUT),build/wires2) python3 benches/loop/wires2.py
 
 # the time-step comparison behind the loop's 2.5 ps step, lock run only, side by side (outside CI)
 step-compare: $(BIN)/loopmeas

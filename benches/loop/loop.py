@@ -57,6 +57,8 @@ RESTART_LEAD = 1e-9          # restarts begin this long before a reference edge,
 STATE_KEPT = 50e-12          # end of a state run kept in its raw file, a few points at the longest step
 RING_KICK = "xring.s1"       # ring node held low at the start so every run starts the same way
 NICE = 4                     # priority of the strike runs below the lock runs
+TIMING_STEPS = 8             # strike times over one reference cycle, outside CI
+TIMING_SPAN = 12             # cycles after the reference edge of LOCK_STRIKE_CYCLE that the timing runs last
 
 
 WORK = Path(need("SIGNOFF_DIR"))
@@ -98,9 +100,14 @@ CAPPED = "BORET_JOBS" in os.environ
 SLOTS = Slots(JOBS if CAPPED else 10 ** 6)
 BLOCK_JOBS = 1 if CAPPED else 2   # processes of each block bench
 
-# outside CI only: the lock run alone, and blocks taken from behav/ for the swap record
+# outside CI only: the lock run alone, blocks taken from behav/ for the swap record, and the strike
+# timing over one reference cycle at tt
 LOCK_ONLY = os.environ.get("BORET_LOCK_ONLY", "0") == "1"
 BEHAVIOURAL = os.environ.get("BORET_BEHAV", "").split()
+TIMING = os.environ.get("BORET_STRIKE_TIMING", "0") == "1"
+
+# Doubled wire loads in CI run the strike rows alone; BORET_WIRES2=all runs every figure of the bench
+STRIKE_ONLY = WSCALE != 1 and os.environ.get("BORET_WIRES2", "") != "all"
 
 
 def swapped_netlist(cells, name, extra=""):
@@ -293,10 +300,11 @@ def settle_bias(codes, vctrl):
     return state
 
 
-def sources(t_ref_src, t_enable, arm, peak=0.0, t_strike=1.0, offset=0.0, step=None, t_arm=None):
+def sources(t_ref_src, t_enable, arm, peak=0.0, t_strike=1.0, offset=0.0, step=None, t_arm=None, marks=()):
     """The bench's timed sources; a restart at 'offset' sees them shifted, with the PFD and arm
     already on and the reference low. step = (cycle, shift, count) writes count reference edges
-    and moves those from that cycle on later by shift."""
+    and moves those from that cycle on later by shift. Each time in marks gets a strike source of
+    zero current, so that runs struck at different times share their breakpoints."""
     delay = t_ref_src - offset
     if delay < 0:
         delay += PERIOD * (1 + int(-delay // PERIOD))
@@ -313,6 +321,8 @@ def sources(t_ref_src, t_enable, arm, peak=0.0, t_strike=1.0, offset=0.0, step=N
     lines = [reference,
              f"Istrike 0 vctrl EXP(0 {peak:.6e} {t_strike - offset:.9e} {STRIKE_RISE:.3e} "
              f"{t_strike - offset:.9e} {STRIKE_FALL:.3e})"]
+    lines += [f"Imark{k} 0 vctrl EXP(0 0 {mark - offset:.9e} {STRIKE_RISE:.3e} {mark - offset:.9e} {STRIKE_FALL:.3e})"
+              for k, mark in enumerate(marks)]
     t_arm = t_enable if t_arm is None else t_arm
     if offset > max(t_enable, t_arm):
         lines += ["Vpfd_en pfd_en 0 {vdd}", f"Varm arm 0 {arm * VDD:.4f}"]
@@ -469,11 +479,12 @@ class Variant:
                 f"cpu_{name}_s": cpu(probe)}
 
     def run(self, name, late, cycles, arm, strike=0, restart=None, stop_cycle=None, head=False, nice=0,
-            step_cycle=None, strike_cycle=STRIKE_CYCLE, keep_all=False, arm_cycle=None):
+            step_cycle=None, strike_cycle=STRIKE_CYCLE, keep_all=False, arm_cycle=None, marks=()):
         """One loop run: the first reference edge comes 'late' after the preset fb edge. A restart
         continues from a head run's state, in the head run's time shifted by its offset. A head runs
         to a cycle before strike_cycle and keeps its waveforms from a few cycles before its end, or
-        from its start with keep_all. arm rises in mid-cycle at arm_cycle where one is given."""
+        from its start with keep_all. arm rises in mid-cycle at arm_cycle where one is given.
+        strike_cycle may hold a fraction of a cycle, and marks are further strike times in cycles."""
         folder = WORK / self.name / name
         t_ref0 = self.t_fb + late
         t_strike = t_ref0 + strike_cycle * PERIOD
@@ -491,7 +502,8 @@ class Variant:
         step = None if step_cycle is None else (step_cycle, PERIOD / 2, cycles + 1)
         t_arm = None if arm_cycle is None else t_ref0 + (arm_cycle + 0.5) * PERIOD
         cards = code_sources(self.codes) + sources(t_ref0 - self.driver_delay, self.t_fb - 1e-9, arm, peak,
-                                                   t_strike, offset, step, t_arm)
+                                                   t_strike, offset, step, t_arm,
+                                                   [t_ref0 + cycle * PERIOD for cycle in marks])
         cards += [] if head else [SAVED]
         # The head keeps every node, and its print step is half its record, so that linearize writes
         # three points; a step of the whole record would fail linearize's own check by rounding.
@@ -604,6 +616,66 @@ def strike_runs(pool, variant, head, late, strike_cycle=STRIKE_CYCLE):
         figures[f"cpu_{name}_s"] = cpu(run)
     figures["strike_cpu_s"] = cpu(head) + sum(cpu(run) for run in done.values())
     return figures, quiet
+
+
+def strike_timing(pool, variant):
+    """Strikes at TIMING_STEPS times spread over the reference cycle of LOCK_STRIKE_CYCLE, the first
+    at its reference edge, each armed and held off in both polarities against one strike-free twin.
+    Every run restarts from the lock run's head, at least a cycle before its strike, and lasts to
+    TIMING_SPAN cycles after the reference edge, which holds the held-off peak (two cycles after
+    the strike) and the armed return (3 to 5 cycles) with room to spare."""
+    head = lock_head(variant)
+    times = [LOCK_STRIKE_CYCLE + k / TIMING_STEPS for k in range(TIMING_STEPS)]
+    last = LOCK_STRIKE_CYCLE + TIMING_SPAN
+
+    def restart(name, arm, strike, cycle):
+        return pool.submit(variant.run, name, LATE, 0, arm, strike, restart=head, stop_cycle=last, nice=NICE,
+                           strike_cycle=cycle, marks=times)
+
+    twin = restart("timing/quiet", 1, 0, LOCK_STRIKE_CYCLE)
+    settings = {"armed_pos": (1, 1), "held_pos": (0, 1), "armed_neg": (1, -1), "held_neg": (0, -1)}
+    pending = [{name: restart(f"timing/{k}/{name}", arm, strike, cycle) for name, (arm, strike) in settings.items()}
+               for k, cycle in enumerate(times)]
+    twin = twin.result()
+
+    figures, rows = {}, []
+    for k, futures in enumerate(pending):
+        done = {name: future.result() for name, future in futures.items()}
+        t_strike = done["armed_pos"]["t_strike"]
+        found = loopmeas("strike", "--twin", twin["wave"],
+                         *[arg for name in ("armed-pos", "held-pos", "armed-neg", "held-neg")
+                           for arg in (f"--{name}", done[name.replace("-", "_")]["wave"])],
+                         "--clk", "v(clk_out)", "--fire-p", "v(fire_p)", "--fire-n", "v(fire_n)", *probe(twin),
+                         "--strike-time", t_strike)
+        found |= loopmeas("window", "--armed-pos", done["armed_pos"]["wave"], "--armed-neg", done["armed_neg"]["wave"],
+                          "--ref", "v(ref)", "--inwin", "v(inwin)", "--arm", "v(arm)", "--level", HALF,
+                          "--start", 0, "--strike-time", t_strike, "--disabled", "report")
+        # the strike's own reference cycle is the nearer edge, so a strike after mid-cycle counts from the next
+        after = last - LOCK_STRIKE_CYCLE - (1 if 2 * k >= TIMING_STEPS else 0)
+        back = found["strike_return_cycles"] < after
+        row = {"offset_ps": k * PERIOD / TIMING_STEPS * 1e12, "ratio": found["strike_ratio"],
+               "return_cycles": found["strike_return_cycles"], "returned": int(back),
+               "peak_armed_pos_ps": found["strike_peak_armed_pos_ps"], "peak_held_pos_ps": found["strike_peak_held_pos_ps"],
+               "peak_armed_neg_ps": found["strike_peak_armed_neg_ps"], "peak_held_neg_ps": found["strike_peak_held_neg_ps"],
+               "arm_pos": found["armed_at_strike_pos"], "inwin_pos": found["inwin_at_strike_pos"],
+               "arm_neg": found["armed_at_strike_neg"], "inwin_neg": found["inwin_at_strike_neg"],
+               "window_misses": found["window_misses"],
+               "cpu_s": sum(cpu(run) for run in done.values())}
+        rows.append(row)
+        figures |= {f"timing{k}_{name}": value for name, value in row.items()}
+
+    columns = list(rows[0])
+    table = WORK / "strike_timing.txt"
+    table.write_text(f"# strike at the reference edge of cycle {LOCK_STRIKE_CYCLE} plus offset_ps, worst polarity; "
+                     f"runs end {TIMING_SPAN} cycles after that edge, and returned = 0 where the armed error "
+                     "was still outside 2 ps at the end\n" + " ".join(columns) + "\n" +
+                     "".join(" ".join(f"{row[name]:.6g}" for name in columns) + "\n" for row in rows))
+    figures["timing_ratio_max"] = max(row["ratio"] for row in rows)
+    figures["timing_return_max_cycles"] = max(row["return_cycles"] for row in rows)
+    figures["cpu_head_s"] = cpu(head)
+    figures["cpu_timing_twin_s"] = cpu(twin)
+    figures["timing_cpu_s"] = cpu(head) + cpu(twin) + sum(row["cpu_s"] for row in rows)
+    return figures
 
 
 def settling_variant(pool, codes, bias_state, fit):
@@ -762,7 +834,7 @@ def agree(schematic, model, cycles, first=0):
                     "--first", first)["model_err_pct"]
 
 
-def strike_chain(pool, variant):
+def strike_chain(pool, variant, check=True):
     """At ss and ff: the closed-loop probe, then from its settled start the ten cycles of the count
     and sign rows, with the reference 20 ps off the settled error, beside a head with its first
     reference edge at the settled error, and the restarts from the head."""
@@ -770,18 +842,23 @@ def strike_chain(pool, variant):
     figures["twin_start_error_ps"] = variant.settled_error * 1e12
     # a late reference reads as a negative phase error
     late = -variant.settled_error
-    check = pool.submit(variant.run, "check", late + LATE_SMALL, CHECK_CYCLES + 1, 0)
+    if check:
+        check = pool.submit(variant.run, "check", late + LATE_SMALL, CHECK_CYCLES + 1, 0)
     head = variant.run("head", late, 0, 1, head=True)
     found, _ = strike_runs(pool, variant, head, late)
-    return figures | found, check.result()
+    return figures | found, check.result() if check else None
+
+
+def lock_head(variant):
+    return variant.run("lock", LATE, 0, 1, head=True, strike_cycle=LOCK_STRIKE_CYCLE, keep_all=True,
+                       arm_cycle=LOCK_ARM_CYCLE)
 
 
 def lock_chain(pool, variant):
     """At tt: the lock run, with arm raised once it has settled, runs as the head to a cycle before
     LOCK_STRIKE_CYCLE, and the restarts branch from it. The strike-free twin carries the lock run on,
     so the lock figures come from the head and the twin joined."""
-    head = variant.run("lock", LATE, 0, 1, head=True, strike_cycle=LOCK_STRIKE_CYCLE, keep_all=True,
-                       arm_cycle=LOCK_ARM_CYCLE)
+    head = lock_head(variant)
     figures, quiet = strike_runs(pool, variant, head, LATE, LOCK_STRIKE_CYCLE)
     t_stop = head["t_ref0"] + (LOCK_CYCLES - 1) * PERIOD + PERIOD / 2
     return figures, joined(head, quiet, "lock_run", t_stop)
@@ -828,19 +905,87 @@ def cpu_figures():
     return figures
 
 
+def loop_rows(pool, chains, loop, codes, bias_state, fit, figures):
+    """Every row of the bench from the preset on: lock, count and sign, strikes, half step and model.
+    fit is the ring fit's future where the lock rows take the two-run form."""
+    two_run = fit is not None
+    strikes = step = model = None
+    if two_run:
+        strikes = chains.submit(strike_chain, pool, copy.copy(loop))
+    elif LOCK_ONLY:
+        lock = chains.submit(loop.run, "lock", LATE, LOCK_CYCLES, 0)
+    else:
+        strikes = chains.submit(lock_chain, pool, loop)
+    if not LOCK_ONLY:
+        step = chains.submit(loop.run, "halfstep", 0, STEP_CYCLES, 0, nice=NICE, step_cycle=2)
+
+    # the settling run and the model share the ring fit
+    fit = fit.result() if two_run else None
+    if two_run:
+        settling = chains.submit(settling_variant, pool, codes, bias_state, fit)
+    if not LOCK_ONLY:
+        model = chains.submit(Model, codes, fit)
+
+    if two_run:
+        variant = settling.result()
+        figures["settling_vctrl_v"] = variant.vctrl
+        figures["settling_fit_err_pct"] = fit["ring.fit_err_pct"]
+        lock = variant.run("lock", LATE, LOCK_CYCLES, 0)
+        figures |= lock_figures(lock)
+        found, check = strikes.result()
+        figures |= found
+        figures["check_cpu_s"] = cpu(check)
+    else:
+        if LOCK_ONLY:
+            lock = lock.result()
+        else:
+            found, lock = strikes.result()
+            figures |= found
+        figures |= lock_figures(lock)
+        figures |= loopmeas("power", "--wave", lock["wave"], "--current", "i(vdd)", "--vdd", VDD,
+                            "--from", lock["tstop"] - 16 * PERIOD, "--to", lock["tstop"])
+    figures["lock_cpu_s"] = cpu(lock)
+
+    # Sign against the settled error: the lock run's own at tt, and at ss and ff the probe's zero of
+    # net charge against phase error, because the twin there still drifts with the zero's time
+    # constant (1.2 ps over its 30 cycles at ff) and its mean is no balance point.
+    if two_run:
+        figures |= check_figures(check, figures["twin_start_error_ps"] * 1e-12)
+    else:
+        figures |= check_figures(lock, settled_error(lock))
+    if step is not None:
+        step = step.result()
+        figures |= lock_figures(step, "halfstep_")
+        figures["halfstep_cpu_s"] = cpu(step)
+
+        # model against transistors, each figure naming the runs it compares
+        model = model.result()
+        figures["model_fit_err_pct"] = model.fit_error
+        lock_error = agree(lock["folder"] / "phase_error.txt", model.lock(), COMPARE_LOCK)
+        step_error = agree(step["folder"] / "phase_error.txt", model.step(), STEP_CYCLES - COMPARE_STEP_FIRST,
+                           COMPARE_STEP_FIRST)
+        figures[f"model_{lock['folder'].parent.name}_lock_err_pct"] = lock_error
+        figures["model_halfstep_err_pct"] = step_error
+        figures["model_step_err_pct"] = max(lock_error, step_error)
+        shifts = model.strikes()
+        errors = {name: agree(WORK / "loop" / f"shift_{name}.txt", shifts[name], COMPARE_STRIKE) for name in shifts}
+        for name, error in errors.items():
+            figures[f"model_strike_{name}_err_pct"] = error
+        figures["model_strike_err_pct"] = max(errors.values())
+
+
 def main():
     global NETLIST
     if not MEASURE.exists():
         raise BenchError(f"{MEASURE} is missing; build it with make")
-    # doubled wire loads cost a whole corner, so CI leaves them to a make target
-    if WSCALE != 1 and os.environ.get("BORET_WIRES2") != "1":
-        raise BenchError(f"wscale = {WSCALE:g} runs outside CI only: make loop-wires2")
+    if TIMING and CORNER != "tt":
+        raise BenchError("the strike timing branches from the lock run, which runs at tt only")
     if BEHAVIOURAL:
         NETLIST = swapped_netlist(BEHAVIOURAL, "swapped")
     figures = {"ratio_n": N_RATIO}
     # chains of runs wait on single runs, never the other way, so two pools cannot deadlock
     with ThreadPoolExecutor(JOBS) as pool, ThreadPoolExecutor(6) as chains:
-        two_run = CORNER != "tt" and not LOCK_ONLY and not BEHAVIOURAL
+        two_run = CORNER != "tt" and not (LOCK_ONLY or BEHAVIOURAL or STRIKE_ONLY or TIMING)
         if two_run:
             fit = chains.submit(ring_fit)
         band, f_mid = find_band(pool)
@@ -861,69 +1006,14 @@ def main():
         figures["preset_shift_mv"] = loop.preset(pool) * 1e3
         figures["vctrl_preset_v"] = loop.vctrl
 
-        strikes = step = model = None
-        if two_run:
-            strikes = chains.submit(strike_chain, pool, copy.copy(loop))
-        elif LOCK_ONLY:
-            lock = chains.submit(loop.run, "lock", LATE, LOCK_CYCLES, 0)
-        else:
-            strikes = chains.submit(lock_chain, pool, loop)
-        if not LOCK_ONLY:
-            step = chains.submit(loop.run, "halfstep", 0, STEP_CYCLES, 0, nice=NICE, step_cycle=2)
-
-        # the settling run and the model share the ring fit
-        fit = fit.result() if two_run else None
-        if two_run:
-            settling = chains.submit(settling_variant, pool, codes, bias_state, fit)
-        if not LOCK_ONLY:
-            model = chains.submit(Model, codes, fit)
-
-        if two_run:
-            variant = settling.result()
-            figures["settling_vctrl_v"] = variant.vctrl
-            figures["settling_fit_err_pct"] = fit["ring.fit_err_pct"]
-            lock = variant.run("lock", LATE, LOCK_CYCLES, 0)
-            figures |= lock_figures(lock)
-            found, check = strikes.result()
+        if TIMING:
+            figures |= strike_timing(pool, loop)
+        elif STRIKE_ONLY:
+            # the stretch rows with doubled wire loads read the strike figures alone
+            found, _ = lock_chain(pool, loop) if CORNER == "tt" else strike_chain(pool, loop, check=False)
             figures |= found
-            figures["check_cpu_s"] = cpu(check)
         else:
-            if LOCK_ONLY:
-                lock = lock.result()
-            else:
-                found, lock = strikes.result()
-                figures |= found
-            figures |= lock_figures(lock)
-            figures |= loopmeas("power", "--wave", lock["wave"], "--current", "i(vdd)", "--vdd", VDD,
-                                "--from", lock["tstop"] - 16 * PERIOD, "--to", lock["tstop"])
-        figures["lock_cpu_s"] = cpu(lock)
-
-        # Sign against the settled error: the lock run's own at tt, and at ss and ff the probe's zero of
-        # net charge against phase error, because the twin there still drifts with the zero's time
-        # constant (1.2 ps over its 30 cycles at ff) and its mean is no balance point.
-        if two_run:
-            figures |= check_figures(check, figures["twin_start_error_ps"] * 1e-12)
-        else:
-            figures |= check_figures(lock, settled_error(lock))
-        if step is not None:
-            step = step.result()
-            figures |= lock_figures(step, "halfstep_")
-            figures["halfstep_cpu_s"] = cpu(step)
-
-            # model against transistors, each figure naming the runs it compares
-            model = model.result()
-            figures["model_fit_err_pct"] = model.fit_error
-            lock_error = agree(lock["folder"] / "phase_error.txt", model.lock(), COMPARE_LOCK)
-            step_error = agree(step["folder"] / "phase_error.txt", model.step(), STEP_CYCLES - COMPARE_STEP_FIRST,
-                               COMPARE_STEP_FIRST)
-            figures[f"model_{lock['folder'].parent.name}_lock_err_pct"] = lock_error
-            figures["model_halfstep_err_pct"] = step_error
-            figures["model_step_err_pct"] = max(lock_error, step_error)
-            shifts = model.strikes()
-            errors = {name: agree(WORK / "loop" / f"shift_{name}.txt", shifts[name], COMPARE_STRIKE) for name in shifts}
-            for name, error in errors.items():
-                figures[f"model_strike_{name}_err_pct"] = error
-            figures["model_strike_err_pct"] = max(errors.values())
+            loop_rows(pool, chains, loop, codes, bias_state, fit if two_run else None, figures)
 
     figures |= cpu_figures()
     for name, number in figures.items():
