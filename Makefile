@@ -46,11 +46,13 @@ loop-wires2: $(BIN)/loopmeas
 	BORET_WIRES2=all signoff sim signoff/boret.toml loop --corner ff --at wscale=2 --out build/loop_wires2
 
 # strikes at eight times over one reference cycle at tt, armed and held off, both polarities
-# (outside CI); the table is strike_timing.txt in the bench's run folder
+# (outside CI). The run prints none of the rows' figures, so signoff's verdict is ignored and the
+# table, which the bench writes once every run is measured, decides.
 STRIKE_TIMING_OUT ?= build/strike_timing
 strike-timing: $(BIN)/loopmeas
-	BORET_STRIKE_TIMING=1 BORET_JOBS=$(or $(JOBS),3) signoff sim signoff/boret.toml loop --corner tt --at wscale=1 \
+	-BORET_STRIKE_TIMING=1 BORET_JOBS=$(or $(JOBS),3) signoff sim signoff/boret.toml loop --corner tt --at wscale=1 \
 		--out $(STRIKE_TIMING_OUT)
+	cat $(STRIKE_TIMING_OUT)/spec/loop/tt_wscale_1.0/strike_timing.txt
 
 plot:
 	gnuplot -e "wave='$(SIM)/loop/lock_run/wave.txt'; table='$(SIM)/loop/lock_run/phase_error.txt'; out='doc/plots/lock_tt.png'; label='lock run at tt, schematic (make loop)'" plots/lock.gp
