@@ -463,7 +463,9 @@ class Variant:
         count = len(errors)
         e_mean, q_mean = sum(errors) / count, sum(charges) / count
         spread = sum((e - e_mean) ** 2 for e in errors)
-        if spread < count * (1e-12) ** 2:
+        # a probe that starts near its settled error moves little (0.5 ps rms at ss with the wire
+        # loads doubled), and the pump current check below still catches a slope that is noise
+        if spread < count * (0.25e-12) ** 2:
             raise BenchError(f"{probe['folder']}: the phase error hardly moves ({min(errors) * 1e12:.2f} to "
                              f"{max(errors) * 1e12:.2f} ps), so the settled error cannot be found")
         current = sum((e - e_mean) * (q - q_mean) for e, q in zip(errors, charges)) / spread
