@@ -961,7 +961,16 @@ def loop_rows(pool, chains, loop, codes, bias_state, fit, figures):
         figures["halfstep_cpu_s"] = cpu(step)
 
         # model against transistors, each figure naming the runs it compares
-        model = model.result()
+        try:
+            model = model.result()
+        except BenchError as error:
+            # outside CI, the wire-load study keeps the transistor figures when a block bench of the
+            # model fails with the loads doubled (the divider at M = 8 at tt), and the model rows
+            # go unmeasured
+            if WSCALE == 1 or STRIKE_ONLY:
+                raise
+            print(f"loop bench: no model comparison at wscale = {WSCALE:g}: {error}", file=sys.stderr)
+            return
         figures["model_fit_err_pct"] = model.fit_error
         lock_error = agree(lock["folder"] / "phase_error.txt", model.lock(), COMPARE_LOCK)
         step_error = agree(step["folder"] / "phase_error.txt", model.step(), STEP_CYCLES - COMPARE_STEP_FIRST,
