@@ -28,10 +28,20 @@ def margin(row, value):
 
 
 def read(run):
-    path = Path(run) / "spec" / "values.csv"
-    if not path.is_file():
-        raise SystemExit(f"margins: {path} is missing")
+    """Figures of one signoff run, or of every run folder under a study's folder."""
+    single = Path(run) / "spec" / "values.csv"
+    paths = [single] if single.is_file() else sorted(Path(run).glob("**/spec/values.csv"))
+    if not paths:
+        raise SystemExit(f"margins: no spec/values.csv in or under {run}")
     found = {}
+    for path in paths:
+        read_one(path, found)
+    if not found:
+        raise SystemExit(f"margins: {run} holds no figures")
+    return found
+
+
+def read_one(path, found):
     with open(path) as file:
         for record in csv.DictReader(file):
             corner = record["where"].split()[0]
@@ -40,9 +50,6 @@ def read(run):
             except ValueError:
                 raise SystemExit(f"margins: unparsed value '{record['value']}' of {record['row']} in {path}")
             found.setdefault(record["row"], {}).setdefault(corner, []).append(number)
-    if not found:
-        raise SystemExit(f"margins: {path} holds no figures")
-    return found
 
 
 def worst_margin(row, values):
