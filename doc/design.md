@@ -215,6 +215,56 @@ over the bands that the logic chose (unity_min_mhz, unity_max_mhz), beside the o
 model also runs two strikes 20 reference cycles apart with the Verilated logic driving arm, and armed
 reference steps that take the phase error to 0.5 ps inside W on either side of its settled error.
 
+The pump tables give the static phase offset of the up and dn mismatch over the reset pulse and of
+the leakage, but not of the switches' skew, which the cp bench's static offset includes (-2.8 ps at
+ss, +2.2 ps at ff at the lock point). Before any run the model settles at fixed codes, compares its
+own settled error with the cp bench's at the lock point's vctrl (cp.static_offset against
+cp.offset_vctrl), and delays dn in its PFD by the difference, so every run settles where the
+transistors do. With that skew an armed -35 ps step at ss re-enters the window 15 ps from the
+balance point with about 2.4 mV still on C2, before arm has fallen, and fires once (signoff/pending,
+armed_step_quiet). W cannot narrow there, because the settled error and the armed strike excursion
+already take 13.7 of its 14.3 ps, so the fix is a smaller static offset.
+
+The model also estimates the loop's noise, from the ring's and the pump's noise sensitivities
+measured at the corner (Noise, below). In the linear loop the ring's phase noise reaches the output
+through 1/(1 + G), the pump's current noise through 2 pi N / Icp times G/(1 + G), and R1's thermal
+noise through the filter's transfer to vctrl and the ring's gain. The pump conducts its noise only
+during the reset pulse, so its white part is scaled by pfd.reset / T and its flicker part by the
+square of that. The model integrates L(f) from 10 kHz to 125 MHz at 8 GHz (jitter_ps, and by source)
+and writes L(f) by source beside its parameters. In the time domain the same sources are drawn once
+a reference cycle from fixed seeds (the ring's white and flicker FM, the pump's charge per reset
+pulse, R1's noise voltage), and 100 000 cycles in lock with the logic driving arm count the
+reference edges outside the window and the falls of arm (rows noise_window_misses, noise_arm_drops),
+and the margin (W less the static offset) over the rms phase error at the PFD (row window_floor, at
+least 5, design review R19).
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the loop's phase
+noise and jitter are estimates from simulated sensitivities and device noise, made in
+benches/noise inside the model bench at every corner. The method follows Hajimiri and Lee, "A
+general theory of phase noise in electrical oscillators", in its sections on the impulse
+sensitivity function and on cyclostationary noise sources.
+
+The ring runs at its 8 GHz lock point with its loads (div2, dcc, obuf and the 20 fF load), started
+with the band plates at their running levels so that it does not drift. One transient carries 48
+charge kicks of 2 fC, 16 phases on each stage node, against a kick-free twin with the same
+breakpoints, and the phase step after each kick over its charge gives the impulse sensitivity. A
+third run repeats eight kicks at 4 fC, and the two agree within 3.5 %. The sources come from .noise
+at 16 held bias points of the cycle, with the current into each stage node read through a zero-volt
+source and a 1 ohm CCVS, each spectrum fitted to white plus flicker. The white part of the phase
+noise is the cycle's mean of the sensitivity squared times the white source, and the flicker part
+the square of the mean of the sensitivity times the flicker source's root, summed over the three
+nodes as uncorrelated sources. The pump's output noise is taken by .noise with up and dn both on at
+the lock point's vctrl, with its bias from the bias block.
+
+Two parts are left out. The ring's tail and control devices are shared by the stages, so their
+noise is correlated between nodes, and the pump's output noise rises above about 100 MHz (at 1 GHz
+it is 11.6 times its white level at tt, 5.0 at ss and 39.4 at ff), from the bias block's core
+reaching the pump through iref_cp, while the fit that the model takes runs to 100 MHz. The pump
+conducts for tens of ps a cycle and so samples noise up to several GHz, so the model's pump
+noise is low by up to the square root of those factors.
+
 ## Blocks
 
 | block | ports | transistors | function |
@@ -250,6 +300,20 @@ constant (6.1 ns). The tap sits 1.45 % high to centre the trip on clk_out's edge
 the corners. `make dcdet-offset CORNER=C` (tests/cases/dcdet, outside CI) gave 2.58, 2.58 and
 2.56 mV at one sigma over seeds 1 to 20 at tt, ss and ff (22.0 mV for the first detector), and a
 nominal duty error of -0.09, +0.27 and -0.23 % at 8 GHz through dcc and obuf.
+
+The ring's own output is not at 50 %: at its 8 GHz band ring_out runs at 45.9 % at tt, 44.3 % at ss
+and 47.3 % at ff with its loads. The corrector's trim is therefore centred by the output buffer's
+predriver, whose pull-up is weak (4 fins against 7), so clk_out's fall comes late and lifts the duty
+cycle. Being a gate delay, the lift grows at ss and shrinks at ff as the ring's shortfall does, and
+code 8 gives 52.2, 52.0 and 52.2 % at tt, ss and ff. The corrector's own mismatch dominates what the
+trim must cover, mostly from its mirror diode (about 1 % of duty at one sigma), which runs in weak
+inversion at 8 fins, so a larger mirror from the 10 uA reference does not help. Its mirror is 8 and
+80 fins, its switches 8 fins and its output inverter 36 and 6 fins, and the trim capacitors (0.31,
+0.71, 1.51 and 3.18 fF) were sized from the measured steps. Codes 0 and 15 reach -1.7 and +6.3 % at
+tt, -3.4 and +6.6 % at ss and -0.8 and +5.5 % at ff, with steps of 0.28 to 0.77 %. A 4-bit trim cannot
+meet the plan's 6 % each way with every step under 0.8 % (15 steps under 0.8 % span under 12 %), so
+the range was set by what the mismatch seeds need at each corner (signoff/pending, dcc_range). A
+fifth trim bit would meet both.
 
 The trim codes of comp feed binary resistors inside the block, so each code line carries up to
 4.5 uA and must be driven by a logic output.
