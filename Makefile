@@ -33,6 +33,7 @@ bench-test:
 	python3 benches/cp/test_cp.py
 	python3 benches/comp/test_comp.py
 	python3 benches/comp/test_dynamics.py
+	python3 benches/comp/test_seeds.py
 	python3 benches/div/test_div.py
 
 # the loop bench at the typical corner; M sets the ratio (N = 2M)

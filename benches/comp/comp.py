@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
-# BORET comp bench: compensator thresholds after the start-up offset trim, and the loop model's inputs
+# BORET comp bench: compensator thresholds after the start-up offset trim, nominal and over mismatch seeds, and the model's inputs
 
 import os
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from benchlib import BenchError, crossings, first_crossing, need, read_wave, run, value_at, values  # noqa: E402
 import dynamics  # noqa: E402
+import seeds  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
@@ -404,7 +406,19 @@ def model_parameters(work, header, netlist, vdd, jobs):
 
 def main():
     work = Path(need("SIGNOFF_DIR")) / "comp"
-    found = characterise(work, need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), float(need("SIGNOFF_VDD")))
+    header, netlist, vdd = need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), float(need("SIGNOFF_VDD"))
+    jobs = int(os.environ.get("BORET_JOBS", "2"))
+
+    # nominal chain beside the mismatch seeds, one process each way
+    if jobs > 1:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            nominal = pool.submit(characterise, work, header, netlist, vdd)
+            spread = seeds.run_seeds(work / "seeds", header, netlist, vdd, jobs=jobs - 1)
+            found = nominal.result()
+    else:
+        found = characterise(work, header, netlist, vdd)
+        spread = seeds.run_seeds(work / "seeds", header, netlist, vdd, jobs=1)
+
     magnitudes = [abs(found[f"thr_{tag}_{vc1}"]) for tag in "pn" for vc1 in THRESHOLD_VC1]
     figures = {"thr_min_mv": min(magnitudes) * 1e3, "thr_max_mv": max(magnitudes) * 1e3}
     for tag in "pn":
@@ -425,6 +439,8 @@ def main():
         for dv in (0.005, 0.01, 0.05, 0.1):
             figures[f"pull_{tag}_ua_{round(dv * 1e3)}mv"] = found[f"pull_{tag}"][PULL_GRID.index(dv)] * 1e6
     figures["cpu_s"] = found["cpu_s"]
+    figures.update(seeds.summary(spread))
+    (work / "seeds" / "table.md").write_text(seeds.table(spread))
     for name, number in figures.items():
         print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
 
