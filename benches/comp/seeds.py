@@ -25,13 +25,20 @@ CELLS = ("comp",)
 # spent a minute doing so.
 TRIAL_FROM = -80e-3
 TRIAL_RETRY = -60e-3
-TRIAL_STEP = 1e-3
+TRIAL_STEPS = (1e-3, 0.2e-3, 20e-6)
 
 # Threshold sweeps: the narrow one serves a trimmed seed, the wide one a seed whose threshold or
 # start point falls outside it. A 50 uV step reads the threshold to about 10 uV.
 SWEEP_NARROW = 15e-3
 SWEEP_WIDE = 80e-3
-SWEEP_STEP = 50e-6
+SWEEP_STEPS = (50e-6, 10e-6, 2e-6)
+
+# Near an amplifier's trip point its output moves by up to 10 mV a uV of input, and a .dc step can
+# fail to converge there (seed 6 at tt, 50 uV at vc1 = 0.45 V, where 2 uV steps show no fold). An
+# aborted sweep leaves a short plot, so the deck sweeps again with the next finer step.
+ABORTED = re.compile(r"^Error: Transient op failed.*$|^Error: The operating point could not be simulated.*$|"
+                     r"^\s*Any of the following steps may fail.*$|^doAnalyses: DC:.*$|^dc simulation\(s\) aborted$",
+                     re.M)
 VREF_SPREAD = 0.5e-3
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -82,7 +89,7 @@ def control(vdd, codes=None, span=SWEEP_NARROW, start=None):
             lines += [f"* bit {bit}",
                       f"alter vtp{bit} dc = {number(vdd)}",
                       f"alter vtn{bit} dc = {number(vdd)}",
-                      f"dc vforce {number(start or TRIAL_FROM)} 0 {number(TRIAL_STEP)}",
+                      *sweep(start or TRIAL_FROM, 0.0, TRIAL_STEPS, f"trial{bit}"),
                       "let last = length(v(trip_p)) - 1",
                       "let input = v(vctrl)[last] - v(vc1)[last]",
                       "let trial_p = v(trip_p)[last]",
@@ -128,10 +135,28 @@ def control(vdd, codes=None, span=SWEEP_NARROW, start=None):
     for vc1 in THRESHOLD_VC1:
         lines += [f"let shift = {number(vc1)} - $vref_run",
                   "alter vforce_c1 dc = $&shift",
-                  f"dc vforce {number(-span)} {number(span)} {number(SWEEP_STEP)}",
+                  *sweep(-span, span, SWEEP_STEPS, f"sweep_{round(vc1 * 100):03d}"),
                   f"wrdata {sweep_file(vc1)} v(trip_p) v(trip_n) v(vc1)"]
     lines += ['echo "seed_done = 1"', ".endc"]
     return "\n".join(lines) + "\n"
+
+
+def sweep(start, stop, steps, tag):
+    """A .dc of vctrl - vc1 from start to stop, run again at each finer step while the last was cut
+    short. Each repeat is counted in the log."""
+    lines, indent = [], ""
+    for count, step in enumerate(steps):
+        points = round((stop - start) / step) + 1
+        if count:
+            lines += [f"{indent}if points < {round((stop - start) / steps[count - 1]) + 1}"]
+            indent += "  "
+            lines += [f'{indent}echo "{tag}_repeat{count} = 1"']
+        lines += [f"{indent}destroy all",
+                  f"{indent}dc vforce {number(start)} {number(stop)} {number(step if stop > start else -step)}",
+                  f"{indent}let points = length(v(vc1))"]
+    for count in range(len(steps) - 1, 0, -1):
+        lines.append("  " * (count - 1) + "end")
+    return lines
 
 
 def sweep_file(vc1):
@@ -154,9 +179,9 @@ def setup(header, netlist, vdd):
 
 # reading the run
 
-def read_sweep(path, vc1):
-    """The sweep, trip_p and trip_n of a .dc wrdata file written with wr_vecnames, with vc1 held at
-    its value throughout."""
+def read_sweep(path, vc1, span):
+    """The sweep, trip_p and trip_n of a .dc wrdata file written with wr_vecnames, from -span to
+    span with vc1 held at its value throughout."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing")
@@ -185,6 +210,8 @@ def read_sweep(path, vc1):
         trip_n.append(numbers[3])
     if len(sweep) < 3 or any(b <= a for a, b in zip(sweep, sweep[1:])):
         raise BenchError(f"{path}: the sweep does not rise over three points or more")
+    if abs(sweep[0] + span) > 1e-9 or abs(sweep[-1] - span) > 1e-9:
+        raise BenchError(f"{path}: the sweep runs from {sweep[0]} to {sweep[-1]}, not over +-{span}")
     return sweep, trip_p, trip_n
 
 
@@ -210,7 +237,7 @@ def read_run(text, vdd, trimmed):
     found = values(text)
     if found.get("seed_done") != 1:
         raise BenchError("the run stopped before its end")
-    result = {"lines": {}}
+    result = {"lines": {}, "repeats": sum(1 for name in found if "_repeat" in name)}
     for side in "pn":
         code = 0
         for bit in range(TRIM_BITS):
@@ -280,13 +307,22 @@ def simulate(folder, header, netlist_text, vdd, codes, span, start):
     text = (folder / "run.log").read_text(errors="replace")
     if os.waitstatus_to_exitcode(status) != 0:
         raise BenchError(f"ngspice exited with {os.waitstatus_to_exitcode(status)} in {folder}")
-    if match := ERRORS.search(text):
+    return check_log(text, folder), cpu
+
+
+def check_log(text, folder):
+    """The log, failing on any error but the sweeps cut short and repeated."""
+    repeats = sum(1 for name in values(text) if "_repeat" in name)
+    aborted = len(re.findall(r"simulation\(s\) aborted", text))
+    if aborted != repeats:
+        raise BenchError(f"{aborted} sweeps cut short and {repeats} repeated in {folder}/run.log")
+    if match := ERRORS.search(ABORTED.sub("", text)):
         raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
-    return text, cpu
+    return text
 
 
-def read_thresholds(folder, vdd):
-    return {vc1: thresholds(*read_sweep(folder / sweep_file(vc1), vc1), vdd) for vc1 in THRESHOLD_VC1}
+def read_thresholds(folder, vdd, span):
+    return {vc1: thresholds(*read_sweep(folder / sweep_file(vc1), vc1, span), vdd) for vc1 in THRESHOLD_VC1}
 
 
 def complete(found):
@@ -304,7 +340,7 @@ def measure_seed(folder, header, netlist_text, vdd, codes=None):
     try:
         text, _ = simulate(folder / "narrow", header, netlist_text, vdd, codes, SWEEP_NARROW, TRIAL_FROM)
         outcome = read_run(text, vdd, codes is None)
-        found = read_thresholds(folder / "narrow", vdd)
+        found = read_thresholds(folder / "narrow", vdd, SWEEP_NARROW)
     except BenchError as error:
         problem = error
     if outcome is not None and codes is None:
@@ -314,10 +350,11 @@ def measure_seed(folder, header, netlist_text, vdd, codes=None):
         try:
             text, _ = simulate(folder / "wide", header, netlist_text, vdd, codes, SWEEP_WIDE, TRIAL_RETRY)
             again = read_run(text, vdd, codes is None)
-            found = read_thresholds(folder / "wide", vdd)
+            found = read_thresholds(folder / "wide", vdd, SWEEP_WIDE)
         except BenchError as error:
             raise BenchError(f"{error}, after the narrow run's {problem or 'missing threshold'}") from None
-        outcome = again if outcome is None else dict(outcome, lines=again["lines"])
+        outcome = again if outcome is None else dict(outcome, lines=again["lines"],
+                                                      repeats=outcome["repeats"] + again["repeats"])
         if not complete(found):
             raise BenchError(f"a threshold lies beyond {SWEEP_WIDE * 1e3:.0f} mV in {folder}/wide")
     if codes is not None and outcome["lines"] != codes:
@@ -384,6 +421,7 @@ def summary(results):
     figures["thr_mc_code_end_seeds"] = sum(
         1 for result in results.values() if at_code_end(result["trip_code_p"]) or at_code_end(result["trip_code_n"]))
     figures["thr_mc_wide_sweeps"] = sum(1 for result in results.values() if result["wide"])
+    figures["thr_mc_repeated_sweeps"] = sum(result.get("repeats", 0) for result in results.values())
     figures["thr_mc_seeds"] = len(results)
     figures["thr_mc_cpu_s"] = sum(result["cpu"] for result in results.values())
     return figures

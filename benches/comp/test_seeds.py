@@ -95,6 +95,35 @@ class Control(unittest.TestCase):
         self.assertIn("dc vforce -0.08 0.08 5e-05", text)
 
 
+class Repeats(unittest.TestCase):
+    ABORT = ("Error: Transient op failed, timestep too small\n"
+             "Error: The operating point could not be simulated successfully.\n"
+             "    Any of the following steps may fail.!\n"
+             'doAnalyses: DC:  Timestep too small;  vforce = -0.0062: trouble with node "vc1"\n'
+             "dc simulation(s) aborted\n")
+
+    def test_ladder(self):
+        lines = seeds.sweep(-15e-3, 15e-3, (50e-6, 10e-6, 2e-6), "sweep_045")
+        self.assertEqual(lines[1], "dc vforce -0.015 0.015 5e-05")
+        self.assertIn("if points < 601", lines)
+        self.assertIn('  echo "sweep_045_repeat1 = 1"', lines)
+        self.assertIn("  dc vforce -0.015 0.015 1e-05", lines)
+        self.assertIn("  if points < 3001", lines)
+        self.assertIn("    dc vforce -0.015 0.015 2e-06", lines)
+        self.assertEqual(lines[-2:], ["  end", "end"])
+        self.assertEqual(sum(line.strip() == "destroy all" for line in lines), 3)
+
+    def test_repeated_abort_passes(self):
+        text = "a = 1\n" + self.ABORT + 'sweep_045_repeat1 = 1\n' + "seed_done = 1\n"
+        self.assertEqual(seeds.check_log(text, "f"), text)
+
+    def test_unrepeated_abort_fails(self):
+        for text in (self.ABORT + "seed_done = 1\n", self.ABORT * 2 + "trial3_repeat1 = 1\n",
+                     "trial3_repeat1 = 1\nError: no such vector points\n"):
+            with self.assertRaises(BenchError):
+                seeds.check_log(text, "f")
+
+
 class Log(unittest.TestCase):
     def test_trimmed(self):
         found = seeds.read_run(trial_log([False, True, True, True, False, False],
@@ -131,9 +160,9 @@ class Sweep(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
 
-    def read(self, rows, vc1=0.2):
+    def read(self, rows, vc1=0.2, span=15e-3):
         write_sweep(self.folder / "sweep.txt", rows)
-        return seeds.read_sweep(self.folder / "sweep.txt", vc1)
+        return seeds.read_sweep(self.folder / "sweep.txt", vc1, span)
 
     def test_thresholds(self):
         for thr_p, thr_n in ((5.13e-3, -4.71e-3), (4.71e-3, -5.13e-3), (3.02e-3, -8.97e-3)):
@@ -162,7 +191,7 @@ class Sweep(unittest.TestCase):
             seeds.thresholds(*self.read(rows), VDD)
 
     def test_garbled(self):
-        rows = sweep_rows(-1e-3, 1e-3, 0, 0, 0.2)
+        rows = sweep_rows(-15e-3, 15e-3, 0, 0, 0.2)
         for text in ("", " v-sweep v(trip_p) v-sweep v(trip_n)\n 0 0 0 0\n",
                      " v-sweep v(trip_p) v-sweep v(trip_n) v-sweep v(vc1)\n 0 0 0 0 0\n",
                      " v-sweep v(trip_p) v-sweep v(trip_n) v-sweep v(vc1)\n 0 0 0 x 0 0.2\n 1 0 1 0 1 0.2\n 2 0 2 0 2 0.2\n",
@@ -170,11 +199,15 @@ class Sweep(unittest.TestCase):
                      " v-sweep v(trip_p) v-sweep v(trip_n) v-sweep v(vc1)\n 0 0 0 0 0 0.2\n 1 0 1 0 1 0.2\n"):
             (self.folder / "bad.txt").write_text(text)
             with self.assertRaises(BenchError):
-                seeds.read_sweep(self.folder / "bad.txt", 0.2)
+                seeds.read_sweep(self.folder / "bad.txt", 0.2, 1)
         with self.assertRaises(BenchError):
             self.read(rows, vc1=0.45)
         with self.assertRaises(BenchError):
-            seeds.read_sweep(self.folder / "missing.txt", 0.2)
+            self.read(rows[:400])
+        with self.assertRaises(BenchError):
+            self.read(rows, span=80e-3)
+        with self.assertRaises(BenchError):
+            seeds.read_sweep(self.folder / "missing.txt", 0.2, 15e-3)
 
 
 def result(thresholds, trip_p=28, trip_n=28, wide=False, cpu=9.0):
