@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Seed trims and thresholds by the .dc method against the comp bench's transient trim and ramps
+# Seed trims and thresholds as the comp bench's seeds find them, against its nominal method
 #
 # Run outside signoff with the corner's header and netlist from a comp bench run, for example
 #   SIGNOFF_HEADER=.../header.spice SIGNOFF_NETLIST=.../cells.spice SIGNOFF_VDD=0.7 \
@@ -16,15 +16,13 @@ from benchlib import BenchError, need, run  # noqa: E402
 import comp  # noqa: E402
 import seeds  # noqa: E402
 
+
 def check(folder, header, netlist_text, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlist_text)
-    slow = comp.characterise(folder / "transient", header, folder / "cells.spice", vdd)
-    fast = seeds.measure_seed(folder / "dc", header, netlist_text, vdd)
-    codes = {side: slow[f"trim_{side}"] for side in "pn"}
-    same = fast if codes == {side: fast[f"trim_{side}"] for side in "pn"} else \
-        seeds.measure_seed(folder / "dc_codes", header, netlist_text, vdd, codes)
-    return slow, fast, same
+    nominal = comp.characterise(folder / "nominal", header, folder / "cells.spice", vdd)
+    seed = seeds.measure_seed(folder / "seed", header, netlist_text, vdd)
+    return nominal, seed
 
 
 def main():
@@ -43,27 +41,23 @@ def main():
 
     rows = ["| seed | method | trip p | trip n | code p | code n | p 0.20 | p 0.45 | n 0.20 | n 0.45 | CPU s |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
-    worst_code, worst_threshold, worst_same = 0, 0.0, 0.0
-    for seed, (slow, fast, same) in found.items():
-        slow_thr = {(side, vc1): sign * slow[f"thr_{side}_{vc1}"]
-                    for side, sign in (("p", 1), ("n", -1)) for vc1 in seeds.THRESHOLD_VC1}
-        fast_thr = {(side, vc1): fast["thresholds"][vc1][side] for side in "pn" for vc1 in seeds.THRESHOLD_VC1}
-        same_thr = {(side, vc1): same["thresholds"][vc1][side] for side in "pn" for vc1 in seeds.THRESHOLD_VC1}
-        for tag, result, levels in (("transient", slow, slow_thr), ("dc", fast, fast_thr)):
-            cells = [str(result["trip_code_p"]), str(result["trip_code_n"]), str(result["trim_p"]),
-                     str(result["trim_n"])]
-            cells += [f"{levels[side, vc1] * 1e3:.4f}" for side in "pn" for vc1 in seeds.THRESHOLD_VC1]
-            cpu = result["cpu_s"] if tag == "transient" else result["cpu"]
-            rows.append(f"| {seed} | {tag} | " + " | ".join(cells) + f" | {cpu:.1f} |")
-        worst_code = max(worst_code, *(abs(slow[f"trim_{side}"] - fast[f"trim_{side}"]) for side in "pn"))
-        worst_threshold = max(worst_threshold, *(abs(slow_thr[key] - fast_thr[key]) for key in slow_thr))
-        worst_same = max(worst_same, *(abs(slow_thr[key] - same_thr[key]) for key in slow_thr))
+    worst_code, worst_threshold = 0, 0.0
+    for seed, (nominal, fast) in found.items():
+        levels = {(side, vc1): sign * nominal[f"thr_{side}_{vc1}"]
+                  for side, sign in (("p", 1), ("n", -1)) for vc1 in seeds.THRESHOLD_VC1}
+        fast_levels = {(side, vc1): fast["thresholds"][vc1][side] for side in "pn" for vc1 in seeds.THRESHOLD_VC1}
+        for tag, result, table, cpu in (("nominal bench", nominal, levels, nominal["cpu_s"]),
+                                        ("seed", fast, fast_levels, fast["cpu"])):
+            cells = [result["trip_code_p"], result["trip_code_n"], result["trim_p"], result["trim_n"]]
+            cells += [f"{table[side, vc1] * 1e3:.4f}" for side in "pn" for vc1 in seeds.THRESHOLD_VC1]
+            rows.append(f"| {seed} | {tag} | " + " | ".join(str(cell) for cell in cells) + f" | {cpu:.1f} |")
+        worst_code = max(worst_code, *(abs(nominal[f"trim_{side}"] - fast[f"trim_{side}"]) for side in "pn"))
+        worst_threshold = max(worst_threshold, *(abs(levels[key] - fast_levels[key]) for key in levels))
     table = "\n".join(rows) + "\n"
     (out / "table.md").write_text(table)
     print(table)
     print(f"check_code_diff_max = {worst_code}")
     print(f"check_thr_diff_max_mv = {worst_threshold * 1e3:.4f}")
-    print(f"check_thr_diff_same_codes_max_mv = {worst_same * 1e3:.4f}")
 
 
 if __name__ == "__main__":
