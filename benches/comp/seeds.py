@@ -23,6 +23,11 @@ RAMP_RATE = 2e-3 / 1e-9
 RAMP_TMAX = "10p"
 CODE_EASE = 1e-9
 
+# Now and then a seed's operating point fails (tt seed 10, node xbias.vbn, gmin, source and
+# transient stepping all failed), and the same run with 1 pS from every node to ground, or with a
+# smaller gmin, converges to within 10 uV of the thresholds. A failed run is repeated that way.
+RETRIES = (".option rshunt=1e12", ".option gmin=1e-15")
+
 
 def threshold_code(trip_code):
     """Code in use after the trim, held at full scale as the sequencer holds it."""
@@ -101,21 +106,42 @@ def measure_seed(folder, header, netlist_text, vdd):
     netlist.write_text(netlist_text)
 
     plan = comp.trim_plan()
-    trim = comp.simulate(folder / "trim", header, netlist, vdd, "trim.sp", comp.trim_sources(plan, vdd, None),
-                         plan["tstop"], comp.TMAX)
-    found = comp.trim_result(read_wave(folder / "trim" / "wave.txt"), plan, vdd)
+    trim, trim_retries = simulate(folder / "trim", header, netlist, vdd, "trim.sp",
+                                  comp.trim_sources(plan, vdd, None), plan["tstop"], comp.TMAX)
+    found = comp.trim_result(read_wave(trim / "wave.txt"), plan, vdd)
     result = {f"trip_code_{side}": found[f"trip_code_{side}"] for side in "pn"}
     codes = {side: threshold_code(found[f"trip_code_{side}"]) for side in "pn"}
     result.update({f"trim_{side}": codes[side] for side in "pn"})
 
     ramps = ramp_plan()
-    sweep = comp.simulate(folder / "ramps", header, netlist, vdd, "char.sp", ramp_sources(ramps, codes),
-                          ramps["tstop"], RAMP_TMAX)
-    result["thresholds"] = ramp_thresholds(read_wave(folder / "ramps" / "wave.txt"), ramps, vdd)
+    sweep, sweep_retries = simulate(folder / "ramps", header, netlist, vdd, "char.sp", ramp_sources(ramps, codes),
+                                    ramps["tstop"], RAMP_TMAX)
+    result["thresholds"] = ramp_thresholds(read_wave(sweep / "wave.txt"), ramps, vdd)
     if not complete(result["thresholds"]):
-        raise BenchError(f"a threshold lies beyond {RAMP_SPAN * 1e3:.0f} mV in {folder}/ramps")
-    result["cpu"] = trim["cpu"] + sweep["cpu"]
+        raise BenchError(f"a threshold lies beyond {RAMP_SPAN * 1e3:.0f} mV in {sweep}")
+    result["retries"] = trim_retries + sweep_retries
+    result["cpu"] = sum(float(path.read_text()) for path in folder.glob("*/cpu_seconds"))
     return result
+
+
+def simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax):
+    """One of the seed's runs, repeated with each of RETRIES in turn while it fails; returns the
+    folder of the run that came through and the number of repeats."""
+    for path in folder.parent.glob(f"{folder.name}*/cpu_seconds"):
+        path.unlink()
+    try:
+        comp.simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax)
+        return folder, 0
+    except BenchError as error:
+        failure = error
+    for count, option in enumerate(RETRIES, 1):
+        again = folder.with_name(f"{folder.name}_retry{count}")
+        try:
+            comp.simulate(again, header, netlist, vdd, deck, cards + [option], tstop, tmax)
+            return again, count
+        except BenchError as error:
+            failure = BenchError(f"{failure}; then {error}")
+    raise failure
 
 
 def seed_netlist(netlist_text, seed, cells=CELLS):
@@ -174,6 +200,7 @@ def summary(results):
     codes = [result[f"trip_code_{side}"] for result in results.values() for side in "pn"]
     figures["thr_mc_trip_code_min"] = min(codes)
     figures["thr_mc_trip_code_max"] = max(codes)
+    figures["thr_mc_retried_runs"] = sum(result.get("retries", 0) for result in results.values())
     figures["thr_mc_code_end_seeds"] = sum(
         1 for result in results.values() if at_code_end(result["trip_code_p"]) or at_code_end(result["trip_code_n"]))
     figures["thr_mc_seeds"] = len(results)

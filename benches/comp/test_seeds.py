@@ -114,6 +114,45 @@ class Ramps(unittest.TestCase):
             seeds.ramp_thresholds(wave, self.plan, VDD)
 
 
+class Retries(unittest.TestCase):
+    """simulate with ngspice replaced by a stand-in that fails a given number of times."""
+
+    def setUp(self):
+        self.saved = seeds.comp.simulate
+        self.calls = []
+
+    def tearDown(self):
+        seeds.comp.simulate = self.saved
+
+    def stand_in(self, failures):
+        def simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax):
+            self.calls.append((folder.name, cards[-1]))
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "cpu_seconds").write_text("4.0\n")
+            if len(self.calls) <= failures:
+                raise BenchError("ngspice reported 'simulation(s) aborted'")
+            return {"cpu": 4.0}
+        seeds.comp.simulate = simulate
+
+    def test_first_run_serves(self):
+        self.stand_in(0)
+        folder = Path(tempfile.mkdtemp()) / "ramps"
+        self.assertEqual(seeds.simulate(folder, "h", "n", VDD, "char.sp", ["a"], 1e-9, "10p"), (folder, 0))
+
+    def test_repeats_in_order(self):
+        self.stand_in(2)
+        folder = Path(tempfile.mkdtemp()) / "trim"
+        found, count = seeds.simulate(folder, "h", "n", VDD, "trim.sp", ["a"], 1e-9, "2.5p")
+        self.assertEqual((found.name, count), ("trim_retry2", 2))
+        self.assertEqual([call[1] for call in self.calls], ["a", seeds.RETRIES[0], seeds.RETRIES[1]])
+        self.assertEqual(len(list(folder.parent.glob("*/cpu_seconds"))), 3)
+
+    def test_all_fail(self):
+        self.stand_in(3)
+        with self.assertRaises(BenchError):
+            seeds.simulate(Path(tempfile.mkdtemp()) / "ramps", "h", "n", VDD, "char.sp", ["a"], 1e-9, "10p")
+
+
 def result(thresholds, trip_p=28, trip_n=28, cpu=9.0):
     return {"thresholds": {0.2: {"p": thresholds[0], "n": thresholds[1]},
                            0.45: {"p": thresholds[2], "n": thresholds[3]}},
@@ -138,6 +177,7 @@ class Summary(unittest.TestCase):
             self.assertEqual(figures["thr_mc_code_end_seeds"], 2)
             self.assertEqual(figures["thr_mc_trip_code_min"], 0)
             self.assertEqual(figures["thr_mc_trip_code_max"], 60)
+            self.assertEqual(figures["thr_mc_retried_runs"], 0)
             self.assertAlmostEqual(figures["thr_mc_cpu_s"], 29.0)
 
     def test_negative_threshold_is_lowest(self):
