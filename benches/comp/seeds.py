@@ -25,8 +25,10 @@ CODE_EASE = 1e-9
 
 # Now and then a seed's operating point fails (tt seed 10, node xbias.vbn, gmin, source and
 # transient stepping all failed), and the same run with 1 pS from every node to ground, or with a
-# smaller gmin, converges to within 10 uV of the thresholds. A failed run is repeated that way.
-RETRIES = (".option rshunt=1e12", ".option gmin=1e-15")
+# smaller gmin, converges to within 10 uV of the thresholds. At ff seed 6 the ramps stopped with
+# 'timestep too small' at xbias.vbn while the codes eased in, and only the bench's 2.5 ps step
+# carried them. A failed run is repeated each way in turn.
+RETRIES = ((".option rshunt=1e12", None), (".option gmin=1e-15", None), (None, comp.TMAX))
 
 
 def threshold_code(trip_code):
@@ -134,10 +136,13 @@ def simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax):
         return folder, 0
     except BenchError as error:
         failure = error
-    for count, option in enumerate(RETRIES, 1):
+    for count, (option, step) in enumerate(RETRIES, 1):
+        if step == tmax:
+            continue
         again = folder.with_name(f"{folder.name}_retry{count}")
         try:
-            comp.simulate(again, header, netlist, vdd, deck, cards + [option], tstop, tmax)
+            comp.simulate(again, header, netlist, vdd, deck, cards + ([option] if option else []), tstop,
+                          step or tmax)
             return again, count
         except BenchError as error:
             failure = BenchError(f"{failure}; then {error}")

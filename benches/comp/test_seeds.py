@@ -126,7 +126,7 @@ class Retries(unittest.TestCase):
 
     def stand_in(self, failures):
         def simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax):
-            self.calls.append((folder.name, cards[-1]))
+            self.calls.append((folder.name, cards[-1], tmax))
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "cpu_seconds").write_text("4.0\n")
             if len(self.calls) <= failures:
@@ -140,15 +140,22 @@ class Retries(unittest.TestCase):
         self.assertEqual(seeds.simulate(folder, "h", "n", VDD, "char.sp", ["a"], 1e-9, "10p"), (folder, 0))
 
     def test_repeats_in_order(self):
-        self.stand_in(2)
-        folder = Path(tempfile.mkdtemp()) / "trim"
-        found, count = seeds.simulate(folder, "h", "n", VDD, "trim.sp", ["a"], 1e-9, "2.5p")
-        self.assertEqual((found.name, count), ("trim_retry2", 2))
-        self.assertEqual([call[1] for call in self.calls], ["a", seeds.RETRIES[0], seeds.RETRIES[1]])
-        self.assertEqual(len(list(folder.parent.glob("*/cpu_seconds"))), 3)
+        self.stand_in(3)
+        folder = Path(tempfile.mkdtemp()) / "ramps"
+        found, count = seeds.simulate(folder, "h", "n", VDD, "char.sp", ["a"], 1e-9, "10p")
+        self.assertEqual((found.name, count), ("ramps_retry3", 3))
+        self.assertEqual([call[1:] for call in self.calls],
+                         [("a", "10p"), (".option rshunt=1e12", "10p"), (".option gmin=1e-15", "10p"), ("a", "2.5p")])
+        self.assertEqual(len(list(folder.parent.glob("*/cpu_seconds"))), 4)
+
+    def test_no_repeat_at_the_same_step(self):
+        self.stand_in(3)
+        with self.assertRaises(BenchError):
+            seeds.simulate(Path(tempfile.mkdtemp()) / "trim", "h", "n", VDD, "trim.sp", ["a"], 1e-9, "2.5p")
+        self.assertEqual([call[2] for call in self.calls], ["2.5p"] * 3)
 
     def test_all_fail(self):
-        self.stand_in(3)
+        self.stand_in(4)
         with self.assertRaises(BenchError):
             seeds.simulate(Path(tempfile.mkdtemp()) / "ramps", "h", "n", VDD, "char.sp", ["a"], 1e-9, "10p")
 
