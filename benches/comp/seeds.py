@@ -27,8 +27,9 @@ CODE_EASE = 1e-9
 # transient stepping all failed), and the same run with 1 pS from every node to ground, or with a
 # smaller gmin, converges to within 10 uV of the thresholds. At ff seed 6 the ramps stopped with
 # 'timestep too small' at xbias.vbn while the codes eased in, and only the bench's 2.5 ps step
-# carried them. A failed run is repeated each way in turn.
-RETRIES = ((".option rshunt=1e12", None), (".option gmin=1e-15", None), (None, comp.TMAX))
+# carried them, and at ff seed 9 only an operating point at the first ramp's start converged. A
+# failed run is repeated each way in turn.
+OPTIONS = (".option rshunt=1e12", ".option gmin=1e-15")
 
 
 def threshold_code(trip_code):
@@ -43,10 +44,12 @@ def at_code_end(trip_code):
 
 # threshold ramps
 
-def ramp_plan():
-    """Disarmed ramps of vctrl - vc1 out to +RAMP_SPAN and back at each vc1."""
-    line = comp.Timeline(1e-9, {"force_c1": comp.VREF, "force_diff": 0.0, "arm_src": 0.0, "inwin_src": 0.0,
-                                "up_src": 0.0, "dn_src": 0.0})
+def ramp_plan(at_start=False):
+    """Disarmed ramps of vctrl - vc1 out to +RAMP_SPAN and back at each vc1, from vctrl = vc1 =
+    vref, or from the first ramp's start."""
+    first = {"force_c1": THRESHOLD_VC1[0], "force_diff": -RAMP_SPAN} if at_start else \
+        {"force_c1": comp.VREF, "force_diff": 0.0}
+    line = comp.Timeline(1e-9, dict(first, arm_src=0.0, inwin_src=0.0, up_src=0.0, dn_src=0.0))
     for vc1 in THRESHOLD_VC1:
         line.move(2e-9, force_c1=vc1, force_diff=-RAMP_SPAN)
         line.hold(1e-9)
@@ -108,16 +111,20 @@ def measure_seed(folder, header, netlist_text, vdd):
     netlist.write_text(netlist_text)
 
     plan = comp.trim_plan()
-    trim, trim_retries = simulate(folder / "trim", header, netlist, vdd, "trim.sp",
-                                  comp.trim_sources(plan, vdd, None), plan["tstop"], comp.TMAX)
+    cards = comp.trim_sources(plan, vdd, None)
+    attempts = [(cards, comp.TMAX)] + [(cards + [option], comp.TMAX) for option in OPTIONS]
+    trim, trim_retries = simulate(folder / "trim", header, netlist, vdd, "trim.sp", attempts, plan["tstop"])
     found = comp.trim_result(read_wave(trim / "wave.txt"), plan, vdd)
     result = {f"trip_code_{side}": found[f"trip_code_{side}"] for side in "pn"}
     codes = {side: threshold_code(found[f"trip_code_{side}"]) for side in "pn"}
     result.update({f"trim_{side}": codes[side] for side in "pn"})
 
     ramps = ramp_plan()
-    sweep, sweep_retries = simulate(folder / "ramps", header, netlist, vdd, "char.sp", ramp_sources(ramps, codes),
-                                    ramps["tstop"], RAMP_TMAX)
+    cards = ramp_sources(ramps, codes)
+    started = ramp_sources(ramp_plan(at_start=True), codes)
+    attempts = [(cards, RAMP_TMAX)] + [(cards + [option], RAMP_TMAX) for option in OPTIONS]
+    attempts += [(cards, comp.TMAX), (started, RAMP_TMAX), (started, comp.TMAX)]
+    sweep, sweep_retries = simulate(folder / "ramps", header, netlist, vdd, "char.sp", attempts, ramps["tstop"])
     result["thresholds"] = ramp_thresholds(read_wave(sweep / "wave.txt"), ramps, vdd)
     if not complete(result["thresholds"]):
         raise BenchError(f"a threshold lies beyond {RAMP_SPAN * 1e3:.0f} mV in {sweep}")
@@ -126,27 +133,20 @@ def measure_seed(folder, header, netlist_text, vdd):
     return result
 
 
-def simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax):
-    """One of the seed's runs, repeated with each of RETRIES in turn while it fails; returns the
-    folder of the run that came through and the number of repeats."""
+def simulate(folder, header, netlist, vdd, deck, attempts, tstop):
+    """One of the seed's runs, tried with each (cards, maximum step) of attempts in turn until one
+    comes through; returns its folder and the number of failed tries before it."""
     for path in folder.parent.glob(f"{folder.name}*/cpu_seconds"):
         path.unlink()
-    try:
-        comp.simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax)
-        return folder, 0
-    except BenchError as error:
-        failure = error
-    for count, (option, step) in enumerate(RETRIES, 1):
-        if step == tmax:
-            continue
-        again = folder.with_name(f"{folder.name}_retry{count}")
+    failures = []
+    for count, (cards, tmax) in enumerate(attempts):
+        run_folder = folder if count == 0 else folder.with_name(f"{folder.name}_retry{count}")
         try:
-            comp.simulate(again, header, netlist, vdd, deck, cards + ([option] if option else []), tstop,
-                          step or tmax)
-            return again, count
+            comp.simulate(run_folder, header, netlist, vdd, deck, cards, tstop, tmax)
+            return run_folder, count
         except BenchError as error:
-            failure = BenchError(f"{failure}; then {error}")
-    raise failure
+            failures.append(str(error))
+    raise BenchError("; then ".join(failures))
 
 
 def seed_netlist(netlist_text, seed, cells=CELLS):

@@ -134,30 +134,32 @@ class Retries(unittest.TestCase):
             return {"cpu": 4.0}
         seeds.comp.simulate = simulate
 
+    ATTEMPTS = [(["a"], "10p"), (["a", "b"], "10p"), (["c"], "2.5p")]
+
     def test_first_run_serves(self):
         self.stand_in(0)
         folder = Path(tempfile.mkdtemp()) / "ramps"
-        self.assertEqual(seeds.simulate(folder, "h", "n", VDD, "char.sp", ["a"], 1e-9, "10p"), (folder, 0))
+        self.assertEqual(seeds.simulate(folder, "h", "n", VDD, "char.sp", self.ATTEMPTS, 1e-9), (folder, 0))
 
-    def test_repeats_in_order(self):
-        self.stand_in(3)
+    def test_tries_in_order(self):
+        self.stand_in(2)
         folder = Path(tempfile.mkdtemp()) / "ramps"
-        found, count = seeds.simulate(folder, "h", "n", VDD, "char.sp", ["a"], 1e-9, "10p")
-        self.assertEqual((found.name, count), ("ramps_retry3", 3))
-        self.assertEqual([call[1:] for call in self.calls],
-                         [("a", "10p"), (".option rshunt=1e12", "10p"), (".option gmin=1e-15", "10p"), ("a", "2.5p")])
-        self.assertEqual(len(list(folder.parent.glob("*/cpu_seconds"))), 4)
-
-    def test_no_repeat_at_the_same_step(self):
-        self.stand_in(3)
-        with self.assertRaises(BenchError):
-            seeds.simulate(Path(tempfile.mkdtemp()) / "trim", "h", "n", VDD, "trim.sp", ["a"], 1e-9, "2.5p")
-        self.assertEqual([call[2] for call in self.calls], ["2.5p"] * 3)
+        found, count = seeds.simulate(folder, "h", "n", VDD, "char.sp", self.ATTEMPTS, 1e-9)
+        self.assertEqual((found.name, count), ("ramps_retry2", 2))
+        self.assertEqual([call[1:] for call in self.calls], [("a", "10p"), ("b", "10p"), ("c", "2.5p")])
+        self.assertEqual(len(list(folder.parent.glob("*/cpu_seconds"))), 3)
 
     def test_all_fail(self):
-        self.stand_in(4)
+        self.stand_in(3)
         with self.assertRaises(BenchError):
-            seeds.simulate(Path(tempfile.mkdtemp()) / "ramps", "h", "n", VDD, "char.sp", ["a"], 1e-9, "10p")
+            seeds.simulate(Path(tempfile.mkdtemp()) / "ramps", "h", "n", VDD, "char.sp", self.ATTEMPTS, 1e-9)
+
+    def test_ramps_from_their_start(self):
+        plan = seeds.ramp_plan(at_start=True)
+        line = plan["line"]
+        self.assertEqual(line.points["force_c1"][0], (0.0, seeds.THRESHOLD_VC1[0]))
+        self.assertEqual(line.points["force_diff"][0], (0.0, -seeds.RAMP_SPAN))
+        self.assertEqual(line.windows, seeds.ramp_plan()["line"].windows)
 
 
 def result(thresholds, trip_p=28, trip_n=28, cpu=9.0):
