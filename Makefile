@@ -33,6 +33,7 @@ bench-test:
 	python3 benches/cp/test_cp.py
 	python3 benches/comp/test_comp.py
 	python3 benches/comp/test_dynamics.py
+	python3 benches/comp/test_seeds.py
 	python3 benches/div/test_div.py
 	python3 benches/noise/test_noise.py
 	python3 benches/duty/test_duty.py
