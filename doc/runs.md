@@ -68,16 +68,28 @@ folder with one thread:
 
 The continuous twin of the first benches, which overlapped the restarts to check them against a run
 that had not restarted (row restart_match), is no longer run, to make room in CI (design review, R23),
-so restart_match has no figure (signoff/pending). The stretch rows with doubled wire loads at ff
-(strike_ratio_wires2, strike_return_wires2) run outside CI: `make loop-wires2` runs the loop bench at
-ff with wscale = 2, and in CI the bench stops at once at wscale = 2 and names that target.
+so restart_match has no figure (signoff/pending).
 
-`make loop-wires2` on commit 3a8a6f8 (BORET_JOBS=4, beside that commit's clean-clone CI run, schematic
-with every wire load doubled) met both stretch rows at ff: strike_ratio 0.079 (armed / held-off peaks
-4.84 / 61.25 ps positive, 3.87 / 60.09 ps negative), strike_return 1 cycle, no reference edge with
-inwin low in the armed runs, lock 22 cycles in the settling run, no count or sign error, and a twin
-at -0.87 ps at the strike with a drift of +0.73 ps over the five cycles before. model_strike was
-190 % there (armed strikes of 4 to 5 ps), and the bench took 73 CPU minutes.
+With the wire loads doubled (wscale = 2), the stretch rows at ff (strike_ratio_wires2,
+strike_return_wires2) read the strike figures alone, so in CI the bench runs only what they need at
+that condition: band, lock point, trims, bias, start, preset, the probe, the head and the strike-free
+twin with its four strike runs. It skips the ring fit, the settling run, the count-and-sign cycles,
+the half step and the model, and prints only what it measured; rows without `at` are judged at the
+corner's own wscale only. `BORET_WIRES2=all` runs every figure at wscale = 2 (`make loop-wires2`, and
+the wire-load study below). On commit 084f2b8 the CI form at ff (BORET_JOBS=3, outside CI) met both
+stretch rows with the same figures as the whole bench on 3a8a6f8: strike_ratio 0.079 (armed and
+held-off peaks 4.84 / 61.25 ps positive, 3.87 / 60.09 ps negative), strike_return 1 cycle, no
+reference edge with inwin low, twin at -0.87 ps at the strike, in 54.5 CPU minutes.
+
+`make strike-timing` (outside CI) runs the strike at tt at eight times over one reference cycle
+(0 to 3500 ps after the reference edge of cycle 40), armed and held off, both polarities, against one
+twin branched from the lock run. Every run carries zero-current marker sources at all eight strike
+times, so the strike runs and the twin match exactly before each strike, and each lasts 12 cycles
+after the edge of cycle 40, which holds the held-off peak and the armed return. The table is in
+the datasheet (Strike timing). On commit 084f2b8 the strike at the reference edge was the worst
+(ratio 0.092, return 4 cycles); later strikes gave 0.086 to 0.092 and 3 to 4 cycles, with arm and
+inwin high at every strike and no reference edge with inwin low. The run took 118 CPU minutes (32
+restarts of about 3 each, head 8.5, twin 2.6).
 
 ### Results
 
