@@ -89,6 +89,13 @@ corner named. Loop failures come from the loop bench and name the run.
 | With a 448-fin lvt mirror the detector's seeds spread by 9.3 mV at ss | at 125 C the mirror's diode held its current with 61 mV of source-gate drop and left saturation, so the first stage's gain fell to about 3 | pmos_rvt mirror and gain stage at l = 80 nm with a 20 uA tail |
 | A detector decision took 73 ns at 0.2 % of duty past the trip | the large pair's gate-drain capacitance coupled the first stage's swing onto the tap, which drained it through 100 kohm | a 20 kohm tap with 290 fF, the same 6.1 ns as the average: 37 ns, inside the trim's 128 ns a decision |
 | The detector check's deck with 31 detectors side by side failed its operating point at ff | gmin and source stepping failed over many high-impedance nodes at -40 C | one deck a case |
+| With the ring's own waveform the first corrector could not reach 50 % at tt or ss (code 15 gave 49.8 % and 47.1 %) | it was centred for a 50 % input, and ring_out runs at 44 to 47 % at its 8 GHz band | the trim centred by a weak predriver pull-up in obuf, a gate delay that tracks the ring's shortfall over the corners |
+| A fixed 5 fF on the corrector's ramp node centred the trim, but the worst duty seed reached 4.48 % at tt | a longer current-set ramp carries more of the 2-fin mirror diode's mismatch (3.8 % of duty at one sigma) | centring moved to obuf, mirror and switches enlarged (8 and 80 fins) |
+| A 16/160-fin corrector mirror made the duty fall with the code at ss and the steps 0.1 % at ff | most likely the source's large drain node sharing its charge with the ramp node when the switch closes | 8/80 fins |
+| clk_out's edges are 28.8 / 27.8 ps at ss, over the plan's 20 ps (no row judges them) | the output stage drives 24 fF at ss and 125 C; the first buffer gave 28.5 / 24.4 ps there | open: a larger output stage and predriver, with their power |
+| One of 30 compensator seeds at every corner needs more trim than the 6-bit code has (13.1 to 13.3 mV at seed 11, signoff/pending) | the trip code spreads by about 10 codes rms, two thirds of it from the 12-fin second stage, against 28 codes of trim each way | open: a larger second stage and pair with the trim ladder scaled by the pair's gm |
+| At ss one trimmed amplifier's threshold falls through zero at vctrl = 0.20 V (-0.16 mV at seed 27, signoff/pending) | most likely the trim current taking the trimmed side's input device towards triode at the window's low end (not separated) | open, with the resize above |
+| The comp bench's .dc thresholds and operating-point trims did not converge near the trip points at ff, even at 2 uV steps, and a failed point spent up to 526 CPU s in gmin, source and transient stepping | near its trip an amplifier's output moves by up to 10 mV a uV | the seeds use the bench's own trim run from the operating point and out-and-back ramps of 2 mV/ns at a 10 ps step (25 to 31 CPU s a seed); a run that still fails is tried with 1 pS shunts, a smaller gmin, a 2.5 ps step and an operating point at the ramp's start, each try counted |
 
 ## Logic and model
 
@@ -102,6 +109,10 @@ corner named. Loop failures come from the loop bench and name the run.
 | The model stopped at loop closure with vctrl below 0 V | a typed pump table held full current down to 0 V | tables from the cp bench, which fall to zero near the rails |
 | end_slow chose band 68 in the logic bench | the bench never wrote NDIV for M other than 16 | the cases write NDIV at 20 ns |
 | Armed strikes in the model missed the transistor runs by 47 to 277 % of their peaks, while held-off strikes agreed within 8 % (CI run of ef51425) | the model's pull followed its static table at once and switched with fire, so its current collapsed under about 8 mV and the pull stalled above its release level, while the transistors' pull gate lags vctrl - vc1 by 60 to 80 ps and the switch lags fire by 3 to 50 ps | two equal lags set by comp.pull_tau and the switch delays comp.switch_on and comp.switch_off, measured on the comp block (benches/comp/dynamics.py); against the kept transistor tables of that run the armed error fell to 10.7 / 33.3 % at tt, 19.8 / 200.2 % at ss and 37.5 / 36.4 % at ff (positive / negative), so the row is still missed |
+| Noise runs of the ring drifted by 0.2 % over 12 ns and the ring had no operating point at ff | a uic start leaves the band capacitor plates at zero, and they settle through their resistors for tens of ns; at -40 C gmin and source stepping fail | the noise bench starts the ring with the stage nodes at mid-supply and every plate at its running level by .ic |
+| The spur bench's lock point wandered between runs 0.02 ps apart (618 uA of apparent pump current) | at a 10 ps step the drift per cycle moved by several aC from cycle to cycle | a 2.5 ps step, the slope from two runs 4 ps apart, and two runs of opposite drift blended to zero net charge |
+| The loop bench's bias settling stops at ss and -40 C with 'timestep too small' on xbias.vbn (found by the spur bench; the loop bench never runs that condition) | not found; the operating point fails there too | the spur bench runs the same deck at a 5 ps step without KLU there; open for the crossings |
+| With the cp bench's static offset in every model run, an armed -35 ps step at ss fires once at M = 8 and 16 | the error re-enters the window 15 ps from the balance point (settled at -2.8 ps, W 14.3 ps) with 2.4 mV still on C2, two edges before arm falls | open: the static offset (static_phase); W cannot narrow at ss (signoff/pending) |
 
 ## The loop
 
