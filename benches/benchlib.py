@@ -3,6 +3,7 @@ import math
 import os
 import random
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -30,6 +31,38 @@ def values(text):
         except ValueError:
             pass
     return found
+
+
+# Failures that ngspice reports in its log, since a run can end with exit code 0 after them
+NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                            r"unable to open|undefined parameter|too (few|many) parameters|ic on non-existent node|"
+                            r"failed!", re.I | re.M)
+
+
+def ngspice(folder, deck, tstop=None, errors=NGSPICE_ERRORS):
+    """Copy the deck at path deck into folder and run it there in batch mode with its log in run.log.
+    Returns the log and the run's CPU seconds. With tstop, the log's tend must reach it."""
+    folder, deck = Path(folder), Path(deck)
+    (folder / deck.name).write_text(deck.read_text())
+    with open(folder / "run.log", "w") as log:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on the path") from None
+        # wait4 rather than wait, because it gives this run's own CPU time
+        _, status, usage = os.wait4(process.pid, 0)
+    code = process.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / "run.log").read_text(errors="replace")
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code} in {folder}")
+    if match := errors.search(text):
+        raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
+    if tstop is not None:
+        end = values(text).get("tend")
+        if end is None or end < 0.999 * tstop:
+            raise BenchError(f"the analysis in {folder} ended at {end} before {tstop:.4g}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def read_wave(path, names=()):

@@ -3,10 +3,12 @@
 
 import math
 import os
+import re
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchlib  # noqa: E402
@@ -100,6 +102,66 @@ class Run(unittest.TestCase):
             raise KeyError("x")
         with self.assertRaises(KeyError):
             benchlib.run(main, "test bench")
+
+
+# Prints the deck it is given and exits with the code on the deck's '* exit' line
+FAKE_NGSPICE = """#!/bin/sh
+test "$1" = -b || exit 9
+cat "$2"
+code=$(sed -n 's/^[*] exit //p' "$2")
+exit "${code:-0}"
+"""
+
+
+class Ngspice(unittest.TestCase):
+    def setUp(self):
+        self.root = Path(tempfile.mkdtemp())
+        tools = self.root / "tools"
+        tools.mkdir()
+        (tools / "ngspice").write_text(FAKE_NGSPICE)
+        (tools / "ngspice").chmod(0o755)
+        self.path = f"{tools}{os.pathsep}{os.environ.get('PATH', '')}"
+        self.folder = self.root / "run"
+        self.folder.mkdir()
+
+    def simulate(self, text, path=None, **options):
+        deck = self.root / "bench.sp"
+        deck.write_text(text)
+        with mock.patch.dict(os.environ, {"PATH": path or self.path}):
+            return benchlib.ngspice(self.folder, deck, **options)
+
+    def test_clean_run_returns_the_log(self):
+        log, cpu = self.simulate("* bench\ntend = 2.0e-9\n", tstop=2e-9)
+        self.assertIn("tend = 2.0e-9", log)
+        self.assertEqual((self.folder / "run.log").read_text(), log)
+        self.assertEqual((self.folder / "bench.sp").read_text(), "* bench\ntend = 2.0e-9\n")
+        self.assertGreaterEqual(cpu, 0.0)
+
+    def test_missing_ngspice_fails(self):
+        with self.assertRaisesRegex(benchlib.BenchError, "not on the path"):
+            self.simulate("* bench\n", path=str(self.root / "empty"))
+
+    def test_nonzero_exit_fails(self):
+        with self.assertRaisesRegex(benchlib.BenchError, "exited with 3"):
+            self.simulate("* bench\n* exit 3\n")
+
+    def test_error_lines_fail(self):
+        for line in ("Error: unknown subckt: xring", "doAnalyses: TRAN:  Timestep too small",
+                     "Warning: ic on non-existent node xring.s9", "simulation(s) aborted"):
+            with self.assertRaisesRegex(benchlib.BenchError, "reported"):
+                self.simulate(f"* bench\n{line}\n")
+
+    def test_own_error_pattern(self):
+        line = "Warning: ic on non-existent node xring.s9\n"
+        log, _ = self.simulate(line, errors=re.compile(r"^\s*error\b", re.I | re.M))
+        self.assertEqual(log, line)
+
+    def test_short_analysis_fails(self):
+        with self.assertRaisesRegex(benchlib.BenchError, "ended at 1.9e-09"):
+            self.simulate("tend = 1.9e-9\n", tstop=2e-9)
+        with self.assertRaisesRegex(benchlib.BenchError, "ended at None"):
+            self.simulate("* no end\n", tstop=2e-9)
+        self.assertEqual(self.simulate("* no end\n")[0], "* no end\n")
 
 
 class Mismatch(unittest.TestCase):

@@ -191,38 +191,33 @@ Duty duty_cycle(const std::vector<double>& time, const std::vector<double>& valu
 
 int run_duty(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    std::ostringstream figures;
-    try {
-        const Options options(args, {"wave", "signal", "level", "from"},
-                              {"to", "band", "cycles", "min-cycles", "vdd"});
-        const double band = options.number("band", 0.05);
-        if (band < 0.0)
-            throw MeasureError("--band must not be negative");
-        const double vdd = options.number("vdd", 0.0);
-        if (vdd < 0.0)
-            throw MeasureError("--vdd must not be negative");
+    return run_command(
+        [&](std::ostream& figures) {
+            const Options options(args, {"wave", "signal", "level", "from"},
+                                  {"to", "band", "cycles", "min-cycles", "vdd"});
+            const double band = options.number("band", 0.05);
+            if (band < 0.0)
+                throw MeasureError("--band must not be negative");
+            const double vdd = options.number("vdd", 0.0);
+            if (vdd < 0.0)
+                throw MeasureError("--vdd must not be negative");
 
-        const Waveform wave = Waveform::load(options.text("wave"));
-        const Duty duty = duty_cycle(wave.time(), wave.column(options.text("signal")), options.number("level"),
-                                     band, options.number("from"), options.number("to", wave.end_time()),
-                                     options.count("cycles", 0), options.count("min-cycles", 2), vdd);
+            const Waveform wave = Waveform::load(options.text("wave"));
+            const Duty duty = duty_cycle(wave.time(), wave.column(options.text("signal")), options.number("level"),
+                                         band, options.number("from"), options.number("to", wave.end_time()),
+                                         options.count("cycles", 0), options.count("min-cycles", 2), vdd);
 
-        figures << std::setprecision(8);
-        figures << "duty_pct = " << 100.0 * duty.duty << "\n";
-        figures << "mean_v = " << duty.mean << "\n";
-        figures << "period_ps = " << 1e12 * duty.period << "\n";
-        figures << "cycles = " << duty.cycles << "\n";
-        if (vdd > 0.0) {
-            figures << "rise_ps = " << 1e12 * duty.rise << "\n";
-            figures << "fall_ps = " << 1e12 * duty.fall << "\n";
-        }
-    } catch (const std::exception& error) {
-        err << "loopmeas duty: " << error.what() << '\n';
-        return 1;
-    }
-    out << figures.str();
-    out.flush();
-    return out ? 0 : 1;
+            figures << std::setprecision(8);
+            figures << "duty_pct = " << 100.0 * duty.duty << "\n";
+            figures << "mean_v = " << duty.mean << "\n";
+            figures << "period_ps = " << 1e12 * duty.period << "\n";
+            figures << "cycles = " << duty.cycles << "\n";
+            if (vdd > 0.0) {
+                figures << "rise_ps = " << 1e12 * duty.rise << "\n";
+                figures << "fall_ps = " << 1e12 * duty.fall << "\n";
+            }
+        },
+        out, err, "", "loopmeas duty: ");
 }
 
 }  // namespace meas

@@ -919,39 +919,29 @@ int run_loopmeas(const std::vector<std::string>& args, std::ostream& out, std::o
         return 2;
     }
 
-    // Collect the output first, so a failing command prints no figures at all
-    std::ostringstream figures;
-    try {
-        const std::string& command = args[0];
-        if (command == "lock")
-            lock_command(args, figures);
-        else if (command == "power")
-            power_command(args, figures);
-        else if (command == "strike")
-            strike_command(args, figures);
-        else if (command == "count")
-            count_command(args, figures);
-        else if (command == "sign")
-            sign_command(args, figures);
-        else if (command == "window")
-            window_command(args, figures);
-        else if (command == "compare")
-            compare_command(args, figures);
-        else if (command == "agree")
-            agree_command(args, figures);
-        else
-            throw UsageError("unknown subcommand '" + command + "'");
-    } catch (const UsageError& error) {
-        err << "loopmeas: " << error.what() << '\n' << usage;
-        return 2;
-    } catch (const std::exception& error) {
-        err << "loopmeas: " << error.what() << '\n';
-        return 1;
-    }
-
-    out << figures.str();
-    out.flush();
-    return out ? 0 : 1;
+    return run_command<UsageError>(
+        [&](std::ostream& figures) {
+            const std::string& command = args[0];
+            if (command == "lock")
+                lock_command(args, figures);
+            else if (command == "power")
+                power_command(args, figures);
+            else if (command == "strike")
+                strike_command(args, figures);
+            else if (command == "count")
+                count_command(args, figures);
+            else if (command == "sign")
+                sign_command(args, figures);
+            else if (command == "window")
+                window_command(args, figures);
+            else if (command == "compare")
+                compare_command(args, figures);
+            else if (command == "agree")
+                agree_command(args, figures);
+            else
+                throw UsageError("unknown subcommand '" + command + "'");
+        },
+        out, err, usage);
 }
 
 }  // namespace meas

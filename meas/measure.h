@@ -2,8 +2,11 @@
 #pragma once
 
 #include <cstddef>
-#include <iosfwd>
+#include <exception>
+#include <ostream>
+#include <sstream>
 #include <string>
+#include <type_traits>
 #include <vector>
 
 #include "waveform.h"
@@ -151,6 +154,34 @@ struct StrikeFigures {
 // quiet: further strike-free runs whose fires all count as quiet fires
 StrikeFigures strike_figures(const StrikeRuns& runs, const LoopProbe& probe, double strike_time,
                              double tol, const std::vector<const Waveform*>& quiet = {});
+
+// One loopmeas subcommand. command writes its figures to the stream it is given, and they reach out
+// only when the whole command succeeds. An exception of type Usage returns 2 with usage after the
+// message, and any other exception returns 1. Without a Usage type every exception returns 1.
+template <class Usage = void, class Command>
+int run_command(Command&& command, std::ostream& out, std::ostream& err, const char* usage = "",
+                const char* prefix = "loopmeas: ")
+{
+    std::ostringstream figures;
+    try {
+        if constexpr (std::is_void_v<Usage>) {
+            command(figures);
+        } else {
+            try {
+                command(figures);
+            } catch (const Usage& error) {
+                err << prefix << error.what() << '\n' << usage;
+                return 2;
+            }
+        }
+    } catch (const std::exception& error) {
+        err << prefix << error.what() << '\n';
+        return 1;
+    }
+    out << figures.str();
+    out.flush();
+    return out ? 0 : 1;
+}
 
 // The loopmeas command line. Prints name = value lines on out only when the whole command
 // succeeds, and returns non-zero after writing the reason to err.

@@ -557,24 +557,16 @@ int run_noisemeas(const std::vector<std::string>& args, std::ostream& out, std::
         err << noise_usage;
         return 2;
     }
-    std::ostringstream figures;
-    try {
-        if (args[0] == "isf")
-            isf_command(args, figures);
-        else if (args[0] == "noisefit")
-            noisefit_command(args, figures);
-        else
-            ringnoise_command(args, figures);
-    } catch (const NoiseUsage& error) {
-        err << "loopmeas: " << error.what() << '\n' << noise_usage;
-        return 2;
-    } catch (const std::exception& error) {
-        err << "loopmeas: " << error.what() << '\n';
-        return 1;
-    }
-    out << figures.str();
-    out.flush();
-    return out ? 0 : 1;
+    return run_command<NoiseUsage>(
+        [&](std::ostream& figures) {
+            if (args[0] == "isf")
+                isf_command(args, figures);
+            else if (args[0] == "noisefit")
+                noisefit_command(args, figures);
+            else
+                ringnoise_command(args, figures);
+        },
+        out, err, noise_usage);
 }
 
 }  // namespace meas

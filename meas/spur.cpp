@@ -7,6 +7,7 @@
 #include <set>
 #include <sstream>
 
+#include "measure.h"
 #include "waveform.h"
 
 namespace meas {
@@ -182,19 +183,7 @@ void spur_command(const std::vector<std::string>& args, std::ostream& figures)
 
 int run_spur(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    std::ostringstream figures;
-    try {
-        spur_command(args, figures);
-    } catch (const SpurUsage& error) {
-        err << "loopmeas: " << error.what() << '\n' << spur_usage;
-        return 2;
-    } catch (const std::exception& error) {
-        err << "loopmeas: " << error.what() << '\n';
-        return 1;
-    }
-    out << figures.str();
-    out.flush();
-    return out ? 0 : 1;
+    return run_command<SpurUsage>([&](std::ostream& figures) { spur_command(args, figures); }, out, err, spur_usage);
 }
 
 }  // namespace meas

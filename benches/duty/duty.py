@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benchlib import BenchError, mismatch, need, run, values  # noqa: E402
+from benchlib import BenchError, mismatch, need, ngspice, run, values  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
 ROOT = DECKS.parents[1]
@@ -174,27 +174,10 @@ def simulate(folder, deck, setup, tstop=None):
     """One ngspice run in its own folder; returns the CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "setup.spice").write_text("\n".join(setup) + "\n")
-    (folder / deck).write_text((DECKS / deck).read_text())
-    with open(folder / "run.log", "w") as log:
-        try:
-            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                       stdin=subprocess.DEVNULL)
-        except FileNotFoundError:
-            raise BenchError("ngspice is not on the path") from None
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    text = (folder / "run.log").read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"ngspice exited with {code} in {folder}")
-    if match := ERRORS.search(text):
-        raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
-    found = values(text)
-    if tstop is None:
-        if found.get("sweep_done") != 1:
-            raise BenchError(f"the sweep in {folder} did not finish")
-    elif found.get("tend") is None or found["tend"] < 0.999 * tstop:
-        raise BenchError(f"the analysis in {folder} ended at {found.get('tend')} before {tstop:.4g}")
-    return usage.ru_utime + usage.ru_stime
+    text, cpu = ngspice(folder, DECKS / deck, tstop, ERRORS)
+    if tstop is None and values(text).get("sweep_done") != 1:
+        raise BenchError(f"the sweep in {folder} did not finish")
+    return cpu
 
 
 def buffer_fins(netlist):

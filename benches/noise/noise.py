@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benchlib import BenchError, crossings, need, read_wave, run, value_at, values  # noqa: E402
+from benchlib import BenchError, crossings, need, ngspice, read_wave, run, value_at, values  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
 ROOT = DECKS.parents[1]
@@ -60,10 +60,6 @@ FIT_LIMIT_PCT = 10.0         # a spectrum further than this from white + flicker
 PUMP_FIT_RANGE = (1e3, 1e8)
 RING_BUDGET_DBC = -80.0      # the ring's L(1 MHz) in the architecture's budget
 PUMP_CURRENT_MIN = 20e-6     # the pump's supply current with both switches on, below which the bias has not started
-
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                    r"unable to open|undefined parameter|too (few|many) parameters|failed!|ic on non-existent node",
-                    re.I | re.M)
 
 
 # netlist pieces
@@ -179,26 +175,9 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         text = ["* run setup, written by the noise bench", f".include {self.header}", f".include {self.netlist}"]
         (folder / "setup.spice").write_text("\n".join(text + lines) + "\n")
-        (folder / deck).write_text((DECKS / deck).read_text())
-        with open(folder / "run.log", "w") as log:
-            try:
-                process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                           stdin=subprocess.DEVNULL)
-            except FileNotFoundError:
-                raise BenchError("ngspice is not on the path") from None
-            _, status, usage = os.wait4(process.pid, 0)
+        log, cpu = ngspice(folder, DECKS / deck, tstop)
         with self.lock:
-            self.cpu += usage.ru_utime + usage.ru_stime
-        log = (folder / "run.log").read_text(errors="replace")
-        code = os.waitstatus_to_exitcode(status)
-        if code != 0:
-            raise BenchError(f"ngspice exited with {code} in {folder}")
-        if match := ERRORS.search(log):
-            raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
-        if tstop is not None:
-            end = values(log).get("tend")
-            if end is None or end < 0.999 * tstop:
-                raise BenchError(f"the analysis in {folder} ended at {end} before {tstop:.4g}")
+            self.cpu += cpu
         return log
 
     def ring(self, name, band, vctrl, tstop, extra=()):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(BENCHES))
-from benchlib import BenchError, crossings, need, read_state, read_wave, run, value_at, values  # noqa: E402
+from benchlib import BenchError, crossings, need, ngspice, read_state, read_wave, run, value_at, values  # noqa: E402
 
 ROOT = BENCHES.parent
 DECKS = Path(__file__).resolve().parent
@@ -53,10 +53,6 @@ RING_SKIP = 3                # ring edges left out after the kick
 RING_KICK = "xring.s1"
 RAMP = 10e-3                 # swing and time of each ramp of the gate-capacitance run
 RAMP_TIME = 1e-9
-
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                    r"unable to open|undefined parameter|too (few|many) parameters|ic on non-existent node|"
-                    r"failed!", re.I | re.M)
 
 
 # lock point from the ring fit
@@ -282,24 +278,8 @@ class Bench:
         (folder / "setup.spice").write_text("\n".join(text) + "\n")
 
     def simulate(self, folder, deck, tstop, step):
-        (folder / deck).write_text((DECKS / deck).read_text())
-        with open(folder / "run.log", "w") as log:
-            try:
-                process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                           stdin=subprocess.DEVNULL)
-            except FileNotFoundError:
-                raise BenchError("ngspice is not on the path") from None
-            _, status, usage = os.wait4(process.pid, 0)
-        self.cpu[step] = self.cpu.get(step, 0.0) + usage.ru_utime + usage.ru_stime
-        text = (folder / "run.log").read_text(errors="replace")
-        code = os.waitstatus_to_exitcode(status)
-        if code != 0:
-            raise BenchError(f"ngspice exited with {code} in {folder}")
-        if match := ERRORS.search(text):
-            raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
-        end = values(text).get("tend")
-        if end is None or end < 0.999 * tstop:
-            raise BenchError(f"the analysis in {folder} ended at {end} before {tstop:.4g}")
+        text, cpu = ngspice(folder, DECKS / deck, tstop)
+        self.cpu[step] = self.cpu.get(step, 0.0) + cpu
         return text
 
     def bus(self, name, width, code):
