@@ -167,9 +167,10 @@ signoff/pending.
        cycle in 80, and the compensator is seldom armed.
      - medium
      - W at least 5 times the rms phase error in lock and under 4 mV x C2 / Icp.
-     - Model run of 100 000 cycles in lock with its noise estimate, counting window misses and
-       arm drops. The model runs 100 000 cycles in 4 CPU s, but the noise estimate is not built
-       (next step).
+     - The model bench's 100 000 cycles in lock at every corner with the noise estimated from
+       the ring's and the pump's measured sensitivities and device noise (benches/noise), the logic
+       driving arm: rows noise_window_misses and noise_arm_drops, both 0 at every corner in the CI
+       run (CI_RUN). Covered.
    * - R16
      - Icp was scaled for the ring's gain at vmid, and a lock point half a band step away sees
        about a fifth less gain, which takes the linear settling to 42 cycles at tt.
@@ -204,9 +205,11 @@ signoff/pending.
        pulse and leakage into vctrl.
      - medium
      - W less the static offset at least 5 times the rms phase error.
-     - The model's 100 000-cycle check with the offset included. Not built (next step). The cp
-       bench now measures the static offset itself (row static_phase): 0.17 ps at tt, 2.8 ps at ss
-       and 2.7 ps at ff over vctrl = 0.275 to 0.375 V, outside CI.
+     - The model's 100 000-cycle check settles at the cp bench's static offset at the lock point
+       (the pump tables' own offset plus a skew of dn for the switches), and row window_floor holds
+       W less that offset over the rms phase error at the PFD at 5 or more: WINDOW_FLOOR in the CI
+       run (CI_RUN). Covered. The static offset itself is still 2.8 ps at ss and ff (static_phase,
+       signoff/pending).
    * - R20
      - The CI budget of the first plan misadds, and restarts and a larger step alone cannot bring
        the transistor strike runs at three corners and the stretch condition under 60 minutes.

@@ -265,6 +265,7 @@ class Bench:
         lpf = self.model.lpf_values(self.netlist, corner["rscale"], corner["cscale"])
         self.c1, self.c2 = lpf["lpf.c1"], lpf["lpf.c2"]
         self.cpu = {}
+        self.retries = 0
 
     def setup(self, folder, lines, tran, ic=None, uic=False):
         folder.mkdir(parents=True, exist_ok=True)
@@ -330,8 +331,19 @@ class Bench:
         lines = [f"Vref_src ref_src 0 {pulse.format(FIRST_EDGE, PERIOD)}",
                  f"Vfb_src fb_src 0 {pulse.format(FIRST_EDGE + delay, PERIOD)}"]
         lines += self.bus("tp", 6, codes["tp"]) + self.bus("tn", 6, codes["tn"]) + load_lines
-        self.setup(folder, lines, (tstop, TMAX), ic=state)
-        self.simulate(folder, "spur.sp", tstop, "lock_runs")
+        # an initial point that does not converge (tt at -40 C) is tried again with small shunts to
+        # ground, then with a smaller gmin, each try counted
+        for extra in ([], [".option rshunt=1e12"], [".option gmin=1e-15"]):
+            self.setup(folder, lines + extra, (tstop, TMAX), ic=state)
+            try:
+                self.simulate(folder, "spur.sp", tstop, "lock_runs")
+                break
+            except BenchError as error:
+                log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
+                if "initial timepoint" not in log or extra == [".option gmin=1e-15"]:
+                    raise
+                self.retries += 1
+                print(f"spur bench: {folder.name}: {error}; tried again", file=sys.stderr)
         wave = read_wave(folder / "wave.txt", ("v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", "v(inwin)", "v(fire_p)",
                                                "v(fire_n)"))
         loopmeas("lock", "--wave", folder / "wave.txt", "--ref", "v(ref)", "--fb", "v(fb)",
@@ -481,6 +493,7 @@ def main():
     figures["comp_fires"] = sum(rising_count(run["wave"]["time"], run["wave"][name], bench.vdd / 2, FIRST_EDGE)
                                 for run in used for name in ("v(fire_p)", "v(fire_n)"))
 
+    figures["retried_runs"] = bench.retries
     for step, seconds in sorted(bench.cpu.items()):
         figures[f"cpu_{step}_s"] = seconds
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
