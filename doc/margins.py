@@ -27,6 +27,13 @@ def margin(row, value):
     return min(sides)
 
 
+def source(row):
+    bench, figure = row["figure"].split(".", 1)
+    if figure.startswith("model_"):
+        return "model against schematic"
+    return {"model": "model", "logic": "logic bench"}.get(bench, "schematic")
+
+
 def read(run):
     """Figures of one signoff run, or of every run folder under a study's folder."""
     single = Path(run) / "spec" / "values.csv"
@@ -65,7 +72,7 @@ def cell(row, first, second):
 
 
 def table(single, double):
-    lines = ["| row | limit | tt | ss | ff |", "|---|---|---|---|---|"]
+    lines = ["| row | source | limit | tt | ss | ff |", "|---|---|---|---|---|---|"]
     for row in rows():
         if "min" not in row and "max" not in row:
             continue
@@ -79,7 +86,7 @@ def table(single, double):
                  if corner in judged else "" for corner in CORNERS]
         if all(text in ("", "no figure") for text in cells):
             continue
-        lines.append(f"| {row['name']} | {limit} | " + " | ".join(cells) + " |")
+        lines.append(f"| {row['name']} | {source(row)} | {limit} | " + " | ".join(cells) + " |")
     return lines
 
 

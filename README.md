@@ -95,9 +95,13 @@ then prints signoff/pending. Outside CI, `make ring-sweep` measures all 128 band
 `make behav-loop` runs the loop on the behavioural blocks, `make cases CORNER=ss` runs the second
 review's cases at a corner, `make step-compare` runs the time-step comparison, `make swap` runs
 the lock run at tt with the transistor blocks brought into the behavioural loop one at a time,
-`make loop-wires2` runs the loop bench at ff with doubled wire loads (the stretch rows), and
-`make dcdet-offset CORNER=tt` measures the duty detector's input offset over 20 mismatch seeds.
-`doc/results.py` writes the results table above from a signoff run.
+`make loop-wires2` runs the whole loop bench at ff with doubled wire loads, `make wires2` runs every
+bench at every corner with doubled wire loads (the wire-load study), `make strike-timing` runs the
+strike at eight times over one reference cycle at tt, `make phase-noise RUN=folder` plots the
+model's phase noise by source from a model bench run, and `make dcdet-offset CORNER=tt` measures the
+duty detector's input offset over 20 mismatch seeds. `doc/results.py` writes the results table above
+from a signoff run, `doc/margins.py` the datasheet's wire-load table from two runs and
+`doc/area.py` its area table from the netlists.
 
 The project needs the `signoff` command, which judges every row of the specification against the
 figures the benches print. Its last line is the verdict, and only SIGNOFF PASS is signed off. While

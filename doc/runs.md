@@ -426,6 +426,33 @@ Before this record the move was made in three larger steps, which led to the ben
 (doc/failures.md, the loop): nine blocks swapped gave 48 cycles and all twelve 44, both with a 6 ns
 start whose first pump pulses carried only up current.
 
+## Wire-load study
+
+ASAP7 draws nothing analog, so the step that would be layout is a study of the schematic with every
+estimated wire load doubled (wscale = 2). `make wires2` runs every bench of signoff/boret.toml at
+every corner with `--at wscale=2`, the loop bench in its whole form (BORET_WIRES2=all) and the ring
+and spur benches at both temperature ends, and tabulates their figures. It ran on commits e0db59f
+and c2bb7b7, whose circuits are those of the CI run below, in pieces side by side (the loop at each
+corner, the comp bench, and the other benches in two groups), outside CI; the spur bench at -40 C
+at tt and ss ran again on 8dc659a after its retry of the lock runs' initial point. The margins
+against the CI run's, row by row, are in the datasheet (Wire loads). What the doubled loads broke:
+
+| bench, corner | what happened with wscale = 2 |
+|---|---|
+| div, tt and ss | div_follow misses one point (M = 8 at the ring's fastest band, 11.65 GHz at tt and 8.86 GHz at ss: one fb period two ring periods long); ff follows 15.26 GHz |
+| model, tt and ss | the model bench measures the divider at M = 8 at that band and stops, so no model row has a figure |
+| model, ff | the noise bench's pump has no operating point ('timestep too small'), so no model row has a figure |
+| loop, every corner | the model comparison does not run, for the same reasons, so model_step and model_strike have no figure; the transistor rows all ran |
+| loop, tt | lock_sign 1 (one cycle of ten with the wrong sign, met with the loads as estimated) |
+| loop, ss | strike_in_window 2 (two reference edges with inwin low in the armed runs), with the static offset at 5.1 ps there |
+| cp, tt and ss | static_phase 2.77 and 5.08 ps (0.16 and 2.8 ps with the loads as estimated) |
+| spur, tt and ss at -40 C | SPUR_COLD |
+
+Everything else held with the loads doubled: the ring's range and overlap at both temperature ends,
+the pump, vref settling, the compensator's thresholds (they are DC figures and did not move), the
+strike bench, the duty cycle (1.06, 1.21 and 1.04 % at tt, ss and ff), the logic, lock (16, 13 and 22
+cycles), the strike ratio (0.093, 0.122 and 0.080) and return (3, 4 and 2 cycles) and power (3.24 mW).
+
 ## CI
 
 The clean-clone CI run of commit 0b2b1ca (`bash .ci/run` with CI=true and an empty HOME, on 8
