@@ -333,7 +333,17 @@ class Bench:
         """.noise of the pump's output current with up and dn both on, at the lock point's vctrl."""
         folder = self.work / "pump"
         lines = [f"Vc vctrl 0 DC {vctrl:.7f} AC 1"]
-        log = self.simulate(folder, "pump.sp", lines)
+        # the operating point at ff and -40 C can fail at the bias block's start-up node for a few uV of
+        # vctrl, and 1 pS shunts to ground find it (the same supply current where both converge)
+        for extra in ([], [".option rshunt=1e12"], [".option gmin=1e-15"]):
+            try:
+                log = self.simulate(folder, "pump.sp", lines + extra)
+                break
+            except BenchError as error:
+                text = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
+                if "timestep too small" not in text.lower() or extra == [".option gmin=1e-15"]:
+                    raise
+                print(f"noise: pump operating point failed ({error}); tried again", file=sys.stderr)
         found = figures_of(log, ["pump_supply"], "the pump's .noise run")
         if -found["pump_supply"] < PUMP_CURRENT_MIN:
             raise BenchError(f"the pump draws {-found['pump_supply'] * 1e6:.2f} uA with both switches on, so its "
