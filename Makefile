@@ -61,10 +61,10 @@ strike-timing: $(BIN)/loopmeas
 plot:
 	gnuplot -e "wave='$(SIM)/loop/lock_run/wave.txt'; table='$(SIM)/loop/lock_run/phase_error.txt'; out='doc/plots/lock_tt.png'; label='lock run at tt, schematic (make loop)'" plots/lock.gp
 
-# L(f) by source from a model bench run's folder at tt, RUN=build/.../model (outside CI)
+# L(f) by source from a model bench run's folder at tt, RUN=build/.../model, RUNNAME names the run in the plot (outside CI)
 phase-noise:
 	@test -n "$(RUN)" -a -f "$(RUN)/phase_noise.txt" || { echo "RUN must name a model bench folder with phase_noise.txt"; exit 1; }
-	gnuplot -e "table='$(RUN)/phase_noise.txt'; out='doc/plots/phase_noise_tt.png'; label='L(f) at 8 GHz, tt: estimate from simulated sensitivities and device noise (model, $(RUN))'" plots/phase_noise.gp
+	gnuplot -e "table='$(RUN)/phase_noise.txt'; out='doc/plots/phase_noise_tt.png'; label='L(f) at 8 GHz, tt: estimate from simulated sensitivities and device noise (model, $(or $(RUNNAME),$(RUN)))'" plots/phase_noise.gp
 
 # the wire-load study: every bench of signoff/boret.toml at every corner with wscale = 2, JOBS runs
 # side by side, each into build/wires2/BENCH/CORNER, and their figures in build/wires2/values.csv

@@ -238,6 +238,37 @@ threshold. On the present compensator (outside CI, with the codes its trim found
 | ss | 36 / 36 | 61.5 / 70.2 | 66.1 / 24.3 | 5.6 / 15.7 |
 | ff | 33 / 33 | 56.1 / 51.8 | 36.6 / 12.1 | 3.1 / 8.7 |
 
+#### Compensator mismatch
+
+The comp bench also runs 30 mismatch seeds (1 to 30) beside its nominal chain. Each seed gives every
+device of comp its own threshold offset (benchlib's mismatch, 30 mV over the root of the fins) and
+runs the bench's trim from the operating point with cal high, so the filter sits at vref, then the
+disarmed thresholds at vc1 = 0.20 and 0.45 V on ramps of vctrl - vc1 from -20 to +20 mV and back at
+2 mV/ns at a 10 ps step; the code in use is the trip code plus 6, held at 63 as the sequencer holds
+it. The bias block is not mismatched: it reaches the thresholds only through iref_comp, which scales
+the trim step and the threshold together. Operating points and .dc sweeps, as the design review
+(R23) proposed, cost 4 to 6 CPU s a seed at tt and gave the same trims and thresholds within 7.5 uV,
+but near a trip point they did not converge at ff even at 2 uV steps, so the seeds use transient
+runs, and a run that still fails is tried with 1 pS shunts, a smaller gmin, a 2.5 ps step and an
+operating point at the ramp's start, each try counted. At tt, for the nominal devices and seeds 1 to
+3, the seed method gave the nominal chain's trims in all eight amplifiers and its thresholds within
+3 uV.
+
+From the clean-clone CI run of commit bf5f8f0 (schematic; the bias block not mismatched):
+
+| corner | smallest threshold (mV, seed) | largest threshold (mV, seed) | trip codes | seeds at a code end | retried runs | CPU of the seeds (s) |
+|---|---|---|---|---|---|---|
+COMP_ROWS
+
+comp_threshold_mismatch_high is missed at every corner by seed 11, whose amplifier p draws 3.9 sigma
+on an input device and runs past the trim's low end (trip code 0). Over seeds 1 to 10 at tt the trip
+code spreads by about 9 codes rms from the second stage (12 fins, rvt) and 6 from the input pair (36
+fins a side), against about 28 codes of trim each way. A 72-fin input pair (tt, seed 11 and the
+nominal devices, by the .dc method outside the bench) gave 7.33 mV for seed 11, still at code 0,
+with the nominal thresholds 7 % lower. comp_threshold_mismatch_low is missed at ss, where at vctrl =
+0.20 V amplifiers trimmed to high codes lose threshold and one falls through zero. Both stand in
+signoff/pending.
+
 ### Dividers, PFD and lock window
 
 benches/div/div.py runs every M from 8 to 16 at the ring's fastest band (127) and vctrl = 0.45 V, fb
@@ -262,6 +293,57 @@ return into the window, is 72.1 ps at ss against the architecture's 60 ps (70.8 
 miss inwin falls 21 to 32 ps after the later edge, well before the compensator's blanking tail ends
 (73 to 149 ps). The PFD's reset pulse at ff is still under the architecture's 30 to 60 ps (27.9 ps).
 No row of the specification judges these.
+
+### Duty cycle
+
+benches/duty/duty.py runs the ring once at the corner on its 8 GHz band with its loads, takes two
+periods of the ring's last stage, scales them to exactly 125 ps a period and drives a copy of the
+ring's output buffer with them, which carries div2 and the corrector as ring_out does. The corrector
+drives obuf, 20 fF and dcdet as in pll_top. Each seed (1 to 20) gives every device of dcc, obuf and
+dcdet its own threshold offset, then one transient steps the codes 0 to 15 (six cycles a code, the
+last two averaged by `loopmeas duty`) and one .dc sweep finds the seed's detector trip. dc_hi at a
+code is the detector's settled output at that code's average of clk_out, and the code is the one the
+logic's search finds (rtl/dcc_trim.sv, replayed in the bench and checked against the RTL in Icarus
+by the bench's tests). The logic waits 30 reference cycles after its synchroniser for each decision,
+about 20 time constants of the detector's average, so the settled decision is the logic's except
+within about 0.2 % of duty of the trip.
+
+From the clean-clone CI run of commit 8dc659a (schematic, 8 GHz):
+
+| corner | dc_err_pct (worst seed) | codes used | detector trip over the seeds (%) | code 0 / code 15 against 50 % (%) | largest step (%) | reserve low / high (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.21 (8) | 1 to 10 | 49.19 to 50.69 | -1.65 / +6.34 | 0.66 | 0.75 / 1.73 | 154 |
+| ss | 0.99 (4) | 3 to 12 | 49.64 to 51.20 | -3.37 / +6.58 | 0.77 | 2.32 / 0.99 | 153 |
+| ff | 1.28 (8) | 0 to 10 | 49.00 to 50.46 | -0.83 / +5.50 | 0.58 | 0.13 / 1.40 | 159 |
+
+The reserve is the least distance, over the seeds, from a seed's trip to its own code 0 or 15. The
+worst error comes from the detector's trip spread (about 1.5 % of duty wide) plus up to one step,
+because the search ends on the highest code under the trip. The planted fault dcdet_inputs_swapped
+(the detector's pair inputs swapped, so dc_hi rises as the duty cycle falls) runs the search to an
+end code.
+
+### Reference spur
+
+benches/spur/spur.py runs PFD, pump, filter, compensator (trimmed, armed and enabled by the lock
+window), bias and lock window on transistors in lock, without the ring, and takes the spur from the
+ripple on vctrl and the ring's gain at the lock point (design review, R23). The ring fit at the corner
+and temperature gives the band, the lock point's vctrl and Kvco; a replica of the ring's vctrl device
+(198 fins), its drain and source held at their averages from a short run of the transistor ring,
+loads vctrl. ref and fb come through the loop bench's reference driver and a driver ending in the
+divider's output stage. The bench finds the fb delay where the net charge per cycle on the filter is
+zero, by two short runs for the slope and then Newton steps, and where two runs of opposite drift lie
+within 0.5 ps it blends their waveforms to zero net charge. `loopmeas spur` takes the ripple's
+component at 250 MHz over four whole periods, and the spur is 20 log10(Kvco A / (2 f_ref)) for the
+narrow-band FM that the ripple makes. A lock run whose initial point does not converge is tried again
+with 1 pS shunts and then a smaller gmin (every lock run at tt and -40 C needed the shunts).
+
+SPUR_TABLE
+
+The ripple is a spike of about 2 mV peak to peak and 50 ps at each reference edge, so its harmonics
+up to the fourth are about as large as the fundamental. At 125 C about 4 to 8 nA leaks into vctrl
+between the pump pulses, and the loop settles where each cycle's pulses take that charge back out,
+which adds a slow sawtooth and triples the fundamental. At a 1 ps step the bench gave -71.91 dBc at tt
+and -40 C and -63.87 dBc at ff and 125 C, within 0.2 dB of the 2.5 ps step (commit d7f9ab4).
 
 ### Model bench
 
@@ -300,6 +382,33 @@ cycles between the strikes and the second strike's ratio was 0.998, the case of 
 negative strike at tt peaks at 6.94 ps in the model after the pull's low-current lag and release kick
 were added (8.62 ps before), against 5.3 ps on transistors in the CI run of c0a9830. With the C2 fault
 applied to a scratch copy, phase_margin fell to 22.2 degrees at tt.
+
+#### Noise and jitter
+
+benches/noise/noise.py measures the model's noise inputs inside the model bench at every corner
+(doc/design.md, Noise): the ring's impulse sensitivity from 48 kicks of 2 fC in one transient at its
+8 GHz lock point, .noise at 16 held bias points of the cycle, and the pump's output noise with up and
+dn both on. Every figure here is an estimate from simulated sensitivities and device noise.
+
+From the clean-clone CI run of commit bf5f8f0 (noise.* from the schematic, the rest from the model
+on them; the jitter row judges tt):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ring at its 8 GHz lock point: white / flicker FM (rad^2 Hz, rad^2 Hz^2) | 1185 / 1.19e7 | 2475 / 2.92e7 | 544 / 3.96e6 |
+| ring alone, L(1 MHz) (dBc/Hz; the plan's budget is -80) | -92.2 | -89.0 | -95.6 |
+| pump with up and dn on, white (A^2/Hz) / flicker (A^2) | 8.18e-23 / 2.54e-18 | 8.75e-23 / 3.56e-18 | 8.38e-23 / 1.85e-18 |
+| jitter 10 kHz to 125 MHz at 8 GHz: total (ring, pump, R1) (ps rms) | 0.84 (0.29, 0.52, 0.59) | 1.00 (0.41, 0.64, 0.65) | 0.71 (0.20, 0.43, 0.54) |
+| rms phase error at the PFD over 100 000 cycles (ps) | 0.78 | 0.91 | 0.67 |
+| static offset the model settles at (ps) | -0.06 | -2.77 | +2.20 |
+| window misses / arm drops in 100 000 cycles | 0 / 0 | 0 / 0 | 0 / 0 |
+| (W less the static offset) over the rms (window_floor, at least 5) | 15.0 | 12.6 | 12.0 |
+| noise measurement CPU (s) / 100 000 cycles CPU (s) | 46 / 4.5 | 48 / 3.1 | 52 / 2.7 |
+
+doc/plots/phase_noise_tt.png plots L(f) by source at tt from the CI run (`make phase-noise` on its
+model bench folder). The pump's output noise above 100 MHz is left out of the model (doc/design.md,
+Noise). Taken at its level at 1 GHz over the whole band it would raise jitter_cp_ps by the square
+root of 11.6 at tt, to 1.76 ps, and the total to 1.88 ps, still under the 4 ps of the row.
 
 ### Logic bench
 
