@@ -170,7 +170,7 @@ signoff/pending.
      - The model bench's 100 000 cycles in lock at every corner with the noise estimated from
        the ring's and the pump's measured sensitivities and device noise (benches/noise), the logic
        driving arm: rows noise_window_misses and noise_arm_drops, both 0 at every corner in the CI
-       run (CI_RUN). Covered.
+       run of bf5f8f0. Covered.
    * - R16
      - Icp was scaled for the ring's gain at vmid, and a lock point half a band step away sees
        about a fifth less gain, which takes the linear settling to 42 cycles at tt.
@@ -207,8 +207,8 @@ signoff/pending.
      - W less the static offset at least 5 times the rms phase error.
      - The model's 100 000-cycle check settles at the cp bench's static offset at the lock point
        (the pump tables' own offset plus a skew of dn for the switches), and row window_floor holds
-       W less that offset over the rms phase error at the PFD at 5 or more: WINDOW_FLOOR in the CI
-       run (CI_RUN). Covered. The static offset itself is still 2.8 ps at ss and ff (static_phase,
+       W less that offset over the rms phase error at the PFD at 5 or more: 15.0, 12.6 and 12.0 at
+       tt, ss and ff in the CI run of bf5f8f0. Covered. The static offset itself is still 2.8 ps at ss and ff (static_phase,
        signoff/pending).
    * - R20
      - The CI budget of the first plan misadds, and restarts and a larger step alone cannot bring
@@ -259,17 +259,20 @@ signoff/pending.
        runs branch from the lock run (so a separate head and the lock run's last 24 cycles go), and
        the stretch rows with doubled wire loads at ff run outside CI (make loop-wires2).
      - The budget table of the CI run in doc/runs.md. The clean-clone CI run of 0b2b1ca took 43 minutes on 8 cores
-       (91 before), the loop benches 74, 75 and 89 CPU minutes (160, 138 and 170 before). make
-       loop-wires2 met the stretch rows at ff with doubled wire loads outside CI (ratio 0.079,
-       return 1 cycle). Covered.
+       (91 before), the loop benches 74, 75 and 89 CPU minutes (160, 138 and 170 before). With the
+       remaining rows and the stretch rows back in CI (the loop bench at ff with doubled wire loads
+       runs the strike rows alone), the clean-clone run of bf5f8f0 took 3766 s (63 minutes). The compensator's
+       seeds cost 15 CPU minutes a corner, not the 10 CPU s a seed that operating points and .dc
+       sweeps would have, because those did not converge near the trip points at ff. Covered.
    * - R24
      - The duty detector's offset was about 15 mV at one sigma from its pair alone (21.5 mV with
        its mirror, as measured), 2 to 3 % of duty against the 2 % row.
      - high
      - 448-fin pair and mirror in weak inversion, rvt mirror at 80 nm, a 20 kohm tap.
      - make dcdet-offset at tt, ss and ff, outside CI: 2.58, 2.58 and 2.56 mV at one sigma over
-       seeds 1 to 20 (22.0 mV for the first detector). The 20-seed duty bench with the whole
-       output path mismatched is not built (duty on signoff/pending). Covered for the detector.
+       seeds 1 to 20 (22.0 mV for the first detector). The duty bench's 20 seeds at 8 GHz with
+       every device of the corrector, buffer and detector mismatched and the trim found as the
+       logic finds it give 1.21, 0.99 and 1.28 % at tt, ss and ff (dc_err_pct) in the CI run of bf5f8f0. Covered.
    * - R25
      - An armed strike at tt held inwin low at two reference edges, so the logic would drop arm and
        leave the next strike in the hold-off uncompensated.
@@ -326,4 +329,8 @@ signoff/pending.
        error, M = 8 and 16, at every corner. In the CI run of 0b2b1ca no armed step fires at any corner. Widening W
        to 16.3 ps at ss had made armed 35 ps steps fire in the model as the error re-entered the
        window with C2 still charged and arm still high, so W was taken back to 14.3 ps there (11.8 at
-       tt, 10.2 at ff); in the model such steps fire above about 15.2 ps at ss. Covered.
+       tt, 10.2 at ff); in the model such steps fire above about 15.2 ps at ss. Since the model
+       settles at the cp bench's static offset (-2.8 ps at ss), an armed -35 ps step re-enters the
+       window 15 ps from the balance point and fires once at M = 8 and 16 at ss (2 fires in
+       the CI run of bf5f8f0). W cannot narrow there, so the static offset itself is the fix
+       (static_phase). Open.

@@ -33,43 +33,43 @@ that is not met or not built stands in signoff/pending with its reason.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from clean-clone CI run of commit 0b2b1ca. Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
+Figures from the clean-clone CI run of commit bf5f8f0. Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_typical | <= 40 cycles | 21 |  |  | met |
-| lock | <= 40 cycles | 21 | 28 | 24 | met |
+| lock_typical | <= 40 cycles | 22 |  |  | met |
+| lock | <= 40 cycles | 22 | 28 | 25 | met |
 | lock_count | <= 0 cycles | 0 | 0 | 0 | met |
-| lock_sign | <= 0 cycles | 0 | 0 | 0 | met |
+| lock_sign | <= 0 cycles | 0 | 0 | 1 | unmet, pending |
 | quiet_in_lock | <= 0 fires | 0 | 0 | 0 | met |
-| strike_ratio | <= 0.25 | 0.09175 | 0.1128 | 0.07871 | met |
-| strike_return | <= 20 cycles | 4 | 5 | 3 | met |
-| strike_return_fast (stretch) | <= 10 cycles | 4 | 5 | 3 | met (stretch) |
-| strike_ratio_wires2 (stretch) | <= 0.25 |  |  |  | no figure (stretch) |
-| strike_return_wires2 (stretch) | <= 20 cycles |  |  |  | no figure (stretch) |
+| strike_ratio | <= 0.25 | 0.09525 | 0.1148 | 0.07716 | met |
+| strike_return | <= 20 cycles | 4 | 5 | 4 | met |
+| strike_return_fast (stretch) | <= 10 cycles | 4 | 5 | 4 | met (stretch) |
+| strike_ratio_wires2 (stretch) | <= 0.25 |  |  | 0.08041 | met (stretch) |
+| strike_return_wires2 (stretch) | <= 20 cycles |  |  | 2 | met (stretch) |
 | range_low | <= 4.0 GHz | 1.991 | 1.2 | 3.315 | met |
-| range_high | >= 8.0 GHz | 10.7 | 8.911 | 12.48 | met |
-| band_overlap | >= 3.0 % | 7.785 | 7.343 | 8.178 | met |
+| range_high | >= 8.0 GHz | 10.7 | 8.913 | 12.48 | met |
+| band_overlap | >= 3.0 % | 7.787 | 7.304 | 8.124 | met |
 | pump_window | <= 10 % | 2.798 | 5.009 | 2.383 | met |
 | div_follow | <= 0 points | 0 | 0 | 0 | met |
 | step_quiet | <= 0 fires | 0 | 0 | 0 | met |
-| step_relock | <= 3.0 us | 0.38 | 0.452 | 0.304 | met |
-| cold_start | <= 5.0 us | 3.486 | 3.558 | 3.362 | met |
-| phase_margin | >= 45 deg | 55.75 | 50.39 | 54.68 | met |
-| model_strike_ratio | <= 0.25 | 0.09912 | 0.1174 | 0.06118 | met |
+| step_relock | <= 3.0 us | 0.38 | 0.468 | 0.304 | met |
+| cold_start | <= 5.0 us | 3.478 | 3.546 | 3.362 | met |
+| phase_margin | >= 45 deg | 55.74 | 50.41 | 54.67 | met |
+| model_strike_ratio | <= 0.25 | 0.0992 | 0.1186 | 0.06116 | met |
 | unreachable_flag | <= 0 cases | 0 |  |  | met |
 | logic_reset | <= 0 outputs | 0 |  |  | met |
 | logic_bench | <= 0 checks | 0 |  |  | met |
-| model_step | <= 20 % | 6.806 | 17.17 | 11.55 | met |
-| model_strike | <= 20 % | 20.25 | 15.61 | 59.15 | unmet, pending |
+| model_step | <= 20 % | 5.49 | 17.04 | 12.86 | met |
+| model_strike | <= 20 % | 19.73 | 15.38 | 64.84 | unmet, pending |
 | comp_threshold_low | >= 4.0 mV | 5.302 | 4.554 | 4.53 | met |
 | comp_threshold_high | <= 6.0 mV | 5.53 | 4.874 | 4.764 | met |
-| comp_threshold_mismatch_low | >= 2.0 mV |  |  |  | pending, no figure |
-| comp_threshold_mismatch_high | <= 10.0 mV |  |  |  | pending, no figure |
-| duty | <= 2.0 % |  |  |  | pending, no figure |
-| jitter | <= 4.0 ps |  |  |  | pending, no figure |
-| ref_spur | <= -35 dBc |  |  |  | pending, no figure |
-| power | <= 20 mW | 3.21 |  |  | met |
+| comp_threshold_mismatch_low | >= 2.0 mV | 3.922 | -0.1616 | 3.368 | unmet, pending |
+| comp_threshold_mismatch_high | <= 10.0 mV | 13.14 | 13.3 | 12.66 | unmet, pending |
+| duty | <= 2.0 % | 1.211 | 0.9901 | 1.284 | met |
+| jitter | <= 4.0 ps | 0.8371 |  |  | met |
+| ref_spur | <= -35 dBc | -64.45 | -64.18 | -63.86 | met |
+| power | <= 20 mW | 3.218 |  |  | met |
 | flow_setup | >= 0 ns |  |  |  | pending, no figure |
 | flow_hold | >= 0 ns |  |  |  | pending, no figure |
 | flow_route | <= 0 violations |  |  |  | pending, no figure |
@@ -77,8 +77,11 @@ Figures from clean-clone CI run of commit 0b2b1ca. Each cell is the worst figure
 | static_phase | <= 1.0 ps | 0.1593 | 2.825 | 2.852 | unmet, pending |
 | pump_mismatch | <= 3 % | 0.1248 | 1.277 | 0.05029 | met |
 | vref_settle | <= 100 ns | 56.84 | 65.6 | 63.4 | met |
-| armed_step_quiet | <= 0 fires | 0 | 0 | 0 | met |
-| second_strike | <= 0.25 | 0.09669 | 0.1166 | 0.0598 | met |
+| armed_step_quiet | <= 0 fires | 0 | 2 | 0 | unmet, pending |
+| second_strike | <= 0.25 | 0.09673 | 0.1165 | 0.0598 | met |
+| noise_window_misses | <= 0 edges | 0 | 0 | 0 | met |
+| noise_arm_drops | <= 0 falls | 0 | 0 | 0 | met |
+| window_floor | >= 5 | 15.04 | 12.62 | 12 | met |
 | strike_in_window | <= 0 edges | 0 | 0 | 0 | met |
 | restart_match | <= 0.05 ps |  |  |  | pending, no figure |
 | strike_cm_ratio | <= 0.25 | 0.0993 | 0.09643 | 0.08133 | met |

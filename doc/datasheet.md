@@ -38,6 +38,54 @@ arm and inwin were high at every strike, and no armed run had a reference edge w
 ## Wire loads
 
 <!-- margins: written by doc/margins.py, do not edit by hand -->
+
+Margins to each limit (positive when met) with the wire loads as estimated, from the clean-clone CI run of commit bf5f8f0, and doubled (wscale 2), from make wires2 outside CI on commits e0db59f and c2bb7b7 (doc/runs.md, Wire-load study), written as 'wscale 1 / wscale 2 (change)'. Each is the worst at that corner, over both temperature ends where the row has them. Rows whose figures neither run printed are left out.
+
+| row | source | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| lock_typical | schematic | max 40 cycles | 18 / 24 (+6) |  |  |
+| lock | schematic | max 40 cycles | 18 / 24 (+6) | 12 / 27 (+15) | 15 / 18 (+3) |
+| lock_count | schematic | max 0 cycles | 0 / 0 (+0) | 0 / 0 (+0) | 0 / 0 (+0) |
+| lock_sign | schematic | max 0 cycles | 0 / -1 (-1) | 0 / 0 (+0) | -1 / 0 (+1) |
+| quiet_in_lock | schematic | max 0 fires | 0 / 0 (+0) | 0 / 0 (+0) | 0 / 0 (+0) |
+| strike_ratio | schematic | max 0.25 | 0.155 / 0.157 (+0.00229) | 0.135 / 0.128 (-0.00723) | 0.173 / 0.17 (-0.00325) |
+| strike_return | schematic | max 20 cycles | 16 / 17 (+1) | 15 / 16 (+1) | 16 / 18 (+2) |
+| strike_return_fast | schematic | max 10 cycles | 6 / 7 (+1) | 5 / 6 (+1) | 6 / 8 (+2) |
+| range_low | schematic | max 4 GHz | 2.01 / 2.01 (+0.00026) | 2.8 / 2.8 (+0.00014) | 0.685 / 0.685 (+0.00056) |
+| range_high | schematic | min 8 GHz | 2.7 / 2.64 (-0.058) | 0.913 / 0.858 (-0.0553) | 4.48 / 4.43 (-0.0502) |
+| band_overlap | schematic | min 3 % | 4.79 / 4.81 (+0.0218) | 4.3 / 4.44 (+0.139) | 5.12 / 5.17 (+0.0453) |
+| pump_window | schematic | max 10 % | 7.2 / 7.2 (+0) | 4.99 / 4.99 (+0) | 7.62 / 7.62 (+0) |
+| div_follow | schematic | max 0 points | 0 / -1 (-1) | 0 / -1 (-1) | 0 / 0 (+0) |
+| step_quiet | model | max 0 fires | 0 / no figure | 0 / no figure | 0 / no figure |
+| step_relock | model | max 3 us | 2.62 / no figure | 2.53 / no figure | 2.7 / no figure |
+| cold_start | model | max 5 us | 1.52 / no figure | 1.45 / no figure | 1.64 / no figure |
+| phase_margin | model | min 45 deg | 10.7 / no figure | 5.41 / no figure | 9.67 / no figure |
+| model_strike_ratio | model | max 0.25 | 0.151 / no figure | 0.131 / no figure | 0.189 / no figure |
+| unreachable_flag | logic bench | max 0 cases | 0 / 0 (+0) |  |  |
+| logic_reset | logic bench | max 0 outputs | 0 / 0 (+0) |  |  |
+| logic_bench | logic bench | max 0 checks | 0 / 0 (+0) |  |  |
+| model_step | model against schematic | max 20 % | 14.5 / no figure | 2.96 / no figure | 7.14 / no figure |
+| model_strike | model against schematic | max 20 % | 0.269 / no figure | 4.62 / no figure | -44.8 / no figure |
+| comp_threshold_low | schematic | min 4 mV | 1.3 / 1.3 (-7e-05) | 0.554 / 0.553 (-0.00016) | 0.53 / 0.53 (-3e-05) |
+| comp_threshold_high | schematic | max 6 mV | 0.47 / 0.47 (+8e-05) | 1.13 / 1.13 (+0.00016) | 1.24 / 1.24 (+3e-05) |
+| comp_threshold_mismatch_low | schematic | min 2 mV | 1.92 / 1.92 (+0.0009) | -2.16 / -2.16 (-0.00105) | 1.37 / 1.37 (+0.00015) |
+| comp_threshold_mismatch_high | schematic | max 10 mV | -3.14 / -3.14 (+0.0004) | -3.3 / -3.3 (+0.0009) | -2.66 / -2.66 (+0.0001) |
+| duty | schematic | max 2 % | 0.789 / 0.937 (+0.148) | 1.01 / 0.792 (-0.218) | 0.716 / 0.959 (+0.243) |
+| jitter | model | max 4 ps | 3.16 / no figure |  |  |
+| ref_spur | schematic | max -35 dBc | 29.4 / no figure | 29.2 / no figure | 28.9 / 28.1 (-0.717) |
+| power | schematic | max 20 mW | 16.8 / 16.8 (-0.0224) |  |  |
+| static_phase | schematic | max 1 ps | 0.841 / -1.77 (-2.61) | -1.83 / -4.08 (-2.25) | -1.85 / -0.147 (+1.7) |
+| pump_mismatch | schematic | max 3 % | 2.88 / 2.88 (+0) | 1.72 / 1.72 (+0) | 2.95 / 2.95 (+1e-05) |
+| vref_settle | schematic | max 100 ns | 43.2 / 43 (-0.13) | 34.4 / 34.4 (-0.04) | 36.6 / 36.4 (-0.19) |
+| armed_step_quiet | model | max 0 fires | 0 / no figure | -2 / no figure | 0 / no figure |
+| second_strike | model | max 0.25 | 0.153 / no figure | 0.133 / no figure | 0.19 / no figure |
+| noise_window_misses | model | max 0 edges | 0 / no figure | 0 / no figure | 0 / no figure |
+| noise_arm_drops | model | max 0 falls | 0 / no figure | 0 / no figure | 0 / no figure |
+| window_floor | model | min 5 | 10 / no figure | 7.62 / no figure | 7 / no figure |
+| strike_in_window | schematic | max 0 edges | 0 / 0 (+0) | 0 / -2 (-2) | 0 / 0 (+0) |
+| strike_cm_ratio | schematic | max 0.25 | 0.151 / 0.166 (+0.0157) | 0.154 / 0.151 (-0.00287) | 0.169 / 0.145 (-0.024) |
+| strike_cm_opposite | schematic | max 0 fires | 0 / 0 (+0) | 0 / 0 (+0) | 0 / 0 (+0) |
+
 <!-- end of margins -->
 
 ## Area

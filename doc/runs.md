@@ -93,6 +93,13 @@ restarts of about 3 each, head 8.5, twin 2.6).
 
 ### Results
 
+The clean-clone CI run of commit bf5f8f0, with the corrector and buffer resized and the model settling at
+the cp bench's static offset, gave lock 22, 28 and 25 cycles at tt, ss and ff, lock_sign 0, 0 and 1
+(the one at ff is new and stands in signoff/pending), strike_ratio 0.095, 0.115 and 0.077,
+strike_return 4, 5 and 4 cycles, no reference edge with inwin low in the armed runs, power 3.22 mW,
+model_step 5.5, 17.0 and 12.9 % and model_strike 19.7, 15.4 and 64.8 % (schematic, the model
+against it). The table below is the run before, of commit 0b2b1ca.
+
 From the clean-clone CI run of commit 0b2b1ca (`signoff run signoff/boret.toml`, loop bench at
 every corner, 2.5 ps step). Every figure is from the schematic (transistor runs) except the
 settling run at ss and ff (ring and dividers behavioural in the phase domain, the ring fitted at the
@@ -258,7 +265,9 @@ From the clean-clone CI run of commit bf5f8f0 (schematic; the bias block not mis
 
 | corner | smallest threshold (mV, seed) | largest threshold (mV, seed) | trip codes | seeds at a code end | retried runs | CPU of the seeds (s) |
 |---|---|---|---|---|---|---|
-COMP_ROWS
+| tt | 3.92 (15) | 13.14 (11) | 0 to 51 | 1 | 1 | 904 |
+| ss | -0.16 (27) | 13.30 (11) | 0 to 55 | 1 | 0 | 908 |
+| ff | 3.37 (21) | 12.66 (11) | 0 to 49 | 1 | 12 | 943 |
 
 comp_threshold_mismatch_high is missed at every corner by seed 11, whose amplifier p draws 3.9 sigma
 on an input device and runs past the trim's low end (trip code 0). Over seeds 1 to 10 at tt the trip
@@ -337,7 +346,17 @@ component at 250 MHz over four whole periods, and the spur is 20 log10(Kvco A / 
 narrow-band FM that the ripple makes. A lock run whose initial point does not converge is tried again
 with 1 pS shunts and then a smaller gmin (every lock run at tt and -40 C needed the shunts).
 
-SPUR_TABLE
+From the clean-clone CI run of commit bf5f8f0 (schematic; Kvco from the ring fit at the corner and
+temperature; static error t(fb) - t(ref) at the PFD in lock):
+
+| corner, temperature | band | vctrl (V) | Kvco (GHz/V) | static error (ps) | ripple at 250 MHz (uV) | ref_spur_dbc | retried runs | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 112 | 0.3171 | 6.20 | +0.52 | 20.2 | -72.0 | 4 | 151 |
+| tt, 125 C | 119 | 0.3122 | 4.32 | -1.97 | 69.4 | -64.4 | 0 | 191 |
+| ss, -40 C | 122 | 0.3071 | 6.64 | -1.78 | 25.1 | -69.5 | 0 | 201 |
+| ss, 125 C | 126 | 0.2862 | 4.98 | -3.69 | 62.0 | -64.2 | 0 | 99 |
+| ff, -40 C | 93 | 0.3282 | 5.76 | +1.71 | 17.8 | -73.8 | 0 | 104 |
+| ff, 125 C | 105 | 0.3264 | 4.16 | -0.88 | 77.0 | -63.9 | 0 | 84 |
 
 The ripple is a spike of about 2 mV peak to peak and 50 ps at each reference edge, so its harmonics
 up to the fourth are about as large as the fundamental. At 125 C about 4 to 8 nA leaks into vctrl
@@ -543,7 +562,7 @@ every corner with `--at wscale=2`, the loop bench in its whole form (BORET_WIRES
 and spur benches at both temperature ends, and tabulates their figures. It ran on commits e0db59f
 and c2bb7b7, whose circuits are those of the CI run below, in pieces side by side (the loop at each
 corner, the comp bench, and the other benches in two groups), outside CI; the spur bench at -40 C
-at tt and ss ran again on 8dc659a after its retry of the lock runs' initial point. The margins
+at tt and ss was started again on 8dc659a after its retry of the lock runs' initial point. The margins
 against the CI run's, row by row, are in the datasheet (Wire loads). What the doubled loads broke:
 
 | bench, corner | what happened with wscale = 2 |
@@ -555,7 +574,7 @@ against the CI run's, row by row, are in the datasheet (Wire loads). What the do
 | loop, tt | lock_sign 1 (one cycle of ten with the wrong sign, met with the loads as estimated) |
 | loop, ss | strike_in_window 2 (two reference edges with inwin low in the armed runs), with the static offset at 5.1 ps there |
 | cp, tt and ss | static_phase 2.77 and 5.08 ps (0.16 and 2.8 ps with the loads as estimated) |
-| spur, tt and ss at -40 C | SPUR_COLD |
+| spur, tt and ss at -40 C | no figure: the lock runs found no initial point, and once the bench tried again with shunts (8dc659a), the rerun at a low priority beside a CI run reached its 20-minute time-out; not run again |
 
 Everything else held with the loads doubled: the ring's range and overlap at both temperature ends,
 the pump, vref settling, the compensator's thresholds (they are DC figures and did not move), the
@@ -564,37 +583,30 @@ cycles), the strike ratio (0.093, 0.122 and 0.080) and return (3, 4 and 2 cycles
 
 ## CI
 
-The clean-clone CI run of commit 0b2b1ca (`bash .ci/run` with CI=true and an empty HOME, on 8
-cores, with nothing else running on the machine) took 2588 s (43 minutes) from start to end,
-package installation included: 2373 s in its spec stage and 168 s in its faults. Both faults were
-caught. It ended SIGNOFF FAIL only because three rows of signoff/pending (strike_ratio,
-strike_return and lock_sign) were met at every corner and so had to leave the list; every other
-failing row was on it. The next commit, 3a8a6f8, takes them out of signoff/pending and changes
-nothing that a bench runs. Its own clean-clone run ended SIGNOFF OPEN with exit 0 in 2773 s (46
-minutes), with `make loop-wires2` running beside it on the same machine for the whole run, and gave
-the same figures. The run before this work (commit c0a9830) took 91 minutes, 84 in its spec stage.
-
-The loop bench's CPU fell from 160, 138 and 170 minutes (tt, ss, ff) to 74, 75 and 89. At tt the
-strike chain now branches from the lock run, so the separate head, the probe and the lock run's last
-24 cycles go, and no continuous twin runs at any corner. The block benches also cost about half
-their CPU of the last run, because they now share the machine with fewer loop processes. Budget by
-bench and corner (start and wall time from the files each bench wrote, counted from the start of
-the spec stage; CPU as the bench printed it, where it prints it):
+The clean-clone CI run of commit bf5f8f0 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
+with nothing else running on the machine) took 3766 s (63 minutes) from start to end, package installation
+included, and ended SIGNOFF FAIL, 3361 s in its spec stage and 342 s in its faults (all three faults caught). Its only failing row not on signoff/pending was lock_sign at ff (1 cycle); the next commit lists it there and changes nothing that a bench runs. It adds the compensator's 30 mismatch seeds, the duty and spur benches,
+the noise measurement inside the model and loop benches, and the loop bench at ff with the wire
+loads doubled, to the run of 0b2b1ca (43 minutes). A first run of 8dc659a was stopped after 38
+minutes, when the noise bench's pump found no operating point at ff (the retry is in bf5f8f0). Budget
+by bench and corner (start and wall time from the files each bench wrote, counted from the start of
+the run; CPU as the bench printed it, where it prints it):
 
 | bench | corner | start (min) | wall (min) | CPU (min) | what ran |
 |---|---|---|---|---|---|
-| loop | tt | 0.0 | 39.5 | 73.8 | band, lock point, trims, bias, 25 ns start, preset, the lock run to cycle 38 as the head (18.7 with its twin), five restarts (53.4 with the head), half step (5.3) and the model's blocks (4.9) |
-| loop | ss | 0.0 | 36.1 | 75.1 | as at tt, with the probe, a head and five restarts (43.9), the ten count-and-sign cycles (2.6) and the phase-domain settling runs (5.5) for the lock rows |
-| loop | ff | 0.0 | 39.1 | 89.2 | as at ss; head and restarts 55.4, half step 6.5, count-and-sign cycles 3.2 |
-| loop | ff, wscale 2 | 0.0 | 0 | 0 | stops at once and names make loop-wires2 |
-| ring | each corner and temperature | 0.0 to 1.9 | 1.9 to 3.0 | 1.8 to 2.8 each | one run a band list |
-| cp | tt, ss, ff | 2.0 to 2.3 | 2.7 to 2.9 | not printed | pump tables, vref settling and the static offset |
-| div | tt, ss, ff | 3.0 to 4.9 | 6.6 to 7.9 | 5.0 to 5.7 | nine ratios, PFD and lock window |
-| model | tt, ss, ff | 4.9 to 8.8 | 3.9 to 6.2 | not printed | the four blocks' model_parameters side by side and the model's figures |
-| logic | none | 9.0 | 0.7 | not printed | Icarus, Verilator and the cases |
-| comp | tt, ss, ff | 9.6 to 12.5 | 7.0 to 8.7 | 3.8 to 4.1 | settle, trim, characterisation and the pull dynamics |
-| cm | tt, ss, ff | 12.6 to 15.0 | 2.0 to 2.1 | not printed | the trim deck and three strike decks |
+| loop | tt | 1.1 | 55.9 | 74.0 | as in the run of 0b2b1ca, with the noise measurement among the model's blocks |
+| loop | ss | 1.1 | 50.0 | 73.8 | as above, with the probe, the count-and-sign cycles and the settling runs |
+| loop | ff | 1.1 | 56.0 | 91.2 | as at ss |
+| loop | ff, wscale 2 | 1.1 | 55.7 | 65.3 | the strike rows alone: band, lock point, trims, bias, start, preset, probe, head and five restarts |
+| ring | each corner and temperature | 1.1 to 2.9 | 1.6 to 2.5 | not printed | one run a band list |
+| cp | tt, ss, ff | 3.0 to 4.5 | 1.6 to 2.1 | not printed | pump tables, vref settling and the static offset |
+| div | tt, ss, ff | 4.9 to 5.3 | 5.3 to 7.3 | 3.9 to 4.4 | nine ratios, PFD and lock window |
+| model | tt, ss, ff | 6.1 to 10.2 | 3.4 to 6.8 | not printed (noise 0.8 a corner) | the five blocks' model_parameters side by side, noise included, and the model's figures |
+| logic | none | 11.2 | 1.1 | not printed | Icarus, Verilator and the cases |
+| comp | tt, ss, ff | 12.3 to 16.3 | 27.9 to 28.8 | 18.4 to 19.7 (seeds 15.1 to 15.7) | nominal chain and 30 mismatch seeds |
+| duty | tt, ss, ff | 17.0 to 24.7 | 2.7 to 4.3 | 2.8 to 3.9 | ring waveform and 20 seeds |
+| spur | each corner and temperature | 27.4 to 42.4 | 2.4 to 6.0 | 1.4 to 3.4 | ring fit, ring load, trims, bias and lock runs |
+| cm | tt, ss, ff | 43.2 to 44.3 | 1.1 to 1.3 | not printed | the trim deck and three strike decks |
 
-The three loop benches set the length of the spec stage, and from about 17 minutes on nothing else
-runs. The rows still to come (mismatch, duty, spur and jitter) therefore fit beside them if each
-stays within a few CPU minutes a corner and the loop benches' restarts keep the cores busy.
+The loop benches set the length of the spec stage. Against the 30-minute aim this is the standing
+ci_time item of signoff/pending; it stays under the 90-minute ceiling.
