@@ -7,7 +7,7 @@ BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp meas/noise.cpp meas/duty.cpp meas/spur.cpp
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
-.PHONY: all tools test meas-test bench-test loop loop-wires2 strike-timing wires2 plot phase-noise step-compare ring-sweep behav-loop swap cases clean
+.PHONY: all tools test meas-test bench-test loop loop-wires2 strike-timing wires2 plot phase-noise step-compare ring-sweep behav-loop swap cases clean doc-test datasheet tuning
 
 all: loop plot
 
@@ -65,6 +65,24 @@ plot:
 phase-noise:
 	@test -n "$(RUN)" -a -f "$(RUN)/phase_noise.txt" || { echo "RUN must name a model bench folder with phase_noise.txt"; exit 1; }
 	gnuplot -e "table='$(RUN)/phase_noise.txt'; out='doc/plots/phase_noise_tt.png'; label='L(f) at 8 GHz, tt: estimate from simulated sensitivities and device noise (model, $(or $(RUNNAME),$(RUN)))'" plots/phase_noise.gp
+
+# known-answer tests of the document generators
+doc-test:
+	python3 doc/test_docs.py
+
+# the datasheet's rows and open items and the README's results table from a signoff run,
+# RUN=folder holding spec/values.csv, RUNNAME describes the run in both files (outside CI)
+datasheet: doc-test
+	@test -n "$(RUN)" -a -f "$(RUN)/spec/values.csv" -a -n "$(RUNNAME)" || { echo "RUN must name a signoff run folder with spec/values.csv, and RUNNAME describe it"; exit 1; }
+	python3 doc/datasheet.py "$(RUN)" "$(RUNNAME)"
+	python3 doc/results.py "$(RUN)" "$(RUNNAME)"
+
+# the ring's tuning curves at tt, ss and ff from a signoff run's ring bench, RUN=folder holding
+# spec/ring, RUNNAME names the run in the plot (outside CI)
+tuning:
+	@test -n "$(RUN)" -a -d "$(RUN)/spec/ring" || { echo "RUN must name a signoff run folder with spec/ring"; exit 1; }
+	python3 doc/tuning.py "$(RUN)" build/tuning
+	gnuplot -e "folder='build/tuning'; out='doc/plots/tuning.png'; label='ring frequency against vctrl, schematic (ring bench, $(or $(RUNNAME),$(RUN)))'" plots/tuning.gp
 
 # the wire-load study: every bench of signoff/boret.toml at every corner with wscale = 2, JOBS runs
 # side by side, each into build/wires2/BENCH/CORNER, and their figures in build/wires2/values.csv

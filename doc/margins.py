@@ -3,12 +3,11 @@
 # and doubled (wscale 2), from two signoff runs' spec/values.csv
 # usage: doc/margins.py RUN1 "run1 description" RUN2 "run2 description"
 
-import csv
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results import CORNERS, rows  # noqa: E402
+from results import CORNERS, records, rows  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BEGIN = "<!-- margins: written by doc/margins.py, do not edit by hand -->"
@@ -31,7 +30,7 @@ def source(row):
     bench, figure = row["figure"].split(".", 1)
     if figure.startswith("model_"):
         return "model against schematic"
-    return {"model": "model", "logic": "logic bench"}.get(bench, "schematic")
+    return {"model": "model", "logic": "logic bench", "flow": "routed logic"}.get(bench, "schematic")
 
 
 def read(run):
@@ -49,14 +48,8 @@ def read(run):
 
 
 def read_one(path, found):
-    with open(path) as file:
-        for record in csv.DictReader(file):
-            corner = record["where"].split()[0]
-            try:
-                number = float(record["value"])
-            except ValueError:
-                raise SystemExit(f"margins: unparsed value '{record['value']}' of {record['row']} in {path}")
-            found.setdefault(record["row"], {}).setdefault(corner, []).append(number)
+    for row, where, value in records(path):
+        found.setdefault(row, {}).setdefault(where.split()[0], []).append(value)
 
 
 def worst_margin(row, values):

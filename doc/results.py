@@ -14,19 +14,55 @@ BEGIN = "<!-- results: written by doc/results.py, do not edit by hand -->"
 END = "<!-- end of results -->"
 
 
+def spec_rows():
+    return tomllib.loads((ROOT / "signoff" / "boret.limits.toml").read_text())["spec"]
+
+
+def own_rows():
+    return tomllib.loads((ROOT / "signoff" / "boret.toml").read_text()).get("spec", [])
+
+
 def rows():
-    limits = tomllib.loads((ROOT / "signoff" / "boret.limits.toml").read_text())["spec"]
-    own = tomllib.loads((ROOT / "signoff" / "boret.toml").read_text()).get("spec", [])
-    return limits + own
+    return spec_rows() + own_rows()
 
 
-def pending():
-    keys = set()
-    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
-        match = re.match(r"^boret:spec:(\S+)", line)
-        if match:
-            keys.add(match.group(1))
-    return keys
+def pending_items(path=None):
+    """Every entry of signoff/pending as (key, reason), in file order. A row's key is boret:spec:NAME."""
+    items = []
+    text = Path(path or ROOT / "signoff" / "pending").read_text()
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.match(r"^(\S+)\s+(\S.*)$", line)
+        if not match:
+            sys.exit(f"results: signoff/pending line {number} has no reason: '{line.strip()}'")
+        items.append((match.group(1), match.group(2).strip()))
+    return items
+
+
+def pending(path=None):
+    return {key.split(":", 2)[2] for key, _ in pending_items(path) if key.startswith("boret:spec:")}
+
+
+def records(path):
+    """(row, where, value) of every figure in a signoff run's spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        sys.exit(f"results: {path} is missing")
+    found = []
+    with open(path) as file:
+        reader = csv.DictReader(file)
+        if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
+            sys.exit(f"results: {path} lacks the row, where and value columns")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                sys.exit(f"results: unparsed value '{record['value']}' of {record['row']} in {path}")
+            if not record["where"] or not record["row"]:
+                sys.exit(f"results: a figure in {path} has no row or corner")
+            found.append((record["row"], record["where"], value))
+    return found
 
 
 def limit_text(row):
@@ -53,13 +89,8 @@ def worst(row, values):
 
 def table(run):
     found = {}
-    with open(Path(run) / "spec" / "values.csv") as file:
-        for record in csv.DictReader(file):
-            corner = record["where"].split()[0]
-            try:
-                found.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
-            except ValueError:
-                sys.exit(f"results: unparsed value '{record['value']}' of {record['row']}")
+    for row, where, value in records(Path(run) / "spec" / "values.csv"):
+        found.setdefault(row, {}).setdefault(where.split()[0], []).append(value)
     waiting = pending()
     lines = ["| row | limit | tt | ss | ff | status |", "|---|---|---|---|---|---|"]
     for row in rows():
