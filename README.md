@@ -1,35 +1,50 @@
 # BORET
 
-BORET is a single-event-hardened transmit clock for the half-rate transmitter of a 16 Gb/s serial
+BORET is a single-event-hardened transmit clock IP for the half-rate transmitter of a 16 Gb/s serial
 link. It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 2M (M = 8 to 16)
-to 4.0 to 8.0 GHz, with a three-stage ring oscillator tuned in 128 switched-capacitor bands. A charge
-compensator watches the voltage between the top plates of C2 and C1 in the loop filter, and when a
-strike on the pump output pushes it past 5 mV, it pulls C2 back to C1's level before the charge can
-spread through R1. The design is pre-layout, on the ASAP7 FinFET models at 0.7 V.
+to 4.0 to 8.0 GHz, with a three-stage ring oscillator tuned in 128 switched-capacitor bands, a
+duty-cycle corrector and a buffer for a 20 fF serializer load. A charge compensator watches the
+voltage between the top plates of C2 and C1 in the loop filter. When a strike on the pump output
+pushes it past 5 mV, the compensator pulls C2 back to C1's level before the charge can spread through
+R1. The analog blocks are hand-written SPICE on the ASAP7 FinFET models at 0.7 V, pre-layout, and
+the control logic is synthesisable SystemVerilog clocked by the reference.
 
 ```
- ref ──┬──────────► PFD ──up,dn──► CP ──► vctrl ──┬──► RING ──► DCC ──► OBUF ──► clk_out (20 fF)
-       │             ▲   │                        │     │ b[6:0]  │ t[3:0]
-       │             │   └──up,dn──► COMP ◄── vc1 ┤     ▼         └─(clk_out)─► DCDET ──► dc_hi
-       ├──► LOCKWIN ◄┴── fb ◄── DIVM ◄── DIV2 ◄───┼── ring_out
-       │      │ inwin         m[4:0]              │
-       │      └───────────► COMP (arm, inwin)     LPF: R1, C1, C2, cal switches to vref
- BIAS ──► iref_cp, iref_comp, iref_dcc, vref (0.20, 0.325 or 0.45 V by vsel)
+                   pfd_en                            en, b[6:0]           iref_dcc, t[4:0]
+                     ▼                                   ▼                       ▼
+ ref ──┬───────────► PFD ──up,dn──► CP ──► vctrl ──┬──► RING ── ring_out ──┬──► DCC ──► OBUF ──┬──► clk_out (20 fF)
+       │             ▲ │                           │                       │                   │
+       │             │ │              cal, vref ──► LPF (R1, C1, C2)       │                   └──► DCDET ──► dc_hi
+       │             │ │                           │ │ vc1                 │
+       │             │ │                           ▼ ▼                     │
+       │             │ └─── up,dn ───────────────► COMP ◄── arm, inwin     │
+       │             │                                                     │
+       │             ├── fb ◄── DIVM ◄── DIV2 ◄────────────────────────────┘
+       │             ▼           ▲ m[4:0]
+       ├─────────► LOCKWIN ──► inwin
+       │
+       └──► clk of the control logic
+
+ BIAS (en, vsel[1:0]) ──► iref_cp to CP, iref_comp to COMP, iref_dcc to DCC, vref to LPF
+ COMP also takes tp[5:0] and tn[5:0] and drives trip_p, trip_n, fire_p and fire_n
+ fb, inwin, dc_hi, trip_p, trip_n, fire_p and fire_n go to the control logic
 ```
 
-Each block is one hand-written SPICE subcircuit in analog/, and analog/pll_top.sp joins them. The
-loop is described in doc/design.md, the review of the plan in doc/design_review.rst, the failures
-met on the way in doc/failures.md and the runs behind the figures in doc/runs.md.
+Each block is one subcircuit in analog/, and analog/pll_top.sp joins them. The control logic has
+boret_ctrl at its top in rtl/. doc/datasheet.md is the integrator's reference, with the ports, the
+register map, the start-up sequence and every row with its margin.
 
 ## Results
 
 The table gives every row of the specification and the project's own rows, with the worst figure at
 each corner. Figures come from the schematic (transistor blocks with the specification's ideal R and
-C and the estimated wire loads) through the benches named in doc/runs.md, except the model.* rows,
-which come from the loop model in model/ run on block parameters measured at the same corner. At ss
+C and the estimated wire loads) through the benches named in doc/runs.md, except the rows of the
+model bench, which come from the loop model in model/ run on block parameters measured at the same
+corner. The model's noise rows are estimates from simulated sensitivities and device noise. At ss
 and ff the lock row comes from the two-run form's settling run, with the ring and dividers
-behavioural in the phase domain, the ring fitted at the corner (doc/runs.md, Loop bench). A row
-that is not met or not built stands in signoff/pending with its reason.
+behavioural in the phase domain and the ring fitted at the corner (doc/runs.md, Loop bench). A row
+that is not met or not built stands in signoff/pending with its reason, and doc/datasheet.md lists
+each one with its attempts.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
@@ -92,23 +107,53 @@ Figures from the clean-clone CI run of commit bf5f8f0. Each cell is the worst fi
 ## Commands
 
 `make` builds the tools, runs the loop bench at the typical corner and writes the lock transient to
-doc/plots/lock_tt.png; `make loop M=8` runs the loop bench at N = 16. `make test` runs what CI runs:
-the measurement and model tests, then `signoff run signoff/boret.toml` over every row and corner,
-then prints signoff/pending. Outside CI, `make ring-sweep` measures all 128 bands at tt,
-`make behav-loop` runs the loop on the behavioural blocks, `make cases CORNER=ss` runs the second
-review's cases at a corner, `make step-compare` runs the time-step comparison, `make swap` runs
-the lock run at tt with the transistor blocks brought into the behavioural loop one at a time,
-`make loop-wires2` runs the whole loop bench at ff with doubled wire loads, `make wires2` runs every
-bench at every corner with doubled wire loads (the wire-load study), `make strike-timing` runs the
-strike at eight times over one reference cycle at tt, `make phase-noise RUN=folder` plots the
-model's phase noise by source from a model bench run, and `make dcdet-offset CORNER=tt` measures the
-duty detector's input offset over 20 mismatch seeds. `doc/results.py` writes the results table above
-from a signoff run, `doc/margins.py` the datasheet's wire-load table from two runs and
-`doc/area.py` its area table from the netlists.
+doc/plots/lock_tt.png. `make test` runs what CI runs: the measurement and model tests, then
+`signoff run signoff/boret.toml` over every row and corner, then prints signoff/pending. Both write
+only to build/.
+
+The other targets run outside CI:
+
+| target | what it does |
+|---|---|
+| `make loop M=8` | the loop bench at tt with N = 2M |
+| `make ring-sweep` | all 128 ring bands at tt, against the ring bench's overlap pairs |
+| `make behav-loop` | the loop on the behavioural blocks at tt |
+| `make swap` | the lock run at tt with the transistor blocks brought into the behavioural loop one at a time |
+| `make cases CORNER=ss` | the second review's cases at a corner |
+| `make step-compare` | the time-step comparison behind the loop's 2.5 ps step |
+| `make loop-wires2` | the whole loop bench at ff with doubled wire loads |
+| `make wires2` | every bench at every corner with doubled wire loads (the wire-load study) |
+| `make strike-timing` | the strike at eight times over one reference cycle at tt |
+| `make dcdet-offset CORNER=tt` | the duty detector's input offset over 20 mismatch seeds |
+| `make phase-noise RUN=folder` | the model's phase noise by source from a model bench run |
+| `make tuning RUN=folder` | the ring's tuning curves at tt, ss and ff from a signoff run's ring bench |
+| `make datasheet RUN=folder RUNNAME=text` | the datasheet's rows and open items and the results table above, from a signoff run |
+| `make doc-test` | the known-answer tests of the document generators |
+
+doc/margins.py writes the datasheet's wire-load table from two runs and doc/area.py its area table
+from the netlists.
+
+## Tools
 
 The project needs the `signoff` command, which judges every row of the specification against the
-figures the benches print. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
-rows stand in signoff/pending the verdict is SIGNOFF OPEN. It also needs ngspice 45 with the kit's
-compiled BSIM-CMG model (found under PDK_ROOT), Icarus Verilog and Verilator for the logic and
-the model, Python 3, g++ and gnuplot. .ci/run installs the Debian packages and checks that the
-others are on PATH.
+figures that the benches print. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+While rows stand in signoff/pending the verdict is SIGNOFF OPEN. It also needs ngspice 45 with the
+kit's compiled BSIM-CMG model (found under PDK_ROOT), Icarus Verilog and Verilator for the logic and
+the model, Python 3, g++ and gnuplot. The logic's flow bench runs the kit's stock OpenROAD flow
+(found at FLOW_HOME) with its Yosys. .ci/run installs the Debian packages and checks that the others
+are on PATH.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| analog/ | the blocks, one subcircuit a file, and pll_top.sp |
+| rtl/ | the control logic, with its register map and sequence in rtl/README.md |
+| behav/ | behavioural blocks for the loop's first runs and the swap record |
+| benches/ | the benches that signoff runs, each with the known-answer tests of its measurements |
+| meas/ | the C++ measurements of the loop bench |
+| model/ | the event-driven loop model around the Verilated logic |
+| signoff/ | boret.toml, the locked boret.limits.toml and pending |
+| tests/ | the project's own test cases and the planted faults |
+| plots/ | gnuplot scripts of the plots in doc/plots/ |
+| doc/ | the datasheet, the design, the design review, the failures met, the runs behind every figure, and their generators |

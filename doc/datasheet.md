@@ -16,24 +16,24 @@ pre-layout, so every analog figure below comes from the schematic or from the lo
 an extracted layout.
 
 ```
-               pfd_en                               en, b[6:0]           iref_dcc, t[4:0]
-                 │                                      │                       │
-                 ▼                                      ▼                       ▼
- ref ──┬──────► PFD ──up,dn──► CP ──► vctrl ──┬──────► RING ───── ring_out ──┬──► DCC ──► OBUF ──┬──► clk_out (20 fF)
-       │         ▲   │                        │                             │                   │
-       │         │   │                        ├── LPF (R1, C1, C2) ◄── cal, │                   └──► DCDET ──► dc_hi
-       │         │   │                        │    │              vref      │
-       │         │   │                        │   vc1                       │
-       │         │   │                        ▼    ▼                        │
-       │         │   └──────── up,dn ─────► COMP ◄── arm, tp[5:0], tn[5:0]  │
-       │         │                           ▲  └──► trip_p, trip_n, fire_p, fire_n
-       │         │                           │ inwin                        │
-       ├──► LOCKWIN ◄───┴─── fb ◄── DIVM ◄── DIV2 ◄───────────────────────────┘
-       │       └─── inwin ─────────►┘   ▲
-       │                                m[4:0]
-       └──► logic clock (boret_ctrl)
+                   pfd_en                            en, b[6:0]           iref_dcc, t[4:0]
+                     ▼                                   ▼                       ▼
+ ref ──┬───────────► PFD ──up,dn──► CP ──► vctrl ──┬──► RING ── ring_out ──┬──► DCC ──► OBUF ──┬──► clk_out (20 fF)
+       │             ▲ │                           │                       │                   │
+       │             │ │              cal, vref ──► LPF (R1, C1, C2)       │                   └──► DCDET ──► dc_hi
+       │             │ │                           │ │ vc1                 │
+       │             │ │                           ▼ ▼                     │
+       │             │ └─── up,dn ───────────────► COMP ◄── arm, inwin     │
+       │             │                                                     │
+       │             ├── fb ◄── DIVM ◄── DIV2 ◄────────────────────────────┘
+       │             ▼           ▲ m[4:0]
+       ├─────────► LOCKWIN ──► inwin
+       │
+       └──► clk of the control logic
 
  BIAS (en, vsel[1:0]) ──► iref_cp to CP, iref_comp to COMP, iref_dcc to DCC, vref to LPF
+ COMP also takes tp[5:0] and tn[5:0] and drives trip_p, trip_n, fire_p and fire_n
+ fb, inwin, dc_hi, trip_p, trip_n, fire_p and fire_n go to the control logic
 ```
 
 ## Ports
