@@ -48,7 +48,7 @@ are set by the control logic and change only while arm is low.
 | ref | in | 250 MHz reference, full swing | reference of the PFD and the lock window |
 | en | in | static | enables the bias block and the ring |
 | cal | in | static | ties vctrl and vc1 to vref through the filter's switches |
-| vsel0, vsel1 | in | static | vref select: 0.20 V (00), 0.325 V (01) or 0.45 V (1x), a fraction of vdd |
+| vsel0, vsel1 | in | static | vref select, 0.20 V (vsel[1:0] = 00), 0.325 V (01) or 0.45 V (1x), a fraction of vdd |
 | pfd_en | in | static | enables the PFD, which is held idle (no up or dn) while it is low |
 | arm | in | reference domain | enables the compensator's pulls, together with inwin |
 | b0 to b6 | in | static | ring band b[6:0], code 127 the fastest |
@@ -208,8 +208,9 @@ first step at whatever frequency the band in use gives, so the serializer must w
 | hold-off | HOLDOFF in-window cycles (64) | arm high | armed |
 | duty trim | 5 decisions of 32 cycles | t moves | clk_ok |
 
-The cold start to lock (row cold_start, below) takes under 5 us at every corner and ratio, and clk_ok
-follows about 0.64 us after lock. A normal start raises no irq. Software polls STATUS for clk_ok.
+Row cold_start below gives the time from power-up to lock at each corner, over every ratio. clk_ok
+follows about 0.64 us after lock, once the duty trim is done. A normal start raises no irq, so
+software polls STATUS for clk_ok.
 
 ### Loss of lock
 
@@ -231,14 +232,16 @@ The compensator acts only while arm and inwin are both high. arm rises when the 
 locked, comp_enable is set, the calibrated offset trims are in use, no mode change is pending and the
 last HOLDOFF reference cycles were all in the window. One out-of-window cycle drops arm without
 dropping lock, and arm returns HOLDOFF cycles later. A strike during the hold-off is not compensated,
-so HOLDOFF should stay near its default of 64 cycles (256 ns). The lowest value accepted is 32.
+so a larger HOLDOFF leaves the loop unprotected for longer after each miss. The default is 64 cycles
+(256 ns), and the lowest value accepted is 32.
 
-When the phase error leaves W, inwin falls 21 to 32 ps after the later edge, before the pulls'
-blanking tail ends, so a large phase step does not fire the pulls (row step_quiet). An armed step that
-leaves W and comes back within a cycle or two is the open case of row armed_step_quiet. W is 11.8, 14.3 and 10.2 ps at tt, ss and ff (div
-bench, CI run of bf5f8f0). Every write that moves cal, pfd_en, band, m, vsel or the offset trims first
-drops arm, and the change is taken only on an edge where arm is already low. FIRES counts the pulls.
-In lock without strikes it stays at 0 (row quiet_in_lock).
+W is 11.8, 14.3 and 10.2 ps at tt, ss and ff (div bench, CI run of bf5f8f0). When the phase error
+leaves W, inwin falls 21 to 32 ps after the later edge, before the pulls' blanking tail ends, so a
+large phase step does not fire the pulls (row step_quiet). An armed step that leaves W and comes
+back within a cycle or two is still open (row armed_step_quiet). Every write that moves cal, pfd_en,
+band, m, vsel or the offset trims first drops arm, and the change is taken only on an edge where arm
+is already low. FIRES counts the pulls, and in lock without strikes it stays at 0 (row
+quiet_in_lock).
 
 ### Manual modes
 
@@ -258,8 +261,8 @@ at the same corner in the same run, and a row marked "model against schematic" c
 model's noise rows (jitter, noise_window_misses, noise_arm_drops and window_floor) are estimates from
 simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient. At ss and ff the lock row comes from the settling run of the two-run
-form, with the ring and dividers behavioural and fitted to their benches at the corner, and the ten
-transistor cycles that follow it are judged by lock_count and lock_sign. The flow rows time the
+form, with the ring and dividers behavioural and fitted to their benches at the corner, and ten
+reference cycles on transistors alone, started in lock, are judged by lock_count and lock_sign. The flow rows time the
 routed logic in the kit's OpenROAD flow at the slow and fast libraries with a 5 % derate. Only a
 signoff verdict of SIGNOFF PASS is signed off.
 
@@ -357,7 +360,8 @@ Each row below stands in signoff/pending with the reason recorded there, the att
 
 The ring's frequency against vctrl over the control window at tt, ss and ff, for eight bands spread
 over the code range, solid at 125 C and dashed at -40 C. The gray lines are the bands that the ring
-bench sweeps across the window (the 4 and 8 GHz lock bands and the fit's probe band), and the
+bench sweeps across the window (the 4 and 8 GHz lock bands and the band near 7 GHz that sets the
+ring fit's drive), and the
 horizontal lines mark 4 and 8 GHz. Schematic, from the ring bench of the CI run of bf5f8f0
 (`make tuning`).
 
