@@ -142,7 +142,7 @@ cases:
 	$(call corner_headers,build/cases/common)
 	SPICE_USERINIT_DIR=$(CURDIR)/build/cases/common tests/cases/review/run.sh $(CORNER)
 
-test: tools meas-test model-test bench-test
+test: tools meas-test model-test bench-test doc-test
 	signoff run signoff/boret.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
