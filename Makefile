@@ -7,7 +7,7 @@ BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp meas/noise.cpp meas/duty.cpp meas/spur.cpp
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
-.PHONY: all tools test meas-test bench-test loop loop-wires2 strike-timing wires2 plot phase-noise step-compare ring-sweep behav-loop swap cases clean
+.PHONY: all tools test meas-test bench-test loop loop-wires2 strike-timing wires2 plot phase-noise step-compare ring-sweep behav-loop swap cases crossings clean
 
 all: loop plot
 
@@ -72,6 +72,13 @@ phase-noise:
 wires2: tools
 	JOBS=$(or $(JOBS),4) WIRES2_BENCHES="$(BENCHES)" WIRES2_CORNERS="$(CORNERS)" \
 		WIRES2_OUT=$(or $(WIRES2_OUT),build/wires2) python3 benches/loop/wires2.py
+
+# each block bench once at the crossings of the specification's ranges, JOBS runs side by side, each
+# into build/crossings/CONDITION/BENCH, and their table in doc/crossings.md (outside CI); BENCHES and
+# CONDITIONS rerun a few, and the table keeps the other runs' results
+crossings: tools
+	-python3 doc/crossings.py run --jobs $(or $(JOBS),2) --benches "$(BENCHES)" --conditions "$(CONDITIONS)"
+	python3 doc/crossings.py table
 
 # the time-step comparison behind the loop's 2.5 ps step, lock run only, side by side (outside CI)
 step-compare: $(BIN)/loopmeas

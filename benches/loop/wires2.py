@@ -45,19 +45,31 @@ def chosen(names, variable):
     return [name for name in names if not wanted or name in wanted]
 
 
-def simulate(bench, corner):
-    """One signoff sim into its own folder; the log sits beside it, since signoff empties the folder."""
-    folder = OUT / bench / (corner or "all")
-    log = OUT / "logs" / f"{bench}_{corner or 'all'}.log"
-    command = ["signoff", "sim", str(CONFIG), bench, "--at", AT, "--out", str(folder)]
+def simulate(bench, corner, settings, folder, log, environment, config=CONFIG, cores=None):
+    """One signoff sim into its own folder, with the log beside it because signoff empties the folder.
+    Returns the exit status and the CPU seconds of signoff and everything it waited for."""
+    command = ["signoff", "sim", str(config), bench, "--out", str(folder)]
+    command += [word for setting in settings for word in ("--at", setting)]
     if corner:
         command += ["--corner", corner]
-    # the loop bench runs every figure here, not the strike rows alone that CI runs at wscale = 2
-    environment = dict(os.environ, BORET_WIRES2="all")
+    if cores:
+        command += ["-j", str(cores)]
+    log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as stream:
         stream.write(" ".join(command) + "\n")
         stream.flush()
-        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment).returncode
+        process = subprocess.Popen(command, stdout=stream, stderr=subprocess.STDOUT, env=environment)
+        _, code, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(code)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def study_run(bench, corner):
+    folder = OUT / bench / (corner or "all")
+    log = OUT / "logs" / f"{bench}_{corner or 'all'}.log"
+    # the loop bench runs every figure here, not the strike rows alone that CI runs at wscale = 2
+    environment = dict(os.environ, BORET_WIRES2="all")
+    status, _ = simulate(bench, corner, [AT], folder, log, environment)
     return bench, corner, folder, log, status
 
 
@@ -98,7 +110,7 @@ def main():
     (OUT / "logs").mkdir(parents=True, exist_ok=True)
 
     with ThreadPoolExecutor(JOBS) as pool:
-        results = list(pool.map(lambda run: simulate(*run), runs))
+        results = list(pool.map(lambda run: study_run(*run), runs))
     for bench, corner, folder, log, status in results:
         print(f"{bench} {corner or '(no corners)'}: exit {status}, {folder}")
 
