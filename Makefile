@@ -77,7 +77,7 @@ wires2: tools
 # into build/crossings/CONDITION/BENCH, and their table in doc/crossings.md (outside CI); BENCHES and
 # CONDITIONS rerun a few, and the table keeps the other runs' results
 crossings: tools
-	-python3 doc/crossings.py run --jobs $(or $(JOBS),2) --benches "$(BENCHES)" --conditions "$(CONDITIONS)"
+	python3 doc/crossings.py run --jobs $(or $(JOBS),2) --benches "$(BENCHES)" --conditions "$(CONDITIONS)"
 	python3 doc/crossings.py table
 
 # the time-step comparison behind the loop's 2.5 ps step, lock run only, side by side (outside CI)

@@ -189,7 +189,7 @@ def read_run(folder, config, condition, bench):
         return run
     try:
         entry = json.loads(record.read_text())
-        run |= {"commit": entry["commit"], "exit": entry["status"], "cpu_s": entry.get("cpu_s"), "wall_s": entry.get("wall_s")}
+        run |= {"commit": entry["commit"], "exit": "" if entry["status"] is None else entry["status"], "cpu_s": entry.get("cpu_s"), "wall_s": entry.get("wall_s")}
     except (ValueError, KeyError) as error:
         return run | {"state": "unreadable", "reasons": [f"{record}: {error}"]}
     if entry["status"] is None:
