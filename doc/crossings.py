@@ -168,16 +168,20 @@ def check_header(path, wanted, temps):
 FAULT = re.compile(r"^(\S+) (.+?): (?:\d+ of \d+ runs failed: )?(.*?)(?:; see (\S+))?$")
 
 
-def failure_reasons(log, bench):
-    """signoff's own words on a run that failed, from its printed summary and errors."""
+def failure_reasons(log, bench, folder):
+    """signoff's own words on a run that failed, from its printed summary and errors, with the run
+    folder's part of each path left out."""
     reasons = []
+    inside = [f"{ROOT}/{folder}/signoff/spec/{bench}/", f"{folder}/signoff/spec/{bench}/"]
     for line in log.read_text(errors="replace").splitlines()[1:]:
-        if line.startswith("SIGNOFF ERROR:") or line.startswith("Traceback") or line.startswith("crossings:"):
+        if line.startswith("SIGNOFF ERROR:") or line.startswith("Traceback"):
             reasons.append(line.strip())
-        elif line.startswith(bench + " ") and not line.startswith(f"{bench} row") and "=" not in line.split(":", 1)[-1][:40]:
+        elif line.startswith(bench + " ") and "=" not in line.split(":", 1)[-1][:40]:
             match = FAULT.match(line)
             if match:
-                reasons.append(match.group(3).strip())
+                reasons.append(f"{match.group(2)}: {match.group(3).strip()}")
+    for prefix in inside:
+        reasons = [reason.replace(prefix, "") for reason in reasons]
     return reasons
 
 
@@ -199,7 +203,7 @@ def read_run(folder, config, condition, bench):
     table_path = folder / "signoff" / "spec" / "table.md"
     try:
         if log.is_file() and entry["status"] != 0:
-            run["reasons"] += failure_reasons(log, bench)
+            run["reasons"] += failure_reasons(log, bench, folder)
         if not table_path.is_file():
             return run | {"state": "failed" if entry["status"] else "unreadable",
                           "reasons": run["reasons"] or [f"{table_path} is missing"]}
@@ -217,8 +221,12 @@ def read_run(folder, config, condition, bench):
     missing = [row["name"] for row in expected_rows(config, bench) if row["name"] not in run["rows"]]
     if missing:
         run["reasons"].append(f"signoff's table has no line for {', '.join(missing)}")
-    failed = entry["status"] != 0 or missing or any(status == "not measured" for *_, status in run["rows"].values())
+    # signoff sim exits 1 on a missed row as well, which is a result and not a failure to run
+    failed = missing or any(status == "not measured" for *_, status in run["rows"].values())
     return run | {"state": "failed" if failed else "ran"}
+
+
+SCHEMATIC = " on the schematic"
 
 
 def cell(run, row, condition):
@@ -229,6 +237,7 @@ def cell(run, row, condition):
     worst, unit, where, status = run["rows"][row["name"]]
     if not worst:
         return status
+    status = status.removesuffix(SCHEMATIC)
     temperature = re.search(r"temp=(\S+)", where)
     at = f" at {float(temperature.group(1)):g} C" if temperature and "temp" not in " ".join(CONDITIONS[condition][1]) else ""
     return f"{worst} {unit}".strip() + f"{at}, {status}"
@@ -242,7 +251,9 @@ def document(config, runs, conditions, benches):
              "The specification's corners pair slow devices with the low supply, high temperature and large "
              "passives, and fast devices with the opposite ends. Each block's shortest bench is run once more at "
              "the other combinations that the ranges allow, with signoff sim and --at on top of a corner. "
-             "Each cell below gives the row's worst figure as signoff printed it, and signoff's own status for it.", ""]
+             "Each cell below gives the row's worst figure as signoff printed it, and signoff's own status for it. "
+             "Every figure is from the schematics (signoff's status reads 'met on the schematic' or 'missed on the "
+             "schematic'), so that part of the status is left out.", ""]
     corners = {corner["name"]: corner for corner in config["corner"]}
     lines += ["| condition | models | vdd (V) | temperature (C) | rscale | cscale |", "|---|---|---|---|---|---|"]
     for condition in conditions:
@@ -260,7 +271,13 @@ def document(config, runs, conditions, benches):
             cells = [cell(runs[condition, bench], row, condition) for condition in conditions]
             lines.append(f"| {row['name']} | {bench} | {limit_text(row)} | " + " | ".join(cells) + " |")
 
-    lines += ["", "## Runs", "", "| condition | bench | commit | exit | CPU (min) | wall (min) | state | reason |",
+    lines += ["", "## Runs", "", "A run is 'ran' when signoff measured every row of its bench, met or missed, and 'failed' "
+              "when the bench stopped before some row had a figure. signoff sim exits with 1 in both cases. "
+              "'no run', 'unfinished' and 'unreadable' mark a run with no record, one that was stopped or is still "
+              "going, and one whose table or headers could not be read or show another condition. "
+              "The reason is signoff's own summary of the failed run, with paths inside the run folder shortened. "
+              "Each run had one ngspice process (BORET_JOBS=1, -j 1).", "",
+              "| condition | bench | commit | exit | CPU (min) | wall (min) | state | reason |",
               "|---" * 8 + "|"]
     for condition in conditions:
         for bench in benches:
@@ -276,6 +293,9 @@ def table(out=OUT, doc=DOC):
     config = read_config(CONFIG)
     runs = {(condition, bench): read_run(out / condition / bench, config, condition, bench)
             for condition in CONDITIONS for bench in BENCHES}
+    statuses = [status for run in runs.values() for worst, *_, status in run["rows"].values() if worst]
+    if any(not status.endswith(SCHEMATIC) for status in statuses):
+        raise CrossingError("a figure is not from the schematics, which the table's text assumes")
     doc.write_text(document(config, runs, list(CONDITIONS), BENCHES))
     short = [f"{condition} {bench}: {run['state']}" for (condition, bench), run in runs.items() if run["state"] != "ran"]
     for line in short:

@@ -63,7 +63,12 @@ class Crossings(unittest.TestCase):
         self.assertEqual(run["rows"]["static_phase"], ("1.6", "ps", "ss temp=-40.0", "missed on the schematic"))
         self.assertEqual(run["rows"]["pump_window"][3], "met on the schematic")
         row = CONFIG["spec"][0]
-        self.assertEqual(crossings.cell(run, row, "ss_cold"), "1.6 ps, missed on the schematic")
+        self.assertEqual(crossings.cell(run, row, "ss_cold"), "1.6 ps, missed")
+        self.assertEqual(crossings.cell(run, CONFIG["spec"][1], "ss_cold"), "2.5 %, met")
+
+    def test_missed_row_exits_one_and_is_still_a_run(self):
+        make_run(self.folder, status=1)
+        self.assertEqual(self.read()["state"], "ran")
 
     def test_missing_run_and_stopped_run(self):
         row = CONFIG["spec"][0]
@@ -88,13 +93,14 @@ class Crossings(unittest.TestCase):
         self.assertEqual(crossings.cell(run, CONFIG["spec"][1], "ss_cold"), "unreadable")
 
     def test_failed_run_keeps_signoff_reason(self):
-        log = ("signoff sim ...\ncp ss temp=-40.0: the command exited with 1: vctrl did not settle; "
-               "see build/x/command.log\nrow pump_window, not measured: the command exited with 1\n")
+        log = (f"signoff sim ...\ncp ss temp=-40.0: the command exited with 1: ngspice failed in "
+               f"{self.folder}/signoff/spec/cp/ss_temp_-40.0/start; see build/x/command.log\n"
+               "row pump_window, not measured: the command exited with 1\n")
         table = HEADING + "| Pump error | at most 10 |  | % |  |  |  | not measured |\n"
         make_run(self.folder, status=1, table=table, log=log)
         run = self.read()
         self.assertEqual(run["state"], "failed")
-        self.assertIn("the command exited with 1: vctrl did not settle", run["reasons"])
+        self.assertEqual(run["reasons"][0], "ss temp=-40.0: the command exited with 1: ngspice failed in ss_temp_-40.0/start")
         self.assertEqual(crossings.cell(run, CONFIG["spec"][1], "ss_cold"), "not measured")
         self.assertEqual(crossings.cell(run, CONFIG["spec"][0], "ss_cold"), "no figure")
 
