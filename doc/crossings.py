@@ -314,16 +314,16 @@ def main():
     commands.add_parser("table")
     args = parser.parse_args()
     os.chdir(ROOT)
-    if args.command == "run":
-        failed = run(args)
-        print(f"{failed} runs exited non-zero; their rows and reasons are in {DOC} once the table is written")
+    try:
+        if args.command == "table":
+            return table()
+        count = run(args)
+        print(f"{count} runs exited non-zero, for a missed row or a failed run; {DOC} tells which")
         return 0
-    return table()
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except CrossingError as error:
-        print(f"crossings: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())
