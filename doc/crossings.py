@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,6 +30,10 @@ CONDITIONS = {
     "ff_passives_high": ("ff", ["rscale=1.2", "cscale=1.2"]),
 }
 BENCHES = ["ring", "div", "cp", "comp", "cm", "duty", "spur"]
+
+# The cm bench runs its three strike decks side by side whatever BORET_JOBS says, so it runs with
+# every slot to itself.
+WIDE = {"cm": 3}
 
 
 class CrossingError(Exception):
@@ -52,7 +57,25 @@ def commit():
     return head.stdout.strip() + " with uncommitted changes" * bool(changed)
 
 
-def run_one(condition, bench, revision):
+def run_one(condition, bench, revision, slots):
+    taken = min(WIDE.get(bench, 1), slots.count)
+    with slots.claim:
+        for _ in range(taken):
+            slots.acquire()
+    try:
+        return run_alone(condition, bench, revision)
+    finally:
+        for _ in range(taken):
+            slots.release()
+
+
+class Slots(threading.Semaphore):
+    def __init__(self, count):
+        super().__init__(count)
+        self.count, self.claim = count, threading.Lock()
+
+
+def run_alone(condition, bench, revision):
     corner, settings = CONDITIONS[condition]
     folder = OUT / condition / bench
     folder.mkdir(parents=True, exist_ok=True)
@@ -85,8 +108,9 @@ def run(args):
     minutes = {bench["name"]: bench.get("minutes", 0) for bench in config["bench"]}
     runs = sorted(((condition, bench) for bench in benches for condition in conditions),
                   key=lambda pair: -minutes[pair[1]])
+    slots = Slots(args.jobs)
     with ThreadPoolExecutor(args.jobs) as pool:
-        statuses = list(pool.map(lambda pair: run_one(*pair, revision), runs))
+        statuses = list(pool.map(lambda pair: run_one(*pair, revision, slots), runs))
     return sum(status != 0 for status in statuses)
 
 
