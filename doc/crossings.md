@@ -1,4 +1,4 @@
-Written by doc/crossings.py from the runs in build/crossings/CONDITION/BENCH (make crossings), on commit 1a73d26.
+Written by doc/crossings.py from the runs in build/crossings/CONDITION/BENCH (make crossings), on commit 1a73d26, b25bffa.
 
 # Block benches at the crossings of the ranges
 
@@ -51,7 +51,7 @@ A run is 'ran' when signoff measured every row of its bench, met or missed, and 
 | ff_hot_low_supply | div | 1a73d26 | 0 | 6.8 | 8.8 | ran |  |
 | ff_hot_low_supply | cp | 1a73d26 | 1 | 2.0 | 2.7 | ran |  |
 | ff_hot_low_supply | comp | 1a73d26 | 1 | 15.7 | 16.9 | ran |  |
-| ff_hot_low_supply | cm | 1a73d26 | 0 | 1.9 | 1.3 | ran |  |
+| ff_hot_low_supply | cm | b25bffa | 0 | 1.5 | 0.6 | ran |  |
 | ff_hot_low_supply | duty | 1a73d26 | 1 | 0.1 | 0.1 | failed | ff temp=125.0 vdd=0.665: the command of bench duty exited with 1: duty bench: band 93 at 0.317 V runs at 5.920 GHz, not 8.0 |
 | ff_hot_low_supply | spur | 1a73d26 | 0 | 1.7 | 2.0 | ran |  |
 | ss_passives_low | ring | 1a73d26 | 0 | 4.7 | 5.4 | ran |  |
