@@ -69,6 +69,7 @@ phase-noise:
 # known-answer tests of the document generators
 doc-test:
 	python3 doc/test_docs.py
+	python3 doc/test_crossings.py
 
 # the datasheet's rows and open items and the README's results table from a signoff run,
 # RUN=folder holding spec/values.csv, RUNNAME describes the run in both files (outside CI)
