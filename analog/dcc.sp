@@ -1,33 +1,47 @@
 * dcc: duty-cycle corrector
-.subckt dcc in iref t0 t1 t2 t3 out vdd vss
+.subckt dcc in iref t0 t1 t2 t3 t4 out vdd vss
 
 * bias from iref_dcc
 Nmbias iref iref vdd vdd pmos_lvt l=40n nfin=8   $ diode for the 10 uA the bias block sinks; 8 fins, its spread moves the ramp most
-Nmsrc sp iref vdd vdd pmos_lvt l=40n nfin=80     $ 10x mirror: about 100 uA sets the slow rise of a
+Nmsrc sp iref vdd vdd pmos_lvt l=40n nfin=120    $ 15x mirror: about 150 uA sets the slow rise of a, scaled with the 5-bit ladder
 
 * skew stage
 Nmpi a in sp vdd pmos_lvt l=20n nfin=8           $ 8 fins: switch only, wide for a small share of the duty spread
-Nmni a in vss vss nmos_lvt l=20n nfin=8          $ 8 fins: fast fall of a, so the trim acts on the rise
+Nmni a in vss vss nmos_lvt l=20n nfin=10         $ 10 fins: fast fall of a, so the trim acts on the rise; fewer let the fall cancel the trim at ss
 
-* trim capacitors on a
-Nms0 a t0 c0 vss nmos_lvt l=20n nfin=1           $ switch fins scale with the capacitor, same RC per bit
-Nms1 a t1 c1 vss nmos_lvt l=20n nfin=2           $ 2 fins
-Nms2 a t2 c2 vss nmos_lvt l=20n nfin=4           $ 4 fins
-Nms3 a t3 c3 vss nmos_lvt l=20n nfin=8           $ 8 fins
+* trim switches on a
+Nms0 a t0 c0 vss nmos_lvt l=20n nfin=2           $ switch fins follow the bit's capacitance, same RC per bit
+Nms1 a t1 c1 vss nmos_lvt l=20n nfin=3           $ 3 fins
+Nms2 a t2 c2 vss nmos_lvt l=20n nfin=6           $ 6 fins
+Nms3 a t3 c3 vss nmos_lvt l=20n nfin=12          $ 12 fins
+Nms4 a t4 c4 vss nmos_lvt l=20n nfin=24          $ 24 fins
 Nmk0 c0 t0 vdd vdd pmos_lvt l=20n nfin=1         $ minimum: parks an unused capacitor at vdd
 Nmk1 c1 t1 vdd vdd pmos_lvt l=20n nfin=1         $ minimum
 Nmk2 c2 t2 vdd vdd pmos_lvt l=20n nfin=1         $ minimum
 Nmk3 c3 t3 vdd vdd pmos_lvt l=20n nfin=1         $ minimum
-* The capacitors are sized from the measured steps rather than as binary values, because about
-* 0.15 fF of switch and wire capacitance is always present on each plate.
-Ct0 c0 vss {0.310f*cscale}
-Ct1 c1 vss {0.711f*cscale}
-Ct2 c2 vss {1.511f*cscale}
-Ct3 c3 vss {3.175f*cscale}
+Nmk4 c4 t4 vdd vdd pmos_lvt l=20n nfin=1         $ minimum
+
+* trim capacitors
+* Each bit is split between a metal capacitor and a PMOS gate capacitor of about the same size. The
+* metal one grows with cscale at ss, while the gate capacitance shrinks there (0.14 fF a fin at ss,
+* 0.19 at tt and 0.26 at ff with l=80n and the gate near 0.1 V), so a step keeps about the same size
+* at every corner. The 31 steps then fit the range under the step limit, which a metal ladder alone
+* cannot do. The values come from the measured steps rather than binary ratios, because about
+* 0.25 fF of switch and wire capacitance is always present on each plate.
+Ct0 c0 vss {0.16f*cscale}
+Ct1 c1 vss {0.54f*cscale}
+Ct2 c2 vss {1.19f*cscale}
+Ct3 c3 vss {2.43f*cscale}
+Ct4 c4 vss {4.85f*cscale}
+Nmc0 vdd c0 vdd vdd pmos_lvt l=80n nfin=1        $ gate half of bit 0, one fin as the smallest
+Nmc1 vdd c1 vdd vdd pmos_lvt l=80n nfin=2        $ 2 fins
+Nmc2 vdd c2 vdd vdd pmos_lvt l=80n nfin=4        $ 4 fins
+Nmc3 vdd c3 vdd vdd pmos_lvt l=80n nfin=8        $ 8 fins
+Nmc4 vdd c4 vdd vdd pmos_lvt l=80n nfin=17       $ 17 fins, a fin over binary for the carry into bit 4
 
 * output inverter, skewed to centre the trim
-Nmon out a vss vss nmos_lvt l=20n nfin=36        $ 36 fins with Nmop's 6: the skew of 12 to 2 at 0.58 of its spread
-Nmop out a vdd vdd pmos_lvt l=20n nfin=6         $ 6 fins: slow rise of out shortens the high time
+Nmon out a vss vss nmos_lvt l=20n nfin=36        $ 36 fins: low threshold, so out falls early on the rise of a
+Nmop out a vdd vdd pmos_lvt l=20n nfin=3         $ 3 fins: slow rise of out shortens the high time, which sets the mid code's duty
 
 * wire load
 Cw_in in vss {0.15f*wscale}
@@ -36,6 +50,7 @@ Cw_t0 t0 vss {0.15f*wscale}
 Cw_t1 t1 vss {0.15f*wscale}
 Cw_t2 t2 vss {0.15f*wscale}
 Cw_t3 t3 vss {0.15f*wscale}
+Cw_t4 t4 vss {0.15f*wscale}
 Cw_out out vss {0.15f*wscale}
 Cw_sp sp vss {0.15f*wscale}
 Cw_a a vss {0.15f*wscale}
@@ -43,4 +58,5 @@ Cw_c0 c0 vss {0.15f*wscale}
 Cw_c1 c1 vss {0.15f*wscale}
 Cw_c2 c2 vss {0.15f*wscale}
 Cw_c3 c3 vss {0.15f*wscale}
+Cw_c4 c4 vss {0.15f*wscale}
 .ends dcc

@@ -1,6 +1,6 @@
 * pll_top: BORET loop, blocks joined
 .subckt pll_top ref en cal vsel0 vsel1 pfd_en arm b0 b1 b2 b3 b4 b5 b6 m0 m1 m2 m3 m4
-+ t0 t1 t2 t3 tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
++ t0 t1 t2 t3 t4 tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + clk_out fb inwin dc_hi trip_p trip_n fire_p fire_n vctrl vc1 vdd vss
 
 * references
@@ -22,7 +22,7 @@ xdivm div2_out m0 m1 m2 m3 m4 fb vdd vss divm
 xlockwin ref fb inwin vdd vss lockwin
 
 * output path
-xdcc ring_out iref_dcc t0 t1 t2 t3 dcc_out vdd vss dcc
+xdcc ring_out iref_dcc t0 t1 t2 t3 t4 dcc_out vdd vss dcc
 xobuf dcc_out clk_out vdd vss obuf
 xdcdet clk_out dc_hi vdd vss dcdet
 

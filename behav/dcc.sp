@@ -1,5 +1,5 @@
 * dcc: behavioural duty-cycle corrector
-.subckt dcc in iref t0 t1 t2 t3 out vdd vss
+.subckt dcc in iref t0 t1 t2 t3 t4 out vdd vss
 .func ramp(x, lo, hi) {min(1, max(0, (x-lo)/(hi-lo)))}
 .func high(x) {0.5*(1+tanh((x-vdd/2)/10m))}
 .func diode(vsg) {444u*(20m*ln(1+exp((vsg-0.25)/20m)))**2}
@@ -29,8 +29,8 @@ Clow_hold low_hold vss 1f
 Rlow_hold low_hold vss 1e12
 
 * edge delays
-* Both edges are delayed by about 17 ps and the falling edge by a further (t - 8) x 0.5 % of the period.
-Bshift shift vss V = 0.005*(high(v(t0,vss)) + 2*high(v(t1,vss)) + 4*high(v(t2,vss)) + 8*high(v(t3,vss)) - 8)*(v(high_time,vss)+v(low_hold,vss))
+* Both edges are delayed by about 17 ps and the falling edge by a further (t - 16) x 0.5 % of the period.
+Bshift shift vss V = 0.005*(high(v(t0,vss)) + 2*high(v(t1,vss)) + 4*high(v(t2,vss)) + 8*high(v(t3,vss)) + 16*high(v(t4,vss)) - 16)*(v(high_time,vss)+v(low_hold,vss))
 Bset set vss V = ramp(v(high_age,vss), 12m, 17m)
 Bclear clear vss V = ramp(v(low_age,vss), 12m+v(shift,vss), 17m+v(shift,vss))
 Bstate state_drv vss V = vdd*(1-(1-v(set,vss))*(1-high(v(state,vss))*(1-v(clear,vss))))
@@ -46,4 +46,5 @@ Ct0 t0 vss 0.5f
 Ct1 t1 vss 0.5f
 Ct2 t2 vss 0.5f
 Ct3 t3 vss 0.5f
+Ct4 t4 vss 0.5f
 .ends dcc

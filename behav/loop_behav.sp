@@ -40,11 +40,12 @@ Vm2 m2 0 0
 Vm3 m3 0 0
 Vm4 m4 0 {vdd}
 
-* duty trim 8
+* duty trim 16
 Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
-Vt3 t3 0 {vdd}
+Vt3 t3 0 0
+Vt4 t4 0 {vdd}
 
 * offset trims 37
 Vtp0 tp0 0 {vdd}
@@ -70,7 +71,7 @@ Rref ref_source ref 50
 Vpfd_en pfd_en 0 PWL(0 0 3n 0 3.02n {vdd})
 
 xtop ref en cal vsel0 vsel1 pfd_en arm b0 b1 b2 b3 b4 b5 b6 m0 m1 m2 m3 m4
-+ t0 t1 t2 t3 tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
++ t0 t1 t2 t3 t4 tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + clk_out fb inwin dc_hi trip_p trip_n fire_p fire_n vctrl vc1 vdd 0 pll_top
 Cload clk_out 0 20f
 

@@ -113,7 +113,7 @@ struct Codes {
     bool arm = false;
     int band = 64;
     int m = 16;
-    int trim = 8;          // duty trim
+    int trim = 16;         // duty trim
     int tp = 0;            // amplifier offset trims
     int tn = 0;
     bool irq = false;

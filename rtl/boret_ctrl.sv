@@ -4,7 +4,7 @@
 //              [4] manual trim, [5] manual offset trims
 // NDIV    (1)  [4:0] M, 8 to 16
 // BAND    (2)  [6:0] manual band on write, band in use on read
-// TRIM    (3)  [3:0] manual duty trim on write, trim in use on read
+// TRIM    (3)  [4:0] manual duty trim on write, trim in use on read
 // OFFP    (4)  [5:0] manual tp on write, tp in use on read
 // OFFN    (5)  [5:0] manual tn on write, tn in use on read
 // HOLDOFF (6)  [7:0] hold-off in reference cycles, 32 to 255
@@ -38,7 +38,7 @@ module boret_ctrl #(
     output logic       pfd_en, arm,
     output logic [6:0] band,
     output logic [4:0] m,
-    output logic [3:0] trim,
+    output logic [4:0] trim,
     output logic [5:0] tp, tn,
     output logic       irq
 );
@@ -48,7 +48,7 @@ module boret_ctrl #(
     logic       enable, comp_enable, manual_band, manual_trim, manual_offset;
     logic [4:0] ndiv;
     logic [6:0] band_manual;
-    logic [3:0] trim_manual;
+    logic [4:0] trim_manual;
     logic [5:0] offp_manual, offn_manual;
     logic [7:0] holdoff;
     logic       holdoff_write, change_request, change_pending, offset_hold;

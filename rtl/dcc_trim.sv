@@ -1,4 +1,4 @@
-// Duty-cycle trim by successive approximation on dc_hi, MSB first from code 8.
+// Duty-cycle trim by successive approximation on dc_hi, MSB first from the mid code 16.
 // A higher code delays the corrector's falling edge and lengthens the high time, so a trial bit is
 // kept while dc_hi stays low. Each decision waits WAIT_CYCLES for the detector's average to settle.
 module dcc_trim #(
@@ -8,28 +8,28 @@ module dcc_trim #(
     input  logic       rst_n,
     input  logic       run,
     input  logic       manual,
-    input  logic [3:0] manual_trim,
+    input  logic [4:0] manual_trim,
     input  logic       dc_hi,
-    output logic [3:0] trim,
+    output logic [4:0] trim,
     output logic       done
 );
 
     localparam int TIMER_BITS = $clog2(WAIT_CYCLES + 1);
 
     logic                  busy;
-    logic [1:0]            bit_index;
-    logic [3:0]            code;
+    logic [2:0]            bit_index;
+    logic [4:0]            code;
     logic [TIMER_BITS-1:0] timer;
-    logic [3:0]            trial_bit;
+    logic [4:0]            trial_bit;
 
-    assign trial_bit = 4'd1 << bit_index;
+    assign trial_bit = 5'd1 << bit_index;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            trim      <= 4'd8;
+            trim      <= 5'd16;
             done      <= 1'b0;
             busy      <= 1'b0;
-            bit_index <= 2'd3;
+            bit_index <= 3'd4;
             code      <= '0;
             timer     <= '0;
         end else if (manual) begin
@@ -41,9 +41,9 @@ module dcc_trim #(
             busy <= 1'b0;
         end else if (!busy && !done) begin
             busy      <= 1'b1;
-            bit_index <= 2'd3;
+            bit_index <= 3'd4;
             code      <= '0;
-            trim      <= 4'd8;
+            trim      <= 5'd16;
             timer     <= '0;
         end else if (busy) begin
             if (timer != TIMER_BITS'(WAIT_CYCLES - 1)) begin
@@ -55,12 +55,12 @@ module dcc_trim #(
                 if (!dc_hi)
                     code <= code | trial_bit;
 
-                if (bit_index == 2'd0) begin
+                if (bit_index == 3'd0) begin
                     trim <= dc_hi ? code : code | trial_bit;
                     busy <= 1'b0;
                     done <= 1'b1;
                 end else begin
-                    bit_index <= bit_index - 2'd1;
+                    bit_index <= bit_index - 3'd1;
                     trim      <= (dc_hi ? code : code | trial_bit) | (trial_bit >> 1);
                 end
             end

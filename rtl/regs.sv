@@ -25,7 +25,7 @@ module regs #(
     output logic       manual_offset,
     output logic [4:0] ndiv,
     output logic [6:0] band_manual,
-    output logic [3:0] trim_manual,
+    output logic [4:0] trim_manual,
     output logic [5:0] offp_manual,
     output logic [5:0] offn_manual,
     output logic [7:0] holdoff,
@@ -34,7 +34,7 @@ module regs #(
 
     // status
     input  logic [6:0] band,
-    input  logic [3:0] trim,
+    input  logic [4:0] trim,
     input  logic [5:0] tp,
     input  logic [5:0] tn,
     input  logic       locked,
@@ -67,7 +67,7 @@ module regs #(
             manual_offset  <= 1'b0;
             ndiv           <= 5'd16;
             band_manual    <= 7'd64;
-            trim_manual    <= 4'd8;
+            trim_manual    <= 5'd16;
             offp_manual    <= 6'd32;
             offn_manual    <= 6'd32;
             holdoff        <= HOLDOFF_DEFAULT;
@@ -105,7 +105,7 @@ module regs #(
                         if (manual_band)
                             change_request <= 1'b1;
                     end
-                    TRIM: trim_manual <= wdata[3:0];
+                    TRIM: trim_manual <= wdata[4:0];
                     OFFP: offp_manual <= wdata[5:0];
                     OFFN: offn_manual <= wdata[5:0];
                     HOLDOFF: begin
@@ -186,7 +186,7 @@ module regs #(
                 CTRL:    rdata <= ctrl_read;
                 NDIV:    rdata <= {3'b000, ndiv};
                 BAND:    rdata <= {1'b0, band};
-                TRIM:    rdata <= {4'd0, trim};
+                TRIM:    rdata <= {3'd0, trim};
                 OFFP:    rdata <= {2'b00, tp};
                 OFFN:    rdata <= {2'b00, tn};
                 HOLDOFF: rdata <= holdoff;

@@ -14,7 +14,7 @@ Vdd_bench vdd_bench 0 {vdd}
 xring vctrl b0 b1 b2 b3 b4 b5 b6 vdd ring_out vdd 0 ring
 xdiv2 ring_out div2_out vdd 0 div2
 xdivm div2_out m0 m1 m2 m3 m4 fb vdd 0 divm
-xdcc ring_out iref_dcc t0 t1 t2 t3 dcc_out vdd 0 dcc
+xdcc ring_out iref_dcc t0 t1 t2 t3 t4 dcc_out vdd 0 dcc
 xobuf dcc_out clk_out vdd 0 obuf
 Cload clk_out 0 {20f*cscale}
 Iref_dcc iref_dcc 0 10u

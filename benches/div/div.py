@@ -16,7 +16,7 @@ from benchlib import BenchError, crossings, need, read_wave, run  # noqa: E402
 BAND = 127
 VCTRL = 0.45
 RATIOS = range(8, 17)
-DCC_CODE = 8
+DCC_CODE = 16
 TMAX = "2.5p"
 FB_PERIODS = 2               # compared after the first, which starts from the counter's zero state
 TOLERANCE = 0.25             # of a ring period
@@ -74,7 +74,7 @@ def bus(name, width, value):
 
 def chain_run(folder, ratio, tstop):
     cards = [f".param vctrl={VCTRL}", f".ic v({RING_KICK})=0"]
-    cards += bus("b", 7, BAND) + bus("m", 5, ratio) + bus("t", 4, DCC_CODE)
+    cards += bus("b", 7, BAND) + bus("m", 5, ratio) + bus("t", 5, DCC_CODE)
     return Run(folder, "chain.sp", cards, tstop)
 
 

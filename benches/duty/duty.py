@@ -18,7 +18,9 @@ MEASURE = ROOT / "build" / "bin" / "loopmeas"
 SEEDS = range(1, 21)
 MISMATCHED = ("dcc", "obuf", "dcdet")
 PERIOD = 125e-12
-CODES = 16
+BITS = 5
+CODES = 1 << BITS
+MID_CODE = CODES // 2
 
 # The seeds run the output path alone (design review, R23). The ring runs once a corner on its
 # 8 GHz band with its loads as in the loop, and two periods of its last stage, scaled to exactly
@@ -143,11 +145,11 @@ def detector_high(inputs, outputs, vdd):
 
 
 def trim_search(high):
-    """The trim code as rtl/dcc_trim.sv finds it: MSB first from code 8, a trial bit kept while dc_hi
-    stays low, and after bit 0 the code without its trial bit if dc_hi was high. Returns the code and
-    the (code, dc_hi) decisions in order."""
-    code, trim, decisions = 0, 8, []
-    for bit in (3, 2, 1, 0):
+    """The trim code as rtl/dcc_trim.sv finds it: MSB first from the mid code, a trial bit kept while
+    dc_hi stays low, and after bit 0 the code without its trial bit if dc_hi was high. Returns the code
+    and the (code, dc_hi) decisions in order."""
+    code, trim, decisions = 0, MID_CODE, []
+    for bit in reversed(range(BITS)):
         trial = 1 << bit
         hi = high(trim)
         decisions.append((trim, hi))
@@ -233,7 +235,7 @@ class Bench:
         return shape, period, found
 
     def path_run(self, folder, netlist, shape, fins, tmax):
-        """The output path under codes 0 to 15 in turn; returns the per-code measurements."""
+        """The output path under every code in turn, 0 first; returns the per-code measurements."""
         window = WINDOW_CYCLES * PERIOD
         tstop = LEAD + CODES * window
         step = 2 * PERIOD / len(shape)
@@ -243,7 +245,7 @@ class Bench:
         setup = [f".include {self.header}", f".include {netlist}",
                  ".param " + " ".join(f"drv{name[2:]}={count}" for name, count in fins.items()),
                  "Vs3 s3 0 PWL(" + " ".join(points) + ")"]
-        for bit in range(4):
+        for bit in range(BITS):
             steps = []
             for code in range(CODES):
                 level = self.vdd if code >> bit & 1 else 0.0
@@ -294,7 +296,7 @@ class Bench:
         fins = buffer_fins(self.text)
         nominal, cpu = self.path_run(self.work / "nominal", self.netlist, shape, fins, TMAX_NOMINAL)
         self.cpu += cpu
-        edges = self.edges(self.work / "nominal", 8)
+        edges = self.edges(self.work / "nominal", MID_CODE)
         with ThreadPoolExecutor(self.jobs) as pool:
             seeds = list(pool.map(lambda number: self.seed(number, shape, fins), SEEDS))
         self.cpu += sum(result["cpu"] for result in seeds)
@@ -304,8 +306,8 @@ class Bench:
         steps = [b - a for a, b in zip(duties, duties[1:])]
         errors = [result["duty"] - 50 for result in seeds]
         worst = max(range(len(seeds)), key=lambda k: abs(errors[k]))
-        # each seed's shift from its own code 8 to the duty at which its detector trips
-        needs = [result["target"] - result["curve"][8]["duty"] for result in seeds]
+        # each seed's shift from its own mid code to the duty at which its detector trips
+        needs = [result["target"] - result["curve"][MID_CODE]["duty"] for result in seeds]
         reserve_low = min(result["target"] - result["curve"][0]["duty"] for result in seeds)
         reserve_high = min(result["curve"][-1]["duty"] - result["target"] for result in seeds)
         figures = {
@@ -318,7 +320,9 @@ class Bench:
             "code_max": max(result["code"] for result in seeds),
             "range_low_pct": duties[0] - 50,
             "range_high_pct": duties[-1] - 50,
-            "code8_pct": duties[8],
+            "range_down_pct": duties[MID_CODE] - duties[0],
+            "range_up_pct": duties[-1] - duties[MID_CODE],
+            "mid_code_pct": duties[MID_CODE],
             "step_max_pct": max(steps),
             "step_min_pct": min(steps),
             "need_low_pct": min(needs),

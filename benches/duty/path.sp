@@ -12,7 +12,7 @@ Cw_drv_mid drv_mid 0 {0.15f*wscale}
 
 * output path and the driver's loads as in the loop
 xdiv2 drv div2_out vdd 0 div2
-xdcc drv iref_dcc t0 t1 t2 t3 dcc_out vdd 0 dcc
+xdcc drv iref_dcc t0 t1 t2 t3 t4 dcc_out vdd 0 dcc
 Iref_dcc iref_dcc 0 10u
 xobuf dcc_out clk_out vdd 0 obuf
 Cload clk_out 0 {20f*cscale}

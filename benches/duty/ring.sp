@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 xring vctrl b0 b1 b2 b3 b4 b5 b6 vdd ring_out vdd 0 ring
 xdiv2 ring_out div2_out vdd 0 div2
 xdivm div2_out 0 0 0 0 vdd fb vdd 0 divm
-xdcc ring_out iref_dcc 0 0 0 vdd dcc_out vdd 0 dcc
+xdcc ring_out iref_dcc 0 0 0 0 vdd dcc_out vdd 0 dcc
 Iref_dcc iref_dcc 0 10u
 xobuf dcc_out clk_out vdd 0 obuf
 Cload clk_out 0 {20f*cscale}

@@ -37,7 +37,7 @@ def test_trim_search_matches_rtl(folder):
     lines = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
                            text=True).stdout.splitlines()
     results = [line for line in lines if " = " in line]
-    assert len(results) == 217, f"{len(results)} searches from the RTL, not 217"
+    assert len(results) == 233, f"{len(results)} searches from the RTL, not 233"
     for line in results:
         left, final = line.split(" = ")
         words = left.split()
@@ -50,11 +50,13 @@ def test_trim_search_matches_rtl(folder):
 def test_trim_search_known_answers():
     # a duty cycle that rises with the code and a detector that trips between codes 10 and 11
     code, decisions = duty.trim_search(lambda trial: trial >= 11)
-    assert code == 10 and decisions == [(8, False), (12, True), (10, False), (11, True)]
+    assert code == 10 and decisions == [(16, True), (8, False), (12, True), (10, False), (11, True)]
+    code, decisions = duty.trim_search(lambda trial: trial >= 21)
+    assert code == 20 and decisions == [(16, False), (24, True), (20, False), (22, True), (21, True)]
     assert duty.trim_search(lambda trial: True)[0] == 0
-    assert duty.trim_search(lambda trial: False)[0] == 15
+    assert duty.trim_search(lambda trial: False)[0] == 31
     # a sense swapped by mistake drives the search to an end
-    assert duty.trim_search(lambda trial: trial < 11)[0] == 0
+    assert duty.trim_search(lambda trial: trial < 11)[0] == 31
 
 
 def test_detector_high():

@@ -41,6 +41,7 @@ int failures = 0;
 int checks = 0;
 int unreachable_missed = 0;
 double cold_start_us = -1.0;
+double clk_ok_us = -1.0;
 
 void progress(const std::string& name)
 {
@@ -171,8 +172,8 @@ public:
     int read_address = -1;
     bool duty_model = false;
 
-    // corrector stand-in: 0.6 % a code, 50 % between codes 10 and 11
-    static double duty(int code) { return 0.5 + (code - 10.3) * 0.006; }
+    // corrector stand-in: 0.4 % a code, 50 % between codes 13 and 14
+    static double duty(int code) { return 0.5 + (code - 13.3) * 0.004; }
 
 private:
     std::unique_ptr<Logic> inner;
@@ -682,7 +683,7 @@ void case_manual(Bench& b, int m)
     progress("manual");
     int band = model::lock_band(b.params, m);
     b.write(model::BAND, band);
-    b.write(model::TRIM, 5);
+    b.write(model::TRIM, 21);
     b.write(model::OFFP, 38);
     b.write(model::OFFN, 30);
     b.write(model::CTRL, 0x3d);
@@ -701,9 +702,9 @@ void case_manual(Bench& b, int m)
     check(locked > 0, "manual relocks");
     check(dropped && !armed, "manual offsets keep arm low");
     check(!other_band, "manual band held, no search");
-    check(c.trim == 5 && c.tp == 38 && c.tn == 30, "manual trim and offsets in use",
+    check(c.trim == 21 && c.tp == 38 && c.tn == 30, "manual trim and offsets in use",
           "trim " + text(c.trim) + " tp " + text(c.tp) + " tn " + text(c.tn));
-    check(b.read(model::BAND) == band && b.read(model::TRIM) == 5 && b.read(model::OFFP) == 38,
+    check(b.read(model::BAND) == band && b.read(model::TRIM) == 21 && b.read(model::OFFP) == 38,
           "manual values read back");
 
     // back to calibration
@@ -774,7 +775,9 @@ void run()
         if (locked > 0) {
             b.run_until([&] { return b.status_has(STATUS_CLK_OK); }, 400);
             check(b.status_has(STATUS_CLK_OK), "duty trim ends with clk_ok");
-            check(b.last().codes.trim == 10, "duty trim code", text(b.last().codes.trim));
+            if (b.status_has(STATUS_CLK_OK))
+                clk_ok_us = b.edge() * PERIOD * 1e6;
+            check(b.last().codes.trim == 13, "duty trim code", text(b.last().codes.trim));
 
             for (int missed : {1, 3, 4, 5})
                 case_misses(b, missed);
@@ -835,6 +838,8 @@ int main()
         return 1;
     }
     std::printf("cold_start_us = %.3f\n", cold_start_us);
+    if (clk_ok_us >= 0)
+        std::printf("clk_ok_us = %.3f\n", clk_ok_us);
     std::printf("checks = %d\n", checks);
     std::printf("failures = %d\n", failures);
     std::printf("unreachable_missed = %d\n", unreachable_missed);

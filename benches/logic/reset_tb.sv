@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module reset_tb;
 
-    localparam int OUTPUT_BITS = 43;
+    localparam int OUTPUT_BITS = 44;
 
     logic       clk = 1'b0, rst_n = 1'b1;
     logic       fb = 1'b0, inwin = 1'b0, dc_hi = 1'b0, trip_p = 1'b0, trip_n = 1'b0;
@@ -15,7 +15,7 @@ module reset_tb;
     logic [1:0] vsel;
     logic [6:0] band;
     logic [4:0] m;
-    logic [3:0] trim;
+    logic [4:0] trim;
     logic [5:0] tp, tn;
 
     boret_ctrl dut (.*);

@@ -45,7 +45,7 @@ C2 = 0.22e-12                # lpf's C2 before cscale
 C1 = 4.5e-12                 # lpf's C1 before cscale
 STRIKE_VOLTS = 0.05
 STRIKE_RISE, STRIKE_FALL = 10e-12, 100e-12
-DCC_CODE = 8
+DCC_CODE = 16
 BAND_BITS = 7
 TRIM_THRESHOLD_CODES = 5     # about 1 mV a code
 BIAS_SETTLE = 200e-9         # bias, pump and compensator alone, from zero
@@ -132,7 +132,7 @@ def bus(name, width, value):
 
 
 def code_sources(codes):
-    lines = bus("b", BAND_BITS, codes["band"]) + bus("m", 5, M_RATIO) + bus("t", 4, DCC_CODE)
+    lines = bus("b", BAND_BITS, codes["band"]) + bus("m", 5, M_RATIO) + bus("t", 5, DCC_CODE)
     return lines + bus("tp", 6, codes.get("tp", 32)) + bus("tn", 6, codes.get("tn", 32))
 
 

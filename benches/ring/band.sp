@@ -9,7 +9,7 @@ Vring vdd_ring 0 {vdd}
 xring vctrl b0 b1 b2 b3 b4 b5 b6 vdd ring_out vdd_ring 0 ring
 xdiv2 ring_out div2_out vdd 0 div2
 xdivm div2_out m0 m1 m2 m3 m4 fb vdd 0 divm
-xdcc ring_out iref_dcc t0 t1 t2 t3 dcc_out vdd 0 dcc
+xdcc ring_out iref_dcc t0 t1 t2 t3 t4 dcc_out vdd 0 dcc
 xobuf dcc_out clk_out vdd 0 obuf
 Cload clk_out 0 {20f*cscale}
 Iref_dcc iref_dcc 0 10u
@@ -22,7 +22,7 @@ Nfb_n2 fb_load2 fb 0 0 nmos_lvt l=20n nfin=2
 Cfb_load1 fb_load1 0 1f
 Cfb_load2 fb_load2 0 1f
 
-* divider ratio 16 and dcc code 8, as in lock at 8 GHz
+* divider ratio 16 and dcc code 16, as in lock at 8 GHz
 Vm0 m0 0 0
 Vm1 m1 0 0
 Vm2 m2 0 0
@@ -31,7 +31,8 @@ Vm4 m4 0 {vdd}
 Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
-Vt3 t3 0 {vdd}
+Vt3 t3 0 0
+Vt4 t4 0 {vdd}
 
 .control
 run

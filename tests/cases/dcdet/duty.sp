@@ -13,8 +13,8 @@ Ndrv1p drv1 src vdd vdd pmos_lvt l=20n nfin=2
 Ndrv2n drv2 drv1 0 0 nmos_lvt l=20n nfin=4
 Ndrv2p drv2 drv1 vdd vdd pmos_lvt l=20n nfin=4
 
-* output path at trim code 8, as in the loop
-xdcc drv2 iref_dcc 0 0 0 vdd dcc_out vdd 0 dcc
+* output path at trim code 16, as in the loop
+xdcc drv2 iref_dcc 0 0 0 0 vdd dcc_out vdd 0 dcc
 Iref_dcc iref_dcc 0 10u
 xobuf dcc_out clk_out vdd 0 obuf
 Cload clk_out 0 {20f*cscale}

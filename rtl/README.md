@@ -6,16 +6,16 @@ clocked by the 250 MHz reference, with boret_ctrl at the top.
 
 | module | file | function | yosys cells |
 |---|---|---|---|
-| boret_ctrl | boret_ctrl.sv | top, input synchronisers | 1659 in all |
+| boret_ctrl | boret_ctrl.sv | top, input synchronisers | 1679 in all |
 | seq | seq.sv | start-up sequence, offset trims, mode changes | 370 |
 | band_search | band_search.sv | fb counter, band search, neighbours, end-band check | 673 |
 | lock_det | lock_det.sv | lock, loss of lock, lock time-out, hold-off and arm | 177 |
-| dcc_trim | dcc_trim.sv | duty-cycle trim | 87 |
-| regs | regs.sv | registers, fire counter, irq | 344 |
+| dcc_trim | dcc_trim.sv | duty-cycle trim | 102 |
+| regs | regs.sv | registers, fire counter, irq | 346 |
 | sync | sync.sv | two-flop synchroniser | 2 a bit |
 
 The cell counts are from `synth` in yosys with each module as its own top and the default
-parameters. The whole logic has 342 flip-flops and no latch.
+parameters. The whole logic has 346 flip-flops and no latch.
 
 ## Start-up
 
@@ -41,10 +41,11 @@ is checked once more with vref at the window's far end (vsel 2'b00, 0.20 V, for 
 FAULT with cal high and pfd_en low.
 
 The loop is then closed (cal low, pfd_en high). Lock is declared after 32 in-window cycles in a
-row, and the duty trim starts. It is a successive approximation over trim[3:0] from code 8, keeping
-a bit while dc_hi is low (a higher code lengthens the high time), with 32 cycles a decision.
-clk_ok follows lock once the trim is done. With the default counts a cold start takes about 3.3 us
-in the logic bench.
+row, and the duty trim starts. It is a successive approximation over trim[4:0] from the mid code
+16, keeping a bit while dc_hi is low (a higher code lengthens the high time), with 32 cycles a
+decision. The five decisions take 160 cycles (0.64 us), one decision and 128 ns more than the
+earlier 4-bit trim. clk_ok follows lock once the trim is done. With the default counts the logic
+bench locks about 3.4 us after reset and raises clk_ok at about 4.0 us.
 
 ## Lock, loss of lock and arm
 
@@ -107,7 +108,7 @@ register addressed on the previous edge. Addresses 9 to 15 read 0.
 | 0 | CTRL | [0] enable, [1] restart, [2] comp_enable, [3] manual band, [4] manual trim, [5] manual offset trims | 0x05 | read/write, restart reads 0 |
 | 1 | NDIV | [4:0] M | 16 | read/write, 8 to 16 |
 | 2 | BAND | [6:0] band | 64 (manual) | write manual value, read band in use |
-| 3 | TRIM | [3:0] duty trim | 8 (manual) | write manual value, read trim in use |
+| 3 | TRIM | [4:0] duty trim | 16 (manual) | write manual value, read trim in use |
 | 4 | OFFP | [5:0] tp | 32 (manual) | write manual value, read tp in use |
 | 5 | OFFN | [5:0] tn | 32 (manual) | write manual value, read tn in use |
 | 6 | HOLDOFF | [7:0] hold-off in reference cycles | 64 | read/write, 32 to 255 |
