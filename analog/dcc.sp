@@ -28,16 +28,23 @@ Nmk4 c4 t4 vdd vdd pmos_lvt l=20n nfin=1         $ minimum
 * at every corner. The 31 steps then fit the range under the step limit, which a metal ladder alone
 * cannot do. The values come from the measured steps rather than binary ratios, because about
 * 0.25 fF of switch and wire capacitance is always present on each plate.
-Ct0 c0 vss {0.16f*cscale}
-Ct1 c1 vss {0.54f*cscale}
-Ct2 c2 vss {1.19f*cscale}
-Ct3 c3 vss {2.43f*cscale}
-Ct4 c4 vss {4.85f*cscale}
+Ct0 c0 vss {0.14f*cscale}
+Ct1 c1 vss {0.47f*cscale}
+Ct2 c2 vss {1.06f*cscale}
+Ct3 c3 vss {2.15f*cscale}
+Ct4 c4 vss {4.47f*cscale}
 Nmc0 vdd c0 vdd vdd pmos_lvt l=80n nfin=1        $ gate half of bit 0, one fin as the smallest
 Nmc1 vdd c1 vdd vdd pmos_lvt l=80n nfin=2        $ 2 fins
 Nmc2 vdd c2 vdd vdd pmos_lvt l=80n nfin=4        $ 4 fins
 Nmc3 vdd c3 vdd vdd pmos_lvt l=80n nfin=8        $ 8 fins
-Nmc4 vdd c4 vdd vdd pmos_lvt l=80n nfin=17       $ 17 fins, a fin over binary for the carry into bit 4
+Nmc4 vdd c4 vdd vdd pmos_lvt l=80n nfin=16       $ 16 fins
+
+* fixed load on a
+* The gate capacitance on a (the output inverter's and the ladder's own) shrinks at ss, which leaves
+* the mid code's duty 3.7 % lower at ss than at ff without this capacitor. Being metal, it grows with
+* cscale and lifts the mid code by 1.6 % at ss and 0.4 % at ff, so more of the ring's shortfall at ss
+* is made up at code 16.
+Cfix a vss {2.5f*cscale}
 
 * output inverter, skewed to centre the trim
 Nmon out a vss vss nmos_lvt l=20n nfin=36        $ 36 fins: low threshold, so out falls early on the rise of a
