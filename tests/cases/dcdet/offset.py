@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 DECK = Path(__file__).with_name("offset.sp")
 DUTY_DECK = Path(__file__).with_name("duty.sp")
-DUTIES = (0.41, 0.44, 0.47)  # source duty cycles, which the corrector at code 8 lifts by 5 to 8 %
+DUTIES = (0.41, 0.44, 0.47)  # source duty cycles, which the corrector at code 16 lifts by 7 to 7.5 %
 PERIOD = 125e-12
 TSTOP = 80e-9
 WINDOW = 40                  # whole periods averaged at the end of each run
