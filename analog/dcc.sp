@@ -40,10 +40,10 @@ Nmc3 vdd c3 vdd vdd pmos_lvt l=80n nfin=8        $ 8 fins
 Nmc4 vdd c4 vdd vdd pmos_lvt l=80n nfin=16       $ 16 fins
 
 * fixed load on a
-* The gate capacitance on a (the output inverter's and the ladder's own) shrinks at ss, which leaves
-* the mid code's duty 3.7 % lower at ss than at ff without this capacitor. Being metal, it grows with
-* cscale and lifts the mid code by 1.6 % at ss and 0.4 % at ff, so more of the ring's shortfall at ss
-* is made up at code 16.
+* The gate capacitance on a (the output inverter's and the ladder's own) shrinks at ss, and without
+* this capacitor code 16 gave 49.4 % at ss against 53.1 % at ff. Being metal, it grows with cscale
+* instead, and with the ladder trimmed to suit, code 16 gives 51.0 % at ss and 53.5 % at ff, so more
+* of the ring's shortfall at ss is made up.
 Cfix a vss {2.5f*cscale}
 
 * output inverter, skewed to centre the trim
