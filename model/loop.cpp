@@ -617,7 +617,7 @@ void Loop::drive_logic()
     in.trip_n = trip_n_out;
     in.fire_p = pull_p_on;
     in.fire_n = pull_n_on;
-    in.dc_hi = current.trim > 8;
+    in.dc_hi = current.trim > 16;
     for (const auto& entry : forced) {
         switch (entry.first) {
         case Input::rst_n: in.rst_n = entry.second; break;

@@ -23,7 +23,7 @@ error of an early loop run move in 2.5 ps steps.
 | div2 | master-slave flop with d = not q | 50 % duty |
 | divm | count held as a voltage, wrapping at M - 1, and a registered output that is high for counts below M/2 | M from m4..m0 |
 | lockwin | each input sampled by a flop clocked by the other input delayed by W | W = 10 ps |
-| dcc | both edges delayed by about 17 ps, the falling edge further by a share of the period measured over the last high and low phases | (t - 8) x 0.5 % of duty |
+| dcc | both edges delayed by about 17 ps, the falling edge further by a share of the period measured over the last high and low phases | (t - 16) x 0.5 % of duty |
 | dcdet | three 1 ns averages of the squared-up input, compared with vdd/2 | |
 | obuf | buffer with a soft transfer curve behind 340 ohm | 15 ps edges into 20 fF |
 
