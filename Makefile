@@ -7,7 +7,7 @@ BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp meas/noise.cpp meas/duty.cpp meas/spur.cpp
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
-.PHONY: all tools test meas-test bench-test loop loop-wires2 strike-timing wires2 plot phase-noise step-compare ring-sweep behav-loop swap cases clean
+.PHONY: all tools test meas-test bench-test flow layout-plot loop loop-wires2 strike-timing wires2 plot phase-noise step-compare ring-sweep behav-loop swap cases clean
 
 all: loop plot
 
@@ -38,6 +38,17 @@ bench-test:
 	python3 benches/noise/test_noise.py
 	python3 benches/duty/test_duty.py
 	python3 benches/spur/test_spur.py
+	python3 benches/flow/test_flow.py
+
+# the logic's layout alone, RTL to GDS and the KLayout DRC, into FLOW_OUT (outside CI)
+FLOW_OUT ?= build/flow/run
+flow:
+	flow/run.sh $(FLOW_OUT)
+
+# picture of the routed logic from a flow run's GDS
+layout-plot:
+	klayout -zz -rd gds=$(FLOW_OUT)/results/asap7/boret_ctrl/base/6_final.gds -rd out=doc/plots/logic_layout.png \
+		-r flow/layout_plot.py
 
 # the loop bench at the typical corner; M sets the ratio (N = 2M)
 M ?= 16

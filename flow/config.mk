@@ -1,0 +1,30 @@
+# ORFS design configuration of the control logic on asap7
+
+flow_dir := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export PLATFORM       = asap7
+export DESIGN_NAME    = boret_ctrl
+export DESIGN_NICKNAME = boret_ctrl
+
+export VERILOG_FILES  = $(sort $(wildcard $(flow_dir)/../rtl/*.sv))
+export SDC_FILE       = $(flow_dir)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# corners
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Repair hold to 20 ps rather than zero, because the bench times each library alone with a 5 %
+# derate, which the flow's own repair does not see.
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 20
+
+# floorplan
+export CORE_UTILIZATION  = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.45
+
+export OR_SEED = 1

@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Control logic from RTL to GDS with the kit's stock ORFS flow, then its KLayout DRC
+set -euo pipefail
+
+flow_dir=$(cd "$(dirname "$0")" && pwd)
+work=${1:?usage: flow/run.sh RUN_FOLDER}
+[[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || { echo "flow: FLOW_HOME has no ORFS Makefile" >&2; exit 1; }
+
+# Two cores unless told otherwise, never more than the machine has
+cores=${NUM_CORES:-2}
+(( cores > $(nproc) )) && cores=$(nproc)
+
+mkdir -p "$work"
+cd "$work"
+export WORK_HOME=$PWD NUM_CORES=$cores TMPDIR=/tmp
+
+# The flow's `make lvs` fails as installed, so the layout is checked by the router and the DRC deck only.
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" finish
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" drc
