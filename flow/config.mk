@@ -21,7 +21,8 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
-# floorplan
+# Floorplan. At 30 % the detailed router needs about a third less time than at 35 %, and the
+# logic is small enough that the area does not matter.
 export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
