@@ -27,8 +27,8 @@ set_output_delay [expr {0.25 * $ref_period}] -clock clk $analog_outputs
 set_input_delay $port_delay -clock clk [get_ports rst_n]
 set_false_path -from [get_ports rst_n] -to [get_clocks {fb fire_p fire_n}]
 
-# Asynchronous analog flags into their first synchroniser flops. They have no launching clock, so
-# only their wire delay is bounded and hold is not checked.
+# Analog flags into their first synchroniser flops. They change at any time, so only their wire
+# delay is bounded and hold is not checked.
 set async_inputs [get_ports {inwin dc_hi trip_p trip_n}]
 set_input_delay 0 -clock clk $async_inputs
 set_max_delay 300 -ignore_clock_latency -from $async_inputs

@@ -8,7 +8,9 @@ work=${1:?usage: flow/run.sh RUN_FOLDER}
 
 # Two cores unless told otherwise, never more than the machine has
 cores=${NUM_CORES:-2}
-(( cores > $(nproc) )) && cores=$(nproc)
+if (( cores > $(nproc) )); then
+    cores=$(nproc)
+fi
 
 mkdir -p "$work"
 cd "$work"

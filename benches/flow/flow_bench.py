@@ -149,26 +149,26 @@ def time_library(work, library):
 def figures_of(router, klayout, timing):
     """The bench's figures from the route counts and each library's timing."""
     figures = {
-        "flow.setup_slack_ns": min(t["setup_ps"] for t in timing.values()) / 1000,
-        "flow.hold_slack_ns": min(t["hold_ps"] for t in timing.values()) / 1000,
-        "flow.route_violations": router + klayout,
-        "flow.electrical_violations": sum(sum(t["electrical"].values()) for t in timing.values()),
-        "flow.router_violations": router,
-        "flow.klayout_drc_violations": klayout,
+        "setup_slack_ns": min(t["setup_ps"] for t in timing.values()) / 1000,
+        "hold_slack_ns": min(t["hold_ps"] for t in timing.values()) / 1000,
+        "route_violations": router + klayout,
+        "electrical_violations": sum(sum(t["electrical"].values()) for t in timing.values()),
+        "router_violations": router,
+        "klayout_drc_violations": klayout,
     }
     for library, result in timing.items():
-        figures[f"flow.setup_slack_{library}_ns"] = result["setup_ps"] / 1000
-        figures[f"flow.hold_slack_{library}_ns"] = result["hold_ps"] / 1000
+        figures[f"setup_slack_{library}_ns"] = result["setup_ps"] / 1000
+        figures[f"hold_slack_{library}_ns"] = result["hold_ps"] / 1000
         for min_max, check in (("max", "setup"), ("min", "hold")):
             for group, _, slack, _ in result["paths"][min_max]:
-                figures[f"flow.{check}_slack_{library}_{group}_ns"] = slack / 1000
+                figures[f"{check}_slack_{library}_{group}_ns"] = slack / 1000
         for kind, count in result["electrical"].items():
-            figures[f"flow.{kind}_violations_{library}"] = count
-        figures[f"flow.unconstrained_endpoints_{library}"] = result["unconstrained"]
+            figures[f"{kind}_violations_{library}"] = count
+        figures[f"unconstrained_endpoints_{library}"] = result["unconstrained"]
     slow = timing["slow"]
-    figures["flow.cells"] = slow["cells"]
-    figures["flow.cell_area_um2"] = slow["cell_area_um2"]
-    figures["flow.core_area_um2"] = slow["core_area_um2"]
+    figures["cells"] = slow["cells"]
+    figures["cell_area_um2"] = slow["cell_area_um2"]
+    figures["core_area_um2"] = slow["core_area_um2"]
     return figures
 
 
@@ -182,7 +182,7 @@ def main():
 
     # RTL to GDS and the DRC deck
     start = time.time()
-    with open(work / "flow.log", "w") as handle:
+    with open(work / "log", "w") as handle:
         status = subprocess.run(["bash", str(ROOT / "flow/run.sh"), str(work)], cwd=ROOT,
                                 stdout=handle, stderr=subprocess.STDOUT, timeout=3600)
     if status.returncode:
@@ -196,8 +196,8 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     figures = figures_of(router, klayout, timing)
-    figures["flow.wall_s"] = flow_wall
-    figures["flow.cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["wall_s"] = flow_wall
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

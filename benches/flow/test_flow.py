@@ -108,12 +108,12 @@ class FiguresTest(unittest.TestCase):
     def test_worst_of_both_libraries_in_both_orders(self):
         for order in (("slow", "fast"), ("fast", "slow")):
             figures = self.combine(*order)
-            self.assertAlmostEqual(figures["flow.setup_slack_ns"], 0.031)
-            self.assertAlmostEqual(figures["flow.hold_slack_ns"], -0.0045)
-            self.assertEqual(figures["flow.electrical_violations"], 6)
-            self.assertEqual(figures["flow.route_violations"], 5)
-            self.assertAlmostEqual(figures["flow.hold_slack_fast_fb_to_fb_ns"], -0.0045)
-            self.assertAlmostEqual(figures["flow.setup_slack_slow_fire_p_to_clk_ns"], 0.031)
+            self.assertAlmostEqual(figures["setup_slack_ns"], 0.031)
+            self.assertAlmostEqual(figures["hold_slack_ns"], -0.0045)
+            self.assertEqual(figures["electrical_violations"], 6)
+            self.assertEqual(figures["route_violations"], 5)
+            self.assertAlmostEqual(figures["hold_slack_fast_fb_to_fb_ns"], -0.0045)
+            self.assertAlmostEqual(figures["setup_slack_slow_fire_p_to_clk_ns"], 0.031)
 
 
 class RouteTest(unittest.TestCase):
