@@ -41,15 +41,18 @@ Nx45 t45 vsel1b tap vdd pmos_slvt l=20n nfin=4 $ passes 0.45 V with 0.45 V overd
 * The filter is charged through the pass device, which mirrors Nvd. Nvd matches the amplifier's
 * load in type and density, so the amplifier's output rests at the load's own gate voltage
 * and the systematic offset stays near 1 mV.
+* The pass device overshoots C1 by up to 0.12 V when the filter starts from 0 V, and only Nsink
+* pulls it back. Nsink is four times the bias current because its current falls with rscale, and
+* at ff with large passives a single copy took 180 ns to bring the filter back to vref.
 Nvt vtail vbp vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA tail, copy of Nb3
 Nvi1 vmir tap vtail vdd pmos_slvt l=40n nfin=8 $ low Vt leaves the tail some headroom at 0.45 V
 Nvi2 vamp vref vtail vdd pmos_slvt l=40n nfin=8 $ matches Nvi1
 Nvl1 vmir vmir vss vss nmos_slvt l=40n nfin=4 $ load, 1.25 uA a fin
 Nvl2 vamp vmir vss vss nmos_slvt l=40n nfin=4 $ matches Nvl1
-Nvd pg vamp vss vss nmos_slvt l=40n nfin=2 $ 2.5 uA at the load's density
+Nvd pg vamp vss vss nmos_slvt l=40n nfin=8 $ 10 uA at the load's density, a quarter of the sink
 Npl pg pg vdd vdd pmos_lvt l=20n nfin=2 $ mirror input
 Npass vref pg vdd vdd pmos_lvt l=20n nfin=8 $ four times Npl, sources tens of uA while C1 charges
-Nsink vref vbn vss vss nmos_lvt l=40n nfin=4 $ 10 uA standing load, copy of Nb1
+Nsink vref vbn vss vss nmos_lvt l=40n nfin=16 $ 40 uA standing load, four copies of Nb1
 Noff pg en vdd vdd pmos_lvt l=20n nfin=1 $ holds the pass device off while en is low
 Cc vamp vss {0.1p*cscale}
 
