@@ -51,7 +51,7 @@ Nvl1 vmir vmir vss vss nmos_slvt l=40n nfin=4 $ load, 1.25 uA a fin
 Nvl2 vamp vmir vss vss nmos_slvt l=40n nfin=4 $ matches Nvl1
 Nvd pg vamp vss vss nmos_slvt l=40n nfin=4 $ 5 uA at the load's density, an eighth of the sink
 Npl pg pg vdd vdd pmos_lvt l=20n nfin=1 $ mirror input, one fin so that Nvd needs only 5 uA
-Npass vref pg vdd vdd pmos_lvt l=20n nfin=8 $ eight times Npl, sources tens of uA while C1 charges
+Npass vref pg vdd vdd pmos_lvt l=20n nfin=8 $ eight times Npl, sources up to about 300 uA while C1 charges
 Nsink vref vbn vss vss nmos_lvt l=40n nfin=16 $ 40 uA standing load, four copies of Nb1
 Noff pg en vdd vdd pmos_lvt l=20n nfin=1 $ holds the pass device off while en is low
 Cc vamp vss {0.1p*cscale}
