@@ -5,6 +5,7 @@ import random
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 
@@ -39,30 +40,123 @@ NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timest
                             r"failed!", re.I | re.M)
 
 
-def ngspice(folder, deck, tstop=None, errors=NGSPICE_ERRORS):
-    """Copy the deck at path deck into folder and run it there in batch mode with its log in run.log.
-    Returns the log and the run's CPU seconds. With tstop, the log's tend must reach it."""
-    folder, deck = Path(folder), Path(deck)
-    (folder / deck.name).write_text(deck.read_text())
+# Failures of the numerics alone, which a rerun with other solver options can clear. A deck that
+# fails for any other reason (a missing file, an unknown subcircuit) is never run again.
+NUMERICAL = re.compile(r"timestep too small|initial timepoint|singular matrix|gmin stepping failed|"
+                       r"source stepping failed|transient op failed|trouble with node|iteration limit|"
+                       r"no convergence|ended at", re.I)
+NOT_NUMERICAL = re.compile(r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
+                           r"unknown subckt", re.I)
+
+# Retry list, tried in this order, one at a time on top of the run's own setup. Each entry changes the
+# solver's options only and never the circuit.
+RETRIES = ("rshunt", "gmin", "solver", "step")
+
+_retried = 0
+_retried_lock = threading.Lock()
+
+
+def retried_runs():
+    """Reruns made by ngspice() in this process so far."""
+    return _retried
+
+
+def retry_setup(setup, deck_text, name):
+    """The setup text with the named retry applied, or None where it does not apply to this run."""
+    if name == "rshunt":
+        return setup + ".option rshunt=1e12\n"
+    if name == "gmin":
+        return setup + ".option gmin=1e-15\n"
+    if name == "solver":
+        # the other matrix solver: Sparse 1.3 where KLU was asked for, else KLU
+        klu = re.search(r"^\s*\.options?\b[^\n]*\bklu\b", setup + "\n" + deck_text, re.I | re.M)
+        return setup + (".option sparse\n" if klu else ".option klu\n")
+    if name == "step":
+        tran = re.compile(r"^(\s*\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.I | re.M)
+        match = tran.search(setup)
+        if match is None or match.group(2).lower() == "uic":
+            return None
+        try:
+            tmax = float(re.sub(r"([0-9.])([a-z]+)$", lambda m: m.group(1) + UNITS[m.group(2).lower()],
+                                match.group(2)))
+        except (KeyError, ValueError):
+            raise BenchError(f"unreadable maximum step '{match.group(2)}' in a .tran line") from None
+        if tmax <= 0:
+            return None
+        return setup[:match.start()] + f"{match.group(1)}{tmax / 10:.4g}{match.group(3)}" + setup[match.end():]
+    raise BenchError(f"unknown retry {name}")
+
+
+UNITS = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3", "s": ""}
+
+
+def numerical(failure, text):
+    """Whether a failed run's message and log point at the numerics alone."""
+    if NOT_NUMERICAL.search(text):
+        return False
+    return bool(NUMERICAL.search(failure) or (failure.startswith("ngspice exited") and NUMERICAL.search(text)))
+
+
+def ngspice_once(folder, deck_name, tstop, errors):
     with open(folder / "run.log", "w") as log:
         try:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+            process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                        stdin=subprocess.DEVNULL)
         except FileNotFoundError:
             raise BenchError("ngspice is not on the path") from None
         # wait4 rather than wait, because it gives this run's own CPU time
         _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
     code = process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "run.log").read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"ngspice exited with {code} in {folder}")
     if match := errors.search(text):
-        raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
+        return text, cpu, f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log"
+    if code != 0:
+        return text, cpu, f"ngspice exited with {code} in {folder}"
     if tstop is not None:
         end = values(text).get("tend")
         if end is None or end < 0.999 * tstop:
-            raise BenchError(f"the analysis in {folder} ended at {end} before {tstop:.4g}")
-    return text, usage.ru_utime + usage.ru_stime
+            return text, cpu, f"the analysis in {folder} ended at {end} before {tstop:.4g}"
+    return text, cpu, None
+
+
+def ngspice(folder, deck, tstop=None, errors=NGSPICE_ERRORS, retries=RETRIES):
+    """Copy the deck at path deck into folder and run it there in batch mode with its log in run.log.
+    Returns the log and the CPU seconds of every try. With tstop, the log's tend must reach it.
+
+    A run that fails on its numerics is run again with each entry of retries in turn added to the
+    folder's setup.spice, which the deck includes. Every rerun is counted (retried_runs) and told on
+    stderr, and each failed try keeps its log as run.logN and its setup as setup.spiceN."""
+    global _retried
+    folder, deck = Path(folder), Path(deck)
+    deck_text = deck.read_text()
+    (folder / deck.name).write_text(deck_text)
+    setup_path = folder / "setup.spice"
+    setup = setup_path.read_text() if setup_path.is_file() else None
+    if setup is not None and not setup.endswith("\n"):
+        setup += "\n"
+    pending = list(retries) if setup is not None else []
+    total, tries = 0.0, 0
+    while True:
+        text, cpu, failure = ngspice_once(folder, deck.name, tstop, errors)
+        total += cpu
+        tries += 1
+        if failure is None:
+            return text, total
+        if not numerical(failure, text):
+            raise BenchError(failure + (f" (after {tries - 1} reruns)" if tries > 1 else ""))
+        rerun = None
+        while pending and rerun is None:
+            name = pending.pop(0)
+            rerun = retry_setup(setup, deck_text, name)
+        if rerun is None:
+            raise BenchError(failure + (f" (after {tries - 1} reruns)" if tries > 1 else ""))
+        (folder / "run.log").rename(folder / f"run.log{tries}")
+        (folder / f"setup.spice{tries}").write_text(setup_path.read_text())
+        setup_path.write_text(rerun)
+        with _retried_lock:
+            _retried += 1
+        print(f"{folder}: {failure}; run again with the {name} retry", file=sys.stderr)
 
 
 def read_wave(path, names=()):

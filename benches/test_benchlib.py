@@ -164,6 +164,102 @@ class Ngspice(unittest.TestCase):
         self.assertEqual(self.simulate("* no end\n")[0], "* no end\n")
 
 
+# Fails with a time step too small unless setup.spice holds the word on the deck's '* needs' line
+FAKE_STUBBORN = """#!/bin/sh
+cat "$2" setup.spice
+word=$(sed -n 's/^[*] needs //p' "$2")
+if [ -n "$word" ] && ! grep -q -- "$word" setup.spice; then
+    echo "doAnalyses: TRAN:  Timestep too small"
+    exit 1
+fi
+echo "tend = 2.0e-9"
+"""
+
+
+class Retries(unittest.TestCase):
+    SETUP = "* setup\n.option chgtol=1e-16 klu\n.tran 1p 2n 0 0.1n uic\n"
+
+    def setUp(self):
+        self.root = Path(tempfile.mkdtemp())
+        tools = self.root / "tools"
+        tools.mkdir()
+        (tools / "ngspice").write_text(FAKE_STUBBORN)
+        (tools / "ngspice").chmod(0o755)
+        self.path = f"{tools}{os.pathsep}{os.environ.get('PATH', '')}"
+        self.folder = self.root / "run"
+        self.folder.mkdir()
+
+    def simulate(self, deck_text, setup=SETUP, **options):
+        deck = self.root / "bench.sp"
+        deck.write_text(deck_text)
+        if setup is not None:
+            (self.folder / "setup.spice").write_text(setup)
+        before = benchlib.retried_runs()
+        with mock.patch.dict(os.environ, {"PATH": self.path}), \
+                mock.patch("sys.stderr", new_callable=lambda: open(os.devnull, "w")):
+            try:
+                log, _ = benchlib.ngspice(self.folder, deck, tstop=2e-9, **options)
+            finally:
+                self.count = benchlib.retried_runs() - before
+        return log
+
+    def test_first_try_runs_once(self):
+        log = self.simulate("* bench\n")
+        self.assertEqual(self.count, 0)
+        self.assertEqual((self.folder / "setup.spice").read_text(), self.SETUP)
+        self.assertFalse((self.folder / "run.log1").exists())
+        self.assertIn("tend", log)
+
+    def test_second_try_is_counted(self):
+        self.simulate("* bench\n* needs rshunt=1e12\n")
+        self.assertEqual(self.count, 1)
+        self.assertEqual((self.folder / "setup.spice").read_text(), self.SETUP + ".option rshunt=1e12\n")
+        self.assertIn("Timestep too small", (self.folder / "run.log1").read_text())
+        self.assertEqual((self.folder / "setup.spice1").read_text(), self.SETUP)
+
+    def test_options_come_in_order_one_at_a_time(self):
+        self.simulate("* bench\n* needs 0 1e-11 uic\n")
+        self.assertEqual(self.count, 4)
+        decks = [(self.folder / f"setup.spice{n}").read_text() for n in (2, 3, 4)]
+        self.assertEqual(decks[0], self.SETUP + ".option rshunt=1e12\n")
+        self.assertEqual(decks[1], self.SETUP + ".option gmin=1e-15\n")
+        self.assertEqual(decks[2], self.SETUP + ".option sparse\n")
+        self.assertEqual((self.folder / "setup.spice").read_text(), self.SETUP.replace("0.1n uic", "1e-11 uic"))
+
+    def test_solver_retry_turns_klu_on_where_it_was_off(self):
+        self.simulate("* bench\n* needs option klu\n", setup="* setup\n.tran 1p 2n 0 0.1n\n")
+        self.assertEqual(self.count, 3)
+
+    def test_every_try_failing_raises(self):
+        with self.assertRaisesRegex(benchlib.BenchError, "after 4 reruns"):
+            self.simulate("* bench\n* needs never\n")
+        self.assertEqual(self.count, 4)
+
+    def test_step_retry_skipped_without_a_maximum_step(self):
+        with self.assertRaisesRegex(benchlib.BenchError, "after 3 reruns"):
+            self.simulate("* bench\n* needs never\n", setup="* setup\n.tran 1p 2n uic\n")
+
+    def test_no_setup_no_rerun(self):
+        with self.assertRaisesRegex(benchlib.BenchError, "Timestep too small"):
+            self.simulate("* bench\n* needs never\n", setup=None)
+        self.assertEqual(self.count, 0)
+
+    def test_other_failures_are_not_rerun(self):
+        with self.assertRaisesRegex(benchlib.BenchError, "reported .Error"):
+            self.simulate("* bench\nError: unable to open cells.spice\n* needs never\n")
+        self.assertEqual(self.count, 0)
+
+    def test_own_retry_list(self):
+        with self.assertRaisesRegex(benchlib.BenchError, "after 1 reruns"):
+            self.simulate("* bench\n* needs never\n", retries=("gmin",))
+        self.assertEqual(self.count, 1)
+
+    def test_unreadable_step_fails(self):
+        with self.assertRaisesRegex(benchlib.BenchError, "maximum step"):
+            self.simulate("* bench\n* needs never\n", setup="* setup\n.tran 1p 2n 0 fast uic\n",
+                          retries=("step",))
+
+
 class Mismatch(unittest.TestCase):
     CELL = (".subckt amp a b vdd vss\n"
             "Nin1 a b vss vss nmos_lvt l=20n nfin=1 $ one fin\n"
