@@ -94,10 +94,10 @@ def numerical(failure, text):
     """Whether a failed run's message and log point at the numerics alone."""
     if NOT_NUMERICAL.search(text):
         return False
-    return bool(NUMERICAL.search(failure) or (failure.startswith("ngspice exited") and NUMERICAL.search(text)))
+    return bool(NUMERICAL.search(failure) or NUMERICAL.search(text))
 
 
-def ngspice_once(folder, deck_name, tstop, errors):
+def ngspice_once(folder, deck_name, tstop, errors, expect=None):
     with open(folder / "run.log", "w") as log:
         try:
             process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -117,12 +117,15 @@ def ngspice_once(folder, deck_name, tstop, errors):
         end = values(text).get("tend")
         if end is None or end < 0.999 * tstop:
             return text, cpu, f"the analysis in {folder} ended at {end} before {tstop:.4g}"
+    if expect is not None and not re.search(expect, text, re.M):
+        return text, cpu, f"no line '{expect}' in {folder}/run.log"
     return text, cpu, None
 
 
-def ngspice(folder, deck, tstop=None, errors=NGSPICE_ERRORS, retries=RETRIES):
+def ngspice(folder, deck, tstop=None, errors=NGSPICE_ERRORS, retries=RETRIES, expect=None):
     """Copy the deck at path deck into folder and run it there in batch mode with its log in run.log.
-    Returns the log and the CPU seconds of every try. With tstop, the log's tend must reach it.
+    Returns the log and the CPU seconds of every try. With tstop, the log's tend must reach it, and
+    with expect (a regular expression) the log must hold a line that matches it.
 
     A run that fails on its numerics is run again with each entry of retries in turn added to the
     folder's setup.spice, which the deck includes. Every rerun is counted (retried_runs) and told on
@@ -138,7 +141,7 @@ def ngspice(folder, deck, tstop=None, errors=NGSPICE_ERRORS, retries=RETRIES):
     pending = list(retries) if setup is not None else []
     total, tries = 0.0, 0
     while True:
-        text, cpu, failure = ngspice_once(folder, deck.name, tstop, errors)
+        text, cpu, failure = ngspice_once(folder, deck.name, tstop, errors, expect)
         total += cpu
         tries += 1
         if failure is None:
@@ -318,6 +321,24 @@ def mismatch(netlist, seed, cells):
     return "\n".join(out)
 
 
+def command_line(arguments):
+    """python3 benches/benchlib.py FOLDER DECK [--tstop SECONDS] [--errors REGEX] [--expect REGEX] runs
+    the deck as ngspice() does, for the shell benches, and prints how many reruns it took."""
+    import argparse
+    parser = argparse.ArgumentParser(prog="benchlib.py")
+    parser.add_argument("folder")
+    parser.add_argument("deck")
+    parser.add_argument("--tstop", type=float)
+    parser.add_argument("--errors")
+    parser.add_argument("--expect")
+    options = parser.parse_args(arguments)
+    if not Path(options.folder).is_dir() or not Path(options.deck).is_file():
+        raise BenchError(f"no folder {options.folder} or no deck {options.deck}")
+    errors = re.compile(options.errors, re.I | re.M) if options.errors else NGSPICE_ERRORS
+    ngspice(options.folder, options.deck, options.tstop, errors, expect=options.expect)
+    print(retried_runs())
+
+
 def run(main, label, errors=()):
     """Run a bench's main; a bench failure goes to stderr and the exit code."""
     try:
@@ -325,3 +346,7 @@ def run(main, label, errors=()):
     except (BenchError, *errors) as error:
         print(f"{label}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run(lambda: command_line(sys.argv[1:]), "ngspice runner")

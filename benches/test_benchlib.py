@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # tests of the benches' shared pieces: python3 benches/test_benchlib.py
 
+import io
 import math
 import os
 import re
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -196,7 +198,7 @@ class Retries(unittest.TestCase):
             (self.folder / "setup.spice").write_text(setup)
         before = benchlib.retried_runs()
         with mock.patch.dict(os.environ, {"PATH": self.path}), \
-                mock.patch("sys.stderr", new_callable=lambda: open(os.devnull, "w")):
+                mock.patch("sys.stderr", new_callable=io.StringIO):
             try:
                 log, _ = benchlib.ngspice(self.folder, deck, tstop=2e-9, **options)
             finally:
@@ -253,6 +255,28 @@ class Retries(unittest.TestCase):
         with self.assertRaisesRegex(benchlib.BenchError, "after 1 reruns"):
             self.simulate("* bench\n* needs never\n", retries=("gmin",))
         self.assertEqual(self.count, 1)
+
+    def test_missing_expected_line(self):
+        log = self.simulate("* bench\nWarning: gmin stepping failed\n", expect=r"^\.option rshunt")
+        self.assertEqual(self.count, 1)
+        with self.assertRaisesRegex(benchlib.BenchError, "no line"):
+            self.simulate("* bench\n", expect=r"^trim_done = 1")
+        self.assertEqual(self.count, 0)
+
+    def test_command_line_prints_the_count(self):
+        deck = self.root / "bench.sp"
+        deck.write_text("* bench\n* needs gmin=1e-15\n")
+        (self.folder / "setup.spice").write_text(self.SETUP)
+        done = subprocess.run([sys.executable, str(Path(benchlib.__file__)), str(self.folder), str(deck),
+                               "--tstop", "2e-9"], capture_output=True, text=True, env=dict(os.environ, PATH=self.path))
+        self.assertEqual((done.returncode, done.stdout), (0, "2\n"))
+        deck.write_text("* bench\n* needs never\n")
+        (self.folder / "setup.spice").write_text(self.SETUP)
+        done = subprocess.run([sys.executable, str(Path(benchlib.__file__)), str(self.folder), str(deck),
+                               "--errors", "^never matches$"], capture_output=True, text=True,
+                              env=dict(os.environ, PATH=self.path))
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("after 4 reruns", done.stderr)
 
     def test_unreadable_step_fails(self):
         with self.assertRaisesRegex(benchlib.BenchError, "maximum step"):

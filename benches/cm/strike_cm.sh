@@ -42,18 +42,22 @@ prepare() {
     cp "$CM/$deck" "$folder/"
 }
 
-# run a deck in its folder and fail unless the analysis reached its end
+# run a deck in its folder through the shared runner, which reruns it with other solver options when
+# it fails on its numerics, and fail unless the analysis reached its end
+# a failed measure is not an ngspice failure here, the figures are checked where they are read
+ERRORS='^(?!error: measure)error|simulation\(s\) aborted|timestep too small|no such vector|undefined'
 simulate() {
-    local folder=$1 deck=$2 tstop=$3 tend
-    (cd "$folder" && ngspice -b "$deck" > run.log 2>&1) || { echo "ngspice failed in $folder" >&2; return 1; }
-    # a failed measure is not an ngspice failure here, the figures are checked where they are read
-    if grep -viE "^error: measure" "$folder/run.log" \
-        | grep -qiE "simulation\(s\) aborted|timestep too small|^error|no such vector|undefined"; then
-        echo "ngspice error in $folder/run.log" >&2
-        return 1
-    fi
+    local folder=$1 deck=$2 tstop=$3 tend count
+    local limits=(--errors "$ERRORS")
     if [ "$tstop" = 0 ]; then
-        grep -q "^trim_done = 1" "$folder/run.log" || { echo "trim search in $folder did not finish" >&2; return 1; }
+        limits+=(--expect '^trim_done = 1')
+    else
+        limits+=(--tstop "$tstop")
+    fi
+    count=$(python3 "$ROOT/benches/benchlib.py" "$folder" "$CM/$deck" "${limits[@]}") \
+        || { echo "ngspice failed in $folder" >&2; return 1; }
+    echo "$count" > "$folder/retried_runs"
+    if [ "$tstop" = 0 ]; then
         return 0
     fi
     tend=$(sed -n 's/^tend = //p' "$folder/run.log" | tail -1)
@@ -94,18 +98,25 @@ for name in trim_p_trip_code trim_n_trip_code trim_p_code trim_n_code threshold_
     report "strike_cm_${name//./}" "$trim" "$name"
 done
 
-# strike at the two ends and the middle of the window, three runs side by side
+# strike at the two ends and the middle of the window, BORET_JOBS runs side by side
 strike() {
     local vcm=$1 vsel1=$2 vsel0=$3 folder="$RUNS/v$1"
     prepare "$folder" strike_cm.sp ".param $(bits tp "$TP")" ".param $(bits tn "$TN")" \
         ".param vcm=$vcm vsel0=$vsel0 vsel1=$vsel1"
     simulate "$folder" strike_cm.sp 11e-9
 }
-strike 0.20 0 0 & first=$!
-strike 0.325 0 1 & second=$!
-strike 0.45 1 0 & third=$!
-failed=0
-for job in $first $second $third; do
+JOBS=${BORET_JOBS:-2}
+[[ "$JOBS" =~ ^[1-9][0-9]*$ ]] || { echo "BORET_JOBS is '$JOBS', not a count" >&2; exit 1; }
+running=() failed=0
+for setting in "0.20 0 0" "0.325 0 1" "0.45 1 0"; do
+    if [ "${#running[@]}" -ge "$JOBS" ]; then
+        wait "${running[0]}" || failed=1
+        running=("${running[@]:1}")
+    fi
+    # shellcheck disable=SC2086
+    strike $setting & running+=($!)
+done
+for job in "${running[@]}"; do
     wait "$job" || failed=1
 done
 [ "$failed" = 0 ] || exit 1
@@ -151,3 +162,4 @@ echo "strike_cm_opposite_fires = $opposite"
 echo "strike_cm_recover_ns_max = $(largest "${recover[@]}")"
 echo "strike_cm_release_abs_mv_max = $(largest "${release[@]}")"
 echo "strike_cm_overshoot_mv_max = $(largest "${overshoot[@]}")"
+echo "strike_cm_retried_runs = $(cat "$RUNS"/*/retried_runs | awk '{ n += $1 } END { print n + 0 }')"

@@ -4,13 +4,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benchlib import BenchError, crossings, need, read_state, run, value_at  # noqa: E402
+from benchlib import BenchError, crossings, need, ngspice, read_state, retried_runs, run, value_at  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
 
@@ -166,20 +165,7 @@ def zero_crossing(points):
 def simulate(folder, deck, setup):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "setup.spice").write_text(setup)
-    (folder / deck).write_text((DECKS / deck).read_text())
-    with open(folder / "run.log", "w") as log:
-        try:
-            code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=900).returncode
-        except FileNotFoundError:
-            raise BenchError("ngspice not found")
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice timed out in {folder}")
-    text = (folder / "run.log").read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"ngspice exited with {code} in {folder}")
-    if match := ERRORS.search(text):
-        raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
+    ngspice(folder, DECKS / deck, errors=ERRORS)
 
 
 def grid(vdd, step):
@@ -393,6 +379,7 @@ def main():
         "bias_power_uw": settles["0.325"]["power"] * 1e6,
         "bias_start_ns": max(run["start"] for run in settles.values()) * 1e9,
         "static_offset_ps": max(abs(offset) for offset in offsets.values()) * 1e12,
+        "retried_runs": retried_runs(),
     }
     for vhold, offset in offsets.items():
         figures[f"static_offset_{round(vhold * 1000)}mv_ps"] = offset * 1e12

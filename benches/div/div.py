@@ -3,15 +3,13 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from benchlib import BenchError, crossings, need, read_wave, run  # noqa: E402
+from benchlib import BenchError, crossings, need, ngspice, read_wave, retried_runs, run  # noqa: E402
 
 BAND = 127
 VCTRL = 0.45
@@ -39,8 +37,6 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
 
 def simulate(run, header, netlist):
     """One deck in its own folder; returns its CPU seconds. Fails on any error or a short analysis."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on the path")
     for path in (header, netlist, HERE / run.deck):
         if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
@@ -48,21 +44,8 @@ def simulate(run, header, netlist):
     setup = ["* div bench setup", f".include {header}", f".include {netlist}", ".option chgtol=1e-16 klu"]
     setup += run.cards + [f".tran 1p {run.tstop:.6e} 0 {run.tmax} uic"]
     (run.folder / "setup.spice").write_text("\n".join(setup) + "\n")
-    shutil.copy(HERE / run.deck, run.folder / run.deck)
-    with open(run.folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", run.deck], cwd=run.folder, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-    cpu = usage.ru_utime + usage.ru_stime
+    _, cpu = ngspice(run.folder, HERE / run.deck, run.tstop, ERRORS)
     (run.folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
-    text = (run.folder / "run.log").read_text(errors="replace")
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise BenchError(f"ngspice exited with {os.waitstatus_to_exitcode(status)} in {run.folder}")
-    if match := ERRORS.search(text):
-        raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {run.folder}/run.log")
-    end = re.search(r"^tend = ([-+0-9.eE]+)\s*$", text, re.M)
-    if end is None or float(end.group(1)) < 0.999 * run.tstop:
-        raise BenchError(f"the analysis in {run.folder} ended before {run.tstop:.4g} s")
     return cpu
 
 
@@ -279,7 +262,8 @@ def main():
                "lockwin_w_neg_ps": timing["width"][1] * 1e12,
                "lockwin_delay_ps": max(timing["settle"]) * 1e12,
                "lockwin_miss_delay_ps": max(timing["miss"]) * 1e12,
-               "cpu_s": sum(found["cpu"] for found in points.values()) + timing["cpu"]}
+               "cpu_s": sum(found["cpu"] for found in points.values()) + timing["cpu"],
+               "retried_runs": retried_runs()}
     for ratio, found in points.items():
         figures[f"ring_ghz_m{ratio}"] = found["frequency"] / 1e9
     for name, number in figures.items():

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benchlib import BenchError, mismatch, need, ngspice, run, values  # noqa: E402
+from benchlib import BenchError, mismatch, need, ngspice, retried_runs, run, values  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
 ROOT = DECKS.parents[1]
@@ -38,6 +38,8 @@ RING_8G = {"tt": (116, 0.308), "ss": (125, 0.361), "ff": (93, 0.317)}
 RING_TSTOP = 3e-9
 RING_SETTLE = 1.5e-9
 RING_TOLERANCE = 0.03
+RING_RUNS = 6                # ring runs at most in the band search away from the three corners
+RING_PROBE = 8               # codes between the corner's band and the second band tried
 
 # The first code window is longer, because the run starts from zero with uic. After a code change
 # the first cycle is disturbed and the second has settled (within 0.02 % of the later cycles),
@@ -215,18 +217,53 @@ class Bench:
         self.text = self.netlist.read_text()
         self.cpu = 0.0
 
-    def ring_shape(self):
-        """The ring's last stage over two periods at 8 GHz, and ring_out's duty cycle and edges."""
-        band, vctrl = RING_8G[self.corner]
-        folder = self.work / "ring"
+    def ring_run(self, folder, band, vctrl):
         setup = [f".include {self.header}", f".include {self.netlist}", f"Vctrl vctrl 0 {vctrl}"]
         setup += [f"Vb{bit} b{bit} 0 {self.vdd if band >> bit & 1 else 0}" for bit in range(7)]
         setup.append(f".tran 1p {RING_TSTOP:.4e} 0 1p uic")
         self.cpu += simulate(folder, "ring.sp", setup, RING_TSTOP)
-        found = loopmeas("duty", "--wave", folder / "ring.txt", "--signal", "v(ring_out)", "--level", self.vdd / 2,
-                         "--from", RING_SETTLE, "--min-cycles", 8, "--vdd", self.vdd)
-        if abs(1e-12 * found["period_ps"] / PERIOD - 1) > RING_TOLERANCE:
-            raise BenchError(f"band {band} at {vctrl} V runs at {1e3 / found['period_ps']:.3f} GHz, not 8.0")
+        return loopmeas("duty", "--wave", folder / "ring.txt", "--signal", "v(ring_out)", "--level", self.vdd / 2,
+                        "--from", RING_SETTLE, "--min-cycles", 8, "--vdd", self.vdd)
+
+    def ring_band(self):
+        """The band nearest 8 GHz at the run's own condition, with its folder and duty figures. The
+        corner's band is kept when it lies within RING_TOLERANCE, which it does at the three corners.
+        Elsewhere (another temperature, supply or passives) the band follows a secant of the period
+        against the code until it comes back to a code it has run, and the nearest band is taken."""
+        band, vctrl = RING_8G[self.corner]
+        runs = {}
+        folder = self.work / "ring"
+        while len(runs) < RING_RUNS:
+            found = self.ring_run(folder, band, vctrl)
+            runs[band] = (1e-12 * found["period_ps"] / PERIOD - 1, folder, found)
+            if len(runs) == 1 and abs(runs[band][0]) <= RING_TOLERANCE:
+                break
+            ordered = sorted(runs, key=lambda code: abs(runs[code][0]))
+            if len(ordered) == 1:
+                # a higher code leaves more of the band capacitance floating, so the ring is faster
+                guess = band + (RING_PROBE if runs[band][0] > 0 else -RING_PROBE)
+            else:
+                first, second = ordered[:2]
+                slope = (runs[second][0] - runs[first][0]) / (second - first)
+                if slope >= 0:
+                    raise BenchError(f"the ring's period does not fall from band {min(first, second)} to "
+                                     f"{max(first, second)}")
+                guess = round(first - runs[first][0] / slope)
+            guess = min(max(guess, 0), 2 ** 7 - 1)
+            if guess in runs:
+                break
+            band, folder = guess, self.work / f"ring_{guess}"
+        band = min(runs, key=lambda code: abs(runs[code][0]))
+        error, folder, found = runs[band]
+        if abs(error) > RING_TOLERANCE:
+            raise BenchError(f"band {band} at {vctrl} V runs at {1e3 / found['period_ps']:.3f} GHz, the nearest to "
+                             f"8.0 of {len(runs)} bands run")
+        return band, vctrl, folder, found, len(runs)
+
+    def ring_shape(self):
+        """The ring's last stage over two periods at 8 GHz, and ring_out's duty cycle and edges."""
+        band, vctrl, folder, found, count = self.ring_band()
+        found = dict(found, band=band, band_runs=count)
         wave = read_columns(folder / "ring.txt", ("time", "v(xring.s3)"))
         shape, period = periodic_shape(wave["time"], wave["v(xring.s3)"], self.vdd / 2, RING_SETTLE, 2,
                                        SHAPE_POINTS)
@@ -332,9 +369,12 @@ class Bench:
             "ring_out_rise_ps": ring["rise_ps"],
             "ring_out_fall_ps": ring["fall_ps"],
             "ring_period_ps": 1e12 * period,
+            "ring_band": ring["band"],
+            "ring_band_runs": ring["band_runs"],
             "clk_out_rise_ps": edges["rise_ps"],
             "clk_out_fall_ps": edges["fall_ps"],
             "cpu_s": self.cpu,
+            "retried_runs": retried_runs(),
         }
         if any(step <= 0 for step in steps):
             figures["range_nonmonotonic_codes"] = sum(step <= 0 for step in steps)

@@ -114,6 +114,38 @@ def test_buffer_fins():
                  "unexpected")
 
 
+class RingModel(duty.Bench):
+    """The band search against a ring whose period (ps) is a given function of the code."""
+
+    def __init__(self, corner, period):
+        self.corner, self.period, self.work, self.bands = corner, period, Path("/nonexistent"), []
+
+    def ring_run(self, folder, band, vctrl):
+        self.bands.append(band)
+        return {"period_ps": self.period(band)}
+
+
+def test_ring_band():
+    # at a corner the table's band within 3 % is kept after one run, even when another is nearer
+    bench = RingModel("ss", lambda code: 125 * (1 + 0.02) - 0.5 * (code - 125))
+    band, vctrl, folder, found, count = bench.ring_band()
+    assert (band, vctrl, count, folder.name) == (125, 0.361, 1, "ring") and bench.bands == [125]
+    # ss at -40 C: the table's band runs at 9.44 GHz (106.0 ps), and about 1.2 ps a code
+    bench = RingModel("ss", lambda code: 106.0 - 1.2 * (code - 125))
+    band, _, folder, found, count = bench.ring_band()
+    assert band == 109 and folder.name == "ring_109", (band, bench.bands)
+    assert bench.bands[:2] == [125, 117] and count == len(bench.bands) <= duty.RING_RUNS
+    # ff at 125 C and 0.665 V: 5.92 GHz, so the search goes up in code, and stops at the top code
+    bench = RingModel("ff", lambda code: 168.9 - 1.5 * (code - 93))
+    band, *_ = bench.ring_band()
+    assert band == 122 and bench.bands[1] == 101, (band, bench.bands)
+    bench = RingModel("ff", lambda code: 200.0 - 0.5 * (code - 93))
+    expect_error("a ring too slow for 8 GHz", bench.ring_band, "nearest")
+    assert max(bench.bands) == 127
+    # a period that rises with the code is a swapped band bus
+    expect_error("a swapped band", RingModel("tt", lambda code: 150 + 1.2 * (code - 116)).ring_band, "does not fall")
+
+
 def main():
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
@@ -124,6 +156,7 @@ def main():
         test_periodic_shape()
         test_read_columns(folder)
         test_buffer_fins()
+        test_ring_band()
     print("duty bench tests passed")
 
 

@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benchlib import BenchError, crossings, need, ngspice, read_wave, run, value_at, values  # noqa: E402
+from benchlib import BenchError, crossings, need, ngspice, read_wave, retried_runs, run, value_at, values  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
 ROOT = DECKS.parents[1]
@@ -334,16 +334,8 @@ class Bench:
         folder = self.work / "pump"
         lines = [f"Vc vctrl 0 DC {vctrl:.7f} AC 1"]
         # the operating point at ff and -40 C can fail at the bias block's start-up node for a few uV of
-        # vctrl, and 1 pS shunts to ground find it (the same supply current where both converge)
-        for extra in ([], [".option rshunt=1e12"], [".option gmin=1e-15"]):
-            try:
-                log = self.simulate(folder, "pump.sp", lines + extra)
-                break
-            except BenchError as error:
-                text = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
-                if "timestep too small" not in text.lower() or extra == [".option gmin=1e-15"]:
-                    raise
-                print(f"noise: pump operating point failed ({error}); tried again", file=sys.stderr)
+        # vctrl, and the runner's 1 pS shunts find it (the same supply current where both converge)
+        log = self.simulate(folder, "pump.sp", lines)
         found = figures_of(log, ["pump_supply"], "the pump's .noise run")
         if -found["pump_supply"] < PUMP_CURRENT_MIN:
             raise BenchError(f"the pump draws {-found['pump_supply'] * 1e6:.2f} uA with both switches on, so its "
@@ -406,6 +398,7 @@ def measure(work, header, netlist, vdd, jobs):
     figures.update({name: isf[name] for name in ("isf_kicks", "isf_twin_match_ps", "isf_spread_ps",
                                                  "isf_shift_max_ps", "isf_linearity_pct")})
     figures["cpu_seconds"] = bench.cpu
+    figures["retried_runs"] = retried_runs()
     for name, value in figures.items():
         if not math.isfinite(value) or (name.startswith("noise.") and value <= 0):
             raise BenchError(f"{name} = {value} is not finite and positive")

@@ -11,7 +11,8 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(BENCHES))
-from benchlib import BenchError, crossings, need, ngspice, read_state, read_wave, run, value_at, values  # noqa: E402
+from benchlib import (BenchError, crossings, need, ngspice, read_state, read_wave, retried_runs, run, value_at,  # noqa: E402
+                      values)
 
 ROOT = BENCHES.parent
 DECKS = Path(__file__).resolve().parent
@@ -196,25 +197,34 @@ def lock_step(trials, runs, pump):
     when a long run holds the drift within LOCK_TOL, or ("two", below, above) when two long runs of
     opposite drift lie within BRACKET of each other. The drift can step by up to about 30 aC between
     fb delays a few tenths of a ps apart (the simulator's resolution at the 2.5 ps step, largest at
-    ff), so a zero may not exist between them. Newton steps start from the best long run once there
-    is one, so that a step never comes back to the delay that a short run gave before."""
+    ff), so a zero may not exist between them, and it need not rise with the delay over such a span.
+    The bracket is therefore the narrowest pair of runs of opposite drift with no run between them,
+    so that a step inside it never lands on a delay already run. Newton steps start from the best
+    long run once there is one, so that a step never comes back to the delay that a short run gave."""
     if runs:
         best = min(runs, key=lambda run: abs(run["drift"]))
         if abs(best["drift"]) <= pump * LOCK_TOL:
             return ("one", best)
-    below = [run for run in runs if run["drift"] < 0]
-    above = [run for run in runs if run["drift"] > 0]
-    if below and above:
-        low = max(below, key=lambda run: run["drift"])
-        high = min(above, key=lambda run: run["drift"])
+    ordered = sorted(runs, key=lambda run: run["delay"])
+    pairs = [(first, second) for first, second in zip(ordered, ordered[1:])
+             if (first["drift"] < 0) != (second["drift"] < 0) and first["drift"] and second["drift"]]
+    if pairs:
+        first, second = min(pairs, key=lambda pair: pair[1]["delay"] - pair[0]["delay"])
+        low, high = (first, second) if first["drift"] < 0 else (second, first)
         if abs(high["delay"] - low["delay"]) <= BRACKET:
             return ("two", low, high)
         # false position inside the bracket, kept off its ends
         share = min(max(low["drift"] / (low["drift"] - high["drift"]), 0.2), 0.8)
         delay = low["delay"] + share * (high["delay"] - low["delay"])
     elif runs:
-        delay = best["delay"] - best["drift"] / pump
-        delay += OVERSHOOT if best["drift"] < 0 else -OVERSHOOT
+        step = -best["drift"] / pump + (OVERSHOOT if best["drift"] < 0 else -OVERSHOOT)
+        delay = best["delay"] + step
+        # a drift that falls as the delay rises can send the step back onto a run, so it is halved
+        for _ in range(4):
+            if not any(abs(run["delay"] - delay) < 1e-15 for run in runs):
+                break
+            step /= 2
+            delay = best["delay"] + step
     else:
         delay = next_delay(trials, pump)
     if any(abs(run["delay"] - delay) < 1e-15 for run in runs):
@@ -265,7 +275,6 @@ class Bench:
         lpf = self.model.lpf_values(self.netlist, corner["rscale"], corner["cscale"])
         self.c1, self.c2 = lpf["lpf.c1"], lpf["lpf.c2"]
         self.cpu = {}
-        self.retries = 0
 
     def setup(self, folder, lines, tran, ic=None, uic=False):
         folder.mkdir(parents=True, exist_ok=True)
@@ -331,19 +340,8 @@ class Bench:
         lines = [f"Vref_src ref_src 0 {pulse.format(FIRST_EDGE, PERIOD)}",
                  f"Vfb_src fb_src 0 {pulse.format(FIRST_EDGE + delay, PERIOD)}"]
         lines += self.bus("tp", 6, codes["tp"]) + self.bus("tn", 6, codes["tn"]) + load_lines
-        # an initial point that does not converge (tt at -40 C) is tried again with small shunts to
-        # ground, then with a smaller gmin, each try counted
-        for extra in ([], [".option rshunt=1e12"], [".option gmin=1e-15"]):
-            self.setup(folder, lines + extra, (tstop, TMAX), ic=state)
-            try:
-                self.simulate(folder, "spur.sp", tstop, "lock_runs")
-                break
-            except BenchError as error:
-                log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
-                if "initial timepoint" not in log or extra == [".option gmin=1e-15"]:
-                    raise
-                self.retries += 1
-                print(f"spur bench: {folder.name}: {error}; tried again", file=sys.stderr)
+        self.setup(folder, lines, (tstop, TMAX), ic=state)
+        self.simulate(folder, "spur.sp", tstop, "lock_runs")
         wave = read_wave(folder / "wave.txt", ("v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", "v(inwin)", "v(fire_p)",
                                                "v(fire_n)"))
         loopmeas("lock", "--wave", folder / "wave.txt", "--ref", "v(ref)", "--fb", "v(fb)",
@@ -493,7 +491,7 @@ def main():
     figures["comp_fires"] = sum(rising_count(run["wave"]["time"], run["wave"][name], bench.vdd / 2, FIRST_EDGE)
                                 for run in used for name in ("v(fire_p)", "v(fire_n)"))
 
-    figures["retried_runs"] = bench.retries
+    figures["retried_runs"] = retried_runs()
     for step, seconds in sorted(bench.cpu.items()):
         figures[f"cpu_{step}_s"] = seconds
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

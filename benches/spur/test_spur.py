@@ -176,9 +176,28 @@ class Drift(unittest.TestCase):
         late = [(0.0, -113e-18), (4e-12, 4.7e-18), (3.84e-12, -5.7e-18)]
         step = spur.lock_step(late, [self.long_run(3.84e-12, -5.7e-18)], pump)
         self.assertAlmostEqual(step[1], 3.84e-12 + 5.7e-18 / pump + spur.OVERSHOOT)
-        # the search may not come back to a long run's delay
+        # a Newton step onto a long run's delay is halved, and the search fails if halving cannot leave it
+        step = spur.lock_step(trials + [(3.2e-12, -8e-18)], [first, self.long_run(3.5e-12, -9e-18)], pump)
+        self.assertAlmostEqual(step[1], 3.35e-12)
+        taken = [first] + [self.long_run(3.2e-12 + 0.3e-12 / 2 ** k, -9e-18) for k in range(5)]
         with self.assertRaises(spur.BenchError):
-            spur.lock_step(trials + [(3.2e-12, -8e-18)], [first, self.long_run(3.5e-12, -9e-18)], pump)
+            spur.lock_step(trials, taken, pump)
+
+    def test_bracket_of_neighbours(self):
+        # ff with passives at 1.2 and -40 C: the run of least negative drift is not next to the
+        # positive one, and false position between those two came back to the middle run's delay
+        pump = 23.8e-6
+        trials = [(0.0, -261.5e-18), (4e-12, -166.3e-18)]
+        runs = [self.long_run(10.9819e-12, 19.57e-18), self.long_run(10.0601e-12, -3.676e-18),
+                self.long_run(10.2445e-12, -5.178e-18)]
+        step = spur.lock_step(trials, runs, pump)
+        self.assertEqual(step[0], "run")
+        share = 5.178 / (5.178 + 19.57)
+        self.assertAlmostEqual(step[1], 10.2445e-12 + share * (10.9819e-12 - 10.2445e-12))
+        # the narrowest neighbouring pair is blended once it lies within BRACKET, in either order
+        above = self.long_run(10.40e-12, 2e-18)
+        self.assertEqual(spur.lock_step(trials, runs + [above], pump), ("two", runs[2], above))
+        self.assertEqual(spur.lock_step(trials, [above] + runs, pump), ("two", runs[2], above))
 
     def test_blend(self):
         below, above = self.long_run(3.0e-12, -10e-18), self.long_run(3.3e-12, 30e-18)
