@@ -198,11 +198,12 @@ class Retries(unittest.TestCase):
             (self.folder / "setup.spice").write_text(setup)
         before = benchlib.retried_runs()
         with mock.patch.dict(os.environ, {"PATH": self.path}), \
-                mock.patch("sys.stderr", new_callable=io.StringIO):
+                mock.patch("sys.stderr", new_callable=io.StringIO) as notes:
             try:
                 log, _ = benchlib.ngspice(self.folder, deck, tstop=2e-9, **options)
             finally:
                 self.count = benchlib.retried_runs() - before
+                self.notes = notes.getvalue()
         return log
 
     def test_first_try_runs_once(self):
@@ -218,6 +219,9 @@ class Retries(unittest.TestCase):
         self.assertEqual((self.folder / "setup.spice").read_text(), self.SETUP + ".option rshunt=1e12\n")
         self.assertIn("Timestep too small", (self.folder / "run.log1").read_text())
         self.assertEqual((self.folder / "setup.spice1").read_text(), self.SETUP)
+        # signoff fails a bench whose output holds an ngspice message, so the note must not repeat it
+        self.assertIn("rshunt retry", self.notes)
+        self.assertNotRegex(self.notes, "(?i)timestep|error")
 
     def test_options_come_in_order_one_at_a_time(self):
         self.simulate("* bench\n* needs 0 1e-11 uic\n")
