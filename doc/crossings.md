@@ -1,4 +1,4 @@
-Written by doc/crossings.py from the runs in build/crossings/CONDITION/BENCH (make crossings), on commit 1a73d26, b25bffa.
+Written by doc/crossings.py from the runs in build/crossings/CONDITION/BENCH (make crossings), on commit 1a73d26, ac89772, b25bffa, fcb4d1f.
 
 # Block benches at the crossings of the ranges
 
@@ -20,19 +20,19 @@ The ring and spur rows set their own temperatures (-40 and 125 C). Where the con
 | range_low | ring | at most 4 GHz | 1.2 GHz, met | 2.4093 GHz, met | 1.7072 GHz at -40 C, met | 2.3838 GHz at -40 C, met |
 | range_high | ring | at least 8 GHz | 10.721 GHz, met | 11.175 GHz, met | 8.9648 GHz at 125 C, met | 12.432 GHz at 125 C, met |
 | band_overlap | ring | at least 3 % | 9.5222 %, met | 8.7045 %, met | 8.2519 % at 125 C, met | 7.3149 % at 125 C, met |
-| div_follow | div | at most 0 points | 0 points, met | 0 points, met | not measured | 0 points, met |
-| static_phase | cp | at most 1 ps | not measured | 1.048 ps, missed | 4.039 ps, missed | 8.946 ps, missed |
-| pump_mismatch | cp | at most 3 % | not measured | 0.6167 %, met | 3.696 %, missed | 0.04307 %, met |
-| vref_settle | cp | at most 100 ns | not measured | 32.16 ns, met | 39.6 ns, met | 182.8 ns, missed |
-| pump_window | cp | at most 10 % | not measured | 4.79 %, met | 6.833 %, met | 2.613 %, met |
+| div_follow | div | at most 0 points | 0 points, met | 0 points, met | 0 points, met | 0 points, met |
+| static_phase | cp | at most 1 ps | 0.448 ps, met | 1.048 ps, missed | 4.039 ps, missed | 8.946 ps, missed |
+| pump_mismatch | cp | at most 3 % | 0.04601 %, met | 0.6167 %, met | 3.696 %, missed | 0.04307 %, met |
+| vref_settle | cp | at most 100 ns | 131.7 ns, missed | 32.16 ns, met | 39.6 ns, met | 182.8 ns, missed |
+| pump_window | cp | at most 10 % | 2.843 %, met | 4.79 %, met | 6.833 %, met | 2.613 %, met |
 | comp_threshold_low | comp | at least 4 mV | not measured | 4.5558 mV, met | 5.127 mV, met | not measured |
 | comp_threshold_high | comp | at most 6 mV | not measured | 4.8444 mV, met | 5.3759 mV, met | not measured |
 | comp_threshold_mismatch_low | comp | at least 2 mV | not measured | 0.35851 mV, missed | 0.61181 mV, missed | not measured |
 | comp_threshold_mismatch_high | comp | at most 10 mV | not measured | 15.091 mV, missed | 8.8048 mV, met | not measured |
 | strike_cm_ratio | cm | at most 0.25 | not measured | 0.084185, met | 0.12058, met | 0.084422, met |
 | strike_cm_opposite | cm | at most 0 fires | not measured | 0 fires, met | 0 fires, met | 0 fires, met |
-| duty | duty | at most 2 % | not measured | not measured | 0.96801 %, met | not measured |
-| ref_spur | spur | at most -35 dBc | -69.548 dBc, met | -62.713 dBc, met | not measured | not measured |
+| duty | duty | at most 2 % | 1.2422 %, met | 1.0026 %, met | 0.96801 %, met | 1.0009 %, met |
+| ref_spur | spur | at most -35 dBc | -69.548 dBc, met | -62.713 dBc, met | not measured | -66.428 dBc at 125 C, met |
 
 ## Runs
 
@@ -42,20 +42,20 @@ A run is 'ran' when signoff measured every row of its bench, met or missed, and 
 |---|---|---|---|---|---|---|---|
 | ss_cold | ring | 1a73d26 | 0 | 2.1 | 2.4 | ran |  |
 | ss_cold | div | 1a73d26 | 0 | 7.3 | 9.6 | ran |  |
-| ss_cold | cp | 1a73d26 | 1 | 1.4 | 1.7 | failed | ss temp=-40.0: the command of bench cp exited with 1: cp bench: ngspice exited with 1 in ss_temp_-40.0/offset_0.325/start |
-| ss_cold | comp | 1a73d26 | 1 | 4.0 | 4.2 | failed | ss temp=-40.0: the command of bench comp exited with 1: comp bench: ngspice exited with 1 in ss_temp_-40.0/comp/seeds/seed01/ramps; then ngspice exited with 1 in ss_temp_-40.0/comp/seeds/seed01/ramps_retry1; then ngspice exited with |
-| ss_cold | cm | 1a73d26 | 1 | 0.5 | 0.6 | failed | ss temp=-40.0: the command of bench cm exited with 1: ngspice error in ss_temp_-40.0/strike_cm/trim/run.log |
-| ss_cold | duty | 1a73d26 | 1 | 0.1 | 0.1 | failed | ss temp=-40.0: the command of bench duty exited with 1: duty bench: band 125 at 0.361 V runs at 9.436 GHz, not 8.0 |
+| ss_cold | cp | ac89772 | 1 | 2.6 | 3.6 | ran |  |
+| ss_cold | comp | 1a73d26 | 1 | 4.0 | 4.2 | failed | ss temp=-40.0: the command of bench comp exited with 1: comp bench: ngspice exited with 1 in /work/wt/cross/ss_temp_-40.0/comp/seeds/seed01/ramps; then ngspice exited with 1 in /work/wt/cross/ss_temp_-40.0/comp/seeds/seed01/ramps_retry1; then ngspice exited with |
+| ss_cold | cm | ac89772 | 1 | 3.6 | 5.0 | failed | ss temp=-40.0: the command of bench cm exited with 1: ngspice runner: ngspice reported 'Error' in ss_temp_-40.0/strike_cm/trim/run.log (after 3 reruns) |
+| ss_cold | duty | fcb4d1f | 0 | 2.8 | 3.6 | ran |  |
 | ss_cold | spur | 1a73d26 | 0 | 3.1 | 3.4 | ran |  |
 | ff_hot_low_supply | ring | 1a73d26 | 0 | 2.4 | 2.6 | ran |  |
 | ff_hot_low_supply | div | 1a73d26 | 0 | 6.8 | 8.8 | ran |  |
 | ff_hot_low_supply | cp | 1a73d26 | 1 | 2.0 | 2.7 | ran |  |
 | ff_hot_low_supply | comp | 1a73d26 | 1 | 15.7 | 16.9 | ran |  |
 | ff_hot_low_supply | cm | b25bffa | 0 | 1.5 | 0.6 | ran |  |
-| ff_hot_low_supply | duty | 1a73d26 | 1 | 0.1 | 0.1 | failed | ff temp=125.0 vdd=0.665: the command of bench duty exited with 1: duty bench: band 93 at 0.317 V runs at 5.920 GHz, not 8.0 |
+| ff_hot_low_supply | duty | fcb4d1f | 0 | 2.8 | 3.6 | ran |  |
 | ff_hot_low_supply | spur | 1a73d26 | 0 | 1.7 | 2.0 | ran |  |
 | ss_passives_low | ring | 1a73d26 | 0 | 4.7 | 5.4 | ran |  |
-| ss_passives_low | div | 1a73d26 | 1 | 5.1 | 6.0 | failed | ss cscale=0.8 rscale=0.8: the command of bench div exited with 1: div bench: ngspice exited with 1 in ss_cscale_0.8_rscale_0.8/div/pfdwin |
+| ss_passives_low | div | ac89772 | 0 | 9.5 | 11.9 | ran |  |
 | ss_passives_low | cp | 1a73d26 | 1 | 2.0 | 2.7 | ran |  |
 | ss_passives_low | comp | 1a73d26 | 1 | 16.0 | 17.1 | ran |  |
 | ss_passives_low | cm | 1a73d26 | 0 | 1.7 | 1.9 | ran |  |
@@ -64,7 +64,7 @@ A run is 'ran' when signoff measured every row of its bench, met or missed, and 
 | ff_passives_high | ring | 1a73d26 | 0 | 3.5 | 4.0 | ran |  |
 | ff_passives_high | div | 1a73d26 | 0 | 5.3 | 6.0 | ran |  |
 | ff_passives_high | cp | 1a73d26 | 1 | 1.9 | 2.9 | ran |  |
-| ff_passives_high | comp | 1a73d26 | 1 | 2.4 | 2.4 | failed | ff cscale=1.2 rscale=1.2: the command of bench comp exited with 1: comp bench: ngspice exited with 1 in ff_cscale_1.2_rscale_1.2/comp/char |
+| ff_passives_high | comp | 1a73d26 | 1 | 2.4 | 2.4 | failed | ff cscale=1.2 rscale=1.2: the command of bench comp exited with 1: comp bench: ngspice exited with 1 in /work/wt/cross/ff_cscale_1.2_rscale_1.2/comp/char |
 | ff_passives_high | cm | 1a73d26 | 0 | 1.8 | 2.0 | ran |  |
-| ff_passives_high | duty | 1a73d26 | 1 | 0.1 | 0.1 | failed | ff cscale=1.2 rscale=1.2: the command of bench duty exited with 1: duty bench: band 93 at 0.317 V runs at 6.510 GHz, not 8.0 |
-| ff_passives_high | spur | 1a73d26 | 1 | 4.4 | 5.7 | failed | ff cscale=1.2 rscale=1.2 temp=-40: the command of bench spur exited with 1: spur bench: the lock point's search returns to an fb delay of 10.2445 ps |
+| ff_passives_high | duty | fcb4d1f | 0 | 3.3 | 4.2 | ran |  |
+| ff_passives_high | spur | ac89772 | 0 | 5.7 | 6.6 | ran |  |
