@@ -182,6 +182,24 @@ double sample(const std::vector<double>& time, const std::vector<double>& value,
     return value[i - 1] + fraction * (value[i] - value[i - 1]);
 }
 
+// Mean of a sampled signal over [from, to], linear between samples
+double mean_over(const std::vector<double>& time, const std::vector<double>& value, double from, double to)
+{
+    if (!(to > from))
+        return sample(time, value, from);
+    std::size_t i = std::upper_bound(time.begin(), time.end(), from) - time.begin();
+    double area = 0.0;
+    double at = from;
+    double level = sample(time, value, from);
+    for (; i < time.size() && time[i] < to; ++i) {
+        area += 0.5 * (time[i] - at) * (level + value[i]);
+        at = time[i];
+        level = value[i];
+    }
+    area += 0.5 * (to - at) * (level + sample(time, value, to));
+    return area / (to - from);
+}
+
 }  // namespace
 
 SignCheck sign_errors(const std::vector<Cycle>& cycles, const std::vector<double>& time,
@@ -198,12 +216,22 @@ SignCheck sign_errors(const std::vector<Cycle>& cycles, const std::vector<double
         throw MeasureError("sign: " + std::to_string(cycles.size()) + " reference cycles, " +
                            std::to_string(count) + " needed");
 
-    auto charge = [&](double at) { return c1 * sample(time, vc1, at) + c2 * sample(time, vctrl, at); };
+    // Average the charge at each end over half a period, which holds whole periods of the ring at
+    // lock. Its ripple on vctrl (1.5 mV at ff, 0.26 fC on C2) moves with the feedback phase and
+    // would add up to 0.08 fC to a cycle sampled at one instant, twice the charge of a 1 ps error.
+    const double span = 0.25 * period;
+    auto charge = [&](double at) {
+        if (at > time.back())
+            throw MeasureError(format_time(at) + " lies outside the run");
+        const double from = std::max(at - span, time.front());
+        const double to = std::max(std::min(at + span, time.back()), time.front());
+        return c1 * mean_over(time, vc1, from, to) + c2 * mean_over(time, vctrl, from, to);
+    };
     SignCheck check;
     for (std::size_t k = 0; k < count; ++k) {
         const Cycle& cycle = cycles[k];
-        const double delta = charge(cycle.ref + 0.5 * period) -
-                             charge(std::max(cycle.ref - 0.5 * period, time.front()));
+        const double delta = charge(cycle.ref + 0.5 * period) - charge(cycle.ref - 0.5 * period);
+        check.charges.push_back(delta);
         const double error = cycle.error - settled;
         if (cycle.missing) {
             ++check.wrong;
@@ -559,6 +587,7 @@ const char* const usage =
     "  loopmeas count --wave F --ref NAME --fb NAME --level V --period S --start S --cycles N [--band V]\n"
     "  loopmeas sign --wave F --ref NAME --fb NAME --vctrl NAME --vc1 NAME --c1 F --c2 F\n"
     "                --level V --period S --start S --cycles N --settled S [--floor S] [--band V]\n"
+    "                [--table FILE]\n"
     "  loopmeas window --armed-pos F --armed-neg F --ref NAME --inwin NAME --arm NAME --level V\n"
     "                  --start S --strike-time S [--band V] [--disabled fail|report]\n"
     "  loopmeas compare --a F --b F --offset S --signals NAME,NAME --level V --from S --to S [--band V]\n"
@@ -806,7 +835,7 @@ void sign_command(const std::vector<std::string>& args, std::ostream& out)
 {
     const Options options(args, {"wave", "ref", "fb", "vctrl", "vc1", "c1", "c2", "level", "period", "start",
                                  "cycles", "settled"},
-                          {"floor", "band"});
+                          {"floor", "band", "table"});
     const double level = options.number("level");
     const double band = band_option(options);
     const double period = options.positive("period");
@@ -823,6 +852,25 @@ void sign_command(const std::vector<std::string>& args, std::ostream& out)
     const SignCheck check =
         sign_errors(cycles, wave.time(), wave.column(options.text("vctrl")), wave.column(options.text("vc1")),
                     options.positive("c1"), options.positive("c2"), period, count, floor, settled);
+
+    // per-cycle table, written before judging
+    if (options.has("table")) {
+        std::ofstream table(options.text("table"));
+        if (!table)
+            throw MeasureError(options.text("table") + ": cannot write table");
+        table << "# cycle time_s error_ps judged_ps charge_fC\n";
+        for (std::size_t k = 0; k < count; ++k) {
+            table << k << ' ' << std::setprecision(10) << cycles[k].ref << ' ';
+            if (cycles[k].missing)
+                table << "missing missing";
+            else
+                table << ps(cycles[k].error) << ' ' << ps(cycles[k].error - settled);
+            table << ' ' << std::setprecision(6) << check.charges[k] * 1e15 << '\n';
+        }
+        if (!table)
+            throw MeasureError(options.text("table") + ": write failed");
+    }
+
     if (count - check.unjudged() < std::min(count, sign_min_judged)) {
         std::ostringstream list;
         for (std::size_t k : check.unjudged_cycles)

@@ -72,14 +72,17 @@ std::size_t count_errors(const std::vector<double>& ref, const std::vector<doubl
 struct SignCheck {
     std::size_t wrong = 0;
     std::vector<std::size_t> unjudged_cycles;
+    std::vector<double> charges;
     std::size_t unjudged() const { return unjudged_cycles.size(); }
 };
 
 // Net charge on the filter (c1 vc1 + c2 vctrl) from half a period before each reference edge to
 // half a period after, against the sign of that cycle's phase error less the loop's settled error.
 // A feedback edge later than in the settled loop needs charge in (up). Cycles within floor of the
-// settled error are unjudged, and a missing feedback edge counts as wrong. A window that begins
-// before the run begins with the run, since the PFD is idle before the first reference edge.
+// settled error are unjudged, and a missing feedback edge counts as wrong. The charge at each end
+// is its mean over a quarter period either side, clipped to the run, and an end that the run
+// does not reach fails. A span wholly before the run takes the run's first point, since the PFD
+// is idle before the first reference edge. charges holds each cycle's charge.
 SignCheck sign_errors(const std::vector<Cycle>& cycles, const std::vector<double>& time,
                       const std::vector<double>& vctrl, const std::vector<double>& vc1, double c1,
                       double c2, double period, std::size_t count, double floor, double settled = 0.0);

@@ -1172,6 +1172,71 @@ int main()
                       expect_error([&] { check(1.0, std::nan("")); }, "not a number")});
     });
 
+    run_case("sign_averages_ring_ripple", [] {
+        // Pump steps of 0.15 mV on C2 (0.033 fC) under a 1.5 mV ripple at the ring's 125 ps period, whose
+        // phase slips 5 ps a cycle as the feedback edge moves. Sampled at one instant, the ripple adds up
+        // to 0.37 mV to a cycle and turns its sign.
+        const std::vector<double> errors = {1 * ps, -1 * ps, 1.5 * ps, -1.5 * ps, 1 * ps, 1 * ps, -1 * ps, -2 * ps,
+                                            2 * ps, -1 * ps};
+        const double rise = 0.15e-3;
+        const std::size_t count = errors.size();
+        auto cycles_of = [&](double sign) {
+            std::vector<Cycle> cycles;
+            for (std::size_t k = 0; k < count; ++k) {
+                Cycle cycle;
+                cycle.ref = 2 * ns + k * ref_period;
+                cycle.error = sign * errors[k];
+                cycles.push_back(cycle);
+            }
+            return cycles;
+        };
+        std::vector<double> time;
+        for (double at = 0.0; at <= 44 * ns; at += 2 * ps)
+            time.push_back(at);
+        auto vctrl_of = [&](double sign, double steps) {
+            Pwl pump;
+            pump.add(0.0, 0.3);
+            double now = 0.3;
+            for (std::size_t k = 0; k < count; ++k) {
+                const double edge = 2 * ns + k * ref_period;
+                pump.add(edge, now);
+                now += steps * (errors[k] * sign > 0.0 ? rise : -rise);
+                pump.add(edge + 50 * ps, now);
+            }
+            std::vector<double> vctrl;
+            for (double at : time) {
+                const double slip = 5 * ps * at / ref_period;
+                vctrl.push_back(pump.at(at) + 1.5e-3 * std::sin(2 * M_PI * (at - slip) / (125 * ps)));
+            }
+            return vctrl;
+        };
+        const std::vector<double> vc1(time.size(), 0.3);
+        const std::vector<double> late_first = vctrl_of(1.0, 1.0);
+        const std::vector<double> early_first = vctrl_of(-1.0, 1.0);
+        const std::vector<double> ripple_alone = vctrl_of(1.0, 0.0);
+        auto check = [&](const std::vector<Cycle>& cycles, const std::vector<double>& vctrl) {
+            return sign_errors(cycles, time, vctrl, vc1, 4.5e-12, 0.22e-12, ref_period, count, 0.5 * ps);
+        };
+        const SignCheck judged = check(cycles_of(1.0), late_first);
+        const SignCheck mirrored = check(cycles_of(-1.0), early_first);
+        const SignCheck flipped = check(cycles_of(-1.0), late_first);
+        const SignCheck ripple = check(cycles_of(1.0), ripple_alone);
+
+        std::vector<std::string> results = {expect_count("wrong", judged.wrong, 0),
+                                            expect_count("wrong, mirrored", mirrored.wrong, 0),
+                                            expect_count("wrong, errors flipped", flipped.wrong, count),
+                                            expect_count("unjudged", judged.unjudged(), 0)};
+        for (std::size_t k = 0; k < count; ++k) {
+            const double expected = (errors[k] > 0.0 ? 1.0 : -1.0) * rise * 0.22e-12;
+            const std::string cycle = " " + std::to_string(k);
+            results.push_back(expect_near("charge" + cycle, judged.charges[k], expected, 0.05 * std::fabs(expected)));
+            results.push_back(expect_near("mirrored charge" + cycle, mirrored.charges[k], -expected,
+                                          0.05 * std::fabs(expected)));
+            results.push_back(expect_near("ripple alone" + cycle, ripple.charges[k], 0.0, 0.05 * std::fabs(expected)));
+        }
+        return first(results);
+    });
+
     run_case("edge_match", [] {
         const std::vector<double> a = {1 * ns, 2 * ns, 3 * ns, 4 * ns};
         const std::vector<double> b = {0.5 * ns + 0.03 * ps, 1.5 * ns - 0.07 * ps, 2.5 * ns, 3.5 * ns + 0.01 * ps};
@@ -1256,13 +1321,41 @@ int main()
                                             "--period", "4e-9", "--start", "0", "--cycles", cycles, "--vctrl", "v(vctrl)",
                                             "--vc1", "v(vc1)", "--c1", "4.5e-12", "--c2", "0.22e-12", "--settled", settled};
         };
-        const Command judged = loopmeas(sign("2e-12", "10"));
+        std::vector<std::string> tabled = sign("2e-12", "10");
+        tabled.insert(tabled.end(), {"--table", path_of("cli_sign_table.txt")});
+        const Command judged = loopmeas(tabled);
         const Command against_zero = loopmeas(sign("0", "10"));
         if (judged.status != 0 || against_zero.status != 0)
             return "exit status: " + judged.err + against_zero.err;
         std::vector<std::string> no_settled = sign("0", "10");
         no_settled.resize(no_settled.size() - 2);
-        return first({expect_figure(judged.out, "sign_errors", 0, 0),
+        std::vector<std::string> unwritable = tabled;
+        unwritable.back() = path_of("absent/cli_sign_table.txt");
+
+        // table rows: cycle, edge, error, error less settled, charge (0.5 mV on 0.22 pF each cycle)
+        std::ifstream table(path_of("cli_sign_table.txt"));
+        std::string line;
+        std::vector<std::vector<double>> rows;
+        while (std::getline(table, line)) {
+            if (line.empty() || line[0] == '#')
+                continue;
+            std::istringstream fields(line);
+            std::vector<double> row(5, std::nan(""));
+            for (double& field : row)
+                fields >> field;
+            rows.push_back(row);
+        }
+        if (rows.size() != 10)
+            return "table rows: " + std::to_string(rows.size());
+        std::string table_check;
+        for (std::size_t k = 0; k < rows.size() && table_check.empty(); ++k)
+            table_check = first({expect_near("table error " + std::to_string(k), rows[k][2], errors[k] / ps, 1e-3),
+                                 expect_near("table judged " + std::to_string(k), rows[k][3], errors[k] / ps - 2, 1e-3),
+                                 expect_near("table charge " + std::to_string(k), rows[k][4],
+                                             errors[k] > 2 * ps ? 0.11 : -0.11, 1e-4)});
+        return first({table_check,
+                      expect_fails(unwritable, "cannot write table"),
+                      expect_figure(judged.out, "sign_errors", 0, 0),
                       expect_figure(judged.out, "sign_unjudged", 3, 0),
                       expect_figure(judged.out, "sign_settled_error_ps", 2, 1e-4),
                       expect_figure(judged.out, "sign_unjudged_cycle_2_ps", 2.3, 1e-3),
