@@ -105,6 +105,8 @@ BLOCK_JOBS = 1 if CAPPED else 2   # processes of each block bench
 LOCK_ONLY = os.environ.get("BORET_LOCK_ONLY", "0") == "1"
 BEHAVIOURAL = os.environ.get("BORET_BEHAV", "").split()
 TIMING = os.environ.get("BORET_STRIKE_TIMING", "0") == "1"
+# outside CI only: at ss and ff the probe and the ten cycles of the count and sign rows alone
+CHECK_ONLY = os.environ.get("BORET_CHECK_ONLY", "0") == "1"
 
 # Doubled wire loads in CI run the strike rows alone; BORET_WIRES2=all runs every figure of the bench
 STRIKE_ONLY = WSCALE != 1 and os.environ.get("BORET_WIRES2", "") != "all"
@@ -439,25 +441,28 @@ class Variant:
         if len(rows) < PROBE_CYCLES + 1:
             raise BenchError(f"{probe['folder']}: {len(rows)} cycles, {PROBE_CYCLES + 1} needed")
 
-        def mean(start, stop):
+        def mean(signal, start, stop):
             total, k = 0.0, 0
             while k + 1 < len(time) and time[k + 1] <= start:
                 k += 1
-            at, value = start, value_at(time, vctrl, start)
+            at, value = start, value_at(time, signal, start)
             while k + 1 < len(time) and time[k + 1] < stop:
-                total += (time[k + 1] - at) * (value + vctrl[k + 1]) / 2
-                at, value = time[k + 1], vctrl[k + 1]
+                total += (time[k + 1] - at) * (value + signal[k + 1]) / 2
+                at, value = time[k + 1], signal[k + 1]
                 k += 1
-            total += (stop - at) * (value + value_at(time, vctrl, stop)) / 2
+            total += (stop - at) * (value + value_at(time, signal, stop)) / 2
             return total / (stop - start)
 
+        # The charge is averaged over half a period, as loopmeas sign takes it. Sampled at one
+        # instant, the ring's ripple on vctrl moved the settled error by -0.8 ps at ff and +1.3 ps at ss.
         def charge(at):
-            return C1 * CSCALE * value_at(time, vc1, at) + C2 * CSCALE * value_at(time, vctrl, at)
+            start, stop = at - PERIOD / 4, at + PERIOD / 4
+            return C1 * CSCALE * mean(vc1, start, stop) + C2 * CSCALE * mean(vctrl, start, stop)
 
         points, charges, errors = [], [], []
         for k in range(1, PROBE_CYCLES):
             (t0, e0), (t1, e1) = rows[k], rows[k + 1]
-            points.append(mean(t0 + e0, t1 + e1) - (e1 - e0) / self.period_slope)
+            points.append(mean(vctrl, t0 + e0, t1 + e1) - (e1 - e0) / self.period_slope)
             charges.append(charge(t1 - PERIOD / 2) - charge(t0 - PERIOD / 2))
             errors.append(e0)
         count = len(errors)
@@ -573,7 +578,7 @@ def check_figures(run, settled):
     found = loopmeas("count", "--wave", run["wave"], *probe(run), "--cycles", CHECK_CYCLES)
     found |= loopmeas("sign", "--wave", run["wave"], *probe(run), "--cycles", CHECK_CYCLES,
                       "--vctrl", "v(vctrl)", "--vc1", "v(vc1)", "--c1", C1 * CSCALE, "--c2", C2 * CSCALE,
-                      "--settled", settled)
+                      "--settled", settled, "--table", run["folder"] / "sign.txt")
     return found
 
 
@@ -851,6 +856,14 @@ def strike_chain(pool, variant, check=True):
     return figures | found, check.result() if check else None
 
 
+def check_chain(variant):
+    figures = variant.settle()
+    check = variant.run("check", LATE_SMALL - variant.settled_error, CHECK_CYCLES + 1, 0)
+    figures |= check_figures(check, variant.settled_error)
+    figures["check_cpu_s"] = cpu(check)
+    return figures
+
+
 def lock_head(variant):
     return variant.run("lock", LATE, 0, 1, head=True, strike_cycle=LOCK_STRIKE_CYCLE, keep_all=True,
                        arm_cycle=LOCK_ARM_CYCLE)
@@ -991,12 +1004,14 @@ def main():
         raise BenchError(f"{MEASURE} is missing; build it with make")
     if TIMING and CORNER != "tt":
         raise BenchError("the strike timing branches from the lock run, which runs at tt only")
+    if CHECK_ONLY and CORNER == "tt":
+        raise BenchError("the check cycles run at ss and ff, and tt judges its lock run")
     if BEHAVIOURAL:
         NETLIST = swapped_netlist(BEHAVIOURAL, "swapped")
     figures = {"ratio_n": N_RATIO}
     # chains of runs wait on single runs, never the other way, so two pools cannot deadlock
     with ThreadPoolExecutor(JOBS) as pool, ThreadPoolExecutor(6) as chains:
-        two_run = CORNER != "tt" and not (LOCK_ONLY or BEHAVIOURAL or STRIKE_ONLY or TIMING)
+        two_run = CORNER != "tt" and not (LOCK_ONLY or BEHAVIOURAL or STRIKE_ONLY or TIMING or CHECK_ONLY)
         if two_run:
             fit = chains.submit(ring_fit)
         band, f_mid = find_band(pool)
@@ -1019,6 +1034,8 @@ def main():
 
         if TIMING:
             figures |= strike_timing(pool, loop)
+        elif CHECK_ONLY:
+            figures |= check_chain(loop)
         elif STRIKE_ONLY:
             # the stretch rows with doubled wire loads read the strike figures alone
             found, _ = lock_chain(pool, loop) if CORNER == "tt" else strike_chain(pool, loop, check=False)

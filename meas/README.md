@@ -70,6 +70,7 @@ against.
 loopmeas count --wave F --ref NAME --fb NAME --level V --period S --start S --cycles N [--band V]
 loopmeas sign --wave F --ref NAME --fb NAME --vctrl NAME --vc1 NAME --c1 F --c2 F
               --level V --period S --start S --cycles N --settled S [--floor S] [--band V]
+              [--table FILE]
 loopmeas window --armed-pos F --armed-neg F --ref NAME --inwin NAME --arm NAME --level V
                 --start S --strike-time S [--band V] [--disabled fail|report]
 ```
@@ -85,6 +86,14 @@ For example, with the loop settled at -1.6 ps, a cycle at -1.0 ps must carry cha
 within `--floor` (0.5 ps unless given) of the settled error is left unjudged, and a missing feedback
 edge counts as wrong. Fewer than six judged cycles (or fewer than `--cycles`, if that is under six)
 fail the command, with the unjudged cycles listed.
+
+The charge at each end of the window is the mean over a quarter period either side of it, not the
+value at that instant. The ring puts a ripple of about 1.5 mV on vctrl at ff (0.26 fC on C2), and its
+phase at a fixed instant moves with the feedback edge, by 5 ps a cycle early in the check run. A
+sampled charge then picks up as much as 0.08 fC a cycle, while a 1 ps error moves only about
+0.04 fC at 40 uA. Half a period holds M whole ring periods at lock, so the ripple averages out. The
+mean is clipped to the run, and a span wholly before the run takes its first point. `--table`
+writes each cycle's edge time, phase error, error less the settled error (ps) and charge (fC).
 
 | Figure | Meaning |
 |---|---|
@@ -258,7 +267,8 @@ build/bin/test_measure
 /tmp and checks known answers: phase errors of a delayed square wave to 0.05 ps with both signs, a
 decaying error that settles at cycle 18, strike sets where each polarity in turn is the worse one,
 a zero-charge strike, twins that disagree before the strike, power of constant and square currents,
-charge signs against settled errors of both signs, inwin counts in both orders, kick shifts with
+charge signs against settled errors of both signs, small charges of both signs under a ring ripple
+ten times larger whose phase slips each cycle, inwin counts in both orders, kick shifts with
 known steps of both signs and both charge signs, a white plus flicker spectrum fitted back to its
 two parts, phase noise of a known sensitivity and source modulation, 45 % and 55 % clocks with
 finite edges starting high and low, a sine with an offset and a second harmonic on uneven steps
