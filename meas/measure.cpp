@@ -217,8 +217,8 @@ SignCheck sign_errors(const std::vector<Cycle>& cycles, const std::vector<double
                            std::to_string(count) + " needed");
 
     // Average the charge at each end over half a period, which holds whole periods of the ring at
-    // lock. Its ripple on vctrl (1.5 mV at ff, 0.26 fC on C2) moves with the feedback phase and
-    // would add up to 0.08 fC to a cycle sampled at one instant, twice the charge of a 1 ps error.
+    // lock. Its ripple on vctrl (up to 1.9 mV at ff, 0.33 fC on C2) moves with the feedback phase and
+    // adds up to 0.1 fC to a cycle sampled at one instant, more than twice the charge of a 1 ps error.
     const double span = 0.25 * period;
     auto charge = [&](double at) {
         if (at > time.back())

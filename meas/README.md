@@ -88,9 +88,9 @@ edge counts as wrong. Fewer than six judged cycles (or fewer than `--cycles`, if
 fail the command, with the unjudged cycles listed.
 
 The charge at each end of the window is the mean over a quarter period either side of it, not the
-value at that instant. The ring puts a ripple of about 1.5 mV on vctrl at ff (0.26 fC on C2), and its
+value at that instant. The ring puts a ripple of up to 1.9 mV on vctrl at ff (0.33 fC on C2), and its
 phase at a fixed instant moves with the feedback edge, by 5 ps a cycle early in the check run. A
-sampled charge then picks up as much as 0.08 fC a cycle, while a 1 ps error moves only about
+sampled charge then picks up as much as 0.1 fC a cycle, while a 1 ps error moves only about
 0.04 fC at 40 uA. Half a period holds M whole ring periods at lock, so the ripple averages out. The
 mean is clipped to the run, and a span wholly before the run takes its first point. `--table`
 writes each cycle's edge time, phase error, error less the settled error (ps) and charge (fC).
