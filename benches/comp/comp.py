@@ -23,6 +23,13 @@ CAL_AT = 1e-9
 SETTLE_CYCLES = 50           # the cold-start budget's 0.2 us for the filter at vref
 TRIM_BITS = 6
 THRESHOLD_CODES = 5
+OFFSET_WAIT = 8              # cycles a trim bit, as in rtl/seq.sv
+
+# The sequencer's trial code reaches the pins one cycle into a bit's wait, through the tp and tn
+# registers, and trip is read through the two-flop synchroniser, so the decision sees trip as it
+# was two cycles before the wait ends. Each bit in the replay therefore gets OFFSET_WAIT - 3 cycles
+# from the code change to the sample. The three cycles in which neither moves are left out.
+SETTLE_WAIT = OFFSET_WAIT - 3
 
 # characterisation
 VREF = 0.325
@@ -92,7 +99,7 @@ class Timeline:
 def trim_plan():
     """The settling run ends where the trim run starts, at the sequencer's trim start."""
     settle = CAL_AT + SETTLE_CYCLES * CYCLE
-    trim_end = TRIM_LEAD + TRIM_BITS * CYCLE
+    trim_end = TRIM_LEAD + TRIM_BITS * SETTLE_WAIT * CYCLE
     return {"settle_stop": settle, "trim_start": TRIM_LEAD, "trim_end": trim_end, "tstop": trim_end + 2e-9}
 
 
@@ -202,8 +209,8 @@ def trim_sources(plan, vdd, start):
     if start is not None:
         cards.append(f".ic v(vctrl)={start['vctrl']:.9f} v(vc1)={start['vc1']:.9f}")
     for bit in range(TRIM_BITS):
-        begin = begin_trim + (TRIM_BITS - 1 - bit) * CYCLE
-        close = begin + CYCLE
+        begin = begin_trim + (TRIM_BITS - 1 - bit) * SETTLE_WAIT * CYCLE
+        close = begin + SETTLE_WAIT * CYCLE
         cards.append(f"Vtrial{bit} trial{bit} 0 {pwl([(0, 0), (begin, 0), (begin + edge, 1), (close, 1), (close + edge, 0)])}")
         after = [(0, 0), (close, 0), (close + edge, 1), (end, 1), (end + edge, 0)] if close < end else [(0, 0)]
         cards.append(f"Vafter{bit} after{bit} 0 {pwl(after)}")

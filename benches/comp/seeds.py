@@ -23,6 +23,11 @@ RAMP_RATE = 2e-3 / 1e-9
 RAMP_TMAX = "10p"
 CODE_EASE = 1e-9
 
+# The trim's trials hold each code for five cycles, which costs about five times the steps of a
+# one-cycle trial at the bench's 2.5 ps, so the trim runs at 10 ps and falls back to 2.5 ps. Its
+# decisions are static by the sample, 20 ns after each code change.
+TRIM_TMAX = "10p"
+
 # Now and then a seed's operating point fails (tt seed 10, node xbias.vbn, gmin, source and
 # transient stepping all failed), and the same run with 1 pS from every node to ground, or with a
 # smaller gmin, converges to within 10 uV of the thresholds. At ff seed 6 the ramps stopped with
@@ -112,7 +117,8 @@ def measure_seed(folder, header, netlist_text, vdd):
 
     plan = comp.trim_plan()
     cards = comp.trim_sources(plan, vdd, None)
-    attempts = [(cards, comp.TMAX)] + [(cards + [option], comp.TMAX) for option in OPTIONS]
+    attempts = [(cards, TRIM_TMAX)] + [(cards + [option], TRIM_TMAX) for option in OPTIONS]
+    attempts += [(cards, comp.TMAX)]
     trim, trim_retries = simulate(folder / "trim", header, netlist, vdd, "trim.sp", attempts, plan["tstop"])
     found = comp.trim_result(read_wave(trim / "wave.txt"), plan, vdd)
     result = {f"trip_code_{side}": found[f"trip_code_{side}"] for side in "pn"}

@@ -144,6 +144,19 @@ class Stimulus(unittest.TestCase):
         self.assertGreater(trim["settle_stop"] - comp.CAL_AT, 0.19e-6)
         self.assertGreater(trim["tstop"], trim["trim_end"] + 1e-9)
 
+    def test_trim_wait(self):
+        plan = comp.trim_plan()
+        cards = {card.split()[0]: card for card in comp.trim_sources(plan, VDD, None)}
+        wait = 5 * comp.CYCLE
+        self.assertAlmostEqual(plan["trim_end"] - plan["trim_start"], 6 * wait)
+        for bit in range(6):
+            begin = plan["trim_start"] + (5 - bit) * wait
+            trial = [float(x) for x in cards[f"Vtrial{bit}"].split("PWL(")[1][:-1].split()]
+            self.assertAlmostEqual(trial[2], begin)
+            self.assertAlmostEqual(trial[6], begin + wait)
+            sample = [float(x) for x in cards[f"Vsample{bit}"].split("PWL(")[1][:-1].split()]
+            self.assertAlmostEqual(sample[2], begin + wait - 150e-12)
+
     def test_pull_ramp(self):
         self.assertEqual(comp.pull_time((1e-9, 0), 0.1), 1e-9)
         self.assertAlmostEqual(comp.pull_time((1e-9, 0), 0.01), 10e-9)

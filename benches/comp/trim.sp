@@ -4,9 +4,9 @@
 
 .model bench_switch sw vt=0.35 vh=0 ron=100 roff=1e13
 
-* offset trim, MSB first, one decision a reference cycle
-* The bench stands in for the sequencer here. Bit b is set for its trial cycle (trial_b), trip is
-* sampled onto hold at the cycle's end (sample_b), and the bit then keeps that decision (after_b)
+* offset trim, MSB first, one decision every five reference cycles
+* The bench stands in for the sequencer here. Bit b is set for its trial (trial_b), trip is
+* sampled onto hold at the trial's end (sample_b), and the bit then keeps that decision (after_b)
 * until the codes in use, the trip code plus 1 plus extra, are applied (final). The RC on each line
 * stands in for the logic's output. trip is copied before the sample switch, so the hold
 * capacitor's charge never lands on the amplifier's output.
