@@ -12,64 +12,65 @@ Ntail src_m iref vdd vdd pmos_slvt l=40n nfin=144 $ upper half of the stacked ta
 Ntail2 src iref src_m vdd pmos_slvt l=40n nfin=288 $ lower half, wide so it takes little of the drop
 
 * input stage, one pair with split drains
-Nin_ap a_p vctrl src vdd pmos_slvt l=20n nfin=36 $ amplifier p, 36 fins for offset inside the trim range and a lower Vsg
-Nin_bp b_p vc1 src vdd pmos_slvt l=20n nfin=36 $ matches Nin_ap
-Nin_an a_n vctrl src vdd pmos_slvt l=20n nfin=36 $ amplifier n, as amplifier p
-Nin_bn b_n vc1 src vdd pmos_slvt l=20n nfin=36 $ matches Nin_an
+Nin_ap a_p vctrl src vdd pmos_lvt l=20n nfin=96 $ amplifier p, 96 fins for 3.1 mV rms a device, lvt for Vsg at 0.20 V
+Nin_bp b_p vc1 src vdd pmos_lvt l=20n nfin=96 $ matches Nin_ap
+Nin_an a_n vctrl src vdd pmos_lvt l=20n nfin=96 $ amplifier n, as amplifier p
+Nin_bn b_n vc1 src vdd pmos_lvt l=20n nfin=96 $ matches Nin_an
 
 * loads of amplifier p
-* The loads keep the drains near 0.18 V at ss, so the input pair keeps 0.1 V across it at
-* vctrl = 0.20 V. With 19.5 kohm it neared triode there and the threshold rose 1.5 mV at ss.
-Rload_ap a_p vss {15k*rscale}
-Rload_bp b_p vss {15k*rscale}
+* The loads keep the drains near 0.14 V at ss, so the input pair keeps 0.17 V across it at
+* vctrl = 0.20 V. With 15 kohm and the 36-fin slvt pair it kept under 0.1 V there, and an
+* amplifier trimmed far from mid-code lost up to 5 mV of threshold at ss.
+Rload_ap a_p vss {12k*rscale}
+Rload_bp b_p vss {12k*rscale}
 
 * offset trim p, binary weighted from the code lines
-* The code lines drive these resistors directly, so a step is vdd / 4 Mohm over the pair's gm. The
-* bias is a beta multiplier with the same resistors, which holds the step near 0.9 mV at every
-* corner. Each balance side has the same total conductance as the trim ladder, so the drains
-* move together and the trip code stays put over the window. Rhys lowers the threshold while
-* the pull acts, and fire is low during the trim search.
-Rtp0 tp0 a_p {4meg*rscale}
-Rtp1 tp1 a_p {2meg*rscale}
-Rtp2 tp2 a_p {1meg*rscale}
-Rtp3 tp3 a_p {500k*rscale}
-Rtp4 tp4 a_p {250k*rscale}
-Rtp5 tp5 a_p {125k*rscale}
-Rbal_up_p vdd b_p {155.4k*rscale}
-Rbal_dn_p b_p vss {116.6k*rscale}
+* The code lines drive these resistors directly, so a step is vdd / 3.4 Mohm over the pair's gm,
+* 0.96 to 1.04 mV from ss to ff. The bias is a beta multiplier with the same resistors, which holds
+* the step over the corners. Each balance side has the same total conductance as the trim ladder,
+* so the drains move together and the trip code stays put over the window. Rhys lowers the
+* threshold while the pull acts, and fire is low during the trim search.
+Rtp0 tp0 a_p {3.4meg*rscale}
+Rtp1 tp1 a_p {1.7meg*rscale}
+Rtp2 tp2 a_p {850k*rscale}
+Rtp3 tp3 a_p {425k*rscale}
+Rtp4 tp4 a_p {212.5k*rscale}
+Rtp5 tp5 a_p {106.25k*rscale}
+Rbal_up_p vdd b_p {132.1k*rscale}
+Rbal_dn_p b_p vss {99.11k*rscale}
 Rhys_p fire_p b_p {1.1833meg*rscale}
 
 * loads of amplifier n
-Rload_an a_n vss {15k*rscale}
-Rload_bn b_n vss {15k*rscale}
+Rload_an a_n vss {12k*rscale}
+Rload_bn b_n vss {12k*rscale}
 
 * offset trim n
-Rtn0 tn0 b_n {4meg*rscale}
-Rtn1 tn1 b_n {2meg*rscale}
-Rtn2 tn2 b_n {1meg*rscale}
-Rtn3 tn3 b_n {500k*rscale}
-Rtn4 tn4 b_n {250k*rscale}
-Rtn5 tn5 b_n {125k*rscale}
-Rbal_up_n vdd a_n {155.4k*rscale}
-Rbal_dn_n a_n vss {116.6k*rscale}
+Rtn0 tn0 b_n {3.4meg*rscale}
+Rtn1 tn1 b_n {1.7meg*rscale}
+Rtn2 tn2 b_n {850k*rscale}
+Rtn3 tn3 b_n {425k*rscale}
+Rtn4 tn4 b_n {212.5k*rscale}
+Rtn5 tn5 b_n {106.25k*rscale}
+Rbal_up_n vdd a_n {132.1k*rscale}
+Rbal_dn_n a_n vss {99.11k*rscale}
 Rhys_n fire_n a_n {1.1833meg*rscale}
 
 * second stage p
 * The rvt mirror rests o2p near the decision inverter's switching point, so the second stage
 * trips close to balance. With slvt loads it needed 13 to 20 mV from the first stage, and that
 * offset, divided by a first-stage gain that falls at both ends of the window, bowed the threshold.
-Ns2t_p s2p iref vdd vdd pmos_slvt l=40n nfin=160 $ 40 uA, the release runs on a 2 mV overdrive
-Ns2a_p o2p a_p s2p vdd pmos_rvt l=20n nfin=12 $ rvt lifts s2p and keeps the pair out of triode with o2p near 0.3 V
-Ns2b_p k_p b_p s2p vdd pmos_rvt l=20n nfin=12 $ matches Ns2a_p
-Nk_p k_p k_p vss vss nmos_rvt l=20n nfin=12 $ mirror load, rvt puts k_p near 0.3 V
-No_p o2p k_p vss vss nmos_rvt l=20n nfin=12 $ matches Nk_p
+Ns2t_p s2p iref vdd vdd pmos_slvt l=40n nfin=320 $ 80 uA, twice the current for twice the fins
+Ns2a_p o2p a_p s2p vdd pmos_rvt l=20n nfin=24 $ 24 fins for offset, 48 slowed delay_on by about 16 ps
+Ns2b_p k_p b_p s2p vdd pmos_rvt l=20n nfin=24 $ matches Ns2a_p
+Nk_p k_p k_p vss vss nmos_rvt l=20n nfin=24 $ mirror load, rvt puts k_p near 0.35 V
+No_p o2p k_p vss vss nmos_rvt l=20n nfin=24 $ matches Nk_p
 
 * second stage n
-Ns2t_n s2n iref vdd vdd pmos_slvt l=40n nfin=160 $ as amplifier p
-Ns2a_n o2n b_n s2n vdd pmos_rvt l=20n nfin=12 $ as amplifier p
-Ns2b_n k_n a_n s2n vdd pmos_rvt l=20n nfin=12 $ matches Ns2a_n
-Nk_n k_n k_n vss vss nmos_rvt l=20n nfin=12 $ mirror load
-No_n o2n k_n vss vss nmos_rvt l=20n nfin=12 $ matches Nk_n
+Ns2t_n s2n iref vdd vdd pmos_slvt l=40n nfin=320 $ as amplifier p
+Ns2a_n o2n b_n s2n vdd pmos_rvt l=20n nfin=24 $ as amplifier p
+Ns2b_n k_n a_n s2n vdd pmos_rvt l=20n nfin=24 $ matches Ns2a_n
+Nk_n k_n k_n vss vss nmos_rvt l=20n nfin=24 $ mirror load
+No_n o2n k_n vss vss nmos_rvt l=20n nfin=24 $ matches Nk_n
 
 * decision buffers
 Ni1p_n trip_pb o2p vss vss nmos_slvt l=20n nfin=2 $ switching point near 0.3 V, where the mirror rests
@@ -116,7 +117,7 @@ Nfnb_p fire_nb fire_n vdd vdd pmos_lvt l=20n nfin=4 $ drives the n pull switch
 * pull p, driven from the trimmed first stage
 * Taking the drive from a_p and b_p ties the pull's zero to the trimmed threshold. Ndz_p sets it
 * just under the release point so the pull fades out instead of running through it.
-Npt_p gt_p iref vdd vdd pmos_slvt l=40n nfin=16 $ 4 uA sets the full pull
+Npt_p gt_p iref vdd vdd pmos_slvt l=40n nfin=18 $ 4.5 uA sets the full pull, up from 4 uA for the 12 kohm loads' smaller swing
 Npa_p gp a_p gt_p vdd pmos_slvt l=20n nfin=4 $ output side, a_p falls as vctrl rises
 Npb_p c1 b_p gt_p vdd pmos_slvt l=20n nfin=4 $ matches Npa_p
 Nmc_d c1 c1 vss vss nmos_slvt l=40n nfin=4 $ mirror, long against DIBL
@@ -127,7 +128,7 @@ Npull_p vctrl gp sp vss nmos_slvt l=20n nfin=32 $ about 50 uA at 50 mV error at 
 Nsw_p sp fire_p vss vss nmos_rvt l=20n nfin=22 $ source switch, rvt against the off leak into vctrl at 125 C
 
 * pull n
-Npt_n gt_n iref vdd vdd pmos_slvt l=40n nfin=16 $ 4 uA sets the full pull
+Npt_n gt_n iref vdd vdd pmos_slvt l=40n nfin=18 $ as Npt_p
 Npa_n dn1 b_n gt_n vdd pmos_slvt l=20n nfin=4 $ output side, b_n falls as vctrl falls
 Npb_n d2 a_n gt_n vdd pmos_slvt l=20n nfin=4 $ matches Npa_n
 Nmd_d d2 d2 vss vss nmos_slvt l=40n nfin=4 $ mirror, long against DIBL
