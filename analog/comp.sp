@@ -25,19 +25,19 @@ Rload_ap a_p vss {12k*rscale}
 Rload_bp b_p vss {12k*rscale}
 
 * offset trim p, binary weighted from the code lines
-* The code lines drive these resistors directly, so a step is vdd / 3.4 Mohm over the pair's gm,
-* 0.96 to 1.04 mV from ss to ff. The bias is a beta multiplier with the same resistors, which holds
+* The code lines drive these resistors directly, so a step is vdd / 3.6 Mohm over the pair's gm,
+* 0.91 to 0.98 mV from ss to ff. The bias is a beta multiplier with the same resistors, which holds
 * the step over the corners. Each balance side has the same total conductance as the trim ladder,
 * so the drains move together and the trip code stays put over the window. Rhys lowers the
 * threshold while the pull acts, and fire is low during the trim search.
-Rtp0 tp0 a_p {3.4meg*rscale}
-Rtp1 tp1 a_p {1.7meg*rscale}
-Rtp2 tp2 a_p {850k*rscale}
-Rtp3 tp3 a_p {425k*rscale}
-Rtp4 tp4 a_p {212.5k*rscale}
-Rtp5 tp5 a_p {106.25k*rscale}
-Rbal_up_p vdd b_p {132.1k*rscale}
-Rbal_dn_p b_p vss {99.11k*rscale}
+Rtp0 tp0 a_p {3.6meg*rscale}
+Rtp1 tp1 a_p {1.8meg*rscale}
+Rtp2 tp2 a_p {900k*rscale}
+Rtp3 tp3 a_p {450k*rscale}
+Rtp4 tp4 a_p {225k*rscale}
+Rtp5 tp5 a_p {112.5k*rscale}
+Rbal_up_p vdd b_p {139.9k*rscale}
+Rbal_dn_p b_p vss {104.9k*rscale}
 Rhys_p fire_p b_p {1.1833meg*rscale}
 
 * loads of amplifier n
@@ -45,14 +45,14 @@ Rload_an a_n vss {12k*rscale}
 Rload_bn b_n vss {12k*rscale}
 
 * offset trim n
-Rtn0 tn0 b_n {3.4meg*rscale}
-Rtn1 tn1 b_n {1.7meg*rscale}
-Rtn2 tn2 b_n {850k*rscale}
-Rtn3 tn3 b_n {425k*rscale}
-Rtn4 tn4 b_n {212.5k*rscale}
-Rtn5 tn5 b_n {106.25k*rscale}
-Rbal_up_n vdd a_n {132.1k*rscale}
-Rbal_dn_n a_n vss {99.11k*rscale}
+Rtn0 tn0 b_n {3.6meg*rscale}
+Rtn1 tn1 b_n {1.8meg*rscale}
+Rtn2 tn2 b_n {900k*rscale}
+Rtn3 tn3 b_n {450k*rscale}
+Rtn4 tn4 b_n {225k*rscale}
+Rtn5 tn5 b_n {112.5k*rscale}
+Rbal_up_n vdd a_n {139.9k*rscale}
+Rbal_dn_n a_n vss {104.9k*rscale}
 Rhys_n fire_n a_n {1.1833meg*rscale}
 
 * second stage p
