@@ -4,14 +4,13 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from benchlib import BenchError, crossings, first_crossing, need, read_wave, run, value_at, values  # noqa: E402
+from benchlib import BenchError, crossings, first_crossing, need, ngspice, read_wave, retried_runs, run, value_at, values  # noqa: E402
 import dynamics  # noqa: E402
 import seeds  # noqa: E402
 
@@ -239,10 +238,9 @@ def char_sources(plan, codes):
 
 
 def simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax):
-    """One run in its own folder; returns its CPU seconds. Fails on any error or a short analysis."""
+    """One run in its own folder, through the shared runner and its retry list; returns its figures
+    with the CPU seconds of every try. Fails on any error or a short analysis."""
     folder.mkdir(parents=True, exist_ok=True)
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on the path")
     for path in (header, netlist, HERE / deck, HERE / "core.sp"):
         if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
@@ -250,22 +248,10 @@ def simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax):
              f".param extra={THRESHOLD_CODES}", f"Ven en 0 {vdd:.6g}", f"Vvsel0 vsel0 0 {vdd:.6g}", "Vvsel1 vsel1 0 0"]
     setup += cards + ([f".tran 1p {tstop:.6e} 0 {tmax}"] if tstop else [])
     (folder / "setup.spice").write_text("\n".join(setup) + "\n")
-    for name in (deck, "core.sp"):
-        shutil.copy(HERE / name, folder / name)
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-    cpu = usage.ru_utime + usage.ru_stime
+    shutil.copy(HERE / "core.sp", folder / "core.sp")
+    text, cpu = ngspice(folder, HERE / deck, tstop or None, errors=ERRORS)
     (folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
-    text = (folder / "run.log").read_text(errors="replace")
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise BenchError(f"ngspice exited with {os.waitstatus_to_exitcode(status)} in {folder}")
-    if match := ERRORS.search(text):
-        raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
     found = values(text)
-    if tstop and found.get("tend", 0.0) < 0.999 * tstop:
-        raise BenchError(f"the analysis in {folder} ended at {found.get('tend')} before {tstop:.4g} s")
     found["cpu"] = cpu
     return found
 
@@ -447,6 +433,7 @@ def main():
             figures[f"pull_{tag}_ua_{round(dv * 1e3)}mv"] = found[f"pull_{tag}"][PULL_GRID.index(dv)] * 1e6
     figures["cpu_s"] = found["cpu_s"]
     figures.update(seeds.summary(spread))
+    figures["retried_runs"] = retried_runs()
     (work / "seeds" / "table.md").write_text(seeds.table(spread))
     for name, number in figures.items():
         print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")

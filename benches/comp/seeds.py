@@ -28,13 +28,10 @@ CODE_EASE = 1e-9
 # decisions are static by the sample, 20 ns after each code change.
 TRIM_TMAX = "10p"
 
-# Now and then a seed's operating point fails (tt seed 10, node xbias.vbn, gmin, source and
-# transient stepping all failed), and the same run with 1 pS from every node to ground, or with a
-# smaller gmin, converges to within 10 uV of the thresholds. At ff seed 6 the ramps stopped with
-# 'timestep too small' at xbias.vbn while the codes eased in, and only the bench's 2.5 ps step
-# carried them, and at ff seed 9 only an operating point at the first ramp's start converged. A
-# failed run is repeated each way in turn.
-OPTIONS = (".option rshunt=1e12", ".option gmin=1e-15")
+# Now and then a seed's operating point fails (tt seed 10, node xbias.vbn; ff seed 10 of the larger
+# pair on its ramps, which only KLU off carried). Each run goes through the shared runner's retry list,
+# and the seed's attempts below add what that list cannot: the bench's 2.5 ps step, and an operating
+# point at the first ramp's start (ff seed 9).
 
 
 def threshold_code(trip_code):
@@ -117,8 +114,7 @@ def measure_seed(folder, header, netlist_text, vdd):
 
     plan = comp.trim_plan()
     cards = comp.trim_sources(plan, vdd, None)
-    attempts = [(cards, TRIM_TMAX)] + [(cards + [option], TRIM_TMAX) for option in OPTIONS]
-    attempts += [(cards, comp.TMAX)]
+    attempts = [(cards, TRIM_TMAX), (cards, comp.TMAX)]
     trim, trim_retries = simulate(folder / "trim", header, netlist, vdd, "trim.sp", attempts, plan["tstop"])
     found = comp.trim_result(read_wave(trim / "wave.txt"), plan, vdd)
     result = {f"trip_code_{side}": found[f"trip_code_{side}"] for side in "pn"}
@@ -128,8 +124,7 @@ def measure_seed(folder, header, netlist_text, vdd):
     ramps = ramp_plan()
     cards = ramp_sources(ramps, codes)
     started = ramp_sources(ramp_plan(at_start=True), codes)
-    attempts = [(cards, RAMP_TMAX)] + [(cards + [option], RAMP_TMAX) for option in OPTIONS]
-    attempts += [(cards, comp.TMAX), (started, RAMP_TMAX), (started, comp.TMAX)]
+    attempts = [(cards, RAMP_TMAX), (cards, comp.TMAX), (started, RAMP_TMAX), (started, comp.TMAX)]
     sweep, sweep_retries = simulate(folder / "ramps", header, netlist, vdd, "char.sp", attempts, ramps["tstop"])
     result["thresholds"] = ramp_thresholds(read_wave(sweep / "wave.txt"), ramps, vdd)
     if not complete(result["thresholds"]):

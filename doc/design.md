@@ -44,10 +44,14 @@ to about 1.5 mV. The pulls are blanked while up or dn is high and for about 0.1 
 only while arm and inwin are both high.
 
 Each amplifier trips within a fraction of a millivolt of its second stage's balance, because that
-stage's rvt mirror rests at the decision inverter's switching point. The trim steps by vdd / 4 Mohm
-over the input pair's gm, about 0.9 mV at every corner, because the bias current tracks the same
+stage's rvt mirror rests at the decision inverter's switching point. The trim steps by vdd / 3.6 Mohm
+over the input pair's gm, 0.91 to 0.98 mV from ss to ff, because the bias current tracks the same
 resistors, and a stacked tail holds gm, and so the step, within about 4 % over the 0.20 to 0.45 V
-window. With 5 codes of margin the thresholds lie between 4.53 and 5.53 mV at every corner and both
+window. The input pair is 96 fins of lvt on 12 kohm loads and the second stage 24 fins on 80 uA,
+because over the 30 mismatch seeds the second stage of the first block (12 fins) gave 9.0 mV rms of
+offset at the input and the 36-fin slvt pair 7.1 mV, against a trim of 28 codes each way. A larger
+slvt pair made the low threshold at ss worse: at vctrl = 0.20 V and 125 C its devices had only 0.07
+to 0.12 V across them and the trimmed side went into triode, where lvt keeps 0.17 V. With 5 codes of margin the thresholds lie between 4.53 and 5.53 mV at every corner and both
 ends of the window (comp bench, doc/runs.md). The trip code moves by 0.35 codes or less over the
 window; before the second stage was re-biased it needed 13 to 20 mV from the first stage, and the
 threshold rose by about 1.5 codes at both ends of the window at ss.
@@ -156,8 +160,10 @@ against the cp bench's figure.
 vref is a buffered ladder tap. The ladder (10 uA) feeds a PMOS-input amplifier that drives the pass
 device through an NMOS and a PMOS mirror, and the NMOS driver matches the amplifier's load, so vref
 rests within 1.7 mV of the tap. The pass device sources tens of uA while C1 charges, and a 10 uA
-sink pulls vref down. With the lpf's cal switches doubled (12 fins on vc1, 4 on vctrl) the filter
-settles at vref within 66 ns at ss and the 0.45 V setting, the slowest case. vref is a fraction of
+sink of four times the bias current (40 uA) pulls vref down. The sink sets how fast the filter's
+overshoot after cal is removed, and it follows 1/rscale, so with one times the bias current the filter
+took 183 ns to settle at ff with R and C at 1.2. With the lpf's cal switches doubled (12 fins on vc1,
+4 on vctrl) the filter settles at vref within 51 ns at the corners and 55 ns at that crossing. vref is a fraction of
 vdd, so it moves by 5 % with the supply.
 
 ## Logic
@@ -179,6 +185,16 @@ under the 2.1 mV that an in-window error puts on C2. Writes of OFFP and OFFN wit
 store the manual values. When CTRL[5] is cleared the calibrated codes return on the next edge and the
 hold-off starts again, so arm comes back HOLDOFF cycles later. If no offset trim has finished since
 reset, arm stays low in automatic mode too, until a restart has trimmed the amplifiers.
+
+The logic is laid out by the kit's stock OpenROAD flow for asap7 (flow/, doc/runs.md, Logic flow)
+at 30 % utilisation in a core of 919 um2, with the slow and fast libraries both repaired, 20 ps of
+setup and hold margin, and the clock tree's clusters held to 14 flops under the fanout limit of 16
+that the SDC sets. The SDC times clk at 4 ns, fb at 600 ps (it reaches about 1.4 GHz at band 127
+and M = 8 at ff) and each fire line at 500 ps, the closest spacing of its pulses. Each crossing into a
+synchroniser gets a maximum delay with the clock latency ignored and no hold check, and the Gray bits
+of the fire counters 200 ps, which keeps their skew under about a third of the closest pulse spacing.
+Six cells whose M1 broke the flow's KLayout deck beside their neighbours are kept out of synthesis,
+and the fillers carry no decap cells for the same reason.
 
 ## Model
 
@@ -278,11 +294,11 @@ noise is low by up to the square root of those factors.
 | div2 | clk out vdd vss | 11 | TSPC divide-by-2 |
 | divm | clk m0..m4 out vdd vss | 79 | TSPC ripple counter dividing by M = 8 to 16, fb high for M - 1 input cycles |
 | lockwin | ref fb inwin vdd vss | 32 | each input sampled on the other's delayed edge, W 10.2 to 14.3 ps over the corners |
-| dcc | in iref t0..t3 out vdd vss | 14 | duty corrector, switched capacitance on a current-limited edge, code 8 at the centre |
+| dcc | in iref t0..t4 out vdd vss | 21 | duty corrector, switched metal and gate capacitance on a current-limited edge, code 16 at the centre |
 | dcdet | in hi vdd vss | 10 | RC average of clk_out against a supply tap, 448-fin pair and mirror for 2.6 mV of offset at one sigma |
 | obuf | in out vdd vss | 4 | two inverters into the 20 fF serializer load |
 
-The whole loop is 341 transistors. dcc has one port more than the plan (iref, second), because the
+The whole loop is 348 transistors. dcc has one port more than the plan (iref, second), because the
 bias block sinks a 10 uA current meant for it and the corrector biases its current-limited edge
 from that current. dcdet senses clk_out, after the output buffer, since the duty cycle that counts
 is the one at the serializer.
@@ -304,16 +320,20 @@ nominal duty error of -0.09, +0.27 and -0.23 % at 8 GHz through dcc and obuf.
 The ring's own output is not at 50 %: at its 8 GHz band ring_out runs at 45.9 % at tt, 44.3 % at ss
 and 47.3 % at ff with its loads. The corrector's trim is therefore centred by the output buffer's
 predriver, whose pull-up is weak (4 fins against 7), so clk_out's fall comes late and lifts the duty
-cycle. Being a gate delay, the lift grows at ss and shrinks at ff as the ring's shortfall does, and
-code 8 gives 52.2, 52.0 and 52.2 % at tt, ss and ff. The corrector's own mismatch dominates what the
-trim must cover, mostly from its mirror diode (about 1 % of duty at one sigma), which runs in weak
-inversion at 8 fins, so a larger mirror from the 10 uA reference does not help. Its mirror is 8 and
-80 fins, its switches 8 fins and its output inverter 36 and 6 fins, and the trim capacitors (0.31,
-0.71, 1.51 and 3.18 fF) were sized from the measured steps. Codes 0 and 15 reach -1.7 and +6.3 % at
-tt, -3.4 and +6.6 % at ss and -0.8 and +5.5 % at ff, with steps of 0.28 to 0.77 %. A 4-bit trim cannot
-meet the plan's 6 % each way with every step under 0.8 % (15 steps under 0.8 % span under 12 %), so
-the range was set by what the mismatch seeds need at each corner (signoff/pending, dcc_range). A
-fifth trim bit would meet both.
+cycle. Being a gate delay, the lift grows at ss and shrinks at ff as the ring's shortfall does. The
+corrector's own mismatch dominates what the trim must cover, mostly from its mirror diode (about 1 %
+of duty at one sigma), which runs in weak inversion at 8 fins, so a larger mirror from the 10 uA
+reference does not help. The trim has five bits, so that it gives at least 6 % each way with every
+step under 0.8 % at every corner. A ladder of metal capacitors alone cannot, because metal follows
+cscale (1.2 at ss, 0.8 at ff) and its span came out about twice as wide at ss as at ff. The kit's
+pmos gate capacitance moves the other way (0.14, 0.19 and 0.26 fF a fin at ss, tt and ff, l = 80 nm),
+so each bit is about half metal (0.14 to 4.47 fF) and half gate (1 to 16 fins), and a step is about
+the same size at every corner. This holds because the corners pair slow devices with large passives;
+the cross of the two was not run. A fixed 2.5 fF on the ramp node holds the mid code at ss. The mirror
+is 8 and 120 fins (about 150 uA), the pull-down 10 fins and the output inverter 36 and 3 fins. Code 16
+gives 52.5, 51.0 and 53.5 % at tt, ss and ff, codes 0 and 31 reach -6.6 and +8.3 % of it at tt,
+-8.2 and +9.3 % at ss and -6.2 and +8.8 % at ff, and the steps are 0.25 to 0.79 % (duty bench, outside
+CI, doc/runs.md).
 
 The trim codes of comp feed binary resistors inside the block, so each code line carries up to
 4.5 uA and must be driven by a logic output.

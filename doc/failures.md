@@ -43,6 +43,10 @@ corner named. Loop failures come from the loop bench and name the run.
 | The cp bench's static-offset deck had no operating point at ff (the point search ended in NaN) | not found in any one block; no ngspice option fixed it reliably | the deck starts from zero with the clocks low for 200 ns, and the clocked run starts from that run's last point by .ic |
 | That start run stalled at ff with a 50 ps step ('timestep too small' at 87 ps) | the bias core's start-up edge, as in the row above | the 0.1 ns step of the pump's table runs |
 | At ff and 0.275 V the first cycle after a change of the ref-to-fb offset differed by 0.03 fC (0.7 ps) from the next | the pump's bias nodes move with the new pulse widths | the first cycle of each segment is dropped and the others must agree within 0.01 fC |
+| A PFD with the fb side built as the dual of the ref side put the offset within 0.5 ps over the corners at 0.325 V, but 2.95 / 3.97 / 3.79 ps over the window at tt / ss / ff (cp bench, outside CI) | both pulses then start at the dump switches' thresholds, which rise with vctrl, so the up pulse narrows and the dn pulse widens as vctrl rises (5.5 to 6.4 ps per 100 mV) | not kept (static_phase, signoff/pending, attempt 2) |
+| Driving each pump pair's two gates at once through an inverter and a pass gate gave 2.90 / 2.81 / 4.07 ps | the pass gate lags the inverter, and the inverter drives the up pair's control gate but the dn pair's dump gate, so the lag acts on the two pumps with opposite signs; dsrc fell to 0.17 V and dn ran at 35 uA against 41 uA | not kept (attempt 3) |
+| The dual fb side with each pair's gates driven at once gave 0.19 / 2.26 / 0.96 ps with 2-fin pass gates, but the div bench's PFD deck stopped at ss at 161 ns, and with 3-fin pass gates 1.02 / 2.73 / 0.94 ps with the PFD's delays nearly doubled | a corner offset of about 2.2 ps at ss, most likely the dual flop's pmos stack (not separated); the stop was not found | not kept (attempt 4); the PFD and pump stay as they were |
+| vref_settle took 182.8 ns at ff with R and C at 1.2 (a crossing, 100 ns limit) | when cal rises the pass device charges C1 with about 300 uA and vctrl overshoots to 0.589 V, and only the sink, a mirror of the bias current that falls with rscale, pulls it back at about 1 mV/ns | the sink at four times the bias current and the pass mirror at 8: 54.8 ns there, 34 / 51 / 30 ns at the corners |
 
 ### Compensator
 
@@ -64,6 +68,8 @@ corner named. Loop failures come from the loop bench and name the run.
 | With the second stage balanced, the cm bench's ratio at tt rose from 0.094 to 0.187, and the pulls released at 2.2 mV instead of 0.9 mV | the pull's zero had sat 13 to 20 mV of first-stage output below the trip point only because of the old second-stage offset; without it, the zero sat about 7.7 mV above the release point | Ndz from 5 to 2 fins (0.5 uA): 0.099 |
 | The pull-dynamics deck's operating point failed at ff ('timestep too small' at xbias.vbn) | inwin was high at the operating point | inwin and arm stay low until after the operating point |
 | The pull current through the source holding vctrl alternated by about 2 % between time points and failed the dynamics deck's settling check | trap ringing on the held node | a 1-2-1 smoothing over neighbouring points, placed at the matching mean time |
+| The second-stage resize met both mismatch rows with the ladder at 0.85, but the nominal threshold at ff reached 6.08 mV at vc1 = 0.45 V (6 mV limit) | the larger pair's gm and the shorter ladder moved the threshold up most at ff | the ladder at 0.9 of the first block's values |
+| ff seed 10 of the resized block found no operating point for its ramps in any of the seed's six tries | the operating point under KLU; the same deck with KLU off runs through | the comp bench's runs go through the shared retry list, whose third try turns KLU off |
 
 ### Dividers
 
@@ -96,6 +102,8 @@ corner named. Loop failures come from the loop bench and name the run.
 | One of 30 compensator seeds at every corner needs more trim than the 6-bit code has (13.1 to 13.3 mV at seed 11, signoff/pending) | the trip code spreads by about 10 codes rms, two thirds of it from the 12-fin second stage, against 28 codes of trim each way | open: a larger second stage and pair with the trim ladder scaled by the pair's gm |
 | At ss one trimmed amplifier's threshold falls through zero at vctrl = 0.20 V (-0.16 mV at seed 27, signoff/pending) | most likely the trim current taking the trimmed side's input device towards triode at the window's low end (not separated) | open, with the resize above |
 | The comp bench's .dc thresholds and operating-point trims did not converge near the trip points at ff, even at 2 uV steps, and a failed point spent up to 526 CPU s in gmin, source and transient stepping | near its trip an amplifier's output moves by up to 10 mV a uV | the seeds use the bench's own trim run from the operating point and out-and-back ramps of 2 mV/ns at a 10 ps step (25 to 31 CPU s a seed); a run that still fails is tried with 1 pS shunts, a smaller gmin, a 2.5 ps step and an operating point at the ramp's start, each try counted |
+| A five-bit ladder of metal capacitors spread 1.8 to 2.2 times wider at ss than at ff, so a span of 6 % below code 16 at ff stepped 1.0 to 1.6 % at ss | metal follows cscale (1.2 at ss, 0.8 at ff) | each bit half metal and half pmos gate capacitance, which moves the other way over the corners |
+| At ss with R and C at 0.8 (a crossing) inwin falls to 0 V for about 37 ps each cycle at the lock point, so the spur bench stops | W's delay is a resistor into gate capacitance and follows rscale (8.76 ps there against 14.27 ps at ss), while the flop's aperture follows the devices, so at the settled error of -4.9 ps the sampling flop works near its aperture and gives a runt | open (signoff/pending): a window whose delay does not follow rscale alone |
 
 ## Logic and model
 
@@ -113,6 +121,10 @@ corner named. Loop failures come from the loop bench and name the run.
 | The spur bench's lock point wandered between runs 0.02 ps apart (618 uA of apparent pump current) | at a 10 ps step the drift per cycle moved by several aC from cycle to cycle | a 2.5 ps step, the slope from two runs 4 ps apart, and two runs of opposite drift blended to zero net charge |
 | The loop bench's bias settling stops at ss and -40 C with 'timestep too small' on xbias.vbn (found by the spur bench; the loop bench never runs that condition) | not found; the operating point fails there too | the spur bench runs the same deck at a 5 ps step without KLU there; open for the crossings |
 | With the cp bench's static offset in every model run, an armed -35 ps step at ss fires once at M = 8 and 16 | the error re-enters the window 15 ps from the balance point (settled at -2.8 ps, W 14.3 ps) with 2.4 mV still on C2, two edges before arm falls | open: the static offset (static_phase); W cannot narrow at ss (signoff/pending) |
+| openroad crashed in OpenSTA's fanout check in the flow bench | the kit's Liberty sets no fanout limit | the SDC sets 16, and the bench fails when no limit is set |
+| 14 fanout violations a library on the clock tree's leaves (17 to 21 flops each) | the flow's default cluster size | CTS_CLUSTER_SIZE 14 |
+| The flow's KLayout deck flagged 102 items at 35 % utilisation, 87 at 30 % | M1 spacing of six cells against their neighbours, decap cells beside most markers | those cells kept out of synthesis and fillers without decaps: 29, of which 18 lie inside the kit's flop and tie cells (flow_route, signoff/pending) |
+| lock_sign counted one wrong cycle at ff in the CI run of bf5f8f0 (cycle 4, -0.90 ps against -0.14 ps, +0.007 fC) | the ring's 24 GHz ripple on vctrl (1.9 mV peak at ff) was sampled at single instants at each end of a cycle and added up to 0.1 fC a cycle; the probe's settled error was fitted on the same samples | loopmeas sign and the probe average the charge over a quarter period either side of each edge: 0 at every corner on the CI waveforms and in fresh ss and ff runs |
 
 ## The loop
 
