@@ -364,6 +364,35 @@ with the nominal thresholds 7 % lower. comp_threshold_mismatch_low is missed at 
 0.20 V amplifiers trimmed to high codes lose threshold and one falls through zero. Both stand in
 signoff/pending.
 
+Second attempt, the resized block (doc/design.md, Compensator). Measured first by .dc sweeps of the
+first block's core outside the bench: each input device of the 36-fin slvt pair moves the threshold
+one for one (5.0 mV rms a device), each second-stage device by 0.43 to 0.61 (3.7 to 5.3 mV rms),
+because the first stage's gain is only about 2, so the pair gave 7.1 mV rms and the second stage
+9.0 mV. At ss and vctrl = 0.20 V the pair's devices had 0.07 to 0.12 V across them, so the trimmed
+side went into triode (seed 27: +5.09 mV at 0.325 V, -0.29 mV at 0.20 V), and a larger slvt pair
+made it worse (144 fins: -1.27 mV), since more fins lower Vsg. The block now has a 96-fin lvt pair on
+12 kohm, a 24-fin second stage on 80 uA, the trim ladder at 0.9 of its values (0.91 to 0.98 mV a
+step) and a pull tail of 4.5 uA for the swing lost with the smaller loads. With the ladder at 0.85
+both rows were met at tt and ss (4.34 / 8.10 and 3.90 / 7.69 mV) but the nominal threshold at ff
+reached 6.08 mV, so the ladder is at 0.9. The bench's trim replay now gives each bit the five cycles
+from code change to sample that the sequencer allows (OFFSET_WAIT of 8, less the tp register and the
+two-flop synchroniser), where it gave one. Comp bench, 30 seeds, one run a corner outside CI:
+
+| corner | smallest threshold (mV, seed) | largest threshold (mV, seed) | trip codes | seeds at a code end | retried runs | CPU of the seeds (s) |
+|---|---|---|---|---|---|---|
+| tt | 3.78 (18) | 8.23 (6) | 4 to 45 | 0 | 1 (a seed's own tries, before the shared list) | 955 |
+| ss | 3.70 (30) | 6.32 (25) | 5 to 50 | 0 | 0 | 761 |
+| ff | 3.64 (15) | 8.53 (6) | 5 to 43 | 0 | 38 | 1986 |
+
+Both rows are met at every corner. At ff seed 10's ramps found no operating point under KLU in any of
+the seed's own tries, and the comp bench's runs now go through the shared retry list, whose KLU-off
+try carries it; the retries cost the ff seeds twice the CPU. What is left of the spread is mostly the
+step: seed 6 draws +9.4 mV on the bias diode Nbias (40 fins), which lowers every tail mirrored from
+it by about a quarter and raises the step by about a third. The nominal figures moved: thresholds
+4.75 / 5.05, 4.87 / 4.97 and 5.28 / 5.67 mV at tt, ss and ff (vc1 0.20 / 0.45 V), delay_on 6 to 10 ps
+slower, delay_off about 40 ps slower at tt, 21 ps at ss and 3 ps faster at ff, and the pull within
+4 % at 50 and 100 mV at tt and ff, 8 to 9 % weaker at ss and under half at 5 mV at ff.
+
 ### Dividers, PFD and lock window
 
 benches/div/div.py runs every M from 8 to 16 at the ring's fastest band (127) and vctrl = 0.45 V, fb
