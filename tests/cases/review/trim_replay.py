@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
-TRIAL = 4e-9
+TRIAL = 20e-9                # five reference cycles from a code change to its sample, as the sequencer allows
 LEAD = 1e-9                  # codes sit at zero before the first trial
 EDGE = 20e-12
 VCM = 0.325
