@@ -125,6 +125,9 @@ The other targets run outside CI:
 | `make wires2` | every bench at every corner with doubled wire loads (the wire-load study) |
 | `make strike-timing` | the strike at eight times over one reference cycle at tt |
 | `make dcdet-offset CORNER=tt` | the duty detector's input offset over 20 mismatch seeds |
+| `make flow` | the logic through the kit's OpenROAD flow alone, into build/flow/run (FLOW_OUT sets the folder) |
+| `make layout-plot` | the picture of the routed logic from a flow run (doc/plots/logic_layout.png) |
+| `make crossings` | each block bench at the four crossings of the ranges, and doc/crossings.md from their runs (BENCHES and CONDITIONS narrow it) |
 | `make phase-noise RUN=folder` | the model's phase noise by source from a model bench run |
 | `make tuning RUN=folder` | the ring's tuning curves at tt, ss and ff from a signoff run's ring bench |
 | `make datasheet RUN=folder RUNNAME=text` | the datasheet's rows and open items and the results table above, from a signoff run |
