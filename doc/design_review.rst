@@ -5,7 +5,10 @@ The plan was broken on paper before any circuit was drawn, and the faults found 
 the test or run that covers each one and where it stands now. R1 to R10 come from the first review
 of the plan, R11 to R20 from the review of the first transistor loop and of the plan it changed, and
 R21 to R31 from the review of the loop at three corners and of the plan as revised for it. C1 to C3 come from a second reading of the plan and the specification, which simulated
-nothing; we ran the shortest simulation that shows each of them.
+nothing; we ran the shortest simulation that shows each of them. D1 to D6 are failures that the runs of the
+last step found (the crossings of the ranges, the compensator's mismatch seeds, the corrector's range
+and the sign measurement), and E1 to E4 come from a review of the changes made for them, by a reviewer
+who had no part in them and got the requirements and the changed plan.
 
 Status words: *covered* means the named run exists and passes, *open* means the run exists and the
 case is not met yet, *not built* means the part or bench is not written yet and the case is on
@@ -334,3 +337,78 @@ signoff/pending.
        window 15 ps from the balance point and fires once at M = 8 and 16 at ss (2 fires in
        the CI run of bf5f8f0). W cannot narrow there, so the static offset itself is the fix
        (static_phase). Open.
+   * - D1
+     - A 4-bit duty trim cannot give the corrector's budget of 6 % each way with every step under
+       0.8 %; at ff only 0.13 % of range was left at the low end over the 20 seeds.
+     - medium
+     - A fifth bit (trim[4:0], TRIM [4:0] from 16), each bit half metal and half pmos gate
+       capacitance so that a step is about the same size at every corner.
+     - Duty bench at every corner (duty.dc_err_pct), and outside CI its range and steps: 6.2 % or more
+       each way and steps of 0.79 % at most at the corners (doc/runs.md, Duty cycle). Covered at the
+       corners; see E1 and E2 for the crossings.
+   * - D2
+     - Over 30 mismatch seeds the compensator's threshold reached 13.3 mV and fell through zero at
+       ss and vctrl = 0.20 V: the 12-fin second stage gave 9.0 mV rms of input offset, and the
+       36-fin slvt pair went into triode there.
+     - high
+     - A 96-fin lvt pair on 12 kohm, a 24-fin second stage on 80 uA, the trim ladder scaled by 0.9.
+     - Comp bench, 30 seeds at every corner (comp_threshold_mismatch_low and _high): 3.64 to 8.53 mV
+       outside CI. Covered by the CI run named in doc/runs.md.
+   * - D3
+     - The vref buffer's sink follows 1/rscale, so at ff with R and C at 1.2 the filter's overshoot
+       after cal took 183 ns to remove (vref_settle, 100 ns).
+     - medium
+     - The sink at four times the bias current and the pass mirror at 8.
+     - cp bench at that crossing (make crossings): 54.8 ns. Fixed, outside CI.
+   * - D4
+     - The lock window's delay follows rscale, so at ss with R and C at 0.8 W is 8.8 ps and the
+       sampling flop gives a runt on inwin at the settled error of -4.9 ps.
+     - high
+     - A window delay that does not follow rscale alone. Not made yet.
+     - spur and div benches at that crossing (make crossings). Open (signoff/pending,
+       crossing_lockwin).
+   * - D5
+     - The pump's reference follows 1/rscale, so at ss with R and C at 0.8 the pump runs at 64 uA
+       and its up source loses headroom at 0.45 V (pump_mismatch 3.70 %).
+     - medium
+     - The pump's reference as a voltage across a resistor of the filter's kind, with the
+       calibrated pump current (R28).
+     - cp bench at that crossing. Open (signoff/pending, crossing_pump_mismatch).
+   * - D6
+     - The sign of a cycle's correction was read from the filter charge at single instants, where
+       the ring's 24 GHz ripple on vctrl adds up to 0.1 fC, more than 1 ps of error is worth; one
+       cycle at ff was counted wrong.
+     - medium
+     - The charge at each end of a cycle averaged over half a reference period, in the measurement
+       and in the probe that finds the settled error.
+     - loopmeas tests (sign_averages_ring_ripple) and the loop bench's lock_sign at every corner.
+       Covered.
+   * - E1
+     - At ss with R and C at 0.8 the five-bit corrector spans only 5.66 % below code 16, and seed 12
+       ends on code 31 at 49.40 % against its detector's 50.89 %, out of range (dc_err still 0.87 %).
+     - medium
+     - More of each bit and of the centring capacitor as gate capacitance, so that the centre and
+       the span follow the devices rather than cscale, then the ladder centred again.
+     - Duty bench at that crossing (make crossings). Open (signoff/pending, crossing_dcc_range).
+   * - E2
+     - At ff with R and C at 1.2 the corrector's top steps reach 0.958 % (budget 0.8 %), and code 16
+       sits at 55.7 %; the seeds used codes 2 to 15, so dc_err (1.16 %) is not hurt.
+     - low
+     - As E1.
+     - Duty bench at that crossing. Open (signoff/pending, crossing_dcc_range).
+   * - E3
+     - The flow's recorded figures were for the logic before the fifth trim bit; on the present logic
+       the deck reports 37 items (14 in the routing), not 29.
+     - medium
+     - The flow's figures taken from the CI run of the present logic.
+     - The flow bench in CI (flow_route, signoff/pending). Recorded from the CI run named in
+       doc/runs.md.
+   * - E4
+     - The fire clocks are timed at 500 ps, but blanking can split one pull into two rising edges of
+       fire 0.1 to 0.2 ns apart when a pull spans a reference edge (about 206 ps at ss), while the
+       fire counter needs about 300 ps at the slow library, so FIRES can miscount.
+     - low
+     - Count each pull once: gate the count with the blanking signal, or let fire set a flag that the
+       reference domain clears.
+     - Not built; no run shows it yet (a cm strike timed so that the pull spans a reference edge
+       would). Open, status only: FIRES is a count for software and moves no output of the loop.
