@@ -796,6 +796,19 @@ the pump, vref settling, the compensator's thresholds (they are DC figures and d
 strike bench, the duty cycle (1.06, 1.21 and 1.04 % at tt, ss and ff), the logic, lock (16, 13 and 22
 cycles), the strike ratio (0.093, 0.122 and 0.080) and return (3, 4 and 2 cycles) and power (3.24 mW).
 
+## Rows that stay unmet
+
+Five rows of the specification stand unmet after three or more recorded attempts each, and signoff
+prints them as unmet from signoff/pending. Their best figures and attempts:
+
+| row | limit | best figure (run) | attempts, with where they are recorded |
+|---|---|---|---|
+| model_strike | model within 20 % of the transistors on strikes | 15.0 % at ss and 19.7 % at tt, 64.8 % at ff (armed strikes, whose peaks are 4 to 8 ps; CI run of bf5f8f0) | the static pull; pulls with measured lag and switch delays; a falling pull's lag that grows at low current with the release kick (Loop bench, Results, and doc/failures.md, The loop) |
+| restart_match | 0.05 ps | 0.0047 ps at tt with a 1 ps step, outside CI; no figure in CI | uic restarts, operating-point restarts, the same restart at a 1 ps step (Time step); the continuous twin it needs was dropped from CI (design review, R23) |
+| static_phase | 1 ps | 0.16 ps at tt, 2.83 ps at ss, 2.85 ps at ff (CI run of bf5f8f0); 0.19 / 2.26 / 0.96 ps for the fourth attempt, not kept | driver resize (in the design), a dual fb side, each pair's gates driven at once, and the two together (Pump and vref, Static phase offset) |
+| armed_step_quiet | 0 fires | 1 fire at ss (one armed -35 ps step, model bench at ss outside CI on the resized compensator) | W at 16.3 ps, W back at 14.3 ps, a smaller static offset (Model bench, and the fourth static_phase attempt); it waits on static_phase |
+| flow_route | 0 violations | 0 from the router, 29 items of the KLayout deck, 18 of them inside the kit's cells (Logic flow) | utilisation and density, cells kept out and fillers without decaps, single-cut power-grid connections (Logic flow) |
+
 ## CI
 
 The clean-clone CI run of commit bf5f8f0 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
