@@ -50,7 +50,7 @@ NOT_NUMERICAL = re.compile(r"no such command|unable to open|undefined parameter|
 
 # Retry list, tried in this order, one at a time on top of the run's own setup. Each entry changes the
 # solver's options only and never the circuit.
-RETRIES = ("rshunt", "gmin", "solver", "step")
+RETRIES = ("rshunt", "gmin", "solver", "gear", "step")
 
 _retried = 0
 _retried_lock = threading.Lock()
@@ -71,6 +71,9 @@ def retry_setup(setup, deck_text, name):
         # the other matrix solver: Sparse 1.3 where KLU was asked for, else KLU
         klu = re.search(r"^\s*\.options?\b[^\n]*\bklu\b", setup + "\n" + deck_text, re.I | re.M)
         return setup + (".option sparse\n" if klu else ".option klu\n")
+    if name == "gear":
+        # a start from zero whose trapezoidal steps ring on a stiff node (the bias core at 70 ps)
+        return setup + ".option method=gear\n"
     if name == "step":
         tran = re.compile(r"^(\s*\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.I | re.M)
         match = tran.search(setup)

@@ -225,11 +225,12 @@ class Retries(unittest.TestCase):
 
     def test_options_come_in_order_one_at_a_time(self):
         self.simulate("* bench\n* needs 0 1e-11 uic\n")
-        self.assertEqual(self.count, 4)
-        decks = [(self.folder / f"setup.spice{n}").read_text() for n in (2, 3, 4)]
+        self.assertEqual(self.count, 5)
+        decks = [(self.folder / f"setup.spice{n}").read_text() for n in (2, 3, 4, 5)]
         self.assertEqual(decks[0], self.SETUP + ".option rshunt=1e12\n")
         self.assertEqual(decks[1], self.SETUP + ".option gmin=1e-15\n")
         self.assertEqual(decks[2], self.SETUP + ".option sparse\n")
+        self.assertEqual(decks[3], self.SETUP + ".option method=gear\n")
         self.assertEqual((self.folder / "setup.spice").read_text(), self.SETUP.replace("0.1n uic", "1e-11 uic"))
 
     def test_solver_retry_turns_klu_on_where_it_was_off(self):
@@ -237,12 +238,12 @@ class Retries(unittest.TestCase):
         self.assertEqual(self.count, 3)
 
     def test_every_try_failing_raises(self):
-        with self.assertRaisesRegex(benchlib.BenchError, "after 4 reruns"):
+        with self.assertRaisesRegex(benchlib.BenchError, "after 5 reruns"):
             self.simulate("* bench\n* needs never\n")
-        self.assertEqual(self.count, 4)
+        self.assertEqual(self.count, 5)
 
     def test_step_retry_skipped_without_a_maximum_step(self):
-        with self.assertRaisesRegex(benchlib.BenchError, "after 3 reruns"):
+        with self.assertRaisesRegex(benchlib.BenchError, "after 4 reruns"):
             self.simulate("* bench\n* needs never\n", setup="* setup\n.tran 1p 2n uic\n")
 
     def test_no_setup_no_rerun(self):
@@ -280,7 +281,7 @@ class Retries(unittest.TestCase):
                                "--errors", "^never matches$"], capture_output=True, text=True,
                               env=dict(os.environ, PATH=self.path))
         self.assertEqual(done.returncode, 1)
-        self.assertIn("after 4 reruns", done.stderr)
+        self.assertIn("after 5 reruns", done.stderr)
 
     def test_unreadable_step_fails(self):
         with self.assertRaisesRegex(benchlib.BenchError, "maximum step"):
