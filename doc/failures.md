@@ -47,6 +47,7 @@ corner named. Loop failures come from the loop bench and name the run.
 | Driving each pump pair's two gates at once through an inverter and a pass gate gave 2.90 / 2.81 / 4.07 ps | the pass gate lags the inverter, and the inverter drives the up pair's control gate but the dn pair's dump gate, so the lag acts on the two pumps with opposite signs; dsrc fell to 0.17 V and dn ran at 35 uA against 41 uA | not kept (attempt 3) |
 | The dual fb side with each pair's gates driven at once gave 0.19 / 2.26 / 0.96 ps with 2-fin pass gates, but the div bench's PFD deck stopped at ss at 161 ns, and with 3-fin pass gates 1.02 / 2.73 / 0.94 ps with the PFD's delays nearly doubled | a corner offset of about 2.2 ps at ss, most likely the dual flop's pmos stack (not separated); the stop was not found | not kept (attempt 4); the PFD and pump stay as they were |
 | vref_settle took 182.8 ns at ff with R and C at 1.2 (a crossing, 100 ns limit) | when cal rises the pass device charges C1 with about 300 uA and vctrl overshoots to 0.589 V, and only the sink, a mirror of the bias current that falls with rscale, pulls it back at about 1 mV/ns | the sink at four times the bias current and the pass mirror at 8: 54.8 ns there, 34 / 51 / 30 ns at the corners |
+| In the first CI run with the resized compensator (commit 34ac90d), the cp bench's start from zero at ff and 0.375 V and the loop bench's bias start at tt and ff stopped at about 70 ps ('timestep too small' at ref_mid and xbias.vbn) on every try of the retry list | the start from zero with uic is stiff with the larger compensator (the same decks with the earlier compensator run through); the trapezoidal steps ring | gear integration as a retry, in the shared list before the smaller step and in the loop bench's bias start: both decks run through in seconds, and only the settled state is kept |
 
 ### Compensator
 

@@ -769,6 +769,14 @@ took 105 CPU minutes. Failures met, with what was found of their causes:
 | three conditions | cp | static_phase 1.05, 4.04 and 8.95 ps | the offset's skews scale with gate delay and with Icp (24 uA at ff with R at 1.2) | part of the static_phase row |
 | two conditions | comp | mismatch rows 0.36 / 15.09 mV (ff hot) and 0.61 mV (ss, R and C at 0.8) | as at the corners | part of the two mismatch rows |
 
+The compensator, the corrector and the vref buffer were changed after this pass. On the changed
+blocks only the cp bench was run again at three crossings (ff with R and C at 1.2, ff hot at 0.665 V
+and ss with R and C at 0.8, for the vref buffer, Pump and vref) and the duty bench at the two passive
+crossings (design review, E1 and E2: at ss with R and C at 0.8 the range below code 16 is 5.66 % and
+seed 12 runs out of trim, at ff with 1.2 the top steps reach 0.958 %, dc_err 0.87 and 1.16 %). A
+rerun of cp, comp, cm, duty and spur at all four crossings on commit 34ac90d was stopped unfinished
+to give the CI run the machine, so doc/crossings.md holds the first pass and the bench fixes' reruns.
+
 ## Wire-load study
 
 ASAP7 draws nothing analog, so the step that would be layout is a study of the schematic with every
