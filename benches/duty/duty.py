@@ -57,8 +57,9 @@ SHAPE_POINTS = 50
 TMAX_NOMINAL = "1p"
 TMAX_SEED = "2.5p"
 
-# detector sweep around mid-supply, wide enough for every code's average
-SWEEP_SPAN = 0.16
+# detector sweep around mid-supply, wide enough for every code's average, the five-bit trim's ends
+# included (a detector that drives the search to code 31 sees about 62 % of duty)
+SWEEP_SPAN = 0.30
 SWEEP_STEP = 0.1e-3
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"

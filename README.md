@@ -48,58 +48,58 @@ each one with its attempts.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit bf5f8f0. Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
+Figures from the clean-clone CI run of commit 74fd46c. Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_typical | <= 40 cycles | 22 |  |  | met |
-| lock | <= 40 cycles | 22 | 28 | 25 | met |
+| lock_typical | <= 40 cycles | 20 |  |  | met |
+| lock | <= 40 cycles | 20 | 28 | 25 | met |
 | lock_count | <= 0 cycles | 0 | 0 | 0 | met |
-| lock_sign | <= 0 cycles | 0 | 0 | 1 | unmet, pending |
+| lock_sign | <= 0 cycles | 0 | 0 | 0 | met |
 | quiet_in_lock | <= 0 fires | 0 | 0 | 0 | met |
-| strike_ratio | <= 0.25 | 0.09525 | 0.1148 | 0.07716 | met |
-| strike_return | <= 20 cycles | 4 | 5 | 4 | met |
-| strike_return_fast (stretch) | <= 10 cycles | 4 | 5 | 4 | met (stretch) |
-| strike_ratio_wires2 (stretch) | <= 0.25 |  |  | 0.08041 | met (stretch) |
-| strike_return_wires2 (stretch) | <= 20 cycles |  |  | 2 | met (stretch) |
+| strike_ratio | <= 0.25 | 0.09737 | 0.1189 | 0.08568 | met |
+| strike_return | <= 20 cycles | 4 | 5 | 2 | met |
+| strike_return_fast (stretch) | <= 10 cycles | 4 | 5 | 2 | met (stretch) |
+| strike_ratio_wires2 (stretch) | <= 0.25 |  |  | 0.08752 | met (stretch) |
+| strike_return_wires2 (stretch) | <= 20 cycles |  |  | 0 | met (stretch) |
 | range_low | <= 4.0 GHz | 1.991 | 1.2 | 3.315 | met |
 | range_high | >= 8.0 GHz | 10.7 | 8.913 | 12.48 | met |
-| band_overlap | >= 3.0 % | 7.787 | 7.304 | 8.124 | met |
+| band_overlap | >= 3.0 % | 7.782 | 7.311 | 8.111 | met |
 | pump_window | <= 10 % | 2.798 | 5.009 | 2.383 | met |
 | div_follow | <= 0 points | 0 | 0 | 0 | met |
 | step_quiet | <= 0 fires | 0 | 0 | 0 | met |
 | step_relock | <= 3.0 us | 0.38 | 0.468 | 0.304 | met |
-| cold_start | <= 5.0 us | 3.478 | 3.546 | 3.362 | met |
-| phase_margin | >= 45 deg | 55.74 | 50.41 | 54.67 | met |
-| model_strike_ratio | <= 0.25 | 0.0992 | 0.1186 | 0.06116 | met |
+| cold_start | <= 5.0 us | 3.482 | 3.546 | 3.382 | met |
+| phase_margin | >= 45 deg | 55.73 | 50.36 | 54.66 | met |
+| model_strike_ratio | <= 0.25 | 0.08245 | 0.1218 | 0.06434 | met |
 | unreachable_flag | <= 0 cases | 0 |  |  | met |
 | logic_reset | <= 0 outputs | 0 |  |  | met |
 | logic_bench | <= 0 checks | 0 |  |  | met |
-| model_step | <= 20 % | 5.49 | 17.04 | 12.86 | met |
-| model_strike | <= 20 % | 19.73 | 15.38 | 64.84 | unmet, pending |
-| comp_threshold_low | >= 4.0 mV | 5.302 | 4.554 | 4.53 | met |
-| comp_threshold_high | <= 6.0 mV | 5.53 | 4.874 | 4.764 | met |
-| comp_threshold_mismatch_low | >= 2.0 mV | 3.922 | -0.1616 | 3.368 | unmet, pending |
-| comp_threshold_mismatch_high | <= 10.0 mV | 13.14 | 13.3 | 12.66 | unmet, pending |
-| duty | <= 2.0 % | 1.211 | 0.9901 | 1.284 | met |
-| jitter | <= 4.0 ps | 0.8371 |  |  | met |
-| ref_spur | <= -35 dBc | -64.45 | -64.18 | -63.86 | met |
-| power | <= 20 mW | 3.218 |  |  | met |
-| flow_setup | >= 0 ns |  |  |  | pending, no figure |
-| flow_hold | >= 0 ns |  |  |  | pending, no figure |
-| flow_route | <= 0 violations |  |  |  | pending, no figure |
-| flow_electrical | <= 0 violations |  |  |  | pending, no figure |
-| static_phase | <= 1.0 ps | 0.1593 | 2.825 | 2.852 | unmet, pending |
+| model_step | <= 20 % | 9.597 | 17.21 | 13.72 | met |
+| model_strike | <= 20 % | 51.78 | 21.49 | 146.7 | unmet, pending |
+| comp_threshold_low | >= 4.0 mV | 4.748 | 4.853 | 5.276 | met |
+| comp_threshold_high | <= 6.0 mV | 5.05 | 4.973 | 5.674 | met |
+| comp_threshold_mismatch_low | >= 2.0 mV | 3.785 | 3.702 | 3.637 | met |
+| comp_threshold_mismatch_high | <= 10.0 mV | 8.231 | 6.321 | 8.533 | met |
+| duty | <= 2.0 % | 0.9792 | 1.101 | 1.289 | met |
+| jitter | <= 4.0 ps | 0.8372 |  |  | met |
+| ref_spur | <= -35 dBc | -64.56 | -64.23 | -64.06 | met |
+| power | <= 20 mW | 3.326 |  |  | met |
+| flow_setup | >= 0 ns | 0.03601 |  |  | met |
+| flow_hold | >= 0 ns | 0.02395 |  |  | met |
+| flow_route | <= 0 violations | 37 |  |  | unmet, pending |
+| flow_electrical | <= 0 violations | 0 |  |  | met |
+| static_phase | <= 1.0 ps | 0.1585 | 2.837 | 2.853 | unmet, pending |
 | pump_mismatch | <= 3 % | 0.1248 | 1.277 | 0.05029 | met |
-| vref_settle | <= 100 ns | 56.84 | 65.6 | 63.4 | met |
-| armed_step_quiet | <= 0 fires | 0 | 2 | 0 | unmet, pending |
-| second_strike | <= 0.25 | 0.09673 | 0.1165 | 0.0598 | met |
+| vref_settle | <= 100 ns | 34.03 | 50.7 | 29.69 | met |
+| armed_step_quiet | <= 0 fires | 0 | 1 | 0 | unmet, pending |
+| second_strike | <= 0.25 | 0.08167 | 0.1198 | 0.06508 | met |
 | noise_window_misses | <= 0 edges | 0 | 0 | 0 | met |
 | noise_arm_drops | <= 0 falls | 0 | 0 | 0 | met |
-| window_floor | >= 5 | 15.04 | 12.62 | 12 | met |
+| window_floor | >= 5 | 15.04 | 12.6 | 12.02 | met |
 | strike_in_window | <= 0 edges | 0 | 0 | 0 | met |
 | restart_match | <= 0.05 ps |  |  |  | pending, no figure |
-| strike_cm_ratio | <= 0.25 | 0.0993 | 0.09643 | 0.08133 | met |
+| strike_cm_ratio | <= 0.25 | 0.07952 | 0.1019 | 0.1018 | met |
 | strike_cm_opposite | <= 0 fires | 0 | 0 | 0 | met |
 
 <!-- end of results -->

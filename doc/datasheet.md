@@ -268,89 +268,86 @@ signoff verdict of SIGNOFF PASS is signed off.
 
 <!-- rows: written by doc/datasheet.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit bf5f8f0. Each cell is the worst figure at that corner, with the temperature end or condition that gave it where a row has more than one. A figure of bench B at corner C is printed in that run's spec/B/C/command.log (spec/B/C_temp_T/ at temperature T). The least margin is the distance to the limit at the worst corner, positive when met. An empty cell was not measured.
+Figures from the clean-clone CI run of commit 74fd46c. Each cell is the worst figure at that corner, with the temperature end or condition that gave it where a row has more than one. A figure of bench B at corner C is printed in that run's spec/B/C/command.log (spec/B/C_temp_T/ at temperature T). The least margin is the distance to the limit at the worst corner, positive when met. An empty cell was not measured.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | least margin | source | bench | status |
 |---|---|---|---|---|---|---|---|---|
-| lock_typical | <= 40 cycles | 22 |  |  | +18 cycles (tt) | schematic | loop | met |
-| lock | <= 40 cycles | 22 | 28 | 25 | +12 cycles (ss) | schematic | loop | met |
+| lock_typical | <= 40 cycles | 20 |  |  | +20 cycles (tt) | schematic | loop | met |
+| lock | <= 40 cycles | 20 | 28 | 25 | +12 cycles (ss) | schematic | loop | met |
 | lock_count | <= 0 cycles | 0 | 0 | 0 | +0 cycles (tt; ss; ff) | schematic | loop | met |
-| lock_sign | <= 0 cycles | 0 | 0 | 1 | -1 cycles (ff) | schematic | loop | unmet, see below |
+| lock_sign | <= 0 cycles | 0 | 0 | 0 | +0 cycles (tt; ss; ff) | schematic | loop | met |
 | quiet_in_lock | <= 0 fires | 0 | 0 | 0 | +0 fires (tt; ss; ff) | schematic | loop | met |
-| strike_ratio | <= 0.25 | 0.09525 | 0.1148 | 0.07716 | +0.135 (ss) | schematic | loop | met |
-| strike_return | <= 20 cycles | 4 | 5 | 4 | +15 cycles (ss) | schematic | loop | met |
-| strike_return_fast | <= 10 cycles | 4 | 5 | 4 | +5 cycles (ss) | schematic | loop | met (stretch) |
-| strike_ratio_wires2 | <= 0.25 |  |  | 0.08041 (wscale 2) | +0.17 (ff, wscale 2) | schematic | loop | met (stretch) |
-| strike_return_wires2 | <= 20 cycles |  |  | 2 (wscale 2) | +18 cycles (ff, wscale 2) | schematic | loop | met (stretch) |
+| strike_ratio | <= 0.25 | 0.09737 | 0.1189 | 0.08568 | +0.131 (ss) | schematic | loop | met |
+| strike_return | <= 20 cycles | 4 | 5 | 2 | +15 cycles (ss) | schematic | loop | met |
+| strike_return_fast | <= 10 cycles | 4 | 5 | 2 | +5 cycles (ss) | schematic | loop | met (stretch) |
+| strike_ratio_wires2 | <= 0.25 |  |  | 0.08752 (wscale 2) | +0.162 (ff, wscale 2) | schematic | loop | met (stretch) |
+| strike_return_wires2 | <= 20 cycles |  |  | 0 (wscale 2) | +20 cycles (ff, wscale 2) | schematic | loop | met (stretch) |
 | range_low | <= 4.0 GHz | 1.991 (-40 C) | 1.2 (-40 C) | 3.315 (-40 C) | +0.685 GHz (ff, -40 C) | schematic | ring | met |
 | range_high | >= 8.0 GHz | 10.7 (125 C) | 8.913 (125 C) | 12.48 (125 C) | +0.913 GHz (ss, 125 C) | schematic | ring | met |
-| band_overlap | >= 3.0 % | 7.787 (125 C) | 7.304 (125 C) | 8.124 (125 C) | +4.3 % (ss, 125 C) | schematic | ring | met |
+| band_overlap | >= 3.0 % | 7.782 (125 C) | 7.311 (125 C) | 8.111 (125 C) | +4.31 % (ss, 125 C) | schematic | ring | met |
 | pump_window | <= 10 % | 2.798 | 5.009 | 2.383 | +4.99 % (ss) | schematic | cp | met |
 | div_follow | <= 0 points | 0 | 0 | 0 | +0 points (tt; ss; ff) | schematic | div | met |
 | step_quiet | <= 0 fires | 0 | 0 | 0 | +0 fires (tt; ss; ff) | model | model | met |
 | step_relock | <= 3.0 us | 0.38 | 0.468 | 0.304 | +2.53 us (ss) | model | model | met |
-| cold_start | <= 5.0 us | 3.478 | 3.546 | 3.362 | +1.45 us (ss) | model | model | met |
-| phase_margin | >= 45 deg | 55.74 | 50.41 | 54.67 | +5.41 deg (ss) | model | model | met |
-| model_strike_ratio | <= 0.25 | 0.0992 | 0.1186 | 0.06116 | +0.131 (ss) | model | model | met |
+| cold_start | <= 5.0 us | 3.482 | 3.546 | 3.382 | +1.45 us (ss) | model | model | met |
+| phase_margin | >= 45 deg | 55.73 | 50.36 | 54.66 | +5.36 deg (ss) | model | model | met |
+| model_strike_ratio | <= 0.25 | 0.08245 | 0.1218 | 0.06434 | +0.128 (ss) | model | model | met |
 | unreachable_flag | <= 0 cases | 0 |  |  | +0 cases (tt) | logic bench | logic | met |
 | logic_reset | <= 0 outputs | 0 |  |  | +0 outputs (tt) | logic bench | logic | met |
 | logic_bench | <= 0 checks | 0 |  |  | +0 checks (tt) | logic bench | logic | met |
-| model_step | <= 20 % | 5.49 | 17.04 | 12.86 | +2.96 % (ss) | model against schematic | loop | met |
-| model_strike | <= 20 % | 19.73 | 15.38 | 64.84 | -44.8 % (ff) | model against schematic | loop | unmet, see below |
-| comp_threshold_low | >= 4.0 mV | 5.302 | 4.554 | 4.53 | +0.53 mV (ff) | schematic | comp | met |
-| comp_threshold_high | <= 6.0 mV | 5.53 | 4.874 | 4.764 | +0.47 mV (tt) | schematic | comp | met |
-| comp_threshold_mismatch_low | >= 2.0 mV | 3.922 | -0.1616 | 3.368 | -2.16 mV (ss) | schematic | comp | unmet, see below |
-| comp_threshold_mismatch_high | <= 10.0 mV | 13.14 | 13.3 | 12.66 | -3.3 mV (ss) | schematic | comp | unmet, see below |
-| duty | <= 2.0 % | 1.211 | 0.9901 | 1.284 | +0.716 % (ff) | schematic | duty | met |
-| jitter | <= 4.0 ps | 0.8371 |  |  | +3.16 ps (tt) | model, noise estimate | model | met |
-| ref_spur | <= -35 dBc | -64.45 (125 C) | -64.18 (125 C) | -63.86 (125 C) | +28.9 dB (ff, 125 C) | schematic | spur | met |
-| power | <= 20 mW | 3.218 |  |  | +16.8 mW (tt) | schematic | loop | met |
-| flow_setup | >= 0 ns |  |  |  |  | routed logic | flow | pending, no figure |
-| flow_hold | >= 0 ns |  |  |  |  | routed logic | flow | pending, no figure |
-| flow_route | <= 0 violations |  |  |  |  | routed logic | flow | pending, no figure |
-| flow_electrical | <= 0 violations |  |  |  |  | routed logic | flow | pending, no figure |
+| model_step | <= 20 % | 9.597 | 17.21 | 13.72 | +2.79 % (ss) | model against schematic | loop | met |
+| model_strike | <= 20 % | 51.78 | 21.49 | 146.7 | -127 % (ff) | model against schematic | loop | unmet, see below |
+| comp_threshold_low | >= 4.0 mV | 4.748 | 4.853 | 5.276 | +0.748 mV (tt) | schematic | comp | met |
+| comp_threshold_high | <= 6.0 mV | 5.05 | 4.973 | 5.674 | +0.326 mV (ff) | schematic | comp | met |
+| comp_threshold_mismatch_low | >= 2.0 mV | 3.785 | 3.702 | 3.637 | +1.64 mV (ff) | schematic | comp | met |
+| comp_threshold_mismatch_high | <= 10.0 mV | 8.231 | 6.321 | 8.533 | +1.47 mV (ff) | schematic | comp | met |
+| duty | <= 2.0 % | 0.9792 | 1.101 | 1.289 | +0.711 % (ff) | schematic | duty | met |
+| jitter | <= 4.0 ps | 0.8372 |  |  | +3.16 ps (tt) | model, noise estimate | model | met |
+| ref_spur | <= -35 dBc | -64.56 (125 C) | -64.23 (125 C) | -64.06 (125 C) | +29.1 dB (ff, 125 C) | schematic | spur | met |
+| power | <= 20 mW | 3.326 |  |  | +16.7 mW (tt) | schematic | loop | met |
+| flow_setup | >= 0 ns | 0.03601 |  |  | +0.036 ns (tt) | routed logic | flow | met |
+| flow_hold | >= 0 ns | 0.02395 |  |  | +0.0239 ns (tt) | routed logic | flow | met |
+| flow_route | <= 0 violations | 37 |  |  | -37 violations (tt) | routed logic | flow | unmet, see below |
+| flow_electrical | <= 0 violations | 0 |  |  | +0 violations (tt) | routed logic | flow | met |
 
 ### The project's own rows
 
 | row | limit | tt | ss | ff | least margin | source | bench | status |
 |---|---|---|---|---|---|---|---|---|
-| static_phase | <= 1.0 ps | 0.1593 | 2.825 | 2.852 | -1.85 ps (ff) | schematic | cp | unmet, see below |
+| static_phase | <= 1.0 ps | 0.1585 | 2.837 | 2.853 | -1.85 ps (ff) | schematic | cp | unmet, see below |
 | pump_mismatch | <= 3 % | 0.1248 | 1.277 | 0.05029 | +1.72 % (ss) | schematic | cp | met |
-| vref_settle | <= 100 ns | 56.84 | 65.6 | 63.4 | +34.4 ns (ss) | schematic | cp | met |
-| armed_step_quiet | <= 0 fires | 0 | 2 | 0 | -2 fires (ss) | model | model | unmet, see below |
-| second_strike | <= 0.25 | 0.09673 | 0.1165 | 0.0598 | +0.133 (ss) | model | model | met |
+| vref_settle | <= 100 ns | 34.03 | 50.7 | 29.69 | +49.3 ns (ss) | schematic | cp | met |
+| armed_step_quiet | <= 0 fires | 0 | 1 | 0 | -1 fires (ss) | model | model | unmet, see below |
+| second_strike | <= 0.25 | 0.08167 | 0.1198 | 0.06508 | +0.13 (ss) | model | model | met |
 | noise_window_misses | <= 0 edges | 0 | 0 | 0 | +0 edges (tt; ss; ff) | model, noise estimate | model | met |
 | noise_arm_drops | <= 0 falls | 0 | 0 | 0 | +0 falls (tt; ss; ff) | model, noise estimate | model | met |
-| window_floor | >= 5 | 15.04 | 12.62 | 12 | +7 (ff) | model, noise estimate | model | met |
+| window_floor | >= 5 | 15.04 | 12.6 | 12.02 | +7.02 (ff) | model, noise estimate | model | met |
 | strike_in_window | <= 0 edges | 0 | 0 | 0 | +0 edges (tt; ss; ff) | schematic | loop | met |
 | restart_match | <= 0.05 ps |  |  |  |  | schematic | loop | pending, no figure |
-| strike_cm_ratio | <= 0.25 | 0.0993 | 0.09643 | 0.08133 | +0.151 (tt) | schematic | cm | met |
+| strike_cm_ratio | <= 0.25 | 0.07952 | 0.1019 | 0.1018 | +0.148 (ss) | schematic | cm | met |
 | strike_cm_opposite | <= 0 fires | 0 | 0 | 0 | +0 fires (tt; ss; ff) | schematic | cm | met |
 
 ### Rows not met
 
 Each row below stands in signoff/pending with the reason recorded there, the attempts so far and their figures. The runs behind them are in doc/runs.md.
 
-- **model_strike** (<= 20 %, here tt 19.73, ss 15.38, ff 64.84; doc/runs.md, Loop bench): the model's compensator differs from the transistors' on armed strikes, whose peaks are small (4 to 10 ps); three attempts: the static pull (armed strikes 47 to 277 % off in the CI run of ef51425), pulls with their measured lag and switch delays (18.4 / 81.2 % at tt and 48.4 / 119.2 % at ff, armed positive / negative, CI run of c0a9830), and a falling pull's lag that grows at low current with the release kick of its source node (comp.pull_tau_low, comp.switch_kick), which in the CI run of 0b2b1ca gave 17.5 / 20.3 % at tt, 8.0 / 15.6 % at ss and 59.2 / 51.4 % at ff (armed positive / negative; held-off strikes 3 to 8 %); left: the n side's first nanosecond at ff and the 0.1 to 0.4 ps wander of the transistor runs' tail, a floor under the rms measure
-- **lock_sign** (<= 0 cycles, here tt 0, ss 0, ff 1; doc/runs.md, Loop bench): 1 cycle of the wrong sign at ff in the clean-clone CI run of bf5f8f0 (the ten transistor cycles started 20 ps off the probe's settled error of -0.14 ps, none unjudged); 0 at tt and ss, and 0 at every corner in the run of 0b2b1ca, before the output path's resize moved the lock point at ff; the cycle and its cause were not looked at yet, no attempt
+- **model_strike** (<= 20 %, here tt 51.78, ss 21.49, ff 146.7; doc/runs.md, Loop bench): the model's compensator differs from the transistors' on armed strikes, whose peaks are small (4 to 10 ps); three attempts: the static pull (armed strikes 47 to 277 % off in the CI run of ef51425), pulls with their measured lag and switch delays (18.4 / 81.2 % at tt and 48.4 / 119.2 % at ff, armed positive / negative, CI run of c0a9830), and a falling pull's lag that grows at low current with the release kick of its source node (comp.pull_tau_low, comp.switch_kick), which in the CI run of 0b2b1ca gave 17.5 / 20.3 % at tt, 8.0 / 15.6 % at ss and 59.2 / 51.4 % at ff (armed positive / negative; held-off strikes 3 to 8 %); left: the n side's first nanosecond at ff and the 0.1 to 0.4 ps wander of the transistor runs' tail, a floor under the rms measure; with the resized compensator (a slower decision and a weaker pull at small error, whose dynamics the model reads from the comp bench of the same run) the CI run of 74fd46c gave 51.8 / 21.5 / 146.7 % at tt / ss / ff, not yet looked at
 - **restart_match** (<= 0.05 ps, no figure here; doc/runs.md, Loop bench): not measured: the continuous twin that it compares the strike-free restart with was dropped to make room in CI (design review R23), so loop.restart_match_ps is no longer printed; three attempts before that: uic restarts (1.4 to 2.0 ps), operating-point restarts (0.09 to 0.64 ps, 0.10 to 1.19 ps in the CI run of c0a9830), and the same restart at a 1 ps step, which met it (0.0047 ps at tt, outside CI); at 2.5 ps the continuous twin differs from itself at 2.4 ps by 0.55 ps, so the row needs a 1 ps step for every strike run, which the CI budget cannot carry (doc/runs.md, Time step)
-- **static_phase** (<= 1.0 ps, here tt 0.1593, ss 2.825, ff 2.852; doc/runs.md, Pump and vref): met at tt (0.16 ps at worst over 0.275 to 0.375 V); 2.83 ps at ss and 2.85 ps at ff in the CI run of 0b2b1ca; first attempt: the PFD's up path was re-balanced against the 32-fin pump switches (from about +5 to +6.5 ps at every corner), but every driver's skew is a delay that scales with the corner's gate delay, so no driver sizing meets 1 ps at both ss and ff, and the pump's switching needs a corner-independent fix
-- **comp_threshold_mismatch_low** (>= 2.0 mV, here tt 3.922, ss -0.1616, ff 3.368; doc/runs.md, Compensator mismatch): met at tt (3.92 mV, seed 15) and ff (3.37 mV, seed 21), missed at ss: -0.16 mV at seed 27, an amplifier trimmed to a high code whose threshold at vctrl = 0.20 V falls through zero, where 11 of the 60 amplifiers are under 3.5 mV (comp bench, seeds 1 to 30); the trim's current most likely takes the trimmed side's input device towards triode at 0.20 V and ss (not separated by a run); first attempt: none on the circuit yet, the resize below is the fix to try
-- **comp_threshold_mismatch_high** (<= 10.0 mV, here tt 13.14, ss 13.3, ff 12.66; doc/runs.md, Compensator mismatch): 12.66 to 13.30 mV at tt, ss and ff, all at seed 11, whose amplifier p draws 3.9 sigma on an input device (-19.6 mV on 36 fins) past the trim's low end (trip code 0, code 6 in use); the trim spans about 28 codes (25 mV) each way against a trip-code spread of about 10 codes rms, two thirds of it from the 12-fin second stage; first attempt, outside the bench at tt: a 72-fin input pair gave 7.33 mV for seed 11 (still code 0) and nominal thresholds 7 % lower, a 144-fin pair 4.82 mV and 12 % lower; the fix is a larger second stage and pair with the trim ladder scaled by the pair's gm, then the loop's rows again
-- **armed_step_quiet** (<= 0 fires, here tt 0, ss 2, ff 0; doc/runs.md, Model bench): with the cp bench's static offset in every model run (-2.8 ps at ss, put into the model's PFD as a skew of dn), an armed -35 ps step at ss fires once at M = 8 and at M = 16: the error re-enters the window at 12.4 ps, 15.2 ps from the balance point, with 2.4 mV still on C2, and arm falls only at the third reference edge; first attempt; W cannot narrow at ss, where the settled error and the armed strike excursion need 13.7 of its 14.3 ps, so the fix is the static offset itself (static_phase)
-- **flow_setup** (>= 0 ns, no figure here; doc/runs.md): the logic's OpenROAD flow script is not written yet
-- **flow_hold** (>= 0 ns, no figure here; doc/runs.md): the logic's OpenROAD flow script is not written yet
-- **flow_route** (<= 0 violations, no figure here; doc/runs.md): the logic's OpenROAD flow script is not written yet
-- **flow_electrical** (<= 0 violations, no figure here; doc/runs.md): the logic's OpenROAD flow script is not written yet
+- **static_phase** (<= 1.0 ps, here tt 0.1585, ss 2.837, ff 2.853; doc/runs.md, Pump and vref): met at tt (0.16 ps at worst over 0.275 to 0.375 V); 2.84 ps at ss and 2.85 ps at ff in the CI run of 74fd46c (2.83 and 2.85 ps in that of bf5f8f0); four attempts (doc/runs.md, Pump and vref): the up path's drivers resized (in the design), the fb side as the dual of the ref side (2.95 / 3.97 / 3.79 ps at tt / ss / ff), each pump pair's gates driven at once (2.90 / 2.81 / 4.07 ps), and the two together (0.19 / 2.26 / 0.96 ps with 2-fin pass gates, whose PFD deck stopped at ss in the div bench; 1.02 / 2.73 / 0.94 ps with 3-fin ones); none met every corner, so the PFD and pump stay as they were; left: a corner offset of about 2.2 ps at ss from the flops themselves, and switches driven around their own thresholds; at the crossings 1.05 ps (ff, 125 C, 0.665 V), 4.04 ps (ss, R and C at 0.8) and 8.95 ps (ff, R and C at 1.2, where Icp is 24 uA)
+- **armed_step_quiet** (<= 0 fires, here tt 0, ss 1, ff 0; doc/runs.md, Model bench): with the cp bench's static offset in every model run (-2.8 ps at ss, a skew of dn in the model's PFD), an armed -35 ps step at ss fires once at M = 8 (1 fire in the CI run of 74fd46c, with the resized compensator; 2 fires, at M = 8 and 16, in that of bf5f8f0): the error re-enters the window about 15 ps from the balance point with charge still on C2, and arm falls only at the third reference edge; three attempts: W widened to 16.3 ps at ss (armed 35 ps steps fired, design review R31), W back at 14.3 ps (met until the static offset was put into the model), and a smaller static offset (the fourth static_phase attempt with 3-fin pass gates, model bench at ss outside CI: settled at -2.50 ps, still 2 fires); W cannot narrow at ss, where the settled error and the armed strike excursion take 13.7 of its 14.3 ps, so the row waits on static_phase
+- **flow_route** (<= 0 violations, here tt 37; doc/runs.md): 37 items of the flow's KLayout deck in the CI run of 74fd46c (29 on the logic before its fifth trim bit; the router leaves 0), of which 18 lie inside the kit's own cells: DFFASRHQNx1, the kit's only flop with an asynchronous reset, 8, and TIEHIx1 on its set pin, 10 (the deck reports a cell's items once, not once an instance); 5 in the platform's power-grid vias and 6 in the routing, on rules (M4.S.5) that the router's technology LEF does not hold; three attempts (doc/runs.md, Logic flow): 30 % utilisation and density 0.45 (102 to 87 items), six cells kept out of synthesis and fillers without decaps against the M1 spacing rules (87 to 29), and single-cut power-grid connections against the vias' AUX.2 rules (29 to 708, reverted)
 
 ### Other open items
 
-- **fault_layout**: the layout fault is not built; it comes with the logic's OpenROAD flow
-- **dcc_range**: the architecture's corrector budget (at least 6 % each way with every step under 0.8 %) cannot be met by a 4-bit trim, whose 15 steps under 0.8 % span less than 12 %; the corrector as built covers what the 20 seeds need at every corner, with 0.13 % of range to spare at ff's low end (duty bench); a fifth trim bit is the fix
+- **crossing_lockwin**: at ss with R and C at 0.8 (make crossings, doc/crossings.md) the spur bench stops: at the lock point (-4.9 ps at 125 C, -6.1 ps at -40 C) inwin falls to 0 V for about 37 ps each cycle, because W's delay is a resistor into gate capacitance and follows rscale (8.76 ps there against 14.27 ps at ss) while the sampling flop's aperture follows the devices; in the product the runt can drop arm or count a miss in lock; no fix tried yet: a window whose delay does not follow rscale alone, then div and spur at that crossing
+- **crossing_pump_mismatch**: pump_mismatch 3.70 % at ss with R and C at 0.8 (limit 3 %, 1.28 % at ss): the pump's reference follows 1/rscale (64 uA there) and the up source runs out of headroom at the window's top (design review R13); no fix tried yet, the pump's reference is reworked with the calibrated pump current
+- **crossing_cm_cold**: the cm bench stops at ss and -40 C: an operating point of its trim search fails with every bias node NaN, on every try of the shared retry list (shunts, gmin, KLU off), and a starting point did not clear it; cause not found, so strike_cm_ratio and strike_cm_opposite have no figure there
+- **crossing_dcc_range**: at ss with R and C at 0.8 the five-bit corrector spans 5.66 % below code 16 (budget 6 %) and seed 12 ends on code 31 short of its detector's trip (dc_err still 0.87 %), and at ff with R and C at 1.2 its top steps reach 0.958 % (budget 0.8 %): the metal half of each bit and the centring capacitor follow cscale (design review, E1 and E2); no fix tried yet: more of the ladder as gate capacitance
+- **fire_count**: the fire clocks are timed at 500 ps, but blanking can split one pull that spans a reference edge into two rising edges of fire about 0.1 to 0.2 ns apart, under the fire counter's roughly 300 ps at the slow library, so FIRES can miscount (design review, E4, by arithmetic; no run shows it yet); FIRES is a status count and moves no output of the loop; not built: count each pull once
 - **wires2_study**: with every wire load doubled (make wires2, outside CI, doc/runs.md, Wire-load study): div_follow misses one point at tt and ss (M = 8 at the ring's fastest band), so the model bench and the loop bench's model comparison have no figure there, and at ff the noise bench's pump finds no operating point; the spur bench at -40 C at tt and ss has no figure (no initial point, and the rerun with the bench's retry timed out beside a CI run); lock_sign is 1 at tt, strike_in_window 2 at ss and static_phase 2.77 and 5.08 ps at tt and ss; first run, no fix yet
-- **ci_time**: the clean-clone run of commit bf5f8f0 took 3766 s (63 minutes) on 8 cores with nothing else running (doc/runs.md, CI, with the budget by bench and corner), under the 90-minute ceiling and over the 30-minute aim; the four loop benches set its length, and the compensator's mismatch seeds take about 15 CPU minutes a corner
+- **ci_time**: the clean-clone run of commit 74fd46c took 3861 s (64 minutes) on 8 cores with nothing else running (doc/runs.md, CI, with the budget by bench and corner), under the 90-minute ceiling and over the 30-minute aim; the four loop benches set its length (41 to 45 minutes each), and the flow bench and its fault add about 14 minutes each on two cores beside them
 
 <!-- end of rows -->
 
@@ -362,7 +359,7 @@ The ring's frequency against vctrl over the control window at tt, ss and ff, for
 over the code range, solid at 125 C and dashed at -40 C. The gray lines are the bands that the ring
 bench sweeps across the window (the 4 and 8 GHz lock bands and the band near 7 GHz that sets the
 ring fit's drive), and the
-horizontal lines mark 4 and 8 GHz. Schematic, from the ring bench of the CI run of bf5f8f0
+horizontal lines mark 4 and 8 GHz. Schematic, from the ring bench of the CI run of 74fd46c
 (`make tuning`).
 
 ![lock transient at tt](plots/lock_tt.png)
@@ -373,11 +370,12 @@ edge. Schematic, from the loop bench of the CI run of 0b2b1ca (doc/runs.md, Loop
 ![phase noise at tt](plots/phase_noise_tt.png)
 
 L(f) at clk_out by source at 8 GHz and tt, an estimate from simulated sensitivities and device noise.
-Model, from the model bench of the CI run of bf5f8f0 (`make phase-noise`).
+Model, from the model bench of the CI run of 74fd46c (`make phase-noise`).
 
 ![routed logic](plots/logic_layout.png)
 
-The control logic placed and routed by the kit's OpenROAD flow (the flow bench, doc/runs.md).
+The control logic placed and routed by the kit's OpenROAD flow, drawn by `make layout-plot` from a flow run outside CI on the
+logic before its fifth duty-trim bit (doc/runs.md, Logic flow, run 3).
 
 ## Strike timing
 

@@ -599,8 +599,13 @@ Runs outside CI (`signoff sim signoff/boret.toml flow`, with the machine shared,
 | 4 | single-cut power-grid connections, reverted | 0.0384 | 0.0198 | 0 | 708 | 0 | 880 s, 14 min |
 | 5 | none, the final configuration from a clean copy (as run 3) | 0.038375 | 0.020027 | 0 | 29 | 0 | 1301 s, 20 min |
 
-Run 5 repeated run 3's figures exactly. The routed logic has 2080 placed cells (289.3 um2) in a core
-of 919.4 um2, 342 of them flip-flops. Setup is tightest on the Gray bits of the fire counters into
+Run 5 repeated run 3's figures exactly. These runs were on the logic before its fifth duty-trim bit
+(2080 placed cells, 289.3 um2, in a core of 919.4 um2, 342 flip-flops). On the present logic (346
+flip-flops) the clean-clone CI run of 74fd46c gave setup 0.036007 ns (fire_p to clk at the slow
+library), hold 0.023948 ns, 0 electrical violations, 0 from the router and 37 items of the deck (18 in
+the kit's flop and tie cells, 5 in the power-grid vias and 14 in the routing, 8 of them M4.S.5, as a
+review run outside CI read them), 2078 cells (290.5 um2) in a core of 922.6 um2, 838 s and 13.5 CPU
+minutes. Setup is tightest on the Gray bits of the fire counters into
 the reference domain (fire_n to clk, 38 ps at the slow library) and on fb's 10-bit counter (52 ps
 at 600 ps), and hold on clk to clk at the fast library (20 ps). There are no unconstrained endpoints
 and no latches. The deck's 29 items in runs 3 and 5:
@@ -615,7 +620,7 @@ and no latches. The deck's 29 items in runs 3 and 5:
 The deck reports each cell's items once, not once an instance. Every flop of the logic has an
 asynchronous reset and DFFASRHQNx1 is the kit's only such flop, with a tie cell on its set pin, so 18
 items stay whatever the flow does. M4.S.5 (parallel run on adjacent tracks) is not in the router's
-technology LEF, so the router cannot see it. flow_route therefore stands unmet at 29 after the three
+technology LEF, so the router cannot see it. flow_route therefore stands unmet at 29 (37 on the present logic) after the three
 attempts of runs 2, 3 and 4 (signoff/pending). The flow and its bench were first printed as
 flow.NAME, which signoff read as no figure (run 2 is read from its log); OpenSTA's fanout check
 crashed openroad with no limit set, and the kit's Liberty sets none, so the SDC sets 16.
@@ -811,13 +816,53 @@ prints them as unmet from signoff/pending. Their best figures and attempts:
 
 | row | limit | best figure (run) | attempts, with where they are recorded |
 |---|---|---|---|
-| model_strike | model within 20 % of the transistors on strikes | 15.0 % at ss and 19.7 % at tt, 64.8 % at ff (armed strikes, whose peaks are 4 to 8 ps; CI run of bf5f8f0) | the static pull; pulls with measured lag and switch delays; a falling pull's lag that grows at low current with the release kick (Loop bench, Results, and doc/failures.md, The loop) |
+| model_strike | model within 20 % of the transistors on strikes | 19.7 % at tt, 15.4 % at ss and 64.8 % at ff in the CI run of bf5f8f0; with the resized compensator 51.8 / 21.5 / 146.7 % (CI run of 74fd46c), armed strikes whose peaks are 4 to 8 ps | the static pull; pulls with measured lag and switch delays; a falling pull's lag that grows at low current with the release kick (Loop bench, Results, and doc/failures.md, The loop) |
 | restart_match | 0.05 ps | 0.0047 ps at tt with a 1 ps step, outside CI; no figure in CI | uic restarts, operating-point restarts, the same restart at a 1 ps step (Time step); the continuous twin it needs was dropped from CI (design review, R23) |
-| static_phase | 1 ps | 0.16 ps at tt, 2.83 ps at ss, 2.85 ps at ff (CI run of bf5f8f0); 0.19 / 2.26 / 0.96 ps for the fourth attempt, not kept | driver resize (in the design), a dual fb side, each pair's gates driven at once, and the two together (Pump and vref, Static phase offset) |
-| armed_step_quiet | 0 fires | 1 fire at ss (one armed -35 ps step, model bench at ss outside CI on the resized compensator) | W at 16.3 ps, W back at 14.3 ps, a smaller static offset (Model bench, and the fourth static_phase attempt); it waits on static_phase |
-| flow_route | 0 violations | 0 from the router, 29 items of the KLayout deck, 18 of them inside the kit's cells (Logic flow) | utilisation and density, cells kept out and fillers without decaps, single-cut power-grid connections (Logic flow) |
+| static_phase | 1 ps | 0.16 ps at tt, 2.84 ps at ss, 2.85 ps at ff (CI run of 74fd46c); 0.19 / 2.26 / 0.96 ps for the fourth attempt, not kept | driver resize (in the design), a dual fb side, each pair's gates driven at once, and the two together (Pump and vref, Static phase offset) |
+| armed_step_quiet | 0 fires | 1 fire at ss (one armed -35 ps step at M = 8, CI run of 74fd46c) | W at 16.3 ps, W back at 14.3 ps, a smaller static offset (Model bench, and the fourth static_phase attempt); it waits on static_phase |
+| flow_route | 0 violations | 0 from the router and 29 items of the KLayout deck on the logic before the fifth trim bit, 37 on the present logic (CI run of 74fd46c), 18 of them inside the kit's cells (Logic flow) | utilisation and density, cells kept out and fillers without decaps, single-cut power-grid connections (Logic flow) |
 
 ## CI
+
+The clean-clone CI run of commit 74fd46c (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
+with nothing else running on the machine) took 3861 s (64 minutes) from start to end, package installation
+included, and ended SIGNOFF FAIL, 3054 s in its spec stage and 751 s in its faults. Three of the four
+faults were caught. dcdet_inputs_swapped was not: on the patched copy the duty bench stopped, because
+the swapped detector drives the five-bit search to code 31, whose average of clk_out (0.4334 V at tt)
+lay outside the bench's detector sweep of 80 mV either side of mid-supply, and signoff counts a fault
+as caught only when a row's figure goes from pass to fail. The next commit widens the sweep to 150 mV
+either side. Outside CI at tt it gives dc_err 16.38 % on a patched copy (the fault caught) and
+0.979 % on the design, as in the CI run; it was not run through CI. Its spec stage
+failed only the five rows that stand unmet in signoff/pending (model_strike, restart_match,
+static_phase, armed_step_quiet, flow_route). It adds the flow bench (14 minutes, 13.5 CPU minutes on
+its two cores, beside the loop benches) and the layout fault to the run of bf5f8f0, and the shared
+retry list fired in cp (4 reruns at tt and ff, the start from zero) and in the comp seeds at ff. A
+first run of 34ac90d was stopped after 36 minutes, when the loop bench's bias start at tt and ff and
+the cp bench's start at ff had stopped (doc/failures.md, Phase detector, pump and bias); 74fd46c adds
+the gear retry. Budget by bench and corner (start and wall time from the files each bench wrote,
+counted from the start of the run; CPU as the bench printed it, where it prints it):
+
+| bench | corner | start (min) | wall (min) | CPU (min) | what ran |
+|---|---|---|---|---|---|
+| loop | tt | 0.9 | 44.4 | 54.3 | as in the run of bf5f8f0, with the averaged sign measurement and the bias start's retry |
+| loop | ss | 0.9 | 40.7 | 55.7 | as above, with the probe, the count-and-sign cycles and the settling runs |
+| loop | ff | 0.9 | 44.5 | 66.1 | as at ss |
+| loop | ff, wscale 2 | 0.9 | 44.3 | 47.2 | the strike rows alone |
+| ring | each corner and temperature | 0.9 to 2.8 | 1.6 to 2.2 | not printed | one run a band list |
+| cp | tt, ss, ff | 2.8 to 4.3 | 1.5 to 1.9 | not printed | pump tables, vref settling and the static offset |
+| div | tt, ss, ff | 4.6 to 4.8 | 4.8 to 6.1 | 3.4 to 3.8 | nine ratios, PFD and lock window |
+| model | tt, ss, ff | 5.7 to 10.6 | 6.2 to 6.7 | not printed | the blocks' model_parameters, noise included, and the model's figures |
+| logic | none | 10.8 | 0.9 | not printed | Icarus, Verilator and the cases |
+| comp | tt, ss, ff | 11.7 to 16.2 | 21.4 to 23.3 | 14.4 to 16.9 (seeds 11.1 to 13.4) | nominal chain and 30 mismatch seeds |
+| duty | tt, ss, ff | 16.8 to 28.2 | 5.1 to 6.1 | 5.1 to 5.3 | ring waveform and 20 seeds over 32 codes |
+| spur | each corner and temperature | 33.3 to 36.2 | 2.0 to 2.8 | 1.3 to 1.9 | ring fit, ring load, trims, bias and lock runs |
+| flow | none | 37.8 | 14.1 | 13.5 | the flow, its KLayout deck and the timing at both libraries |
+| cm | tt, ss, ff | 38.1 to 39.5 | 1.8 | not printed | the trim deck and three strike decks |
+
+The loop benches set the length of the spec stage. Against the 30-minute aim this is the standing
+ci_time item of signoff/pending; it stays under the 90-minute ceiling.
+
+The run before, of commit bf5f8f0:
 
 The clean-clone CI run of commit bf5f8f0 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
 with nothing else running on the machine) took 3766 s (63 minutes) from start to end, package installation
@@ -843,6 +888,3 @@ the run; CPU as the bench printed it, where it prints it):
 | duty | tt, ss, ff | 17.0 to 24.7 | 2.7 to 4.3 | 2.8 to 3.9 | ring waveform and 20 seeds |
 | spur | each corner and temperature | 27.4 to 42.4 | 2.4 to 6.0 | 1.4 to 3.4 | ring fit, ring load, trims, bias and lock runs |
 | cm | tt, ss, ff | 43.2 to 44.3 | 1.1 to 1.3 | not printed | the trim deck and three strike decks |
-
-The loop benches set the length of the spec stage. Against the 30-minute aim this is the standing
-ci_time item of signoff/pending; it stays under the 90-minute ceiling.
