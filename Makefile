@@ -5,6 +5,7 @@ CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN := build/bin
 MEAS_SOURCES := meas/measure.cpp meas/waveform.cpp meas/noise.cpp meas/duty.cpp meas/spur.cpp
+JUNCTIONS_SOURCES := meas/junctions.cpp meas/junctions.h meas/measure.h meas/waveform.h
 SIM := build/signoff/boret.sim.loop/spec/loop/tt_wscale_1.0
 
 .PHONY: all tools test meas-test bench-test flow layout-plot loop loop-wires2 strike-timing wires2 plot phase-noise step-compare ring-sweep behav-loop swap cases clean doc-test datasheet tuning crossings
@@ -13,7 +14,7 @@ all: loop plot
 
 include model/model.mk
 
-tools: $(BIN)/loopmeas $(BIN)/test_measure $(BIN)/boret_model $(BIN)/test_model
+tools: $(BIN)/loopmeas $(BIN)/test_measure $(BIN)/junctions $(BIN)/test_junctions $(BIN)/boret_model $(BIN)/test_model
 
 $(BIN)/loopmeas: meas/loopmeas.cpp $(MEAS_SOURCES) meas/measure.h meas/waveform.h meas/noise.h meas/duty.h meas/spur.h
 	@mkdir -p $(BIN)
@@ -23,12 +24,22 @@ $(BIN)/test_measure: meas/test_measure.cpp $(MEAS_SOURCES) meas/measure.h meas/w
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ meas/test_measure.cpp $(MEAS_SOURCES)
 
-meas-test: $(BIN)/test_measure
+$(BIN)/junctions: meas/junctions_main.cpp $(JUNCTIONS_SOURCES)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ meas/junctions_main.cpp meas/junctions.cpp
+
+$(BIN)/test_junctions: meas/test_junctions.cpp $(JUNCTIONS_SOURCES)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ meas/test_junctions.cpp meas/junctions.cpp
+
+meas-test: $(BIN)/test_measure $(BIN)/test_junctions
 	$(BIN)/test_measure
+	$(BIN)/test_junctions
 
 # known-answer tests of the block benches' own measurement code
 bench-test:
 	python3 benches/test_benchlib.py
+	python3 benches/loop/test_search.py
 	python3 benches/ring/test_ring.py
 	python3 benches/cp/test_cp.py
 	python3 benches/comp/test_comp.py
@@ -55,10 +66,11 @@ M ?= 16
 loop: $(BIN)/loopmeas
 	BORET_M=$(M) signoff sim signoff/boret.toml loop --corner tt --at wscale=1
 
-# the whole loop bench at ff with the wire loads doubled, every figure (outside CI; CI runs the
-# strike rows alone there)
+# the loop bench at ff with the wire loads doubled, the two stretch rows' condition (outside CI):
+# every figure, or with WIRES2=strikes the strike rows' runs alone
+WIRES2 ?= all
 loop-wires2: $(BIN)/loopmeas
-	BORET_WIRES2=all signoff sim signoff/boret.toml loop --corner ff --at wscale=2 --out build/loop_wires2
+	BORET_WIRES2=$(WIRES2) signoff sim signoff/boret.toml loop --corner ff --at wscale=2 --out build/loop_wires2
 
 # strikes at eight times over one reference cycle at tt, armed and held off, both polarities
 # (outside CI). The run prints none of the rows' figures, so signoff's verdict is ignored and the

@@ -8,7 +8,8 @@ R21 to R31 from the review of the loop at three corners and of the plan as revis
 nothing; we ran the shortest simulation that shows each of them. D1 to D6 are failures that the runs of the
 last step found (the crossings of the ranges, the compensator's mismatch seeds, the corrector's range
 and the sign measurement), and E1 to E4 come from a review of the changes made for them, by a reviewer
-who had no part in them and got the requirements and the changed plan.
+who had no part in them and got the requirements and the changed plan. F1 is a fault found in the netlists
+themselves after those reviews.
 
 Status words: *covered* means the named run exists and passes, *open* means the run exists and the
 case is not met yet, *not built* means the part or bench is not written yet and the case is on
@@ -266,7 +267,9 @@ signoff/pending.
        remaining rows and the stretch rows back in CI (the loop bench at ff with doubled wire loads
        runs the strike rows alone), the clean-clone run of bf5f8f0 took 3766 s (63 minutes). The compensator's
        seeds cost 15 CPU minutes a corner, not the 10 CPU s a seed that operating points and .dc
-       sweeps would have, because those did not converge near the trip points at ff. Covered.
+       sweeps would have, because those did not converge near the trip points at ff. With junction
+       geometry the stretch condition took 93 of about 650 CPU minutes (CI run of 5ca9cf8) and runs
+       outside CI again (make loop-wires2, signoff/pending). Covered.
    * - R24
      - The duty detector's offset was about 15 mV at one sigma from its pair alone (21.5 mV with
        its mirror, as measured), 2 to 3 % of duty against the 2 % row.
@@ -412,3 +415,8 @@ signoff/pending.
        reference domain clears.
      - Not built; no run shows it yet (a cm strike timed so that the pull spans a reference edge
        would). Open, status only: FIRES is a count for software and moves no output of the loop.
+   * - F1
+     - No device had junction geometry; with it the ring's top band fell to 6.64 GHz at ss, 125 C.
+     - high
+     - Geometry on every device by one rule; ring, divider, compensator and PFD resized.
+     - junction_geometry row and the block benches. Covered.

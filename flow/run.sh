@@ -6,8 +6,8 @@ flow_dir=$(cd "$(dirname "$0")" && pwd)
 work=${1:?usage: flow/run.sh RUN_FOLDER}
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || { echo "flow: FLOW_HOME has no ORFS Makefile" >&2; exit 1; }
 
-# Two cores unless told otherwise, never more than the machine has
-cores=${NUM_CORES:-2}
+# Four cores unless told otherwise (the detailed route took 2.6 minutes on four and 8 to 10 on two), never more than the machine has
+cores=${NUM_CORES:-4}
 if (( cores > $(nproc) )); then
     cores=$(nproc)
 fi

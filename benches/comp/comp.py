@@ -393,16 +393,18 @@ def model_parameters(work, header, netlist, vdd, jobs):
         "comp.trim_n": float(found["trim_n"]),
     }
     codes = {"tp": found["trim_p"], "tn": found["trim_n"]}
-    parameters.update(dynamics.pull_dynamics(Path(work), header, netlist, vdd, codes))
+    release = {"p": found["armed_off_p"], "n": found["armed_off_n"]}
+    parameters.update(dynamics.pull_dynamics(Path(work), header, netlist, vdd, codes, release))
     return parameters
 
 
 def main():
     work = Path(need("SIGNOFF_DIR")) / "comp"
     header, netlist, vdd = need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), float(need("SIGNOFF_VDD"))
-    jobs = int(os.environ.get("BORET_JOBS", "2"))
+    jobs = int(os.environ.get("BORET_JOBS", "4"))
 
-    # nominal chain beside the mismatch seeds, one process each way
+    # nominal chain beside the mismatch seeds, the seeds on the other processes (three unless
+    # BORET_JOBS says otherwise), so that the 30 seeds do not run one after another
     if jobs > 1:
         with ThreadPoolExecutor(max_workers=1) as pool:
             nominal = pool.submit(characterise, work, header, netlist, vdd)

@@ -17,9 +17,10 @@ DECK = "dynamics.sp"
 VC1 = 0.325
 HIGH = 30e-3                 # vctrl - vc1 held before the step
 LOW = 8e-3                   # after the step, still above the armed release point
-TAIL = 3e-3                  # a second step, near the release point at every corner
+TAIL_ABOVE = 1.5e-3          # a second step this far above the armed release point of the corner
+TAIL_UNDER_LOW = 2e-3        # and at least this far under LOW
 TAIL_HOLD = 2.5e-9
-RELEASE_RAMP = 3e-9          # TAIL to zero, through the armed release point
+RELEASE_RAMP = 3e-9          # the second step to zero, through the armed release point
 RELEASE_AFTER = 1e-9
 KICK_BEFORE = 20e-12         # the source node's charge is summed from this far ahead of fire falling
 KICK_WINDOW = 1e-9           # to this far after it
@@ -46,6 +47,21 @@ SETTLED_PART = 0.3
 SETTLED_SPAN = 0.02
 
 SIDES = (("p", 1), ("n", -1))
+
+
+def tail_level(release_p, release_n):
+    """The second step's |vctrl - vc1|: TAIL_ABOVE over the higher of the two sides' armed release
+    points (vctrl - vc1 where fire falls on the comp bench's slow ramp, positive on p and negative
+    on n). A fixed 3 mV held both pulls on at tt and ff, but at ss, 0.58 mV over its 2.42 mV
+    release point, the p pull let go within 1.7 ns of the step."""
+    if not release_p > 0 or not release_n < 0:
+        raise BenchError(f"armed release points {release_p:.4g} and {release_n:.4g} V do not lie on "
+                         "their own sides of zero")
+    tail = max(release_p, -release_n) + TAIL_ABOVE
+    if tail > LOW - TAIL_UNDER_LOW:
+        raise BenchError(f"armed release point {tail - TAIL_ABOVE:.4g} V leaves no room for the second "
+                         f"step under {LOW:.4g} V")
+    return tail
 
 
 # waveforms
@@ -203,9 +219,9 @@ class Timeline:
         return "PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in self.points[name]) + ")"
 
 
-def plan(vdd):
+def plan(vdd, tail):
     """Disarmed steps first for the baseline, then the same steps armed, each followed by a
-    blanking pulse on up for the switch delays."""
+    blanking pulse on up for the switch delays; the second step goes to tail."""
     line = Timeline(START, {"force_diff": 0.0, "arm_src": 0.0, "inwin_src": 0.0, "up_src": 0.0})
     for state in ("disarmed", "armed"):
         if state == "armed":
@@ -219,7 +235,7 @@ def plan(vdd):
             line.hold(HOLD)
             line.mark(f"step_{tag}_{state}", start)
             start = line.now
-            line.move(EDGE, force_diff=sign * TAIL)
+            line.move(EDGE, force_diff=sign * tail)
             line.hold(TAIL_HOLD)
             line.mark(f"tail_{tag}_{state}", start)
             if state == "armed":
@@ -295,14 +311,15 @@ def simulate(folder, header, netlist, cards, tstop):
     return cpu
 
 
-def pull_dynamics(work, header, netlist, vdd, codes):
-    """Pull lag and switch delays at the corner with the trim codes in use ({"tp": int, "tn": int});
-    returns {name: [p, n]} in seconds."""
-    line = plan(vdd)
+def pull_dynamics(work, header, netlist, vdd, codes, release):
+    """Pull lag and switch delays at the corner with the trim codes in use ({"tp": int, "tn": int})
+    and the armed release points ({"p": V, "n": V}); returns {name: [p, n]} in seconds."""
+    tail = tail_level(release["p"], release["n"])
+    line = plan(vdd, tail)
     folder = Path(work) / "dynamics"
     cpu = simulate(folder, header, netlist, sources(line, vdd, codes), line.now + 0.1e-9)
     (folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
     names = ["v(fire_p)", "v(fire_n)", "v(up)", "i(vsense)"]
     found = measure(read_wave(folder / "wave.txt", names), line.windows, vdd)
-    found["comp.pull_steps"] = [HIGH, LOW, TAIL]
+    found["comp.pull_steps"] = [HIGH, LOW, tail]
     return found

@@ -12,6 +12,7 @@ import dynamics  # noqa: E402
 
 VDD = 0.7
 PS = 1e-12
+TAIL = 3.4e-3
 
 # 1/e time of a step through two equal first-order lags, in units of one lag
 TWO_POLE_1E = 2.146193
@@ -201,7 +202,7 @@ def full_wave(plan, tau, on, off, tau_low=None, kick=None, fire_drop=None, relea
 class Measure(unittest.TestCase):
 
     def setUp(self):
-        self.plan = dynamics.plan(VDD)
+        self.plan = dynamics.plan(VDD, TAIL)
 
     def check(self, tau, on, off, tau_low, kick):
         found = dynamics.measure(full_wave(self.plan, tau, on, off, tau_low, kick), self.plan.windows, VDD)
@@ -306,14 +307,39 @@ class ReadWave(unittest.TestCase):
             dynamics.read_wave(path)
 
 
+class Tail(unittest.TestCase):
+
+    def test_above_the_higher_release_point(self):
+        self.assertAlmostEqual(dynamics.tail_level(2.4e-3, -1.9e-3), 3.9e-3, delta=1e-9)
+        self.assertAlmostEqual(dynamics.tail_level(1.9e-3, -2.4e-3), 3.9e-3, delta=1e-9)
+
+    def test_plan_steps_to_the_tail(self):
+        line = dynamics.plan(VDD, 4.2e-3)
+        levels = [v for _, v in line.points["force_diff"]]
+        self.assertIn(4.2e-3, levels)
+        self.assertIn(-4.2e-3, levels)
+        self.assertNotIn(3e-3, levels)
+
+    def test_release_on_the_wrong_side_fails(self):
+        for release in ((-2e-3, -2e-3), (2e-3, 2e-3), (0.0, -2e-3)):
+            with self.assertRaises(dynamics.BenchError):
+                dynamics.tail_level(*release)
+
+    def test_release_too_near_the_first_step_fails(self):
+        with self.assertRaises(dynamics.BenchError):
+            dynamics.tail_level(5e-3, -2e-3)
+        with self.assertRaises(dynamics.BenchError):
+            dynamics.tail_level(2e-3, -5e-3)
+
+
 class Codes(unittest.TestCase):
 
     def test_code_out_of_range_fails(self):
         with self.assertRaises(dynamics.BenchError):
-            dynamics.sources(dynamics.plan(VDD), VDD, {"tp": 64, "tn": 35})
+            dynamics.sources(dynamics.plan(VDD, TAIL), VDD, {"tp": 64, "tn": 35})
 
     def test_code_bits(self):
-        cards = dynamics.sources(dynamics.plan(VDD), VDD, {"tp": 35, "tn": 2})
+        cards = dynamics.sources(dynamics.plan(VDD, TAIL), VDD, {"tp": 35, "tn": 2})
         high = sorted(card.split()[0] for card in cards if card.endswith("{vdd*1})"))
         self.assertEqual(high, ["Vtn1", "Vtp0", "Vtp1", "Vtp5"])
 

@@ -38,5 +38,8 @@ Vctrl vctrl 0 {vctrl}
 run
 let tend = time[length(time)-1]
 echo "tend = $&tend"
+* in batch mode ngspice runs the analysis once more after this section when the deck
+* holds .meas lines, so the run ends here
+quit
 .endc
 .end

@@ -38,7 +38,7 @@ PROBE_CYCLES = 6             # closed-loop run that finds the settled vctrl and 
 PROBE_LATE = 10e-12          # its reference lateness, so the phase error sweeps a range
 PROBE_SPREAD = 0.25e-3       # spread of the probe's last lock points above which it runs again
 LATE = 100e-12               # reference lateness of the lock run
-LOCK_STRIKE_CYCLE = 40       # lock run's cycle that the strikes branch to at tt, long after it settles
+LOCK_STRIKE_CYCLE = 35       # lock run's cycle that the strikes branch to at tt: ten armed cycles after arm, as the head gives at ss and ff
 LOCK_ARM_CYCLE = 25          # lock run's cycle where the bench raises arm, once settled
 LATE_SMALL = 20e-12          # reference lateness of the ten transistor cycles started in lock
 C2 = 0.22e-12                # lpf's C2 before cscale
@@ -56,7 +56,11 @@ START_RUN = 25e-9            # whole loop from the settled bias, PFD idle, 4.4 p
 RESTART_LEAD = 1e-9          # restarts begin this long before a reference edge, with ref low
 STATE_KEPT = 50e-12          # end of a state run kept in its raw file, a few points at the longest step
 RING_KICK = "xring.s1"       # ring node held low at the start so every run starts the same way
-NICE = 4                     # priority of the strike runs below the lock runs
+NICE = 4                     # priority of the strike runs and the half step below the lock runs
+# The lock run at tt and the strikes that branch from it are the longest chain of CI (about 66
+# reference cycles one after another), so they run above everything else where the runner may raise
+# a priority (root, as CI runs). Elsewhere nice warns and leaves the priority as it is.
+CHAIN_NICE = -5
 TIMING_STEPS = 8             # strike times over one reference cycle, outside CI
 TIMING_SPAN = 12             # cycles after the reference edge of LOCK_STRIKE_CYCLE that the timing runs last
 
@@ -108,8 +112,12 @@ TIMING = os.environ.get("BORET_STRIKE_TIMING", "0") == "1"
 # outside CI only: at ss and ff the probe and the ten cycles of the count and sign rows alone
 CHECK_ONLY = os.environ.get("BORET_CHECK_ONLY", "0") == "1"
 
-# Doubled wire loads in CI run the strike rows alone; BORET_WIRES2=all runs every figure of the bench
-STRIKE_ONLY = WSCALE != 1 and os.environ.get("BORET_WIRES2", "") != "all"
+# Doubled wire loads (the two stretch rows at ff) run outside CI only, by make loop-wires2: there
+# they cost about 93 CPU minutes, a seventh of the whole run, in the CI run of 5ca9cf8.
+# BORET_WIRES2=strikes runs the strike rows' runs alone, BORET_WIRES2=all every figure of the bench;
+# without it the bench runs nothing at wscale other than 1 and says so.
+WIRES2 = os.environ.get("BORET_WIRES2", "")
+STRIKE_ONLY = WSCALE != 1 and WIRES2 != "all"
 
 
 def swapped_netlist(cells, name, extra=""):
@@ -211,22 +219,78 @@ def chain(folder, band, vctrl, cycles, f_low, slow_is_none=False):
 
 def find_band(pool):
     """MSB-first search at mid-window, as the logic runs it, then the nearer of the result and the
-    band above."""
-    band = 0
-    for bit in range(BAND_BITS - 1, -1, -1):
-        trial = band | (1 << bit)
-        frequency = chain(WORK / "band" / str(trial), trial, 0.325, 6, F_TARGET / 2, slow_is_none=True)
-        if frequency is None or frequency <= F_TARGET:
-            band = trial
-    candidates = [band] + ([band + 1] if band < 2 ** BAND_BITS - 1 else [])
-    runs = list(pool.map(lambda code: chain(WORK / "band" / f"{code}_near", code, 0.325, 6, F_TARGET / 2),
-                         candidates))
-    return min(zip(candidates, runs), key=lambda pair: abs(pair[1] - F_TARGET))
+    band above. The search's trials run side by side: the ring's period is close to straight in the
+    band code (each bit switches a binary-weighted capacitor), so two codes predict the result, and
+    the trials on the path to it run at once. The search itself then reads those runs; a trial it
+    asks for that has not run (a wrong prediction) runs then, so the result is the search's own."""
+    found = {}
+
+    def measure(codes):
+        codes = [code for code in dict.fromkeys(codes) if code not in found]
+        runs = pool.map(lambda code: chain(WORK / "band" / str(code), code, 0.325, 6, F_TARGET / 2,
+                                           slow_is_none=True), codes)
+        found.update(zip(codes, runs))
+
+    def search():
+        """The search on the runs so far: its result, or the first trial not yet run."""
+        band = 0
+        for bit in range(BAND_BITS - 1, -1, -1):
+            trial = band | (1 << bit)
+            if trial not in found:
+                return None, trial
+            if found[trial] is None or found[trial] <= F_TARGET:
+                band = trial
+        return band, None
+
+    def guess():
+        """The last code at or below the target on the line through the nearest timed codes on
+        either side of it (or the two lowest above it, where no code below was timed), or None
+        while two such codes are not yet timed."""
+        timed = sorted((code, f) for code, f in found.items() if f is not None)
+        below = [pair for pair in timed if pair[1] <= F_TARGET]
+        above = [pair for pair in timed if pair[1] > F_TARGET]
+        if below and above:
+            (c0, f0), (c1, f1) = below[-1], above[0]
+        elif len(above) >= 2:
+            (c0, f0), (c1, f1) = above[0], above[1]
+        else:
+            return None
+        slope = (1 / f1 - 1 / f0) / (c1 - c0)
+        if slope >= 0:
+            return None
+        return int(min(top, max(0, c0 + (1 / F_TARGET - 1 / f0) / slope)))
+
+    top = 2 ** BAND_BITS - 1
+    measure([1 << (BAND_BITS - 1), top])
+    while True:
+        band, missing = search()
+        if band is not None:
+            break
+        # every trial on the way to the guess and to its neighbours, in one round
+        path = [missing]
+        centre = guess()
+        for target in ([] if centre is None else (centre - 1, centre, centre + 1)):
+            code = 0
+            for bit in range(BAND_BITS - 1, -1, -1):
+                trial = code | (1 << bit)
+                path.append(trial)
+                if trial <= target:
+                    code = trial
+        measure(path)
+    candidates = [band] + ([band + 1] if band < top else [])
+    # a candidate timed by the search is not run again; the near runs only add the band above
+    near = [code for code in candidates if found.get(code) is None]
+    runs = dict(zip(near, pool.map(lambda code: chain(WORK / "band" / f"{code}_near", code, 0.325, 6,
+                                                      F_TARGET / 2), near)))
+    runs.update({code: found[code] for code in candidates if code not in runs})
+    return min(((code, runs[code]) for code in candidates), key=lambda pair: abs(pair[1] - F_TARGET))
 
 
 def find_vctrl(pool, band):
-    """Bracket the lock point, narrow it by quadrisection, then take a secant step inside the bracket.
-    The ring is timed over N cycles, one fb period."""
+    """Bracket the lock point at three points, take the parabola through them to the target, then
+    two points 4 mV apart about that estimate and a secant step between them. The ring is timed
+    over N cycles, one fb period. The chain's point need only land inside the preset's span, which
+    finds the whole loop's own."""
     cycles = N_RATIO
 
     def measure(points, tag):
@@ -242,14 +306,18 @@ def find_vctrl(pool, band):
     else:
         spread = ", ".join(f"{v:.3f} V: {f / 1e9:.4f} GHz" for v, f in table)
         raise BenchError(f"band {band} does not reach {F_TARGET / 1e9} GHz between 0.15 and 0.50 V ({spread})")
-    for round_index in range(1, 3):
-        step = (high[0] - low[0]) / 4
-        table = [low] + measure([low[0] + step * i for i in (1, 2, 3)], f"r{round_index}") + [high]
-        for low, high in zip(table, table[1:]):
-            if low[1] <= F_TARGET <= high[1]:
-                break
-    vctrl = low[0] + (F_TARGET - low[1]) * (high[0] - low[0]) / (high[1] - low[1])
-    return vctrl, measure([vctrl], "final")[0][1]
+    # vctrl against frequency through the three points (Lagrange), kept inside the bracket
+    (v0, f0), (v1, f1), (v2, f2) = table
+    x = F_TARGET
+    estimate = (v0 * (x - f1) * (x - f2) / ((f0 - f1) * (f0 - f2)) + v1 * (x - f0) * (x - f2) / ((f1 - f0) * (f1 - f2))
+                + v2 * (x - f0) * (x - f1) / ((f2 - f0) * (f2 - f1)))
+    estimate = min(max(estimate, low[0] + 2e-3), high[0] - 2e-3)
+    (va, fa), (vb, fb) = measure([estimate - 2e-3, estimate + 2e-3], "r1")
+    if fb <= fa:
+        raise BenchError(f"band {band}: the ring does not speed up from {va:.4f} to {vb:.4f} V")
+    vctrl = va + (F_TARGET - fa) * (vb - va) / (fb - fa)
+    nearer = min((abs(fa - F_TARGET), fa), (abs(fb - F_TARGET), fb))[1]
+    return vctrl, nearer
 
 
 def trim_trial(folder, codes, vctrl):
@@ -357,8 +425,9 @@ class Variant:
     """One form of the loop deck (all transistors, or the settling run's behavioural ring and dividers),
     with the state every run of it starts from."""
 
-    def __init__(self, name, netlist, codes, vctrl, kick=True, klu=True, tmax=None):
+    def __init__(self, name, netlist, codes, vctrl, kick=True, klu=True, tmax=None, nice=0):
         self.name = name
+        self.nice = nice
         self.tmax = tmax
         self.kick = kick
         self.klu = klu
@@ -376,7 +445,7 @@ class Variant:
             lines.append(f".ic v(xdut.{RING_KICK})=0")
         setup(folder, self.netlist, lines, (START_RUN, START_RUN - STATE_KEPT), ic=bias_state, uic=True, loop=True,
               klu=self.klu, tmax=self.tmax)
-        simulate(folder, "state.sp", START_RUN)
+        simulate(folder, "state.sp", START_RUN, self.nice)
         self.state = read_state(folder / "state.raw")
 
     def initial(self, vctrl):
@@ -400,22 +469,26 @@ class Variant:
             cards.append(f".meas tran ref_edge when v(ref)={HALF} rise=1 td={t_ref_src - 0.1e-9:.6e}")
             setup(folder, self.netlist, cards, (tstop, 0), ic=self.initial(value), loop=True, klu=self.klu,
                   tmax=self.tmax)
-            found = values(simulate(folder, "lock.sp", tstop))
+            found = values(simulate(folder, "lock.sp", tstop, self.nice))
             missing = [name for name in ("fb_1", "fb_2", "ref_edge") if name not in found]
             if missing:
                 raise BenchError(f"measures {missing} failed in {folder}")
             return value, found["fb_1"], found["fb_2"] - found["fb_1"], found["ref_edge"] - t_ref_src
 
-        # The whole loop runs a little off the ring-and-divider runs (vctrl carries the ring's
-        # ripple). The fb period is straight over a few mV, so a pair that lands within 4 mV of the
-        # target is extrapolated; one further off is moved there and run again, at most three times.
+        # The whole loop runs below the ring-and-divider runs, which time the ring from rest while its
+        # band plates still settle (1 to 15 mV at tt, ss and ff), and vctrl carries the ring's ripple.
+        # So the first pair spans 12 mV below the chain's point to 2 mV above it, and a point up to
+        # half the span outside it is extrapolated (the fb period bends by under 0.1 mV of vctrl over
+        # that reach). One further off is moved there and run again as a pair 1 mV apart, whose
+        # extrapolation reaches 4 mV, at most twice.
         first = self.vctrl
-        for attempt in range(3):
-            pair = (self.vctrl - 0.5e-3, self.vctrl + 0.5e-3)
+        spans = [(-12e-3, 2e-3, 0.5), (-0.5e-3, 0.5e-3, 4.0), (-0.5e-3, 0.5e-3, 4.0)]
+        for attempt, (below, above, reach) in enumerate(spans):
+            pair = (self.vctrl + below, self.vctrl + above)
             low, high = pool.map(run, enumerate(pair, 2 * attempt))
             share = (PERIOD - low[2]) / (high[2] - low[2])
             self.vctrl = low[0] + share * (high[0] - low[0])
-            if -4 <= share <= 5:
+            if -reach <= share <= 1 + reach:
                 break
         else:
             raise BenchError(f"{self.name}: the fb period does not cross {PERIOD:.3g} s near "
@@ -499,7 +572,7 @@ class Variant:
                 "probe_settled_error_ps": self.settled_error * 1e12, "probe_pump_ua": current * 1e6,
                 f"cpu_{name}_s": cpu(probe)}
 
-    def run(self, name, late, cycles, arm, strike=0, restart=None, stop_cycle=None, head=False, nice=0,
+    def run(self, name, late, cycles, arm, strike=0, restart=None, stop_cycle=None, head=False, nice=None,
             step_cycle=None, strike_cycle=STRIKE_CYCLE, keep_all=False, arm_cycle=None, marks=()):
         """One loop run: the first reference edge comes 'late' after the preset fb edge. A restart
         continues from a head run's state, in the head run's time shifted by its offset. A head runs
@@ -530,7 +603,7 @@ class Variant:
         # three points; a step of the whole record would fail linearize's own check by rounding.
         setup(folder, self.netlist, cards, (t_end - offset, tstart), ic=state, loop=True, klu=self.klu,
               tmax=self.tmax, print_step=(t_end - tstart) * (0.5 - 1e-9) if head else 1e-12)
-        simulate(folder, "branch.sp" if head else "lock.sp", t_end - offset, nice)
+        simulate(folder, "branch.sp" if head else "lock.sp", t_end - offset, self.nice if nice is None else nice)
         result = {"folder": folder, "wave": folder / "wave.txt", "t_ref0": t_ref0 - offset,
                   "t_end": t_end, "tstop": t_end - offset, "t_strike": t_strike - offset, "offset": offset}
         if head:
@@ -602,13 +675,13 @@ def cpu(run):
     return float((run["folder"] / "cpu_seconds").read_text())
 
 
-def strike_runs(pool, variant, head, late, strike_cycle=STRIKE_CYCLE):
+def strike_runs(pool, variant, head, late, strike_cycle=STRIKE_CYCLE, nice=NICE):
     """The strike-free twin and the four struck runs restarted from a head's last point, a cycle
     before the strike."""
     settings = {"quiet": (1, 0), "armed_pos": (1, 1), "held_pos": (0, 1), "armed_neg": (1, -1),
                 "held_neg": (0, -1)}
     restarts = {name: pool.submit(variant.run, name, late, 0, arm, strike, restart=head,
-                                  stop_cycle=strike_cycle + STRIKE_SPAN, nice=NICE, strike_cycle=strike_cycle)
+                                  stop_cycle=strike_cycle + STRIKE_SPAN, nice=nice, strike_cycle=strike_cycle)
                 for name, (arm, strike) in settings.items()}
     done = {name: future.result() for name, future in restarts.items()}
 
@@ -713,7 +786,7 @@ def settling_variant(pool, codes, bias_state, fit):
             break
     else:
         raise BenchError(f"the fitted ring does not reach {F_TARGET / 1e9} GHz on band {codes['band']}")
-    variant = Variant("settling", netlist, codes, vctrl, kick=False, klu=False, tmax=SETTLING_TMAX)
+    variant = Variant("settling", netlist, codes, vctrl, kick=False, klu=False, tmax=SETTLING_TMAX, nice=NICE)
     variant.start(bias_state)
     variant.preset(pool)
     return variant
@@ -769,8 +842,8 @@ def ring_fit():
     bench = model_bench()
     try:
         with SLOTS.take(min(2, JOBS)):
-            return bench.load_block("ring", "ring").model_parameters(WORK / "ring_fit", HEADER, NETLIST, VDD,
-                                                                     min(2, JOBS))
+            return bench.shared_parameters(bench.load_block("ring", "ring"), "ring", WORK / "ring_fit", HEADER,
+                                           NETLIST, VDD, min(2, JOBS))
     except bench.BenchError as error:
         raise BenchError(f"ring fit: {error}")
 
@@ -864,7 +937,7 @@ def strike_chain(pool, variant, check=True):
     # a late reference reads as a negative phase error
     late = -variant.settled_error
     if check:
-        check = pool.submit(variant.run, "check", late + LATE_SMALL, CHECK_CYCLES + 1, 0)
+        check = pool.submit(variant.run, "check", late + LATE_SMALL, CHECK_CYCLES + 1, 0, nice=NICE)
     head = variant.run("head", late, 0, 1, head=True)
     found, _ = strike_runs(pool, variant, head, late)
     return figures | found, check.result() if check else None
@@ -878,17 +951,17 @@ def check_chain(variant):
     return figures
 
 
-def lock_head(variant):
+def lock_head(variant, nice=None):
     return variant.run("lock", LATE, 0, 1, head=True, strike_cycle=LOCK_STRIKE_CYCLE, keep_all=True,
-                       arm_cycle=LOCK_ARM_CYCLE)
+                       arm_cycle=LOCK_ARM_CYCLE, nice=nice)
 
 
 def lock_chain(pool, variant):
     """At tt: the lock run, with arm raised once it has settled, runs as the head to a cycle before
     LOCK_STRIKE_CYCLE, and the restarts branch from it. The strike-free twin carries the lock run on,
     so the lock figures come from the head and the twin joined."""
-    head = lock_head(variant)
-    figures, quiet = strike_runs(pool, variant, head, LATE, LOCK_STRIKE_CYCLE)
+    head = lock_head(variant, CHAIN_NICE)
+    figures, quiet = strike_runs(pool, variant, head, LATE, LOCK_STRIKE_CYCLE, CHAIN_NICE)
     t_stop = head["t_ref0"] + (LOCK_CYCLES - 1) * PERIOD + PERIOD / 2
     return figures, joined(head, quiet, "lock_run", t_stop)
 
@@ -1020,6 +1093,11 @@ def main():
         raise BenchError("the strike timing branches from the lock run, which runs at tt only")
     if CHECK_ONLY and CORNER == "tt":
         raise BenchError("the check cycles run at ss and ff, and tt judges its lock run")
+    if WSCALE != 1 and WIRES2 not in ("strikes", "all"):
+        raise BenchError(f"not run at wscale = {WSCALE:g}: the wire-load stretch rows run outside CI "
+                         "(make loop-wires2; signoff/pending, wires2_stretch)")
+    if WIRES2 not in ("", "strikes", "all"):
+        raise BenchError(f"BORET_WIRES2 = {WIRES2!r} is neither strikes nor all")
     if BEHAVIOURAL:
         NETLIST = swapped_netlist(BEHAVIOURAL, "swapped")
     figures = {"ratio_n": N_RATIO}
@@ -1032,9 +1110,9 @@ def main():
         figures["band_code"] = band
         figures["band_f_mid_ghz"] = f_mid / 1e9
 
-        vctrl, f_final = find_vctrl(pool, band)
+        vctrl, f_nearer = find_vctrl(pool, band)
         figures["vctrl_lock_v"] = vctrl
-        figures["lock_point_error_ppm"] = (f_final / F_TARGET - 1) * 1e6
+        figures["lock_point_nearer_ppm"] = (f_nearer / F_TARGET - 1) * 1e6
 
         code_p, code_n = find_trims(vctrl, band)
         figures["trim_p_code"], figures["trim_n_code"] = code_p, code_n

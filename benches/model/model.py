@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Model bench: block parameters at the corner, then the loop model's figures."""
+import fcntl
+import hashlib
 import importlib.util
+import json
 import os
 import re
 import subprocess
@@ -77,6 +80,52 @@ def load_block(bench, module):
     return loaded
 
 
+# A block's parameters at a corner are measured once a run: the model bench and the loop bench ask
+# for the same ones at tt, ss and ff. Each set is kept under a key of everything its runs read (the
+# corner's header, the netlist without its comments, vdd, the block bench's files, benchlib, the
+# analog and behavioural views and the built loopmeas), so a changed input never reads an old set,
+# and a bench that asks while another measures the same set waits for it.
+CACHE = ROOT / "build" / "block_parameters"
+
+
+def cache_key(bench, header, netlist, vdd):
+    key = hashlib.sha256()
+    netlist_text = "\n".join(line for line in Path(netlist).read_text().splitlines() if not line.startswith("*"))
+    for part in (bench, Path(header).read_text(), netlist_text, repr(float(vdd))):
+        key.update(part.encode() + b"\0")
+    inputs = sorted((ROOT / "benches" / bench).glob("*.py")) + sorted((ROOT / "benches" / bench).glob("*.sp"))
+    inputs += [ROOT / "benches" / "benchlib.py"] + sorted((ROOT / "analog").glob("*")) + sorted((ROOT / "behav").glob("*"))
+    # the noise block measures with the built loopmeas, so a rebuilt one is a new input too
+    inputs.append(ROOT / "build" / "bin" / "loopmeas")
+    for path in inputs:
+        if path.is_file():
+            key.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return key.hexdigest()[:24]
+
+
+def shared_parameters(module, bench, work, header, netlist, vdd, jobs):
+    """module.model_parameters at this corner, from the run's cache where another bench measured it."""
+    folder = CACHE / f"{bench}_{cache_key(bench, header, netlist, vdd)}"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = folder / "parameters.json"
+        if done.is_file():
+            source = (folder / "measured_in").read_text().strip()
+            print(f"model: {bench} parameters as measured in {source}", file=sys.stderr)
+            return json.loads(done.read_text())
+        found = module.model_parameters(work, header, netlist, vdd, jobs)
+        try:
+            text = json.dumps(found)
+        except TypeError as error:
+            raise BenchError(f"{bench} parameters cannot be kept: {error}") from error
+        (folder / "measured_in").write_text(f"{Path(work).resolve()}\n")
+        (folder / "parameters.tmp").write_text(text)
+        (folder / "parameters.tmp").rename(done)
+        # every caller reads the kept form, so lists come back as lists whoever measured them
+        return json.loads(text)
+
+
 def block_parameters(work, header, netlist, vdd, jobs, known=None):
     """Each block's model parameters at the corner, the blocks side by side; a block in 'known' was
     measured by the caller."""
@@ -86,7 +135,7 @@ def block_parameters(work, header, netlist, vdd, jobs, known=None):
 
     def measure(bench):
         try:
-            return modules[bench].model_parameters(work / bench, header, netlist, vdd, jobs)
+            return shared_parameters(modules[bench], bench, work / bench, header, netlist, vdd, jobs)
         except BenchError:
             raise
         except Exception as error:

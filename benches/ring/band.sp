@@ -39,5 +39,8 @@ run
 wrdata ring_out.txt v(ring_out)
 let tend = time[length(time)-1]
 echo "tend = $&tend"
+* in batch mode ngspice runs the analysis once more after this section when the deck
+* holds .meas lines, so the run ends here
+quit
 .endc
 .end

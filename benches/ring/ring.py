@@ -4,13 +4,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benchlib import BenchError, need, run, values  # noqa: E402
+from benchlib import BenchError, need, ngspice, retried_runs, run, values  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent
 
@@ -266,27 +265,10 @@ def simulate(folder, header, netlist, vdd, steps, slack):
         lines.append(f".meas tran supply{index} avg i(Vring) from={begin + EDGE:.6e} to={end - EDGE:.6e}")
     lines += [".ic v(xring.s1)=0", f".tran 1p {tstop:.6e} 0 {TMAX} uic"]
     (folder / "setup.spice").write_text("\n".join(lines) + "\n")
-    (folder / "band.sp").write_text((DECKS / "band.sp").read_text())
     for stale in ("ring_out.txt", "run.log"):
         (folder / stale).unlink(missing_ok=True)
-
-    with open(folder / "run.log", "w") as log:
-        try:
-            process = subprocess.Popen(["ngspice", "-b", "band.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        except FileNotFoundError:
-            raise BenchError("ngspice is not on the path") from None
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    text = (folder / "run.log").read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"ngspice exited with {code} in {folder}")
-    if match := ERRORS.search(text):
-        raise BenchError(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
+    text, cpu = ngspice(folder, DECKS / "band.sp", tstop=tstop, errors=ERRORS)
     found = values(text)
-    if found.get("tend") is None or found["tend"] < 0.999 * tstop:
-        raise BenchError(f"the analysis in {folder} ended at {found.get('tend')} before {tstop:.4g}")
 
     times, volts = read_wave(folder / "ring_out.txt")
     edges = rising_edges(times, volts, vdd / 2)
@@ -490,6 +472,12 @@ def main():
     gains = []
     for tag, target in TARGETS:
         code = chosen[tag]
+        if not figures["fmin_ghz"] * 1e9 <= target <= figures["fmax_ghz"] * 1e9:
+            # No band reaches the target, which range_low or range_high reports, so the lock
+            # point's figures are left out rather than stopping the bench.
+            print(f"ring bench: no band reaches {target / 1e9:.1f} GHz, so band_{tag}, vctrl_{tag}, "
+                  f"gain_{tag}_ghz_per_v and power_{tag}_mw are not measured", file=sys.stderr)
+            continue
         frequencies = [runner.bands[code][round(v, 6)] for v in GAIN_LEVELS]
         vctrl, gain, highest, lowest = lock_gain(GAIN_LEVELS, frequencies, target)
         gains += [highest, lowest]
@@ -498,8 +486,9 @@ def main():
         figures[f"gain_{tag}_ghz_per_v"] = gain / 1e9
         nearest = min(GAIN_LEVELS, key=lambda v: abs(v - vctrl))
         figures[f"power_{tag}_mw"] = runner.power[code][round(nearest, 6)] * 1e3
-    figures["gain_max_ghz_per_v"] = max(gains) / 1e9
-    figures["gain_min_ghz_per_v"] = min(gains) / 1e9
+    if gains:
+        figures["gain_max_ghz_per_v"] = max(gains) / 1e9
+        figures["gain_min_ghz_per_v"] = min(gains) / 1e9
     figures["fit_err_pct"] = fit_err
     in_range = {code: points for code, points in runner.bands.items()
                 if WINDOW[0] in points and WINDOW[1] in points and in_lock_range(points)}
@@ -507,6 +496,7 @@ def main():
     figures["fit_all_err_pct"] = fit_error(grid, drive, cap0, cap_bits, runner.bands)
     figures["repeat_diff_pct"] = runner.repeat_pct
     figures["cpu_seconds"] = runner.cpu
+    figures["retried_runs"] = retried_runs()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

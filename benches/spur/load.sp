@@ -7,5 +7,8 @@ Vdd vdd 0 {vdd}
 run
 let tend = time[length(time)-1]
 echo "tend = $&tend"
+* in batch mode ngspice runs the analysis once more after this section when the deck
+* holds .meas lines, so the run ends here
+quit
 .endc
 .end

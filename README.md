@@ -48,59 +48,62 @@ each one with its attempts.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit 74fd46c. Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
+Figures from the clean-clone CI run of commit 4405011 (schematic and model, with junction geometry). Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock_typical | <= 40 cycles | 20 |  |  | met |
-| lock | <= 40 cycles | 20 | 28 | 25 | met |
+| lock_typical | <= 40 cycles | 21 |  |  | met |
+| lock | <= 40 cycles | 21 | 28 | 22 | met |
 | lock_count | <= 0 cycles | 0 | 0 | 0 | met |
 | lock_sign | <= 0 cycles | 0 | 0 | 0 | met |
 | quiet_in_lock | <= 0 fires | 0 | 0 | 0 | met |
-| strike_ratio | <= 0.25 | 0.09737 | 0.1189 | 0.08568 | met |
-| strike_return | <= 20 cycles | 4 | 5 | 2 | met |
-| strike_return_fast (stretch) | <= 10 cycles | 4 | 5 | 2 | met (stretch) |
-| strike_ratio_wires2 (stretch) | <= 0.25 |  |  | 0.08752 | met (stretch) |
-| strike_return_wires2 (stretch) | <= 20 cycles |  |  | 0 | met (stretch) |
-| range_low | <= 4.0 GHz | 1.991 | 1.2 | 3.315 | met |
-| range_high | >= 8.0 GHz | 10.7 | 8.913 | 12.48 | met |
-| band_overlap | >= 3.0 % | 7.782 | 7.311 | 8.111 | met |
+| strike_ratio | <= 0.25 | 0.1031 | 0.1253 | 0.08085 | met |
+| strike_return | <= 20 cycles | 4 | 4 | 2 | met |
+| strike_return_fast (stretch) | <= 10 cycles | 4 | 4 | 2 | met (stretch) |
+| strike_ratio_wires2 (stretch) | <= 0.25 |  |  |  | no figure (stretch) |
+| strike_return_wires2 (stretch) | <= 20 cycles |  |  |  | no figure (stretch) |
+| range_low | <= 4.0 GHz | 1.794 | 1.068 | 3.048 | met |
+| range_high | >= 8.0 GHz | 11.14 | 8.998 | 13.35 | met |
+| band_overlap | >= 3.0 % | 8.309 | 8.787 | 8.182 | met |
 | pump_window | <= 10 % | 2.798 | 5.009 | 2.383 | met |
 | div_follow | <= 0 points | 0 | 0 | 0 | met |
 | step_quiet | <= 0 fires | 0 | 0 | 0 | met |
-| step_relock | <= 3.0 us | 0.38 | 0.468 | 0.304 | met |
-| cold_start | <= 5.0 us | 3.482 | 3.546 | 3.382 | met |
-| phase_margin | >= 45 deg | 55.73 | 50.36 | 54.66 | met |
-| model_strike_ratio | <= 0.25 | 0.08245 | 0.1218 | 0.06434 | met |
+| step_relock | <= 3.0 us | 0.376 | 0.496 | 0.312 | met |
+| cold_start | <= 5.0 us | 3.478 | 3.542 | 3.378 | met |
+| phase_margin | >= 45 deg | 53.45 | 46.53 | 54.5 | met |
+| bandwidth_low | >= 8.0 MHz | 12.62 | 10.29 | 13.61 | met |
+| bandwidth_high | <= 10.0 MHz | 15.67 | 17.65 | 13.91 | unmet, pending |
+| model_strike_ratio | <= 0.25 | 0.08675 | 0.1128 | 0.06582 | met |
 | unreachable_flag | <= 0 cases | 0 |  |  | met |
 | logic_reset | <= 0 outputs | 0 |  |  | met |
 | logic_bench | <= 0 checks | 0 |  |  | met |
-| model_step | <= 20 % | 9.597 | 17.21 | 13.72 | met |
-| model_strike | <= 20 % | 51.78 | 21.49 | 146.7 | unmet, pending |
-| comp_threshold_low | >= 4.0 mV | 4.748 | 4.853 | 5.276 | met |
-| comp_threshold_high | <= 6.0 mV | 5.05 | 4.973 | 5.674 | met |
-| comp_threshold_mismatch_low | >= 2.0 mV | 3.785 | 3.702 | 3.637 | met |
-| comp_threshold_mismatch_high | <= 10.0 mV | 8.231 | 6.321 | 8.533 | met |
-| duty | <= 2.0 % | 0.9792 | 1.101 | 1.289 | met |
-| jitter | <= 4.0 ps | 0.8372 |  |  | met |
-| ref_spur | <= -35 dBc | -64.56 | -64.23 | -64.06 | met |
-| power | <= 20 mW | 3.326 |  |  | met |
+| model_step | <= 20 % | 7.371 | 21.77 | 5.212 | unmet, pending |
+| model_strike | <= 20 % | 69.3 | 53.26 | 171.2 | unmet, pending |
+| comp_threshold_low | >= 4.0 mV | 4.767 | 4.975 | 5.267 | met |
+| comp_threshold_high | <= 6.0 mV | 5.112 | 5.073 | 5.704 | met |
+| comp_threshold_mismatch_low | >= 2.0 mV | 3.78 | 3.568 | 3.666 | met |
+| comp_threshold_mismatch_high | <= 10.0 mV | 8.278 | 6.432 | 8.479 | met |
+| duty | <= 2.0 % | 1.175 | 0.9478 | 1.029 | met |
+| jitter | <= 4.0 ps | 0.9759 |  |  | met |
+| ref_spur | <= -35 dBc | -64.91 | -64.52 | -63.31 | met |
+| power | <= 20 mW | 3.37 |  |  | met |
 | flow_setup | >= 0 ns | 0.03601 |  |  | met |
 | flow_hold | >= 0 ns | 0.02395 |  |  | met |
 | flow_route | <= 0 violations | 37 |  |  | unmet, pending |
 | flow_electrical | <= 0 violations | 0 |  |  | met |
-| static_phase | <= 1.0 ps | 0.1585 | 2.837 | 2.853 | unmet, pending |
-| pump_mismatch | <= 3 % | 0.1248 | 1.277 | 0.05029 | met |
-| vref_settle | <= 100 ns | 34.03 | 50.7 | 29.69 | met |
-| armed_step_quiet | <= 0 fires | 0 | 1 | 0 | unmet, pending |
-| second_strike | <= 0.25 | 0.08167 | 0.1198 | 0.06508 | met |
+| static_phase | <= 1.0 ps | 0.1342 | 2.419 | 0.6879 | unmet, pending |
+| pump_mismatch | <= 3 % | 0.1248 | 1.277 | 0.05027 | met |
+| vref_settle | <= 100 ns | 34.04 | 50.85 | 29.66 | met |
+| armed_step_quiet | <= 0 fires | 0 | 0 | 0 | met |
+| second_strike | <= 0.25 | 0.08635 | 0.1101 | 0.06649 | met |
 | noise_window_misses | <= 0 edges | 0 | 0 | 0 | met |
 | noise_arm_drops | <= 0 falls | 0 | 0 | 0 | met |
-| window_floor | >= 5 | 15.04 | 12.6 | 12.02 | met |
+| window_floor | >= 5 | 12.52 | 12.07 | 12.09 | met |
 | strike_in_window | <= 0 edges | 0 | 0 | 0 | met |
 | restart_match | <= 0.05 ps |  |  |  | pending, no figure |
-| strike_cm_ratio | <= 0.25 | 0.07952 | 0.1019 | 0.1018 | met |
+| strike_cm_ratio | <= 0.25 | 0.08163 | 0.1012 | 0.08527 | met |
 | strike_cm_opposite | <= 0 fires | 0 | 0 | 0 | met |
+| junction_geometry | <= 0 devices | 0 | 0 | 0 | met |
 
 <!-- end of results -->
 

@@ -64,7 +64,7 @@ are set by the control logic and change only while arm is low.
 | vctrl, vc1 | analog | 0.20 to 0.45 V in lock | the loop filter's nodes, for observation only |
 | vdd, vss | supply | 0.7 V +-5 % | one supply for every block |
 
-Each tp and tn line feeds a binary resistor inside the compensator and carries up to 4.5 uA, so
+Each tp and tn line feeds a binary resistor inside the compensator and carries up to about 5.6 uA, so
 it must be driven by a logic output, never by a weak tie. Any load placed on vctrl adds to C2
 (0.22 pF), and a load on vc1 adds to C1.
 
@@ -235,10 +235,11 @@ dropping lock, and arm returns HOLDOFF cycles later. A strike during the hold-of
 so a larger HOLDOFF leaves the loop unprotected for longer after each miss. The default is 64 cycles
 (256 ns), and the lowest value accepted is 32.
 
-W is 11.8, 14.3 and 10.2 ps at tt, ss and ff (div bench, CI run of bf5f8f0). When the phase error
-leaves W, inwin falls 21 to 32 ps after the later edge, before the pulls' blanking tail ends, so a
-large phase step does not fire the pulls (row step_quiet). An armed step that leaves W and comes
-back within a cycle or two is still open (row armed_step_quiet). Every write that moves cal, pfd_en,
+W is 11.26, 13.26 to 13.76 and 9.72 ps at tt, ss and ff (div bench, schematic, CI run of 4405011).
+When the phase error leaves W, inwin falls 23 to 35 ps after the later edge, before the pulls'
+blanking tail ends, so a large phase step does not fire the pulls (row step_quiet). Armed steps of
+5 to 50 ps, and steps that leave the error 0.5 ps inside W, fire nothing at any corner in the model
+(row armed_step_quiet, same run). Every write that moves cal, pfd_en,
 band, m, vsel or the offset trims first drops arm, and the change is taken only on an edge where arm
 is already low. FIRES counts the pulls, and in lock without strikes it stays at 0 (row
 quiet_in_lock).
@@ -256,7 +257,9 @@ has finished since reset, arm stays low until a restart has trimmed both amplifi
 
 The rows below are the specification's and the project's own, as `signoff` judges them. A figure from
 the schematic is an ngspice run of the transistor blocks with the specification's ideal R and C and
-the estimated wire loads. A figure from the model is the loop model run on block parameters measured
+the estimated wire loads. The rows below come from a run before junction areas and perimeters were put
+on every device (doc/design.md, Junction geometry) and have not been written again since; doc/runs.md
+gives the block benches' figures with the geometry. A figure from the model is the loop model run on block parameters measured
 at the same corner in the same run, and a row marked "model against schematic" compares the two. The
 model's noise rows (jitter, noise_window_misses, noise_arm_drops and window_floor) are estimates from
 simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its
@@ -268,45 +271,47 @@ signoff verdict of SIGNOFF PASS is signed off.
 
 <!-- rows: written by doc/datasheet.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit 74fd46c. Each cell is the worst figure at that corner, with the temperature end or condition that gave it where a row has more than one. A figure of bench B at corner C is printed in that run's spec/B/C/command.log (spec/B/C_temp_T/ at temperature T). The least margin is the distance to the limit at the worst corner, positive when met. An empty cell was not measured.
+Figures from the clean-clone CI run of commit 4405011 (schematic and model, with junction geometry). Each cell is the worst figure at that corner, with the temperature end or condition that gave it where a row has more than one. A figure of bench B at corner C is printed in that run's spec/B/C/command.log (spec/B/C_temp_T/ at temperature T). The least margin is the distance to the limit at the worst corner, positive when met. An empty cell was not measured.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | least margin | source | bench | status |
 |---|---|---|---|---|---|---|---|---|
-| lock_typical | <= 40 cycles | 20 |  |  | +20 cycles (tt) | schematic | loop | met |
-| lock | <= 40 cycles | 20 | 28 | 25 | +12 cycles (ss) | schematic | loop | met |
+| lock_typical | <= 40 cycles | 21 |  |  | +19 cycles (tt) | schematic | loop | met |
+| lock | <= 40 cycles | 21 | 28 | 22 | +12 cycles (ss) | schematic | loop | met |
 | lock_count | <= 0 cycles | 0 | 0 | 0 | +0 cycles (tt; ss; ff) | schematic | loop | met |
 | lock_sign | <= 0 cycles | 0 | 0 | 0 | +0 cycles (tt; ss; ff) | schematic | loop | met |
 | quiet_in_lock | <= 0 fires | 0 | 0 | 0 | +0 fires (tt; ss; ff) | schematic | loop | met |
-| strike_ratio | <= 0.25 | 0.09737 | 0.1189 | 0.08568 | +0.131 (ss) | schematic | loop | met |
-| strike_return | <= 20 cycles | 4 | 5 | 2 | +15 cycles (ss) | schematic | loop | met |
-| strike_return_fast | <= 10 cycles | 4 | 5 | 2 | +5 cycles (ss) | schematic | loop | met (stretch) |
-| strike_ratio_wires2 | <= 0.25 |  |  | 0.08752 (wscale 2) | +0.162 (ff, wscale 2) | schematic | loop | met (stretch) |
-| strike_return_wires2 | <= 20 cycles |  |  | 0 (wscale 2) | +20 cycles (ff, wscale 2) | schematic | loop | met (stretch) |
-| range_low | <= 4.0 GHz | 1.991 (-40 C) | 1.2 (-40 C) | 3.315 (-40 C) | +0.685 GHz (ff, -40 C) | schematic | ring | met |
-| range_high | >= 8.0 GHz | 10.7 (125 C) | 8.913 (125 C) | 12.48 (125 C) | +0.913 GHz (ss, 125 C) | schematic | ring | met |
-| band_overlap | >= 3.0 % | 7.782 (125 C) | 7.311 (125 C) | 8.111 (125 C) | +4.31 % (ss, 125 C) | schematic | ring | met |
+| strike_ratio | <= 0.25 | 0.1031 | 0.1253 | 0.08085 | +0.125 (ss) | schematic | loop | met |
+| strike_return | <= 20 cycles | 4 | 4 | 2 | +16 cycles (tt; ss) | schematic | loop | met |
+| strike_return_fast | <= 10 cycles | 4 | 4 | 2 | +6 cycles (tt; ss) | schematic | loop | met (stretch) |
+| strike_ratio_wires2 | <= 0.25 |  |  |  |  | schematic | loop | no figure (stretch) |
+| strike_return_wires2 | <= 20 cycles |  |  |  |  | schematic | loop | no figure (stretch) |
+| range_low | <= 4.0 GHz | 1.794 (-40 C) | 1.068 (-40 C) | 3.048 (-40 C) | +0.952 GHz (ff, -40 C) | schematic | ring | met |
+| range_high | >= 8.0 GHz | 11.14 (125 C) | 8.998 (125 C) | 13.35 (125 C) | +0.998 GHz (ss, 125 C) | schematic | ring | met |
+| band_overlap | >= 3.0 % | 8.309 (125 C) | 8.787 (125 C) | 8.182 (125 C) | +5.18 % (ff, 125 C) | schematic | ring | met |
 | pump_window | <= 10 % | 2.798 | 5.009 | 2.383 | +4.99 % (ss) | schematic | cp | met |
 | div_follow | <= 0 points | 0 | 0 | 0 | +0 points (tt; ss; ff) | schematic | div | met |
 | step_quiet | <= 0 fires | 0 | 0 | 0 | +0 fires (tt; ss; ff) | model | model | met |
-| step_relock | <= 3.0 us | 0.38 | 0.468 | 0.304 | +2.53 us (ss) | model | model | met |
-| cold_start | <= 5.0 us | 3.482 | 3.546 | 3.382 | +1.45 us (ss) | model | model | met |
-| phase_margin | >= 45 deg | 55.73 | 50.36 | 54.66 | +5.36 deg (ss) | model | model | met |
-| model_strike_ratio | <= 0.25 | 0.08245 | 0.1218 | 0.06434 | +0.128 (ss) | model | model | met |
+| step_relock | <= 3.0 us | 0.376 | 0.496 | 0.312 | +2.5 us (ss) | model | model | met |
+| cold_start | <= 5.0 us | 3.478 | 3.542 | 3.378 | +1.46 us (ss) | model | model | met |
+| phase_margin | >= 45 deg | 53.45 | 46.53 | 54.5 | +1.53 deg (ss) | model | model | met |
+| bandwidth_low | >= 8.0 MHz | 12.62 | 10.29 | 13.61 | +2.29 MHz (ss) | model | model | met |
+| bandwidth_high | <= 10.0 MHz | 15.67 | 17.65 | 13.91 | -7.65 MHz (ss) | model | model | unmet, see below |
+| model_strike_ratio | <= 0.25 | 0.08675 | 0.1128 | 0.06582 | +0.137 (ss) | model | model | met |
 | unreachable_flag | <= 0 cases | 0 |  |  | +0 cases (tt) | logic bench | logic | met |
 | logic_reset | <= 0 outputs | 0 |  |  | +0 outputs (tt) | logic bench | logic | met |
 | logic_bench | <= 0 checks | 0 |  |  | +0 checks (tt) | logic bench | logic | met |
-| model_step | <= 20 % | 9.597 | 17.21 | 13.72 | +2.79 % (ss) | model against schematic | loop | met |
-| model_strike | <= 20 % | 51.78 | 21.49 | 146.7 | -127 % (ff) | model against schematic | loop | unmet, see below |
-| comp_threshold_low | >= 4.0 mV | 4.748 | 4.853 | 5.276 | +0.748 mV (tt) | schematic | comp | met |
-| comp_threshold_high | <= 6.0 mV | 5.05 | 4.973 | 5.674 | +0.326 mV (ff) | schematic | comp | met |
-| comp_threshold_mismatch_low | >= 2.0 mV | 3.785 | 3.702 | 3.637 | +1.64 mV (ff) | schematic | comp | met |
-| comp_threshold_mismatch_high | <= 10.0 mV | 8.231 | 6.321 | 8.533 | +1.47 mV (ff) | schematic | comp | met |
-| duty | <= 2.0 % | 0.9792 | 1.101 | 1.289 | +0.711 % (ff) | schematic | duty | met |
-| jitter | <= 4.0 ps | 0.8372 |  |  | +3.16 ps (tt) | model, noise estimate | model | met |
-| ref_spur | <= -35 dBc | -64.56 (125 C) | -64.23 (125 C) | -64.06 (125 C) | +29.1 dB (ff, 125 C) | schematic | spur | met |
-| power | <= 20 mW | 3.326 |  |  | +16.7 mW (tt) | schematic | loop | met |
+| model_step | <= 20 % | 7.371 | 21.77 | 5.212 | -1.77 % (ss) | model against schematic | loop | unmet, see below |
+| model_strike | <= 20 % | 69.3 | 53.26 | 171.2 | -151 % (ff) | model against schematic | loop | unmet, see below |
+| comp_threshold_low | >= 4.0 mV | 4.767 | 4.975 | 5.267 | +0.767 mV (tt) | schematic | comp | met |
+| comp_threshold_high | <= 6.0 mV | 5.112 | 5.073 | 5.704 | +0.296 mV (ff) | schematic | comp | met |
+| comp_threshold_mismatch_low | >= 2.0 mV | 3.78 | 3.568 | 3.666 | +1.57 mV (ss) | schematic | comp | met |
+| comp_threshold_mismatch_high | <= 10.0 mV | 8.278 | 6.432 | 8.479 | +1.52 mV (ff) | schematic | comp | met |
+| duty | <= 2.0 % | 1.175 | 0.9478 | 1.029 | +0.825 % (tt) | schematic | duty | met |
+| jitter | <= 4.0 ps | 0.9759 |  |  | +3.02 ps (tt) | model, noise estimate | model | met |
+| ref_spur | <= -35 dBc | -64.91 (125 C) | -64.52 (125 C) | -63.31 (125 C) | +28.3 dB (ff, 125 C) | schematic | spur | met |
+| power | <= 20 mW | 3.37 |  |  | +16.6 mW (tt) | schematic | loop | met |
 | flow_setup | >= 0 ns | 0.03601 |  |  | +0.036 ns (tt) | routed logic | flow | met |
 | flow_hold | >= 0 ns | 0.02395 |  |  | +0.0239 ns (tt) | routed logic | flow | met |
 | flow_route | <= 0 violations | 37 |  |  | -37 violations (tt) | routed logic | flow | unmet, see below |
@@ -316,28 +321,30 @@ Figures from the clean-clone CI run of commit 74fd46c. Each cell is the worst fi
 
 | row | limit | tt | ss | ff | least margin | source | bench | status |
 |---|---|---|---|---|---|---|---|---|
-| static_phase | <= 1.0 ps | 0.1585 | 2.837 | 2.853 | -1.85 ps (ff) | schematic | cp | unmet, see below |
-| pump_mismatch | <= 3 % | 0.1248 | 1.277 | 0.05029 | +1.72 % (ss) | schematic | cp | met |
-| vref_settle | <= 100 ns | 34.03 | 50.7 | 29.69 | +49.3 ns (ss) | schematic | cp | met |
-| armed_step_quiet | <= 0 fires | 0 | 1 | 0 | -1 fires (ss) | model | model | unmet, see below |
-| second_strike | <= 0.25 | 0.08167 | 0.1198 | 0.06508 | +0.13 (ss) | model | model | met |
+| static_phase | <= 1.0 ps | 0.1342 | 2.419 | 0.6879 | -1.42 ps (ss) | schematic | cp | unmet, see below |
+| pump_mismatch | <= 3 % | 0.1248 | 1.277 | 0.05027 | +1.72 % (ss) | schematic | cp | met |
+| vref_settle | <= 100 ns | 34.04 | 50.85 | 29.66 | +49.1 ns (ss) | schematic | cp | met |
+| armed_step_quiet | <= 0 fires | 0 | 0 | 0 | +0 fires (tt; ss; ff) | model | model | met |
+| second_strike | <= 0.25 | 0.08635 | 0.1101 | 0.06649 | +0.14 (ss) | model | model | met |
 | noise_window_misses | <= 0 edges | 0 | 0 | 0 | +0 edges (tt; ss; ff) | model, noise estimate | model | met |
 | noise_arm_drops | <= 0 falls | 0 | 0 | 0 | +0 falls (tt; ss; ff) | model, noise estimate | model | met |
-| window_floor | >= 5 | 15.04 | 12.6 | 12.02 | +7.02 (ff) | model, noise estimate | model | met |
+| window_floor | >= 5 | 12.52 | 12.07 | 12.09 | +7.07 (ss) | model, noise estimate | model | met |
 | strike_in_window | <= 0 edges | 0 | 0 | 0 | +0 edges (tt; ss; ff) | schematic | loop | met |
 | restart_match | <= 0.05 ps |  |  |  |  | schematic | loop | pending, no figure |
-| strike_cm_ratio | <= 0.25 | 0.07952 | 0.1019 | 0.1018 | +0.148 (ss) | schematic | cm | met |
+| strike_cm_ratio | <= 0.25 | 0.08163 | 0.1012 | 0.08527 | +0.149 (ss) | schematic | cm | met |
 | strike_cm_opposite | <= 0 fires | 0 | 0 | 0 | +0 fires (tt; ss; ff) | schematic | cm | met |
+| junction_geometry | <= 0 devices | 0 | 0 | 0 | +0 devices (tt; ss; ff) | schematic | junctions | met |
 
 ### Rows not met
 
 Each row below stands in signoff/pending with the reason recorded there, the attempts so far and their figures. The runs behind them are in doc/runs.md.
 
-- **model_strike** (<= 20 %, here tt 51.78, ss 21.49, ff 146.7; doc/runs.md, Loop bench): the model's compensator differs from the transistors' on armed strikes, whose peaks are small (4 to 10 ps); three attempts: the static pull (armed strikes 47 to 277 % off in the CI run of ef51425), pulls with their measured lag and switch delays (18.4 / 81.2 % at tt and 48.4 / 119.2 % at ff, armed positive / negative, CI run of c0a9830), and a falling pull's lag that grows at low current with the release kick of its source node (comp.pull_tau_low, comp.switch_kick), which in the CI run of 0b2b1ca gave 17.5 / 20.3 % at tt, 8.0 / 15.6 % at ss and 59.2 / 51.4 % at ff (armed positive / negative; held-off strikes 3 to 8 %); left: the n side's first nanosecond at ff and the 0.1 to 0.4 ps wander of the transistor runs' tail, a floor under the rms measure; with the resized compensator (a slower decision and a weaker pull at small error, whose dynamics the model reads from the comp bench of the same run) the CI run of 74fd46c gave 51.8 / 21.5 / 146.7 % at tt / ss / ff, not yet looked at
+- **model_strike** (<= 20 %, here tt 69.3, ss 53.26, ff 171.2; doc/runs.md, Loop bench): the model's compensator differs from the transistors' on armed strikes, whose peaks are small (4 to 10 ps); three attempts: the static pull (armed strikes 47 to 277 % off in the CI run of ef51425), pulls with their measured lag and switch delays (18.4 / 81.2 % at tt and 48.4 / 119.2 % at ff, armed positive / negative, CI run of c0a9830), and a falling pull's lag that grows at low current with the release kick of its source node (comp.pull_tau_low, comp.switch_kick), which in the CI run of 0b2b1ca gave 17.5 / 20.3 % at tt, 8.0 / 15.6 % at ss and 59.2 / 51.4 % at ff (armed positive / negative; held-off strikes 3 to 8 %); left: the n side's first nanosecond at ff and the 0.1 to 0.4 ps wander of the transistor runs' tail, a floor under the rms measure; with the resized compensator (a slower decision and a weaker pull at small error, whose dynamics the model reads from the comp bench of the same run) the CI run of 74fd46c gave 51.8 / 21.5 / 146.7 % at tt / ss / ff, and with junction geometry the CI run of 4405011 69.3 / 53.3 / 171.2 %, not yet looked at
+- **model_step** (<= 20 %, here tt 7.371, ss 21.77, ff 5.212; doc/runs.md, Loop bench): 21.77 % at ss in the CI run of 4405011 (7.37 % at tt, 5.21 % at ff), the first run with a loop bench at ss since junction geometry went on every device and the compensator's dynamics run set its second step above the armed release point (17.2 % at ss in the CI run of 74fd46c); not looked at yet, no attempt made
 - **restart_match** (<= 0.05 ps, no figure here; doc/runs.md, Loop bench): not measured: the continuous twin that it compares the strike-free restart with was dropped to make room in CI (design review R23), so loop.restart_match_ps is no longer printed; three attempts before that: uic restarts (1.4 to 2.0 ps), operating-point restarts (0.09 to 0.64 ps, 0.10 to 1.19 ps in the CI run of c0a9830), and the same restart at a 1 ps step, which met it (0.0047 ps at tt, outside CI); at 2.5 ps the continuous twin differs from itself at 2.4 ps by 0.55 ps, so the row needs a 1 ps step for every strike run, which the CI budget cannot carry (doc/runs.md, Time step)
-- **static_phase** (<= 1.0 ps, here tt 0.1585, ss 2.837, ff 2.853; doc/runs.md, Pump and vref): met at tt (0.16 ps at worst over 0.275 to 0.375 V); 2.84 ps at ss and 2.85 ps at ff in the CI run of 74fd46c (2.83 and 2.85 ps in that of bf5f8f0); four attempts (doc/runs.md, Pump and vref): the up path's drivers resized (in the design), the fb side as the dual of the ref side (2.95 / 3.97 / 3.79 ps at tt / ss / ff), each pump pair's gates driven at once (2.90 / 2.81 / 4.07 ps), and the two together (0.19 / 2.26 / 0.96 ps with 2-fin pass gates, whose PFD deck stopped at ss in the div bench; 1.02 / 2.73 / 0.94 ps with 3-fin ones); none met every corner, so the PFD and pump stay as they were; left: a corner offset of about 2.2 ps at ss from the flops themselves, and switches driven around their own thresholds; at the crossings 1.05 ps (ff, 125 C, 0.665 V), 4.04 ps (ss, R and C at 0.8) and 8.95 ps (ff, R and C at 1.2, where Icp is 24 uA)
-- **armed_step_quiet** (<= 0 fires, here tt 0, ss 1, ff 0; doc/runs.md, Model bench): with the cp bench's static offset in every model run (-2.8 ps at ss, a skew of dn in the model's PFD), an armed -35 ps step at ss fires once at M = 8 (1 fire in the CI run of 74fd46c, with the resized compensator; 2 fires, at M = 8 and 16, in that of bf5f8f0): the error re-enters the window about 15 ps from the balance point with charge still on C2, and arm falls only at the third reference edge; three attempts: W widened to 16.3 ps at ss (armed 35 ps steps fired, design review R31), W back at 14.3 ps (met until the static offset was put into the model), and a smaller static offset (the fourth static_phase attempt with 3-fin pass gates, model bench at ss outside CI: settled at -2.50 ps, still 2 fires); W cannot narrow at ss, where the settled error and the armed strike excursion take 13.7 of its 14.3 ps, so the row waits on static_phase
-- **flow_route** (<= 0 violations, here tt 37; doc/runs.md): 37 items of the flow's KLayout deck in the CI run of 74fd46c (29 on the logic before its fifth trim bit; the router leaves 0), of which 18 lie inside the kit's own cells: DFFASRHQNx1, the kit's only flop with an asynchronous reset, 8, and TIEHIx1 on its set pin, 10 (the deck reports a cell's items once, not once an instance); 5 in the platform's power-grid vias and 6 in the routing, on rules (M4.S.5) that the router's technology LEF does not hold; three attempts (doc/runs.md, Logic flow): 30 % utilisation and density 0.45 (102 to 87 items), six cells kept out of synthesis and fillers without decaps against the M1 spacing rules (87 to 29), and single-cut power-grid connections against the vias' AUX.2 rules (29 to 708, reverted)
+- **static_phase** (<= 1.0 ps, here tt 0.1342, ss 2.419, ff 0.6879; doc/runs.md, Pump and vref): met at tt and ff (0.134 and 0.688 ps at worst over 0.275 to 0.375 V), 2.419 ps at ss, in the CI runs of 8dbc3d9 and 4405011, with junction geometry on every device (2.84 and 2.85 ps at ss and ff in that of 74fd46c, without it); six attempts (doc/runs.md, Pump and vref): the up path's drivers resized (in the design), the fb side as the dual of the ref side (2.95 / 3.97 / 3.79 ps at tt / ss / ff), each pump pair's gates driven at once (2.90 / 2.81 / 4.07 ps), the two together (at best 0.19 / 2.26 / 0.96 ps, with a PFD deck that stopped at ss), the PFD's drivers resized against the junctions' added up charge (Nubp at 12 fins: 2.58 / 6.14 / 0.57 ps), and both pump pairs breaking before they make at both edges (in the design); every driver size moves ss 1.1 to 1.9 times as much as tt, so ss stays about 2.4 ps below tt; left: the flops' own corner offset at ss; at the crossings (doc/crossings.md, not rerun with junction geometry) 1.05, 4.04 and 8.95 ps
+- **bandwidth_high** (<= 10.0 MHz, here tt 15.67, ss 17.65, ff 13.91; doc/runs.md, Model bench): the open-loop crossover is 12.62 to 15.67 MHz at tt, 10.29 to 17.65 MHz at ss and 13.61 to 13.91 MHz at ff in the CI run of 4405011 (model bench) against at most 10 MHz: Icp R1 was set for the first ring's 3.2 GHz/V, and the ring's gain at the lock points is 2.7 to 7.6 GHz/V with junction geometry (ring bench); not mended yet
+- **flow_route** (<= 0 violations, here tt 37; doc/runs.md): 37 items of the flow's KLayout deck in the CI runs of 74fd46c and 4405011 (29 on the logic before its fifth trim bit; the router leaves 0), of which 18 lie inside the kit's own cells: DFFASRHQNx1, the kit's only flop with an asynchronous reset, 8, and TIEHIx1 on its set pin, 10 (the deck reports a cell's items once, not once an instance); 5 in the platform's power-grid vias and 6 in the routing, on rules (M4.S.5) that the router's technology LEF does not hold; three attempts (doc/runs.md, Logic flow): 30 % utilisation and density 0.45 (102 to 87 items), six cells kept out of synthesis and fillers without decaps against the M1 spacing rules (87 to 29), and single-cut power-grid connections against the vias' AUX.2 rules (29 to 708, reverted)
 
 ### Other open items
 
@@ -345,9 +352,12 @@ Each row below stands in signoff/pending with the reason recorded there, the att
 - **crossing_pump_mismatch**: pump_mismatch 3.70 % at ss with R and C at 0.8 (limit 3 %, 1.28 % at ss): the pump's reference follows 1/rscale (64 uA there) and the up source runs out of headroom at the window's top (design review R13); no fix tried yet, the pump's reference is reworked with the calibrated pump current
 - **crossing_cm_cold**: the cm bench stops at ss and -40 C: an operating point of its trim search fails with every bias node NaN, on every try of the shared retry list (shunts, gmin, KLU off), and a starting point did not clear it; cause not found, so strike_cm_ratio and strike_cm_opposite have no figure there
 - **crossing_dcc_range**: at ss with R and C at 0.8 the five-bit corrector spans 5.66 % below code 16 (budget 6 %) and seed 12 ends on code 31 short of its detector's trip (dc_err still 0.87 %), and at ff with R and C at 1.2 its top steps reach 0.958 % (budget 0.8 %): the metal half of each bit and the centring capacitor follow cscale (design review, E1 and E2); no fix tried yet: more of the ladder as gate capacitance
+- **crossing_junctions**: every crossing above (make crossings, doc/crossings.md) ran before junction geometry was put on the devices, and none has been run again on the present design
 - **fire_count**: the fire clocks are timed at 500 ps, but blanking can split one pull that spans a reference edge into two rising edges of fire about 0.1 to 0.2 ns apart, under the fire counter's roughly 300 ps at the slow library, so FIRES can miscount (design review, E4, by arithmetic; no run shows it yet); FIRES is a status count and moves no output of the loop; not built: count each pull once
-- **wires2_study**: with every wire load doubled (make wires2, outside CI, doc/runs.md, Wire-load study): div_follow misses one point at tt and ss (M = 8 at the ring's fastest band), so the model bench and the loop bench's model comparison have no figure there, and at ff the noise bench's pump finds no operating point; the spur bench at -40 C at tt and ss has no figure (no initial point, and the rerun with the bench's retry timed out beside a CI run); lock_sign is 1 at tt, strike_in_window 2 at ss and static_phase 2.77 and 5.08 ps at tt and ss; first run, no fix yet
-- **ci_time**: the clean-clone run of commit 74fd46c took 3861 s (64 minutes) on 8 cores with nothing else running (doc/runs.md, CI, with the budget by bench and corner), under the 90-minute ceiling and over the 30-minute aim; the four loop benches set its length (41 to 45 minutes each), and the flow bench and its fault add about 14 minutes each on two cores beside them
+- **wires2_study**: with every wire load doubled (make wires2, outside CI, doc/runs.md, Wire-load study): div_follow misses one point at tt and ss (M = 8 at the ring's fastest band), so the model bench and the loop bench's model comparison have no figure there, and at ff the noise bench's pump finds no operating point; the spur bench at -40 C at tt and ss has no figure (no initial point, and the rerun with the bench's retry timed out beside a CI run); lock_sign is 1 at tt, strike_in_window 2 at ss and static_phase 2.77 and 5.08 ps at tt and ss; first run, no fix yet; run before junction geometry, not rerun on the present design
+- **wires2_stretch**: the two stretch rows with doubled wire loads (strike_ratio_wires2 and strike_return_wires2, ff, wscale 2) are not run in CI, for CI time: their loop bench costs about 93 CPU minutes, a seventh of the whole run (CI run of 5ca9cf8, doc/runs.md, CI), and in CI the loop bench at wscale 2 exits without running; make loop-wires2 runs that condition outside CI. In the CI run of 5ca9cf8, the last to run them, both were met: strike ratio 0.0843 and strike return 2 cycles
+- **ci_time**: the clean-clone run of commit 4405011 took 109 minutes on 8 cores with nothing else running (spec stage 4802 s, faults 1602 s; 130 minutes for 5ca9cf8), over the 50-minute ceiling and the 30-minute aim, and near CI's 120: with junction geometry on every device a whole-loop run costs about 5.2 CPU s a simulated ns alone and about 7 at full load, and the strike rows' fifteen whole-loop runs of 127 ns take about 225 CPU minutes; attempts (doc/runs.md, CI): decks with .meas lines no longer run twice, block parameters measured once a run, the loop bench's searches side by side, the tt lock chain at nice -5, the flow on four cores, and the wire-load stretch condition out of CI (wires2_stretch); a 5 ps step and reltol 2e-3 gave at most 12 % on a strike deck, outside CI
+- **boret:faults:dcdet_inputs_swapped**: not caught in the CI run of 4405011: on the patched copy the duty bench stopped at ff (an average of 0.5194 V lies outside the detector's sweep, 150 mV either side of mid-supply), and signoff counts only a row going from pass to fail; not mended yet
 
 <!-- end of rows -->
 
@@ -382,7 +392,8 @@ logic before its fifth duty-trim bit (doc/runs.md, Logic flow, run 3).
 The specification's strike comes at a reference edge. `make strike-timing` runs the strike at tt
 at eight times over one reference cycle, each armed and held off with both polarities against one
 strike-free twin branched from the lock run (schematic, outside CI). Each run lasts 12 cycles after
-the reference edge of cycle 40, which holds the held-off peak (2 cycles after the strike) and the
+the reference edge of the lock run's strike cycle (cycle 40 in the run below; the bench now strikes at
+cycle 35), which holds the held-off peak (2 cycles after the strike) and the
 armed return (3 to 5 cycles). The strike at the reference edge is the worst.
 
 Run: `make strike-timing` on commit 084f2b8, whose output path is the one before the corrector and
@@ -465,18 +476,18 @@ Estimated from the schematics (doc/area.py): a device takes (fins + 2) fin pitch
 
 | block | devices | fins | devices (um^2) | capacitance (pF) | capacitors (um^2) | resistance (kohm) | resistors (um^2) | area (um^2) |
 |---|---|---|---|---|---|---|---|---|
-| bias | 29 | 112 | 1.3 | 0.100 | 50.0 | 576 | 4.6 | 56 |
-| comp | 67 | 1266 | 10.7 | 0.002 | 1.0 | 18761 | 150.1 | 162 |
+| bias | 29 | 125 | 1.4 | 0.100 | 50.0 | 576 | 4.6 | 56 |
+| comp | 67 | 2124 | 17.2 | 0.002 | 1.0 | 13703 | 109.6 | 128 |
 | cp | 21 | 408 | 4.2 | 0.700 | 350.0 | 0 | 0.0 | 354 |
-| dcc | 14 | 165 | 1.4 | 0.006 | 2.9 | 0 | 0.0 | 4 |
+| dcc | 21 | 268 | 2.6 | 0.011 | 5.4 | 0 | 0.0 | 8 |
 | dcdet | 10 | 2042 | 24.6 | 0.340 | 170.0 | 261 | 2.1 | 197 |
 | div2 | 11 | 24 | 0.3 | 0.000 | 0.0 | 0 | 0.0 | 0 |
-| divm | 79 | 151 | 1.8 | 0.000 | 0.0 | 0 | 0.0 | 2 |
+| divm | 95 | 156 | 2.0 | 0.000 | 0.0 | 0 | 0.0 | 2 |
 | lockwin | 32 | 60 | 0.9 | 0.000 | 0.1 | 35 | 0.3 | 1 |
 | lpf | 6 | 36 | 0.3 | 4.720 | 2360.0 | 13 | 0.1 | 2360 |
 | obuf | 4 | 71 | 0.5 | 0.000 | 0.0 | 0 | 0.0 | 0 |
-| pfd | 28 | 75 | 0.8 | 0.001 | 0.5 | 0 | 0.0 | 1 |
-| ring | 40 | 14214 | 129.1 | 3.010 | 1505.0 | 2977 | 23.8 | 1658 |
-| **whole** | 341 | 18624 | 175.8 | 8.879 | 4439.5 | 22622 | 181.0 | 4796 |
+| pfd | 38 | 138 | 1.3 | 0.001 | 0.5 | 0 | 0.0 | 2 |
+| ring | 40 | 9216 | 78.0 | 3.429 | 1714.5 | 2977 | 23.8 | 1816 |
+| **whole** | 374 | 14668 | 133.1 | 9.303 | 4651.5 | 17565 | 140.5 | 4925 |
 
 <!-- end of area -->

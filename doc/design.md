@@ -44,30 +44,29 @@ to about 1.5 mV. The pulls are blanked while up or dn is high and for about 0.1 
 only while arm and inwin are both high.
 
 Each amplifier trips within a fraction of a millivolt of its second stage's balance, because that
-stage's rvt mirror rests at the decision inverter's switching point. The trim steps by vdd / 3.6 Mohm
-over the input pair's gm, 0.91 to 0.98 mV from ss to ff, because the bias current tracks the same
+stage's rvt mirror rests at the decision inverter's switching point. The trim steps by vdd / 2.88 Mohm
+over the input pair's gm, about 0.9 to 1 mV from ss to ff, because the bias current tracks the same
 resistors, and a stacked tail holds gm, and so the step, within about 4 % over the 0.20 to 0.45 V
-window. The input pair is 96 fins of lvt on 12 kohm loads and the second stage 24 fins on 80 uA,
+window. The input pair is 96 fins of lvt on a 32 uA tail and 9.6 kohm loads, low enough that the 1.3 fF of
+the pair's own drain junctions on each output leaves the stage's pole near 2.6 GHz at tt, so the
+pull releases before it runs past zero after a strike. The second stage is 24 fins on 80 uA,
 because over the 30 mismatch seeds the second stage of the first block (12 fins) gave 9.0 mV rms of
 offset at the input and the 36-fin slvt pair 7.1 mV, against a trim of 28 codes each way. A larger
 slvt pair made the low threshold at ss worse: at vctrl = 0.20 V and 125 C its devices had only 0.07
-to 0.12 V across them and the trimmed side went into triode, where lvt keeps 0.17 V. With 5 codes of margin the thresholds lie between 4.53 and 5.53 mV at every corner and both
+to 0.12 V across them and the trimmed side went into triode, where lvt keeps 0.17 V. With 5 codes of margin the thresholds lie between 4.77 and 5.70 mV at every corner and both
 ends of the window (comp bench, doc/runs.md). The trip code moves by 0.35 codes or less over the
 window; before the second stage was re-biased it needed 13 to 20 mV from the first stage, and the
 threshold rose by about 1.5 codes at both ends of the window at ss.
 
 The compensator's own strike bench (benches/cm/strike_cm.sh, the cm bench) trims the amplifiers
 at the corner and strikes the filter at vctrl = 0.20, 0.325 and 0.45 V. Its figures at the three
-corners, from that bench run outside CI while the block was finished, were:
+corners, schematic, with junction geometry, from the clean-clone CI run of 4405011:
 
 | corner | final code | threshold at 0.325 V | pull at 50 mV, 0.20 V (p / n) | worst proxy ratio | opposite fires |
 |---|---|---|---|---|---|
-| tt | 35 | +5.28 / -5.26 mV | 61 / 69 uA | 0.094 | 0 |
-| ss | 30 | +4.46 / -4.45 mV | 48 / 37 uA | 0.125 | 0 |
-| ff | 36 | +5.22 / -5.18 mV | 67 / 81 uA | 0.082 | 0 |
-
-That table is of the compensator before its second stage was re-biased; on the present one the cm
-bench at tt gave 0.099 and no opposite fires (outside CI), and the CI run gives the three corners.
+| tt | 34 | +4.85 / -4.85 mV | 65 / 75 uA | 0.082 | 0 |
+| ss | 38 | +5.07 / -5.07 mV | 49 / 54 uA | 0.101 | 0 |
+| ff | 33 | +5.37 / -5.36 mV | 80 / 96 uA | 0.085 | 0 |
 
 The proxy ratio is the integral of |vctrl - vctrl_quiet| over 10 ns, armed over held off. The
 loop's own strike ratio is measured on the whole loop by the loop bench. The cm rows in signoff
@@ -101,7 +100,7 @@ the model, so the resistor was set for 14.3 ps there.
 | ff | 10.2 | +3.8, -4.1 | 4.53 | 3.29 |
 
 W is from the div bench and the armed runs from the loop bench, both in the CI run of 0b2b1ca
-(schematic). The ceiling figure is (W + the settled error) x Icp / C2 times the carry-over, with
+(schematic). With junction geometry on every device the clean-clone CI run of 8dbc3d9 gives W of 11.26 and 11.26 / 13.26 and 13.76 / 9.72 and 9.72 ps (+ / -) at tt / ss / ff and the lowest trimmed thresholds 4.77 / 4.98 / 5.27 mV; the ceiling figures were not worked out again for it. The ceiling figure is (W + the settled error) x Icp / C2 times the carry-over, with
 Icp from the cp bench, the settled errors of the loop bench (-1.6, -3.6 and +0.05 ps, taken at
 2.8 ps at ff from the cp bench's static offset to be safe) and the carry-over taken as one plus
 exp(-4 ns / tau), tau = R1 C1 C2 / (C1 + C2) (1.24, 1.37 and 1.11), an upper bound because the loop
@@ -113,31 +112,40 @@ blanking tail.
 ## Ring
 
 The ring is three inverters (330 fins each side, l = 70 nm) with a 7-bit binary bank of switched
-capacitors on every stage node. Bit i connects 2^i x 7.9 fF through a PMOS switch, so code 127 has
-every capacitor off and runs fastest. There is no fixed load. The inverters' own capacitance sets
-the top band, which keeps the spread over corners narrower than a capacitor that scales with cscale
-would. The 70 nm length slows the bare ring to about 11.7 GHz at tt and keeps flicker noise down.
-Tuning adds a vctrl-set current in parallel with each pull-down (an slvt control device feeding
-three wide 70 nm devices), so the ring is only lightly starved.
+capacitors on every stage node. Bit i connects 2^i x 9 fF through a PMOS switch of 2^i x 10 fins, so
+code 127 has every capacitor off and runs fastest. There is no fixed load. The devices' own
+capacitance sets the top band, which keeps the spread over corners narrower than a capacitor that
+scales with cscale would. Most of that capacitance is junction sidewall (see Junction geometry):
+each stage node carries the drains of 1,336 fins of inverter, tuning and hold devices, and behind
+each off capacitor the drain of its switch, 1,270 fins a stage in all. Both loads are kept as small
+as their jobs allow. The switches have 10 fins for each 9 fF (Ron C about 7 ps, small next to a
+stage delay of about 20 ps at 8 GHz), and the three tuning devices are 660 fins at 50 nm. The 70 nm
+inverters slow the bare ring to about 12.3 GHz at tt and keep flicker noise down. Tuning adds a
+vctrl-set current in parallel with each pull-down (an slvt control device feeding the three tuning
+devices), so the ring is only lightly starved.
 
-With the 7.9 fF unit the step between adjacent bands is at most 3.3 % at tt and 4.4 % at ss, largest
-at the fast end (126 to 127). Each band spans 10 to 16 % across the 0.20 to 0.45 V window, so
-adjacent bands overlap by 7 % or more at every corner and both temperature ends. The gain is close to
-a fixed fraction of the frequency, 0.6 to 0.75 per volt at the lock points, about twice the plan's
-0.3 to 0.4. Within one band it peaks near 0.33 V and falls by about a third towards both ends of the
-window. At the lock points the ring bench found these gains:
+The step between adjacent bands is at most 3.6 % at tt, 5.0 % at ss and 2.6 % at ff, largest at
+the fast end (125 to 127). Each band spans 10.4 to 14.1 % across the 0.20 to 0.45 V window, so
+adjacent bands overlap by 8.2 % or more at every corner and both temperature ends. The gain is close
+to a fixed fraction of the frequency, 0.43 to 0.95 per volt at the lock points. Within one band it
+peaks near 0.33 V and falls towards both ends of the window, so a lock point near an end (tt and
+-40 C at 8 GHz, 0.247 V) has the lowest gain. At the lock points the ring bench found these gains in
+the clean-clone CI run of commit 8dbc3d9 (schematic, with junctions; the run of 78698c7, stopped
+before its end, gave the same ring figures):
 
 | corner | 8.0 GHz: band, vctrl, gain | 4.0 GHz: band, vctrl, gain |
 |---|---|---|
-| tt 25 C | 116, 0.308 V, 5.41 GHz/V | 78, 0.318 V, 2.97 GHz/V |
-| ss 125 C | 125, 0.361 V, 3.26 GHz/V | 104, 0.306 V, 2.69 GHz/V |
-| ff -40 C | 93, 0.317 V, 5.88 GHz/V | 18, 0.325 V, 3.11 GHz/V |
+| tt -40 C | 113, 0.247 V, 3.44 GHz/V | 76, 0.310 V, 3.56 GHz/V |
+| tt 125 C | 117, 0.292 V, 5.56 GHz/V | 84, 0.332 V, 2.75 GHz/V |
+| ss -40 C | 120, 0.339 V, 7.63 GHz/V | 101, 0.285 V, 3.49 GHz/V |
+| ss 125 C | 125, 0.295 V, 5.20 GHz/V | 104, 0.306 V, 3.24 GHz/V |
+| ff -40 C | 92, 0.328 V, 6.48 GHz/V | 28, 0.324 V, 3.19 GHz/V |
+| ff 125 C | 103, 0.319 V, 4.86 GHz/V | 52, 0.263 V, 2.70 GHz/V |
 
-The loop is sized on Kvco / N, and the lowest of it is at ss and 8 GHz (3.26 GHz/V over 32). There
-the pump's 39 uA with R1 = 13.4 kohm gives a crossover of 8.5 MHz, and 7.2 MHz with Icp 15 % low, so
-the first loop's Icp R1 already meets R16 and was kept. The highest, at ff and 8 GHz, puts the
-crossover near 15 MHz, where the zero and pole still leave over 60 degrees. The model bench checks
-both ends at every corner (pm_min_deg and the linear settling over the gain range).
+The fastest band reaches 9.00 GHz at ss and 125 C, 12.5 % over the range row's 8.0 GHz, and the
+slowest 3.05 GHz at ff and -40 C. The loop takes Kvco at each lock point from the ring fit, and the
+model bench gives the crossover and phase margin over every lock point in use (doc/runs.md, Model
+bench).
 
 ## Pump and bias
 
@@ -148,14 +156,20 @@ because the sources see more drain voltage than the diode). The up switches (32 
 30 mV at 60 uA. A replica branch at 10 uA, with switch copies in the same ratio, holds dn equal to up
 within 1.3 % over the window at every corner.
 
-
-The PFD's up path has one inverter more than its dn path. Nupp and Nubn are sized so that the up
-current starts early enough against the 32-fin pump switches that the net charge at zero phase
-error is near zero at tt: the cp bench puts the static phase offset within 0.17 ps over vctrl =
-0.275 to 0.375 V there. That skew is a delay, so it scales with the corner's gate delay, and ss keeps
-about 2.5 ps of net up and ff about 2.5 ps of net dn (static_phase, signoff/pending). The running
-ring also pushes about 12 nA into vctrl at tt, which moves the loop's static error by about -1.2 ps
-against the cp bench's figure.
+Each pump pair breaks before it makes at both edges, by one gate stage. upb comes from the ref
+flop through two inverters and up is a NAND of the flop's node and upb, so the dump switch turns off
+one stage before the pump switch turns on and the pump switch turns off one stage before the dump
+switch turns back on. dn comes through three inverters and dnb is a NOR of the first of them and dn,
+which gives the dn pair the same order. In each gap the source node's junctions (75 source fins and
+the switches' own) hold the source current, which is delivered when the pump switch turns on, so each
+pulse runs from its dump switch turning off to its pump switch turning off. Those are edges of the
+same sense on each pump, and the switch thresholds, which follow vctrl, move both ends of a pulse
+together. The offset is therefore flat over the window: the cp bench gives 0.13 ps at tt, 2.42 ps at
+ss and 0.69 ps at ff at worst over vctrl = 0.275 to 0.375 V (clean-clone CI run of 8dbc3d9),
+and ss stays in signoff/pending (static_phase) because every driver size moves ss 1.1 to 1.9 times as
+much as tt. The extra stages lengthen the PFD's delays to about 17 ps (up) and 23 ps (dn) and its
+reset pulse to about 53 ps at tt. The running ring also pushes about 12 nA into vctrl at tt, which
+moves the loop's static error by about -1.2 ps against the cp bench's figure.
 
 vref is a buffered ladder tap. The ladder (10 uA) feeds a PMOS-input amplifier that drives the pass
 device through an NMOS and a PMOS mirror, and the NMOS driver matches the amplifier's load, so vref
@@ -216,7 +230,9 @@ comp.switch_off after the fire edges (benches/comp/dynamics.py). Without the lag
 current collapsed under about 8 mV and the pull stalled above its release level.
 
 A pull's gate recovers through its own diode, so a falling pull slows as its current falls. The
-dynamics run therefore takes a second step, from 8 mV down to 3 mV, and the model passes a falling
+dynamics run therefore takes a second step, from 8 mV down to 1.5 mV above the higher of the two
+sides' armed release points at the corner (3.4 to 3.9 mV; at a fixed 3 mV the pull let go at ss,
+doc/failures.md, Compensator), and the model passes a falling
 pull through a lag that follows a power of the current between the two steps' 1/e levels
 (comp.pull_tau at the upper, comp.pull_tau_low at the lower). A rising gate is driven by the first
 stage and keeps comp.pull_tau. When a pull's switch opens, its gate throws the pull's source node past
@@ -236,10 +252,11 @@ the leakage, but not of the switches' skew, which the cp bench's static offset i
 ss, +2.2 ps at ff at the lock point). Before any run the model settles at fixed codes, compares its
 own settled error with the cp bench's at the lock point's vctrl (cp.static_offset against
 cp.offset_vctrl), and delays dn in its PFD by the difference, so every run settles where the
-transistors do. With that skew an armed -35 ps step at ss re-enters the window 15 ps from the
-balance point with about 2.4 mV still on C2, before arm has fallen, and fires once (signoff/pending,
-armed_step_quiet). W cannot narrow there, because the settled error and the armed strike excursion
-already take 13.7 of its 14.3 ps, so the fix is a smaller static offset.
+transistors do. With that skew, in the CI run of 74fd46c, an armed -35 ps step at ss re-entered the
+window 15 ps from the balance point with about 2.4 mV still on C2, before arm had fallen, and fired
+once (row armed_step_quiet). With junction geometry on every device the static offset at ss is
+-2.42 ps and W 13.26 / 13.76 ps (+ / -), and in the CI run of 4405011 no armed step fired at any
+corner (model bench).
 
 The model also estimates the loop's noise, from the ring's and the pump's noise sensitivities
 measured at the corner (Noise, below). In the linear loop the ring's phase noise reaches the output
@@ -281,24 +298,47 @@ reaching the pump through iref_cp, while the fit that the model takes runs to 10
 conducts for tens of ps a cycle and so samples noise up to several GHz, so the model's pump
 noise is low by up to the square root of those factors.
 
+## Junction geometry
+
+Every transistor carries source and drain junction areas and perimeters (asej, adej, psej, pdej).
+The kit's model cards set none, and BSIM-CMG with zero geometry adds no junction capacitance and no
+junction diode. We take every device as fingers that share their diffusions, so each terminal owns
+half the diffusion between two gates: the kit's 54 nm contacted gate pitch less the 20 nm gate,
+halved, is 17 nm along each fin. The junction is the base of the fin under that diffusion.
+
+| per fin and terminal | value | from |
+|---|---|---|
+| area (asej, adej) | 6.5 nm x 17 nm = 1.105e-16 m2 | the fin width (the cards' tfin) times the terminal's share of the diffusion |
+| perimeter (psej, pdej) | 2 x 17 nm = 3.4e-8 m | the fin's two sides along that share |
+
+A device's values are nfin times these. The epitaxial source and drain merge across the 27 nm fin
+pitch above the isolation oxide, so the space between fins adds no junction, and the edge against
+the gate falls to the cards' gate-edge term, which is zero. The cards' defaults give the rest
+(CJS 0.5 fF/um2, CJSWS 0.5 fF/um), so a fin adds about 15 aF to each terminal at 0.35 V of
+reverse bias, where a 20 nm device has about 11 aF a fin of its own on the drain. Nearly all of it
+is the sidewall term. The outer diffusion of a device with one or two fingers is longer than 17 nm
+(the kit allows 20 to 25 nm past the gate), and we keep the same rule there, because such nodes are
+loaded mostly by gates and wire. The junctions bench counts the devices whose geometry is missing or
+off this rule, and the junction_geometry row holds that count at zero.
+
 ## Blocks
 
 | block | ports | transistors | function |
 |---|---|---|---|
 | bias | en vsel0 vsel1 iref_cp iref_comp iref_dcc vref vdd vss | 29 | beta-multiplier reference sinking 10 uA at each iref, vref from a ladder tap (0.20, 0.325 or 0.45 V for vsel1 vsel0 = 00, 01, 1x) through a buffer |
-| pfd | ref fb en up upb dn dnb vdd vss | 28 | tri-state PFD of two precharge flops, 40 ps reset pulse |
+| pfd | ref fb en up upb dn dnb vdd vss | 38 | tri-state PFD of two precharge flops, drivers that break each pump pair before they make, about 53 ps reset pulse at tt |
 | cp | up upb dn dnb iref vctrl vdd vss | 21 | current-steering pump, replica amplifier for equal up and dn, dump node buffered to vctrl |
 | lpf | vctrl vc1 vref cal vdd vss | 6 | R1, C1, C2 and transmission gates to vref while cal is high |
 | comp | vctrl vc1 up dn arm inwin iref tp0..tp5 tn0..tn5 trip_p trip_n fire_p fire_n vdd vss | 67 | the compensator above |
 | ring | vctrl b0..b6 en out vdd vss | 40 | three inverters with a 7-bit binary capacitor bank each and no fixed load, vctrl current in parallel with the pull-downs |
 | div2 | clk out vdd vss | 11 | TSPC divide-by-2 |
-| divm | clk m0..m4 out vdd vss | 79 | TSPC ripple counter dividing by M = 8 to 16, fb high for M - 1 input cycles |
-| lockwin | ref fb inwin vdd vss | 32 | each input sampled on the other's delayed edge, W 10.2 to 14.3 ps over the corners |
+| divm | clk m0..m4 out vdd vss | 95 | TSPC ripple counter dividing by M = 8 to 16, fb high for M - 1 input cycles |
+| lockwin | ref fb inwin vdd vss | 32 | each input sampled on the other's delayed edge, W 9.7 to 13.8 ps over the corners |
 | dcc | in iref t0..t4 out vdd vss | 21 | duty corrector, switched metal and gate capacitance on a current-limited edge, code 16 at the centre |
 | dcdet | in hi vdd vss | 10 | RC average of clk_out against a supply tap, 448-fin pair and mirror for 2.6 mV of offset at one sigma |
 | obuf | in out vdd vss | 4 | two inverters into the 20 fF serializer load |
 
-The whole loop is 348 transistors. dcc has one port more than the plan (iref, second), because the
+The whole loop is 374 transistors. dcc has one port more than the plan (iref, second), because the
 bias block sinks a 10 uA current meant for it and the corrector biases its current-limited edge
 from that current. dcdet senses clk_out, after the output buffer, since the duty cycle that counts
 is the one at the serializer.
@@ -336,4 +376,4 @@ gives 52.5, 51.0 and 53.5 % at tt, ss and ff, codes 0 and 31 reach -6.6 and +8.3
 CI, doc/runs.md).
 
 The trim codes of comp feed binary resistors inside the block, so each code line carries up to
-4.5 uA and must be driven by a logic output.
+about 5.6 uA and must be driven by a logic output.

@@ -22,6 +22,8 @@ corner named. Loop failures come from the loop bench and name the run.
 | A band read 20 % off just after a large capacitor was switched in, in the ring bench | the disturbed periods were counted | two periods dropped after a band change |
 | The same band read up to 1.2 % apart in two runs of the ring bench | whichever run finished last set the value | the earlier run in the list is kept and the difference printed (repeat_diff_pct) |
 | The ring fit missed bands off its chain by up to 3.3 %, and its first form missed the 4 GHz lock band | a bit's capacitance looks smaller at fast bands, because of its switch's Ron C of about 3 ps | the fit runs through a chain of bands that passes the 8 and 4 GHz lock bands; off the chain the error stands (doc/design.md, Model) |
+| With junction areas and perimeters on every device, the fastest band reached 6.64 GHz at ss and 125 C (ring bench), against at least 8.0 GHz | every figure before had been taken with no junction capacitance, and the top band is set by the devices alone: the drain sidewalls of 1,732 inverter, aux and hold fins on each stage node and of 2,540 band-switch fins behind the off capacitors | tuning devices at 660 fins and 50 nm in place of 1056 at 70 nm, band switches at 10 fins for a 9 fF unit in place of 20 for 7.9 fF (Ron C about 7 ps): 9.00 GHz at ss and 125 C, and the slowest band 3.05 GHz at ff and -40 C |
+| The resized ring's fit chain at tt and -40 C stopped with 'timestep too small' at the run's last breakpoint | trapezoidal steps at a ring edge that fell on the final breakpoint; the bench had no retry | the ring bench runs through the shared retry list, and gear integration clears it |
 
 ### Phase detector, pump and bias
 
@@ -46,6 +48,8 @@ corner named. Loop failures come from the loop bench and name the run.
 | A PFD with the fb side built as the dual of the ref side put the offset within 0.5 ps over the corners at 0.325 V, but 2.95 / 3.97 / 3.79 ps over the window at tt / ss / ff (cp bench, outside CI) | both pulses then start at the dump switches' thresholds, which rise with vctrl, so the up pulse narrows and the dn pulse widens as vctrl rises (5.5 to 6.4 ps per 100 mV) | not kept (static_phase, signoff/pending, attempt 2) |
 | Driving each pump pair's two gates at once through an inverter and a pass gate gave 2.90 / 2.81 / 4.07 ps | the pass gate lags the inverter, and the inverter drives the up pair's control gate but the dn pair's dump gate, so the lag acts on the two pumps with opposite signs; dsrc fell to 0.17 V and dn ran at 35 uA against 41 uA | not kept (attempt 3) |
 | The dual fb side with each pair's gates driven at once gave 0.19 / 2.26 / 0.96 ps with 2-fin pass gates, but the div bench's PFD deck stopped at ss at 161 ns, and with 3-fin pass gates 1.02 / 2.73 / 0.94 ps with the PFD's delays nearly doubled | a corner offset of about 2.2 ps at ss, most likely the dual flop's pmos stack (not separated); the stop was not found | not kept (attempt 4); the PFD and pump stay as they were |
+| With junction geometry on every device the static offset went from -0.16 / -2.84 / +2.85 ps to -3.73 / -8.37 / -0.61 ps at tt / ss / ff, net up at every corner (cp bench, outside CI) | at tt about 3 ps of it comes from the pump's source nodes, whose junctions (75 source fins and the switches' 64 fins on usrc, 107 fins on dsrc) hold them through the break-before-make gaps at the up start and the dn end, so the up dump switch turns off sooner and the dn switch turns off sooner, and about 0.9 ps from the PFD's own nodes; sizing any one driver moves tt and ff by nearly the same amount, so no resize puts both within 1 ps | Nubp 5 to 12 fins shortens the up path's last stage: -2.58 / -6.14 / +0.57 ps; tt and ss still missed (static_phase) |
+| With junctions and Nubp at 12 fins the static offset stayed at -2.58 / -6.14 / +0.57 ps, and tt and ff moved together under every driver resize | each pump pair broke before it made at one edge only (up start, dn end), so the held source nodes added net up that grows with the gate delay. Driving both dump gates first at the start took the corners within 2.3 ps of each other, but the offset then rose about 4 ps per 100 mV of vctrl, because both pulses started at dump switch thresholds that follow vctrl and move the two pumps in opposite directions | both pairs break before they make at both edges, by one stage (up is a NAND of rset and upb, dnb a NOR of dnbuf and dn), so each pulse runs from its dump switch turning off to its pump switch turning off, on two edges of one direction: +0.13 / -2.42 / +0.69 ps worst over the window (ss still in signoff/pending) |
 | vref_settle took 182.8 ns at ff with R and C at 1.2 (a crossing, 100 ns limit) | when cal rises the pass device charges C1 with about 300 uA and vctrl overshoots to 0.589 V, and only the sink, a mirror of the bias current that falls with rscale, pulls it back at about 1 mV/ns | the sink at four times the bias current and the pass mirror at 8: 54.8 ns there, 34 / 51 / 30 ns at the corners |
 | In the first CI run with the resized compensator (commit 34ac90d), the cp bench's start from zero at ff and 0.375 V and the loop bench's bias start at tt and ff stopped at about 70 ps ('timestep too small' at ref_mid and xbias.vbn) on every try of the retry list | the start from zero with uic is stiff with the larger compensator (the same decks with the earlier compensator run through); the trapezoidal steps ring | gear integration as a retry, in the shared list before the smaller step and in the loop bench's bias start: both decks run through in seconds, and only the settled state is kept |
 
@@ -71,6 +75,8 @@ corner named. Loop failures come from the loop bench and name the run.
 | The pull current through the source holding vctrl alternated by about 2 % between time points and failed the dynamics deck's settling check | trap ringing on the held node | a 1-2-1 smoothing over neighbouring points, placed at the matching mean time |
 | The second-stage resize met both mismatch rows with the ladder at 0.85, but the nominal threshold at ff reached 6.08 mV at vc1 = 0.45 V (6 mV limit) | the larger pair's gm and the shorter ladder moved the threshold up most at ff | the ladder at 0.9 of the first block's values |
 | ff seed 10 of the resized block found no operating point for its ramps in any of the seed's six tries | the operating point under KLU; the same deck with KLU off runs through | the comp bench's runs go through the shared retry list, whose third try turns KLU off |
+| With junction geometry on every device the cm bench at ff gave 3 opposite fires and a ratio of 0.155, the pulls releasing up to 6.7 mV past zero (0.136 and 0.117 at tt and ss) | the 96-fin input pair's drain junctions added about 1.3 fF to each first-stage output, which moved the first stage's pole from 2.9 to 2.4 GHz at ff, and the junctions on the pulls' gate nodes slowed them further, so each pull's gate still drove it hard when the error crossed zero | 9.6 kohm loads on a 32 uA tail with the trim, balance and hysteresis resistors scaled to match, which keeps the gain, drain levels and trim step, and the pulls' gate drive at 9 uA into 2-fin diodes: ratio 0.082 / 0.101 / 0.085 at tt / ss / ff and no opposite fires |
+| In the clean-clone CI runs of 8dbc3d9 and 5ca9cf8 the model bench and the loop bench stopped at ss on the compensator's dynamics run (side p: fire fell to 0.00269 V during the step), so no model row and no loop row had a value at ss | the run's second step held vctrl - vc1 at a fixed 3 mV, which with the resized first stage lay only 0.58 mV above the armed release point at ss (2.42 mV), and the p pull let go 1.7 ns into the step | the second step sits 1.5 mV above the higher of the two sides' armed release points that the same characterisation measures (3.37, 3.92 and 3.80 mV at tt, ss and ff on that run's netlists, outside CI, every pull held on) |
 
 ### Dividers
 
@@ -78,6 +84,7 @@ corner named. Loop failures come from the loop bench and name the run.
 |---|---|---|
 | No DC operating point for divm with its clock low (M = 8 and 11) | a TSPC toggle whose clock sits at a rail or mid-rail leaves a node with no DC solution | the loop decks start with uic from zero, with the ring kicked by an initial condition, and the bench ignores fb edges in the first 6 ns |
 | fb rose in about 30 ps with its two loads | the output inverter and the flop's pull-down stack were small | a 6/4-fin output inverter and a 4-fin pull-down stack give 19 ps |
+| With junction geometry, fb came one div2 cycle late at M = 8 above about 8.5 GHz of ring clock at ss 125 C, while M = 9 to 16 followed to 12 GHz | at M = 8 q3 ripples in last, and det rose through seven pmos in series whose six inner nodes carry the junction capacitance, so q3 to detb took 124 ps and detb reached the retime flop after its edge | the compare split into two levels of two-high stacks (hi and lo, then a NAND to detb) with the bit selects decoded once from m: q3 to detb in 20 ps at 10.5 GHz, and in a driven-clock deck M = 8 follows to 15.5 GHz at ss 125 C |
 
 ### Lock window and output path
 
@@ -159,6 +166,9 @@ project).
 | The phase-domain settling run at ff stopped with 'timestep too small' at its first reference edge (4.997 ns) with a 10 ps maximum step, which at ss had followed the 2.5 ps run within 0.14 ps | not found; the run's only fast events are the reference, fb and the pump's pulses | the settling run keeps the loop's 2.5 ps step |
 | With the raw-file reader shared by the benches, every preset run warned 'IC on non-existent node' for tend and i(varm) and stopped | the shared reader took every vector that is not a device-internal node, and a state file also holds the deck's let vectors and the sources' currents | the reader keeps only the vectors that the raw file types as voltage |
 | In the CI run of c0a9830 the armed strikes at ss ran as held-off ones (strike_ratio 0.9997, return 22 cycles) | the preset pair landed 3.97 mV from the whole loop's lock point and was extrapolated, which left the twin about 1 mV off lock; it drifted to -14.1 ps by cycle 9, outside the 13 ps lock window, so inwin was low when the strikes came | not made: with the preset limited to 1 mV of extrapolation (outside CI) the twin still reached -12.1 ps at cycle 9, so the twin must start from the loop's own settled state rather than from a preset with the PFD idle (signoff/pending) |
+| The clean-clone CI run of 78698c7, with junction geometry on every device, did not end within the project's CI time (the run on record stopped at 120 minutes); its whole-loop runs cost about 5.5 CPU s a simulated ns against about 3.6 before, and the preset ran two pairs at tt and ss | junction geometry adds about 35 % to each whole-loop run in lock (12 ns of the half step, outside CI: 82.8 CPU s, 61.3 without the geometry, 53.8 on the cells of 74fd46c), every deck that holds .meas lines ran its analysis twice, since ngspice in batch mode runs it once more after the control section (the band, lock point and preset runs of the loop bench, every ring bench run, the spur bench's load run), the block parameters of the model were measured by the model bench and again by the loop bench at each corner, and the chain of the lock point search times the ring from rest, with its band plates still settling, so the whole loop locked up to 14.6 mV below the chain's point | those decks end their control section with quit, block parameters are measured once a run and shared, the band search runs its trials side by side in two or three rounds, the lock point search takes two rounds, and the preset's first pair spans 14 mV below and above the chain's point |
+| In the clean-clone CI run of b98a333 the div bench at tt passed its 45-minute limit and was stopped | that commit ran every block bench's ngspice at nice 5, below the loop benches' chains, to shorten the loop at tt; with up to 20 strike runs at normal priority on 8 cores the block benches got about an eighth of a core each, so they also held signoff's job slots and the compensator, duty, spur and flow benches had not started after an hour | block benches run at normal priority again, and only the loop bench's own side runs (strikes, half step, count-and-sign cycles, settling run) run at nice 4 |
+| The clean-clone CI run of 5ca9cf8 took 130 minutes (spec stage 96, faults 22) and ended SIGNOFF FAIL | about 650 CPU minutes of runs on 8 cores, 435 of them in the four loop benches, whose 20 strike runs alone took about 300; the loop bench at ff with doubled wire loads, read only by two stretch rows, took 93 and ran 88 minutes; the flow bench started at minute 69 and its detailed route took 8 to 10 minutes on two cores, in the spec stage and again in the flow fault; the duty fault's patch no longer applied to the detector with junction geometry | the wire-load stretch condition runs outside CI (make loop-wires2, signoff/pending), the flow runs on four cores (the route in 2.6 minutes, same result), and the duty fault's patch is written again on the present file |
 
 ## The swap record
 

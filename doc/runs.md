@@ -12,9 +12,16 @@ folder with one thread:
 
 1. Band. A successive approximation on the 7-bit band code with the ring, its loads and the divider
    chain at vctrl = 0.325 V, then the nearer of the result and the band above it. Every search is
-   sized from the target frequency 2 M x 250 MHz.
-2. Lock point. The ring's period over N cycles in the same chain at 0.15, 0.325 and 0.50 V, two rounds
-   of quadrisection of the bracket that holds the target, and a secant step inside the last bracket.
+   sized from the target frequency 2 M x 250 MHz. The search's trials run side by side: codes 64 and
+   127 run first, the ring's period is close to straight in the code, so the line through the
+   nearest timed codes either side of the target predicts the result, and every trial on the way to
+   it and to its two neighbours runs in the next round. The search then reads those runs as the logic
+   would take them one at a time; a trial it asks for that has not run (a wrong prediction) runs then,
+   so the result is the search's own, in two or three rounds where it took eight one after another.
+2. Lock point. The ring's period over N cycles in the same chain at 0.15, 0.325 and 0.50 V, the
+   parabola through the three to the target, then two points 4 mV apart about it and a secant step
+   between them (five runs in two rounds). The chain's point need only land inside the preset's span
+   (step 6), which finds the whole loop's own.
 3. Offset trims. An MSB-first successive approximation on each amplifier's code at vctrl = vc1 (one
    operating point a trial, with the bias and the pump that share its reference), keeping the first
    code that no longer trips and adding 5 codes. A trial whose operating point fails runs again with
@@ -27,14 +34,18 @@ folder with one thread:
    plates on resistors (Rb Cb about 4 ns, 5.7 ns at ss), and with the 3 ns start of the first benches
    those plates were still settling while the preset timed the fb period, so the ring then sped up by
    the equivalent of about 1.5 mV of vctrl at ss (doc/failures.md, the loop).
-6. Preset. The whole loop from the start state with the PFD idle at two vctrl values 1 mV apart,
-   interpolated to the vctrl that gives a 4.000 ns fb period and to the fb edge that the loop runs are
-   timed from. The fb period is straight over a few mV, so a pair within 4 mV of the target is
-   extrapolated; one further off moves to the extrapolated point and runs again, at most three times.
+6. Preset. The whole loop from the start state with the PFD idle at two vctrl values, interpolated to
+   the vctrl that gives a 4.000 ns fb period and to the fb edge that the loop runs are timed from. The
+   chain of steps 1 and 2 times the ring from rest while its band plates still settle, so the whole
+   loop locks 1.2 to 14.6 mV below the chain's point (ff, tt and ss with junction geometry, in the
+   CI run of 78698c7, stopped before its end, where a pair 1 mV apart ran twice at tt and ss). The first pair
+   therefore spans 12 mV below the chain's point to 2 mV above it, and a point up to 7 mV outside it is
+   extrapolated (the fb period bends by under 0.1 mV of vctrl over that reach); one further off moves
+   there and runs again as a pair 1 mV apart whose reach is 4 mV, at most twice.
 7. Lock rows. At tt the lock run starts with the reference 100 ps late and runs to 1 ns before the
-   reference edge of cycle 39, keeping its waveforms; the bench raises arm in mid-cycle 25, once the
+   reference edge of cycle 34, keeping its waveforms; the bench raises arm in mid-cycle 25, once the
    run has settled. Its first ten cycles give the fb edge count and the pump charge's sign (rows
-   lock_count and lock_sign), and the strike-free twin below carries it on from cycle 38, so the lock
+   lock_count and lock_sign), and the strike-free twin below carries it on from cycle 33, so the lock
    figures come from the two joined to cycle 63. At ss and ff the lock row takes the two-run form: a
    settling run of 64 cycles with the ring and dividers behavioural in the phase domain (the ring's
    phase in cycles follows the ring bench's fit at the corner, benches/ring/ring.py, and fb is
@@ -50,7 +61,10 @@ folder with one thread:
    ripple on vctrl (1.9 mV peak at ff), whose phase at a single instant moves with the fb edge and
    can add 0.1 fC to a cycle, where 1 ps of error is worth about 0.04 fC. Half a period holds M whole
    ring periods in lock. The bench keeps the per-cycle table as sign.txt.
-8. Strike runs, from the settled loop. At tt they branch from the lock run at cycle 38. At ss and
+8. Strike runs, from the settled loop. At tt they branch from the lock run at cycle 33 and strike at
+   cycle 35, ten armed cycles after arm rises, as the head gives at ss and ff. The lock run at tt and
+   the strike runs branched from it are CI's longest chain, so they run at nice -5 where the runner
+   may raise a priority (CI runs as root); the other strike runs and the half step run at nice 4. At ss and
    ff a closed-loop probe of 6 cycles runs first from the preset, with the reference 10 ps late and
    the compensator held off: each fb period gives the vctrl that would have made it exactly 4 ns
    (its mean vctrl, corrected by the phase error's change over the period's slope), the last three
@@ -66,8 +80,12 @@ folder with one thread:
    arm or inwin is low at an armed strike. A 20-cycle run of a half-period reference step (the
    reference edges from cycle 2 on move 2 ns later) is compared with the model.
 9. Model. The block benches' model_parameters at the corner (benches/model/model.py's reading) feed
-   build/bin/boret_model, which runs the lock run, the half-period step and the strike runs with the
-   same band, and build/bin/loopmeas compares the per-cycle phase errors.
+   build/bin/boret_model. A block's parameters are measured once a run and kept in
+   build/block_parameters under a key of everything their runs read (the corner's header, the
+   netlist without comments, vdd, the block bench's files, benchlib, the analog and behavioural
+   views and the built loopmeas), so the model bench and the loop bench at the same corner share one measurement, and the
+   one that asks second waits for the first. The model runs the lock run, the half-period step and
+   the strike runs with the same band, and build/bin/loopmeas compares the per-cycle phase errors.
 10. Figures, from build/bin/loopmeas on each run's waveforms, and the CPU of every run, by step.
 
 The continuous twin of the first benches, which overlapped the restarts to check them against a run
@@ -75,18 +93,22 @@ that had not restarted (row restart_match), is no longer run, to make room in CI
 so restart_match has no figure (signoff/pending).
 
 With the wire loads doubled (wscale = 2), the stretch rows at ff (strike_ratio_wires2,
-strike_return_wires2) read the strike figures alone, so in CI the bench runs only what they need at
-that condition: band, lock point, trims, bias, start, preset, the probe, the head and the strike-free
-twin with its four strike runs. It skips the ring fit, the settling run, the count-and-sign cycles,
-the half step and the model, and prints only what it measured; rows without `at` are judged at the
-corner's own wscale only. `BORET_WIRES2=all` runs every figure at wscale = 2 (`make loop-wires2`, and
-the wire-load study below). On commit 084f2b8 the CI form at ff (BORET_JOBS=3, outside CI) met both
+strike_return_wires2) read the strike figures alone. With junction geometry that condition cost 93
+CPU minutes of about 650 in the CI run of 5ca9cf8 (CI section below), so it no longer runs in CI:
+there the bench exits at wscale 2 and says so, signoff notes the two stretch rows as not measured,
+and signoff/pending lists them (wires2_stretch). `make loop-wires2 WIRES2=strikes` runs what the two
+rows need: band, lock point, trims, bias, start, preset, the probe, the head and the strike-free
+twin with its four strike runs, skipping the ring fit, the settling run, the count-and-sign cycles,
+the half step and the model. `make loop-wires2` (BORET_WIRES2=all) runs every figure at wscale = 2, as
+does the wire-load study below. In the CI run of 5ca9cf8, the last to run them, both stretch rows were
+met: strike ratio 0.0843, strike return 2 cycles. On commit 084f2b8 the CI form at ff (BORET_JOBS=3, outside CI) met both
 stretch rows with the same figures as the whole bench on 3a8a6f8: strike_ratio 0.079 (armed and
 held-off peaks 4.84 / 61.25 ps positive, 3.87 / 60.09 ps negative), strike_return 1 cycle, no
 reference edge with inwin low, twin at -0.87 ps at the strike, in 54.5 CPU minutes.
 
 `make strike-timing` (outside CI) runs the strike at tt at eight times over one reference cycle
-(0 to 3500 ps after the reference edge of cycle 40), armed and held off, both polarities, against one
+(0 to 3500 ps after the reference edge of the lock run's strike cycle, cycle 40 in the run below and
+35 now), armed and held off, both polarities, against one
 twin branched from the lock run. Every run carries zero-current marker sources at all eight strike
 times, so the strike runs and the twin match exactly before each strike, and each lasts 12 cycles
 after the edge of cycle 40, which holds the held-off peak and the armed return. The table is in
@@ -96,6 +118,9 @@ inwin high at every strike and no reference edge with inwin low. The run took 11
 restarts of about 3 each, head 8.5, twin 2.6).
 
 ### Results
+
+The figures with junction geometry on every device are in the CI section below (the run of
+4405011). The runs before it:
 
 The clean-clone CI run of commit bf5f8f0, with the corrector and buffer resized and the model settling at
 the cp bench's static offset, gave lock 22, 28 and 25 cycles at tt, ss and ff, lock_sign 0, 0 and 1
@@ -170,6 +195,16 @@ set to that run's loop folder at tt).
 
 ### Compensator strike bench (cm)
 
+With junction geometry, from the CI run of 4405011 (schematic):
+
+| corner | final code | threshold at 0.325 V | pull at 50 mV, 0.20 V (p / n) | worst proxy ratio | opposite fires |
+|---|---|---|---|---|---|
+| tt | 34 | +4.85 / -4.85 mV | 65 / 75 uA | 0.082 | 0 |
+| ss | 38 | +5.07 / -5.07 mV | 49 / 54 uA | 0.101 | 0 |
+| ff | 33 | +5.37 / -5.36 mV | 80 / 96 uA | 0.085 | 0 |
+
+Before it:
+
 From the CI runs of commits d727b12 and ef51425, which gave the same figures (`signoff run`, cm bench, trims
 found at each corner, worst over vctrl = 0.20, 0.325 and 0.45 V and both polarities):
 
@@ -193,19 +228,23 @@ A band is timed over two whole periods of ring_out, because div2 loads alternate
 The overlap pairs are the fast end and the carries of the upper bits, (127 - 2^j, 128 - 2^j) for
 j = 0 to 6. Overlap of bands k and k + 1 is (f_k(0.45 V) - f_k+1(0.20 V)) / f_k+1(0.20 V).
 
+From the clean-clone CI run of commit 8dbc3d9 (schematic, junction geometry on every device, CPU under
+CI's load):
+
 | corner | temp (C) | fmin (GHz) | fmax (GHz) | least overlap (%), pair | largest step (%) | least span (%) | 8 GHz band, vctrl, gain (GHz/V) | 4 GHz band, vctrl, gain (GHz/V) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 1.99 | 13.02 | 9.94, 126/127 | 3.25 | 13.2 | 112, 0.317 V, 6.20 | 71, 0.319 V, 3.28 | 284 |
-| tt | 125 | 1.72 | 10.70 | 7.79, 125/126 | 3.26 | 10.8 | 119, 0.290 V, 4.61 | 82, 0.325 V, 2.49 | 332 |
-| ss | -40 | 1.20 | 10.72 | 9.50, 126/127 | 4.36 | 14.2 | 122, 0.306 V, 6.49 | 98, 0.318 V, 3.55 | 339 |
-| ss | 125 | 1.05 | 8.91 | 7.34, 126/127 | 4.17 | 11.6 | 126, 0.283 V, 4.59 | 104, 0.305 V, 2.69 | 400 |
-| ff | -40 | 3.32 | 15.32 | 10.14, 126/127 | 2.27 | 12.6 | 94, 0.299 V, 5.12 | 18, 0.325 V, 3.11 | 272 |
-| ff | 125 | 2.81 | 12.48 | 8.18, 125/126 | 2.16 | 10.3 | 105, 0.318 V, 4.35 | 42, 0.312 V, 2.42 | 300 |
+| tt | -40 | 1.79 | 13.69 | 10.34, 126/127 | 3.58 | 13.2 | 113, 0.247 V, 3.44 | 76, 0.310 V, 3.56 | 526 |
+| tt | 125 | 1.55 | 11.14 | 8.31, 126/127 | 3.26 | 10.8 | 117, 0.292 V, 5.56 | 84, 0.332 V, 2.75 | 252 |
+| ss | -40 | 1.07 | 10.92 | 10.93, 125/126 | 5.03 | 14.1 | 120, 0.339 V, 7.63 | 101, 0.285 V, 3.49 | 589 |
+| ss | 125 | 0.94 | 9.00 | 8.79, 125/126 | 4.28 | 11.5 | 125, 0.295 V, 5.20 | 104, 0.306 V, 3.24 | 305 |
+| ff | -40 | 3.05 | 16.52 | 10.39, 126/127 | 2.59 | 12.4 | 92, 0.328 V, 6.48 | 28, 0.324 V, 3.19 | 205 |
+| ff | 125 | 2.57 | 13.35 | 8.18, 125/126 | 2.56 | 10.4 | 103, 0.319 V, 4.86 | 52, 0.263 V, 2.70 | 225 |
 
-Over the window on those bands the gain falls to 1.47 GHz/V (ff, -40 C). The fit of the bench's
-chain of bands is within 0.05 to 0.84 %, and other bands in the lock range are off by 0.7 to
-3.3 % (fit_lock_range_err_pct). `make ring-sweep` at tt and 25 C (about 1470 CPU s, outside CI,
-on the ring of this commit) found the least overlap of all 127 pairs at 126/127 (9.05 %), one of the
+Over the window on those bands the gain falls to 1.54 GHz/V (ff, -40 C). The fit of the bench's
+chain of bands is within 0.04 to 1.71 %, and other bands in the lock range are off by 3.8 to
+6.6 % (fit_lock_range_err_pct). Before junction geometry the ring reached 8.91 GHz at ss and 125 C.
+`make ring-sweep` at tt and 25 C (about 1470 CPU s, outside CI, on the ring before junction
+geometry) found the least overlap of all 127 pairs at 126/127 (9.05 %), one of the
 bench's pairs, then 125/126 (9.15 %), 123/124 (9.60 %) and 124/125 (9.83 %); its largest step was
 3.27 % (123/124) and its least span 12.3 % (band 127).
 
@@ -293,6 +332,46 @@ corner and none was better at its worst corner by more than 0.6 ps, so the PFD a
 bf5f8f0. The runs are in the static-offset worktree's build/runs (cp_C_1 to cp_C_5, probe/v1 to
 v19). What is left is a corner offset of the flops themselves, and a pump whose switches are driven
 around their own thresholds rather than vdd/2.
+
+#### Static phase offset with junction geometry, attempts 5 and 6
+
+With junction areas and perimeters on every device the design of 4f6d7d5 gave 3.73 / 8.37 /
+0.61 ps at tt / ss / ff (cp bench, one `signoff sim` run a corner, outside CI). Decks with 0 V
+sources in series with the pump switches, and with the geometry taken off one block at a time, put
+about 3.6 ps of the added net up charge at tt and 0.325 V in three places: 1.5 ps in the up pump,
+whose dump switch turns off about 4 ps before upb turns the pump switch on while the junctions of
+usrc (75 source fins and 64 switch fins) hold the source current; 1.4 ps in the dn pump, whose dn
+end breaks about 7 ps before it makes while dsrc (107 fins) holds up, so Ndnon turns off sooner; and
+0.9 ps in the PFD's own nodes.
+
+Attempt 5 resized the PFD's drivers one or two at a time (20 decks, offsets at 0.325 V). Nubp at
+8 and 12 fins gave -3.08 / -6.92 / 0.00 and -2.58 / -5.96 / +0.45 ps; Ndnn at 1 fin, in slvt and rvt,
+Nupp, Nubn, Ndnp and Ndbp in combinations moved tt and ff together (ff 0.66 to 1.2 times tt, ss 1.5
+to 1.8 times), and the combination best at 0.325 V (Ndnn rvt at 1 fin, Ndnp 3, Nubn 16) ran from
++0.43 to -2.24 ps over the window at tt, because a weak rvt fall ties the dn end to the switch's
+threshold, which follows vctrl. Nubp at 12 fins (2.58 / 6.14 / 0.57 ps at worst over the window) was
+kept until attempt 6.
+
+Attempt 6 builds both pump pairs to break before they make at both edges, by one gate stage (upb
+from two inverters and up a NAND of the flop's node and upb; dn from three inverters and dnb a NOR of
+the first and dn), so that each pulse runs between two edges of the same sense and the source node's
+held charge sits in the same place on both pumps. Make-before-break at both edges through a
+cross-coupled NOR and NAND was tried first and failed (+7.5 / +7.0 / +6.0 ps at tt, no figure at ss),
+because those gates switch near 0.45 V, far from the switches' own thresholds (0.14 V for the pmos
+pair, 0.5 V for the nmos pair). Twenty-five sizings of the break-before-make drivers followed; the
+one kept gives, at 0.275 / 0.325 / 0.375 V:
+
+| corner | static offset (ps) | worst (ps) | PFD delay up / dn (ps) | reset pulse (ps) |
+|---|---|---|---|---|
+| tt | -0.05 / +0.05 / +0.13 | 0.13 | 16.99 / 22.98 | 53.0 |
+| ss | -2.36 / -2.33 / -2.42 | 2.42 | 21.31 / 30.08 | 74.7 |
+| ff | +0.34 / +0.56 / +0.69 | 0.69 | 13.91 / 18.22 | 39.1 |
+
+(cp bench and div bench, outside CI, on the design with every other change of this step). The
+pump's figures did not move. ss sits about 2.4 ps below tt, and every driver size moves ss 1.1 to
+1.9 times as much as tt, so the row stays unmet at ss. The clean-clone CI run of 8dbc3d9 gave the
+same worst offsets (0.134 / 2.419 / 0.688 ps at tt / ss / ff), pump mismatch 0.12 / 1.28 / 0.05 % and
+vref settling 34.0 / 50.9 / 29.7 ns, with no run retried.
 
 ### Compensator
 
@@ -393,6 +472,20 @@ it by about a quarter and raises the step by about a third. The nominal figures 
 slower, delay_off about 40 ps slower at tt, 21 ps at ss and 3 ps faster at ff, and the pull within
 4 % at 50 and 100 mV at tt and ff, 8 to 9 % weaker at ss and under half at 5 mV at ff.
 
+The resized first stage (9.6 kohm loads, 32 uA tail), with junction geometry on every device, in the clean-clone CI run of 8dbc3d9 (schematic; the seeds now run on three processes beside the nominal chain):
+
+| corner | trip / code in use (p, n) | thr_p at 0.20 / 0.45 V (mV) | thr_n at 0.20 / 0.45 V (mV) | hysteresis p / n (mV) | delay on / off, p (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 28 / 34, 28 / 34 | 4.77 / 5.11 | -4.77 / -5.08 | 3.28 / 3.26 | 69 / 211 | 569 |
+| ss | 32 / 38, 32 / 38 | 4.99 / 5.07 | -4.98 / -5.07 | 2.80 / 2.79 | 77 / 225 | 578 |
+| ff | 27 / 33, 27 / 33 | 5.27 / 5.70 | -5.27 / -5.66 | 3.39 / 3.36 | 61 / 162 | 525 |
+
+| corner | smallest threshold (mV, seed) | largest threshold (mV, seed) | trip codes | seeds at a code end | retried runs | CPU of the seeds (s) |
+|---|---|---|---|---|---|---|
+| tt | 3.78 (18) | 8.28 (6) | 4 to 45 | 0 | 0 | 1866 |
+| ss | 3.57 (18) | 6.43 (25) | 5 to 50 | 0 | 0 | 1844 |
+| ff | 3.67 (15) | 8.48 (6) | 4 to 43 | 0 | 0 | 1847 |
+
 ### Dividers, PFD and lock window
 
 benches/div/div.py runs every M from 8 to 16 at the ring's fastest band (127) and vctrl = 0.45 V, fb
@@ -417,6 +510,14 @@ return into the window, is 72.1 ps at ss against the architecture's 60 ps (70.8 
 miss inwin falls 21 to 32 ps after the later edge, well before the compensator's blanking tail ends
 (73 to 149 ps). The PFD's reset pulse at ff is still under the architecture's 30 to 60 ps (27.9 ps).
 No row of the specification judges these.
+
+With junction geometry on every device, the divider's terminal count compare in two levels of two-high stacks and the PFD's break-before-make drivers, the clean-clone CI run of 8dbc3d9 gave (schematic):
+
+| corner | ring (GHz) | misses | ring to fb delay (ps) | PFD delay up / dn (ps) | PFD reset (ps) | W + / - (ps) | inwin delay, every change / misses (ps) | retried runs | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.31 | 0 | 25.8 | 16.99 / 22.98 | 53.0 | 11.26 / 11.26 | 59.9 / 28.1 | 0 | 774 |
+| ss | 9.05 | 0 | 33.8 | 21.31 / 30.08 | 74.7 | 13.26 / 13.76 | 79.9 / 35.5 | 3 | 1251 |
+| ff | 16.59 | 0 | 20.0 | 13.91 / 18.22 | 39.1 | 9.72 / 9.72 | 45.8 / 23.0 | 0 | 822 |
 
 ### Duty cycle
 
@@ -469,6 +570,14 @@ ss seed ended on code 31 short of its trip. The 32-code staircase adds about 6.4
 over the three corners. The logic's cold start is unchanged (lock at 3.368 us in the logic bench), and
 clk_ok comes one decision later, at 4.020 us against 3.892 us.
 
+With junction geometry on every device, the clean-clone CI run of 8dbc3d9 gave (schematic, 8 GHz):
+
+| corner | dc_err_pct (worst) | codes used | code 16 (%) | code 0 / code 31 against code 16 (%) | steps (%) | reserve low / high (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.17 | 9 to 27 | 51.34 | -7.32 / +9.44 | 0.30 to 0.78 | 4.51 / 1.65 | 778 |
+| ss | 0.95 | 11 to 31 | 49.48 | -9.74 / +10.41 | 0.45 to 0.80 | 8.11 / -0.21 | 681 |
+| ff | 1.03 | 6 to 22 | 52.94 | -6.79 / +9.96 | 0.27 to 0.91 | 2.75 / 2.88 | 700 |
+
 ### Reference spur
 
 benches/spur/spur.py runs PFD, pump, filter, compensator (trimmed, armed and enabled by the lock
@@ -501,6 +610,16 @@ up to the fourth are about as large as the fundamental. At 125 C about 4 to 8 nA
 between the pump pulses, and the loop settles where each cycle's pulses take that charge back out,
 which adds a slow sawtooth and triples the fundamental. At a 1 ps step the bench gave -71.91 dBc at tt
 and -40 C and -63.87 dBc at ff and 125 C, within 0.2 dB of the 2.5 ps step (commit d7f9ab4).
+
+With junction geometry on every device, the clean-clone CI run of 8dbc3d9 gave (schematic):
+
+| corner, temperature | band | vctrl (V) | Kvco (GHz/V) | static error (ps) | ref_spur_dbc | retried runs |
+|---|---|---|---|---|---|---|
+| ss, 125 C | 125 | 0.3871 | 3.84 | -3.20 | -64.5 | 0 |
+| tt, -40 C | 112 | 0.3322 | 7.20 | 0.69 | -73.9 | 4 |
+| tt, 125 C | 117 | 0.3086 | 4.88 | -2.10 | -64.9 | 0 |
+
+That run had not finished the bench at ss and -40 C or at ff (either temperature) at this commit.
 
 ### Model bench
 
@@ -539,6 +658,15 @@ cycles between the strikes and the second strike's ratio was 0.998, the case of 
 negative strike at tt peaks at 6.94 ps in the model after the pull's low-current lag and release kick
 were added (8.62 ps before), against 5.3 ps on transistors in the CI run of c0a9830. With the C2 fault
 applied to a scratch copy, phase_margin fell to 22.2 degrees at tt.
+
+With junction geometry on every device, the clean-clone CI run of 8dbc3d9 gave (model figures on parameters measured from the schematic at each corner):
+
+| corner | cold start (us) | PM min (deg) | crossover, least to largest (MHz) | step relock (us) | armed step fires | strike ratio | second strike ratio | jitter (ps) | window_floor |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.48 | 53.4 | 12.62 to 15.67 | 0.376 | 0 | 0.087 | 0.086 | 0.98 | 12.5 |
+| ff | 3.38 | 54.5 | 13.61 to 13.91 | 0.312 | 0 | 0.066 | 0.066 | 0.81 | 12.1 |
+
+That run had not finished the bench at ss at this commit.
 
 #### Noise and jitter
 
@@ -811,7 +939,7 @@ cycles), the strike ratio (0.093, 0.122 and 0.080) and return (3, 4 and 2 cycles
 
 ## Rows that stay unmet
 
-Five rows of the specification stand unmet after three or more recorded attempts each, and signoff
+Four rows of the specification stand unmet after three or more recorded attempts each, and signoff
 prints them as unmet from signoff/pending. Their best figures and attempts:
 
 | row | limit | best figure (run) | attempts, with where they are recorded |
@@ -819,10 +947,239 @@ prints them as unmet from signoff/pending. Their best figures and attempts:
 | model_strike | model within 20 % of the transistors on strikes | 19.7 % at tt, 15.4 % at ss and 64.8 % at ff in the CI run of bf5f8f0; with the resized compensator 51.8 / 21.5 / 146.7 % (CI run of 74fd46c), armed strikes whose peaks are 4 to 8 ps | the static pull; pulls with measured lag and switch delays; a falling pull's lag that grows at low current with the release kick (Loop bench, Results, and doc/failures.md, The loop) |
 | restart_match | 0.05 ps | 0.0047 ps at tt with a 1 ps step, outside CI; no figure in CI | uic restarts, operating-point restarts, the same restart at a 1 ps step (Time step); the continuous twin it needs was dropped from CI (design review, R23) |
 | static_phase | 1 ps | 0.16 ps at tt, 2.84 ps at ss, 2.85 ps at ff (CI run of 74fd46c); 0.19 / 2.26 / 0.96 ps for the fourth attempt, not kept | driver resize (in the design), a dual fb side, each pair's gates driven at once, and the two together (Pump and vref, Static phase offset) |
-| armed_step_quiet | 0 fires | 1 fire at ss (one armed -35 ps step at M = 8, CI run of 74fd46c) | W at 16.3 ps, W back at 14.3 ps, a smaller static offset (Model bench, and the fourth static_phase attempt); it waits on static_phase |
 | flow_route | 0 violations | 0 from the router and 29 items of the KLayout deck on the logic before the fifth trim bit, 37 on the present logic (CI run of 74fd46c), 18 of them inside the kit's cells (Logic flow) | utilisation and density, cells kept out and fillers without decaps, single-cut power-grid connections (Logic flow) |
 
 ## CI
+
+The clean-clone CI run of commit 4405011 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
+with nothing else running on the machine) took 109 minutes from start to end and ended SIGNOFF FAIL,
+4802 s in its spec stage and 1602 s in its faults. Beyond the rows of signoff/pending it failed
+three items, each now listed there: model_step at ss (21.77 %), armed_step_quiet's pending row,
+under which nothing failed any more (0 fires at every corner; the row is met and taken off), and
+the fault dcdet_inputs_swapped, whose patched duty bench stopped at ff rather than failing its row.
+The loop benches ended at minutes 60, 67 and 72 (tt, ss, ff); the loop bench at ff with doubled wire
+loads exits at once (wires2_stretch). The flow bench, on four cores, began at minute 57 and took 23
+minutes; the faults took 27. The run stays over the 50-minute ceiling (ci_time in signoff/pending).
+Budget by bench and corner (start and wall from the files each bench wrote, counted from the start
+of the signoff run; CPU as the bench printed it, and the sum of the ngspice runs' own CPU where the
+bench keeps it):
+
+| bench | corner | start (min) | wall (min) | CPU printed (min) | CPU of the ngspice runs (min) |
+|---|---|---|---|---|---|
+| cm | ff | 58.8 | 2.8 | not printed | 0.0 |
+| cm | ss | 57.5 | 2.8 | not printed | 0.0 |
+| cm | tt | 57.5 | 2.8 | not printed | 0.0 |
+| comp | ff | 22.4 | 27.1 | 6.4 | 29.0 |
+| comp | ss | 21.1 | 26.5 | 6.5 | 28.2 |
+| comp | tt | 20.4 | 26.5 | 6.4 | 28.5 |
+| cp | ff | 4.7 | 4.1 | not printed | 0.0 |
+| cp | ss | 3.5 | 3.6 | not printed | 0.0 |
+| cp | tt | 3.4 | 3.5 | not printed | 0.0 |
+| div | ff | 7.2 | 14.0 | 8.9 | 8.9 |
+| div | ss | 6.9 | 32.2 | 13.8 | 13.8 |
+| div | tt | 5.7 | 14.1 | 9.1 | 9.1 |
+| duty | ff | 46.9 | 10.5 | 10.7 | 0.0 |
+| duty | ss | 39.0 | 14.7 | 10.2 | 0.0 |
+| duty | tt | 29.3 | 20.3 | 9.6 | 0.0 |
+| flow | tt | 57.4 | 22.7 | 23.0 | 0.0 |
+| junctions | ff | 59.9 | 0.0 | not printed | 0.0 |
+| junctions | ss | 59.9 | 0.0 | not printed | 0.0 |
+| junctions | tt | 59.9 | 0.0 | not printed | 0.0 |
+| logic | tt | 19.8 | 0.6 | not printed | 0.0 |
+| loop | ff | 0.0 | 71.5 | 123.8 | 117.8 |
+| loop | ff_wscale_2 (exits, not run in CI) | 0.0 | 0.0 | not printed | 0.0 |
+| loop | ss | 0.0 | 67.0 | 103.9 | 98.0 |
+| loop | tt | 0.0 | 59.8 | 89.3 | 89.2 |
+| model | ff | 19.7 | 2.7 | not printed | 0.0 |
+| model | ss | 8.8 | 20.5 | not printed | 0.0 |
+| model | tt | 7.7 | 12.0 | not printed | 8.4 |
+| ring | ff_temp_-40 | 0.0 | 2.9 | not printed | 0.0 |
+| ring | ff_temp_125 | 3.0 | 1.8 | not printed | 0.0 |
+| ring | ss_temp_-40 | 0.0 | 5.6 | not printed | 0.0 |
+| ring | ss_temp_125 | 0.0 | 3.5 | not printed | 0.0 |
+| ring | tt_temp_-40 | 0.0 | 7.7 | not printed | 0.0 |
+| ring | tt_temp_125 | 0.0 | 3.4 | not printed | 0.0 |
+| spur | ff_temp_-40 | 55.2 | 3.6 | 2.4 | 0.2 |
+| spur | ff_temp_125 | 57.3 | 3.3 | 2.3 | 0.2 |
+| spur | ss_temp_-40 | 49.6 | 7.9 | 4.9 | 0.3 |
+| spur | ss_temp_125 | 53.7 | 3.7 | 2.6 | 0.2 |
+| spur | tt_temp_-40 | 47.7 | 9.6 | 5.7 | 0.2 |
+| spur | tt_temp_125 | 49.6 | 5.6 | 3.2 | 0.2 |
+
+The loop bench in that run (schematic; lock at ss and ff from the settling run of the two-run form):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock point of the chain / idle preset / closed-loop probe (V) | 114, 0.3230 / 0.3179 / lock run | 124, 0.3469 / 0.3337 / 0.3338 | 92, 0.3280 / 0.3261 / 0.3261 |
+| trim codes p / n | 34 / 34 | 38 / 38 | 33 / 33 |
+| lock_cycles (from -100 ps, within 5 ps) | 21 (transistor lock run) | 28 (settling run) | 22 (settling run) |
+| final phase error after 64 cycles (ps) | -0.84 | -1.59 | +0.06 |
+| settled error for the sign (ps) | -0.79 (lock run) | -3.79 (probe) | -0.21 (probe) |
+| count / sign errors in ten transistor cycles, unjudged | 0 / 0, 0 | 0 / 0, 1 | 0 / 0, 0 |
+| twin at the strike, drift over the five cycles before (ps) | +0.63, -0.98 | -4.25, -0.12 | +0.14, +0.21 |
+| reference edges with inwin low in the armed runs | 0 | 0 | 0 |
+| power in lock (mW) | 3.37 |  |  |
+| strike_ratio (worst polarity) | 0.103 | 0.125 | 0.081 |
+| clk_out peak, positive / negative strike, armed and held off (ps) | 8.83 / 85.66, 7.81 / 87.13 | 10.03 / 80.05, 10.19 / 88.27 | 5.26 / 65.03, 4.37 / 65.19 |
+| strike_return_cycles (armed, worst) | 4 | 4 | 2 |
+| return held off, positive / negative (cycles) | 16 / 15 | 13 / 16 | 17 / 19 |
+| quiet_fires | 0 | 0 | 0 |
+| model_step_err_pct (lock or settling run's step / half step) | 7.4 (5.7 / 7.4) | 21.8 (3.2 / 21.8) | 5.2 (5.2 / 2.5) |
+| model_strike_err_pct (armed pos / neg, held pos / neg) | 69.3 (52.3 / 69.3, 5.8 / 5.0) | 53.3 (53.3 / 36.4, 46.2 / 26.9) | 171.2 (130.2 / 171.2, 4.3 / 6.0) |
+| CPU of the bench's runs (minutes) | 89 | 104 | 124 |
+
+| corner | final trim code p / n | worst proxy ratio | opposite fires |
+|---|---|---|---|
+| tt | 34 / 34 | 0.082 | 0 |
+| ss | 38 / 38 | 0.101 | 0 |
+| ff | 33 / 33 | 0.085 | 0 |
+
+The run before, of commit 5ca9cf8 (the same way), took 130 minutes from start to end and ended
+SIGNOFF FAIL: 5775 s in its spec stage and 1308 s in its faults. At ss the model bench and the loop
+bench stopped on the compensator's dynamics run (doc/failures.md, Compensator), so no model or loop
+row had a value there; with it, phase_margin failed at ss without a fault, so lpf_c2_decade could
+catch nothing, and dcdet_inputs_swapped's patch did not apply to the detector with junction
+geometry. At tt and ff no row failed that is not on signoff/pending. The run
+cost about 650 CPU minutes on 8 cores, 435 of them in the four loop benches, whose twenty strike runs
+took about 300 (about 15 CPU minutes each at full load, against 5.2 CPU s a simulated ns for the same
+deck alone, outside CI: 41.3 CPU s for 8 ns). The loop bench at ff with doubled wire loads, read only
+by the two stretch rows, took 93 CPU minutes and 88 minutes of wall; the flow bench began only at
+minute 69, when a job slot came free, and ended the spec stage at minute 96, and its fault took the
+whole 22 minutes of the faults, its detailed route 8 to 10 minutes on two cores. Outside CI, at a
+5 ps step in place of 2.5 ps, 8 ns of the same strike deck took 47.4 CPU s (1108 of 4005 time points
+rejected), and with reltol 2e-3 36.4 CPU s, so neither the step nor the tolerance has much to give.
+The next commit (4405011) fixes the dynamics run, writes the duty fault's patch again, runs the flow
+on four cores (route 2.6 minutes outside CI, same result) and moves the wire-load stretch condition
+out of CI (signoff/pending, wires2_stretch). Budget by bench and corner (start and wall from the
+files each bench wrote, counted from the start of the signoff run; CPU as the bench printed it, and
+the sum of the ngspice runs' own CPU where the bench keeps it; the two benches at ss stopped):
+
+| bench | corner | start (min) | wall (min) | CPU printed (min) | CPU of the ngspice runs (min) |
+|---|---|---|---|---|---|
+| cm | ff | 71.0 | 3.1 | not printed | 0.0 |
+| cm | ss | 69.9 | 3.7 | not printed | 0.0 |
+| cm | tt | 69.6 | 3.9 | not printed | 0.0 |
+| comp | ff | 40.7 | 20.8 | 6.4 | 29.4 |
+| comp | ss | 24.4 | 28.9 | 7.4 | 31.3 |
+| comp | tt | 23.8 | 29.6 | 7.0 | 31.4 |
+| cp | ff | 5.4 | 4.3 | not printed | 0.0 |
+| cp | ss | 5.4 | 3.9 | not printed | 0.0 |
+| cp | tt | 4.9 | 3.9 | not printed | 0.0 |
+| div | ff | 9.3 | 14.5 | 8.6 | 8.6 |
+| div | ss | 8.8 | 35.4 | 14.2 | 14.2 |
+| div | tt | 7.4 | 15.8 | 9.1 | 9.1 |
+| duty | ff | 53.4 | 12.0 | 10.3 | 0.0 |
+| duty | ss | 53.2 | 13.0 | 11.0 | 0.0 |
+| duty | tt | 44.2 | 15.2 | 9.9 | 0.0 |
+| flow | tt | 69.3 | 27.0 | 26.6 | 0.0 |
+| junctions | ff | 73.5 | 0.0 | not printed | 0.0 |
+| junctions | ss | 73.5 | 0.0 | not printed | 0.0 |
+| junctions | tt | 73.5 | 0.0 | not printed | 0.0 |
+| logic | tt | 23.5 | 0.8 | not printed | 0.0 |
+| loop | ff | 0.0 | 88.4 | 134.9 | 128.9 |
+| loop | ff_wscale_2 | 0.0 | 87.7 | 93.0 | 93.0 |
+| loop | ss (stopped) | 0.0 | 81.0 | not printed | 105.2 |
+| loop | tt | 0.0 | 65.6 | 99.7 | 99.5 |
+| model | ff | 23.1 | 0.4 | not printed | 0.0 |
+| model | ss (stopped) | 22.9 | 17.8 | not printed | 4.9 |
+| model | tt | 9.7 | 13.2 | not printed | 9.0 |
+| ring | ff_temp_-40 | 3.3 | 1.6 | not printed | 0.0 |
+| ring | ff_temp_125 | 3.7 | 1.7 | not printed | 0.0 |
+| ring | ss_temp_-40 | 0.0 | 5.4 | not printed | 0.0 |
+| ring | ss_temp_125 | 0.0 | 3.7 | not printed | 0.0 |
+| ring | tt_temp_-40 | 0.0 | 7.4 | not printed | 0.0 |
+| ring | tt_temp_125 | 0.0 | 3.3 | not printed | 0.0 |
+| spur | ff_temp_-40 | 66.2 | 3.7 | 2.6 | 0.3 |
+| spur | ff_temp_125 | 67.1 | 3.9 | 2.5 | 0.2 |
+| spur | ss_temp_-40 | 65.4 | 8.7 | 5.8 | 0.4 |
+| spur | ss_temp_125 | 65.6 | 3.7 | 2.5 | 0.2 |
+| spur | tt_temp_-40 | 59.4 | 10.2 | 6.1 | 0.4 |
+| spur | tt_temp_125 | 61.5 | 5.6 | 3.3 | 0.2 |
+
+The run before, of commit 8dbc3d9 (the same way), had not ended 87 minutes after its start, when the
+commit after it was made, and was stopped later with the session that ran it: still running: flow at tt, loop at ff, loop at ff_wscale_2, loop at ss, loop at tt, model at ss, spur at ff_temp_-40, spur at ff_temp_125, spur at ss_temp_-40; not yet begun: cm, junctions; the faults had not begun. That is far over the 50-minute ceiling and the 30-minute aim
+(ci_time in signoff/pending). Junction geometry on every device raised the cost of a whole-loop run
+from about 3.6 to about 5.5 CPU s a simulated ns at tt (12 ns of the half step, outside CI: 82.8 CPU s,
+61.3 with the geometry taken off, 53.8 on the cells of 74fd46c), and the strike rows need twenty
+whole-loop runs of 127 ns (twin and four strikes at tt, ss, ff and ff with doubled wire loads), about
+250 CPU minutes, or 31 minutes of all 8 cores, before any other run.
+
+Three changes cut the rest:
+
+1. Every deck that holds .meas lines ran its analysis twice, because ngspice in batch mode runs the
+   netlist's analysis once more after the control section when the deck has .meas lines (the loop
+   bench's band, lock point and preset runs, every ring bench run and the spur bench's load run).
+   Those decks now end their control section with quit. The first run of a deck is unchanged, and
+   on the tt preset deck the waveforms were identical, at 23.0 against 38.9 CPU s for 3 ns.
+2. The block parameters of the model were measured by the model bench and again by the loop bench at
+   each corner, and the ring fit a third time. They are now measured once a run (doc/runs.md, Loop
+   bench, step 9).
+3. The loop bench's band search ran its seven trials one after another, the lock point search took
+   four rounds and ten runs, and at tt and ss the preset needed a second pair. The band search now
+   runs its trials side by side, the lock point search takes two rounds and five runs, and the preset's
+   first pair spans the whole loop's offset from the chain (steps 1, 2 and 6 above). The loop's setup,
+   from the band search to the settled bias, took 6.4 minutes at the slowest corner where it took
+   8.5 in the run of 78698c7, and the preset ran one pair at every corner. The band search gives the serial search's
+   band by construction (benches/loop/test_search.py checks it on made-up rings), but the preset's
+   wider pair interpolates to a slightly different vctrl, so every loop figure moves a little, and
+   at tt the strikes now come at cycle 35 (step 8 above).
+
+The first two change no figure: ngspice's first run of a deck is the one the benches read, and a
+block's parameters are the same whichever bench measures them.
+
+The run of b98a333 also ran every block bench's ngspice at nice 5, below the loop benches' chains,
+and the div bench at tt passed its 45-minute limit (doc/failures.md, the loop), so the block benches
+run at normal priority again. The compensator's 30 seeds now run on three processes beside its
+nominal chain, where they ran on one. Budget by bench and corner, as far as the run had come (start and wall time from the files each
+bench wrote, counted from the start of the signoff run, and for a bench still running its time so far; CPU as the bench printed it where it
+prints it, and the sum of the ngspice runs' own CPU where the bench keeps it):
+
+| bench | corner | start (min) | wall (min) | CPU printed (min) | CPU of the ngspice runs (min) |
+|---|---|---|---|---|---|
+| comp | ff | 48.5 | 28.0 | 8.8 | 39.5 |
+| comp | ss | 36.4 | 28.1 | 9.6 | 40.4 |
+| comp | tt | 36.1 | 28.0 | 9.5 | 40.6 |
+| cp | ff | 9.5 | 6.1 | not printed | 0.0 |
+| cp | ss | 9.0 | 5.6 | not printed | 0.0 |
+| cp | tt | 8.3 | 5.9 | not printed | 0.0 |
+| div | ff | 14.6 | 21.9 | 13.7 | 13.7 |
+| div | ss | 14.2 | 40.0 | 20.9 | 20.9 |
+| div | tt | 12.8 | 22.1 | 12.9 | 12.9 |
+| duty | ff | 64.6 | 15.5 | 11.7 | 0.0 |
+| duty | ss | 64.1 | 15.4 | 11.4 | 0.0 |
+| duty | tt | 54.2 | 20.9 | 13.0 | 0.0 |
+| flow | tt (running) | 84.2 | 0.6 | not printed | 0.0 |
+| logic | tt | 35.4 | 0.7 | not printed | 0.0 |
+| loop | ff (running) | 0.0 | 84.8 | not printed | 57.4 |
+| loop | ff_wscale_2 (running) | 0.0 | 84.8 | not printed | 24.9 |
+| loop | ss (running) | 0.0 | 84.8 | not printed | 65.9 |
+| loop | tt (running) | 0.0 | 84.8 | not printed | 56.2 |
+| model | ff | 34.9 | 0.5 | not printed | 0.0 |
+| model | ss (running) | 34.1 | 50.7 | not printed | 6.2 |
+| model | tt | 15.6 | 18.5 | not printed | 0.0 |
+| ring | ff_temp_-40 | 5.5 | 2.8 | not printed | 0.0 |
+| ring | ff_temp_125 | 6.2 | 2.8 | not printed | 0.0 |
+| ring | ss_temp_-40 | 0.0 | 9.4 | not printed | 0.0 |
+| ring | ss_temp_125 | 0.0 | 6.2 | not printed | 0.0 |
+| ring | tt_temp_-40 | 0.0 | 12.8 | not printed | 0.0 |
+| ring | tt_temp_125 | 0.0 | 5.5 | not printed | 0.0 |
+| spur | ff_temp_-40 (running) | 81.8 | 3.0 | not printed | 0.2 |
+| spur | ff_temp_125 (running) | 83.7 | 1.1 | not printed | 0.0 |
+| spur | ss_temp_-40 (running) | 79.5 | 5.4 | not printed | 0.3 |
+| spur | ss_temp_125 | 80.1 | 3.7 | 2.4 | 0.2 |
+| spur | tt_temp_-40 | 75.1 | 9.1 | 5.3 | 0.2 |
+| spur | tt_temp_125 | 76.5 | 5.3 | 3.0 | 0.2 |
+
+In this run the lock run at tt, whose 35 cycles of head and 31 of strike runs are CI's longest chain
+(about 66 reference cycles one after another), ran at the share of the other processes, about a third of
+a core under a load average of 30, so its head took about 50 minutes and the loop bench at tt set the
+spec stage. The next commit runs that head and its strikes at nice -5, above every other run, where the
+runner may raise a priority (CI runs as root), and sets every bench's `minutes` in signoff/boret.toml to
+at least 2.5 times its longest wall in this run where the bench had ended (the div bench at ss took 40
+of its 45), and the loop bench's to 240. Those changes ran in the CI run of 5ca9cf8 above, where the lock run
+at tt and its strikes got about three quarters of a core each and the loop bench at tt ended at minute 66.
+
+The run before, of commit 74fd46c:
 
 The clean-clone CI run of commit 74fd46c (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
 with nothing else running on the machine) took 3861 s (64 minutes) from start to end, package installation

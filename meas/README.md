@@ -245,6 +245,46 @@ only their amplitudes.
 Fewer than two periods, a window that starts before the record or ends after it, a gain that is not
 positive and a ripple of exactly zero are errors.
 
+## Junction geometry
+
+```
+junctions NETLIST [NETLIST ...]
+```
+
+`junctions` is a command of its own (build/bin/junctions). It reads ngspice netlists and counts the
+BSIM-CMG devices without junction geometry, which simulate with no drain and source junction
+capacitance. A device follows the rule when asej, adej, psej and pdej are all given and each lies
+within 1 % of nfin times nf (1 unless given) times its value for one fin:
+
+| Parameter | One fin | Origin |
+|---|---|---|
+| `asej`, `adej` | 1.105e-16 m^2 | The 6.5 nm fin times 17 nm, half the diffusion between two gates at the 54 nm pitch less the 20 nm gate |
+| `psej`, `pdej` | 3.4e-8 m | The two sides of that 17 nm |
+
+Each device takes half of the diffusion because neighbouring fingers share it. For example, a device
+with `nfin=330` needs `asej=3.646e-14` and `psej=1.122e-05`. Netlists carry four digits, which the
+1 % covers with room to spare, while a factor of two or an area given as a perimeter is caught.
+
+The files are read as included netlists, with no title line. Devices are the lines that start with N.
+Continuation lines (`+`) are joined, and comment lines and the text after ` $ ` or `;` are dropped.
+Parameter names may be in any case, and a value may carry one scale suffix (`70n`, `2meg`). Lines
+inside `.control` and after `.end` are not read.
+
+| Figure | Meaning |
+|---|---|
+| `junctions.devices` | N instances read |
+| `junctions.without_geometry` | Instances off the rule, each listed on stderr with its file, line, subcircuit and what is wrong |
+
+The command fails without printing a figure on a file that can't be read, netlists without an N
+instance, an instance without nfin, an nfin or nf that is not a positive whole number, a value that is
+not a plain number (expressions in braces or quotes are not evaluated) and a garbled instance. An
+instance is garbled when it has fewer than four nodes and a model, a word after its parameters that
+is not `name=value`, or a parameter given twice. An `.include` or `.lib` line fails too, because the
+devices of that file would be missing from the count.
+
+The junctions bench runs the command on the netlist that signoff writes for the twelve cells. It
+prints the figures without the `junctions.` prefix, since signoff adds the bench's name itself.
+
 ## Errors
 
 A missing or empty file, an unknown column, a row with the wrong number of fields, a field that is
@@ -260,7 +300,10 @@ figures.
 mkdir -p build/bin
 g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/loopmeas meas/loopmeas.cpp meas/measure.cpp meas/waveform.cpp meas/noise.cpp meas/duty.cpp meas/spur.cpp
 g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/test_measure meas/test_measure.cpp meas/measure.cpp meas/waveform.cpp meas/noise.cpp meas/duty.cpp meas/spur.cpp
+g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/junctions meas/junctions_main.cpp meas/junctions.cpp
+g++ -std=c++17 -O2 -Wall -Wextra -o build/bin/test_junctions meas/test_junctions.cpp meas/junctions.cpp
 build/bin/test_measure
+build/bin/test_junctions
 ```
 
 `test_measure` writes synthetic waveforms in the ngspice format to a folder of its own under
@@ -276,3 +319,9 @@ finite edges starting high and low, a sine with an offset and a second harmonic 
 100 uV at 5 GHz/V (-60 dBc), and every malformed input. The command line is tested through
 `run_loopmeas`, `run_duty` and `run_spur`, which `main` calls.
 It prints `ok NAME` or `FAIL NAME: detail` for each case and ends with `N passed, M failed`.
+
+`test_junctions` writes small netlists to its own folder under /tmp. It checks a device on the rule
+with and without fingers, a missing parameter, psej at half, area and perimeter swapped, values just
+inside and outside 1 %, zero and negative values, continuation lines with comments between them,
+suffixed values, devices at the top level and in several files, and the failures above (an
+expression, a missing file, no devices, no nfin and garbled lines). `make meas-test` runs both.
