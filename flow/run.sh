@@ -3,7 +3,10 @@
 set -euo pipefail
 
 flow_dir=$(cd "$(dirname "$0")" && pwd)
-work=${1:?usage: flow/run.sh RUN_FOLDER}
+work=${1:?usage: flow/run.sh RUN_FOLDER [TARGET ...]}
+shift
+targets=("$@")
+(( ${#targets[@]} )) || targets=(finish drc)
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || { echo "flow: FLOW_HOME has no ORFS Makefile" >&2; exit 1; }
 
 # Four cores unless told otherwise (the detailed route took 2.6 minutes on four and 8 to 10 on two), never more than the machine has
@@ -17,5 +20,6 @@ cd "$work"
 export WORK_HOME=$PWD NUM_CORES=$cores TMPDIR=/tmp
 
 # The flow's `make lvs` fails as installed, so the layout is checked by the router and the DRC deck only.
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" finish
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" drc
+for target in "${targets[@]}"; do
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" "$target"
+done

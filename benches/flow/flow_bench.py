@@ -8,6 +8,7 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -172,6 +173,14 @@ def figures_of(router, klayout, timing):
     return figures
 
 
+def flow(work, target, log):
+    with open(work / log, "w") as handle:
+        status = subprocess.run(["bash", str(ROOT / "flow/run.sh"), str(work), target], cwd=ROOT,
+                                stdout=handle, stderr=subprocess.STDOUT, timeout=3600)
+    if status.returncode:
+        raise BenchError(f"the flow's {target} failed (exit {status.returncode}), see {work / log}")
+
+
 def main():
     if "FLOW_HOME" not in os.environ:
         raise BenchError("FLOW_HOME is not set")
@@ -180,19 +189,18 @@ def main():
     for folder in ("results", "logs", "reports", "objects"):
         shutil.rmtree(work / folder, ignore_errors=True)
 
-    # RTL to GDS and the DRC deck
+    # RTL to GDS, then the DRC deck beside the timing runs, which read the routed database alone
     start = time.time()
-    with open(work / "log", "w") as handle:
-        status = subprocess.run(["bash", str(ROOT / "flow/run.sh"), str(work)], cwd=ROOT,
-                                stdout=handle, stderr=subprocess.STDOUT, timeout=3600)
-    if status.returncode:
-        raise BenchError(f"the flow failed (exit {status.returncode}), see {work / 'flow.log'}")
+    flow(work, "finish", "log")
+    with ThreadPoolExecutor(1 + len(LIBRARIES)) as pool:
+        drc = pool.submit(flow, work, "drc", "drc.log")
+        timing = {library: pool.submit(time_library, work, library) for library in LIBRARIES}
+        drc.result()
+        timing = {library: future.result() for library, future in timing.items()}
     flow_wall = time.time() - start
 
     router = parse_router(read(work / LOGS / "5_2_route.log"))
     klayout = parse_klayout(read(work / REPORTS / "6_drc_count.rpt"), read(work / REPORTS / "6_drc.lyrdb"))
-
-    timing = {library: time_library(work, library) for library in LIBRARIES}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     figures = figures_of(router, klayout, timing)

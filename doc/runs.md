@@ -74,8 +74,10 @@ folder with one thread:
    its own result. A head then runs from that state, with the
    first reference edge at the settled error, to 1 ns before the reference edge of cycle 9, keeping
    its waveforms from cycle 5. Five runs restart from the head's last point: the strike-free twin and
-   the four strike runs (armed and held off, each polarity), each lasting to 30 cycles after the
-   strike. The bench prints the twin's error at the strike and its drift over the five cycles before,
+   the four strike runs (armed and held off, each polarity), each lasting to 22 cycles after the
+   strike, which is strike_return's 20 cycles and two more to see a return hold (at tt the
+   twin runs on to cycle 64, the end of the lock run, and the strike figures read it cut at the
+   struck runs' end). The model comparison reads the same 22 cycles. The bench prints the twin's error at the strike and its drift over the five cycles before,
    counts the reference edges with inwin low in the armed runs (row strike_in_window), and stops when
    arm or inwin is low at an armed strike. A 20-cycle run of a half-period reference step (the
    reference edges from cycle 2 on move 2 ns later) is compared with the model.
