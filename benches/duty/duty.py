@@ -35,19 +35,23 @@ MID_CODE = CODES // 2
 # detector needs at 0.2 % of duty past its trip, so only a code within about 0.2 % of the trip can
 # be decided otherwise in the product.
 
-# the ring's band and vctrl for 8.0 GHz at each corner, as the ring bench found them
-RING_8G = {"tt": (116, 0.308), "ss": (125, 0.361), "ff": (93, 0.317)}
+# The ring's band and vctrl for 8.0 GHz at each corner. The bands are where the band search below
+# ends at these vctrl values with junction geometry on every device, so one ring run a corner does.
+RING_8G = {"tt": (114, 0.308), "ss": (124, 0.361), "ff": (93, 0.317)}
 RING_TSTOP = 3e-9
 RING_SETTLE = 1.5e-9
 RING_TOLERANCE = 0.03
 RING_RUNS = 6                # ring runs at most in the band search away from the three corners
 RING_PROBE = 8               # codes between the corner's band and the second band tried
 
-# The first code window is longer, because the run starts from zero with uic. After a code change
-# the first cycle is disturbed and the second has settled (within 0.02 % of the later cycles),
-# so each window skips two cycles and averages the next two, one of each of div2's alternate loads.
+# The first code window is longer, because the run starts from zero with uic. Each window skips two
+# cycles after the code change and averages the next two, one of each of div2's alternate loads.
+# The third cycle agrees with the fifth within 0.01 % at tt and ff. At ss the codes from 16 up still
+# settle there, by up to 0.12 % from the third cycle to the fifth.
+# A window holds five cycles, because the pair's last rising edge at clk_out trails the fourth cycle
+# by the path's delay. That edge still comes 55 ps (tt) and 35 ps (ss) ahead of the next code's ramp.
 LEAD = 1e-9
-WINDOW_CYCLES = 6
+WINDOW_CYCLES = 5
 SKIP_CYCLES = 2
 MEASURE_CYCLES = 2
 EDGE = 10e-12
@@ -57,9 +61,8 @@ SHAPE_POINTS = 50
 TMAX_NOMINAL = "1p"
 TMAX_SEED = "2.5p"
 
-# detector sweep around mid-supply, wide enough for every code's average, the five-bit trim's ends
-# included (a detector that drives the search to code 31 sees about 62 % of duty)
-SWEEP_SPAN = 0.30
+# The detector sweep spans the whole supply, so the average at every code lies inside it, even where
+# a detector drives the search to an end of the trim.
 SWEEP_STEP = 0.1e-3
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -173,6 +176,16 @@ def trip_duty(curve, level):
     return d0 + (level - m0) * (d1 - d0) / (m1 - m0)
 
 
+def seed_result(number, detector, cpu_detector, curve, cpu_path):
+    """A seed's trim replayed on its detector's decisions, and the duty cycle at the code it ends on,
+    an end code included."""
+    high, trip, sense = detector
+    code, decisions = trim_search(lambda trial: high(curve[trial]["mean"]))
+    target = trip_duty([(point["duty"], point["mean"]) for point in curve], trip)
+    return {"seed": number, "code": code, "decisions": decisions, "curve": curve, "trip_v": trip,
+            "sense": sense, "target": target, "duty": curve[code]["duty"], "cpu": cpu_detector + cpu_path}
+
+
 # runs
 
 def simulate(folder, deck, setup, tstop=None):
@@ -180,6 +193,7 @@ def simulate(folder, deck, setup, tstop=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "setup.spice").write_text("\n".join(setup) + "\n")
     text, cpu = ngspice(folder, DECKS / deck, tstop, ERRORS)
+    (folder / "cpu_seconds").write_text(f"{cpu:.2f}\n")
     if tstop is None and values(text).get("sweep_done") != 1:
         raise BenchError(f"the sweep in {folder} did not finish")
     return cpu
@@ -311,32 +325,41 @@ class Bench:
                         "--vdd", self.vdd)
 
     def detector_run(self, folder, netlist):
-        low, high = self.vdd / 2 - SWEEP_SPAN / 2, self.vdd / 2 + SWEEP_SPAN / 2
-        setup = [f".include {self.header}", f".include {netlist}", f".dc Vin {low:.6f} {high:.6f} {SWEEP_STEP:.6g}"]
+        setup = [f".include {self.header}", f".include {netlist}", f".dc Vin 0 {self.vdd:.6f} {SWEEP_STEP:.6g}"]
         cpu = simulate(folder, "detector.sp", setup)
         sweep = read_columns(folder / "detector.txt", ("v(in)", "v(hi)"))
         return detector_high(sweep["v(in)"], sweep["v(hi)"], self.vdd), cpu
 
-    def seed(self, number, shape, fins):
+    def seed_netlist(self, number):
         folder = self.work / f"seed{number:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         netlist = folder / "netlist.spice"
         netlist.write_text(mismatch(self.text, number, MISMATCHED))
-        (high, trip, sense), cpu_detector = self.detector_run(folder / "detector", netlist)
-        curve, cpu_path = self.path_run(folder / "path", netlist, shape, fins, TMAX_SEED)
-        code, decisions = trim_search(lambda trial: high(curve[trial]["mean"]))
-        target = trip_duty([(point["duty"], point["mean"]) for point in curve], trip)
-        return {"seed": number, "code": code, "decisions": decisions, "curve": curve, "trip_v": trip,
-                "sense": sense, "target": target, "duty": curve[code]["duty"], "cpu": cpu_detector + cpu_path}
+        return folder, netlist
 
     def main(self):
-        shape, period, ring = self.ring_shape()
         fins = buffer_fins(self.text)
-        nominal, cpu = self.path_run(self.work / "nominal", self.netlist, shape, fins, TMAX_NOMINAL)
-        self.cpu += cpu
-        edges = self.edges(self.work / "nominal", MID_CODE)
+        seeds = {number: self.seed_netlist(number) for number in SEEDS}
         with ThreadPoolExecutor(self.jobs) as pool:
-            seeds = list(pool.map(lambda number: self.seed(number, shape, fins), SEEDS))
+            try:
+                # the detector sweeps need no ring waveform, so they take the other workers during the ring run
+                ring_run = pool.submit(self.ring_shape)
+                detectors = {number: pool.submit(self.detector_run, folder / "detector", netlist)
+                             for number, (folder, netlist) in seeds.items()}
+                shape, period, ring = ring_run.result()
+                nominal_run = pool.submit(self.path_run, self.work / "nominal", self.netlist, shape, fins,
+                                          TMAX_NOMINAL)
+                paths = {number: pool.submit(self.path_run, folder / "path", netlist, shape, fins, TMAX_SEED)
+                         for number, (folder, netlist) in seeds.items()}
+                nominal, cpu = nominal_run.result()
+                self.cpu += cpu
+                seeds = [seed_result(number, *detectors[number].result(), *paths[number].result())
+                         for number in SEEDS]
+            except BaseException:
+                # a failed run ends the bench without starting the runs still queued
+                pool.shutdown(cancel_futures=True)
+                raise
+        edges = self.edges(self.work / "nominal", MID_CODE)
         self.cpu += sum(result["cpu"] for result in seeds)
         self.write_table(seeds)
 

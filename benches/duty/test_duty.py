@@ -75,6 +75,26 @@ def test_detector_high():
     expect_error("two trips", lambda: duty.detector_high(inputs, twice, vdd), "2 times")
 
 
+def test_swapped_detector_ends_at_a_code():
+    # a sweep over the whole supply holds every average, and a detector of the wrong sense drives the
+    # trim to code 31, whose duty cycle is read
+    vdd = 0.7
+    inputs = [0.001 * k for k in range(701)]
+    falling = [vdd / 2 - vdd / 2 * math.tanh((x - 0.3512) * 500) for x in inputs]
+    detector = duty.detector_high(inputs, falling, vdd)
+    high, trip, sense = detector
+    assert sense == -1 and high(0.0) and not high(0.5194)
+    expect_error("an average above the supply", lambda: high(0.71), "outside")
+    curve = [{"duty": 44.0 + 0.55 * code, "mean": vdd * (44.0 + 0.55 * code) / 100} for code in range(32)]
+    result = duty.seed_result(7, detector, 1.0, curve, 2.0)
+    assert result["code"] == 31 and result["duty"] == curve[31]["duty"], result
+    assert [hi for _, hi in result["decisions"]] == [False] * 5
+    assert abs(result["target"] - 100 * trip / vdd) < 1e-9 and result["cpu"] == 3.0
+    rising = [vdd - value for value in falling]
+    result = duty.seed_result(7, duty.detector_high(inputs, rising, vdd), 1.0, curve, 2.0)
+    assert result["code"] == 11 and curve[11]["mean"] < trip < curve[12]["mean"], result
+
+
 def test_trip_duty():
     curve = [(45.0 + 0.6 * code, 0.7 * (45.0 + 0.6 * code) / 100 + 0.001) for code in range(16)]
     assert abs(duty.trip_duty(curve, 0.7 * 0.50 + 0.001) - 50.0) < 1e-9
@@ -129,14 +149,14 @@ class RingModel(duty.Bench):
 
 def test_ring_band():
     # at a corner the table's band within 3 % is kept after one run, even when another is nearer
-    bench = RingModel("ss", lambda code: 125 * (1 + 0.02) - 0.5 * (code - 125))
+    bench = RingModel("ss", lambda code: 125 * (1 + 0.02) - 0.5 * (code - 124))
     band, vctrl, folder, found, count = bench.ring_band()
-    assert (band, vctrl, count, folder.name) == (125, 0.361, 1, "ring") and bench.bands == [125]
+    assert (band, vctrl, count, folder.name) == (124, 0.361, 1, "ring") and bench.bands == [124]
     # ss at -40 C: the table's band runs at 9.44 GHz (106.0 ps), and about 1.2 ps a code
-    bench = RingModel("ss", lambda code: 106.0 - 1.2 * (code - 125))
+    bench = RingModel("ss", lambda code: 106.0 - 1.2 * (code - 124))
     band, _, folder, found, count = bench.ring_band()
-    assert band == 109 and folder.name == "ring_109", (band, bench.bands)
-    assert bench.bands[:2] == [125, 117] and count == len(bench.bands) <= duty.RING_RUNS
+    assert band == 108 and folder.name == "ring_108", (band, bench.bands)
+    assert bench.bands[:2] == [124, 116] and count == len(bench.bands) <= duty.RING_RUNS
     # ff at 125 C and 0.665 V: 5.92 GHz, so the search goes up in code, and stops at the top code
     bench = RingModel("ff", lambda code: 168.9 - 1.5 * (code - 93))
     band, *_ = bench.ring_band()
@@ -154,6 +174,7 @@ def main():
         test_trim_search_matches_rtl(folder)
         test_trim_search_known_answers()
         test_detector_high()
+        test_swapped_detector_ends_at_a_code()
         test_trip_duty()
         test_periodic_shape()
         test_read_columns(folder)
