@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 # BORET comp bench: compensator thresholds after the start-up offset trim, nominal and over mismatch seeds, and the model's inputs
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import shutil
@@ -46,9 +49,14 @@ PULL_GRID = [i * 0.5e-3 for i in range(21)] + [i * 5e-3 for i in range(3, 21)]
 
 # At a maximum step of 10 or 25 ps the runs stop now and then with 'timestep too small' (node
 # xbias.vbn), at fast edges, while the filter charges at ff and at the bias core's start-up from en,
-# as the loop decks did at 5 ps. Every run therefore keeps 2.5 ps and starts from the operating point
-# with en high.
+# as the loop decks did at 5 ps. Every run therefore starts from the operating point with en high,
+# and the characterisation keeps 2.5 ps.
 TMAX = "2.5p"
+
+# The settling and trim runs sit at their maximum step almost throughout, so they are tried at 10 ps
+# first and at 2.5 ps after. At tt, ss and ff the settled filter moved by under 1.1 nV from its
+# state at 2.5 ps, the trims kept their codes, and the two runs took 36 to 40 CPU s, not 143 to 181.
+SETTLE_TMAX = "10p"
 
 TRIM_LEAD = 0.5e-9
 CODES_AT = 0.3e-9
@@ -237,6 +245,13 @@ def char_sources(plan, codes):
     return cards + code_sources(codes)
 
 
+def setup_cards(vdd, cards, tstop, tmax):
+    """Every line of a run's setup after the header and the netlist."""
+    setup = [".option chgtol=1e-16 klu", f".param extra={THRESHOLD_CODES}", f"Ven en 0 {vdd:.6g}",
+             f"Vvsel0 vsel0 0 {vdd:.6g}", "Vvsel1 vsel1 0 0"]
+    return setup + cards + ([f".tran 1p {tstop:.6e} 0 {tmax}"] if tstop else [])
+
+
 def simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax):
     """One run in its own folder, through the shared runner and its retry list; returns its figures
     with the CPU seconds of every try. Fails on any error or a short analysis."""
@@ -244,9 +259,7 @@ def simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax):
     for path in (header, netlist, HERE / deck, HERE / "core.sp"):
         if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
-    setup = ["* comp bench setup", f".include {header}", f".include {netlist}", ".option chgtol=1e-16 klu",
-             f".param extra={THRESHOLD_CODES}", f"Ven en 0 {vdd:.6g}", f"Vvsel0 vsel0 0 {vdd:.6g}", "Vvsel1 vsel1 0 0"]
-    setup += cards + ([f".tran 1p {tstop:.6e} 0 {tmax}"] if tstop else [])
+    setup = ["* comp bench setup", f".include {header}", f".include {netlist}"] + setup_cards(vdd, cards, tstop, tmax)
     (folder / "setup.spice").write_text("\n".join(setup) + "\n")
     shutil.copy(HERE / "core.sp", folder / "core.sp")
     text, cpu = ngspice(folder, HERE / deck, tstop or None, errors=ERRORS)
@@ -254,6 +267,92 @@ def simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax):
     found = values(text)
     found["cpu"] = cpu
     return found
+
+
+# kept characterisations
+
+# The model and loop benches ask for the nominal characterisation at each corner as well, and its
+# run depends only on the codes that their trim finds, which are mostly those of the comp bench. The
+# run is therefore kept under a key of everything it reads, with the netlist cut down to the
+# subcircuits that core.sp reaches, so that the benches' larger netlists give the same key.
+KEPT = HERE.parents[1] / "build" / "comp_char"
+
+
+def reached_cells(text, start):
+    """The netlist's lines outside subcircuits, without comments, and every subcircuit whose name
+    appears in start or in a subcircuit reached before it, in the netlist's order."""
+    outside, blocks, block, depth = [], [], None, 0
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words or line.lstrip().startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            depth += 1
+            if depth == 1:
+                block = (words[1] if len(words) > 1 else "", [line])
+                continue
+        if block is None:
+            outside.append(line)
+            continue
+        block[1].append(line)
+        if words[0] == ".ends":
+            depth -= 1
+            if depth == 0:
+                blocks.append(block)
+                block = None
+    if block is not None:
+        raise BenchError(f"subcircuit {block[0]} has no .ends")
+    names = {name for name, _ in blocks}
+    reached = set(re.findall(r"[\w.]+", start.lower())) & names
+    while True:
+        more = {word for name, lines in blocks if name in reached
+                for word in re.findall(r"[\w.]+", "\n".join(lines).lower()) if word in names} - reached
+        if not more:
+            break
+        reached |= more
+    kept = [line for name, lines in blocks if name in reached for line in lines]
+    return "\n".join(outside + kept) + "\n"
+
+
+def run_key(header, netlist, vdd, deck, cards, tstop, tmax):
+    core = (HERE / "core.sp").read_text()
+    cells = reached_cells(Path(netlist).read_text(), core)
+    key = hashlib.sha256()
+    parts = [Path(header).read_text(), cells, core, (HERE / deck).read_text(),
+             "\n".join(setup_cards(vdd, cards, tstop, tmax)), Path(__file__).read_text(),
+             (HERE.parent / "benchlib.py").read_text()]
+    # an extracted cell comes in as an .include, whose path alone would not follow its text
+    for name in re.findall(r'(?im)^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)', cells):
+        parts.append(Path(name).read_text() if Path(name).is_file() else "")
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
+    parts.append(init.read_text() if init.is_file() else "")
+    for part in parts:
+        key.update(part.encode() + b"\0")
+    return key.hexdigest()[:24]
+
+
+def characterisation(folder, header, netlist, vdd, plan, codes):
+    """measure() on the characterisation run with the given codes, from the kept runs where another
+    bench ran it at this corner; the result carries the run's own CPU seconds."""
+    cards = char_sources(plan, codes)
+    kept = KEPT / run_key(header, netlist, vdd, "char.sp", cards, plan["tstop"], TMAX)
+    kept.mkdir(parents=True, exist_ok=True)
+    with open(kept / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = kept / "result.json"
+        if done.is_file():
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "measured_in").write_text((kept / "measured_in").read_text())
+            print(f"comp: characterisation as measured in {(kept / 'measured_in').read_text().strip()}",
+                  file=sys.stderr)
+            return json.loads(done.read_text())
+        run = simulate(folder, header, netlist, vdd, "char.sp", cards, plan["tstop"], TMAX)
+        result = measure(read_wave(folder / "wave.txt"), plan, vdd)
+        result["cpu"] = run["cpu"]
+        (kept / "measured_in").write_text(f"{Path(folder).resolve()}\n")
+        (kept / "result.tmp").write_text(json.dumps(result))
+        (kept / "result.tmp").rename(done)
+        return result
 
 
 def measure(wave, plan, vdd):
@@ -347,8 +446,11 @@ def characterise(work, header, netlist, vdd, settle=True):
     start = None
     found = {}
     if settle:
-        run = simulate(work / "settle", header, netlist, vdd, "settle.sp", settle_sources(plan, vdd),
-                       plan["settle_stop"], TMAX)
+        cards = settle_sources(plan, vdd)
+        folder, _ = seeds.simulate(work / "settle", header, netlist, vdd, "settle.sp",
+                                   [(cards, SETTLE_TMAX), (cards, TMAX)], plan["settle_stop"])
+        run = values((folder / "run.log").read_text(errors="replace"))
+        run["cpu"] = float((folder / "cpu_seconds").read_text())
         missing = [name for name in ("end_vctrl_uv", "end_vc1_uv", "end_dv_uv", "end_ref_uv") if name not in run]
         if missing:
             raise BenchError(f"{missing} missing from the settling run")
@@ -356,19 +458,19 @@ def characterise(work, header, netlist, vdd, settle=True):
         found["settle_dv"] = run["end_dv_uv"] * 1e-6
         found["settle_ref"] = run["end_ref_uv"] * 1e-6
         cpu += run["cpu"]
-    run = simulate(work / "trim", header, netlist, vdd, "trim.sp", trim_sources(plan, vdd, start), plan["tstop"], TMAX)
-    found.update(trim_result(read_wave(work / "trim" / "wave.txt"), plan, vdd))
-    cpu += run["cpu"]
+    cards = trim_sources(plan, vdd, start)
+    folder, _ = seeds.simulate(work / "trim", header, netlist, vdd, "trim.sp",
+                               [(cards, step) for step in seeds.trim_steps()], plan["tstop"])
+    found.update(trim_result(read_wave(folder / "wave.txt"), plan, vdd))
+    cpu += float((folder / "cpu_seconds").read_text())
     top = 63 - 1 - THRESHOLD_CODES
     if found["trip_code_p"] > top or found["trip_code_n"] > top:
         raise BenchError(f"offset trim out of range (trip codes {found['trip_code_p']}, {found['trip_code_n']})")
     codes = {"p": found["trim_p"], "n": found["trim_n"]}
 
-    plan = stimulus(vdd)
-    run = simulate(work / "char", header, netlist, vdd, "char.sp", char_sources(plan, codes), plan["tstop"], TMAX)
-    result = measure(read_wave(work / "char" / "wave.txt"), plan, vdd)
+    result = characterisation(work / "char", header, netlist, vdd, stimulus(vdd), codes)
+    result["cpu_s"] = cpu + result.pop("cpu")
     result.update(found)
-    result["cpu_s"] = cpu + run["cpu"]
     return result
 
 

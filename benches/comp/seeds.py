@@ -16,16 +16,22 @@ THRESHOLD_VC1 = (0.20, 0.45)
 SEEDS = range(1, 31)
 CELLS = ("comp",)
 
-# Out-and-back ramps of 2 mV/ns over +-20 mV at a 10 ps maximum step. The mean of the two crossings
-# cancels the amplifier's delay, as on the nominal ramps of 1 mV/ns at 2.5 ps.
-RAMP_SPAN = 20e-3
+# Out-and-back ramps of 2 mV/ns over +-15 mV, which reach 5 mV past the largest threshold the
+# mismatch row allows. The mean of the two crossings cancels the amplifier's delay, as on the nominal
+# ramps of 1 mV/ns at 2.5 ps. The ramps sit at their maximum step almost throughout and have no fast
+# edge, so they run at 20 ps. At tt (seeds 1, 2, 3 and 6) the thresholds moved by under 0.6 uV from
+# those of +-20 mV ramps at 10 ps, and the CPU of the ramps fell from 12 to 4.4 s a seed. At 40 ps
+# they needed reruns, so 10 ps and 2.5 ps stay behind 20 ps as the next tries.
+RAMP_SPAN = 15e-3
 RAMP_RATE = 2e-3 / 1e-9
-RAMP_TMAX = "10p"
+RAMP_TMAX = "20p"
+FALLBACK_TMAX = "10p"
 CODE_EASE = 1e-9
 
 # The trim's trials hold each code for five cycles, which costs about five times the steps of a
 # one-cycle trial at the bench's 2.5 ps, so the trim runs at 10 ps and falls back to 2.5 ps. Its
-# decisions are static by the sample, 20 ns after each code change.
+# decisions are static by the sample, 20 ns after each code change. At 20 ps the trim stopped at
+# ff at its code edges ('timestep too small', node xbias.vbn).
 TRIM_TMAX = "10p"
 
 # Now and then a seed's operating point fails (tt seed 10, node xbias.vbn; ff seed 10 of the larger
@@ -114,7 +120,7 @@ def measure_seed(folder, header, netlist_text, vdd):
 
     plan = comp.trim_plan()
     cards = comp.trim_sources(plan, vdd, None)
-    attempts = [(cards, TRIM_TMAX), (cards, comp.TMAX)]
+    attempts = [(cards, step) for step in trim_steps()]
     trim, trim_retries = simulate(folder / "trim", header, netlist, vdd, "trim.sp", attempts, plan["tstop"])
     found = comp.trim_result(read_wave(trim / "wave.txt"), plan, vdd)
     result = {f"trip_code_{side}": found[f"trip_code_{side}"] for side in "pn"}
@@ -124,7 +130,8 @@ def measure_seed(folder, header, netlist_text, vdd):
     ramps = ramp_plan()
     cards = ramp_sources(ramps, codes)
     started = ramp_sources(ramp_plan(at_start=True), codes)
-    attempts = [(cards, RAMP_TMAX), (cards, comp.TMAX), (started, RAMP_TMAX), (started, comp.TMAX)]
+    attempts = [(cards, RAMP_TMAX), (cards, FALLBACK_TMAX), (cards, comp.TMAX), (started, FALLBACK_TMAX),
+                (started, comp.TMAX)]
     sweep, sweep_retries = simulate(folder / "ramps", header, netlist, vdd, "char.sp", attempts, ramps["tstop"])
     result["thresholds"] = ramp_thresholds(read_wave(sweep / "wave.txt"), ramps, vdd)
     if not complete(result["thresholds"]):
@@ -132,6 +139,11 @@ def measure_seed(folder, header, netlist_text, vdd):
     result["retries"] = trim_retries + sweep_retries
     result["cpu"] = sum(float(path.read_text()) for path in folder.glob("*/cpu_seconds"))
     return result
+
+
+def trim_steps():
+    """Maximum steps of the trim run, tried in turn."""
+    return (TRIM_TMAX, comp.TMAX)
 
 
 def simulate(folder, header, netlist, vdd, deck, attempts, tstop):

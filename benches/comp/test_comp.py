@@ -219,5 +219,100 @@ class Measure(unittest.TestCase):
             comp.trim_result(wave, plan, VDD)
 
 
+CELLS = """* The cells of bench comp
+* bias
+.subckt bias en vref vdd vss
+Nb1 vref en vss vss nmos_lvt l=40n nfin=4
+.ends bias
+* lpf
+.subckt lpf vctrl vc1 vref cal vdd vss
+R1 vctrl vc1 {8k*rscale}
+.ends lpf
+* comp
+.subckt comp vctrl vc1 trip vdd vss
+xinv vctrl trip vdd vss
++ comp_inv
+.ends comp
+.subckt comp_inv in out vdd vss
+Np out in vdd vdd pmos_lvt l=20n nfin=1
+.ends comp_inv
+"""
+
+RING = """* ring
+.subckt ring vctrl out vdd vss
+Nr out vctrl vss vss nmos_lvt l=20n nfin=2
+.ends ring
+"""
+
+
+class Kept(unittest.TestCase):
+    """The characterisation kept under its key, with ngspice and the waveform replaced."""
+
+    def setUp(self):
+        self.saved = comp.KEPT, comp.simulate, comp.measure, comp.read_wave
+        self.folder = Path(tempfile.mkdtemp())
+        comp.KEPT = self.folder / "kept"
+        self.runs = []
+
+        def simulate(folder, header, netlist, vdd, deck, cards, tstop, tmax):
+            self.runs.append(folder)
+            return {"cpu": 12.5}
+        comp.simulate = simulate
+        comp.measure = lambda wave, plan, vdd: {"thr_p_0.2": 5e-3, "pull_p": [1e-6, 2e-6]}
+        comp.read_wave = lambda path: {}
+        (self.folder / "header.spice").write_text("* tt\n.temp 25\n")
+        for name, text in (("comp.spice", CELLS), ("model.spice", CELLS.replace("comp\n* bias", "model\n* bias") + RING)):
+            (self.folder / name).write_text(text)
+
+    def tearDown(self):
+        comp.KEPT, comp.simulate, comp.measure, comp.read_wave = self.saved
+
+    def test_cells_reached(self):
+        reached = comp.reached_cells(CELLS + RING, (Path(comp.__file__).parent / "core.sp").read_text())
+        self.assertIn(".subckt comp_inv", reached)
+        self.assertNotIn("ring", reached)
+        self.assertNotIn("* bias", reached)
+        self.assertEqual(reached, comp.reached_cells(CELLS, "xbias bias\nxlpf lpf\nxcomp comp"))
+        with self.assertRaises(comp.BenchError):
+            comp.reached_cells(".subckt open a b\nR1 a b 1k\n", "open")
+
+    def test_run_once_for_both_netlists(self):
+        plan, codes = comp.stimulus(VDD), {"p": 34, "n": 33}
+        header = self.folder / "header.spice"
+        first = comp.characterisation(self.folder / "a", header, self.folder / "comp.spice", VDD, plan, codes)
+        second = comp.characterisation(self.folder / "b", header, self.folder / "model.spice", VDD, plan, codes)
+        self.assertEqual(first, second)
+        self.assertEqual(first["cpu"], 12.5)
+        self.assertEqual(self.runs, [self.folder / "a"])
+        self.assertEqual((self.folder / "b" / "measured_in").read_text().strip(), str((self.folder / "a").resolve()))
+
+    def test_other_codes_or_cells_run_again(self):
+        plan, header = comp.stimulus(VDD), self.folder / "header.spice"
+        comp.characterisation(self.folder / "a", header, self.folder / "comp.spice", VDD, plan, {"p": 34, "n": 33})
+        comp.characterisation(self.folder / "b", header, self.folder / "comp.spice", VDD, plan, {"p": 34, "n": 34})
+        (self.folder / "comp.spice").write_text(CELLS.replace("nfin=4", "nfin=5"))
+        comp.characterisation(self.folder / "c", header, self.folder / "comp.spice", VDD, plan, {"p": 34, "n": 33})
+        self.assertEqual(len(self.runs), 3)
+
+    def test_included_text_is_read(self):
+        plan, header = comp.stimulus(VDD), self.folder / "header.spice"
+        extracted = self.folder / "ring.extracted.spice"
+        extracted.write_text(RING)
+        (self.folder / "comp.spice").write_text(f'.include "{extracted}"\n' + CELLS)
+        comp.characterisation(self.folder / "a", header, self.folder / "comp.spice", VDD, plan, {"p": 34, "n": 33})
+        extracted.write_text(RING.replace("nfin=2", "nfin=3"))
+        comp.characterisation(self.folder / "b", header, self.folder / "comp.spice", VDD, plan, {"p": 34, "n": 33})
+        self.assertEqual(len(self.runs), 2)
+
+    def test_failed_run_is_not_kept(self):
+        def fails(*args):
+            raise comp.BenchError("ngspice reported 'simulation(s) aborted'")
+        comp.simulate = fails
+        plan, header = comp.stimulus(VDD), self.folder / "header.spice"
+        with self.assertRaises(comp.BenchError):
+            comp.characterisation(self.folder / "a", header, self.folder / "comp.spice", VDD, plan, {"p": 34, "n": 33})
+        self.assertEqual(list(comp.KEPT.glob("*/result.json")), [])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -154,6 +154,10 @@ class Retries(unittest.TestCase):
         with self.assertRaises(BenchError):
             seeds.simulate(Path(tempfile.mkdtemp()) / "ramps", "h", "n", VDD, "char.sp", self.ATTEMPTS, 1e-9)
 
+    def test_steps_fall_back_to_the_bench_step(self):
+        self.assertEqual(seeds.trim_steps(), (seeds.TRIM_TMAX, seeds.comp.TMAX))
+        self.assertEqual([seeds.RAMP_TMAX, seeds.FALLBACK_TMAX, seeds.comp.TMAX], ["20p", "10p", "2.5p"])
+
     def test_ramps_from_their_start(self):
         plan = seeds.ramp_plan(at_start=True)
         line = plan["line"]
