@@ -9,7 +9,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from benchlib import BenchError, crossings, need, ngspice, read_wave, retried_runs, run  # noqa: E402
+from benchlib import RETRIES, BenchError, crossings, need, ngspice, read_wave, retried_runs, run  # noqa: E402
 
 BAND = 127
 VCTRL = 0.45
@@ -17,6 +17,7 @@ RATIOS = range(8, 17)
 DCC_CODE = 16
 TMAX = "2.5p"
 FB_PERIODS = 2               # compared after the first, which starts from the counter's zero state
+START_UP = 0.4e-9            # fb rises once from the zero state in this span (17 ps at ss)
 TOLERANCE = 0.25             # of a ring period
 PERIOD = 4e-9
 RING_KICK = "xring.s1"
@@ -27,8 +28,9 @@ PFD_OFFSET = 200e-12
 
 
 class Run:
-    def __init__(self, folder, deck, cards, tstop, tmax=TMAX):
+    def __init__(self, folder, deck, cards, tstop, tmax=TMAX, retries=RETRIES):
         self.folder, self.deck, self.cards, self.tstop, self.tmax = Path(folder), deck, cards, tstop, tmax
+        self.retries = retries
 
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -44,7 +46,7 @@ def simulate(run, header, netlist):
     setup = ["* div bench setup", f".include {header}", f".include {netlist}", ".option chgtol=1e-16 klu"]
     setup += run.cards + [f".tran 1p {run.tstop:.6e} 0 {run.tmax} uic"]
     (run.folder / "setup.spice").write_text("\n".join(setup) + "\n")
-    _, cpu = ngspice(run.folder, HERE / run.deck, run.tstop, ERRORS)
+    _, cpu = ngspice(run.folder, HERE / run.deck, run.tstop, ERRORS, run.retries)
     (run.folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
     return cpu
 
@@ -62,18 +64,19 @@ def chain_run(folder, ratio, tstop):
 
 
 def chain_tstop(ratio, frequency):
-    """Start-up, the first fb edge (about a period from the counter's zero state), one period not
-    compared and FB_PERIODS more."""
-    return 0.4e-9 + (FB_PERIODS + 2.1) * 2 * ratio / frequency
+    """Start-up, the first counted fb edge (1.03 to 1.19 periods from zero at ss), FB_PERIODS more
+    and a fifth of a period to spare."""
+    return START_UP + (FB_PERIODS + 1.2) * 2 * ratio / frequency
 
 
 def follow(wave, ratio, vdd):
-    """fb periods against 2M ring periods, and the ring-to-fb delay, from one chain run."""
+    """fb periods against 2M ring periods, and the ring-to-fb delay, from one chain run. The period
+    that ends on the first counted edge starts from the counter's zero state and is not compared."""
     time, half = wave["time"], vdd / 2
-    fb = crossings(time, wave["v(fb)"], half, 1, 0.0, time[-1])
-    if len(fb) < FB_PERIODS + 2:
-        raise BenchError(f"M = {ratio}: {len(fb)} fb edges, {FB_PERIODS + 2} needed")
-    fb = fb[1:FB_PERIODS + 2]
+    fb = crossings(time, wave["v(fb)"], half, 1, START_UP, time[-1])
+    if len(fb) < FB_PERIODS + 1:
+        raise BenchError(f"M = {ratio}: {len(fb)} fb edges after start-up, {FB_PERIODS + 1} needed")
+    fb = fb[:FB_PERIODS + 1]
     ring = crossings(time, wave["v(ring_out)"], half, 1, fb[0], fb[-1])
     if len(ring) < 2 * ratio:
         raise BenchError(f"M = {ratio}: {len(ring)} ring edges between the fb edges")
@@ -118,7 +121,10 @@ def pfdwin_run(folder):
                    f"{rise + PERIOD / 2:.6e} {{vdd}}", f"{rise + PERIOD / 2 + 20e-12:.6e} 0"]
     cards = [f"Vref_src ref_src 0 PULSE(0 {{vdd}} {first:.6e} 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})",
              f"Vfb_src fb_src 0 PWL({' '.join(points)})"]
-    return Run(folder, "pfdwin.sp", cards, first + len(plan) * PERIOD), plan, first
+    # At ss this deck stops with KLU on a time step too small at 159 ns, in the last cycle of the
+    # positive sweep, and runs through with Sparse, so the other solver is tried first.
+    retries = ("solver",) + tuple(name for name in RETRIES if name != "solver")
+    return Run(folder, "pfdwin.sp", cards, first + len(plan) * PERIOD, retries=retries), plan, first
 
 
 def pfdwin_measure(wave, plan, first, vdd):
@@ -200,7 +206,8 @@ def ring_frequency(work, header, netlist, vdd):
     return (len(edges) - 1) / (edges[-1] - edges[0]), cpu
 
 
-def divider_points(work, header, netlist, vdd, jobs, ratios):
+def divider_points(work, header, netlist, vdd, pool, ratios):
+    """The probe in this thread, then one chain run a ratio in the pool, longest first."""
     frequency, probe_cpu = ring_frequency(work, header, netlist, vdd)
 
     def point(ratio):
@@ -208,10 +215,10 @@ def divider_points(work, header, netlist, vdd, jobs, ratios):
         cpu = simulate(run, header, netlist)
         found = follow(read_wave(run.folder / "wave.txt"), ratio, vdd)
         found["cpu"] = cpu
-        return ratio, found
+        return found
 
-    with ThreadPoolExecutor(max(1, min(jobs, 2))) as pool:
-        found = dict(pool.map(point, ratios))
+    pending = {ratio: pool.submit(point, ratio) for ratio in sorted(ratios, reverse=True)}
+    found = {ratio: pending[ratio].result() for ratio in ratios}
     found[ratios[0]]["cpu"] += probe_cpu
     return found
 
@@ -224,15 +231,23 @@ def pfd_and_window(work, header, netlist, vdd):
     return found
 
 
-def model_parameters(work, header, netlist, vdd, jobs):
-    """Short block runs at the corner for the loop model; returns {name: float or list of floats}."""
-    work = Path(work)
+def measure(work, header, netlist, vdd, jobs, ratios):
+    """Divider points and the PFD and window run, at most two ngspice processes at a time. With two,
+    the PFD and window run (the longest, with a failed try at ss) starts first and the probe runs
+    beside it, so that one slot takes the chain runs until the other is free."""
     if jobs < 1:
         raise BenchError("no ngspice process allowed")
-    with ThreadPoolExecutor(min(jobs, 2)) as pool:
-        divider = pool.submit(divider_points, work, header, netlist, vdd, 1, [8])
-        timing = pool.submit(pfd_and_window, work, header, netlist, vdd)
-        divider, timing = divider.result(), timing.result()
+    slots = min(jobs, 2)
+    with ThreadPoolExecutor(slots) as pool:
+        timing = pool.submit(pfd_and_window, work, header, netlist, vdd) if slots > 1 else None
+        points = divider_points(work, header, netlist, vdd, pool, ratios)
+        timing = timing.result() if timing else pfd_and_window(work, header, netlist, vdd)
+    return points, timing
+
+
+def model_parameters(work, header, netlist, vdd, jobs):
+    """Short block runs at the corner for the loop model; returns {name: float or list of floats}."""
+    divider, timing = measure(Path(work), header, netlist, vdd, jobs, [8])
     if divider[8]["miss"]:
         raise BenchError("the divider misses its period at M = 8")
     return {"div.delay": divider[8]["delay"],
@@ -246,10 +261,7 @@ def main():
     work = Path(need("SIGNOFF_DIR")) / "div"
     header, netlist, vdd = need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), float(need("SIGNOFF_VDD"))
     jobs = int(os.environ.get("BORET_JOBS", "2"))
-    if jobs < 1:
-        raise BenchError("no ngspice process allowed")
-    points = divider_points(work, header, netlist, vdd, jobs, list(RATIOS))
-    timing = pfd_and_window(work, header, netlist, vdd)
+    points, timing = measure(work, header, netlist, vdd, jobs, list(RATIOS))
     figures = {"miss": sum(found["miss"] for found in points.values()),
                "ring_ghz": points[16]["frequency"] / 1e9,
                "worst_period_error_ring_periods": max(abs(error) for found in points.values()

@@ -39,7 +39,9 @@ def wave(signals, stop):
     return record
 
 
-def chain_wave(ratio, period, div2_delay, divm_delay, slip_at=None):
+def chain_wave(ratio, period, div2_delay, divm_delay, slip_at=None, start_up=True):
+    """Ring, div2 and fb as the chain deck gives them; with start_up, fb first rises at 17 ps from the
+    zero state and falls two ring periods before its first counted edge."""
     ring = [k * period / 2 + 7e-12 for k in range(1, 2 * 2 * ratio * 6)]
     rises = ring[::2]
     div2 = []
@@ -53,6 +55,8 @@ def chain_wave(ratio, period, div2_delay, divm_delay, slip_at=None):
         if count >= target:
             fb += [t + divm_delay, t + divm_delay + 2 * period]
             count = 0
+    if start_up:
+        fb = [17e-12, fb[0] - 2 * period] + fb
     stop = ring[-1]
     return wave({"v(ring_out)": pulses(ring), "v(div2_out)": pulses(div2), "v(fb)": pulses(fb)}, stop)
 
@@ -74,6 +78,22 @@ class Follow(unittest.TestCase):
         found = div.follow(chain_wave(9, 100e-12, 25e-12, 60e-12), 9, VDD)
         self.assertAlmostEqual(found["delay"], 85e-12, delta=0.1e-12)
         self.assertAlmostEqual(found["frequency"], 10e9, delta=1e6)
+
+    def test_start_up_edge_left_out(self):
+        for slip_at in (None, 2, 4):
+            with_edge = div.follow(chain_wave(10, 80e-12, 15e-12, 30e-12, slip_at), 10, VDD)
+            without = div.follow(chain_wave(10, 80e-12, 15e-12, 30e-12, slip_at, start_up=False), 10, VDD)
+            self.assertEqual(with_edge, without)
+
+    def test_first_counted_period_compared(self):
+        found = div.follow(chain_wave(10, 80e-12, 15e-12, 30e-12, slip_at=2), 10, VDD)
+        self.assertTrue(found["miss"])
+        self.assertAlmostEqual(found["errors"][0], 2.0, delta=1e-6)
+
+    def test_stop_time_holds_the_edges(self):
+        ratio, period, start = 8, 110e-12, 0.33e-9
+        last = start + (div.FB_PERIODS + 1) * 2 * ratio * period
+        self.assertGreater(div.chain_tstop(ratio, 1 / period) - last, 0.1 * 2 * ratio * period)
 
     def test_too_few_edges(self):
         record = chain_wave(10, 80e-12, 15e-12, 30e-12)
