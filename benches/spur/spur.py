@@ -276,11 +276,11 @@ class Bench:
         self.c1, self.c2 = lpf["lpf.c1"], lpf["lpf.c2"]
         self.cpu = {}
 
-    def setup(self, folder, lines, tran, ic=None, uic=False):
+    def setup(self, folder, lines, tran, ic=None, uic=False, klu=False):
         folder.mkdir(parents=True, exist_ok=True)
         text = ["* run setup, written by the spur bench", f".include {self.header}", f".include {self.netlist}",
                 # femtofarad nodes need a charge tolerance well under the default 10 fC
-                ".option chgtol=1e-16"]
+                ".option chgtol=1e-16" + (" klu" if klu else "")]
         text += lines
         text += [f".ic v({node})={value:.10g}" for node, value in (ic or {}).items()]
         stop, tmax = tran
@@ -340,7 +340,9 @@ class Bench:
         lines = [f"Vref_src ref_src 0 {pulse.format(FIRST_EDGE, PERIOD)}",
                  f"Vfb_src fb_src 0 {pulse.format(FIRST_EDGE + delay, PERIOD)}"]
         lines += self.bus("tp", 6, codes["tp"]) + self.bus("tn", 6, codes["tn"]) + load_lines
-        self.setup(folder, lines, (tstop, TMAX), ic=state)
+        # KLU runs these about a tenth faster than Sparse, and its initial point at ss and -40 C
+        # converges where Sparse's needs the shunt retry
+        self.setup(folder, lines, (tstop, TMAX), ic=state, klu=True)
         self.simulate(folder, "spur.sp", tstop, "lock_runs")
         wave = read_wave(folder / "wave.txt", ("v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", "v(inwin)", "v(fire_p)",
                                                "v(fire_n)"))
