@@ -9,7 +9,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from benchlib import RETRIES, BenchError, crossings, need, ngspice, read_wave, retried_runs, run  # noqa: E402
+from benchlib import BenchError, crossings, need, ngspice, read_wave, retried_runs, run  # noqa: E402
 
 BAND = 127
 VCTRL = 0.45
@@ -28,9 +28,9 @@ PFD_OFFSET = 200e-12
 
 
 class Run:
-    def __init__(self, folder, deck, cards, tstop, tmax=TMAX, retries=RETRIES):
+    def __init__(self, folder, deck, cards, tstop, tmax=TMAX, solver="klu"):
         self.folder, self.deck, self.cards, self.tstop, self.tmax = Path(folder), deck, cards, tstop, tmax
-        self.retries = retries
+        self.solver = solver
 
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -43,10 +43,10 @@ def simulate(run, header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
     run.folder.mkdir(parents=True, exist_ok=True)
-    setup = ["* div bench setup", f".include {header}", f".include {netlist}", ".option chgtol=1e-16 klu"]
+    setup = ["* div bench setup", f".include {header}", f".include {netlist}", f".option chgtol=1e-16 {run.solver}"]
     setup += run.cards + [f".tran 1p {run.tstop:.6e} 0 {run.tmax} uic"]
     (run.folder / "setup.spice").write_text("\n".join(setup) + "\n")
-    _, cpu = ngspice(run.folder, HERE / run.deck, run.tstop, ERRORS, run.retries)
+    _, cpu = ngspice(run.folder, HERE / run.deck, run.tstop, ERRORS)
     (run.folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
     return cpu
 
@@ -121,10 +121,9 @@ def pfdwin_run(folder):
                    f"{rise + PERIOD / 2:.6e} {{vdd}}", f"{rise + PERIOD / 2 + 20e-12:.6e} 0"]
     cards = [f"Vref_src ref_src 0 PULSE(0 {{vdd}} {first:.6e} 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})",
              f"Vfb_src fb_src 0 PWL({' '.join(points)})"]
-    # At ss this deck stops with KLU on a time step too small at 159 ns, in the last cycle of the
-    # positive sweep, and runs through with Sparse, so the other solver is tried first.
-    retries = ("solver",) + tuple(name for name in RETRIES if name != "solver")
-    return Run(folder, "pfdwin.sp", cards, first + len(plan) * PERIOD, retries=retries), plan, first
+    # Sparse, because at ss this deck stops with KLU on a time step too small at 159 ns, in the last
+    # cycle of the positive sweep. At tt and ff both solvers take the same time and give the same figures.
+    return Run(folder, "pfdwin.sp", cards, first + len(plan) * PERIOD, solver="sparse"), plan, first
 
 
 def pfdwin_measure(wave, plan, first, vdd):
@@ -233,7 +232,7 @@ def pfd_and_window(work, header, netlist, vdd):
 
 def measure(work, header, netlist, vdd, jobs, ratios):
     """Divider points and the PFD and window run, at most two ngspice processes at a time. With two,
-    the PFD and window run (the longest, with a failed try at ss) starts first and the probe runs
+    the PFD and window run (the longest) starts first and the probe runs
     beside it, so that one slot takes the chain runs until the other is free."""
     if jobs < 1:
         raise BenchError("no ngspice process allowed")
