@@ -31,9 +31,7 @@ LOCK_CYCLES = 64
 STEP_CYCLES = 20             # the half-period step run
 CHECK_CYCLES = 10            # cycles judged for count and sign
 STRIKE_CYCLE = 10
-# Cycles after the strike that the strike and model rows use: strike_return's 20 and two more, so a
-# return at cycle 20 is seen to hold. The held-off peak comes about two cycles after the strike.
-STRIKE_SPAN = 22
+STRIKE_SPAN = 30             # cycles after the strike that the strike and model rows use
 DRIFT_CYCLES = 5             # cycles before the strike over which the twin's drift is printed
 SETTLED_CYCLES = 10          # last cycles of a settled run whose mean is the loop's settled error
 PROBE_CYCLES = 6             # closed-loop run that finds the settled vctrl and phase error
@@ -677,15 +675,13 @@ def cpu(run):
     return float((run["folder"] / "cpu_seconds").read_text())
 
 
-def strike_runs(pool, variant, head, late, strike_cycle=STRIKE_CYCLE, nice=NICE, twin_stop=0):
+def strike_runs(pool, variant, head, late, strike_cycle=STRIKE_CYCLE, nice=NICE):
     """The strike-free twin and the four struck runs restarted from a head's last point, a cycle
-    before the strike. The twin runs on to twin_stop where that is later."""
+    before the strike."""
     settings = {"quiet": (1, 0), "armed_pos": (1, 1), "held_pos": (0, 1), "armed_neg": (1, -1),
                 "held_neg": (0, -1)}
-    last = strike_cycle + STRIKE_SPAN
     restarts = {name: pool.submit(variant.run, name, late, 0, arm, strike, restart=head,
-                                  stop_cycle=max(last, twin_stop) if name == "quiet" else last, nice=nice,
-                                  strike_cycle=strike_cycle)
+                                  stop_cycle=strike_cycle + STRIKE_SPAN, nice=nice, strike_cycle=strike_cycle)
                 for name, (arm, strike) in settings.items()}
     done = {name: future.result() for name, future in restarts.items()}
 
@@ -703,8 +699,7 @@ def strike_runs(pool, variant, head, late, strike_cycle=STRIKE_CYCLE, nice=NICE,
     figures |= loopmeas("window", "--armed-pos", done["armed_pos"]["wave"], "--armed-neg", done["armed_neg"]["wave"],
                         "--ref", "v(ref)", "--inwin", "v(inwin)", "--arm", "v(arm)", "--level", HALF,
                         "--start", 0, "--strike-time", quiet["t_strike"])
-    twin_wave = quiet["wave"] if twin_stop <= last else cut_wave(quiet["wave"], done["armed_pos"]["wave"])
-    figures |= loopmeas("strike", "--twin", twin_wave,
+    figures |= loopmeas("strike", "--twin", quiet["wave"],
                         *[arg for name in ("armed-pos", "held-pos", "armed-neg", "held-neg")
                           for arg in (f"--{name}", done[name.replace("-", "_")]["wave"])],
                         "--quiet", head["wave"], "--clk", "v(clk_out)", "--fire-p", "v(fire_p)",
@@ -715,29 +710,6 @@ def strike_runs(pool, variant, head, late, strike_cycle=STRIKE_CYCLE, nice=NICE,
         figures[f"cpu_{name}_s"] = cpu(run)
     figures["strike_cpu_s"] = cpu(head) + sum(cpu(run) for run in done.values())
     return figures, quiet
-
-
-def cut_wave(wave, like):
-    """A copy of a waveform file that ends where another run from the same start ends, with a last
-    point interpolated there, because the two runs' time steps part after the strike."""
-    end = float(like.read_text().rstrip().rsplit("\n", 1)[-1].split()[0])
-    lines = wave.read_text().splitlines()
-    kept = [lines[0]]
-    for line in lines[1:]:
-        fields = [float(field) for field in line.split()]
-        if fields[0] < end:
-            kept.append(line)
-            before = fields
-            continue
-        if len(kept) < 2:
-            break
-        weight = (end - before[0]) / (fields[0] - before[0])
-        last = [end] + [a + weight * (b - a) for a, b in zip(before[1:], fields[1:])]
-        kept.append(" ".join(f"{value:.15e}" for value in last))
-        path = wave.with_name("wave_cut.txt")
-        path.write_text("\n".join(kept) + "\n")
-        return path
-    raise BenchError(f"{wave} ends before {like} at {end:.6g} s")
 
 
 def strike_timing(pool, variant):
@@ -854,7 +826,7 @@ def phase_domain(fit):
 
 COMPARE_LOCK = 40            # cycles of the lock run's step that the model is compared on
 COMPARE_STEP_FIRST = 3       # first cycle after the half-period step; the step's own cycle reads +-T/2
-COMPARE_STRIKE = STRIKE_SPAN  # cycles from the strike
+COMPARE_STRIKE = 30          # cycles from the strike
 
 
 def model_bench():
@@ -989,7 +961,7 @@ def lock_chain(pool, variant):
     LOCK_STRIKE_CYCLE, and the restarts branch from it. The strike-free twin carries the lock run on,
     so the lock figures come from the head and the twin joined."""
     head = lock_head(variant, CHAIN_NICE)
-    figures, quiet = strike_runs(pool, variant, head, LATE, LOCK_STRIKE_CYCLE, CHAIN_NICE, twin_stop=LOCK_CYCLES)
+    figures, quiet = strike_runs(pool, variant, head, LATE, LOCK_STRIKE_CYCLE, CHAIN_NICE)
     t_stop = head["t_ref0"] + (LOCK_CYCLES - 1) * PERIOD + PERIOD / 2
     return figures, joined(head, quiet, "lock_run", t_stop)
 
@@ -1078,7 +1050,7 @@ def loop_rows(pool, chains, loop, codes, bias_state, fit, figures):
 
     # Sign against the settled error: the lock run's own at tt, and at ss and ff the probe's zero of
     # net charge against phase error, because the twin there still drifts with the zero's time
-    # constant (1.2 ps over 30 cycles at ff) and its mean is no balance point.
+    # constant (1.2 ps over its 30 cycles at ff) and its mean is no balance point.
     if two_run:
         figures |= check_figures(check, figures["twin_start_error_ps"] * 1e-12)
     else:

@@ -130,28 +130,5 @@ class LockPoint(unittest.TestCase):
             loop.find_vctrl(Pool(), 64)
 
 
-class CutWave(unittest.TestCase):
-    def write(self, name, times):
-        path = Path(WORK) / name
-        path.write_text("time v(ref)\n" + "".join(f"{time:.15e} {index}\n" for index, time in enumerate(times)))
-        return path
-
-    def test_twin_cut_at_the_struck_run_end(self):
-        twin = self.write("twin.txt", [k * 2e-12 for k in range(100)])
-        struck = self.write("struck.txt", [k * 1e-12 for k in range(60)] + [59.5e-12])
-        lines = loop.cut_wave(twin, struck).read_text().splitlines()
-        self.assertEqual(lines[0], "time v(ref)")
-        self.assertEqual(len(lines), 1 + 30 + 1)
-        time, value = map(float, lines[-1].split())
-        self.assertAlmostEqual(time * 1e12, 59.5)
-        self.assertAlmostEqual(value, 29.75)
-
-    def test_twin_shorter_than_the_struck_run_fails(self):
-        twin = self.write("short.txt", [k * 1e-12 for k in range(40)])
-        struck = self.write("long.txt", [k * 1e-12 for k in range(60)])
-        with self.assertRaises(loop.BenchError):
-            loop.cut_wave(twin, struck)
-
-
 if __name__ == "__main__":
     unittest.main()

@@ -112,7 +112,7 @@ corner named. Loop failures come from the loop bench and name the run.
 | The comp bench's .dc thresholds and operating-point trims did not converge near the trip points at ff, even at 2 uV steps, and a failed point spent up to 526 CPU s in gmin, source and transient stepping | near its trip an amplifier's output moves by up to 10 mV a uV | the seeds use the bench's own trim run from the operating point and out-and-back ramps of 2 mV/ns at a 10 ps step (25 to 31 CPU s a seed); a run that still fails is tried with 1 pS shunts, a smaller gmin, a 2.5 ps step and an operating point at the ramp's start, each try counted |
 | A five-bit ladder of metal capacitors spread 1.8 to 2.2 times wider at ss than at ff, so a span of 6 % below code 16 at ff stepped 1.0 to 1.6 % at ss | metal follows cscale (1.2 at ss, 0.8 at ff) | each bit half metal and half pmos gate capacitance, which moves the other way over the corners |
 | At ss with R and C at 0.8 (a crossing) inwin falls to 0 V for about 37 ps each cycle at the lock point, so the spur bench stops | W's delay is a resistor into gate capacitance and follows rscale (8.76 ps there against 14.27 ps at ss), while the flop's aperture follows the devices, so at the settled error of -4.9 ps the sampling flop works near its aperture and gives a runt | open (signoff/pending): a window whose delay does not follow rscale alone |
-| The planted fault dcdet_inputs_swapped was not caught in the CI run of 74fd46c: the duty bench stopped on the patched copy | the swapped detector drives the five-bit search to code 31, whose average of clk_out (0.4334 V at tt) lay outside the bench's detector sweep of 80 mV either side of mid-supply, so no row went from pass to fail | the sweep spans 150 mV either side: 16.38 % on a patched copy at tt outside CI, 0.979 % on the design as in CI; not run through CI |
+| The planted fault dcdet_inputs_swapped was not caught in the CI run of 74fd46c: the duty bench stopped on the patched copy | the swapped detector drives the five-bit search to code 31, whose average of clk_out (0.4334 V at tt) lay outside the bench's detector sweep of 80 mV either side of mid-supply, so no row went from pass to fail | the sweep spans the whole supply, so the bench measures whatever code the search ends on: 17.0 % at tt and 21.1 % at ff on a patched copy outside CI (the sweep of 150 mV either side still stopped at ff, 0.5194 V, in the CI run of 4405011) |
 
 ## Logic and model
 

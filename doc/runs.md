@@ -74,10 +74,8 @@ folder with one thread:
    its own result. A head then runs from that state, with the
    first reference edge at the settled error, to 1 ns before the reference edge of cycle 9, keeping
    its waveforms from cycle 5. Five runs restart from the head's last point: the strike-free twin and
-   the four strike runs (armed and held off, each polarity), each lasting to 22 cycles after the
-   strike, which is strike_return's 20 cycles and two more to see a return hold (at tt the
-   twin runs on to cycle 64, the end of the lock run, and the strike figures read it cut at the
-   struck runs' end). The model comparison reads the same 22 cycles. The bench prints the twin's error at the strike and its drift over the five cycles before,
+   the four strike runs (armed and held off, each polarity), each lasting to 30 cycles after the
+   strike. The bench prints the twin's error at the strike and its drift over the five cycles before,
    counts the reference edges with inwin low in the armed runs (row strike_in_window), and stops when
    arm or inwin is low at an armed strike. A 20-cycle run of a half-period reference step (the
    reference edges from cycle 2 on move 2 ns later) is compared with the model.
@@ -417,8 +415,9 @@ threshold. On the present compensator (outside CI, with the codes its trim found
 The comp bench also runs 30 mismatch seeds (1 to 30) beside its nominal chain. Each seed gives every
 device of comp its own threshold offset (benchlib's mismatch, 30 mV over the root of the fins) and
 runs the bench's trim from the operating point with cal high, so the filter sits at vref, then the
-disarmed thresholds at vc1 = 0.20 and 0.45 V on ramps of vctrl - vc1 from -20 to +20 mV and back at
-2 mV/ns at a 10 ps step; the code in use is the trip code plus 6, held at 63 as the sequencer holds
+disarmed thresholds at vc1 = 0.20 and 0.45 V on ramps of vctrl - vc1 from -15 to +15 mV and back at
+2 mV/ns at a 20 ps step (5 mV past the 10 mV mismatch limit; a run that fails is tried again at 10 and
+2.5 ps); the code in use is the trip code plus 6, held at 63 as the sequencer holds
 it. The bias block is not mismatched: it reaches the thresholds only through iref_comp, which scales
 the trim step and the threshold together. Operating points and .dc sweeps, as the design review
 (R23) proposed, cost 4 to 6 CPU s a seed at tt and gave the same trims and thresholds within 7.5 uV,
@@ -527,8 +526,9 @@ benches/duty/duty.py runs the ring once at the corner on its 8 GHz band with its
 periods of the ring's last stage, scales them to exactly 125 ps a period and drives a copy of the
 ring's output buffer with them, which carries div2 and the corrector as ring_out does. The corrector
 drives obuf, 20 fF and dcdet as in pll_top. Each seed (1 to 20) gives every device of dcc, obuf and
-dcdet its own threshold offset, then one transient steps the codes 0 to 15 (six cycles a code, the
-last two averaged by `loopmeas duty`) and one .dc sweep finds the seed's detector trip. dc_hi at a
+dcdet its own threshold offset, then one transient steps the codes 0 to 15 (five cycles a code, the
+third and fourth averaged by `loopmeas duty`) and one .dc sweep over the whole supply finds the
+seed's detector trip. dc_hi at a
 code is the detector's settled output at that code's average of clk_out, and the code is the one the
 logic's search finds (rtl/dcc_trim.sv, replayed in the bench and checked against the RTL in Icarus
 by the bench's tests). The logic waits 30 reference cycles after its synchroniser for each decision,
@@ -547,7 +547,7 @@ The reserve is the least distance, over the seeds, from a seed's trip to its own
 worst error comes from the detector's trip spread (about 1.5 % of duty wide) plus up to one step,
 because the search ends on the highest code under the trip. The planted fault dcdet_inputs_swapped
 (the detector's pair inputs swapped, so dc_hi rises as the duty cycle falls) runs the search to an
-end code.
+end code, whose average lies inside the detector's sweep because that sweep spans the supply.
 
 The four-bit trim above could not give the architecture's corrector budget (at least 6 % of duty
 each way with every step under 0.8 %), so the corrector gained a fifth bit (trim[4:0], register TRIM
