@@ -9,7 +9,8 @@ nothing; we ran the shortest simulation that shows each of them. D1 to D6 are fa
 last step found (the crossings of the ranges, the compensator's mismatch seeds, the corrector's range
 and the sign measurement), and E1 to E4 come from a review of the changes made for them, by a reviewer
 who had no part in them and got the requirements and the changed plan. F1 is a fault found in the netlists
-themselves after those reviews.
+themselves after those reviews. R32 to R51 come from the review of the repairs, mismatch, noise and
+flow landings and of the plan revised after it, and R52 from a reading of the strike waveforms at ss.
 
 Status words: *covered* means the named run exists and passes, *open* means the run exists and the
 case is not met yet, *not built* means the part or bench is not written yet and the case is on
@@ -38,9 +39,9 @@ signoff/pending.
      - With the zero at w_c/4.5 the 100 ps step is still outside 5 ps at cycle 43.
      - high
      - Zero near w_c/3 with C1 = 20 C2, and a 64-cycle lock run.
-     - loop.lock_cycles: 38 cycles at tt and 26 at ff; at ss the settling run holds a static
-       phase error of +5.7 ps and never counts as locked (lock on signoff/pending). The model's
-       linear settling from 100 ps is 23 to 29 cycles at every corner. Open at ss.
+     - loop.lock_cycles (rows lock and lock_typical): 21, 28 and 22 cycles at tt, ss and ff in the
+       CI run of 4405011 (the settling run of the two-run form at ss and ff). The model's linear
+       settling from 100 ps is 23 to 29 cycles at every corner. Covered.
    * - R3
      - A loop deck preset from two ring points starts a few mV off lock, and the strike figures
        would measure the preset transient.
@@ -49,20 +50,24 @@ signoff/pending.
        taken as the difference of a strike run and a strike-free twin from the same start.
      - Loop bench twin and strike runs. A zero-charge strike reads zero in the measurement tests
        (meas/test_measure.cpp), and the lock point is found on the whole loop at the loop's time
-       step. The 2 mV preset-offset run is not built yet. Covered in part.
+       step. Covered. The 2 mV preset-offset run is not built.
    * - R4
      - The band search decides at mid-window, flags reachable ratios as unreachable at the range
        ends, and can end a band off.
      - high
      - vref at 0.20, 0.325 or 0.45 V for the end-band checks, 64-cycle windows and a final
        comparison of the two neighbouring bands.
-     - Logic bench and model cold start. Not built (bias gives the three vref levels).
+     - Logic bench cases neighbour_above, neighbour_kept, boundary_25 to _75, end_fast, end_slow and
+       unreachable_fast and _slow (rows logic_bench and unreachable_flag), and model.cold_start_us
+       at every corner (row cold_start). Covered.
    * - R5
      - Amplifier offset of about 10 mV swamps the 5 mV threshold.
      - high
      - A 6-bit offset trim per amplifier, set with vctrl = vc1 by successive approximation, then
        5 codes added.
-     - The loop bench runs the trim before every loop run. Mismatch bench not built.
+     - The comp bench's 30 seeds at every corner, each trimmed before its thresholds are read
+       (comp_threshold_mismatch_low and _high), and the logic bench's cold start, which checks the
+       trim codes. The loop bench runs the trim before every loop run. Covered.
    * - R6
      - Loop decks of 500 devices at 1 ps steps push CI past an hour.
      - high
@@ -70,31 +75,34 @@ signoff/pending.
        faults aimed at block benches.
      - The loop deck is 323 transistors plus 4 in the bench's reference driver. The step
        comparison in doc/runs.md (``make step-compare``) gave 37 cycles at 1 ps and 36 at
-       2.5 ps, at 1.8 to 2.0 times the CPU, so the step stays 2.5 ps. CI took 72 minutes on
-       8 cores in its last clean-clone run, over the 30-minute aim; R20 moved the ceiling to
-       90 minutes. Open.
+       2.5 ps, at 1.8 to 2.0 times the CPU, so the step stays 2.5 ps. The clean-clone CI run of
+       4405011 took 109 minutes on 8 cores, over the 50-minute ceiling that R47 set. Open
+       (signoff/pending, ci_time).
    * - R7
      - arm never returns after a short burst of missed cycles, and a mode change while armed fires
        a pull against the cal switch.
      - medium
      - arm follows a hold-off count that any miss restarts, and falls before any mode change.
-     - Logic bench. Not built.
+     - Logic bench cases with 1, 3, 4 and 5 missed cycles, NDIV, restart and HOLDOFF writes while
+       armed (row logic_bench), and the model's two strikes (row second_strike). Covered.
    * - R8
      - Fire pulses shorter than a reference cycle are lost by the synchroniser.
      - medium
      - Each fire sets a flag asynchronously, which is then synchronised and counted.
-     - Logic bench. Not built.
+     - Logic bench case of 100 short fire pulses at random phases, each counted (row logic_bench).
+       Covered.
    * - R9
      - Steps and acquisition drive vctrl outside the characterised window.
      - medium
      - Pump and ring tables from 0 V to vdd, and a model that stops outside its tables.
-     - Model bench and the half-period transistor step. Not built.
+     - The loop bench's 20-cycle half-period step on transistors against the model (model_step):
+       21.8 % at ss in the CI run of 4405011, against 20 %. Open (signoff/pending,
+       boret:spec:model_step).
    * - R10
      - The start point's C1/C2 is 19.25.
      - low
      - C1 = 4.5 pF and C2 = 0.22 pF (ratio 20.5).
-     - analog/lpf.sp; the model bench will print the ratio read from the netlist. Covered by the
-       netlist values.
+     - analog/lpf.sp, and the model bench prints the ratio read from the netlist (c1_c2). Covered.
    * - C1
      - An armed loop takes a 19 ps phase step that stays inside a 20 ps window. The pump puts
        0.95 fC on C2, about 5 mV with C2 20 % low, and the compensator fires.
@@ -104,8 +112,9 @@ signoff/pending.
        The window's R and C scale with the corner, so it narrows to about 9 ps with C2 20 % low.
      - tests/cases/review/window.sp (``make cases``), run at tt before the compensator's last change:
        20 armed cycles at the window's edge (+-10 ps) gave no fire at cscale 1 and 0.8, peak
-       vctrl - vc1 within 3.2 mV. At +-19 ps inwin is low, so the pulls are disabled. Fixed. The
-       model's no-fire row with armed steps of 5 to 50 ps waits for the model (signoff/pending).
+       vctrl - vc1 within 3.2 mV. At +-19 ps inwin is low, so the pulls are disabled. The model's
+       armed steps of 5 to 50 ps (armed_step_quiet) gave no fire at any corner in the CI run of
+       4405011. Covered.
    * - C2
      - Hysteresis that is present during the offset trim lets the search end about 4 mV high.
      - high
@@ -113,7 +122,9 @@ signoff/pending.
      - tests/cases/review/trim_replay.py replays the successive approximation in transient with the
        state carried from trial to trial, at tt, and lands on the same trip code as the search by
        operating points (28 before the compensator's last change). Hysteresis was measured only
-       while a pull acts (3 codes). Already handled by the design.
+       while a pull acts (3 codes). The comp bench's trim in transient from a discharged filter,
+       as the sequencer runs it, gives the nominal thresholds (comp_threshold_low and _high).
+       Covered.
    * - C3
      - Strike rows pass at mid-window while the compensator is too slow at 0.20 V or 0.45 V.
      - medium
@@ -122,7 +133,7 @@ signoff/pending.
      - The cm bench (benches/cm/strike_cm.sh) strikes compensator and filter at vctrl = 0.20,
        0.325 and 0.45 V at every corner, with the trims found at the corner. It read a proxy ratio
        of 0.28 at ss and 0.20 V before the fix and 0.125 after. Rows strike_cm_ratio (0.25) and
-       strike_cm_opposite (0) of signoff/boret.toml keep it. Fixed.
+       strike_cm_opposite (0) of signoff/boret.toml keep it. Covered.
    * - R11
      - The 6-bit ring with a fixed 82 fF a stage reaches only 5.95 GHz at ss and 125 C, and its
        slowest band runs at 5.95 GHz at ff and -40 C, so the loop bench finds no lock point at ss.
@@ -165,7 +176,7 @@ signoff/pending.
        bench measures.
      - Model bench, the fit's worst error on its chain of measured bands within 1 % (0.04 to
        0.84 %). Off the chain, bands in the lock range are off by up to 3.3 % (doc/design.md,
-       Model). Covered for the chain, open for the other bands.
+       Model). Covered for the chain. The band in use at ss is R37's, which is open.
    * - R15
      - With a window near 10 ps and 4 ps rms of jitter, an error leaves the window about one
        cycle in 80, and the compensator is seldom armed.
@@ -212,8 +223,8 @@ signoff/pending.
      - The model's 100 000-cycle check settles at the cp bench's static offset at the lock point
        (the pump tables' own offset plus a skew of dn for the switches), and row window_floor holds
        W less that offset over the rms phase error at the PFD at 5 or more: 15.0, 12.6 and 12.0 at
-       tt, ss and ff in the CI run of bf5f8f0. Covered. The static offset itself is still 2.8 ps at ss and ff (static_phase,
-       signoff/pending).
+       tt, ss and ff in the CI run of bf5f8f0. Covered. The static offset itself is 2.42 ps at ss
+       in the CI run of 4405011 (static_phase, signoff/pending).
    * - R20
      - The CI budget of the first plan misadds, and restarts and a larger step alone cannot bring
        the transistor strike runs at three corners and the stretch condition under 60 minutes.
@@ -225,7 +236,8 @@ signoff/pending.
        fitted at the corner, fb squared up with the divider's edges) and the output path
        behavioural, and ten transistor cycles started 20 ps off lock for the count and sign rows.
        The phase-domain settling run costs about 550 to 650 CPU s against about 2000 for the
-       fitted ring that drew every ring edge.
+       fitted ring that drew every ring edge. CI took 109 minutes in the run of 4405011. Open
+       (signoff/pending, ci_time).
    * - R21
      - The strike chain started from a preset found with the PFD idle. At ss the twin drifted from
        +0.8 ps to -14.1 ps by cycle 9, inwin fell, and the armed strikes ran disarmed (ratio
@@ -233,7 +245,7 @@ signoff/pending.
      - high
      - The preset error came from the ring's band capacitors, whose bottom plates were still
        settling after a 3 ns start run, so the ring sped up by about 1.5 mV of vctrl over the next
-       tens of ns at ss. The start run lasts 40 ns, and a closed-loop probe of 6 cycles finds the
+       tens of ns at ss. The start run lasts 25 ns, and a closed-loop probe of 6 cycles finds the
        loop's own lock point and settled error, from which the head and its restarts start. The
        bench prints the twin's error at the strike and its drift over the five cycles before, and
        stops when arm or inwin is low at an armed strike.
@@ -269,7 +281,8 @@ signoff/pending.
        seeds cost 15 CPU minutes a corner, not the 10 CPU s a seed that operating points and .dc
        sweeps would have, because those did not converge near the trip points at ff. With junction
        geometry the stretch condition took 93 of about 650 CPU minutes (CI run of 5ca9cf8) and runs
-       outside CI again (make loop-wires2, signoff/pending). Covered.
+       outside CI again (make loop-wires2, signoff/pending, wires2_stretch). Open: the CI run of
+       4405011 took 109 minutes (ci_time).
    * - R24
      - The duty detector's offset was about 15 mV at one sigma from its pair alone (21.5 mV with
        its mirror, as measured), 2 to 3 % of duty against the 2 % row.
@@ -285,7 +298,7 @@ signoff/pending.
      - medium
      - W widened to 11.8, 14.3 and 10.2 ps at tt, ss and ff by a delay loaded mostly by gate
        capacitance (doc/design.md, Compensator).
-     - Project row armed_in_window (reference edges with inwin low in the armed strike runs) and
+     - Project row strike_in_window (reference edges with inwin low in the armed strike runs) and
        the model's two strikes 20 cycles apart with the logic driving arm (row second_strike).
        In the CI run of 0b2b1ca no armed run had inwin low at any reference
        edge at any corner, and the model's second strike is compensated at every corner (ratio
@@ -299,8 +312,9 @@ signoff/pending.
        is not built.
      - model.pm_min_deg with the delay, model.unity_min_mhz and unity_max_mhz. In the CI run of 0b2b1ca pm_min_deg with the delay is 55.8, 50.4 and
        54.7 degrees at tt, ss and ff (65.5, 61.6 and 63.4 without it), and the crossover over the lock
-       points spans 11.6 to 15.2 MHz. The
-       crossover rows wait for the calibrated pump current. Open.
+       points spans 11.6 to 15.2 MHz. Rows bandwidth_low and bandwidth_high hold the crossover in
+       8 to 10 MHz, and bandwidth_high waits for the calibrated pump current. Open
+       (signoff/pending, boret:spec:bandwidth_high).
    * - R27
      - A manual offset trim reached the armed compensator at once, and arm came back after the
        hold-off with a manual code about 1 mV from a threshold.
@@ -312,18 +326,21 @@ signoff/pending.
      - A gain count at two vref settings cannot see Icp R1 or the vref step.
      - high
      - A pump reference of a voltage across a resistor of the filter's kind.
-     - Waits for the pump-current calibration. Not built.
+     - Waits for the pump-current calibration. Not built (signoff/pending,
+       boret:spec:bandwidth_high).
    * - R29
      - 64-cycle counts read the gain to 14 %, and longer counts do not fit the cold start.
      - high
      - Counts sized for about 5 %, paid for by shorter counts on the band search's upper bits.
-     - Waits for the pump-current calibration. Not built.
+     - Waits for the pump-current calibration. Not built (signoff/pending,
+       boret:spec:bandwidth_high).
    * - R30
      - A crossover pinned at 8 MHz puts the zero at w_c/4.4 at ss, where lock takes about 42
        cycles.
      - medium
      - R1, C1 and C2 placed against both ends of the calibrated band.
-     - Waits for the pump-current calibration. Not built.
+     - Waits for the pump-current calibration. Not built (signoff/pending,
+       boret:spec:bandwidth_high).
    * - R31
      - The window's ceiling left out the settled error and the charge left on C2 from the last
        cycle.
@@ -339,7 +356,7 @@ signoff/pending.
        settles at the cp bench's static offset (-2.8 ps at ss), an armed -35 ps step re-enters the
        window 15 ps from the balance point and fires once at M = 8 and 16 at ss (2 fires in
        the CI run of bf5f8f0). W cannot narrow there, so the static offset itself is the fix
-       (static_phase). Open.
+       (static_phase). In the CI run of 4405011 no armed step fired at any corner. Covered.
    * - D1
      - A 4-bit duty trim cannot give the corrector's budget of 6 % each way with every step under
        0.8 %; at ff only 0.13 % of range was left at the low end over the 20 seeds.
@@ -362,7 +379,8 @@ signoff/pending.
        after cal took 183 ns to remove (vref_settle, 100 ns).
      - medium
      - The sink at four times the bias current and the pass mirror at 8.
-     - cp bench at that crossing (make crossings): 54.8 ns. Fixed, outside CI.
+     - cp bench at that crossing (make crossings, outside CI): 54.8 ns, before junction geometry.
+       Open (signoff/pending, crossing_junctions).
    * - D4
      - The lock window's delay follows rscale, so at ss with R and C at 0.8 W is 8.8 ps and the
        sampling flop gives a runt on inwin at the settled error of -4.9 ps.
@@ -404,8 +422,8 @@ signoff/pending.
        the deck reports 37 items (14 in the routing), not 29.
      - medium
      - The flow's figures taken from the CI run of the present logic.
-     - The flow bench in CI (flow_route, signoff/pending). Recorded from the CI run named in
-       doc/runs.md.
+     - The flow bench in CI (flow_route): 37 items in the CI run of 4405011. Open
+       (signoff/pending, boret:spec:flow_route).
    * - E4
      - The fire clocks are timed at 500 ps, but blanking can split one pull into two rising edges of
        fire 0.1 to 0.2 ns apart when a pull spans a reference edge (about 206 ps at ss), while the
@@ -413,10 +431,121 @@ signoff/pending.
      - low
      - Count each pull once: gate the count with the blanking signal, or let fire set a flag that the
        reference domain clears.
-     - Not built; no run shows it yet (a cm strike timed so that the pull spans a reference edge
-       would). Open, status only: FIRES is a count for software and moves no output of the loop.
+     - No run shows it yet (a cm strike timed so that the pull spans a reference edge would).
+       FIRES is a count for software and moves no output of the loop. Not built (signoff/pending,
+       fire_count).
    * - F1
      - No device had junction geometry; with it the ring's top band fell to 6.64 GHz at ss, 125 C.
      - high
      - Geometry on every device by one rule; ring, divider, compensator and PFD resized.
      - junction_geometry row and the block benches. Covered.
+   * - R32
+     - CI failed on a machine half as fast as the developers', where the comp bench at tt passed its
+       limit.
+     - not rated
+     - CI within the ceiling on the developers' machine, every bench's limit at least 2.5 times its
+       wall, the stretch rows in make loop-wires2.
+     - The budget table of the clean-clone CI run in doc/runs.md. The run of 4405011 took 109
+       minutes. Open (signoff/pending, ci_time).
+   * - R33
+     - The crossover of 12 to 15 MHz misses the specification's 8 MHz, and no row gated it.
+     - not rated
+     - Rows bandwidth_low and bandwidth_high on the crossover over every lock point in use, 8 to 10
+       MHz.
+     - bandwidth_low and bandwidth_high. The crossover reaches 17.65 MHz at ss in the CI run of
+       4405011. Open (signoff/pending, boret:spec:bandwidth_high).
+   * - R35
+     - The device capacitance on vctrl (about 23 fF) is left out of C2, so C1 over the whole C2 is
+       about 18.4.
+     - not rated
+     - vctrl's capacitance measured at the lock point and added to the model's C2, and C1 placed
+       against it.
+     - model_step and model_strike. The project's own row on the effective ratio is not built. Open
+       (signoff/pending, boret:spec:model_step and boret:spec:model_strike).
+   * - R36
+     - The model's pull lets go too late, so its armed strike at ff overshoots through zero.
+     - not rated
+     - The model's turn-off taken from the comp bench's characterisation, and its vctrl - vc1
+       checked against the cm bench.
+     - model_strike at every corner: 69.3, 53.3 and 171.2 % in the CI run of 4405011. Open
+       (signoff/pending, boret:spec:model_strike).
+   * - R37
+     - At ss the model locks 37 mV away from the transistors, because its ring fit leaves out the
+       band in use.
+     - not rated
+     - The fit passes through the band in use, and the model starts at the transistors' lock point.
+     - model_step and model_strike at ss. Open (signoff/pending, boret:spec:model_step and
+       boret:spec:model_strike).
+   * - R39
+     - The up pair's dump and main switches are driven one inverter apart, so the source surges into
+       vctrl at every up pulse.
+     - not rated
+     - Both pump pairs break before they make at both edges.
+     - static_phase at every corner (2.42 ps at ss in the CI run of 4405011) and armed_step_quiet at
+       ss (no fire). Open (signoff/pending, boret:spec:static_phase).
+   * - R41
+     - The crossings and the wire-load study were run on blocks that have since changed, and the
+       duty bench feeds the corrector an ideal 10 uA.
+     - not rated
+     - The crossings and make wires2 run again on the final design, with iref_dcc from the bias
+       block.
+     - make crossings and make wires2, both run before junction geometry. The duty bench still uses
+       an ideal iref_dcc. Open (signoff/pending, crossing_junctions and wires2_study).
+   * - R42
+     - The compensator's input pair may lose headroom at ss, -40 C with vctrl at 0.45 V, and at ff,
+       125 C with vctrl at 0.20 V.
+     - not rated
+     - None yet. The crossings show whether it happens.
+     - comp and cm benches at those crossings (make crossings). The cm bench stops at ss and -40 C.
+       Open (signoff/pending, crossing_cm_cold and crossing_junctions).
+   * - R43
+     - About one part in a hundred runs out of offset trim, and the 40-fin bias diode moves the tail
+       by about 15 % a sigma.
+     - not rated
+     - A seventh trim bit or more first-stage gain, and a bias diode of about 160 fins.
+     - comp_threshold_mismatch_low and _high, 30 seeds at every corner, met in the CI run of
+       4405011. Covered. The trim has six bits and the diode 40 fins.
+   * - R46
+     - Of the flow deck's 37 items, 19 are the design's (5 in the power grid's vias, 14 in the
+       routing).
+     - not rated
+     - A run-time LEF with the V1 and M4 rules, grid vias matched to the cut rules, and a cell set
+       without flagged cells.
+     - flow_route: 37 items in the CI run of 4405011. Open (signoff/pending, boret:spec:flow_route).
+   * - R47
+     - CI cannot reach 40 minutes by the listed levers.
+     - not rated
+     - A ceiling of 50 minutes on the developers' machine, the tt strikes kept on the lock run,
+       fewer side-by-side processes.
+     - The budget table of the clean-clone CI run: 109 minutes for 4405011. Open (signoff/pending,
+       ci_time).
+   * - R48
+     - With the zero below the crossover, the phase margin binds at the least crossover at ff.
+     - not rated
+     - R1 C1 placed for 45 degrees at ff at 8 MHz, and the settled error at ss kept under about +1
+       ps.
+     - pm_min_deg at both ends of the calibrated band, and lock at ss. phase_margin and lock are met
+       at today's crossover. Not built (signoff/pending, boret:spec:bandwidth_high).
+   * - R49
+     - The calibration's error budget does not fit the 8 to 10 MHz band once the zero's lift is
+       counted.
+     - not rated
+     - The gain resolved to about 2 %, code steps of about 4 % and tracking within 1 %.
+     - The bandwidth rows at every corner and a logic bench case per count resolution. Not built
+       (signoff/pending, boret:spec:bandwidth_high).
+   * - R50
+     - An asynchronous reset on every flop needs DFFASRHQNx1 and a tie cell, whose deck items keep
+       flow_route failing.
+     - not rated
+     - Reset asserted asynchronously at the outputs, and every flop reset synchronously from a two-
+       flop synchroniser.
+     - The Icarus reset test, the logic bench's release between edges and flow_route. The flops
+       still reset asynchronously. Not built (signoff/pending, boret:spec:flow_route).
+   * - R51
+     - Cutting the compensator's first stage for speed would widen the trip-code spread past the
+       trim.
+     - not rated
+     - Keep the first stage, take the seventh trim bit and the larger bias diode (R43), and let the
+       model take the measured turn-off (R36).
+     - comp_threshold_mismatch_low and _high, met in the CI run of 4405011. Covered. The seventh
+       trim bit is not built.
