@@ -50,7 +50,8 @@ signoff/pending.
        taken as the difference of a strike run and a strike-free twin from the same start.
      - Loop bench twin and strike runs. A zero-charge strike reads zero in the measurement tests
        (meas/test_measure.cpp), and the lock point is found on the whole loop at the loop's time
-       step. Covered. The 2 mV preset-offset run is not built.
+       step. Covered, except the 2 mV preset-offset run, which is not built (signoff/pending,
+       preset_offset_run).
    * - R4
      - The band search decides at mid-window, flags reachable ratios as unreachable at the range
        ends, and can end a band off.
@@ -454,14 +455,20 @@ signoff/pending.
        MHz.
      - bandwidth_low and bandwidth_high. The crossover reaches 17.65 MHz at ss in the CI run of
        4405011. Open (signoff/pending, boret:spec:bandwidth_high).
+   * - R34
+     - The pump's noise above 100 MHz is left out of the jitter and window rows.
+     - not rated
+     - Sweep the pump's noise to about 2/t_on and fold it with the pulse's shape, and filter iref_cp
+       at the pump's mirror gate.
+     - Not built (signoff/pending, pump_noise_band).
    * - R35
      - The device capacitance on vctrl (about 23 fF) is left out of C2, so C1 over the whole C2 is
        about 18.4.
      - not rated
      - vctrl's capacitance measured at the lock point and added to the model's C2, and C1 placed
        against it.
-     - model_step and model_strike. The project's own row on the effective ratio is not built. Open
-       (signoff/pending, boret:spec:model_step and boret:spec:model_strike).
+     - model_step and model_strike. The project's own row on the effective ratio is not built (signoff/pending, effective_c2),
+       and model_step and model_strike are open (boret:spec:model_step, boret:spec:model_strike).
    * - R36
      - The model's pull lets go too late, so its armed strike at ff overshoots through zero.
      - not rated
@@ -476,6 +483,11 @@ signoff/pending.
      - The fit passes through the band in use, and the model starts at the transistors' lock point.
      - model_step and model_strike at ss. Open (signoff/pending, boret:spec:model_step and
        boret:spec:model_strike).
+   * - R38
+     - The agreement measure's tests cannot see its rms half, and the tables are paired by row.
+     - not rated
+     - A case where the rms term wins, in both orders, and a failure when the tables' cycles differ.
+     - Not built (signoff/pending, agreement_tests).
    * - R39
      - The up pair's dump and main switches are driven one inverter apart, so the source surges into
        vctrl at every up pulse.
@@ -483,6 +495,12 @@ signoff/pending.
      - Both pump pairs break before they make at both edges.
      - static_phase at every corner (2.42 ps at ss in the CI run of 4405011) and armed_step_quiet at
        ss (no fire). Open (signoff/pending, boret:spec:static_phase).
+   * - R40
+     - The window's ceiling lies above the least mismatched threshold at ss.
+     - not rated
+     - A model case at the seeds' least threshold, and the ceiling recomputed with the calibrated pump
+       current.
+     - Not built (signoff/pending, seed_threshold_cases).
    * - R41
      - The crossings and the wire-load study were run on blocks that have since changed, and the
        duty bench feeds the corrector an ideal 10 uA.
@@ -490,7 +508,7 @@ signoff/pending.
      - The crossings and make wires2 run again on the final design, with iref_dcc from the bias
        block.
      - make crossings and make wires2, both run before junction geometry. The duty bench still uses
-       an ideal iref_dcc. Open (signoff/pending, crossing_junctions and wires2_study).
+       an ideal iref_dcc. Open (signoff/pending, crossing_junctions, wires2_study and duty_iref).
    * - R42
      - The compensator's input pair may lose headroom at ss, -40 C with vctrl at 0.45 V, and at ff,
        125 C with vctrl at 0.20 V.
@@ -504,7 +522,19 @@ signoff/pending.
      - not rated
      - A seventh trim bit or more first-stage gain, and a bias diode of about 160 fins.
      - comp_threshold_mismatch_low and _high, 30 seeds at every corner, met in the CI run of
-       4405011. Covered. The trim has six bits and the diode 40 fins.
+       4405011. The fix is not built: the trim has six bits and the diode 40 fins (signoff/pending,
+       comp_trim_bit).
+   * - R44
+     - The logic's outputs are timed into 2 fF, while band[6] drives about 380 fF.
+     - not rated
+     - A load per port from the analog pins, with drivers sized for it.
+     - Not built (signoff/pending, output_loads).
+   * - R45
+     - Leaving manual duty trim keeps done set, and a reset released between edges can start the
+       sequence with en low.
+     - not rated
+     - done clears when manual falls, and a reset synchroniser.
+     - Not built (signoff/pending, logic_faults).
    * - R46
      - Of the flow deck's 37 items, 19 are the design's (5 in the power grid's vias, 14 in the
        routing).
@@ -547,5 +577,11 @@ signoff/pending.
      - not rated
      - Keep the first stage, take the seventh trim bit and the larger bias diode (R43), and let the
        model take the measured turn-off (R36).
-     - comp_threshold_mismatch_low and _high, met in the CI run of 4405011. Covered. The seventh
-       trim bit is not built.
+     - comp_threshold_mismatch_low and _high, met in the CI run of 4405011. The fix is not built:
+       the seventh trim bit and the larger diode (signoff/pending, comp_trim_bit).
+   * - R52
+     - The lock window runts after an armed strike at ss, and strike_in_window cannot see it.
+     - not rated
+     - The row counts any stretch of inwin low longer than 10 ps, and W takes off the flop's
+       resolution time.
+     - Not built (signoff/pending, window_runts).
