@@ -9,7 +9,8 @@ targets=("$@")
 (( ${#targets[@]} )) || targets=(finish drc)
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || { echo "flow: FLOW_HOME has no ORFS Makefile" >&2; exit 1; }
 
-# Four cores unless told otherwise (the detailed route took 2.6 minutes on four and 8 to 10 on two), never more than the machine has
+# Four cores unless NUM_CORES says otherwise (the detailed route took 2.6 minutes on four and 7 to 10 on
+# one or two), never more than the machine has
 cores=${NUM_CORES:-4}
 if (( cores > $(nproc) )); then
     cores=$(nproc)

@@ -173,10 +173,16 @@ def figures_of(router, klayout, timing):
     return figures
 
 
+# signoff starts every command with NUM_CORES=1. The detailed route is the longest step of the flow
+# and of CI's tail (7.2 minutes on one thread in the CI run of 8edb112), so it gets four.
+FLOW_CORES = "4"
+
+
 def flow(work, target, log):
     with open(work / log, "w") as handle:
         status = subprocess.run(["bash", str(ROOT / "flow/run.sh"), str(work), target], cwd=ROOT,
-                                stdout=handle, stderr=subprocess.STDOUT, timeout=3600)
+                                env=dict(os.environ, NUM_CORES=FLOW_CORES), stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=3600)
     if status.returncode:
         raise BenchError(f"the flow's {target} failed (exit {status.returncode}), see {work / log}")
 

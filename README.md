@@ -48,7 +48,7 @@ each one with its attempts.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit 4405011 (schematic and model, with junction geometry). Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
+Figures from the clean-clone CI run of commit 8edb112 (schematic and model, with junction geometry; its strike runs lasted 22 cycles after the strike, where the strike rows' conditions set 30). Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -78,12 +78,12 @@ Figures from the clean-clone CI run of commit 4405011 (schematic and model, with
 | logic_reset | <= 0 outputs | 0 |  |  | met |
 | logic_bench | <= 0 checks | 0 |  |  | met |
 | model_step | <= 20 % | 7.371 | 21.77 | 5.212 | unmet, pending |
-| model_strike | <= 20 % | 69.3 | 53.26 | 171.2 | unmet, pending |
+| model_strike | <= 20 % | 69.26 | 53.26 | 171.2 | unmet, pending |
 | comp_threshold_low | >= 4.0 mV | 4.767 | 4.975 | 5.267 | met |
 | comp_threshold_high | <= 6.0 mV | 5.112 | 5.073 | 5.704 | met |
-| comp_threshold_mismatch_low | >= 2.0 mV | 3.78 | 3.568 | 3.666 | met |
+| comp_threshold_mismatch_low | >= 2.0 mV | 3.78 | 3.567 | 3.666 | met |
 | comp_threshold_mismatch_high | <= 10.0 mV | 8.278 | 6.432 | 8.479 | met |
-| duty | <= 2.0 % | 1.175 | 0.9478 | 1.029 | met |
+| duty | <= 2.0 % | 1.178 | 0.9415 | 1.031 | met |
 | jitter | <= 4.0 ps | 0.9759 |  |  | met |
 | ref_spur | <= -35 dBc | -64.91 | -64.52 | -63.31 | met |
 | power | <= 20 mW | 3.37 |  |  | met |

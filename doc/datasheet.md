@@ -271,7 +271,7 @@ signoff verdict of SIGNOFF PASS is signed off.
 
 <!-- rows: written by doc/datasheet.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit 4405011 (schematic and model, with junction geometry). Each cell is the worst figure at that corner, with the temperature end or condition that gave it where a row has more than one. A figure of bench B at corner C is printed in that run's spec/B/C/command.log (spec/B/C_temp_T/ at temperature T). The least margin is the distance to the limit at the worst corner, positive when met. An empty cell was not measured.
+Figures from the clean-clone CI run of commit 8edb112 (schematic and model, with junction geometry; its strike runs lasted 22 cycles after the strike, where the strike rows' conditions set 30). Each cell is the worst figure at that corner, with the temperature end or condition that gave it where a row has more than one. A figure of bench B at corner C is printed in that run's spec/B/C/command.log (spec/B/C_temp_T/ at temperature T). The least margin is the distance to the limit at the worst corner, positive when met. An empty cell was not measured.
 
 ### Rows of the specification
 
@@ -303,12 +303,12 @@ Figures from the clean-clone CI run of commit 4405011 (schematic and model, with
 | logic_reset | <= 0 outputs | 0 |  |  | +0 outputs (tt) | logic bench | logic | met |
 | logic_bench | <= 0 checks | 0 |  |  | +0 checks (tt) | logic bench | logic | met |
 | model_step | <= 20 % | 7.371 | 21.77 | 5.212 | -1.77 % (ss) | model against schematic | loop | unmet, see below |
-| model_strike | <= 20 % | 69.3 | 53.26 | 171.2 | -151 % (ff) | model against schematic | loop | unmet, see below |
+| model_strike | <= 20 % | 69.26 | 53.26 | 171.2 | -151 % (ff) | model against schematic | loop | unmet, see below |
 | comp_threshold_low | >= 4.0 mV | 4.767 | 4.975 | 5.267 | +0.767 mV (tt) | schematic | comp | met |
 | comp_threshold_high | <= 6.0 mV | 5.112 | 5.073 | 5.704 | +0.296 mV (ff) | schematic | comp | met |
-| comp_threshold_mismatch_low | >= 2.0 mV | 3.78 | 3.568 | 3.666 | +1.57 mV (ss) | schematic | comp | met |
+| comp_threshold_mismatch_low | >= 2.0 mV | 3.78 | 3.567 | 3.666 | +1.57 mV (ss) | schematic | comp | met |
 | comp_threshold_mismatch_high | <= 10.0 mV | 8.278 | 6.432 | 8.479 | +1.52 mV (ff) | schematic | comp | met |
-| duty | <= 2.0 % | 1.175 | 0.9478 | 1.029 | +0.825 % (tt) | schematic | duty | met |
+| duty | <= 2.0 % | 1.178 | 0.9415 | 1.031 | +0.822 % (tt) | schematic | duty | met |
 | jitter | <= 4.0 ps | 0.9759 |  |  | +3.02 ps (tt) | model, noise estimate | model | met |
 | ref_spur | <= -35 dBc | -64.91 (125 C) | -64.52 (125 C) | -63.31 (125 C) | +28.3 dB (ff, 125 C) | schematic | spur | met |
 | power | <= 20 mW | 3.37 |  |  | +16.6 mW (tt) | schematic | loop | met |
@@ -339,12 +339,12 @@ Figures from the clean-clone CI run of commit 4405011 (schematic and model, with
 
 Each row below stands in signoff/pending with the reason recorded there, the attempts so far and their figures. The runs behind them are in doc/runs.md.
 
-- **model_strike** (<= 20 %, here tt 69.3, ss 53.26, ff 171.2; doc/runs.md, Loop bench): the model's compensator differs from the transistors' on armed strikes, whose peaks are small (4 to 10 ps); three attempts: the static pull (armed strikes 47 to 277 % off in the CI run of ef51425), pulls with their measured lag and switch delays (18.4 / 81.2 % at tt and 48.4 / 119.2 % at ff, armed positive / negative, CI run of c0a9830), and a falling pull's lag that grows at low current with the release kick of its source node (comp.pull_tau_low, comp.switch_kick), which in the CI run of 0b2b1ca gave 17.5 / 20.3 % at tt, 8.0 / 15.6 % at ss and 59.2 / 51.4 % at ff (armed positive / negative; held-off strikes 3 to 8 %); left: the n side's first nanosecond at ff and the 0.1 to 0.4 ps wander of the transistor runs' tail, a floor under the rms measure; with the resized compensator (a slower decision and a weaker pull at small error, whose dynamics the model reads from the comp bench of the same run) the CI run of 74fd46c gave 51.8 / 21.5 / 146.7 % at tt / ss / ff, and with junction geometry the CI run of 4405011 69.3 / 53.3 / 171.2 %, not yet looked at
+- **model_strike** (<= 20 %, here tt 69.26, ss 53.26, ff 171.2; doc/runs.md, Loop bench): the model's compensator differs from the transistors' on armed strikes, whose peaks are small (4 to 10 ps); three attempts: the static pull (armed strikes 47 to 277 % off in the CI run of ef51425), pulls with their measured lag and switch delays (18.4 / 81.2 % at tt and 48.4 / 119.2 % at ff, armed positive / negative, CI run of c0a9830), and a falling pull's lag that grows at low current with the release kick of its source node (comp.pull_tau_low, comp.switch_kick), which in the CI run of 0b2b1ca gave 17.5 / 20.3 % at tt, 8.0 / 15.6 % at ss and 59.2 / 51.4 % at ff (armed positive / negative; held-off strikes 3 to 8 %); left: the n side's first nanosecond at ff and the 0.1 to 0.4 ps wander of the transistor runs' tail, a floor under the rms measure; with the resized compensator (a slower decision and a weaker pull at small error, whose dynamics the model reads from the comp bench of the same run) the CI run of 74fd46c gave 51.8 / 21.5 / 146.7 % at tt / ss / ff, and with junction geometry the CI run of 4405011 69.3 / 53.3 / 171.2 %, not yet looked at
 - **model_step** (<= 20 %, here tt 7.371, ss 21.77, ff 5.212; doc/runs.md, Loop bench): 21.77 % at ss in the CI run of 4405011 (7.37 % at tt, 5.21 % at ff), the first run with a loop bench at ss since junction geometry went on every device and the compensator's dynamics run set its second step above the armed release point (17.2 % at ss in the CI run of 74fd46c); not looked at yet, no attempt made
 - **restart_match** (<= 0.05 ps, no figure here; doc/runs.md, Loop bench): not measured: the continuous twin that it compares the strike-free restart with was dropped to make room in CI (design review R23), so loop.restart_match_ps is no longer printed; three attempts before that: uic restarts (1.4 to 2.0 ps), operating-point restarts (0.09 to 0.64 ps, 0.10 to 1.19 ps in the CI run of c0a9830), and the same restart at a 1 ps step, which met it (0.0047 ps at tt, outside CI); at 2.5 ps the continuous twin differs from itself at 2.4 ps by 0.55 ps, so the row needs a 1 ps step for every strike run, which the CI budget cannot carry (doc/runs.md, Time step)
 - **static_phase** (<= 1.0 ps, here tt 0.1342, ss 2.419, ff 0.6879; doc/runs.md, Pump and vref): met at tt and ff (0.134 and 0.688 ps at worst over 0.275 to 0.375 V), 2.419 ps at ss, in the CI runs of 8dbc3d9 and 4405011, with junction geometry on every device (2.84 and 2.85 ps at ss and ff in that of 74fd46c, without it); six attempts (doc/runs.md, Pump and vref): the up path's drivers resized (in the design), the fb side as the dual of the ref side (2.95 / 3.97 / 3.79 ps at tt / ss / ff), each pump pair's gates driven at once (2.90 / 2.81 / 4.07 ps), the two together (at best 0.19 / 2.26 / 0.96 ps, with a PFD deck that stopped at ss), the PFD's drivers resized against the junctions' added up charge (Nubp at 12 fins: 2.58 / 6.14 / 0.57 ps), and both pump pairs breaking before they make at both edges (in the design); every driver size moves ss 1.1 to 1.9 times as much as tt, so ss stays about 2.4 ps below tt; left: the flops' own corner offset at ss; at the crossings (doc/crossings.md, not rerun with junction geometry) 1.05, 4.04 and 8.95 ps
 - **bandwidth_high** (<= 10.0 MHz, here tt 15.67, ss 17.65, ff 13.91; doc/runs.md, Model bench): the open-loop crossover is 12.62 to 15.67 MHz at tt, 10.29 to 17.65 MHz at ss and 13.61 to 13.91 MHz at ff in the CI run of 4405011 (model bench) against at most 10 MHz: Icp R1 was set for the first ring's 3.2 GHz/V, and the ring's gain at the lock points is 2.7 to 7.6 GHz/V with junction geometry (ring bench); not mended yet
-- **flow_route** (<= 0 violations, here tt 37; doc/runs.md): 37 items of the flow's KLayout deck in the CI runs of 74fd46c and 4405011 (29 on the logic before its fifth trim bit; the router leaves 0), of which 18 lie inside the kit's own cells: DFFASRHQNx1, the kit's only flop with an asynchronous reset, 8, and TIEHIx1 on its set pin, 10 (the deck reports a cell's items once, not once an instance); 5 in the platform's power-grid vias and 6 in the routing, on rules (M4.S.5) that the router's technology LEF does not hold; three attempts (doc/runs.md, Logic flow): 30 % utilisation and density 0.45 (102 to 87 items), six cells kept out of synthesis and fillers without decaps against the M1 spacing rules (87 to 29), and single-cut power-grid connections against the vias' AUX.2 rules (29 to 708, reverted)
+- **flow_route** (<= 0 violations, here tt 37; doc/runs.md): 37 items of the flow's KLayout deck in the CI runs of 74fd46c and 4405011 (29 on the logic before its fifth trim bit; the router leaves 0), of which 18 lie inside the kit's own cells: DFFASRHQNx1, the kit's only flop with an asynchronous reset, 8, and TIEHIx1 on its set pin, 10 (the deck reports a cell's items once, not once an instance); 5 in the platform's power-grid vias and 14 in the routing, on rules (M4.S.5) that the router's technology LEF does not hold; three attempts (doc/runs.md, Logic flow): 30 % utilisation and density 0.45 (102 to 87 items), six cells kept out of synthesis and fillers without decaps against the M1 spacing rules (87 to 29), and single-cut power-grid connections against the vias' AUX.2 rules (29 to 708, reverted)
 
 ### Other open items
 
@@ -356,8 +356,17 @@ Each row below stands in signoff/pending with the reason recorded there, the att
 - **fire_count**: the fire clocks are timed at 500 ps, but blanking can split one pull that spans a reference edge into two rising edges of fire about 0.1 to 0.2 ns apart, under the fire counter's roughly 300 ps at the slow library, so FIRES can miscount (design review, E4, by arithmetic; no run shows it yet); FIRES is a status count and moves no output of the loop; not built: count each pull once
 - **wires2_study**: with every wire load doubled (make wires2, outside CI, doc/runs.md, Wire-load study): div_follow misses one point at tt and ss (M = 8 at the ring's fastest band), so the model bench and the loop bench's model comparison have no figure there, and at ff the noise bench's pump finds no operating point; the spur bench at -40 C at tt and ss has no figure (no initial point, and the rerun with the bench's retry timed out beside a CI run); lock_sign is 1 at tt, strike_in_window 2 at ss and static_phase 2.77 and 5.08 ps at tt and ss; first run, no fix yet; run before junction geometry, not rerun on the present design
 - **wires2_stretch**: the two stretch rows with doubled wire loads (strike_ratio_wires2 and strike_return_wires2, ff, wscale 2) are not run in CI, for CI time: their loop bench costs about 93 CPU minutes, a seventh of the whole run (CI run of 5ca9cf8, doc/runs.md, CI), and in CI the loop bench at wscale 2 exits without running; make loop-wires2 runs that condition outside CI. In the CI run of 5ca9cf8, the last to run them, both were met: strike ratio 0.0843 and strike return 2 cycles
-- **ci_time**: the clean-clone run of commit 4405011 took 109 minutes on 8 cores with nothing else running (spec stage 4802 s, faults 1602 s; 130 minutes for 5ca9cf8), over the 50-minute ceiling and the 30-minute aim, and near CI's 120: with junction geometry on every device a whole-loop run costs about 5.2 CPU s a simulated ns alone and about 7 at full load, and the strike rows' fifteen whole-loop runs of 127 ns take about 225 CPU minutes; attempts (doc/runs.md, CI): decks with .meas lines no longer run twice, block parameters measured once a run, the loop bench's searches side by side, the tt lock chain at nice -5, the flow on four cores, and the wire-load stretch condition out of CI (wires2_stretch); a 5 ps step and reltol 2e-3 gave at most 12 % on a strike deck, outside CI
-- **boret:faults:dcdet_inputs_swapped**: not caught in the CI run of 4405011: on the patched copy the duty bench stopped at ff (an average of 0.5194 V lies outside the detector's sweep, 150 mV either side of mid-supply), and signoff counts only a row going from pass to fail; not mended yet
+- **preset_offset_run**: not built: the run that moves the preset by 2 mV and shows that no strike figure moves by more than 5 % (design review, R3); the zero-charge strike reading zero is covered by the measurement's tests
+- **pump_noise_band**: not built: the pump's .noise sweep stops at 1 GHz and the model takes a white fit to 100 MHz, while the pump samples its noise up to 25 to 36 GHz, so jitter and the window rows leave out its noise above 100 MHz (design review, R34)
+- **effective_c2**: not built: the device capacitance on vctrl (about 22 to 24 fF beside C2) is not measured, added to the model's C2 or held by a row on C1 over the whole C2 (design review, R35)
+- **agreement_tests**: not built: no test case of the model agreement measure has its rms term win, and the two tables are paired by row rather than by cycle number (design review, R38)
+- **seed_threshold_cases**: not built: no model case runs the armed steps, second strike and noise rows at the least threshold of the compensator's mismatch seeds, and the window's ceiling is not recomputed against it (design review, R40)
+- **duty_iref**: not built: the duty bench feeds the corrector an ideal 10 uA, where the product's iref_dcc comes from the bias block and follows 1/rscale (design review, R41)
+- **comp_trim_bit**: not built: the compensator keeps its 6-bit trim and 40-fin bias diode, so about one part in a hundred can run out of offset trim (design review, R43 and R51); the 30-seed rows are met
+- **output_loads**: not built: the flow's constraints time every logic output into 2 fF, where band[6] drives about 380 fF of band switches (design review, R44)
+- **logic_faults**: not built: done stays set when manual duty trim is cleared, and a reset released between clock edges can start the sequence with en low; the logic bench has no case for either (design review, R45)
+- **window_runts**: not built: strike_in_window samples inwin at the reference edge and cannot see the runts after an armed strike at ss (design review, R52)
+- **ci_time**: the clean-clone run of commit 8edb112 took 76 minutes on 8 cores with nothing else running (spec stage 3140 s, faults 1226 s; 109 minutes for 4405011), with its strike runs at 22 cycles after the strike where the rows set 30 (about 37 CPU minutes more), over the 50-minute ceiling and the 30-minute aim: with junction geometry on every device the three loop benches take about 250 CPU minutes, most of it in fifteen whole-loop strike runs, which the strike rows' conditions fix at 30 cycles after the strike; attempts (doc/runs.md, CI): decks with .meas lines no longer run twice, block parameters and the compensator's characterisation measured once a run, the loop bench's searches side by side, the tt lock chain at nice -5, the wire-load stretch condition out of CI (wires2_stretch), the block benches' runs cut (compensator, duty, divider, spur), the flow's DRC deck beside its timing and its route on four threads; a 5 ps step and reltol 2e-3 gave at most 12 % on a strike deck, outside CI
 
 <!-- end of rows -->
 

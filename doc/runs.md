@@ -942,25 +942,89 @@ cycles), the strike ratio (0.093, 0.122 and 0.080) and return (3, 4 and 2 cycles
 ## Rows that stay unmet
 
 Four rows of the specification stand unmet after three or more recorded attempts each, and signoff
-prints them as unmet from signoff/pending. Their best figures and attempts:
+prints them as unmet from signoff/pending. Two more are unmet with fewer attempts: model_step at ss
+(21.77 % in the CI runs of 4405011 and 8edb112, against 17.2 % before junction geometry; no attempt
+yet) and bandwidth_high (not mended yet). Their best figures and attempts:
 
 | row | limit | best figure (run) | attempts, with where they are recorded |
 |---|---|---|---|
-| model_strike | model within 20 % of the transistors on strikes | 19.7 % at tt, 15.4 % at ss and 64.8 % at ff in the CI run of bf5f8f0; with the resized compensator 51.8 / 21.5 / 146.7 % (CI run of 74fd46c), armed strikes whose peaks are 4 to 8 ps | the static pull; pulls with measured lag and switch delays; a falling pull's lag that grows at low current with the release kick (Loop bench, Results, and doc/failures.md, The loop) |
+| model_strike | model within 20 % of the transistors on strikes | 19.7 % at tt, 15.4 % at ss and 64.8 % at ff in the CI run of bf5f8f0; with junction geometry 69.3 / 53.3 / 171.2 % (CI run of 4405011), armed strikes whose peaks are 4 to 10 ps | the static pull; pulls with measured lag and switch delays; a falling pull's lag that grows at low current with the release kick (Loop bench, Results, and doc/failures.md, The loop) |
 | restart_match | 0.05 ps | 0.0047 ps at tt with a 1 ps step, outside CI; no figure in CI | uic restarts, operating-point restarts, the same restart at a 1 ps step (Time step); the continuous twin it needs was dropped from CI (design review, R23) |
-| static_phase | 1 ps | 0.16 ps at tt, 2.84 ps at ss, 2.85 ps at ff (CI run of 74fd46c); 0.19 / 2.26 / 0.96 ps for the fourth attempt, not kept | driver resize (in the design), a dual fb side, each pair's gates driven at once, and the two together (Pump and vref, Static phase offset) |
-| flow_route | 0 violations | 0 from the router and 29 items of the KLayout deck on the logic before the fifth trim bit, 37 on the present logic (CI run of 74fd46c), 18 of them inside the kit's cells (Logic flow) | utilisation and density, cells kept out and fillers without decaps, single-cut power-grid connections (Logic flow) |
+| static_phase | 1 ps | 0.134 ps at tt, 2.419 ps at ss, 0.688 ps at ff with junction geometry (CI run of 4405011) | six attempts (Pump and vref, Static phase offset, and the attempts with junction geometry) |
+| flow_route | 0 violations | 0 from the router and 37 items of the KLayout deck (CI runs of 74fd46c, 4405011 and 8edb112), 18 of them inside the kit's cells (Logic flow) | utilisation and density, cells kept out and fillers without decaps, single-cut power-grid connections (Logic flow) |
 
 ## CI
 
-The clean-clone CI run of commit 4405011 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
+The clean-clone CI run of commit 8edb112 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
+with nothing else running on the machine) took 76 minutes from start to end (`make test` 4463 s) and
+ended SIGNOFF OPEN: 3140 s in its spec stage, where every failed item is on signoff/pending, and
+1226 s in its faults, all four caught (dcdet_inputs_swapped among them, now that the duty bench's
+detector sweep spans the supply). In that run the strike runs lasted 22 cycles after the strike. The
+strike rows' conditions set 30, so the next commit runs them to 30 again; by the CPU a cycle of that
+run's strike runs (15.5, 18 and 25 CPU s a cycle at tt, ss and ff) that adds about 37 CPU minutes.
+The cuts against the run of 4405011 below: the compensator's seeds ramp over +-15 mV at a 20 ps step
+and its nominal settling and trim run at 10 ps first, and its characterisation runs once a corner for
+the comp, model and loop benches; the duty bench runs the ring once a corner, code windows of five
+cycles and its nominal run beside the seeds; the div bench's chain runs end after the edges they
+compare, beside its PFD and window run; the spur bench's lock runs use KLU; the flow runs its DRC
+deck beside its two timing runs. signoff starts every command with NUM_CORES=1, so the flow's
+detailed route ran on one thread (7.2 minutes) in this run and every one before it; the next commit
+gives the flow four. The loop benches ended at minutes 42, 44 and 48 (tt, ss, ff), after 54, 68 and 89
+CPU minutes. The flow bench began at minute 34 and took 20 minutes, and its fault took the whole of
+the faults. Budget by bench and corner (start and wall from the files each bench wrote, counted from
+the start of `.ci/run`; CPU as the bench printed it, and the sum of the ngspice runs' own CPU where the
+bench keeps it):
+
+| bench | corner | start (min) | wall (min) | CPU printed (min) | CPU of the ngspice runs (min) |
+|---|---|---|---|---|---|
+| cm | ff | 35.3 | 2.6 | not printed | 0.0 |
+| cm | ss | 35.1 | 2.5 | not printed | 0.0 |
+| cm | tt | 35.0 | 2.5 | not printed | 0.0 |
+| comp | ff | 14.4 | 15.7 | 2.8 | 14.5 |
+| comp | ss | 14.1 | 14.1 | 2.9 | 13.2 |
+| comp | tt | 13.9 | 14.2 | 3.0 | 13.2 |
+| cp | ff | 4.6 | 2.6 | not printed | 0.0 |
+| cp | ss | 3.9 | 2.2 | not printed | 0.0 |
+| cp | tt | 3.6 | 2.2 | not printed | 0.0 |
+| div | ff | 6.0 | 7.9 | 6.0 | 6.0 |
+| div | ss | 5.9 | 8.0 | 6.2 | 6.2 |
+| div | tt | 5.1 | 6.9 | 5.6 | 5.6 |
+| duty | ff | 26.4 | 7.7 | 7.4 | 7.4 |
+| duty | ss | 16.7 | 12.0 | 6.3 | 6.3 |
+| duty | tt | 14.5 | 11.9 | 6.5 | 6.5 |
+| flow | tt | 34.1 | 20.0 | 20.1 | 0.0 |
+| junctions | ff | 36.0 | 0.0 | not printed | 0.0 |
+| junctions | ss | 36.0 | 0.0 | not printed | 0.0 |
+| junctions | tt | 36.0 | 0.0 | not printed | 0.0 |
+| logic | tt | 13.8 | 0.6 | not printed | 0.0 |
+| loop | ff | 1.7 | 46.4 | 89.0 | 84.5 |
+| loop | ff_wscale_2 | 1.7 | 0.0 | not printed | 0.0 |
+| loop | ss | 1.7 | 42.4 | 68.1 | 64.1 |
+| loop | tt | 1.7 | 39.8 | 54.0 | 53.9 |
+| model | ff | 12.0 | 4.7 | not printed | 0.0 |
+| model | ss | 7.2 | 6.9 | not printed | 0.0 |
+| model | tt | 6.4 | 8.0 | not printed | 5.5 |
+| ring | ff_temp_-40 | 1.7 | 1.7 | not printed | 0.0 |
+| ring | ff_temp_125 | 3.4 | 1.1 | not printed | 0.0 |
+| ring | ss_temp_-40 | 1.7 | 3.4 | not printed | 0.0 |
+| ring | ss_temp_125 | 1.7 | 2.2 | not printed | 0.0 |
+| ring | tt_temp_-40 | 1.7 | 4.7 | not printed | 0.0 |
+| ring | tt_temp_125 | 1.7 | 1.9 | not printed | 0.0 |
+| spur | ff_temp_-40 | 32.4 | 2.7 | 1.8 | 0.2 |
+| spur | ff_temp_125 | 33.4 | 2.6 | 1.6 | 0.2 |
+| spur | ss_temp_-40 | 28.7 | 6.3 | 3.8 | 0.2 |
+| spur | ss_temp_125 | 30.1 | 3.3 | 2.0 | 0.2 |
+| spur | tt_temp_-40 | 28.1 | 7.2 | 4.4 | 0.2 |
+| spur | tt_temp_125 | 28.2 | 4.2 | 2.3 | 0.1 |
+
+The run before, of commit 4405011 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
 with nothing else running on the machine) took 109 minutes from start to end and ended SIGNOFF FAIL,
 4802 s in its spec stage and 1602 s in its faults. Beyond the rows of signoff/pending it failed
 three items, each now listed there: model_step at ss (21.77 %), armed_step_quiet's pending row,
 under which nothing failed any more (0 fires at every corner; the row is met and taken off), and
 the fault dcdet_inputs_swapped, whose patched duty bench stopped at ff rather than failing its row.
 The loop benches ended at minutes 60, 67 and 72 (tt, ss, ff); the loop bench at ff with doubled wire
-loads exits at once (wires2_stretch). The flow bench, on four cores, began at minute 57 and took 23
+loads exits at once (wires2_stretch). The flow bench, its route on one thread, began at minute 57 and took 23
 minutes; the faults took 27. The run stays over the 50-minute ceiling (ci_time in signoff/pending).
 Budget by bench and corner (start and wall from the files each bench wrote, counted from the start
 of the signoff run; CPU as the bench printed it, and the sum of the ngspice runs' own CPU where the
@@ -1051,7 +1115,7 @@ whole 22 minutes of the faults, its detailed route 8 to 10 minutes on two cores.
 5 ps step in place of 2.5 ps, 8 ns of the same strike deck took 47.4 CPU s (1108 of 4005 time points
 rejected), and with reltol 2e-3 36.4 CPU s, so neither the step nor the tolerance has much to give.
 The next commit (4405011) fixes the dynamics run, writes the duty fault's patch again, runs the flow
-on four cores (route 2.6 minutes outside CI, same result) and moves the wire-load stretch condition
+on four cores (route 2.6 minutes outside CI, same result; signoff's NUM_CORES=1 kept it on one in CI) and moves the wire-load stretch condition
 out of CI (signoff/pending, wires2_stretch). Budget by bench and corner (start and wall from the
 files each bench wrote, counted from the start of the signoff run; CPU as the bench printed it, and
 the sum of the ngspice runs' own CPU where the bench keeps it; the two benches at ss stopped):
