@@ -93,18 +93,22 @@ and a cycle or two later the error came back inside W with C2 still charged and 
 the logic sees the miss only through its synchroniser. Such steps fire above about 15.2 ps at ss in
 the model, so the resistor was set for 14.3 ps there.
 
-| corner | W (ps) | worst phase error of an armed strike run (ps) | lowest threshold (mV) | in-window ceiling figure (mV) |
+| corner | W + / - (ps) | worst phase error of an armed strike run (ps) | lowest threshold (mV) | in-window ceiling figure (mV) |
 |---|---|---|---|---|
-| tt | 11.8 | -7.5 | 5.30 | 2.96 |
-| ss | 14.3 | -11.9 | 4.55 | 3.93 |
-| ff | 10.2 | +3.8, -4.1 | 4.53 | 3.29 |
+| tt | 11.26 / 11.26 | -9.4, +6.7 | 4.77 | 2.67 |
+| ss | 13.26 / 13.76 | -13.7, +5.9 | 4.98 | 3.86 |
+| ff | 9.72 / 9.72 | -5.3, +2.3 | 5.27 | 2.63 |
 
-W is from the div bench and the armed runs from the loop bench, both in the CI run of 0b2b1ca
-(schematic). With junction geometry on every device the clean-clone CI run of 8dbc3d9 gives W of 11.26 and 11.26 / 13.26 and 13.76 / 9.72 and 9.72 ps (+ / -) at tt / ss / ff and the lowest trimmed thresholds 4.77 / 4.98 / 5.27 mV; the ceiling figures were not worked out again for it. The ceiling figure is (W + the settled error) x Icp / C2 times the carry-over, with
-Icp from the cp bench, the settled errors of the loop bench (-1.6, -3.6 and +0.05 ps, taken at
-2.8 ps at ff from the cp bench's static offset to be safe) and the carry-over taken as one plus
-exp(-4 ns / tau), tau = R1 C1 C2 / (C1 + C2) (1.24, 1.37 and 1.11), an upper bound because the loop
-has removed part of the error by the second edge. The block has no bias input, so W cannot follow
+W is from the div bench, the thresholds from the comp bench and the armed runs from the loop bench
+(the loop's settled error plus the largest shift of an armed strike run against its twin), all in the
+CI run of 8edb112 (schematic, junction geometry on every device). The ceiling figure is (W + the
+settled error) x Icp / C2 times the carry-over, with Icp from the cp bench (39.4, 42.4 and 40.1 uA),
+the settled errors of the loop bench (-0.80, -3.79 and -0.21 ps, taken at 0.69 ps at ff from the cp
+bench's static offset to be safe) and the carry-over taken as one plus exp(-4 ns / tau),
+tau = R1 C1 C2 / (C1 + C2) (1.24, 1.37 and 1.11), an upper bound because the loop
+has removed part of the error by the second edge. At ss the armed positive strike takes the error to
+-13.7 ps against a W of 13.76 ps, inside it by 0.06 ps, with the window's flop resolving late that near
+its end (signoff/pending, window_runts). The block has no bias input, so W cannot follow
 C2 / Icp itself, and the pump code of the planned gain calibration must be checked against both
 ceilings at its largest step. On a miss inwin falls 21 to 32 ps after the later edge, well inside the
 blanking tail.
