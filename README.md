@@ -48,7 +48,7 @@ each one with its attempts.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit 8edb112 (schematic and model, with junction geometry; its strike runs lasted 22 cycles after the strike, where the strike rows' conditions set 30). Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
+Figures from the clean-clone CI run of commit 1fad998 (schematic and model, with junction geometry). Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Figures from the clean-clone CI run of commit 8edb112 (schematic and model, with
 | logic_reset | <= 0 outputs | 0 |  |  | met |
 | logic_bench | <= 0 checks | 0 |  |  | met |
 | model_step | <= 20 % | 7.371 | 21.77 | 5.212 | unmet, pending |
-| model_strike | <= 20 % | 69.26 | 53.26 | 171.2 | unmet, pending |
+| model_strike | <= 20 % | 69.3 | 53.26 | 171.2 | unmet, pending |
 | comp_threshold_low | >= 4.0 mV | 4.767 | 4.975 | 5.267 | met |
 | comp_threshold_high | <= 6.0 mV | 5.112 | 5.073 | 5.704 | met |
 | comp_threshold_mismatch_low | >= 2.0 mV | 3.78 | 3.567 | 3.666 | met |

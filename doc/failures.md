@@ -170,7 +170,7 @@ project).
 | In the clean-clone CI run of b98a333 the div bench at tt passed its 45-minute limit and was stopped | that commit ran every block bench's ngspice at nice 5, below the loop benches' chains, to shorten the loop at tt; with up to 20 strike runs at normal priority on 8 cores the block benches got about an eighth of a core each, so they also held signoff's job slots and the compensator, duty, spur and flow benches had not started after an hour | block benches run at normal priority again, and only the loop bench's own side runs (strikes, half step, count-and-sign cycles, settling run) run at nice 4 |
 | The clean-clone CI run of 5ca9cf8 took 130 minutes (spec stage 96, faults 22) and ended SIGNOFF FAIL | about 650 CPU minutes of runs on 8 cores, 435 of them in the four loop benches, whose 20 strike runs alone took about 300; the loop bench at ff with doubled wire loads, read only by two stretch rows, took 93 and ran 88 minutes; the flow bench started at minute 69 and its detailed route took 8 to 10 minutes on two cores, in the spec stage and again in the flow fault; the duty fault's patch no longer applied to the detector with junction geometry | the wire-load stretch condition runs outside CI (make loop-wires2, signoff/pending), the flow runs on four cores (the route in 2.6 minutes, same result), and the duty fault's patch is written again on the present file |
 | model_step missed at ss with junction geometry (21.77 % on the half-period step, 17.2 % before) | the ring bench's fit is 5 % slow at ss on band 124 at the lock point, so the model and the settling run lock at 0.43 V where the transistors lock at 0.334 V | open (signoff/pending): the model's ring anchored to the chain's lock point gave 19.3 % outside CI, and the settling run, which shares the fit, must move with it |
-| The CI run of the commit after 4405011 passed CI's 7200 s, and the flow's detailed route ran on one thread in every CI run although its script asked for four | about 590 CPU minutes on 8 cores with junction geometry, three quarters in the loop benches; signoff starts every command with NUM_CORES=1 | the block benches' runs cut (compensator, duty, divider, spur), the flow's DRC beside its timing and its route on four threads given by the bench: 76 minutes in the CI run of 8edb112 (ci_time in signoff/pending) |
+| The CI run of the commit after 4405011 passed CI's 7200 s, and the flow's detailed route ran on one thread in every CI run although its script asked for four | about 590 CPU minutes on 8 cores with junction geometry, three quarters in the loop benches; signoff starts every command with NUM_CORES=1 | the block benches' runs cut (compensator, duty, divider, spur), the flow's DRC beside its timing and its route on four threads given by the bench: 70 minutes in the CI run of 1fad998 (ci_time in signoff/pending) |
 
 ## The swap record
 

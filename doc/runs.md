@@ -955,7 +955,62 @@ yet) and bandwidth_high (not mended yet). Their best figures and attempts:
 
 ## CI
 
-The clean-clone CI run of commit 8edb112 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
+The clean-clone CI run of commit 1fad998 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
+with nothing else running on the machine) took 70 minutes from start to end (`make test` 4082 s) and
+ended SIGNOFF OPEN: 2962 s in its spec stage, where every failed item is on signoff/pending, and
+1021 s in its faults, all four caught. Its strike runs last 30 cycles after the strike, as the strike
+rows' conditions set, and the flow's detailed route runs on four threads. The loop benches ended at
+minutes 39, 45 and 48 (tt, ss, ff) after 61, 69 and 89 CPU minutes; the flow bench began at minute 34
+and took 17 minutes, and its fault set the length of the faults. The loop figures are those of the
+run of 4405011 in the table further down, to the digits printed there (strike ratio 0.103, 0.125 and
+0.081, strike return 4, 4 and 2 cycles, lock 21, 28 and 22 cycles, power 3.37 mW, model_step 7.37,
+21.77 and 5.21 %). Budget by bench and corner (start and wall from the files each bench wrote, counted
+from the start of `.ci/run`; CPU as the bench printed it, and the sum of the ngspice runs' own CPU
+where the bench keeps it):
+
+| bench | corner | start (min) | wall (min) | CPU printed (min) | CPU of the ngspice runs (min) |
+|---|---|---|---|---|---|
+| cm | ff | 35.1 | 2.0 | not printed | 0.0 |
+| cm | ss | 34.7 | 1.9 | not printed | 0.0 |
+| cm | tt | 34.5 | 2.1 | not printed | 0.0 |
+| comp | ff | 13.5 | 16.9 | 2.7 | 14.9 |
+| comp | ss | 13.4 | 14.7 | 2.5 | 13.2 |
+| comp | tt | 13.2 | 15.3 | 2.6 | 13.8 |
+| cp | ff | 4.8 | 2.5 | not printed | 0.0 |
+| cp | ss | 4.0 | 2.5 | not printed | 0.0 |
+| cp | tt | 3.9 | 2.4 | not printed | 0.0 |
+| div | ff | 6.4 | 6.8 | 5.1 | 5.1 |
+| div | ss | 6.2 | 7.2 | 5.5 | 5.5 |
+| div | tt | 5.4 | 6.0 | 5.0 | 5.0 |
+| duty | ff | 27.2 | 6.6 | 6.0 | 6.0 |
+| duty | ss | 16.2 | 13.1 | 6.4 | 6.4 |
+| duty | tt | 14.0 | 13.2 | 6.9 | 6.9 |
+| flow | tt | 33.8 | 17.2 | 17.1 | 0.0 |
+| junctions | ff | 35.2 | 0.0 | not printed | 0.0 |
+| junctions | ss | 35.2 | 0.0 | not printed | 0.0 |
+| junctions | tt | 35.2 | 0.0 | not printed | 0.0 |
+| logic | tt | 12.9 | 0.5 | not printed | 0.0 |
+| loop | ff | 1.7 | 46.5 | 89.4 | 85.3 |
+| loop | ff_wscale_2 | 1.7 | 0.0 | not printed | 0.0 |
+| loop | ss | 1.7 | 42.9 | 69.1 | 65.3 |
+| loop | tt | 1.7 | 37.4 | 61.3 | 61.3 |
+| model | ff | 11.3 | 4.8 | not printed | 0.0 |
+| model | ss | 7.2 | 6.8 | not printed | 0.0 |
+| model | tt | 6.5 | 6.4 | not printed | 4.7 |
+| ring | ff_temp_-40 | 1.7 | 1.9 | not printed | 0.0 |
+| ring | ff_temp_125 | 3.6 | 1.1 | not printed | 0.0 |
+| ring | ss_temp_-40 | 1.7 | 3.7 | not printed | 0.0 |
+| ring | ss_temp_125 | 1.7 | 2.3 | not printed | 0.0 |
+| ring | tt_temp_-40 | 1.7 | 4.7 | not printed | 0.0 |
+| ring | tt_temp_125 | 1.7 | 2.2 | not printed | 0.0 |
+| spur | ff_temp_-40 | 32.5 | 2.2 | 1.4 | 0.1 |
+| spur | ff_temp_125 | 32.9 | 2.3 | 1.4 | 0.1 |
+| spur | ss_temp_-40 | 29.3 | 5.2 | 3.0 | 0.2 |
+| spur | ss_temp_125 | 30.4 | 2.5 | 1.5 | 0.2 |
+| spur | tt_temp_-40 | 28.0 | 7.0 | 3.7 | 0.1 |
+| spur | tt_temp_125 | 28.5 | 4.0 | 1.9 | 0.1 |
+
+The run before, of commit 8edb112 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
 with nothing else running on the machine) took 76 minutes from start to end (`make test` 4463 s) and
 ended SIGNOFF OPEN: 3140 s in its spec stage, where every failed item is on signoff/pending, and
 1226 s in its faults, all four caught (dcdet_inputs_swapped among them, now that the duty bench's
