@@ -848,6 +848,30 @@ def ring_fit():
         raise BenchError(f"ring fit: {error}")
 
 
+def anchored(fit, band, vctrl):
+    """The ring fit moved onto the transistors' lock point: cap0 set so that the band in use runs at
+    the target frequency at the chain's lock point, the fit's shape left as it is. The fit is read
+    from bands and points all over the ring, and with junction geometry it runs 5 % slow at ss on
+    the band in use, which moved the model's lock point 0.1 V away from the transistors'. Returns a
+    copy with ring.anchor_pct, cap0's move in percent."""
+    grid, drive = fit["ring.vctrl"], fit["ring.drive"]
+    if len(grid) != len(drive) or len(grid) < 2:
+        raise BenchError("ring fit: ring.vctrl and ring.drive differ in length or hold under two points")
+    if not grid[0] <= vctrl <= grid[-1]:
+        raise BenchError(f"ring fit: the lock point {vctrl:.4f} V lies outside its grid "
+                         f"{grid[0]:.3f} to {grid[-1]:.3f} V")
+    k = max(i for i in range(len(grid) - 1) if grid[i] <= vctrl)
+    here = drive[k] + (vctrl - grid[k]) * (drive[k + 1] - drive[k]) / (grid[k + 1] - grid[k])
+    bits = sum(c for i, c in enumerate(fit["ring.cap_bits"]) if band >> i & 1)
+    cap0 = here / F_TARGET - bits
+    if here <= 0 or cap0 <= 0:
+        raise BenchError(f"ring fit: no positive cap0 puts band {band} at {F_TARGET / 1e9:g} GHz at {vctrl:.4f} V")
+    moved = dict(fit)
+    moved["ring.cap0"] = cap0
+    moved["ring.anchor_pct"] = (cap0 / fit["ring.cap0"] - 1) * 100
+    return moved
+
+
 class Model:
     """The loop model at this corner, on parameters that this bench run measures from the blocks."""
 
@@ -867,6 +891,10 @@ class Model:
         except bench.BenchError as error:
             raise BenchError(f"model parameters: {error}")
         values["ref.period"] = PERIOD
+        # at tt the model measures its own ring fit, anchored here as loop_rows anchors the shared one
+        if "ring.anchor_pct" not in values:
+            values = anchored(values, codes["band"], codes["chain_vctrl"])
+        self.anchor_pct = values.pop("ring.anchor_pct")
         self.params = self.work / "params.txt"
         bench.write_params(self.params, values)
         self.fit_error = values["ring.fit_err_pct"]
@@ -1021,8 +1049,8 @@ def loop_rows(pool, chains, loop, codes, bias_state, fit, figures):
     if not LOCK_ONLY:
         step = chains.submit(loop.run, "halfstep", 0, STEP_CYCLES, 0, nice=NICE, step_cycle=2)
 
-    # the settling run and the model share the ring fit
-    fit = fit.result() if two_run else None
+    # the settling run and the model share the ring fit, anchored to the chain's lock point
+    fit = anchored(fit.result(), codes["band"], codes["chain_vctrl"]) if two_run else None
     if two_run:
         settling = chains.submit(settling_variant, pool, codes, bias_state, fit)
     if not LOCK_ONLY:
@@ -1072,6 +1100,7 @@ def loop_rows(pool, chains, loop, codes, bias_state, fit, figures):
             print(f"loop bench: no model comparison at wscale = {WSCALE:g}: {error}", file=sys.stderr)
             return
         figures["model_fit_err_pct"] = model.fit_error
+        figures["ring_anchor_pct"] = model.anchor_pct
         lock_error = agree(lock["folder"] / "phase_error.txt", model.lock(), COMPARE_LOCK)
         step_error = agree(step["folder"] / "phase_error.txt", model.step(), STEP_CYCLES - COMPARE_STEP_FIRST,
                            COMPARE_STEP_FIRST)
@@ -1116,7 +1145,7 @@ def main():
 
         code_p, code_n = find_trims(vctrl, band)
         figures["trim_p_code"], figures["trim_n_code"] = code_p, code_n
-        codes = {"band": band, "tp": code_p, "tn": code_n}
+        codes = {"band": band, "tp": code_p, "tn": code_n, "chain_vctrl": vctrl}
         bias_state = settle_bias(codes, vctrl)
 
         loop = Variant("loop", NETLIST, codes, vctrl, kick="ring" not in BEHAVIOURAL, klu=not BEHAVIOURAL)

@@ -130,5 +130,65 @@ class LockPoint(unittest.TestCase):
             loop.find_vctrl(Pool(), 64)
 
 
+class Anchor(unittest.TestCase):
+    """The ring fit moved onto the chain's lock point."""
+
+    @staticmethod
+    def fit():
+        # drive rising with vctrl, cap0 plus two bits of a made-up ring; band 3 has both bits
+        return {"ring.vctrl": [0.0, 0.2, 0.4, 0.6], "ring.drive": [2e-4, 4e-4, 8e-4, 1.2e-3],
+                "ring.cap0": 80e-15, "ring.cap_bits": [-5e-15, -10e-15], "ring.fit_err_pct": 0.5}
+
+    def frequency(self, fit, band, vctrl):
+        grid, drive = fit["ring.vctrl"], fit["ring.drive"]
+        k = max(i for i in range(len(grid) - 1) if grid[i] <= vctrl)
+        here = drive[k] + (vctrl - grid[k]) * (drive[k + 1] - drive[k]) / (grid[k + 1] - grid[k])
+        return here / (fit["ring.cap0"] + sum(c for i, c in enumerate(fit["ring.cap_bits"]) if band >> i & 1))
+
+    def test_band_in_use_runs_at_the_target_at_the_lock_point(self):
+        for band, vctrl in ((3, 0.30), (1, 0.25), (0, 0.45), (2, 0.2)):
+            moved = loop.anchored(self.fit(), band, vctrl)
+            self.assertAlmostEqual(self.frequency(moved, band, vctrl) / TARGET, 1.0, places=9)
+
+    def test_known_move_and_sign(self):
+        # at 0.3 V the drive is 6e-4; band 3 needs 75 fF in all, so cap0 = 90 fF, 12.5 % above 80 fF
+        moved = loop.anchored(self.fit(), 3, 0.3)
+        self.assertAlmostEqual(moved["ring.cap0"], 6e-4 / TARGET + 15e-15, delta=1e-21)
+        expected = ((6e-4 / TARGET + 15e-15) / 80e-15 - 1) * 100
+        self.assertAlmostEqual(moved["ring.anchor_pct"], expected, places=6)
+        # a fit already on the lock point does not move
+        fit = self.fit()
+        fit["ring.cap0"] = moved["ring.cap0"]
+        self.assertAlmostEqual(loop.anchored(fit, 3, 0.3)["ring.anchor_pct"], 0.0, places=9)
+        # a faster fit moves cap0 up and a slower one down
+        slow = self.fit()
+        slow["ring.cap0"] = moved["ring.cap0"] * 1.05
+        self.assertLess(loop.anchored(slow, 3, 0.3)["ring.anchor_pct"], 0)
+        self.assertGreater(loop.anchored(self.fit(), 3, 0.3)["ring.anchor_pct"], 0)
+
+    def test_shape_and_original_kept(self):
+        fit = self.fit()
+        moved = loop.anchored(fit, 3, 0.3)
+        self.assertEqual(moved["ring.drive"], fit["ring.drive"])
+        self.assertEqual(moved["ring.cap_bits"], fit["ring.cap_bits"])
+        self.assertEqual(fit["ring.cap0"], 80e-15)
+        self.assertNotIn("ring.anchor_pct", fit)
+
+    def test_lock_point_off_the_grid_fails(self):
+        for vctrl in (-0.01, 0.61):
+            with self.assertRaises(loop.BenchError):
+                loop.anchored(self.fit(), 3, vctrl)
+
+    def test_garbled_fit_fails(self):
+        fit = self.fit()
+        fit["ring.drive"] = fit["ring.drive"][:3]
+        with self.assertRaises(loop.BenchError):
+            loop.anchored(fit, 3, 0.3)
+        fit = self.fit()
+        fit["ring.cap_bits"] = [1e-12, 1e-12]
+        with self.assertRaises(loop.BenchError):
+            loop.anchored(fit, 3, 0.3)
+
+
 if __name__ == "__main__":
     unittest.main()
