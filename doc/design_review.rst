@@ -97,8 +97,8 @@ signoff/pending.
      - medium
      - Pump and ring tables from 0 V to vdd, and a model that stops outside its tables.
      - The loop bench's 20-cycle half-period step on transistors against the model (model_step):
-       21.8 % at ss in the CI run of 4405011, against 20 %. Open (signoff/pending,
-       boret:spec:model_step).
+       7.00 / 19.31 / 5.20 % at tt / ss / ff in the CI run of 274393d, with the model's ring
+       anchored to the lock point (21.8 % at ss before). Met.
    * - R10
      - The start point's C1/C2 is 19.25.
      - low
@@ -177,7 +177,7 @@ signoff/pending.
        bench measures.
      - Model bench, the fit's worst error on its chain of measured bands within 1 % (0.04 to
        0.84 %). Off the chain, bands in the lock range are off by up to 3.3 % (doc/design.md,
-       Model). Covered for the chain. The band in use at ss is R37's, which is open.
+       Model). Covered for the chain. The band in use is anchored in the loop bench (R37).
    * - R15
      - With a window near 10 ps and 4 ps rms of jitter, an error leaves the window about one
        cycle in 80, and the compensator is seldom armed.
@@ -314,8 +314,8 @@ signoff/pending.
      - model.pm_min_deg with the delay, model.unity_min_mhz and unity_max_mhz. In the CI run of 0b2b1ca pm_min_deg with the delay is 55.8, 50.4 and
        54.7 degrees at tt, ss and ff (65.5, 61.6 and 63.4 without it), and the crossover over the lock
        points spans 11.6 to 15.2 MHz. Rows bandwidth_low and bandwidth_high hold the crossover in
-       8 to 10 MHz, and bandwidth_high waits for the calibrated pump current. Open
-       (signoff/pending, boret:spec:bandwidth_high).
+       8 to 10 MHz. A V/R pump reference and a linear ring were each tried alone and each broke a
+       row (doc/runs.md, Loop bandwidth, attempts). Open (signoff/pending, boret:spec:bandwidth_high).
    * - R27
      - A manual offset trim reached the armed compensator at once, and arm came back after the
        hold-off with a manual code about 1 mV from a threshold.
@@ -481,8 +481,10 @@ signoff/pending.
        band in use.
      - not rated
      - The fit passes through the band in use, and the model starts at the transistors' lock point.
-     - model_step and model_strike at ss. Open (signoff/pending, boret:spec:model_step and
-       boret:spec:model_strike).
+     - model_step and model_strike at ss. The loop bench moves the fit's cap0 onto the chain's lock
+       point for the model and the settling run: model_step 19.31 % and model_strike 12.9 % at ss in
+       the CI run of 274393d. model_step is met; model_strike stays open at tt and ff
+       (signoff/pending, boret:spec:model_strike).
    * - R38
      - The agreement measure's tests cannot see its rms half, and the tables are paired by row.
      - not rated

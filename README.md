@@ -48,12 +48,12 @@ each one with its attempts.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit 1fad998 (schematic and model, with junction geometry). Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
+Figures from the clean-clone CI run of commit 274393d (schematic and model, with junction geometry). Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | lock_typical | <= 40 cycles | 21 |  |  | met |
-| lock | <= 40 cycles | 21 | 28 | 22 | met |
+| lock | <= 40 cycles | 21 | 18 | 22 | met |
 | lock_count | <= 0 cycles | 0 | 0 | 0 | met |
 | lock_sign | <= 0 cycles | 0 | 0 | 0 | met |
 | quiet_in_lock | <= 0 fires | 0 | 0 | 0 | met |
@@ -77,8 +77,8 @@ Figures from the clean-clone CI run of commit 1fad998 (schematic and model, with
 | unreachable_flag | <= 0 cases | 0 |  |  | met |
 | logic_reset | <= 0 outputs | 0 |  |  | met |
 | logic_bench | <= 0 checks | 0 |  |  | met |
-| model_step | <= 20 % | 7.371 | 21.77 | 5.212 | unmet, pending |
-| model_strike | <= 20 % | 69.3 | 53.26 | 171.2 | unmet, pending |
+| model_step | <= 20 % | 6.998 | 19.31 | 5.197 | met |
+| model_strike | <= 20 % | 69.36 | 12.93 | 171.4 | unmet, pending |
 | comp_threshold_low | >= 4.0 mV | 4.767 | 4.975 | 5.267 | met |
 | comp_threshold_high | <= 6.0 mV | 5.112 | 5.073 | 5.704 | met |
 | comp_threshold_mismatch_low | >= 2.0 mV | 3.78 | 3.567 | 3.666 | met |

@@ -271,14 +271,14 @@ signoff verdict of SIGNOFF PASS is signed off.
 
 <!-- rows: written by doc/datasheet.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit 1fad998 (schematic and model, with junction geometry). Each cell is the worst figure at that corner, with the temperature end or condition that gave it where a row has more than one. A figure of bench B at corner C is printed in that run's spec/B/C/command.log (spec/B/C_temp_T/ at temperature T). The least margin is the distance to the limit at the worst corner, positive when met. An empty cell was not measured.
+Figures from the clean-clone CI run of commit 274393d (schematic and model, with junction geometry). Each cell is the worst figure at that corner, with the temperature end or condition that gave it where a row has more than one. A figure of bench B at corner C is printed in that run's spec/B/C/command.log (spec/B/C_temp_T/ at temperature T). The least margin is the distance to the limit at the worst corner, positive when met. An empty cell was not measured.
 
 ### Rows of the specification
 
 | row | limit | tt | ss | ff | least margin | source | bench | status |
 |---|---|---|---|---|---|---|---|---|
 | lock_typical | <= 40 cycles | 21 |  |  | +19 cycles (tt) | schematic | loop | met |
-| lock | <= 40 cycles | 21 | 28 | 22 | +12 cycles (ss) | schematic | loop | met |
+| lock | <= 40 cycles | 21 | 18 | 22 | +18 cycles (ff) | schematic | loop | met |
 | lock_count | <= 0 cycles | 0 | 0 | 0 | +0 cycles (tt; ss; ff) | schematic | loop | met |
 | lock_sign | <= 0 cycles | 0 | 0 | 0 | +0 cycles (tt; ss; ff) | schematic | loop | met |
 | quiet_in_lock | <= 0 fires | 0 | 0 | 0 | +0 fires (tt; ss; ff) | schematic | loop | met |
@@ -302,8 +302,8 @@ Figures from the clean-clone CI run of commit 1fad998 (schematic and model, with
 | unreachable_flag | <= 0 cases | 0 |  |  | +0 cases (tt) | logic bench | logic | met |
 | logic_reset | <= 0 outputs | 0 |  |  | +0 outputs (tt) | logic bench | logic | met |
 | logic_bench | <= 0 checks | 0 |  |  | +0 checks (tt) | logic bench | logic | met |
-| model_step | <= 20 % | 7.371 | 21.77 | 5.212 | -1.77 % (ss) | model against schematic | loop | unmet, see below |
-| model_strike | <= 20 % | 69.3 | 53.26 | 171.2 | -151 % (ff) | model against schematic | loop | unmet, see below |
+| model_step | <= 20 % | 6.998 | 19.31 | 5.197 | +0.687 % (ss) | model against schematic | loop | met |
+| model_strike | <= 20 % | 69.36 | 12.93 | 171.4 | -151 % (ff) | model against schematic | loop | unmet, see below |
 | comp_threshold_low | >= 4.0 mV | 4.767 | 4.975 | 5.267 | +0.767 mV (tt) | schematic | comp | met |
 | comp_threshold_high | <= 6.0 mV | 5.112 | 5.073 | 5.704 | +0.296 mV (ff) | schematic | comp | met |
 | comp_threshold_mismatch_low | >= 2.0 mV | 3.78 | 3.567 | 3.666 | +1.57 mV (ss) | schematic | comp | met |
@@ -339,11 +339,10 @@ Figures from the clean-clone CI run of commit 1fad998 (schematic and model, with
 
 Each row below stands in signoff/pending with the reason recorded there, the attempts so far and their figures. The runs behind them are in doc/runs.md.
 
-- **model_strike** (<= 20 %, here tt 69.3, ss 53.26, ff 171.2; doc/runs.md, Loop bench): the model's compensator differs from the transistors' on armed strikes, whose peaks are small (4 to 10 ps); three attempts: the static pull (armed strikes 47 to 277 % off in the CI run of ef51425), pulls with their measured lag and switch delays (18.4 / 81.2 % at tt and 48.4 / 119.2 % at ff, armed positive / negative, CI run of c0a9830), and a falling pull's lag that grows at low current with the release kick of its source node (comp.pull_tau_low, comp.switch_kick), which in the CI run of 0b2b1ca gave 17.5 / 20.3 % at tt, 8.0 / 15.6 % at ss and 59.2 / 51.4 % at ff (armed positive / negative; held-off strikes 3 to 8 %); left: the n side's first nanosecond at ff and the 0.1 to 0.4 ps wander of the transistor runs' tail, a floor under the rms measure; with the resized compensator (a slower decision and a weaker pull at small error, whose dynamics the model reads from the comp bench of the same run) the CI run of 74fd46c gave 51.8 / 21.5 / 146.7 % at tt / ss / ff, and with junction geometry the CI run of 4405011 69.3 / 53.3 / 171.2 %, not yet looked at
-- **model_step** (<= 20 %, here tt 7.371, ss 21.77, ff 5.212; doc/runs.md, Loop bench): 21.77 % at ss in the CI runs of 4405011, 8edb112 and 1fad998 (7.37 % at tt, 5.21 % at ff), met at ss before junction geometry (17.2 %, CI run of 74fd46c); the half-period step sets it. Cause found outside CI: with junction geometry the ring bench's fit is 5 % slow at ss on band 124 at the loop's lock point, so the model and the settling run (the same fit) lock at 0.43 V where the transistors lock at 0.334 V. Attempt 1, outside CI on that run's tables: the model's ring anchored to the chain's lock point on the band in use gives 19.3 % on the half step (anchored to the whole loop's preset, 13.7 %), but it moves the lock comparison against the settling run, which shares the fit, from 3.2 to 37 %, so the settling run must move with it; not yet in the product
+- **model_strike** (<= 20 %, here tt 69.36, ss 12.93, ff 171.4; doc/runs.md, Loop bench): the model's compensator differs from the transistors' on armed strikes, whose peaks are small (4 to 10 ps); three attempts: the static pull (armed strikes 47 to 277 % off in the CI run of ef51425), pulls with their measured lag and switch delays (18.4 / 81.2 % at tt and 48.4 / 119.2 % at ff, armed positive / negative, CI run of c0a9830), and a falling pull's lag that grows at low current with the release kick of its source node (comp.pull_tau_low, comp.switch_kick), which in the CI run of 0b2b1ca gave 17.5 / 20.3 % at tt, 8.0 / 15.6 % at ss and 59.2 / 51.4 % at ff (armed positive / negative; held-off strikes 3 to 8 %); left: the n side's first nanosecond at ff and the 0.1 to 0.4 ps wander of the transistor runs' tail, a floor under the rms measure; with the resized compensator (a slower decision and a weaker pull at small error, whose dynamics the model reads from the comp bench of the same run) the CI run of 74fd46c gave 51.8 / 21.5 / 146.7 % at tt / ss / ff, with junction geometry the CI run of 4405011 69.3 / 53.3 / 171.2 %, and with the model's ring anchored to the loop's lock point the CI run of 274393d 69.4 / 12.9 / 171.4 %; tt and ff not yet looked at
 - **restart_match** (<= 0.05 ps, no figure here; doc/runs.md, Loop bench): not measured: the continuous twin that it compares the strike-free restart with was dropped to make room in CI (design review R23), so loop.restart_match_ps is no longer printed; three attempts before that: uic restarts (1.4 to 2.0 ps), operating-point restarts (0.09 to 0.64 ps, 0.10 to 1.19 ps in the CI run of c0a9830), and the same restart at a 1 ps step, which met it (0.0047 ps at tt, outside CI); at 2.5 ps the continuous twin differs from itself at 2.4 ps by 0.55 ps, so the row needs a 1 ps step for every strike run, which the CI budget cannot carry (doc/runs.md, Time step)
 - **static_phase** (<= 1.0 ps, here tt 0.1342, ss 2.419, ff 0.6879; doc/runs.md, Pump and vref): met at tt and ff (0.134 and 0.688 ps at worst over 0.275 to 0.375 V), 2.419 ps at ss, in the CI runs of 8dbc3d9 and 4405011, with junction geometry on every device (2.84 and 2.85 ps at ss and ff in that of 74fd46c, without it); six attempts (doc/runs.md, Pump and vref): the up path's drivers resized (in the design), the fb side as the dual of the ref side (2.95 / 3.97 / 3.79 ps at tt / ss / ff), each pump pair's gates driven at once (2.90 / 2.81 / 4.07 ps), the two together (at best 0.19 / 2.26 / 0.96 ps, with a PFD deck that stopped at ss), the PFD's drivers resized against the junctions' added up charge (Nubp at 12 fins: 2.58 / 6.14 / 0.57 ps), and both pump pairs breaking before they make at both edges (in the design); every driver size moves ss 1.1 to 1.9 times as much as tt, so ss stays about 2.4 ps below tt; left: the flops' own corner offset at ss; at the crossings (doc/crossings.md, not rerun with junction geometry) 1.05, 4.04 and 8.95 ps
-- **bandwidth_high** (<= 10.0 MHz, here tt 15.67, ss 17.65, ff 13.91; doc/runs.md, Model bench): the open-loop crossover is 12.62 to 15.67 MHz at tt, 10.29 to 17.65 MHz at ss and 13.61 to 13.91 MHz at ff in the CI run of 4405011 (model bench) against at most 10 MHz: Icp R1 was set for the first ring's 3.2 GHz/V, and the ring's gain at the lock points is 2.7 to 7.6 GHz/V with junction geometry (ring bench); not mended yet
+- **bandwidth_high** (<= 10.0 MHz, here tt 15.67, ss 17.65, ff 13.91; doc/runs.md, Model bench): the open-loop crossover is 12.62 to 15.67 MHz at tt, 10.29 to 17.65 MHz at ss and 13.61 to 13.91 MHz at ff in the CI runs of 4405011 and 274393d (model bench) against at most 10 MHz: Icp R1 and Kvco / N follow the corner, and the ring's fractional gain peaks mid-window while the lock points spread over 0.27 to 0.41 V at ss; three attempts outside CI, none in the design because each alone moves a row that holds: a V/R pump reference (Icp R1 over the vref step flat within 2.1 %, but 7.87 MHz at ss), the ring's tuning made linear (within-corner spread 2 to 10 %, but 21.4 to 23.5 MHz and 36.4 degrees of margin at ss, ring bench stopped at -40 C), and a model study of the pump current set from a gain reading (two-tap chord 6.64 to 12.21 MHz, gain at the lock point 8.55 to 9.48 MHz); next: linear ring, V/R reference, pump setting in steps and the logic's count together (doc/runs.md, Loop bandwidth, attempts)
 - **flow_route** (<= 0 violations, here tt 37; doc/runs.md): 37 items of the flow's KLayout deck in the CI runs of 74fd46c and 4405011 (29 on the logic before its fifth trim bit; the router leaves 0), of which 18 lie inside the kit's own cells: DFFASRHQNx1, the kit's only flop with an asynchronous reset, 8, and TIEHIx1 on its set pin, 10 (the deck reports a cell's items once, not once an instance); 5 in the platform's power-grid vias and 14 in the routing, on rules (M4.S.5) that the router's technology LEF does not hold; three attempts (doc/runs.md, Logic flow): 30 % utilisation and density 0.45 (102 to 87 items), six cells kept out of synthesis and fillers without decaps against the M1 spacing rules (87 to 29), and single-cut power-grid connections against the vias' AUX.2 rules (29 to 708, reverted)
 
 ### Other open items

@@ -225,7 +225,10 @@ table outside its grid stops the model. The logic is the Verilated boret_ctrl, o
 comparison with the transistor runs. The ring is described by a fit, f = drive(vctrl) / (cap0 +
 the set bits' capacitance), from a chain of measured bands through the 4 and 8 GHz lock bands. On
 those bands it is within 1 %, and on other bands in the lock range it is off by up to 3.3 %, because
-a bit's capacitance looks smaller at fast bands (its switch's Ron C is about 3 ps).
+a bit's capacitance looks smaller at fast bands (its switch's Ron C is about 3 ps). For the comparison
+with the transistor runs, the loop bench moves the fit's cap0 so that the band in use runs at 8 GHz at
+the transistors' own lock point, because at ss the fit ran 5 % slow there and the model locked
+0.1 V away from the transistors.
 
 The compensator's pulls are modelled with their measured dynamics. A pull's gate follows vctrl -
 vc1 whether or not its switch is on, so the model passes each pull's static current through two

@@ -169,8 +169,9 @@ project).
 | The clean-clone CI run of 78698c7, with junction geometry on every device, did not end within the project's CI time (the run on record stopped at 120 minutes); its whole-loop runs cost about 5.5 CPU s a simulated ns against about 3.6 before, and the preset ran two pairs at tt and ss | junction geometry adds about 35 % to each whole-loop run in lock (12 ns of the half step, outside CI: 82.8 CPU s, 61.3 without the geometry, 53.8 on the cells of 74fd46c), every deck that holds .meas lines ran its analysis twice, since ngspice in batch mode runs it once more after the control section (the band, lock point and preset runs of the loop bench, every ring bench run, the spur bench's load run), the block parameters of the model were measured by the model bench and again by the loop bench at each corner, and the chain of the lock point search times the ring from rest, with its band plates still settling, so the whole loop locked up to 14.6 mV below the chain's point | those decks end their control section with quit, block parameters are measured once a run and shared, the band search runs its trials side by side in two or three rounds, the lock point search takes two rounds, and the preset's first pair spans 14 mV below and above the chain's point |
 | In the clean-clone CI run of b98a333 the div bench at tt passed its 45-minute limit and was stopped | that commit ran every block bench's ngspice at nice 5, below the loop benches' chains, to shorten the loop at tt; with up to 20 strike runs at normal priority on 8 cores the block benches got about an eighth of a core each, so they also held signoff's job slots and the compensator, duty, spur and flow benches had not started after an hour | block benches run at normal priority again, and only the loop bench's own side runs (strikes, half step, count-and-sign cycles, settling run) run at nice 4 |
 | The clean-clone CI run of 5ca9cf8 took 130 minutes (spec stage 96, faults 22) and ended SIGNOFF FAIL | about 650 CPU minutes of runs on 8 cores, 435 of them in the four loop benches, whose 20 strike runs alone took about 300; the loop bench at ff with doubled wire loads, read only by two stretch rows, took 93 and ran 88 minutes; the flow bench started at minute 69 and its detailed route took 8 to 10 minutes on two cores, in the spec stage and again in the flow fault; the duty fault's patch no longer applied to the detector with junction geometry | the wire-load stretch condition runs outside CI (make loop-wires2, signoff/pending), the flow runs on four cores (the route in 2.6 minutes, same result), and the duty fault's patch is written again on the present file |
-| model_step missed at ss with junction geometry (21.77 % on the half-period step, 17.2 % before) | the ring bench's fit is 5 % slow at ss on band 124 at the lock point, so the model and the settling run lock at 0.43 V where the transistors lock at 0.334 V | open (signoff/pending): the model's ring anchored to the chain's lock point gave 19.3 % outside CI, and the settling run, which shares the fit, must move with it |
+| model_step missed at ss with junction geometry (21.77 % on the half-period step, 17.2 % before) | the ring bench's fit is 5 % slow at ss on band 124 at the lock point, so the model and the settling run lock at 0.43 V where the transistors lock at 0.334 V | the fit's cap0 is moved so that the band in use runs at 8 GHz at the chain's lock point, for the model and the settling run together (anchoring the model alone gave 19.3 % on the half step but moved the lock comparison to 37 %): 7.00 / 19.31 / 5.20 % at tt / ss / ff in the CI run of 274393d |
 | The CI run of the commit after 4405011 passed CI's 7200 s, and the flow's detailed route ran on one thread in every CI run although its script asked for four | about 590 CPU minutes on 8 cores with junction geometry, three quarters in the loop benches; signoff starts every command with NUM_CORES=1 | the block benches' runs cut (compensator, duty, divider, spur), the flow's DRC beside its timing and its route on four threads given by the bench: 70 minutes in the CI run of 1fad998 (ci_time in signoff/pending) |
+| The loop's crossover spans 10.3 to 17.7 MHz against 8 to 10 MHz (CI run of 274393d) | Icp R1 follows the corner (0.43 to 0.68 V), Kvco / N follows the corner, and the ring's fractional gain peaks mid-window while lock points spread over 0.27 to 0.41 V at ss | not made yet: a V/R pump reference gave 7.87 MHz at ss, a linear ring's tuning 36 degrees of margin at ss, and a model study shows only a pump current set from the gain at the lock point reaches 8.55 to 9.48 MHz (doc/runs.md, Model bench) |
 
 ## The swap record
 

@@ -53,7 +53,10 @@ folder with one thread:
    path behavioural, at the loop's 2.5 ps step, and ten transistor cycles for the count and sign
    rows, started from the probe's settled state (step 8) with the reference 20 ps off the settled
    error. The ring fit is measured once and also feeds
-   the model. The sign of each cycle's net charge on the filter is judged against the phase error
+   the model. Before either uses it, the fit's cap0 is moved so that the band in use runs at 8 GHz
+   at the chain's lock point (step 2), keeping the fit's shape, because the fit is read from bands
+   all over the ring and at ss it ran 5 % slow on the band in use (figure ring_anchor_pct; at tt the
+   model anchors its own fit the same way). The sign of each cycle's net charge on the filter is judged against the phase error
    less the loop's settled error, the mean of the last ten cycles of the lock run at tt and the
    probe's zero of net charge at ss and ff (step 8). Cycles within 0.5 ps of it are left unjudged and
    printed, and fewer than six judged cycles of ten fail. The charge at each end of a cycle is the
@@ -120,7 +123,13 @@ restarts of about 3 each, head 8.5, twin 2.6).
 ### Results
 
 The figures with junction geometry on every device are in the CI section below (the run of
-4405011). The runs before it:
+1fad998). In the clean-clone CI run of 274393d the model's ring and the settling run are anchored
+to the chain's lock point (step 7): model_step 7.00, 19.31 and 5.20 % at tt, ss and
+ff (half step 7.00, 19.31 and 1.80 %, lock or settling run 5.70, 6.28 and 5.20 %), model_strike
+69.36, 12.93 and 171.44 %, cap0 moved by -0.009, -0.585 and -0.025 %, lock 21, 18 and 22 cycles,
+strike ratio 0.103, 0.125 and 0.081, strike return 4, 4 and 2 cycles (schematic, and the model
+against it). Helpers' simulations ran beside that CI run, so its times are not in the budget below.
+The runs before it:
 
 The clean-clone CI run of commit bf5f8f0, with the corrector and buffer resized and the model settling at
 the cp bench's static offset, gave lock 22, 28 and 25 cycles at tt, ss and ff, lock_sign 0, 0 and 1
@@ -670,6 +679,29 @@ With junction geometry on every device, the clean-clone CI run of 8dbc3d9 gave (
 
 That run had not finished the bench at ss at this commit.
 
+#### Loop bandwidth, attempts
+
+In the clean-clone CI run of 274393d the crossover over the lock points in use is 12.62 to 15.67,
+10.29 to 17.65 and 13.61 to 13.91 MHz at tt, ss and ff. Inside one corner the spread comes from the
+ring's fractional gain (df/dvctrl)/f, which peaks in the middle of the window (0.79 /V at 0.30 to
+0.35 V at tt, 0.43 at 0.44 V), while the band search leaves the lock point anywhere from 0.27 to
+0.41 V at ss, where the top bands lie far apart. Across corners it comes from Icp R1 (0.527, 0.681
+and 0.429 V) and from Kvco / N. Three attempts were made outside CI and none is in the design, because
+each alone moves a row that holds today:
+
+| attempt | what was run | figures |
+|---|---|---|
+| V/R pump reference: the t20 tap (0.2857 vdd) forced across 19.4 kohm x rscale, sunk from iref_cp | cp bench at tt, ss and ff; the model on those pump tables with the other blocks of the CI run of 274393d | Icp R1 over the vref step 2.115, 2.151 and 2.106 (2.117, 2.894 and 1.639 before); every cp row held; crossover 7.87 MHz at least at ss (bandwidth_low missed) and up to 17.48 MHz at ff |
+| ring tuned linear: a degenerated input device into a replica-biased sink in place of the tuning device on vctrl | ring bench and model bench at tt, ss and ff | fractional gain flat within 2.6 % over 0.25 to 0.40 V at tt and ff, 8.8 % at ss; crossover 14.27 to 14.59, 21.37 to 23.54 and 9.43 to 9.57 MHz, phase margin 36.4 degrees at ss; the ring bench stopped at tt and ss -40 C, where the band it picks from the fit misses 8 GHz |
+| the pump current set from a gain reading, on the model's linear loop with the CI run's parameters, the V/R reference and a continuous pump setting (a scratch program, lock points nearest 0.325 V) | three readings of the gain | one Icp for all: 6.06 to 13.37 MHz; Icp from the two-tap count's chord between the vref taps: 6.64 to 12.21 MHz; Icp from the gain at the lock point times the vref step: 8.55 to 9.48 MHz |
+
+The last row shows what it takes: the pump current set at each lock point from the gain there,
+with Icp R1 following the vref step. The zero's lift spreads that case by 11 %, which leaves about
+5 % for the count and the pump's step. A two-tap count reads the gain at the lock point only when
+the ring's frequency is close to straight in vctrl, so the ring's linear tuning, the V/R reference,
+a pump setting in steps and the logic's count have to come in together, with the phase margin at ss
+and the ring's lag after a step mended first.
+
 #### Noise and jitter
 
 benches/noise/noise.py measures the model's noise inputs inside the model bench at every corner
@@ -942,13 +974,12 @@ cycles), the strike ratio (0.093, 0.122 and 0.080) and return (3, 4 and 2 cycles
 ## Rows that stay unmet
 
 Four rows of the specification stand unmet after three or more recorded attempts each, and signoff
-prints them as unmet from signoff/pending. Two more are unmet with fewer attempts: model_step at ss
-(21.77 % in the CI runs of 4405011 and 8edb112, against 17.2 % before junction geometry; no attempt
-yet) and bandwidth_high (not mended yet). Their best figures and attempts:
+prints them as unmet from signoff/pending. One more is unmet with fewer attempts, bandwidth_high
+(Model bench). Their best figures and attempts:
 
 | row | limit | best figure (run) | attempts, with where they are recorded |
 |---|---|---|---|
-| model_strike | model within 20 % of the transistors on strikes | 19.7 % at tt, 15.4 % at ss and 64.8 % at ff in the CI run of bf5f8f0; with junction geometry 69.3 / 53.3 / 171.2 % (CI run of 4405011), armed strikes whose peaks are 4 to 10 ps | the static pull; pulls with measured lag and switch delays; a falling pull's lag that grows at low current with the release kick (Loop bench, Results, and doc/failures.md, The loop) |
+| model_strike | model within 20 % of the transistors on strikes | 19.7 % at tt, 15.4 % at ss and 64.8 % at ff in the CI run of bf5f8f0; with junction geometry 69.3 / 53.3 / 171.2 % (CI run of 4405011) and, with the ring anchored to the lock point, 69.4 / 12.9 / 171.4 % (CI run of 274393d), armed strikes whose peaks are 4 to 10 ps | the static pull; pulls with measured lag and switch delays; a falling pull's lag that grows at low current with the release kick (Loop bench, Results, and doc/failures.md, The loop) |
 | restart_match | 0.05 ps | 0.0047 ps at tt with a 1 ps step, outside CI; no figure in CI | uic restarts, operating-point restarts, the same restart at a 1 ps step (Time step); the continuous twin it needs was dropped from CI (design review, R23) |
 | static_phase | 1 ps | 0.134 ps at tt, 2.419 ps at ss, 0.688 ps at ff with junction geometry (CI run of 4405011) | six attempts (Pump and vref, Static phase offset, and the attempts with junction geometry) |
 | flow_route | 0 violations | 0 from the router and 37 items of the KLayout deck (CI runs of 74fd46c, 4405011 and 8edb112), 18 of them inside the kit's cells (Logic flow) | utilisation and density, cells kept out and fillers without decaps, single-cut power-grid connections (Logic flow) |
