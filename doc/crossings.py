@@ -31,6 +31,20 @@ CONDITIONS = {
 }
 BENCHES = ["ring", "div", "cp", "comp", "cm", "duty", "spur"]
 
+# The compensator was resized after these runs, so its cells at three conditions say what is known of
+# the present circuit rather than the old figure.
+STALE = ("Every figure below was run before junction geometry and before the compensator was resized, and "
+         "none has been run again on the present design.")
+PRESENT_COMP = "not measured on the present compensator"
+SUPERSEDED = {
+    **{(row, condition): PRESENT_COMP
+       for row in ("comp_threshold_low", "comp_threshold_high", "comp_threshold_mismatch_low",
+                   "comp_threshold_mismatch_high")
+       for condition in ("ss_cold", "ff_hot_low_supply", "ss_passives_low")},
+    ("comp_threshold_low", "ff_hot_low_supply"): "missed on the present compensator (under 4 mV)",
+    ("comp_threshold_high", "ss_cold"): "missed on the present compensator (over 6 mV)",
+}
+
 # The cm bench runs its three strike decks side by side whatever BORET_JOBS says, so it runs with
 # every slot to itself.
 WIDE = {"cm": 3}
@@ -277,7 +291,7 @@ def document(config, runs, conditions, benches):
              "the other combinations that the ranges allow, with signoff sim and --at on top of a corner. "
              "Each cell below gives the row's worst figure as signoff printed it, and signoff's own status for it. "
              "Every figure is from the schematics (signoff's status reads 'met on the schematic' or 'missed on the "
-             "schematic'), so that part of the status is left out.", ""]
+             "schematic'), so that part of the status is left out. " + STALE, ""]
     corners = {corner["name"]: corner for corner in config["corner"]}
     lines += ["| condition | models | vdd (V) | temperature (C) | rscale | cscale |", "|---|---|---|---|---|---|"]
     for condition in conditions:
@@ -292,7 +306,8 @@ def document(config, runs, conditions, benches):
     lines += ["## Rows", "", "| row | bench | limit | " + " | ".join(conditions) + " |", "|---" * (3 + len(conditions)) + "|"]
     for bench in benches:
         for row in expected_rows(config, bench):
-            cells = [cell(runs[condition, bench], row, condition) for condition in conditions]
+            cells = [SUPERSEDED.get((row["name"], condition)) or cell(runs[condition, bench], row, condition)
+                     for condition in conditions]
             lines.append(f"| {row['name']} | {bench} | {limit_text(row)} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Runs", "", "A run is 'ran' when signoff measured every row of its bench, met or missed, and 'failed' "

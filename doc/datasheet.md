@@ -257,9 +257,7 @@ has finished since reset, arm stays low until a restart has trimmed both amplifi
 
 The rows below are the specification's and the project's own, as `signoff` judges them. A figure from
 the schematic is an ngspice run of the transistor blocks with the specification's ideal R and C and
-the estimated wire loads. The rows below come from a run before junction areas and perimeters were put
-on every device (doc/design.md, Junction geometry) and have not been written again since; doc/runs.md
-gives the block benches' figures with the geometry. A figure from the model is the loop model run on block parameters measured
+the estimated wire loads. A figure from the model is the loop model run on block parameters measured
 at the same corner in the same run, and a row marked "model against schematic" compares the two. The
 model's noise rows (jitter, noise_window_misses, noise_arm_drops and window_floor) are estimates from
 simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its

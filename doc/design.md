@@ -10,8 +10,8 @@ vctrl. The loop runs at N = 32 (8.0 GHz) in every transistor run so far.
 The first ring's gain came out at 3.2 GHz/V at 8 GHz, not the 2.4 GHz/V first planned, because a
 band span of at least 7.5 % across the 0.20 to 0.45 V window needs that gain. We kept the filter and
 scaled the pump current instead, so the product Icp R1 Kvco and with it the crossover and the zero
-stay where they were planned. The 7-bit ring that replaced it has its lowest Kvco / N at ss and
-8 GHz, where the same values give the planned crossover (see Ring below), so they were kept:
+stay where they were planned. With the 7-bit ring that replaced it the crossover lies above the
+specification's 8 MHz, and it is listed unmet (bandwidth_high in signoff/pending):
 
 | quantity | value |
 |---|---|
@@ -19,14 +19,15 @@ stay where they were planned. The 7-bit ring that replaced it has its lowest Kvc
 | R1 | 13.4 kohm |
 | C1 | 4.5 pF |
 | C2 | 0.22 pF (C1 / C2 = 20.5) |
-| crossover, Icp R1 Kvco / (2 pi N) | 8.0 MHz |
-| zero, 1 / (2 pi R1 C1) | 2.64 MHz, the crossover over 3.0 |
-| pole, (C1 + C2) / (2 pi R1 C1 C2) | 57 MHz, 7.1 times the crossover |
-| phase margin (linear estimate) | 64 deg |
+| crossover over the lock points in use (model bench) | 10.29 to 17.65 MHz |
+| zero, 1 / (2 pi R1 C1) | 2.64 MHz |
+| pole, (C1 + C2) / (2 pi R1 C1 C2) | 57 MHz |
+| least phase margin over the lock points, with the sampling delay (model bench) | 46.53 deg |
 | strike charge, 50 mV x C2 | 11 fC |
 | spreading time of C2 into C1, R1 C1 C2 / (C1 + C2) | 2.8 ns |
 
-These are the arithmetic of the values above, not a simulation. The behavioural loop
+The crossover and the margin are model figures on the blocks' parameters in the clean-clone CI runs of
+1fad998 and 274393d; the other rows are the arithmetic of the values above. The behavioural loop
 (behav/loop_behav.sp, at 2.41 GHz/V and 50 uA, the same product) settled from a 100 ps step in 37
 cycles at a 2.5 ps step, as the plan predicts.
 
