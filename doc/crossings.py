@@ -41,7 +41,7 @@ SUPERSEDED = {
        for row in ("comp_threshold_low", "comp_threshold_high", "comp_threshold_mismatch_low",
                    "comp_threshold_mismatch_high")
        for condition in ("ss_cold", "ff_hot_low_supply", "ss_passives_low")},
-    ("comp_threshold_low", "ff_hot_low_supply"): "missed on the present compensator (under 4 mV)",
+    ("comp_threshold_low", "ff_hot_low_supply"): "missed on the present compensator at a slow ramp (under 4 mV), 4.483 mV from the comp bench's ramps",
     ("comp_threshold_high", "ss_cold"): "missed on the present compensator (over 6 mV)",
 }
 

@@ -25,7 +25,7 @@ The ring and spur rows set their own temperatures (-40 and 125 C). Where the con
 | pump_mismatch | cp | at most 3 % | 0.04601 %, met | 0.6167 %, met | 3.696 %, missed | 0.04307 %, met |
 | vref_settle | cp | at most 100 ns | 131.7 ns, missed | 32.16 ns, met | 39.6 ns, met | 182.8 ns, missed |
 | pump_window | cp | at most 10 % | 2.843 %, met | 4.79 %, met | 6.833 %, met | 2.613 %, met |
-| comp_threshold_low | comp | at least 4 mV | not measured on the present compensator | missed on the present compensator (under 4 mV) | not measured on the present compensator | not measured |
+| comp_threshold_low | comp | at least 4 mV | not measured on the present compensator | missed on the present compensator at a slow ramp (under 4 mV), 4.483 mV from the comp bench's ramps | not measured on the present compensator | not measured |
 | comp_threshold_high | comp | at most 6 mV | missed on the present compensator (over 6 mV) | not measured on the present compensator | not measured on the present compensator | not measured |
 | comp_threshold_mismatch_low | comp | at least 2 mV | not measured on the present compensator | not measured on the present compensator | not measured on the present compensator | not measured |
 | comp_threshold_mismatch_high | comp | at most 10 mV | not measured on the present compensator | not measured on the present compensator | not measured on the present compensator | not measured |

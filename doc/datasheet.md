@@ -65,7 +65,9 @@ are set by the control logic and change only while arm is low.
 | vdd, vss | supply | 0.7 V +-5 % | one supply for every block |
 
 Each tp and tn line feeds a binary resistor inside the compensator and carries up to about 5.6 uA, so
-it must be driven by a logic output, never by a weak tie. Any load placed on vctrl adds to C2
+it must be driven by a logic output, never by a weak tie. The compensator's threshold rows were
+measured with ideal sources on these lines. Driven by an x1 logic output, the threshold falls below
+4 mV at tt. Any load placed on vctrl adds to C2
 (0.22 pF), and a load on vc1 adds to C1.
 
 ### Control logic
