@@ -173,8 +173,11 @@ cases:
 	$(call corner_headers,build/cases/common)
 	SPICE_USERINIT_DIR=$(CURDIR)/build/cases/common tests/cases/review/run.sh $(CORNER)
 
+# Twelve commands at once on eight cores: the loop bench's own chain runs above the rest
+# (benches/loop/loop.py, CHAIN_NICE), and the benches queued behind the loop benches, the flow among
+# them, start early enough to stay off the spec stage's tail.
 test: tools meas-test model-test bench-test doc-test
-	signoff run signoff/boret.toml
+	signoff run signoff/boret.toml -j 12
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

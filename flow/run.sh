@@ -10,10 +10,12 @@ targets=("$@")
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || { echo "flow: FLOW_HOME has no ORFS Makefile" >&2; exit 1; }
 
 # Four cores unless NUM_CORES says otherwise (the detailed route took 2.6 minutes on four and 7 to 10 on
-# one or two), never more than the machine has
+# one or two), never more than the machine lets this process use. GNU nproc obeys OMP_NUM_THREADS,
+# which signoff sets to 1 for every command, so the count is taken without it.
 cores=${NUM_CORES:-4}
-if (( cores > $(nproc) )); then
-    cores=$(nproc)
+usable=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+if (( cores > usable )); then
+    cores=$usable
 fi
 
 mkdir -p "$work"

@@ -173,9 +173,12 @@ def figures_of(router, klayout, timing):
     return figures
 
 
-# signoff starts every command with NUM_CORES=1. The detailed route is the longest step of the flow
-# and of CI's tail (7.2 minutes on one thread in the CI run of 8edb112), so it gets four.
-FLOW_CORES = "4"
+# signoff starts every command with OMP_NUM_THREADS=1. The detailed route is the longest step of the
+# flow before its DRC deck, and the flow's fault sets the length of CI's faults stage, so it gets
+# eight threads (at most the machine's count, flow/run.sh). Until this was found, flow/run.sh took
+# OMP_NUM_THREADS's count and routed on one thread: 14 of the flow bench's 35 minutes in the spec
+# stage of the clean-clone CI run of fbf00f1.
+FLOW_CORES = "8"
 
 
 def flow(work, target, log):

@@ -56,11 +56,14 @@ START_RUN = 25e-9            # whole loop from the settled bias, PFD idle, 4.4 p
 RESTART_LEAD = 1e-9          # restarts begin this long before a reference edge, with ref low
 STATE_KEPT = 50e-12          # end of a state run kept in its raw file, a few points at the longest step
 RING_KICK = "xring.s1"       # ring node held low at the start so every run starts the same way
-NICE = 4                     # priority of the strike runs and the half step below the lock runs
-# The lock run at tt and the strikes that branch from it are the longest chain of CI (about 66
-# reference cycles one after another), so they run above everything else where the runner may raise
-# a priority (root, as CI runs). Elsewhere nice warns and leaves the priority as it is.
+# The bench's own chain, from the band search through the lock point, the preset, the probe and the
+# head to the strike restarts, is the longest chain of CI at every corner (at tt the lock run and the
+# strikes that branch from it, about 66 reference cycles one after another), so it runs above
+# everything else where the runner may raise a priority (root, as CI runs). Elsewhere nice warns and
+# leaves the priority as it is. The bench's runs off that chain (the half step, the ten check cycles,
+# the settling run and its lock run) run at the other benches' priority.
 CHAIN_NICE = -5
+NICE = 0
 TIMING_STEPS = 8             # strike times over one reference cycle, outside CI
 TIMING_SPAN = 12             # cycles after the reference edge of LOCK_STRIKE_CYCLE that the timing runs last
 
@@ -173,9 +176,9 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
                     re.I | re.M)
 
 
-def simulate(folder, deck, tstop, nice=0, measures_may_fail=False):
+def simulate(folder, deck, tstop, nice=CHAIN_NICE, measures_may_fail=False):
     """Run one deck in its own folder and return its log; fail on any error or a short analysis.
-    Runs off the bench's longest path run at a lower priority, so that path keeps its core."""
+    Runs off the bench's longest chain pass NICE, so that the chain keeps its cores."""
     (folder / deck).write_text((DECKS / deck).read_text())
     with open(folder / "run.log", "w") as log, SLOTS.take():
         process = subprocess.Popen(["nice", "-n", str(nice), "ngspice", "-b", deck], cwd=folder, stdout=log,
@@ -425,7 +428,7 @@ class Variant:
     """One form of the loop deck (all transistors, or the settling run's behavioural ring and dividers),
     with the state every run of it starts from."""
 
-    def __init__(self, name, netlist, codes, vctrl, kick=True, klu=True, tmax=None, nice=0):
+    def __init__(self, name, netlist, codes, vctrl, kick=True, klu=True, tmax=None, nice=CHAIN_NICE):
         self.name = name
         self.nice = nice
         self.tmax = tmax
@@ -675,7 +678,7 @@ def cpu(run):
     return float((run["folder"] / "cpu_seconds").read_text())
 
 
-def strike_runs(pool, variant, head, late, strike_cycle=STRIKE_CYCLE, nice=NICE):
+def strike_runs(pool, variant, head, late, strike_cycle=STRIKE_CYCLE, nice=CHAIN_NICE):
     """The strike-free twin and the four struck runs restarted from a head's last point, a cycle
     before the strike."""
     settings = {"quiet": (1, 0), "armed_pos": (1, 1), "held_pos": (0, 1), "armed_neg": (1, -1),
