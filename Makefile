@@ -173,11 +173,12 @@ cases:
 	$(call corner_headers,build/cases/common)
 	SPICE_USERINIT_DIR=$(CURDIR)/build/cases/common tests/cases/review/run.sh $(CORNER)
 
-# Twelve commands at once on eight cores: the loop bench's own chain runs above the rest
-# (benches/loop/loop.py, CHAIN_NICE), and the benches queued behind the loop benches, the flow among
-# them, start early enough to stay off the spec stage's tail.
+# Twenty of the spec stage's 39 commands at once on eight cores: signoff starts them in the order of
+# the rows, which puts the flow 33rd, and with twelve it began at minute 66 of 85 and was the stage's
+# tail; with twenty it starts once the short block benches are done. The loop bench's own chain runs
+# above the rest (benches/loop/loop.py, CHAIN_NICE).
 test: tools meas-test model-test bench-test doc-test
-	signoff run signoff/boret.toml -j 12
+	signoff run signoff/boret.toml -j 20
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

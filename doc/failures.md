@@ -170,8 +170,9 @@ project).
 | In the clean-clone CI run of b98a333 the div bench at tt passed its 45-minute limit and was stopped | that commit ran every block bench's ngspice at nice 5, below the loop benches' chains, to shorten the loop at tt; with up to 20 strike runs at normal priority on 8 cores the block benches got about an eighth of a core each, so they also held signoff's job slots and the compensator, duty, spur and flow benches had not started after an hour | block benches run at normal priority again, and only the loop bench's own side runs (strikes, half step, count-and-sign cycles, settling run) run at nice 4 |
 | The clean-clone CI run of 5ca9cf8 took 130 minutes (spec stage 96, faults 22) and ended SIGNOFF FAIL | about 650 CPU minutes of runs on 8 cores, 435 of them in the four loop benches, whose 20 strike runs alone took about 300; the loop bench at ff with doubled wire loads, read only by two stretch rows, took 93 and ran 88 minutes; the flow bench started at minute 69 and its detailed route took 8 to 10 minutes on two cores, in the spec stage and again in the flow fault; the duty fault's patch no longer applied to the detector with junction geometry | the wire-load stretch condition runs outside CI (make loop-wires2, signoff/pending), the flow runs on four cores (the route in 2.6 minutes, same result), and the duty fault's patch is written again on the present file |
 | model_step missed at ss with junction geometry (21.77 % on the half-period step, 17.2 % before) | the ring bench's fit is 5 % slow at ss on band 124 at the lock point, so the model and the settling run lock at 0.43 V where the transistors lock at 0.334 V | the fit's cap0 is moved so that the band in use runs at 8 GHz at the chain's lock point, for the model and the settling run together (anchoring the model alone gave 19.3 % on the half step but moved the lock comparison to 37 %): 7.00 / 19.31 / 5.20 % at tt / ss / ff in the CI run of 274393d |
-| The CI run of the commit after 4405011 passed CI's 7200 s, and the flow's detailed route ran on one thread in every CI run although its script asked for four | about 590 CPU minutes on 8 cores with junction geometry, three quarters in the loop benches; signoff starts every command with NUM_CORES=1 | the block benches' runs cut (compensator, duty, divider, spur), the flow's DRC beside its timing and its route on four threads given by the bench: 70 minutes in the CI run of 1fad998 (ci_time in signoff/pending) |
+| The CI run of the commit after 4405011 passed CI's 7200 s, and the flow's detailed route ran on one thread in every CI run although its script asked for four | about 590 CPU minutes on 8 cores with junction geometry, three quarters in the loop benches; signoff starts every command with NUM_CORES=1 | the block benches' runs cut (compensator, duty, divider, spur), the flow's DRC beside its timing, and four threads asked for its route (it still routed on one, see the next row but one): 70 minutes in the CI run of 1fad998 (ci_time in signoff/pending) |
 | The loop's crossover spans 10.3 to 17.7 MHz against 8 to 10 MHz (CI run of 274393d) | Icp R1 follows the corner (0.43 to 0.68 V), Kvco / N follows the corner, and the ring's fractional gain peaks mid-window while lock points spread over 0.27 to 0.41 V at ss | not made yet: a V/R pump reference gave 7.87 MHz at ss, a linear ring's tuning 36 degrees of margin at ss, and a model study shows only a pump current set from the gain at the lock point reaches 8.55 to 9.48 MHz (doc/runs.md, Model bench) |
+| The project's CI run of fbf00f1 reached its 7200 s in the faults stage, after a spec stage of 5737 s; the clean-clone run here took 96 minutes in its spec stage, against 49 for 1fad998, whose runs differ only by the ring fit's anchoring, and its flow's detailed route still ran on one thread (14 of the flow bench's 35 minutes) | the machine ran every bench at about half speed; signoff sets OMP_NUM_THREADS=1 for every command, GNU nproc obeys it, and flow/run.sh capped the flow's cores at nproc's count; at ss and ff the loop bench's strike restarts ran at nice 4, below every other bench, and were the spec stage's tail | flow/run.sh counts the processors without that variable and the flow bench asks for eight; the loop bench's chain, strike restarts included, runs at nice -5 at every corner; signoff runs twelve commands at once |
 
 ## The swap record
 
