@@ -50,6 +50,7 @@ bench-test:
 	python3 benches/duty/test_duty.py
 	python3 benches/spur/test_spur.py
 	python3 benches/flow/test_flow.py
+	python3 flow/test_drc.py
 
 # the logic's layout alone, RTL to GDS and the KLayout DRC, into FLOW_OUT (outside CI)
 FLOW_OUT ?= build/flow/run
@@ -93,6 +94,7 @@ phase-noise:
 doc-test:
 	python3 doc/test_docs.py
 	python3 doc/test_crossings.py
+	python3 doc/test_budget.py
 
 # the datasheet's rows and open items and the README's results table from a signoff run,
 # RUN=folder holding spec/values.csv, RUNNAME describes the run in both files (outside CI)
@@ -175,8 +177,9 @@ cases:
 
 # Twenty of the spec stage's 39 commands at once on eight cores: signoff starts them in the order of
 # the rows, which puts the flow 33rd, and with twelve it began at minute 66 of 85 and was the stage's
-# tail; with twenty it starts once the short block benches are done. The loop bench's own chain runs
-# above the rest (benches/loop/loop.py, CHAIN_NICE).
+# tail; with twenty it starts once the short block benches are done. The loop bench's own chain and
+# the flow run above the rest (benches/loop/loop.py, CHAIN_NICE; benches/flow/flow_bench.py,
+# FLOW_NICE), and each bench's minutes in signoff/boret.toml are at least 2.5 times its wall at twenty.
 test: tools meas-test model-test bench-test doc-test
 	signoff run signoff/boret.toml -j 20
 	@echo "signoff/pending:"

@@ -23,6 +23,12 @@ cd "$work"
 export WORK_HOME=$PWD NUM_CORES=$cores TMPDIR=/tmp
 
 # The flow's `make lvs` fails as installed, so the layout is checked by the router and the DRC deck only.
+# drc: the platform's KLayout deck in parts side by side (flow/drc.py), in place of the flow's own
+# target, which runs it whole on one thread.
 for target in "${targets[@]}"; do
-    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" "$target"
+    if [[ $target == drc ]]; then
+        python3 "$flow_dir/drc.py" "$work"
+    else
+        make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" "$target"
+    fi
 done

@@ -12,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "flow"))
+import drc  # noqa: E402  the DRC deck's parts and their report files
 # The platform's own lists, so the bench's libraries never follow the flow's configuration
 LIBRARIES = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 RESULTS = "results/asap7/boret_ctrl/base"
@@ -115,6 +117,12 @@ def parse_klayout(count_text, database_text):
     return found
 
 
+def klayout_total(work):
+    """The DRC deck's items over its parts (flow/drc.py); a missing part fails."""
+    return sum(parse_klayout(read(count), read(database))
+               for database, count in (drc.part_files(work, part) for part in range(drc.PARTS)))
+
+
 def read(path):
     if not path.is_file():
         raise BenchError(f"missing {path}")
@@ -140,7 +148,7 @@ def time_library(work, library):
                        FLOW_LIB_FILES=" ".join(library_files(work, LIBRARIES[library])))
     log = work / f"sta_{library}.log"
     with open(log, "w") as handle:
-        status = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "benches/flow/sta.tcl")],
+        status = subprocess.run([*FLOW_NICE, "openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "benches/flow/sta.tcl")],
                                 cwd=work, env=environment, stdout=handle, stderr=subprocess.STDOUT, timeout=900)
     if status.returncode:
         raise BenchError(f"openroad stopped at {library} (exit {status.returncode}), see {log}")
@@ -179,11 +187,15 @@ def figures_of(router, klayout, timing):
 # OMP_NUM_THREADS's count and routed on one thread: 14 of the flow bench's 35 minutes in the spec
 # stage of the clean-clone CI run of fbf00f1.
 FLOW_CORES = "8"
+# The flow is one chain of steps, and in CI it starts once most benches hold a slot, so it runs above
+# the other benches, as the loop bench's chain does, where the runner may raise a priority (root, as
+# CI runs); elsewhere nice warns and leaves the priority as it is.
+FLOW_NICE = ["nice", "-n", "-5"]
 
 
 def flow(work, target, log):
     with open(work / log, "w") as handle:
-        status = subprocess.run(["bash", str(ROOT / "flow/run.sh"), str(work), target], cwd=ROOT,
+        status = subprocess.run([*FLOW_NICE, "bash", str(ROOT / "flow/run.sh"), str(work), target], cwd=ROOT,
                                 env=dict(os.environ, NUM_CORES=FLOW_CORES), stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=3600)
     if status.returncode:
@@ -209,7 +221,7 @@ def main():
     flow_wall = time.time() - start
 
     router = parse_router(read(work / LOGS / "5_2_route.log"))
-    klayout = parse_klayout(read(work / REPORTS / "6_drc_count.rpt"), read(work / REPORTS / "6_drc.lyrdb"))
+    klayout = klayout_total(work)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     figures = figures_of(router, klayout, timing)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Known-answer tests of the flow bench's parsing."""
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -138,6 +139,19 @@ class RouteTest(unittest.TestCase):
     def test_klayout_garbled_fails(self):
         with self.assertRaises(BenchError):
             flow_bench.parse_klayout("2\n", DATABASE[:200])
+
+    def test_klayout_parts_add_up(self):
+        with tempfile.TemporaryDirectory() as work:
+            files = [flow_bench.drc.part_files(work, part) for part in range(flow_bench.drc.PARTS)]
+            files[0][0].parent.mkdir(parents=True)
+            for part, (database, count) in enumerate(files):
+                empty = "\n".join(line for line in DATABASE.split("\n") if "<item>" not in line)
+                database.write_text(DATABASE if part == 1 else empty)
+                count.write_text("2\n" if part == 1 else "0\n")
+            self.assertEqual(flow_bench.klayout_total(Path(work)), 2)
+            files[-1][0].unlink()
+            with self.assertRaises(BenchError):
+                flow_bench.klayout_total(Path(work))
         with self.assertRaises(BenchError):
             flow_bench.parse_klayout("two\n", DATABASE)
         with self.assertRaises(BenchError):

@@ -740,16 +740,23 @@ OFFN, design review R27) failed 20 checks on the logic before that change, run i
 ## Logic flow
 
 The logic goes through the kit's stock ORFS flow for asap7 by flow/run.sh (`make flow`, or the flow
-bench), which runs the flow's `finish` and then its `drc` (the KLayout deck asap7.lydrc) with the run
-folder as WORK_HOME. The flow's `make lvs` fails as installed, so it is not run. flow/config.mk and
+bench), which runs the flow's `finish` with the run folder as WORK_HOME, and then the platform's
+KLayout deck asap7.lydrc on the routed GDS by flow/drc.py. The deck runs in deep mode on one thread
+(12.7 minutes whole on the logic, in the CI run of 9cced82), and its rule checks are independent
+top-level statements, so flow/drc.py deals them out in turn to six copies of the deck, written in the
+run folder, each keeping the derived layers its checks need and the rest of the deck, and runs the six
+side by side: on the routed GDS of that CI run, outside CI, 4.4 minutes and 18.8 CPU minutes, with the
+same 37 items (category, cell and shape) as the whole deck (5.6 minutes with four parts). The flow's
+`make lvs` fails as installed, so it is not run. flow/config.mk and
 flow/constraint.sdc hold the settings and constraints, with their reasons in doc/design.md (Logic).
-benches/flow/flow_bench.py reads the router's last violation count and the deck's count (checked
-against the items of its report), then times the routed design in openroad once for each library
+benches/flow/flow_bench.py reads the router's last violation count and each part's count (checked
+against the items of its report; a missing part fails), then times the routed design in openroad once for each library
 (the platform's slow and fast NLDM lists, one loaded at a time) with the flow's extracted parasitics,
 propagated clocks and a 5 % derate (-early 0.95, -late 1.05), and reports slack for each pair of
 launching and capturing clocks. A missing or garbled report line, a worst slack that differs from its
-pairs, a deck count that differs from its items or a missing fanout limit fails the bench; 15
-known-answer tests of that reading are in benches/flow/test_flow.py.
+pairs, a deck count that differs from its items or a missing fanout limit fails the bench; 16
+known-answer tests of that reading are in benches/flow/test_flow.py, and 10 of the deck's split in
+flow/test_drc.py.
 
 Runs outside CI (`signoff sim signoff/boret.toml flow`, with the machine shared, OR_SEED 1):
 
