@@ -179,7 +179,8 @@ cases:
 # the rows, which puts the flow 33rd, and with twelve it began at minute 66 of 85 and was the stage's
 # tail; with twenty it starts once the short block benches are done. The loop bench's own chain and
 # the flow run above the rest (benches/loop/loop.py, CHAIN_NICE; benches/flow/flow_bench.py,
-# FLOW_NICE), and each bench's minutes in signoff/boret.toml are at least 2.5 times its wall at twenty.
+# FLOW_NICE), and each bench's minutes in signoff/boret.toml are at least 2.5 times its wall at twenty
+# (doc/runs.md, CI).
 test: tools meas-test model-test bench-test doc-test
 	signoff run signoff/boret.toml -j 20
 	@echo "signoff/pending:"

@@ -48,7 +48,7 @@ each one with its attempts.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit 274393d (schematic and model, with junction geometry). Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
+Figures from the clean-clone CI run of commit 8513866 (schematic and model, with junction geometry). Each cell is the worst figure at that corner (over both temperature ends where the row has them). An empty cell was not measured.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|

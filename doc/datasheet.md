@@ -271,7 +271,7 @@ signoff verdict of SIGNOFF PASS is signed off.
 
 <!-- rows: written by doc/datasheet.py, do not edit by hand -->
 
-Figures from the clean-clone CI run of commit 274393d (schematic and model, with junction geometry). Each cell is the worst figure at that corner, with the temperature end or condition that gave it where a row has more than one. A figure of bench B at corner C is printed in that run's spec/B/C/command.log (spec/B/C_temp_T/ at temperature T). The least margin is the distance to the limit at the worst corner, positive when met. An empty cell was not measured.
+Figures from the clean-clone CI run of commit 8513866 (schematic and model, with junction geometry). Each cell is the worst figure at that corner, with the temperature end or condition that gave it where a row has more than one. A figure of bench B at corner C is printed in that run's spec/B/C/command.log (spec/B/C_temp_T/ at temperature T). The least margin is the distance to the limit at the worst corner, positive when met. An empty cell was not measured.
 
 ### Rows of the specification
 
@@ -351,6 +351,7 @@ Each row below stands in signoff/pending with the reason recorded there, the att
 - **crossing_pump_mismatch**: pump_mismatch 3.70 % at ss with R and C at 0.8 (limit 3 %, 1.28 % at ss): the pump's reference follows 1/rscale (64 uA there) and the up source runs out of headroom at the window's top (design review R13); no fix tried yet, the pump's reference is reworked with the calibrated pump current
 - **crossing_cm_cold**: the cm bench stops at ss and -40 C: an operating point of its trim search fails with every bias node NaN, on every try of the shared retry list (shunts, gmin, KLU off), and a starting point did not clear it; cause not found, so strike_cm_ratio and strike_cm_opposite have no figure there
 - **crossing_dcc_range**: at ss with R and C at 0.8 the five-bit corrector spans 5.66 % below code 16 (budget 6 %) and seed 12 ends on code 31 short of its detector's trip (dc_err still 0.87 %), and at ff with R and C at 1.2 its top steps reach 0.958 % (budget 0.8 %): the metal half of each bit and the centring capacitor follow cscale (design review, E1 and E2); no fix tried yet: more of the ladder as gate capacitance
+- **comp_logic_drive**: the comp bench drives tp and tn from ideal sources, where the logic's flow puts a BUFx2 on each line; with the BUFx2 from the kit's netlist on every line (outside CI, not in the bench yet) the trimmed threshold is 4.435 to 4.737 mV at tt and 4.135 to 4.265 mV at ff with 0.665 V, 125 C and R and C x 0.8, and at ss with 0.665 V, -40 C and R and C x 1.2 it reaches 9.24 mV at vc1 = 0.45 V (5.10 mV at its low end), with the same codes as from ideal sources, so the amplifiers' headroom at the window's top sets it there; the bench stops at that crossing in mismatch seed 3, and with the buffers each comp run costs about 34 CPU minutes against 11, which CI cannot carry yet
 - **crossing_junctions**: every crossing above (make crossings, doc/crossings.md) ran before junction geometry was put on the devices, and none has been run again on the present design
 - **fire_count**: the fire clocks are timed at 500 ps, but blanking can split one pull that spans a reference edge into two rising edges of fire about 0.1 to 0.2 ns apart, under the fire counter's roughly 300 ps at the slow library, so FIRES can miscount (design review, E4, by arithmetic; no run shows it yet); FIRES is a status count and moves no output of the loop; not built: count each pull once
 - **wires2_study**: with every wire load doubled (make wires2, outside CI, doc/runs.md, Wire-load study): div_follow misses one point at tt and ss (M = 8 at the ring's fastest band), so the model bench and the loop bench's model comparison have no figure there, and at ff the noise bench's pump finds no operating point; the spur bench at -40 C at tt and ss has no figure (no initial point, and the rerun with the bench's retry timed out beside a CI run); lock_sign is 1 at tt, strike_in_window 2 at ss and static_phase 2.77 and 5.08 ps at tt and ss; first run, no fix yet; run before junction geometry, not rerun on the present design
@@ -365,7 +366,7 @@ Each row below stands in signoff/pending with the reason recorded there, the att
 - **output_loads**: not built: the flow's constraints time every logic output into 2 fF, where band[6] drives about 380 fF of band switches (design review, R44)
 - **logic_faults**: not built: done stays set when manual duty trim is cleared, and a reset released between clock edges can start the sequence with en low; the logic bench has no case for either (design review, R45)
 - **window_runts**: not built: strike_in_window samples inwin at the reference edge and cannot see the runts after an armed strike at ss (design review, R52)
-- **ci_time**: the clean-clone run of commit 1fad998 took 70 minutes on 8 cores with nothing else running (spec stage 2962 s, faults 1021 s; 109 minutes for 4405011), over the 50-minute ceiling and the 30-minute aim: with junction geometry on every device the three loop benches take about 250 CPU minutes, most of it in fifteen whole-loop strike runs, which the strike rows' conditions fix at 30 cycles after the strike; attempts (doc/runs.md, CI): decks with .meas lines no longer run twice, block parameters and the compensator's characterisation measured once a run, the loop bench's searches side by side, the tt lock chain at nice -5, the wire-load stretch condition out of CI (wires2_stretch), the block benches' runs cut (compensator, duty, divider, spur), the flow's DRC deck beside its timing and its route on four threads; a 5 ps step and reltol 2e-3 gave at most 12 % on a strike deck, outside CI
+- **ci_time**: the clean-clone run of commit 8513866 took 96 minutes on 8 cores with nothing else running (spec stage 4850 s, faults 806 s), over the 50-minute ceiling and the 30-minute aim; on this machine the same runs cost 1.5 to 1.7 times the CPU they took in the 70-minute run of 1fad998, and about 600 CPU minutes set a floor near 75 minutes for the spec stage, 340 of them in the three loop benches, most in fifteen whole-loop strike runs, which the strike rows' conditions fix at 30 cycles after the strike; attempts (doc/runs.md, CI): decks with .meas lines no longer run twice, block parameters and the compensator's characterisation measured once a run, the loop bench's searches side by side, the loop bench's chain and the flow at nice -5, the wire-load stretch condition out of CI (wires2_stretch), the block benches' runs cut (compensator, duty, divider, spur), the flow's route on eight threads (signoff's OMP_NUM_THREADS=1 had held it to one) and its KLayout deck in six parts side by side, twenty commands at once; a 5 ps step and reltol 2e-3 gave at most 12 % on a strike deck, outside CI
 
 <!-- end of rows -->
 

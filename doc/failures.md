@@ -173,7 +173,7 @@ project).
 | The CI run of the commit after 4405011 passed CI's 7200 s, and the flow's detailed route ran on one thread in every CI run although its script asked for four | about 590 CPU minutes on 8 cores with junction geometry, three quarters in the loop benches; signoff starts every command with NUM_CORES=1 | the block benches' runs cut (compensator, duty, divider, spur), the flow's DRC beside its timing, and four threads asked for its route (it still routed on one, see the next row but one): 70 minutes in the CI run of 1fad998 (ci_time in signoff/pending) |
 | The loop's crossover spans 10.3 to 17.7 MHz against 8 to 10 MHz (CI run of 274393d) | Icp R1 follows the corner (0.43 to 0.68 V), Kvco / N follows the corner, and the ring's fractional gain peaks mid-window while lock points spread over 0.27 to 0.41 V at ss | not made yet: a V/R pump reference gave 7.87 MHz at ss, a linear ring's tuning 36 degrees of margin at ss, and a model study shows only a pump current set from the gain at the lock point reaches 8.55 to 9.48 MHz (doc/runs.md, Model bench) |
 | The project's CI run of fbf00f1 reached its 7200 s in the faults stage, after a spec stage of 5737 s; the clean-clone run here took 96 minutes in its spec stage, against 49 for 1fad998, whose runs differ only by the ring fit's anchoring, and its flow's detailed route still ran on one thread (14 of the flow bench's 35 minutes) | the machine ran every bench at about half speed; signoff sets OMP_NUM_THREADS=1 for every command, GNU nproc obeys it, and flow/run.sh capped the flow's cores at nproc's count; at ss and ff the loop bench's strike restarts ran at nice 4, below every other bench, and were the spec stage's tail | flow/run.sh counts the processors without that variable and the flow bench asks for eight; the loop bench's chain, strike restarts included, runs at nice -5 at every corner; signoff runs twelve commands at once |
-| The project's CI run of 9cced82 ended SIGNOFF FAIL after 6897 s: flow_electrical failed without the flow's fault, so that fault could catch nothing; the clean-clone run here of the same commit took 112 minutes, its flow bench 58.2 of its 60 minutes, and cm at ff passed its 20 | with twenty commands at once every bench's wall grew (cm 2 to 19.5 minutes, ring 4.7 to 27.8), and the flow, started at minute 30 at the other benches' priority, ran its steps at 11 to 15 % of a core and its KLayout deck whole on one thread (12.7 minutes) | the deck's rule checks run in six parts side by side (flow/drc.py; 4.4 minutes outside CI, the same 37 items), the flow runs at nice -5 as the loop's chain does, and every bench's minutes are at least 2.5 times its wall at twenty commands |
+| The project's CI run of 9cced82 ended SIGNOFF FAIL after 6897 s: flow_electrical failed without the flow's fault, so that fault could catch nothing; the clean-clone run here of the same commit took 113 minutes, its flow bench 58.2 of its 60 minutes, and cm at ff passed its 20 | with twenty commands at once every bench's wall grew (cm 2 to 19.5 minutes, ring 4.7 to 27.8), and the flow, started at minute 30 at the other benches' priority, ran its steps at 11 to 15 % of a core and its KLayout deck whole on one thread (12.7 minutes) | the deck's rule checks run in six parts side by side (flow/drc.py; 4.4 minutes outside CI, the same 37 items), the flow runs at nice -5 as the loop's chain does, and every bench's minutes are at least 2.5 times its wall at twenty commands |
 
 ## The swap record
 

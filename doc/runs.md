@@ -993,11 +993,87 @@ prints them as unmet from signoff/pending. One more is unmet with fewer attempts
 
 ## CI
 
+The clean-clone CI run of commit 8513866 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
+with nothing else running on the machine) took 96 minutes from start to end (`make test` 5774 s) and
+ended SIGNOFF OPEN: 4850 s in its spec stage, where every failed item is on signoff/pending, and 806 s
+in its faults, all four caught. Every figure is the same as in the run of 9cced82 below, to the digits
+printed, and strike_cm_ratio and strike_cm_opposite have their values again (0.0816, 0.1012 and 0.0853;
+0 fires). signoff ran twenty commands at once (the Makefile's -j 20), the loop bench's chain and the
+flow at nice -5. The flow bench began at minute 34 and took 32.9 minutes (39.9 CPU minutes; its
+detailed route 8.0 minutes on eight threads, its KLayout deck in six parts about 10 minutes), ending at
+minute 67, before the loop benches, which ended at minutes 83, 81 and 83 (tt, ss, ff) after 103, 104
+and 136 CPU minutes and were the stage's tail. Load stood at about 40 runnable processes on 8 cores for
+most of the stage, so every bench's wall is several times its CPU; each bench's minutes in
+signoff/boret.toml are now at least 2.6 times its wall in this run (they were raised after it, for
+ring, cp, comp, spur, duty, flow and cm). The faults took 13.4 minutes, the flow's fault as long as
+the duty bench's. Against the 50-minute ceiling the run is 46 minutes over: about 600 CPU minutes of
+runs on 8 cores set a floor near 75 minutes for the spec stage on this machine, 340 of them in the
+three loop benches (ci_time in signoff/pending). Budget by stage, bench and corner (start and wall
+from the files each command wrote, counted from the start of `.ci/run`; CPU as the bench printed it,
+and the sum of the ngspice runs' own CPU where the bench keeps it; `python3 doc/budget.py RUN START`):
+
+| stage | bench | corner | start (min) | wall (min) | CPU printed (min) | CPU of the ngspice runs (min) |
+|---|---|---|---|---|---|---|
+| spec | cm | ff | 36.6 | 23.8 | not printed | 0.0 |
+| spec | cm | ss | 35.1 | 21.3 | not printed | 0.0 |
+| spec | cm | tt | 34.6 | 22.4 | not printed | 0.0 |
+| spec | comp | ff | 12.1 | 62.8 | 4.7 | 25.6 |
+| spec | comp | ss | 7.2 | 57.6 | 4.4 | 23.2 |
+| spec | comp | tt | 2.1 | 57.7 | 4.6 | 23.5 |
+| spec | cp | ff | 2.1 | 20.8 | not printed | 0.0 |
+| spec | cp | ss | 2.1 | 19.3 | not printed | 0.0 |
+| spec | cp | tt | 2.1 | 19.4 | not printed | 0.0 |
+| spec | div | ff | 2.1 | 32.5 | 9.2 | 9.2 |
+| spec | div | ss | 2.1 | 34.6 | 9.8 | 9.8 |
+| spec | div | tt | 2.1 | 32.0 | 9.1 | 9.1 |
+| spec | duty | ff | 15.4 | 49.6 | 11.4 | 11.4 |
+| spec | duty | ss | 13.4 | 45.9 | 11.0 | 11.0 |
+| spec | duty | tt | 12.3 | 48.1 | 11.2 | 11.2 |
+| spec | flow | tt | 34.0 | 32.9 | 39.9 | 0.0 |
+| spec | junctions | ff | 36.7 | 0.0 | not printed | 0.0 |
+| spec | junctions | ss | 36.7 | 0.0 | not printed | 0.0 |
+| spec | junctions | tt | 36.7 | 0.0 | not printed | 0.0 |
+| spec | logic | tt | 2.1 | 5.1 | not printed | 0.0 |
+| spec | loop | ff | 2.1 | 80.6 | 135.9 | 134.9 |
+| spec | loop | ff_wscale_2 | 2.1 | 0.0 | not printed | 0.0 |
+| spec | loop | ss | 2.1 | 78.5 | 104.3 | 103.0 |
+| spec | loop | tt | 2.1 | 80.8 | 102.7 | 102.7 |
+| spec | model | ff | 2.1 | 33.1 | not printed | 9.1 |
+| spec | model | ss | 2.1 | 30.7 | not printed | 8.4 |
+| spec | model | tt | 2.1 | 31.9 | not printed | 8.6 |
+| spec | ring | ff_temp_-40 | 2.1 | 10.2 | 2.3 | 0.0 |
+| spec | ring | ff_temp_125 | 2.1 | 10.0 | 2.3 | 0.0 |
+| spec | ring | ss_temp_-40 | 2.1 | 22.8 | 6.2 | 0.0 |
+| spec | ring | ss_temp_125 | 2.1 | 13.3 | 3.2 | 0.0 |
+| spec | ring | tt_temp_-40 | 2.1 | 34.6 | 6.0 | 0.0 |
+| spec | ring | tt_temp_125 | 2.1 | 11.3 | 2.6 | 0.0 |
+| spec | spur | ff_temp_-40 | 32.8 | 24.1 | 2.9 | 0.3 |
+| spec | spur | ff_temp_125 | 34.0 | 24.5 | 2.9 | 0.3 |
+| spec | spur | ss_temp_-40 | 22.8 | 43.3 | 5.5 | 0.3 |
+| spec | spur | ss_temp_125 | 24.9 | 23.7 | 3.2 | 0.3 |
+| spec | spur | tt_temp_-40 | 21.4 | 51.9 | 7.0 | 0.3 |
+| spec | spur | tt_temp_125 | 21.5 | 28.3 | 3.8 | 0.2 |
+| faults | dcdet_inputs_swapped | all | 82.9 | 13.4 | not printed | 28.1 |
+| faults | flow_cts_cluster_dropped | all | 82.9 | 13.4 | not printed | 0.0 |
+| faults | logic_neighbour_dropped | all | 82.9 | 1.7 | not printed | 0.0 |
+| faults | lpf_c2_decade | all | 82.9 | 12.1 | not printed | 20.9 |
+
+The run before, of commit 9cced82 (the same way), took 113 minutes and ended SIGNOFF FAIL: 5158 s in its
+spec stage, where cm at ff passed its 20 minutes, and 1518 s in its faults, all four caught. The flow
+bench began at minute 30 at the other benches' priority and took 58.2 of its 60 minutes, its deck 12.7
+minutes whole on one thread; the loop benches ended at minutes 77 to 78 after 107, 104 and 137 CPU
+minutes. The run of 59ea22b before it, with twelve commands at once, ran `make test` in 6483 s (spec
+stage 5109 s, faults 1278 s), its flow beginning at minute 66 and ending the stage at minute 86, the
+machine 80 % idle from minute 75. Both gave the figures of 8513866. The runs of these three
+commits took 1.5 to 1.7 times the CPU of the same runs in the CI run of 1fad998 below (the loop at tt
+103 against 61 CPU minutes), on an identical bench; machines of this kind differ by about two in speed.
+
 The clean-clone CI run of commit 1fad998 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
 with nothing else running on the machine) took 70 minutes from start to end (`make test` 4082 s) and
 ended SIGNOFF OPEN: 2962 s in its spec stage, where every failed item is on signoff/pending, and
 1021 s in its faults, all four caught. Its strike runs last 30 cycles after the strike, as the strike
-rows' conditions set, and the flow's detailed route runs on four threads. The loop benches ended at
+rows' conditions set; the flow asked for four threads for its detailed route, but signoff's
+OMP_NUM_THREADS=1 held nproc, and so the route, to one. The loop benches ended at
 minutes 39, 45 and 48 (tt, ss, ff) after 61, 69 and 89 CPU minutes; the flow bench began at minute 34
 and took 17 minutes, and its fault set the length of the faults. The loop figures are those of the
 run of 4405011 in the table further down, to the digits printed there (strike ratio 0.103, 0.125 and
