@@ -11,6 +11,7 @@ is a copy of the deck written in WORK/drc, outside the repository, and writes it
 and count (the lines holding <value>, as the flow's own drc target counts them) in the flow's reports
 folder. The flow bench reads every part."""
 
+import os
 import re
 import subprocess
 import sys
@@ -32,23 +33,27 @@ class DeckError(Exception):
     pass
 
 
-def rule_lines(text):
-    """Indices of the deck's rule checks: top-level statements that output a result and assign nothing."""
-    depth, rules = 0, []
+def walk(text):
+    """(index, code, top) for each line of the deck: its code (blank for a comment line) and whether it
+    stands at the deck's top level. An end without a block, or a block left open, fails."""
+    depth, walked = 0, []
     for index, line in enumerate(text.split("\n")):
-        code = line.split("#", 1)[0] if line.lstrip().startswith("#") else line
+        code = "" if line.lstrip().startswith("#") else line
+        walked.append((index, code, depth == 0))
         if ENDS.match(code):
             depth -= 1
             if depth < 0:
                 raise DeckError(f"an end without a block at line {index + 1}")
-            continue
-        if depth == 0 and ".output(" in code and not ASSIGNS.match(code):
-            rules.append(index)
-        if OPENS.search(code):
+        elif OPENS.search(code):
             depth += 1
     if depth:
         raise DeckError(f"{depth} block(s) left open at the deck's end")
-    return rules
+    return walked
+
+
+def rule_lines(text):
+    """Indices of the deck's rule checks: top-level statements that output a result and assign nothing."""
+    return [index for index, (kind, _, _) in enumerate(shape(text)[1]) if kind == "rule"]
 
 
 IDENTIFIER = re.compile(r"[A-Za-z_]\w*")
@@ -61,19 +66,13 @@ def names(code):
 
 def shape(text):
     """Each line of the deck as (kind, defines, uses): kind is "rule" for a rule check, "assign" for a
-    top-level assignment to a layer (a constant stays in every part), "forget" for a top-level release of a layer, and "keep" for every other line."""
-    lines, rules = text.split("\n"), set(rule_lines(text))
-    depth, shaped = 0, []
-    for index, line in enumerate(lines):
-        code = "" if line.lstrip().startswith("#") else line
-        top = depth == 0
-        if ENDS.match(code):
-            depth -= 1
-        elif OPENS.search(code):
-            depth += 1
+    top-level assignment to a layer (a constant stays in every part), "forget" for a top-level release
+    of a layer, and "keep" for every other line."""
+    shaped = []
+    for _, code, top in walk(text):
         assigned = ASSIGNS.match(code)
         forget = re.fullmatch(r"\s*(\w+)\.forget\s*", code)
-        if index in rules:
+        if top and ".output(" in code and not assigned:
             shaped.append(("rule", set(), names(code)))
         elif top and assigned and not assigned[1][0].isupper():
             shaped.append(("assign", names(assigned[1]), names(code[assigned.end():])))
@@ -81,7 +80,7 @@ def shape(text):
             shaped.append(("forget", set(), {forget[1]}))
         else:
             shaped.append(("keep", set(), names(code)))
-    return lines, shaped
+    return text.split("\n"), shaped
 
 
 def split(macro, parts):
@@ -140,7 +139,7 @@ def main(argv):
     if len(argv) != 2:
         raise DeckError(__doc__)
     work = Path(argv[1]).resolve()
-    flow_home = Path(__import__("os").environ.get("FLOW_HOME", ""))
+    flow_home = Path(os.environ.get("FLOW_HOME", ""))
     if not (flow_home / DECK).is_file():
         raise DeckError(f"FLOW_HOME holds no {DECK}")
     if not (work / GDS).is_file():
