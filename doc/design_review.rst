@@ -446,8 +446,8 @@ signoff/pending.
      - not rated
      - CI within the ceiling on the developers' machine, every bench's limit at least 2.5 times its
        wall, the stretch rows in make loop-wires2.
-     - The budget table of the clean-clone CI run in doc/runs.md. The run of 4405011 took 109
-       minutes. Open (signoff/pending, ci_time).
+     - The budget table of the clean-clone CI run in doc/runs.md. The run of 8513866 took 96
+       minutes; every limit is now at least 2.6 times its wall there. Open (signoff/pending, ci_time).
    * - R33
      - The crossover of 12 to 15 MHz misses the specification's 8 MHz, and no row gated it.
      - not rated
