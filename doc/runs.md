@@ -998,7 +998,7 @@ deck walk merged into one, whose six parts are byte for byte those of 8513866) t
 (`make test` 5603 s: spec stage 4611 s, faults 877 s) and ended SIGNOFF OPEN, all four faults caught,
 every figure the same as in the run of 8513866 below. Its longest walls against their minutes: loop
 76.8 of 240, comp 59.4 of 165, spur 48.7 of 135, duty 45.9 of 130, flow 34.1 of 90, div 31.6 of 105,
-ring 31.1 of 90, cm 23.5 of 75, cp 18.5 of 60 and logic 4.5 of 15, each at least 2.7 times.
+ring 31.1 of 90, cm 23.5 of 75, cp 18.5 of 60 and logic 4.5 of 15, each at least 2.6 times.
 
 The clean-clone CI run of commit 8513866 (`bash .ci/run` with CI=true and an empty HOME, on 8 cores,
 with nothing else running on the machine) took 96 minutes from start to end (`make test` 5774 s) and
